@@ -1,0 +1,134 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import kit
+from .cells import CELLS
+from .corners import CI_CORNERS, LIBRARY_CORNERS, parse_corner
+from .pool import Pool
+
+RECORDS = "results/frequencies.csv"
+SWEEP_CANDIDATES = ("nand2_1_n11_f1", "nand2_1_n21_f1")
+
+
+def _pool(arguments) -> Pool:
+    return Pool(workers=arguments.jobs, use_cache=not arguments.no_cache)
+
+
+def command_extract(arguments) -> int:
+    for name in arguments.cells or CELLS:
+        print(kit.extracted_netlist(name))
+    return 0
+
+
+def command_sweep(arguments) -> int:
+    from .rings import parse_candidate
+    from .sweep import Records, qualify, record_rows, study_grids, sweep, write_records
+
+    path = kit.project_root() / arguments.records
+    records = Records(path, enabled=not arguments.no_cache)
+    pool = _pool(arguments)
+    rows, failed = [], 0
+    for name in arguments.candidates or SWEEP_CANDIDATES:
+        candidate = parse_candidate(name)
+        qualification = qualify(pool, records, candidate)
+        print(f"{candidate.name}: {qualification.text}")
+        if qualification.step is None:
+            print(f"{candidate.name}: no qualified step, sweep not run", file=sys.stderr)
+            failed += 1
+            continue
+        results = sweep(pool, records, candidate, qualification, study_grids())
+        rows.extend(record_rows(candidate, qualification.step, results))
+        bad = [result for points in results.values() for result in points if result.period is None]
+        for result in bad:
+            print(f"{candidate.name} {result.point.label()} failed: {result.reason}", file=sys.stderr)
+        failed += bool(bad)
+        print(f"{candidate.name}: {sum(len(points) for points in results.values()) - len(bad)} points measured, "
+              f"{len(bad)} failed")
+    if not arguments.no_cache:
+        write_records(path, rows, {row["candidate"] for row in rows})
+    return 1 if failed else 0
+
+
+def command_library(arguments) -> int:
+    from .library import build
+
+    corners = [parse_corner(name) for name in arguments.corners] if arguments.corners else CI_CORNERS
+    report = build(_pool(arguments), arguments.cells or ["nand2_1"], corners)
+    for name, entry in report["cells"].items():
+        for corner, data in entry["corners"].items():
+            for check in data["checks"]:
+                print(f"{name} {corner} {check['arc']} {check['table']}: worst unseen error "
+                      f"{check['worst_seconds'] * 1e12:.3f} ps ({check['worst_fraction']:.2%}), "
+                      f"{check['worst_ratio']:.2f} of the bound")
+    for item in report["left_out"]:
+        print(f"left out {item['key']}: {item['reason']}")
+    return 0
+
+
+def command_check_unseen(arguments) -> int:
+    from .gates import check_unseen
+
+    problems = check_unseen(Path(arguments.report), Path(arguments.pending))
+    for line in problems:
+        print(line)
+    print("unseen-point gate: " + ("FAIL" if problems else "pass"))
+    return 1 if problems else 0
+
+
+def command_pending(arguments) -> int:
+    from .gates import check_pending
+
+    text = Path(arguments.pending).read_text() if Path(arguments.pending).is_file() else None
+    if text is None:
+        print(f"{arguments.pending} is missing")
+        return 1
+    print(text, end="")
+    problems = check_pending(text)
+    for line in problems:
+        print(line)
+    return 1 if problems else 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="tvfit")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: every core)")
+    parser.add_argument("--no-cache", action="store_true", help="run ngspice afresh, bypassing the cache and the "
+                        "committed records")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    extract = commands.add_parser("extract", help="extracted netlists of the cells")
+    extract.add_argument("cells", nargs="*")
+    extract.set_defaults(handler=command_extract)
+
+    sweep = commands.add_parser("sweep", help="qualify and sweep ring candidates over the study grids")
+    sweep.add_argument("candidates", nargs="*")
+    sweep.add_argument("--records", default=RECORDS)
+    sweep.set_defaults(handler=command_sweep)
+
+    library = commands.add_parser("library", help="characterise cells and write Liberty")
+    library.add_argument("--cells", nargs="*")
+    library.add_argument("--corners", nargs="*", help=f"default {' '.join(corner.name for corner in CI_CORNERS)}; "
+                         f"all: {' '.join(corner.name for corner in LIBRARY_CORNERS)}")
+    library.set_defaults(handler=command_library)
+
+    unseen = commands.add_parser("check-unseen", help="unseen-point gate on the written library")
+    unseen.add_argument("--report", default="build/lib/report.json")
+    unseen.add_argument("--pending", default="signoff/pending")
+    unseen.set_defaults(handler=command_check_unseen)
+
+    pending = commands.add_parser("pending", help="print signoff/pending and refuse an accuracy gate on it")
+    pending.add_argument("--pending", default="signoff/pending")
+    pending.set_defaults(handler=command_pending)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (kit.KitError, ValueError, FileNotFoundError) as error:
+        print(f"tvfit: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

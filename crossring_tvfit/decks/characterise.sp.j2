@@ -1,0 +1,28 @@
+* crossring_tvfit characterisation {{ cell }} {{ pin }} {{ corner }}
+.param vsup={{ vdd }} rtime={{ points[0].rtime }} tfall={{ points[0].tfall }} load={{ points[0].load }}
+.lib "{{ models }}" {{ section }}
+.include "{{ netlist }}"
+
+vdd vdd 0 {vsup}
+btemp tsense 0 v=temper
+vin in 0 pwl(0 {{ start }} {{ delay }} {{ start }} {{ '{' }}{{ delay }}+rtime{{ '}' }} {{ finish }} {tfall} {{ finish }} {tfall+rtime} {{ start }})
+xdut {{ ports }} {{ subckt }}
+cload out 0 {load}
+
+.control
+set num_threads=1
+set filetype=binary
+{% for point in points %}
+destroy all
+alterparam rtime={{ point.rtime }}
+alterparam tfall={{ point.tfall }}
+alterparam load={{ point.load }}
+reset
+option temp={{ temp }}
+tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tmax }}
+write {{ point.raw }} v(in) v(out) i(vin) v(vdd) v(tsense)
+{% endfor %}
+rusage time
+quit
+.endc
+.end

@@ -1,0 +1,246 @@
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+CROSSING_VERSION = "1"
+
+ESTIMATE_FACTOR = 1.25
+WINDOW_PERIODS = 5
+MIN_PERIODS = 3
+AGREEMENT = 5e-5
+
+TEMPERATURE_TOLERANCE = 1e-6
+SUPPLY_TOLERANCE = 1e-6
+
+HALVING_LIMIT = 1e-4
+MIN_STEP = 0.125e-12
+QUALIFICATION_POINTS = ((60.0, 1.80), (120.0, 1.65), (0.0, 1.95))
+
+_STEP_MATCH = 1e-9
+
+
+def crossings(time, values, level: float) -> tuple[np.ndarray, np.ndarray]:
+    """Rising and falling times at which values pass through level."""
+    time = np.asarray(time, dtype=np.float64)
+    values = np.asarray(values, dtype=np.float64)
+    if time.ndim != 1 or values.ndim != 1:
+        raise ValueError("time and values must be one-dimensional")
+    if time.size != values.size:
+        raise ValueError(f"time has {time.size} samples, values has {values.size}")
+    if time.size < 2:
+        raise ValueError(f"need at least two samples, got {time.size}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and math.isfinite(level)):
+        raise ValueError("non-finite time, value or level")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not non-decreasing")
+
+    # side of the level, a sample on the level keeps the side it came from
+    side = np.sign(values - level)
+    nonzero = np.flatnonzero(side)
+    if nonzero.size == 0:
+        return np.empty(0), np.empty(0)
+    side[: nonzero[0]] = side[nonzero[0]]
+    last_set = np.where(side != 0, np.arange(side.size), 0)
+    side = side[np.maximum.accumulate(last_set)]
+
+    # interpolate inside each straddling interval
+    rising = np.flatnonzero((side[:-1] < 0) & (side[1:] > 0))
+    falling = np.flatnonzero((side[:-1] > 0) & (side[1:] < 0))
+    return _interpolate(time, values, level, rising), _interpolate(time, values, level, falling)
+
+
+def _interpolate(time: np.ndarray, values: np.ndarray, level: float, index: np.ndarray) -> np.ndarray:
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window(expected_period: float) -> tuple[float, float]:
+    """Discard time and stop time for a point of the given expected period."""
+    if not (math.isfinite(expected_period) and expected_period > 0):
+        raise ValueError(f"expected period must be positive and finite, got {expected_period!r}")
+    estimate = ESTIMATE_FACTOR * expected_period
+    return estimate, WINDOW_PERIODS * estimate
+
+
+@dataclass(frozen=True)
+class PeriodResult:
+    period: float | None
+    count: int
+    spread: float | None
+    reason: str | None
+    short: bool = False
+
+    @property
+    def accepted(self) -> bool:
+        return self.reason is None
+
+
+def measure_period(rising, t_discard: float) -> PeriodResult:
+    rising = np.asarray(rising, dtype=np.float64)
+    if rising.ndim != 1:
+        raise ValueError("rising crossings must be one-dimensional")
+    if not (np.all(np.isfinite(rising)) and math.isfinite(t_discard)):
+        raise ValueError("non-finite rising crossing or discard time")
+    if np.any(np.diff(rising) <= 0):
+        raise ValueError("rising crossings are not strictly increasing")
+
+    if rising.size == 0:
+        return PeriodResult(period=None, count=0, spread=None, reason="no oscillation")
+
+    kept = rising[rising > t_discard]
+    periods = np.diff(kept)
+    count = int(periods.size)
+    if count < MIN_PERIODS:
+        return PeriodResult(
+            period=None,
+            count=count,
+            spread=None,
+            reason=f"{count} full periods after {t_discard:.6g} s, fewer than {MIN_PERIODS}",
+            short=True,
+        )
+
+    mean = float(np.mean(periods))
+    spread = float((np.max(periods) - np.min(periods)) / mean)
+    if spread > AGREEMENT:
+        return PeriodResult(
+            period=None,
+            count=count,
+            spread=spread,
+            reason=f"period spread {spread:.3g} over {count} periods exceeds {AGREEMENT:g}",
+        )
+    return PeriodResult(period=mean, count=count, spread=spread, reason=None)
+
+
+def ring_period(edges: dict, t_discard: float) -> PeriodResult:
+    """Period of a ring node from its crossing record, one period between rising crossings."""
+    return measure_period(edges["rise"], t_discard)
+
+
+def check_readback(temp_requested: float, vdd_requested: float, temp_read, vdd_read) -> str | None:
+    """Reason why the saved temperature or supply disagrees with the request, or None."""
+    reasons = [
+        _readback_reason("temperature", "C", temp_requested, temp_read, relative=False),
+        _readback_reason("supply", "V", vdd_requested, vdd_read, relative=True),
+    ]
+    reasons = [reason for reason in reasons if reason is not None]
+    return "; ".join(reasons) if reasons else None
+
+
+def _readback_reason(label: str, unit: str, requested: float, read, relative: bool) -> str | None:
+    try:
+        requested = float(requested)
+        read = np.asarray(read, dtype=np.float64).ravel()
+    except (TypeError, ValueError):
+        return f"{label} readback is not numeric"
+    if read.size == 0:
+        return f"{label} readback is empty"
+    if not math.isfinite(requested):
+        return f"requested {label} {requested} is not finite"
+    if not np.all(np.isfinite(read)):
+        return f"{label} readback holds non-finite values"
+
+    if relative:
+        if requested == 0:
+            return f"requested {label} is zero, a relative readback check cannot run"
+        error = np.abs(read - requested) / abs(requested)
+        tolerance_text = f"{SUPPLY_TOLERANCE:g} relative"
+        tolerance = SUPPLY_TOLERANCE
+    else:
+        error = np.abs(read - requested)
+        tolerance_text = f"{TEMPERATURE_TOLERANCE:g} {unit}"
+        tolerance = TEMPERATURE_TOLERANCE
+
+    worst = int(np.argmax(error))
+    if error[worst] > tolerance:
+        return (
+            f"{label} readback {read[worst]:.9g} {unit} differs from requested "
+            f"{requested:.9g} {unit} by more than {tolerance_text}"
+        )
+    return None
+
+
+def _validate_steps(periods: dict[float, list[float | None]]) -> None:
+    if not periods:
+        raise ValueError("no step has been simulated")
+    for step, values in periods.items():
+        if not (isinstance(step, (int, float)) and math.isfinite(step) and step > 0):
+            raise ValueError(f"step {step!r} is not a positive finite number")
+        if len(values) != len(QUALIFICATION_POINTS):
+            raise ValueError(
+                f"step {step:g} s has {len(values)} periods, "
+                f"{len(QUALIFICATION_POINTS)} expected"
+            )
+        for value in values:
+            if value is None:
+                continue
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"step {step:g} s has period {value!r}, not a positive finite number")
+
+
+def _present(periods: dict[float, list[float | None]], step: float) -> float | None:
+    for key in periods:
+        if abs(key - step) <= _STEP_MATCH * step:
+            return key
+    return None
+
+
+def _point_name(index: int) -> str:
+    temperature, supply = QUALIFICATION_POINTS[index]
+    return f"{temperature:g} C {supply:.2f} V"
+
+
+def _compare(coarse: list[float | None], fine: list[float | None]) -> tuple[float | None, str | None]:
+    """Worst relative change between two steps, or why the pair fails."""
+    worst = 0.0
+    for index, (p_coarse, p_fine) in enumerate(zip(coarse, fine)):
+        if p_coarse is None or p_fine is None:
+            return None, f"no period at {_point_name(index)}"
+        change = abs(p_coarse - p_fine) / p_fine
+        if change >= HALVING_LIMIT:
+            return change, f"change {change:.2e} at {_point_name(index)}"
+        worst = max(worst, change)
+    return worst, None
+
+
+def qualify_step(periods: dict[float, list[float | None]]) -> tuple[float | None, str]:
+    _validate_steps(periods)
+
+    failures = []
+    for step in sorted(periods, reverse=True):
+        half = _present(periods, step / 2)
+        if half is None:
+            continue
+        change, failure = _compare(periods[step], periods[half])
+        if failure is None:
+            return step, (
+                f"step {step:g} s qualified: periods change by at most {change:.2e} "
+                f"against {half:g} s at all {len(QUALIFICATION_POINTS)} points "
+                f"(limit {HALVING_LIMIT:g})"
+            )
+        failures.append(f"{step:g} s against {half:g} s: {failure}")
+
+    if not failures:
+        steps = ", ".join(f"{step:g}" for step in sorted(periods, reverse=True))
+        return None, f"no step has its half present (steps {steps} s)"
+    return None, "no step qualified; " + "; ".join(failures)
+
+
+def next_step_to_run(periods: dict[float, list[float | None]]) -> float | None:
+    """Next halved step to simulate, or None when the set decides or MIN_STEP is reached."""
+    step, _ = qualify_step(periods)
+    if step is not None:
+        return None
+
+    step = max(periods)
+    while True:
+        half = step / 2
+        if half < MIN_STEP * (1 - _STEP_MATCH):
+            return None
+        present = _present(periods, half)
+        if present is None:
+            return half
+        step = present

@@ -1,0 +1,268 @@
+import concurrent.futures
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import frequency, kit
+from .raw import RawFileError, read_raw
+
+
+class JobFailed(RuntimeError):
+    """A run that did not end by itself, or whose inputs or outputs were unusable; never cached."""
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    extract: dict
+    info: dict = field(default_factory=dict)
+
+
+_include = re.compile(r"^[ \t]*\.(lib|include|inc)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)(?:[ \t]+(\S+))?", re.I | re.M)
+
+
+def _unquote(text: str) -> str:
+    return text.strip("\"'")
+
+
+def _section_text(path: Path, section: str) -> str:
+    lines = path.read_text(errors="replace").splitlines()
+    inside, kept = False, []
+    for line in lines:
+        words = line.split()
+        if not inside and len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == section.lower():
+            inside = True
+            continue
+        if inside and words and words[0].lower() == ".endl":
+            return "\n".join(kept)
+        if inside:
+            kept.append(line)
+    raise JobFailed(f"section {section} not found in {path}")
+
+
+def included_files(text: str, base: Path, seen: dict | None = None) -> dict[str, Path]:
+    """Every file a deck reads, followed through .lib sections and .include."""
+    seen = {} if seen is None else seen
+    for match in _include.finditer(text):
+        kind, target, section = match.group(1).lower(), _unquote(match.group(2)), match.group(3)
+        if kind == "lib" and section is None:
+            continue
+        path = Path(target)
+        if not path.is_absolute():
+            path = base / path
+        if not path.is_file():
+            raise JobFailed(f"missing input: {path}")
+        label = f"{path.resolve()}" + (f" {section}" if kind == "lib" else "")
+        if label in seen:
+            continue
+        seen[label] = path.resolve()
+        child = _section_text(path, section) if kind == "lib" else path.read_text(errors="replace")
+        included_files(child, path.parent, seen)
+    return seen
+
+
+_digests: dict[tuple, str] = {}
+
+
+def file_digest(path: Path) -> str:
+    status = path.stat()
+    token = (str(path), status.st_mtime_ns, status.st_size)
+    if token not in _digests:
+        _digests[token] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _digests[token]
+
+
+def _normalise(text: str) -> str:
+    for value, token in ((str(kit.project_root()), "$ROOT"), (os.environ.get("PDK_ROOT", ""), "$PDK_ROOT")):
+        if value:
+            text = text.replace(value, token)
+    return text
+
+
+def job_key(job: Job) -> str:
+    files = included_files(job.deck, kit.project_root())
+    record = {
+        "deck": _normalise(job.deck),
+        "extract": job.extract,
+        "files": {_normalise(label): file_digest(path) for label, path in sorted(files.items())},
+        "ngspice": kit.ngspice_version(),
+        "crossing": frequency.CROSSING_VERSION,
+    }
+    return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
+
+
+def cache_dir() -> Path:
+    return kit.project_root() / "build" / "cache"
+
+
+def cache_path(key: str) -> Path:
+    return cache_dir() / key[:2] / f"{key}.json"
+
+
+def read_cache(key: str) -> dict | None:
+    path = cache_path(key)
+    if not path.is_file():
+        return None
+    try:
+        entry = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        path.unlink()
+        return None
+    if not isinstance(entry, dict) or entry.get("key") != key or "files" not in entry:
+        path.unlink()
+        return None
+    return entry
+
+
+def write_cache(entry: dict) -> None:
+    path = cache_path(entry["key"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(f".tmp{os.getpid()}")
+    partial.write_text(json.dumps(entry))
+    os.replace(partial, path)
+
+
+def _error_lines(text: str) -> str | None:
+    lines = [line.strip() for line in text.splitlines() if re.search(r"\berror\b|fatal|aborted|too small", line, re.I)]
+    return "\n".join(lines)[-2000:] or None
+
+
+def _extract_file(path: Path, spec: dict) -> dict:
+    plots = read_raw(path)
+    if len(plots) != 1:
+        raise RawFileError(f"{path}: expected one plot, found {len(plots)}")
+    plot = plots[0]
+    result: dict = {"points": len(plot.data["time"]) if "time" in plot.data else 1}
+    time_axis = plot.data.get("time")
+    if "stop" in spec and (time_axis is None or time_axis[-1] < spec["stop"] * (1 - 1e-9)):
+        reached = "nothing" if time_axis is None else f"{time_axis[-1]:.4g} s"
+        return {"missing": f"transient stopped at {reached} of {spec['stop']:.4g} s"}
+
+    for vector, level in spec.get("crossings", []):
+        rising, falling = frequency.crossings(time_axis, plot.vector(vector), level)
+        result.setdefault("crossings", {})[f"{vector}@{level:.9g}"] = {"rise": rising.tolist(), "fall": falling.tolist()}
+
+    if "readback" in spec:
+        result["readback"] = {}
+        for label, vector in spec["readback"].items():
+            values = plot.vector(vector)
+            result["readback"][label] = [float(values.min()), float(values.max())]
+
+    for vector, start, stop in spec.get("integrals", []):
+        values = plot.vector(vector)
+        mask = (time_axis >= start) & (time_axis <= stop)
+        grid = np.concatenate(([start], time_axis[mask], [stop]))
+        samples = np.interp(grid, time_axis, values)
+        result.setdefault("integrals", {})[f"{vector}@{start:.9g}:{stop:.9g}"] = float(np.trapezoid(samples, grid))
+
+    for vector in spec.get("values", []):
+        result.setdefault("values", {})[vector] = float(plot.vector(vector)[-1])
+    return result
+
+
+def run_job(job: Job, runs: Path) -> dict:
+    folder = runs / job.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(job.deck)
+
+    started = time.monotonic()
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - started
+    if done.returncode < 0:
+        raise JobFailed(f"{job.name}: ngspice ended by signal {-done.returncode}")
+    output = (folder / "ngspice.log").read_text(errors="replace")
+
+    entry = {"returncode": done.returncode, "error": _error_lines(output), "files": {}, "seconds": round(seconds, 3),
+             "ngspice": kit.ngspice_version().strip().splitlines()[1].strip("* ")}
+    usage = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", output)
+    if usage:
+        entry["analysis_seconds"] = float(usage.group(1))
+    for name, spec in job.extract.items():
+        path = folder / name
+        if not path.is_file():
+            entry["files"][name] = {"missing": f"ngspice wrote no {name}"}
+            continue
+        try:
+            entry["files"][name] = _extract_file(path, spec)
+        except RawFileError as error:
+            raise JobFailed(f"{job.name}: unusable raw file: {error}") from error
+        except ValueError as error:
+            entry["files"][name] = {"missing": f"{name}: {error}"}
+    return entry
+
+
+def _worker(job: Job, runs: str, key: str) -> dict:
+    os.environ["OMP_NUM_THREADS"] = "1"
+    entry = run_job(job, Path(runs))
+    entry["key"] = key
+    return entry
+
+
+class Pool:
+    def __init__(self, workers: int | None = None, use_cache: bool = True, runs: Path | None = None,
+                 quiet: bool = False):
+        self.workers = workers or os.cpu_count() or 1
+        self.use_cache = use_cache
+        self.runs = runs or kit.project_root() / "build" / "runs"
+        self.quiet = quiet
+
+    def run(self, jobs: list[Job]) -> dict[str, dict]:
+        """Entries by job name; a failed job gives {"failed": reason} and is not cached."""
+        names = [job.name for job in jobs]
+        if len(set(names)) != len(names):
+            raise ValueError("job names must be unique: each job has its own run folder")
+        results: dict[str, dict] = {}
+        pending = []
+        for job in jobs:
+            try:
+                key = job_key(job)
+            except (JobFailed, kit.KitError, OSError) as error:
+                results[job.name] = {"failed": str(error)}
+                continue
+            entry = read_cache(key) if self.use_cache else None
+            if entry is not None:
+                results[job.name] = entry
+            else:
+                pending.append((job, key))
+
+        total, finished = len(pending), 0
+        if total:
+            self._progress(f"running {total} deck(s) on {min(self.workers, total)} worker(s), "
+                           f"{len(jobs) - total} from cache")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, max(total, 1))) as executor:
+            futures = {executor.submit(_worker, job, str(self.runs), key): job for job, key in pending}
+            for future in concurrent.futures.as_completed(futures):
+                job = futures[future]
+                finished += 1
+                try:
+                    entry = future.result()
+                except Exception as error:
+                    results[job.name] = {"failed": f"{type(error).__name__}: {error}"}
+                    self._progress(f"[{finished}/{total}] {job.name} failed: {error}")
+                    continue
+                if self.use_cache:
+                    try:
+                        write_cache(entry)
+                    except OSError as error:
+                        results[job.name] = {"failed": f"cache write failed: {error}"}
+                        continue
+                results[job.name] = entry
+                self._progress(f"[{finished}/{total}] {job.name} {entry['seconds']:.1f} s")
+        return results
+
+    def _progress(self, text: str) -> None:
+        if not self.quiet:
+            print(text, file=sys.stderr, flush=True)

@@ -1,0 +1,341 @@
+import math
+
+import numpy as np
+import pytest
+
+from crossring_tvfit.frequency import (
+    AGREEMENT,
+    HALVING_LIMIT,
+    MIN_PERIODS,
+    MIN_STEP,
+    check_readback,
+    crossings,
+    measure_period,
+    next_step_to_run,
+    qualify_step,
+    window,
+)
+
+PERIOD = 789e-12
+
+
+def _trapezoid(time, period, edge):
+    phase = np.mod(time, period) / period
+    rise = edge / period
+    return np.interp(phase, [0.0, rise, 0.5, 0.5 + rise, 1.0], [0.0, 1.8, 1.8, 0.0, 0.0])
+
+
+def _rising_from_periods(periods, start=1e-9):
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+# crossings
+
+
+@pytest.mark.parametrize("shape", ["sine", "trapezoid"])
+def test_period_of_known_50_percent_duty_waveform(shape):
+    t_discard, t_stop = window(PERIOD)
+    time = np.arange(0.0, t_stop, 0.7e-12)
+    if shape == "sine":
+        values = 0.9 + 0.9 * np.sin(2 * np.pi * time / PERIOD)
+    else:
+        values = _trapezoid(time, PERIOD, 40e-12)
+
+    rising, falling = crossings(time, values, 0.9)
+    result = measure_period(rising, t_discard)
+
+    assert result.period is not None
+    assert result.period == pytest.approx(PERIOD, rel=1e-6)
+    assert result.accepted
+    assert result.count >= MIN_PERIODS
+    assert abs(len(rising) - len(falling)) <= 1
+
+
+def test_crossing_interpolation_worked_example():
+    rising, falling = crossings([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 4.0, 0.0], 1.0)
+
+    # 0 + (1 - 0) / (2 - 0) and 2 + (1 - 4) / (0 - 4)
+    assert rising.tolist() == [0.5]
+    assert falling.tolist() == [2.75]
+
+
+def test_sample_exactly_on_level_gives_one_crossing():
+    rising, falling = crossings([0, 1, 2, 3, 4], [0.0, 1.0, 2.0, 1.0, 0.0], 1.0)
+    assert rising.tolist() == [1.0]
+    assert falling.tolist() == [3.0]
+
+
+@pytest.mark.parametrize("values", [[0.0, 1.0, 0.0], [2.0, 1.0, 2.0], [1.0, 1.0, 1.0]])
+def test_touching_the_level_is_no_crossing(values):
+    rising, falling = crossings([0, 1, 2], values, 1.0)
+    assert rising.size == 0
+    assert falling.size == 0
+
+
+def test_plateau_on_level_gives_one_crossing():
+    rising, falling = crossings([0, 1, 2, 3], [0.0, 1.0, 1.0, 2.0], 1.0)
+    assert rising.tolist() == [2.0]
+    assert falling.size == 0
+
+
+def test_rising_and_falling_edges_not_swapped():
+    time = [0.0, 0.8, 1.0, 1.8, 2.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+
+    rising, falling = crossings(time, values, 0.25)
+
+    # slow rise over 0.8, fast fall over 0.2
+    np.testing.assert_allclose(rising, [0.2, 1.2], rtol=1e-12)
+    np.testing.assert_allclose(falling, [0.95, 1.95], rtol=1e-12)
+
+
+@pytest.mark.parametrize(
+    "time, values, level",
+    [
+        ([0.0, 1.0, 2.0], [0.0, 1.0], 0.5),
+        ([0.0], [0.0], 0.5),
+        ([], [], 0.5),
+        ([0.0, 1.0], [0.0, math.nan], 0.5),
+        ([0.0, math.inf], [0.0, 1.0], 0.5),
+        ([0.0, 1.0], [0.0, 1.0], math.nan),
+        ([1.0, 0.0], [0.0, 1.0], 0.5),
+    ],
+)
+def test_crossings_rejects_bad_input(time, values, level):
+    with pytest.raises(ValueError):
+        crossings(time, values, level)
+
+
+# window
+
+
+def test_window_covers_five_estimated_periods():
+    t_discard, t_stop = window(800e-12)
+    assert t_discard == pytest.approx(1e-9, rel=1e-12)
+    assert t_stop == pytest.approx(5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("expected", [0.0, -1e-9, math.nan, math.inf])
+def test_window_rejects_bad_period(expected):
+    with pytest.raises(ValueError):
+        window(expected)
+
+
+# period measurement
+
+
+def _spread_periods(spread, long_first):
+    mean = 1e-9
+    periods = [mean * (1 - spread / 2), mean, mean * (1 + spread / 2)]
+    return periods[::-1] if long_first else periods
+
+
+@pytest.mark.parametrize("long_first", [False, True])
+def test_spread_just_inside_agreement_is_accepted(long_first):
+    result = measure_period(_rising_from_periods(_spread_periods(4.9e-5, long_first)), 0.5e-9)
+    assert result.accepted
+    assert result.spread == pytest.approx(4.9e-5, rel=1e-6)
+    assert result.period == pytest.approx(1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("long_first", [False, True])
+def test_spread_just_past_agreement_is_rejected(long_first):
+    result = measure_period(_rising_from_periods(_spread_periods(5.1e-5, long_first)), 0.5e-9)
+    assert not result.accepted
+    assert result.period is None
+    assert result.spread == pytest.approx(5.1e-5, rel=1e-6)
+    assert "5.1e-05" in result.reason
+    assert not result.short
+    assert AGREEMENT == 5e-5
+
+
+def test_three_full_periods_are_accepted():
+    result = measure_period(_rising_from_periods([1e-9] * 3), 0.5e-9)
+    assert result.accepted
+    assert result.count == 3
+    assert result.period == pytest.approx(1e-9, rel=1e-12)
+
+
+def test_two_full_periods_are_short():
+    result = measure_period(_rising_from_periods([1e-9] * 2), 0.5e-9)
+    assert not result.accepted
+    assert result.short
+    assert result.count == 2
+    assert result.period is None
+    assert "2 full periods" in result.reason
+
+
+def test_crossing_at_discard_time_is_discarded():
+    rising = _rising_from_periods([1e-9] * 3)
+    result = measure_period(rising, rising[0])
+    assert result.short
+    assert result.count == 2
+
+
+def test_early_periods_before_discard_are_ignored():
+    rising = np.concatenate([[0.1e-9, 0.5e-9], _rising_from_periods([1e-9] * 3)])
+    result = measure_period(rising, 0.7e-9)
+    assert result.accepted
+    assert result.period == pytest.approx(1e-9, rel=1e-12)
+
+
+def test_no_rising_crossing_is_no_oscillation():
+    result = measure_period([], 1e-9)
+    assert result.reason == "no oscillation"
+    assert result.period is None
+    assert not result.short
+
+
+@pytest.mark.parametrize(
+    "rising, t_discard",
+    [([1e-9, math.nan, 3e-9], 0.0), ([1e-9, 2e-9], math.inf), ([2e-9, 1e-9, 3e-9], 0.0), ([1e-9, 1e-9], 0.0)],
+)
+def test_measure_period_rejects_garbled_crossings(rising, t_discard):
+    with pytest.raises(ValueError):
+        measure_period(rising, t_discard)
+
+
+# readback
+
+
+def test_readback_agrees():
+    assert check_readback(60.0, 1.8, np.full(5, 60.0 + 0.5e-6), np.full(5, 1.8 * (1 + 0.5e-6))) is None
+
+
+@pytest.mark.parametrize("offset", [2e-6, -2e-6])
+def test_temperature_off_by_two_micro_is_rejected(offset):
+    reason = check_readback(60.0, 1.8, np.full(4, 60.0 + offset), np.full(4, 1.8))
+    assert reason is not None
+    assert "temperature" in reason
+    assert "supply" not in reason
+
+
+@pytest.mark.parametrize("relative", [2e-6, -2e-6])
+def test_supply_off_by_two_micro_relative_is_rejected(relative):
+    reason = check_readback(60.0, 1.8, np.full(4, 60.0), np.full(4, 1.8 * (1 + relative)))
+    assert reason is not None
+    assert "supply" in reason
+    assert "temperature" not in reason
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_readback_checks_every_sample(position):
+    temperature = np.full(6, 120.0)
+    temperature[position] += 2e-6
+    assert check_readback(120.0, 1.65, temperature, np.full(6, 1.65)) is not None
+
+
+@pytest.mark.parametrize(
+    "temp_read, vdd_read",
+    [([], [1.8]), ([60.0], []), ([math.nan], [1.8]), ([60.0], [math.inf]), (None, [1.8])],
+)
+def test_readback_bad_input_is_a_reason(temp_read, vdd_read):
+    assert check_readback(60.0, 1.8, temp_read, vdd_read) is not None
+
+
+def test_readback_zero_supply_request_is_a_reason():
+    assert check_readback(60.0, 0.0, [60.0], [0.0]) is not None
+
+
+# step qualification
+
+
+def _pair(change, point=0, sign=1.0):
+    fine = [1.0e-9, 1.1e-9, 0.9e-9]
+    coarse = list(fine)
+    coarse[point] = fine[point] * (1 + sign * change)
+    return coarse, fine
+
+
+@pytest.mark.parametrize("point", [0, 1, 2])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_halving_change_just_inside_limit_qualifies(point, sign):
+    coarse, fine = _pair(0.99e-4, point, sign)
+    step, text = qualify_step({1e-12: coarse, 0.5e-12: fine})
+    assert step == 1e-12
+    assert "1e-12" in text
+
+
+@pytest.mark.parametrize("point", [0, 1, 2])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_halving_change_just_past_limit_fails(point, sign):
+    coarse, fine = _pair(1.01e-4, point, sign)
+    step, reason = qualify_step({1e-12: coarse, 0.5e-12: fine})
+    assert step is None
+    assert "1.01e-04" in reason
+    assert HALVING_LIMIT == 1e-4
+
+
+def _chain(passes):
+    """Periods for steps 1, 0.5, 0.25 ps; passes[i] says whether pair i meets the limit."""
+    base = [1.0e-9, 1.1e-9, 0.9e-9]
+    steps = [1e-12, 0.5e-12, 0.25e-12]
+    periods = {steps[-1]: list(base)}
+    for index in (1, 0):
+        change = 0.5e-4 if passes[index] else 3e-4
+        periods[steps[index]] = [p * (1 + change) for p in periods[steps[index + 1]]]
+    return periods
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize(
+    "passes, expected",
+    [((True, True), 1e-12), ((False, True), 0.5e-12), ((True, False), 1e-12), ((False, False), None)],
+)
+def test_largest_passing_step_is_picked(passes, expected, reverse):
+    periods = _chain(passes)
+    if reverse:
+        periods = dict(reversed(list(periods.items())))
+    step, _ = qualify_step(periods)
+    assert step == expected
+
+
+def test_failed_point_disqualifies_pair():
+    periods = _chain((True, True))
+    periods[0.5e-12] = [periods[0.5e-12][0], None, periods[0.5e-12][2]]
+    step, reason = qualify_step(periods)
+    assert step is None
+    assert "no period at 120 C 1.65 V" in reason
+
+
+def test_step_without_half_cannot_qualify():
+    step, reason = qualify_step({1e-12: [1e-9, 1e-9, 1e-9], 0.25e-12: [1e-9, 1e-9, 1e-9]})
+    assert step is None
+    assert "half" in reason
+
+
+@pytest.mark.parametrize(
+    "periods",
+    [
+        {},
+        {1e-12: [1e-9, 1e-9]},
+        {-1e-12: [1e-9] * 3},
+        {1e-12: [1e-9, math.nan, 1e-9]},
+        {1e-12: [1e-9, -1e-9, 1e-9]},
+    ],
+)
+def test_qualify_rejects_garbled_input(periods):
+    with pytest.raises(ValueError):
+        qualify_step(periods)
+
+
+def test_next_step_walks_down_by_halves():
+    assert next_step_to_run({1e-12: [1e-9] * 3}) == 0.5e-12
+    assert next_step_to_run({1e-12: [1e-9] * 3, 0.25e-12: [1e-9] * 3}) == 0.5e-12
+    assert next_step_to_run(_chain((False, False))) == 0.125e-12
+
+
+def test_next_step_stops_when_decided():
+    assert next_step_to_run(_chain((False, True))) is None
+
+
+def test_next_step_stops_at_min_step():
+    steps = [1e-12, 0.5e-12, 0.25e-12, MIN_STEP]
+    periods = {step: [1e-9 * (1 + 3e-4 * k)] * 3 for k, step in enumerate(steps)}
+    assert qualify_step(periods)[0] is None
+    assert next_step_to_run(periods) is None
+
+
+def test_next_step_rejects_empty_set():
+    with pytest.raises(ValueError):
+        next_step_to_run({})

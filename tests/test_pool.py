@@ -1,0 +1,346 @@
+import json
+import os
+import re
+import shutil
+
+import pytest
+
+from crossring_tvfit import frequency, kit, pool
+from crossring_tvfit.pool import Job, JobFailed, Pool
+
+RAMP_DECK = """\
+pwl ramp
+v1 a 0 pwl(0 0 1n 0 2n 1 3n 1)
+r1 a 0 1k
+.control
+tran 10p 3n
+write out.raw v(a)
+quit
+.endc
+.end
+"""
+
+REJECTED_DECK = """\
+rejected model
+v1 a 0 pwl(0 0 1n 0 2n 1 3n 1)
+m1 a a 0 0 nosuchmodel w=1u l=1u
+.control
+tran 10p 3n
+write out.raw v(a)
+quit
+.endc
+.end
+"""
+
+# ngspice itself cuts its raw file short through the shell command
+TRUNCATED_DECK = """\
+truncated raw
+v1 a 0 pwl(0 0 1n 0 2n 1 3n 1)
+r1 a 0 1k
+.control
+tran 10p 3n
+write out.raw v(a)
+shell truncate -s 400 out.raw
+quit
+.endc
+.end
+"""
+
+RAMP_EXTRACT = {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    root.mkdir()
+    monkeypatch.setenv("TVFIT_ROOT", str(root))
+    return root
+
+
+def ramp_job(name="ramp", deck=RAMP_DECK, extract=RAMP_EXTRACT):
+    return Job(name, deck, extract)
+
+
+def run_pool(jobs, use_cache=True):
+    return Pool(workers=1, use_cache=use_cache, quiet=True).run(jobs)
+
+
+def cache_files(project):
+    return sorted((project / "build" / "cache").rglob("*.json"))
+
+
+def rise(entry):
+    return entry["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"]
+
+
+# run and cache
+
+def test_ramp_crossing_and_second_run_from_cache(project):
+    job = ramp_job()
+    first = run_pool([job])["ramp"]
+
+    assert first["returncode"] == 0
+    assert rise(first) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert first["files"]["out.raw"]["crossings"]["v(a)@0.5"]["fall"] == []
+    assert pool.cache_path(pool.job_key(job)).is_file()
+
+    folder = project / "build" / "runs" / "ramp"
+    shutil.rmtree(folder)
+    second = run_pool([job])["ramp"]
+
+    assert second == first
+    assert not folder.exists()
+
+
+def test_run_job_directly(project, tmp_path):
+    entry = pool.run_job(ramp_job(), tmp_path / "runs")
+
+    assert rise(entry) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert (tmp_path / "runs" / "ramp" / "out.raw").is_file()
+    assert "key" not in entry
+
+
+# key
+
+@pytest.fixture
+def inputs(tmp_path):
+    folder = tmp_path / "inputs"
+    (folder / "deeper").mkdir(parents=True)
+    (folder / "sub.sp").write_text('r2 a b 1k\n.include "deeper/leaf.sp"\nc2 b 0 1f\n')
+    (folder / "deeper" / "leaf.sp").write_text("r3 b 0 1k\n")
+    (folder / "models.lib").write_text(
+        ".lib one\n.include \"one.sp\"\n.param p_one=1\n.endl one\n\n"
+        ".lib two\n.include \"two.sp\"\n.param p_two=2\n.endl two\n"
+    )
+    (folder / "one.sp").write_text(".param q_one=1\n")
+    (folder / "two.sp").write_text(".param q_two=2\n")
+    return folder
+
+
+def included_deck(inputs):
+    return (f'include check\n.lib "{inputs / "models.lib"}" one\nv1 a 0 1\n'
+            f'.include "{inputs / "sub.sp"}"\nr1 a 0 1k\n.end\n')
+
+
+def test_included_files_follow_include_and_named_section(project, inputs):
+    files = pool.included_files(included_deck(inputs), project)
+
+    assert set(files.values()) == {
+        (inputs / "models.lib").resolve(),
+        (inputs / "one.sp").resolve(),
+        (inputs / "sub.sp").resolve(),
+        (inputs / "deeper" / "leaf.sp").resolve(),
+    }
+
+
+@pytest.mark.parametrize("path, text", [
+    ("sub.sp", 'r2 a b 22k\n.include "deeper/leaf.sp"\nc2 b 0 1f\n'),
+    ("deeper/leaf.sp", "r3 b 0 22k\n"),
+    ("one.sp", ".param q_one=11\n"),
+])
+def test_key_follows_included_content(project, inputs, path, text):
+    job = Job("keyed", included_deck(inputs), RAMP_EXTRACT)
+    before = pool.job_key(job)
+
+    (inputs / path).write_text(text)
+
+    assert pool.job_key(job) != before
+
+
+def test_key_follows_deck_spec_and_crossing_version(project, inputs, monkeypatch):
+    job = Job("keyed", included_deck(inputs), RAMP_EXTRACT)
+    before = pool.job_key(job)
+
+    assert pool.job_key(Job("keyed", job.deck.replace("r1 a 0 1k", "r1 a 0 2k"), job.extract)) != before
+    assert pool.job_key(Job("keyed", job.deck, {"out.raw": {"crossings": [["v(a)", 0.6]], "stop": 3e-9}})) != before
+    assert pool.job_key(Job("renamed", job.deck, job.extract)) == before
+
+    monkeypatch.setattr(frequency, "CROSSING_VERSION", frequency.CROSSING_VERSION + "-next")
+    assert pool.job_key(job) != before
+
+
+def test_key_ignores_files_of_other_sections(project, inputs):
+    job = Job("keyed", included_deck(inputs), RAMP_EXTRACT)
+    before = pool.job_key(job)
+
+    (inputs / "two.sp").write_text(".param q_two=22\n")
+    assert pool.job_key(job) == before
+
+    # the .lib file itself is hashed whole, so an edit in another section still changes the key
+    library = inputs / "models.lib"
+    library.write_text(library.read_text().replace("p_two=2", "p_two=22"))
+    assert pool.job_key(job) != before
+
+
+def test_key_follows_second_of_adjacent_includes(project, tmp_path):
+    (tmp_path / "first.sp").write_text("r2 a 0 1k\n")
+    (tmp_path / "second.sp").write_text("r3 a 0 1k\n")
+    deck = f'adjacent\n.include "{tmp_path / "first.sp"}"\n.include "{tmp_path / "second.sp"}"\n.end\n'
+    job = Job("adjacent", deck, RAMP_EXTRACT)
+    before = pool.job_key(job)
+
+    (tmp_path / "second.sp").write_text("r3 a 0 22k\n")
+
+    assert pool.job_key(job) != before
+
+
+# failures are not cached
+
+def test_signal_is_not_cached_and_runs_again(project, tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "_version", kit.ngspice_version())
+    real_path = os.environ["PATH"]
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text("#!/bin/sh\nkill -9 $$\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{real_path}")
+    job = ramp_job()
+
+    with pytest.raises(JobFailed, match="signal 9"):
+        pool.run_job(job, tmp_path / "runs")
+    failed = run_pool([job])["ramp"]
+    assert set(failed) == {"failed"}
+    assert "signal 9" in failed["failed"]
+    assert cache_files(project) == []
+
+    monkeypatch.setenv("PATH", real_path)
+    entry = run_pool([job])["ramp"]
+    assert rise(entry) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert cache_files(project) == [pool.cache_path(pool.job_key(job))]
+
+
+def test_missing_include_fails_and_names_file(project, tmp_path):
+    absent = tmp_path / "absent.sp"
+    deck = RAMP_DECK.replace("r1 a 0 1k\n", f'r1 a 0 1k\n.include "{absent}"\n')
+
+    result = run_pool([ramp_job(deck=deck)])["ramp"]
+
+    assert set(result) == {"failed"}
+    assert str(absent) in result["failed"]
+    assert not (project / "build" / "runs" / "ramp").exists()
+    assert cache_files(project) == []
+
+
+def test_rejected_deck_caches_ngspice_error(project):
+    job = ramp_job(name="rejected", deck=REJECTED_DECK)
+
+    entry = run_pool([job])["rejected"]
+
+    assert entry["returncode"] != 0
+    assert "Error on line 3" in entry["error"]
+    assert entry["files"] == {"out.raw": {"missing": "ngspice wrote no out.raw"}}
+    assert pool.read_cache(pool.job_key(job)) == entry
+
+
+def test_truncated_raw_fails_and_is_not_cached(project, tmp_path):
+    job = ramp_job(name="truncated", deck=TRUNCATED_DECK)
+
+    with pytest.raises(JobFailed, match="unusable raw file"):
+        pool.run_job(job, tmp_path / "runs")
+    result = run_pool([job])["truncated"]
+
+    assert set(result) == {"failed"}
+    assert "truncated" in result["failed"]
+    assert cache_files(project) == []
+
+
+def test_cache_write_error_fails_and_is_not_cached(project):
+    (project / "build").mkdir()
+    (project / "build" / "cache").write_text("not a folder\n")
+
+    result = run_pool([ramp_job()])["ramp"]
+
+    assert set(result) == {"failed"}
+    assert result["failed"].startswith("cache write failed")
+
+
+# corrupted entries
+
+def wrong_key(entry):
+    planted = json.loads(json.dumps(entry))
+    planted["key"] = "0" * 64
+    planted["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"] = [9e-9]
+    return json.dumps(planted).encode()
+
+
+@pytest.mark.parametrize("corrupt", [lambda entry: b"\xff\xfe{garbage", wrong_key], ids=["garbage", "wrong-key"])
+def test_corrupted_entry_runs_again_and_is_rewritten(project, corrupt):
+    job = ramp_job()
+    entry = run_pool([job])["ramp"]
+    path = pool.cache_path(entry["key"])
+    path.write_bytes(corrupt(entry))
+    folder = project / "build" / "runs" / "ramp"
+    shutil.rmtree(folder)
+
+    again = run_pool([job])["ramp"]
+
+    assert (folder / "out.raw").is_file()
+    assert rise(again) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert json.loads(path.read_text())["key"] == entry["key"]
+    assert pool.read_cache(entry["key"]) == again
+
+
+# cache off
+
+def test_no_cache_runs_ngspice_and_writes_nothing(project):
+    job = ramp_job()
+    entry = run_pool([job])["ramp"]
+    path = pool.cache_path(entry["key"])
+    planted = json.loads(path.read_text())
+    planted["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"] = [9e-9]
+    path.write_text(json.dumps(planted))
+    shutil.rmtree(project / "build" / "runs")
+
+    fresh = run_pool([job], use_cache=False)["ramp"]
+
+    assert (project / "build" / "runs" / "ramp" / "out.raw").is_file()
+    assert rise(fresh) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert json.loads(path.read_text()) == planted
+
+
+def test_no_cache_on_empty_project_writes_no_entry(project):
+    entry = run_pool([ramp_job()], use_cache=False)["ramp"]
+
+    assert rise(entry) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert not (project / "build" / "cache").exists()
+
+
+def test_duplicate_names_are_refused(project):
+    with pytest.raises(ValueError, match="unique"):
+        run_pool([ramp_job(), ramp_job(deck=RAMP_DECK.replace("1k", "2k"))])
+
+    assert not (project / "build").exists()
+
+
+# sky130 models
+
+def tt_section_includes(models):
+    text = models.read_text()
+    section = text[text.index("\n.lib tt\n"):text.index("\n.endl tt")]
+    return {(models.parent / name).resolve() for name in re.findall(r"^\.include\s+(\S+)", section, re.M)}
+
+
+@pytest.fixture
+def models():
+    try:
+        return kit.models_lib()
+    except kit.KitError as error:
+        pytest.skip(str(error))
+
+
+def test_models_tt_section_keeps_to_tt(project, models):
+    files = pool.included_files(f'.lib "{models}" tt\n', project)
+
+    assert f"{models.resolve()} tt" in files
+    assert f"{models.resolve()} ff" not in files
+    paths = [str(path) for path in files.values()]
+    assert any(path.endswith("combined/corners/tt.spice") for path in paths)
+    assert any(path.endswith("continuous/parameters_fet_tt.spice") for path in paths)
+    assert not [path for path in paths if re.search(r"(/|_)ff(/|\.|_)", path)]
+
+
+def test_models_tt_section_lists_every_include(project, models):
+    files = set(pool.included_files(f'.lib "{models}" tt\n', project).values())
+
+    assert tt_section_includes(models) <= files
