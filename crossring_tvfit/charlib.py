@@ -260,6 +260,8 @@ class Grid:
 class TableCheck:
     arc: str
     table: str
+    pin: str
+    when: str | None
     worst_seconds: float
     worst_fraction: float
     worst_ratio: float
@@ -271,7 +273,8 @@ class TableCheck:
         return self.worst_ratio <= 1.0
 
 
-def compare(table: Table, stimuli: list[Stimulus], simulated: list[float], arc: str, name: str) -> TableCheck:
+def compare(table: Table, stimuli: list[Stimulus], simulated: list[float], arc: str, name: str, pin: str = "",
+            when: str | None = None) -> TableCheck:
     """Worst error of a table against direct runs, as a share of the bound of 5% or 2 ps."""
     if not stimuli or len(stimuli) != len(simulated):
         raise CharacterisationError(f"{arc} {name}: no unseen points to compare")
@@ -281,9 +284,9 @@ def compare(table: Table, stimuli: list[Stimulus], simulated: list[float], arc: 
             raise CharacterisationError(f"{arc} {name}: unseen point {stimulus} has no simulated value")
         error = abs(bilinear(table, stimulus.slew, stimulus.load) - value)
         bound = max(BOUND_FRACTION * abs(value), BOUND_SECONDS)
-        ratio = error / bound
-        if worst is None or ratio > worst.worst_ratio:
-            worst = TableCheck(arc, name, error, error / abs(value) if value else math.inf, ratio,
+        ratio = error / bound if math.isfinite(error) else math.inf
+        if worst is None or ratio > worst.worst_ratio or not math.isfinite(ratio):
+            worst = TableCheck(arc, name, pin, when, error, error / abs(value) if value else math.inf, ratio,
                                (stimulus.slew, stimulus.load), len(stimuli))
     return worst
 
@@ -345,7 +348,8 @@ def characterise_corner(pool: Pool, spec: CellSpec, corner: Corner, grid: Grid, 
         misses = set()
         width = len(grid.loads) - 1
         for name in TABLES:
-            check = compare(tables[name], grid.unseen(), [value[name] for value in unseen], arc.label, name)
+            check = compare(tables[name], grid.unseen(), [value[name] for value in unseen], arc.label, name, arc.pin,
+                            arc.when)
             result.checks.append(check)
             for index, value in enumerate(unseen):
                 stimulus = grid.unseen()[index]

@@ -24,16 +24,18 @@ def command_extract(arguments) -> int:
 
 def command_sweep(arguments) -> int:
     from .rings import parse_candidate
-    from .sweep import Records, qualify, record_rows, study_grids, sweep, write_records
+    from .sweep import (QUALIFICATION_FIELDS, Records, qualification_rows, qualify, record_rows, study_grids, sweep,
+                        write_records, write_table)
 
     path = kit.project_root() / arguments.records
     records = Records(path, enabled=not arguments.no_cache)
     pool = _pool(arguments)
-    rows, failed = [], 0
+    rows, qualified, failed = [], [], 0
     for name in arguments.candidates or SWEEP_CANDIDATES:
         candidate = parse_candidate(name)
         qualification = qualify(pool, records, candidate)
         print(f"{candidate.name}: {qualification.text}")
+        qualified.extend(qualification_rows(candidate, qualification))
         if qualification.step is None:
             print(f"{candidate.name}: no qualified step, sweep not run", file=sys.stderr)
             failed += 1
@@ -48,6 +50,8 @@ def command_sweep(arguments) -> int:
               f"{len(bad)} failed")
     if not arguments.no_cache:
         write_records(path, rows, {row["candidate"] for row in rows})
+        write_table(path.with_name("qualification.csv"), QUALIFICATION_FIELDS, qualified,
+                    {row["candidate"] for row in qualified})
     return 1 if failed else 0
 
 

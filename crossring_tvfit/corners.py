@@ -15,7 +15,7 @@ class Corner:
 
 
 def parse_corner(name: str) -> Corner:
-    match = re.fullmatch(r"(tt|ff|ss|sf|fs)_(n?)(\d{3})C_(\d)v(\d{2})", name)
+    match = re.fullmatch(r"(tt|ff|ss|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})", name)
     if not match:
         raise ValueError(f"corner name {name!r} is not PROCESS_TTTC_XvYY (for example tt_025C_1v80)")
     temp = float(match.group(3)) * (-1 if match.group(2) else 1)

@@ -44,25 +44,26 @@ def check_unseen(report_path: Path, pending_path: Path) -> list[str]:
     if not report.get("cells"):
         problems.append("the report holds no characterised cell")
 
-    for cell, entry in report.get("cells", {}).items():
-        for corner, data in entry["corners"].items():
-            library = report_path.parent / corner / f"tvfit_{corner}.lib"
-            if not library.is_file():
-                problems.append(f"{cell} {corner}: {library} is missing")
-                continue
-            written = {(key[2], key[1], key[4]) for key in read_tables(library) if key[0] == cell}
-            checked = {}
-            for check in data["checks"]:
-                checked[(check["arc"].split("_")[0], "", check["table"])] = check
-            for pin, output, table in sorted(written):
-                arcs = [check for (arc_pin, _, name), check in checked.items() if arc_pin == pin and name == table]
-                if not arcs:
-                    problems.append(f"{cell} {corner} {pin} {table}: written without an unseen-point check")
-                for check in arcs:
-                    if not check["passed"]:
-                        problems.append(f"{cell} {corner} {check['arc']} {table}: written although its unseen-point "
-                                        f"error is {check['worst_seconds'] * 1e12:.2f} ps "
-                                        f"({check['worst_fraction']:.1%})")
+    corners = report.get("corners", [])
+    for stale in sorted(report_path.parent.glob("*/*.lib")):
+        if stale.parent.name not in corners:
+            problems.append(f"{stale} belongs to no corner of the report")
+    for corner in corners:
+        library = report_path.parent / corner / f"tvfit_{corner}.lib"
+        if not library.is_file():
+            if any(corner in entry["corners"] for entry in report.get("cells", {}).values()):
+                problems.append(f"{corner}: {library} is missing")
+            continue
+        for cell, output, related, when, table in sorted(read_tables(library), key=str):
+            checks = report.get("cells", {}).get(cell, {}).get("corners", {}).get(corner, {}).get("checks", [])
+            found = [check for check in checks
+                     if check.get("pin") == related and check.get("when") == when and check["table"] == table]
+            if not found:
+                problems.append(f"{cell} {corner} {related} ({when}) {table}: written without an unseen-point check")
+            for check in found:
+                if not check["passed"]:
+                    problems.append(f"{cell} {corner} {check['arc']} {table}: written although its unseen-point "
+                                    f"error is {check['worst_seconds'] * 1e12:.2f} ps ({check['worst_fraction']:.1%})")
     for item in report.get("left_out", []):
         if not any(_covers(key, item["key"]) for key in listed):
             problems.append(f"{item['key']} left out but not on the pending list: {item['reason']}")

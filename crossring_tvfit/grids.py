@@ -41,6 +41,9 @@ def period_model(periods: dict[Point, float]):
     points = list(periods)
     if len(points) != 3:
         raise ValueError("the period model needs exactly three points")
+    for point, period in periods.items():
+        if period is None or not np.isfinite(period) or period <= 0:
+            raise ValueError(f"period {period!r} at {point.label()} is not a positive number")
     matrix = np.array([[1.0, point.temp, np.log(point.vdd)] for point in points])
     values = np.log([periods[point] for point in points])
     coefficients = np.linalg.solve(matrix, values)

@@ -67,8 +67,9 @@ def cell_area(cell: str) -> float:
     if name in _area_cache:
         return _area_cache[name]
     text = lef_path().read_text()
-    match = re.search(rf"MACRO {re.escape(name)}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-    if not match or f"END {name}" not in text[match.start():]:
+    block = re.search(rf"^\s*MACRO {re.escape(name)}\s*$(.*?)^\s*END {re.escape(name)}\s*$", text, re.S | re.M)
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", block.group(1), re.M) if block else None
+    if not match:
         raise KitError(f"cell {name} has no SIZE in {lef_path().name}")
     area = round(float(match.group(1)) * float(match.group(2)), 6)
     _area_cache[name] = area

@@ -145,7 +145,7 @@ class Qualification:
     text: str
     periods: dict[float, list[float | None]]
     reference: PointResult
-    rows: list[PointResult]
+    rows: list[tuple[float, PointResult]]
 
 
 def qualify(pool: Pool, records: Records, candidate: Candidate) -> Qualification:
@@ -157,11 +157,11 @@ def qualify(pool: Pool, records: Records, candidate: Candidate) -> Qualification
 
     expected = SLOW_GUESS * reference.period
     periods: dict[float, list[float | None]] = {}
-    rows: list[PointResult] = []
+    rows: list[tuple[float, PointResult]] = []
     for step in STEPS:
         results = measure_with_retry(pool, records, candidate, f"{candidate.name}_qualify_{step * 1e15:.0f}fs",
                                      list(QUALIFICATION), step, expected)
-        rows.extend(results)
+        rows.extend((step, result) for result in results)
         periods[step] = [result.period for result in results]
         if all(result.period for result in results):
             model = period_model({result.point: result.period for result in results})
@@ -234,6 +234,34 @@ def record_rows(candidate: Candidate, step: float | None, results: dict[str, lis
                 "reason": result.reason or "",
             })
     return rows
+
+
+QUALIFICATION_FIELDS = ["candidate", "step_s", "temp_c", "vdd_v", "period_s", "key", "reason", "qualified_step_s"]
+
+
+def qualification_rows(candidate: Candidate, qualification: Qualification) -> list[dict]:
+    rows = []
+    for step, result in [(ESTIMATE_STEP, qualification.reference)] + qualification.rows:
+        rows.append({"candidate": candidate.name, "step_s": f"{step:.4g}", "temp_c": f"{result.point.temp:g}",
+                     "vdd_v": f"{result.point.vdd:.4g}",
+                     "period_s": "" if result.period is None else f"{result.period:.10e}", "key": result.key,
+                     "reason": result.reason or "",
+                     "qualified_step_s": "" if qualification.step is None else f"{qualification.step:.4g}"})
+    return rows
+
+
+def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[str]) -> None:
+    kept = []
+    if path.is_file():
+        with open(path, newline="") as handle:
+            kept = [row for row in csv.DictReader(handle) if row["candidate"] not in replace]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".tmp")
+    with open(partial, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(kept + rows)
+    partial.replace(path)
 
 
 def write_records(path: Path, rows: list[dict], replace: set[str]) -> None:

@@ -1,0 +1,37 @@
+PYTHON ?= python3
+TVFIT = $(PYTHON) -m crossring_tvfit
+CI_CELLS = nand2_1
+CI_CORNERS = tt_025C_1v80 tt_120C_1v65
+SWEEP = nand2_1_n11_f1 nand2_1_n21_f1
+
+.PHONY: setup extract unit library gates signoff test study sweep
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+extract: setup
+	signoff extract signoff/tvfit.toml
+
+unit: extract
+	$(PYTHON) -m pytest -q
+
+library: extract
+	$(TVFIT) --no-cache library --cells $(CI_CELLS) --corners $(CI_CORNERS)
+
+gates: library
+	$(TVFIT) check-unseen
+	$(TVFIT) pending
+
+signoff: gates
+	signoff run signoff/tvfit.toml
+
+test: unit gates signoff
+
+sweep: extract
+	$(TVFIT) sweep $(SWEEP)
+
+study: sweep
+	$(TVFIT) library --cells $(CI_CELLS) --corners $(CI_CORNERS)
+	$(TVFIT) check-unseen
+	$(TVFIT) pending
+	signoff run signoff/tvfit.toml

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix now in the design, and the test or run that covers it. A row whose part is not built yet names that part, and its cover is added with the part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A window of three estimated periods holds at most three rising crossings, so after the first period is discarded no point has two full periods left.
+     - serious
+     - The transient covers five periods at 1.25 times the expected period of the slowest point in the deck, at least three full periods must follow the discarded start, and a short point runs once more with twice the window.
+     - ``test_window_covers_five_estimated_periods``, ``test_three_full_periods_are_accepted`` and ``test_two_full_periods_are_short`` in tests/test_frequency.py; the retry in ``measure_with_retry`` and the nand2_1 sweeps
+   * - 2
+     - The step was qualified at one point, at 5 ps, which the halving rule itself rejects (halving changes the period by about 5e-4).
+     - serious
+     - Each candidate's step is the largest at which halving changes the period by less than 1e-4 at 60 C and 1.80 V, 120 C and 1.65 V, and 0 C and 1.95 V.
+     - the halving and largest-step tests in tests/test_frequency.py; the qualification runs recorded in results/qualification.csv
+   * - 3
+     - The cache held the reader's verdict under a key without the reader, so a changed acceptance rule replayed stale results and CI's re-simulation could be served from the cache.
+     - serious
+     - An entry holds only simulator output, the key includes the crossing extraction's version, periods and acceptance are derived on every read, and ``--no-cache`` bypasses the cache and the committed records.
+     - tests/test_pool.py (key and bypass cases) and ``test_acceptance_applies_to_cached_entry`` in tests/test_sweep.py
+   * - 4
+     - A full disk, an interrupt or a killed worker was cached as a failure, so the point never ran again.
+     - serious
+     - Only a run that ngspice ended by itself is cached; a signal, a missing input, an unusable raw file or a cache write error is reported and not cached.
+     - ``test_signal_is_not_cached_and_runs_again`` and the missing-input, truncated-raw and write-error cases in tests/test_pool.py
+   * - 5
+     - Monte Carlo decks with one fixed seed repeat the same draws.
+     - serious
+     - Every deck's seed is the base seed plus the index of its first sample, written in the deck text.
+     - Monte Carlo, not built yet
+   * - 6
+     - Three stage counts leave one degree of freedom, so the 1/sqrt(N) check held for true slopes of 0 and -1 alike.
+     - serious
+     - The slope is weighted by the known sampling error of log sigma; the claim holds when the 95% interval contains -0.5 and excludes 0.
+     - Monte Carlo, not built yet
+   * - 7
+     - The timed path loaded the loop net with counter flip-flops that the ngspice ring lacked, an 18% error against a 10% bound.
+     - serious
+     - The loop net drives a buf_1 tap with 5 fF in every ring deck and in the STA netlist.
+     - the tap in ``ring_netlist`` and ``test_ring_netlist`` in tests/test_kit.py; the timed-path gate comes with OpenSTA ring timing, not built yet
+   * - 8
+     - CI could not end within 60 minutes with the eleven-corner library.
+     - serious
+     - CI characterises at tt_025C_1v80 and tt_120C_1v65 only; the eleven corners are built by ``make study``.
+     - CI wall time in doc/figures.rst
+   * - 9
+     - The library budget left out most transients.
+     - serious
+     - Setup and hold on 3 x 3 slews with the bisection inside one deck, budget restated.
+     - dfxtp_1 characterisation, not built yet
+   * - 10
+     - With the ss reference patch the calibrated error at the reference point is zero, so the fault was not caught.
+     - serious
+     - The calibrated form is defined exactly, and the fault is caught by comparing F0 with a second tt simulation.
+     - calibrated fit and fault ss_reference, not built yet
+   * - 11
+     - With Vt free the baseline fits any short-channel device, so it could never show a departure.
+     - moderate
+     - Vt comes from DC device runs at each temperature and only K is fitted; the free fit is shown beside.
+     - physics baseline, not built yet
+   * - 12
+     - A reader that counts half-periods fails the agreement rule on the ring and is caught by a rejection, not by its value.
+     - moderate
+     - The reader is tested on a waveform of exactly 50% duty and known period, asserting the value, and against the ngspice ``.meas`` period of nand2_1_n11_f1.
+     - tests/test_period.py and the fault half_period in signoff/tvfit.toml
+   * - 13
+     - A Dask worker with another ngspice or kit stored results under the client's key.
+     - moderate
+     - The worker reports its ngspice version and the hashes of the files it read, and a mismatch fails the job.
+     - Dask scheduler, not built yet
+   * - 14
+     - ``reset`` was thought to reload the models at every point.
+     - not a fault
+     - none needed; two measurements gave 15 to 51 ms per reset
+     - model load share in doc/figures.rst

@@ -1,0 +1,508 @@
+import copy
+import math
+
+import pytest
+
+from crossring_tvfit.cells import cell
+from crossring_tvfit.charlib import (
+    Arc,
+    CharacterisationError,
+    CornerResult,
+    Grid,
+    Stimulus,
+    TableCheck,
+    Thresholds,
+    arcs_of,
+    compare,
+    geometric,
+    liberty_cell,
+    measure_point,
+    midpoints,
+    refine,
+)
+from crossring_tvfit.corners import parse_corner
+from crossring_tvfit.libheader import kit_liberty_path, read_header
+from crossring_tvfit.liberty_writer import Corner, LeakageState, Library, Table, liberty_text
+
+PS = 1e-12
+FF = 1e-15
+CORNER = parse_corner("tt_025C_1v80")
+THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+POINT = {"raw": "c0.raw", "tfall": "1e-09", "tstop": "2e-09"}
+NAND_A = Arc("A", (("B", 1),), "negative_unate")
+
+
+def level_key(vector, level, vdd=CORNER.vdd):
+    return f"{vector}@{level * vdd:.9g}"
+
+
+def falling_then_rising():
+    return {
+        "points": 400,
+        "crossings": {
+            level_key("v(in)", 0.5): {"rise": [100e-12], "fall": [1.1e-9]},
+            level_key("v(out)", 0.2): {"rise": [1.105e-9], "fall": [135e-12]},
+            level_key("v(out)", 0.5): {"rise": [1.12e-9], "fall": [120e-12]},
+            level_key("v(out)", 0.8): {"rise": [1.14e-9], "fall": [110e-12]},
+        },
+        "readback": {"temp": [25.0, 25.0], "vdd": [1.8, 1.8]},
+        "integrals": {"i(vin)@0:1e-09": -5.4e-15, "i(vin)@1e-09:2e-09": 4.9e-15},
+    }
+
+
+def rising_then_falling():
+    data = falling_then_rising()
+    data["crossings"].update({
+        level_key("v(out)", 0.2): {"rise": [110e-12], "fall": [1.14e-9]},
+        level_key("v(out)", 0.5): {"rise": [120e-12], "fall": [1.12e-9]},
+        level_key("v(out)", 0.8): {"rise": [135e-12], "fall": [1.105e-9]},
+    })
+    return data
+
+
+def flat_table(value):
+    return Table([1 * PS, 1000 * PS], [1 * FF, 100 * FF], [[value, value], [value, value]])
+
+
+# thresholds
+
+
+def test_ramp_time_of_20_80_slew():
+    # 0.6 ns between 20% and 80% is 60% of the swing, so the full ramp is 1.0 ns
+    assert THRESHOLDS.ramp_time(0.6e-9) == pytest.approx(1.0e-9, rel=1e-12)
+
+
+def test_ramp_time_doubles_at_half_derate():
+    derated = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.5)
+
+    assert derated.ramp_time(0.6e-9) == pytest.approx(2.0e-9, rel=1e-12)
+
+
+def test_thresholds_of_kit_header():
+    thresholds = Thresholds.from_header(read_header(kit_liberty_path()))
+
+    assert thresholds == THRESHOLDS
+    assert thresholds.output_levels() == [0.2, 0.5, 0.8]
+    assert thresholds.input_levels() == [0.5]
+
+
+# measure_point
+
+
+def test_negative_unate_delays_and_slews():
+    result = measure_point(falling_then_rising(), POINT, NAND_A, CORNER, THRESHOLDS)
+
+    assert result["cell_fall"] == pytest.approx(20 * PS, abs=1e-16)
+    assert result["fall_transition"] == pytest.approx(25 * PS, abs=1e-16)
+    assert result["cell_rise"] == pytest.approx(20 * PS, abs=1e-16)
+    assert result["rise_transition"] == pytest.approx(35 * PS, abs=1e-16)
+
+
+def test_input_charge_is_positive_on_both_edges():
+    result = measure_point(falling_then_rising(), POINT, NAND_A, CORNER, THRESHOLDS)
+
+    assert result["charge_rise"] == pytest.approx(5.4e-15)
+    assert result["charge_fall"] == pytest.approx(4.9e-15)
+
+
+def test_positive_unate_delays_and_slews():
+    arc = Arc("S", (("A0", 0), ("A1", 1)), "positive_unate")
+
+    result = measure_point(rising_then_falling(), POINT, arc, CORNER, THRESHOLDS)
+
+    assert result["cell_rise"] == pytest.approx(20 * PS, abs=1e-16)
+    assert result["rise_transition"] == pytest.approx(25 * PS, abs=1e-16)
+    assert result["cell_fall"] == pytest.approx(20 * PS, abs=1e-16)
+    assert result["fall_transition"] == pytest.approx(35 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("data, sense", [(falling_then_rising, "positive_unate"),
+                                         (rising_then_falling, "negative_unate")])
+def test_wrong_sense_raises(data, sense):
+    arc = Arc("A", (("B", 1),), sense)
+
+    with pytest.raises(CharacterisationError):
+        measure_point(data(), POINT, arc, CORNER, THRESHOLDS)
+
+
+@pytest.mark.parametrize("level, edge, time", [(0.5, "rise", 125e-12), (0.2, "rise", 140e-12),
+                                               (0.8, "fall", 1.13e-9)])
+def test_glitch_in_wrong_direction_raises(level, edge, time):
+    data = falling_then_rising()
+    data["crossings"][level_key("v(out)", level)][edge].append(time)
+
+    with pytest.raises(CharacterisationError, match="glitch"):
+        measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+@pytest.mark.parametrize("level, edge, time", [(0.5, "fall", 150e-12), (0.2, "rise", 1.2e-9),
+                                               (0.8, "fall", 0.999e-9)])
+def test_two_crossings_of_one_level_in_one_window_raise(level, edge, time):
+    data = falling_then_rising()
+    data["crossings"][level_key("v(out)", level)][edge].append(time)
+
+    with pytest.raises(CharacterisationError, match="2 crossings"):
+        measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+def test_crossing_after_stop_is_ignored():
+    data = falling_then_rising()
+    data["crossings"][level_key("v(out)", 0.5)]["rise"].append(2.1e-9)
+
+    result = measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+    assert result["cell_rise"] == pytest.approx(20 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("vector, level, edge", [("v(in)", 0.5, "rise"), ("v(in)", 0.5, "fall"),
+                                                 ("v(out)", 0.2, "fall"), ("v(out)", 0.8, "rise")])
+def test_missing_crossing_raises(vector, level, edge):
+    data = falling_then_rising()
+    data["crossings"][level_key(vector, level)][edge] = []
+
+    with pytest.raises(CharacterisationError, match="0 crossings"):
+        measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+def test_missing_level_raises():
+    data = falling_then_rising()
+    del data["crossings"][level_key("v(out)", 0.8)]
+
+    with pytest.raises((CharacterisationError, KeyError)):
+        measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+def test_readback_temperature_just_inside_passes():
+    data = falling_then_rising()
+    data["readback"]["temp"] = [25.0, 25.0 + 0.5e-6]
+
+    measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+@pytest.mark.parametrize("temps", [[25.0, 25.0 + 2e-6], [25.0 - 2e-6, 25.0]])
+def test_readback_temperature_off_raises(temps):
+    data = falling_then_rising()
+    data["readback"]["temp"] = temps
+
+    with pytest.raises(CharacterisationError, match="temperature"):
+        measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+def test_readback_supply_off_raises():
+    data = falling_then_rising()
+    data["readback"]["vdd"] = [1.8, 1.8 * (1 + 2e-6)]
+
+    with pytest.raises(CharacterisationError, match="supply"):
+        measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+def test_empty_readback_raises():
+    data = falling_then_rising()
+    data["readback"]["temp"] = []
+
+    with pytest.raises(CharacterisationError):
+        measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+def test_missing_file_raises():
+    data = {"missing": "transient stopped at 1.2e-09 s of 2e-09 s"}
+
+    with pytest.raises(CharacterisationError, match="stopped"):
+        measure_point(data, POINT, NAND_A, CORNER, THRESHOLDS)
+
+
+# compare
+
+
+@pytest.mark.parametrize("simulated, error, passed", [
+    (100 * PS, 4.9 * PS, True), (100 * PS, 5.1 * PS, False),
+    (100 * PS, -4.9 * PS, True), (100 * PS, -5.1 * PS, False),
+    (20 * PS, 1.9 * PS, True), (20 * PS, 2.1 * PS, False),
+    (20 * PS, -1.9 * PS, True), (20 * PS, -2.1 * PS, False),
+])
+def test_bound_is_five_percent_or_two_ps(simulated, error, passed):
+    check = compare(flat_table(simulated + error), [Stimulus(30 * PS, 10 * FF)], [simulated], "A_B1", "cell_fall")
+
+    assert check.passed is passed
+    assert check.worst_seconds == pytest.approx(abs(error), rel=1e-6)
+    assert check.worst_fraction == pytest.approx(abs(error) / simulated, rel=1e-6)
+    assert check.points == 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_point_is_picked_in_either_order(reverse):
+    stimuli = [Stimulus(20 * PS, 10 * FF), Stimulus(200 * PS, 50 * FF)]
+    simulated = [99 * PS, 90 * PS]
+    if reverse:
+        stimuli, simulated = stimuli[::-1], simulated[::-1]
+
+    check = compare(flat_table(100 * PS), stimuli, simulated, "A_B1", "cell_fall")
+
+    assert check.at == (200 * PS, 50 * FF)
+    assert check.worst_seconds == pytest.approx(10 * PS, rel=1e-6)
+    assert not check.passed
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_is_by_share_of_bound_not_by_seconds(reverse):
+    table = Table([1 * PS, 1000 * PS], [1 * FF, 100 * FF], [[21.9 * PS, 21.9 * PS], [1040 * PS, 1040 * PS]])
+    stimuli = [Stimulus(1 * PS, 1 * FF), Stimulus(1000 * PS, 1 * FF)]
+    simulated = [20 * PS, 1000 * PS]
+    if reverse:
+        stimuli, simulated = stimuli[::-1], simulated[::-1]
+
+    check = compare(table, stimuli, simulated, "A_B1", "cell_rise")
+
+    assert check.at == (1 * PS, 1 * FF)
+    assert check.worst_ratio == pytest.approx(0.95, rel=1e-6)
+    assert check.passed
+
+
+def test_empty_points_raise():
+    with pytest.raises(CharacterisationError):
+        compare(flat_table(100 * PS), [], [], "A_B1", "cell_fall")
+
+
+def test_unequal_lengths_raise():
+    with pytest.raises(CharacterisationError):
+        compare(flat_table(100 * PS), [Stimulus(30 * PS, 10 * FF)], [100 * PS, 100 * PS], "A_B1", "cell_fall")
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, math.inf])
+@pytest.mark.parametrize("position", [0, 1])
+def test_missing_simulated_value_raises(bad, position):
+    simulated = [100 * PS, 100 * PS]
+    simulated[position] = bad
+
+    with pytest.raises(CharacterisationError):
+        compare(flat_table(100 * PS), [Stimulus(30 * PS, 10 * FF), Stimulus(300 * PS, 10 * FF)], simulated,
+                "A_B1", "cell_fall")
+
+
+@pytest.mark.parametrize("position", [
+    0,
+    1,
+])
+def test_nan_table_value_fails(position):
+    table = Table([1 * PS, 100 * PS, 1000 * PS], [1 * FF, 100 * FF],
+                  [[100 * PS, 100 * PS], [100 * PS, 100 * PS], [math.nan, 100 * PS]])
+    stimuli = [Stimulus(50 * PS, 10 * FF), Stimulus(500 * PS, 10 * FF)]
+    if position == 0:
+        stimuli = stimuli[::-1]
+
+    try:
+        check = compare(table, stimuli, [100 * PS, 100 * PS], "A_B1", "cell_fall")
+    except CharacterisationError:
+        return
+    assert not check.passed
+
+
+# refine
+
+
+def test_refine_adds_arithmetic_midpoints():
+    grid = Grid([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0])
+
+    refined = refine(grid, {"A_B1": [(1, 0)], "B_A1": [(1, 0), (0, 1)]})
+
+    assert refined.slews == [1.0, 1.5, 2.0, 3.0, 4.0, 8.0]
+    assert refined.loads == [10.0, 15.0, 20.0, 30.0, 40.0]
+
+
+def test_refine_miss_in_last_interval():
+    grid = Grid([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0])
+
+    refined = refine(grid, {"A_B1": [(2, 1)]})
+
+    assert refined.slews == [1.0, 2.0, 4.0, 6.0, 8.0]
+    assert refined.loads == [10.0, 20.0, 30.0, 40.0]
+
+
+def test_refine_without_misses_keeps_grid():
+    grid = Grid([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0])
+
+    refined = refine(grid, {})
+
+    assert refined.slews == grid.slews
+    assert refined.loads == grid.loads
+
+
+@pytest.mark.parametrize("miss", [(3, 0), (0, 2)])
+def test_refine_miss_past_the_grid_raises(miss):
+    grid = Grid([1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0])
+
+    with pytest.raises(IndexError):
+        refine(grid, {"A_B1": [miss]})
+
+
+# arcs
+
+
+def test_nand2_arcs():
+    assert arcs_of(cell("nand2_1")) == [Arc("A", (("B", 1),), "negative_unate"),
+                                        Arc("B", (("A", 1),), "negative_unate")]
+
+
+def test_a21oi_b1_has_three_side_states():
+    states = [arc.levels for arc in arcs_of(cell("a21oi_1")) if arc.pin == "B1"]
+
+    assert states == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+
+
+def test_mux2i_select_has_opposite_senses():
+    arcs = {arc.levels["A0"]: arc for arc in arcs_of(cell("mux2i_1")) if arc.pin == "S"}
+
+    assert len(arcs) == 2
+    assert arcs[0].levels == {"A0": 0, "A1": 1}
+    assert arcs[0].sense == "negative_unate"
+    assert arcs[1].levels == {"A0": 1, "A1": 0}
+    assert arcs[1].sense == "positive_unate"
+
+
+def test_arc_label_and_when():
+    arc = Arc("B1", (("A1", 1), ("A2", 0)), "negative_unate")
+
+    assert arc.label == "B1_A11A20"
+    assert arc.when == "A1&!A2"
+    assert Arc("A", (), "negative_unate").when is None
+
+
+# index axes
+
+
+def test_geometric_axis():
+    axis = geometric(5e-12, 1.5e-9, 8)
+    ratios = [high / low for low, high in zip(axis, axis[1:])]
+
+    assert len(axis) == 8
+    assert axis[0] == 5e-12
+    assert axis[-1] == 1.5e-9
+    assert ratios == pytest.approx([(1.5e-9 / 5e-12) ** (1 / 7)] * 7, rel=1e-12)
+
+
+def test_midpoints_of_geometric_axis():
+    axis = geometric(5e-12, 1.5e-9, 8)
+
+    middle = midpoints(axis)
+
+    assert len(middle) == 7
+    assert middle == pytest.approx([(low + high) / 2 for low, high in zip(axis, axis[1:])], rel=1e-15)
+    assert all(low < value < high for low, value, high in zip(axis, middle, axis[1:]))
+
+
+def test_geometric_from_zero_raises():
+    with pytest.raises(ValueError):
+        geometric(0.0, 1.5e-9, 8)
+
+
+# liberty_cell
+
+
+def four_tables(scale):
+    return {name: flat_table(scale * (index + 1) * PS)
+            for index, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}
+
+
+def nand_result(failed_arc=None, failed_table=None, ratio=1.2):
+    result = CornerResult(CORNER)
+    result.tables = {"A_B1": four_tables(10), "B_A1": four_tables(20)}
+    for arc in ("A_B1", "B_A1"):
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            bad = arc == failed_arc and table == failed_table
+            result.checks.append(TableCheck(arc, table, arc[0], "B" if arc == "A_B1" else "A",
+                                            6 * PS if bad else 0.5 * PS, 0.06 if bad else 0.005,
+                                            ratio if bad else 0.25, (50 * PS, 5 * FF), 49))
+    result.capacitance = {"A": (2.3 * FF, 2.4 * FF), "B": (2.2 * FF, 2.5 * FF)}
+    result.leakage = [LeakageState("!A&!B", 1e-12), LeakageState("A&B", 3e-12)]
+    return result
+
+
+def timing_of(liberty, pin):
+    return next(arc for arc in liberty.output_pins[0].arcs if arc.related_pin == pin)
+
+
+def test_all_checks_passed_keeps_every_table():
+    liberty, left_out = liberty_cell(cell("nand2_1"), nand_result(), 50 * FF, 3.7536)
+
+    assert left_out == []
+    assert set(timing_of(liberty, "A").tables()) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert set(timing_of(liberty, "B").tables()) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert timing_of(liberty, "A").when == "B"
+    assert [pin.name for pin in liberty.input_pins] == ["A", "B"]
+
+
+@pytest.mark.parametrize("failed, dropped", [
+    ("cell_fall", {"cell_fall", "fall_transition"}),
+    ("fall_transition", {"cell_fall", "fall_transition"}),
+    ("cell_rise", {"cell_rise", "rise_transition"}),
+    ("rise_transition", {"cell_rise", "rise_transition"}),
+])
+def test_failed_check_leaves_out_delay_and_transition(failed, dropped):
+    liberty, left_out = liberty_cell(cell("nand2_1"), nand_result("A_B1", failed), 50 * FF, 3.7536)
+
+    kept = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"} - dropped
+    assert set(timing_of(liberty, "A").tables()) == kept
+    assert set(timing_of(liberty, "B").tables()) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert len(left_out) == 1
+    assert left_out[0].startswith(f"A_B1 {failed}:")
+    assert "6.00 ps" in left_out[0]
+    assert "6.0%" in left_out[0]
+
+
+def test_check_at_the_bound_is_kept_and_just_past_is_left_out():
+    at_bound, left_out = liberty_cell(cell("nand2_1"), nand_result("A_B1", "cell_fall", 1.0), 50 * FF, 3.7536)
+    past, left_past = liberty_cell(cell("nand2_1"), nand_result("A_B1", "cell_fall", 1.001), 50 * FF, 3.7536)
+
+    assert left_out == []
+    assert "cell_fall" in timing_of(at_bound, "A").tables()
+    assert len(left_past) == 1
+    assert "cell_fall" not in timing_of(past, "A").tables()
+
+
+def test_cell_with_left_out_table_writes():
+    liberty, _ = liberty_cell(cell("nand2_1"), nand_result("A_B1", "cell_fall"), 50 * FF, 3.7536)
+    library = Library("tvfit_tt_025C_1v80", Corner("tt_025C_1v80", "tt", 25.0, 1.8),
+                      read_header(kit_liberty_path()), [liberty])
+
+    text = liberty_text(library)
+
+    assert text.count("cell_fall (") == 1
+    assert text.count("cell_rise (") == 2
+
+
+def test_failed_arc_is_left_out_with_its_reason():
+    result = nand_result()
+    del result.tables["B_A1"]
+    result.failures["B_A1"] = "3 grid point(s) failed"
+
+    liberty, left_out = liberty_cell(cell("nand2_1"), result, 50 * FF, 3.7536)
+
+    assert [arc.related_pin for arc in liberty.output_pins[0].arcs] == ["A"]
+    assert left_out == ["B_A1: 3 grid point(s) failed"]
+
+
+def test_unmeasured_capacitance_is_listed():
+    result = nand_result()
+    del result.capacitance["B"]
+
+    liberty, left_out = liberty_cell(cell("nand2_1"), result, 50 * FF, 3.7536)
+
+    assert [pin.name for pin in liberty.input_pins] == ["A"]
+    assert left_out == ["capacitance of B not measured"]
+
+
+def test_arc_without_tables_or_failure_raises():
+    result = nand_result()
+    del result.tables["B_A1"]
+
+    with pytest.raises(KeyError):
+        liberty_cell(cell("nand2_1"), result, 50 * FF, 3.7536)
+
+
+def test_results_are_not_changed():
+    result = nand_result("A_B1", "cell_fall")
+    before = copy.deepcopy(result.tables)
+
+    liberty_cell(cell("nand2_1"), result, 50 * FF, 3.7536)
+
+    assert result.tables == before

@@ -1,0 +1,146 @@
+import csv
+
+import pytest
+
+from crossring_tvfit import frequency, sweep
+from crossring_tvfit.grids import Point
+from crossring_tvfit.pool import Job
+from crossring_tvfit.rings import parse_candidate
+
+POINT = Point(60.0, 1.8)
+EXPECTED = 1e-9
+LEVEL_KEY = f"v(loop)@{0.9:.9g}"
+
+
+def _job(points=(POINT,)):
+    return Job("synthetic", "* synthetic\n", {}, {"points": list(points), "expected": EXPECTED, "step": 1e-12})
+
+
+def _entry(periods, temp=60.0, vdd=1.8, start=1.3e-9):
+    rising = [start]
+    for period in periods:
+        rising.append(rising[-1] + period)
+    return {"key": "k" * 64, "returncode": 0, "error": None, "files": {"p0.raw": {
+        "crossings": {LEVEL_KEY: {"rise": rising, "fall": [value + 0.5e-9 for value in rising]}},
+        "readback": {"temp": [temp, temp], "vdd": [vdd, vdd]}}}}
+
+
+def test_period_from_entry():
+    result = sweep.derive(_entry([1.1e-9] * 5), _job())[0]
+    assert result.period == pytest.approx(1.1e-9, rel=1e-12)
+    assert result.frequency == pytest.approx(1 / 1.1e-9)
+
+
+def test_acceptance_applies_to_cached_entry(monkeypatch):
+    entry = _entry([1.1e-9, 1.1e-9 * (1 + 3e-5), 1.1e-9, 1.1e-9])
+    assert sweep.derive(entry, _job())[0].period is not None
+
+    monkeypatch.setattr(frequency, "AGREEMENT", 1e-5)
+    again = sweep.derive(entry, _job())[0]
+    assert again.period is None
+    assert "spread" in again.reason
+
+
+@pytest.mark.parametrize("temp, vdd", [(60.0 + 2e-6, 1.8), (60.0, 1.8 * (1 + 2e-6))])
+def test_readback_mismatch_fails_point(temp, vdd):
+    result = sweep.derive(_entry([1.1e-9] * 5, temp=temp, vdd=vdd), _job())[0]
+    assert result.period is None and result.reason
+
+
+def test_missing_raw_keeps_ngspice_error():
+    entry = {"key": "k", "returncode": 1, "error": "Error: timestep too small", "files": {
+        "p0.raw": {"missing": "transient stopped at 2e-10 s of 6.25e-09 s"}}}
+    result = sweep.derive(entry, _job())[0]
+    assert result.period is None
+    assert "timestep too small" in result.reason and "stopped" in result.reason
+
+
+def test_failed_job_fails_every_point():
+    points = (POINT, Point(0.0, 1.95))
+    results = sweep.derive({"failed": "ngspice ended by signal 9"}, _job(points))
+    assert [result.period for result in results] == [None, None]
+    assert all("signal" in result.reason for result in results)
+
+
+def test_short_window_is_marked_for_retry():
+    result = sweep.derive(_entry([1.1e-9] * 2), _job())[0]
+    assert result.period is None and result.short
+
+
+def _write_records(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=sweep.RECORD_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def _row(**changes):
+    row = {"candidate": "nand2_1_n11_f1", "grid": "fit", "temp_c": "60", "vdd_v": "1.8",
+           "frequency_hz": "9.0e8", "period_s": "1.1111111111e-09", "step_s": "1e-12", "key": "abc",
+           "acceptance": sweep.ACCEPTANCE, "reason": ""}
+    row.update(changes)
+    return row
+
+
+def test_records_reused_only_on_matching_key_and_rule(tmp_path):
+    path = tmp_path / "frequencies.csv"
+    _write_records(path, [_row()])
+    records = sweep.Records(path)
+    assert records.lookup("abc", POINT, "nand2_1_n11_f1").period == pytest.approx(1.1111111111e-09)
+    assert records.lookup("abd", POINT, "nand2_1_n11_f1") is None
+    assert records.lookup("abc", Point(70.0, 1.8), "nand2_1_n11_f1") is None
+
+    _write_records(path, [_row(acceptance="periods>=2")])
+    assert sweep.Records(path).lookup("abc", POINT, "nand2_1_n11_f1") is None
+
+
+def test_records_bypassed_when_disabled(tmp_path):
+    path = tmp_path / "frequencies.csv"
+    _write_records(path, [_row()])
+    assert sweep.Records(path, enabled=False).lookup("abc", POINT, "nand2_1_n11_f1") is None
+
+
+def test_garbled_records_are_refused(tmp_path):
+    path = tmp_path / "frequencies.csv"
+    path.write_text("candidate,temp\nnand2_1_n11_f1,60\n")
+    with pytest.raises(ValueError, match="columns"):
+        sweep.Records(path)
+
+
+def test_failed_record_keeps_its_reason(tmp_path):
+    path = tmp_path / "frequencies.csv"
+    _write_records(path, [_row(frequency_hz="", period_s="", reason="no oscillation")])
+    result = sweep.Records(path).lookup("abc", POINT, "nand2_1_n11_f1")
+    assert result.period is None and result.reason == "no oscillation"
+
+
+def test_write_records_replaces_only_named_candidates(tmp_path):
+    path = tmp_path / "frequencies.csv"
+    _write_records(path, [_row(), _row(candidate="nand2_1_n21_f1")])
+    sweep.write_records(path, [_row(period_s="2e-09")], {"nand2_1_n11_f1"})
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert sorted((row["candidate"], row["period_s"]) for row in rows) == [
+        ("nand2_1_n11_f1", "2e-09"), ("nand2_1_n21_f1", "1.1111111111e-09")]
+
+
+def test_points_per_deck_by_count():
+    small = sweep.points_per_deck(parse_candidate("nand2_1_n11_f1"), 1e-12, 163)
+    large = sweep.points_per_deck(parse_candidate("nand2_1_n31_f1"), 1e-12, 163)
+    finer = sweep.points_per_deck(parse_candidate("nand2_1_n11_f1"), 0.5e-12, 163)
+    assert 1 <= large < small <= 163
+    assert finer < small
+    assert sweep.points_per_deck(parse_candidate("nand2_1_n11_f1"), 1e-12, 3) == 3
+
+
+def test_ring_deck_sets_temperature_after_every_reset():
+    deck = sweep.ring_deck(parse_candidate("nand2_1_n11_f1"), [POINT, Point(120.0, 1.65)], 1e-12, EXPECTED)
+    lines = [line.strip() for line in deck.splitlines()]
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == 2
+    for index in resets:
+        assert lines[index - 1].startswith("alterparam vsup=")
+        assert lines[index + 1].startswith("option temp=")
+        assert lines[index + 2].startswith("tran ")
+    assert deck.count(".lib ") == 1
+    assert "set num_threads=1" in deck
