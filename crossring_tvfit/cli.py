@@ -1,6 +1,9 @@
 import argparse
-import json
+import csv
+import datetime
+import os
 import sys
+import time
 from pathlib import Path
 
 from . import kit
@@ -30,6 +33,7 @@ def command_sweep(arguments) -> int:
     path = kit.project_root() / arguments.records
     records = Records(path, enabled=not arguments.no_cache)
     pool = _pool(arguments)
+    started = time.monotonic()
     rows, qualified, failed = [], [], 0
     for name in arguments.candidates or SWEEP_CANDIDATES:
         candidate = parse_candidate(name)
@@ -52,7 +56,21 @@ def command_sweep(arguments) -> int:
         write_records(path, rows, {row["candidate"] for row in rows})
         write_table(path.with_name("qualification.csv"), QUALIFICATION_FIELDS, qualified,
                     {row["candidate"] for row in qualified})
+        _log_run(path.with_name("sweep_runs.csv"), arguments.candidates or SWEEP_CANDIDATES, pool,
+                 time.monotonic() - started)
     return 1 if failed else 0
+
+
+def _log_run(path: Path, candidates, pool: Pool, seconds: float) -> None:
+    fields = ["date", "candidates", "workers", "cores", "decks_run", "decks_cached", "wall_s"]
+    new = not path.is_file()
+    with open(path, "a", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
+        if new:
+            writer.writeheader()
+        writer.writerow({"date": datetime.date.today().isoformat(), "candidates": " ".join(candidates),
+                         "workers": pool.workers, "cores": os.cpu_count(), "decks_run": pool.ran,
+                         "decks_cached": pool.cached, "wall_s": f"{seconds:.0f}"})
 
 
 def command_library(arguments) -> int:
@@ -95,6 +113,17 @@ def command_pending(arguments) -> int:
     return 1 if problems else 0
 
 
+def command_figures(arguments) -> int:
+    from .figures import render
+
+    text = render()
+    if arguments.output:
+        Path(arguments.output).write_text(text)
+    else:
+        print(text, end="")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tvfit")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: every core)")
@@ -125,6 +154,10 @@ def main(argv: list[str] | None = None) -> int:
     pending = commands.add_parser("pending", help="print signoff/pending and refuse an accuracy gate on it")
     pending.add_argument("--pending", default="signoff/pending")
     pending.set_defaults(handler=command_pending)
+
+    figures = commands.add_parser("figures", help="measured figures of the last runs, as reStructuredText")
+    figures.add_argument("--output")
+    figures.set_defaults(handler=command_figures)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,4 +1,6 @@
 import json
+import os
+import time
 from dataclasses import asdict
 from pathlib import Path
 
@@ -29,9 +31,13 @@ def characterise_cell(pool: Pool, name: str, corners: list[Corner], thresholds: 
         raise CharacterisationError(f"{spec.full_name} is sequential; its characterisation is not built yet")
     max_load, search = find_max_load(pool, spec, thresholds)
     grid = Grid.initial(max_load)
+    seconds: dict[str, float] = {}
     for round_index in range(REFINE_ROUNDS + 1):
-        results = {corner.name: characterise_corner(pool, spec, corner, grid, thresholds, round_index)
-                   for corner in corners}
+        results = {}
+        for corner in corners:
+            started = time.monotonic()
+            results[corner.name] = characterise_corner(pool, spec, corner, grid, thresholds, round_index)
+            seconds[corner.name] = seconds.get(corner.name, 0.0) + time.monotonic() - started
         misses = {}
         for result in results.values():
             for arc, cells in result.misses.items():
@@ -40,13 +46,15 @@ def characterise_cell(pool: Pool, name: str, corners: list[Corner], thresholds: 
             break
         grid = refine(grid, misses)
     return {"spec": spec, "max_load": max_load, "search": search, "grid": grid, "results": results,
-            "rounds": round_index}
+            "rounds": round_index, "seconds": seconds}
 
 
 def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
     header = read_header(kit_liberty_path())
     thresholds = Thresholds.from_header(header)
-    report = {"corners": [corner.name for corner in corners], "cells": {}, "left_out": []}
+    started = time.monotonic()
+    report = {"corners": [corner.name for corner in corners], "cells": {}, "left_out": [],
+              "run": {"workers": pool.workers, "cores": os.cpu_count(), "cache": pool.use_cache}}
     written: dict[str, list] = {corner.name: [] for corner in corners}
 
     for name in cells:
@@ -59,7 +67,7 @@ def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
                                            "reason": str(error)})
             continue
         area = kit.cell_area(name)
-        entry = {"max_load_f": built["max_load"], "slews_s": built["grid"].slews, "loads_f": built["grid"].loads,
+        entry = {"corner_seconds": built["seconds"], "max_load_f": built["max_load"], "slews_s": built["grid"].slews, "loads_f": built["grid"].loads,
                  "refinement_rounds": built["rounds"], "corners": {}}
         for corner in corners:
             result = built["results"][corner.name]
@@ -86,6 +94,8 @@ def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
             write_liberty(library, path)
         elif path.exists():
             path.unlink()
+    report["run"].update({"seconds": round(time.monotonic() - started, 1), "decks_run": pool.ran,
+                          "decks_cached": pool.cached})
     library_dir().mkdir(parents=True, exist_ok=True)
     (library_dir() / "report.json").write_text(json.dumps(report, indent=1, default=str))
     return report

@@ -218,6 +218,8 @@ class Pool:
         self.use_cache = use_cache
         self.runs = runs or kit.project_root() / "build" / "runs"
         self.quiet = quiet
+        self.ran = 0
+        self.cached = 0
 
     def run(self, jobs: list[Job]) -> dict[str, dict]:
         """Entries by job name; a failed job gives {"failed": reason} and is not cached."""
@@ -235,10 +237,12 @@ class Pool:
             entry = read_cache(key) if self.use_cache else None
             if entry is not None:
                 results[job.name] = entry
+                self.cached += 1
             else:
                 pending.append((job, key))
 
         total, finished = len(pending), 0
+        self.ran += total
         if total:
             self._progress(f"running {total} deck(s) on {min(self.workers, total)} worker(s), "
                            f"{len(jobs) - total} from cache")

@@ -1,0 +1,111 @@
+crossring_tvfit reference manual
+================================
+
+crossring_tvfit simulates ring oscillators and characterises standard cells of sky130_fd_sc_hd with ngspice. Every number it writes comes from its own ngspice runs with the kit's combined device models (``libs.tech/combined/sky130.lib.spice``) and the cell netlists that ``signoff extract`` writes from the kit's layouts with coupling capacitance (build/extracted/).
+
+Simulation layer
+----------------
+
+Decks
+~~~~~
+
+Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the models once and visits its points in one ngspice session. For each point the supply is set with ``alterparam`` followed by ``reset``, and the temperature is set with ``option temp`` after the ``reset``, because ``reset`` drops an earlier temperature option. A behavioural source with the value ``temper`` and the supply node are written into every raw file, and a point whose readback differs from the request by more than 1e-6 C or 1e-6 relative is a failed point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - template
+     - use
+   * - ring_sweep.sp.j2
+     - one ring candidate over a list of (T, V) points
+   * - characterise.sp.j2
+     - one cell arc over a list of (input slew, load) points
+   * - leakage.sp.j2
+     - one cell over every input state, by operating point
+
+Job pool and cache
+~~~~~~~~~~~~~~~~~~
+
+A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time.
+
+A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Paths below the project and the PDK are replaced by tokens before hashing, so a clone elsewhere gets the same keys. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
+
+Only a run that ngspice ended by itself is cached. A run ended by a signal, a missing input file, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. ``--no-cache`` neither reads nor writes the cache and ignores the committed records.
+
+Frequency measurement
+~~~~~~~~~~~~~~~~~~~~~
+
+The ring node is read from the binary raw file and its rising crossings of VDD/2 are found by linear interpolation. The transient of a deck covers five periods of its slowest point, each estimated at 1.25 times the expected period. Everything up to the first rising crossing after one estimated period is discarded, and at least three full periods must follow. A point with fewer is run once more with twice the window, and fails if it still has fewer. The period is the mean of the full periods, and the point is accepted when they agree within 5e-5 relative.
+
+Before its sweep each candidate's maximum time step is qualified at 60 C and 1.80 V, 120 C and 1.65 V, and 0 C and 1.95 V. Steps of 4, 2, 1, 0.5, 0.25 and 0.125 ps are run in turn, and the qualified step is the largest whose halving changes the period by less than 1e-4 at all three points. The expected period of every sweep point comes from the model log P = a + b T + c log V through the three qualification periods at the qualified step.
+
+Sweep decks hold a fixed count of points, so that the model load stays a small share of the deck. The count is 16,000 divided by N² (F + 1) / step, with the step in ps, and lies between 1 and the number of points.
+
+Ring candidates
+---------------
+
+A candidate CELL_nN_fF has N stages. The first is a nand2_1 enable gate with the loop net on A and EN on B. The other N - 1 are the candidate cell, wired as inverters through their switching pin with the side inputs below. With fan-out F, every net of the ring also drives F - 1 dummy copies of the cell it feeds, whose outputs are open. The loop net drives a buf_1 tap whose output carries 5 fF. Initial conditions alternate along the ring, so one edge travels from the start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - switching pin
+     - side inputs
+   * - nand2_1, nand2_4
+     - A
+     - B = 1
+   * - nor3_1
+     - A
+     - B = 0, C = 0
+   * - o21ai_2
+     - A1
+     - A2 = 0, B1 = 1
+   * - a21oi_1
+     - A1
+     - A2 = 1, B1 = 0
+   * - mux2i_1
+     - A0
+     - A1 = 0, S = 0
+
+The fit grid runs from 0 to 120 C in 10 C steps and from 1.65 to 1.95 V in 0.05 V steps (91 points). The held-out grid runs from 5 to 115 C and from 1.675 to 1.925 V with the same steps (72 points). No point is in both.
+
+Characterisation
+----------------
+
+Stimulus and measurement
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Units, thresholds and the slew derate are read from the header of the kit's tt_025C_1v80 Liberty with liberty-parser. Nothing else is read from any shipped Liberty; areas come from the kit's LEF. The input is a straight ramp whose full swing takes the index slew divided by the derate and by the slew threshold span (0.6 for 20% to 80%). In one transient the input rises, the output settles, and the input falls. Delays are taken between the 50% crossings and transitions between the 20% and 80% crossings. Each window must hold exactly one crossing of each level in the expected direction and none in the other.
+
+Every input pin gets one arc for each side state under which the output follows it, with that state as its ``when`` and ``sdf_cond``. Pin capacitance is the input charge of each edge over the supply, at the fourth slew and the first load. Leakage is the supply power at every input state.
+
+Index grids
+~~~~~~~~~~~
+
+Each cell has its own grid: eight slews from 5 ps to 1.5 ns and eight loads from 0.5 fF to the load at which the output transition reaches 1.5 ns, both spaced geometrically. That load is found at tt_120C_1v65, the slowest corner, with a 1.5 ns input, by a secant search over at most three rounds that stops within 2% of 1.5 ns. It is written as the output pin's ``max_capacitance``.
+
+Unseen-point gate
+~~~~~~~~~~~~~~~~~
+
+Every delay and transition table is compared with direct ngspice runs at the centre of every index cell, the arithmetic midpoints of each slew interval and each load interval including the last ones (49 points on an 8 x 8 grid). The table value there is found by bilinear interpolation, as OpenSTA does. The bound is 5% of the simulated value or 2 ps, whichever is larger. Where a centre misses, the midpoints of its slew and load intervals are added to the grid and every corner is characterised again, for at most two rounds. A table that still misses is left out of the written library together with its partner table of the same edge, and listed by name with its measured error. ``python3 -m crossring_tvfit check-unseen`` fails when a written table has no passing check or a part left out is not on signoff/pending.
+
+Liberty
+~~~~~~~
+
+One file is written for each corner at build/lib/CORNER/tvfit_CORNER.lib. A corner name gives its process, temperature and supply (tt_120C_1v65 is tt at 120 C and 1.65 V).
+
+Sign-off
+--------
+
+``signoff run signoff/tvfit.toml`` reads the Liberty of both CI corners, simulates its arcs again, compares them with the kit's tables and plants the project's faults. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every cell, corner, study part and fault not built yet, and ``python3 -m crossring_tvfit pending`` prints it and fails when an accuracy gate stands on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - half_period
+     - tests/faults/half_period.patch makes the reader take every crossing, rising or falling, as the start of a period
+     - tests/test_period.py: the period of a waveform of exactly 50% duty and known period, and the ngspice ``.meas`` period of nand2_1_n11_f1 at 60 C and 1.80 V run without the cache
