@@ -73,6 +73,27 @@ def _log_run(path: Path, candidates, pool: Pool, seconds: float) -> None:
                          "decks_cached": pool.cached, "wall_s": f"{seconds:.0f}"})
 
 
+def command_period(arguments) -> int:
+    from .grids import Point
+    from .rings import parse_candidate
+    from .sweep import STAGE_DELAY_GUESS, Records, measure_with_retry
+
+    pool = _pool(arguments)
+    point = Point(arguments.temp, arguments.vdd)
+    failed = 0
+    for name in arguments.candidates:
+        candidate = parse_candidate(name)
+        guess = 2 * candidate.stages * STAGE_DELAY_GUESS * candidate.fanout
+        result = measure_with_retry(pool, Records(None, enabled=False), candidate,
+                                    f"{candidate.name}_period_{point.label()}", [point], arguments.step, guess)[0]
+        if result.period is None:
+            print(f"{candidate.name} {point.label()}: failed, {result.reason}")
+            failed += 1
+        else:
+            print(f"{candidate.name} {point.label()}: period {result.period:.6e} s at step {arguments.step:g} s")
+    return 1 if failed else 0
+
+
 def command_library(arguments) -> int:
     from .library import build
 
@@ -139,6 +160,13 @@ def main(argv: list[str] | None = None) -> int:
     sweep.add_argument("candidates", nargs="*")
     sweep.add_argument("--records", default=RECORDS)
     sweep.set_defaults(handler=command_sweep)
+
+    period = commands.add_parser("period", help="ring period of candidates at one point")
+    period.add_argument("candidates", nargs="+")
+    period.add_argument("--temp", type=float, default=60.0)
+    period.add_argument("--vdd", type=float, default=1.8)
+    period.add_argument("--step", type=float, default=1e-12)
+    period.set_defaults(handler=command_period)
 
     library = commands.add_parser("library", help="characterise cells and write Liberty")
     library.add_argument("--cells", nargs="*")

@@ -81,6 +81,13 @@ def library_section(root: Path) -> list[str]:
             rows.append([cell, corner, f"{seconds:.0f} s", f"{entry['max_load_f'] * 1e15:.3g} fF",
                          f"{len(entry['slews_s'])} x {len(entry['loads_f'])}"])
     lines += _table(["cell", "corner", "characterisation time", "largest load", "grid"], rows)
+    for cell, entry in report["cells"].items():
+        for index, step in enumerate(entry["refinement"]):
+            missed = "; ".join(f"{arc} at index cells {', '.join(str(tuple(item)) for item in cells)}"
+                               for arc, cells in step["misses"].items()) or "none"
+            lines.append(f"{cell}, round {index} on a {step['slews']} x {step['loads']} grid: centres that missed: "
+                         f"{missed}.")
+            lines.append("")
     rows = []
     for cell, entry in report["cells"].items():
         for corner, data in entry["corners"].items():

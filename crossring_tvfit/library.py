@@ -32,6 +32,7 @@ def characterise_cell(pool: Pool, name: str, corners: list[Corner], thresholds: 
     max_load, search = find_max_load(pool, spec, thresholds)
     grid = Grid.initial(max_load)
     seconds: dict[str, float] = {}
+    history = []
     for round_index in range(REFINE_ROUNDS + 1):
         results = {}
         for corner in corners:
@@ -42,11 +43,14 @@ def characterise_cell(pool: Pool, name: str, corners: list[Corner], thresholds: 
         for result in results.values():
             for arc, cells in result.misses.items():
                 misses.setdefault(arc, []).extend(cells)
+        history.append({"slews": len(grid.slews), "loads": len(grid.loads),
+                        "misses": {f"{corner} {arc}": cells for corner, result in results.items()
+                                   for arc, cells in result.misses.items()}})
         if not misses or round_index == REFINE_ROUNDS:
             break
         grid = refine(grid, misses)
     return {"spec": spec, "max_load": max_load, "search": search, "grid": grid, "results": results,
-            "rounds": round_index, "seconds": seconds}
+            "rounds": round_index, "seconds": seconds, "history": history}
 
 
 def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
@@ -68,7 +72,7 @@ def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
             continue
         area = kit.cell_area(name)
         entry = {"corner_seconds": built["seconds"], "max_load_f": built["max_load"], "slews_s": built["grid"].slews, "loads_f": built["grid"].loads,
-                 "refinement_rounds": built["rounds"], "corners": {}}
+                 "refinement_rounds": built["rounds"], "refinement": built["history"], "corners": {}}
         for corner in corners:
             result = built["results"][corner.name]
             liberty, left_out = liberty_cell(spec, result, built["max_load"], area)

@@ -11,6 +11,7 @@ from .rings import LOOP_NET, Candidate, ring_netlist
 STEPS = (4e-12, 2e-12, 1e-12, 0.5e-12, 0.25e-12, 0.125e-12)
 ESTIMATE_STEP = 2e-12
 STAGE_DELAY_GUESS = 60e-12
+RELTOL = 1e-4
 SLOW_GUESS = 1.6
 ACCEPTANCE = f"periods>={frequency.MIN_PERIODS} spread<={frequency.AGREEMENT:g} estimate={frequency.ESTIMATE_FACTOR:g}"
 POINT_BUDGET = 16000
@@ -38,7 +39,7 @@ def ring_deck(candidate: Candidate, points: list[Point], step: float, expected: 
     _, t_stop = frequency.window(expected)
     return decks.render(
         "ring_sweep.sp.j2", candidate=candidate.name, models=kit.models_lib(), section=section,
-        netlists=netlists, instances=lines, initial=initial, ring_node=LOOP_NET, step=decks.number(step),
+        netlists=netlists, instances=lines, initial=initial, ring_node=LOOP_NET, step=decks.number(step), reltol=decks.number(RELTOL),
         tstop=decks.number(t_stop), measure=measure,
         points=[{"temp": decks.number(point.temp), "vdd": decks.number(point.vdd), "raw": f"p{index}.raw",
                  "half": decks.number(point.vdd / 2)}

@@ -85,3 +85,33 @@ First review
      - not a fault
      - none needed; two measurements gave 15 to 51 ms per reset
      - model load share in doc/figures.rst
+
+Second review
+-------------
+
+A second reading of the plan against the requirements found three more cases. Each row gives the shortest run that shows it and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - One conditional arc per input pin leaves real paths untimed. For a21oi_1 pin B1 at tt_025C_1v80 (50 ps input, 5 fF), cell_rise is 105.9 ps with A1, A2 = 00, 133.2 ps with 01 and 155.8 ps with 10, so an arc written only for the slowest state has a ``when`` that is false in a design that ties A1 low. mux2i_1 pin S is negative unate with A0, A1 = 01 and positive unate with 10.
+     - serious
+     - Every input pin gets one arc for each sensitising side state, with its own sense and ``when``. The unconditional arc at the slowest state for unknown side states comes with the first cell that has several states.
+     - ``test_every_side_state_of_a21oi_b1_gets_its_own_arc`` in tests/test_review_cases.py (the run that gives the figures); the unconditional arc stands on signoff/pending as library:unconditional_arcs
+   * - 2
+     - In a nand2_4 ring the nand2_1 enable drives a fourfold input, so its delay and mismatch weigh more at N = 11 than at N = 31, which tilts the 1/sqrt(N) slope and the linearity scores.
+     - serious
+     - The enable gate must match the stage cell (nand2_4 in nand2_4 rings) in the sweep, Monte Carlo and STA netlists.
+     - nand2_4 rings and Monte Carlo, not built yet; the rule stands on signoff/pending as study:enable_gate
+   * - 3
+     - Liberty at eleven corners covers only two of the 33 linearity points, so OpenSTA cannot time the ring where the study scores it (30 C and 1.70 V, for example).
+     - moderate
+     - ``make study`` must write one Liberty file per fit-grid point, with the library budget resized; CI keeps its two-corner sample.
+     - eleven-corner and fit-grid libraries, not built yet; listed on signoff/pending as library:fit_grid_corners

@@ -13,6 +13,9 @@ btemp tsense 0 v=temper
 {{ line }}
 {% endfor %}
 
+* the period settles to 1e-4 under step halving only with a tighter local error than the default 1e-3
+.option reltol={{ reltol }}
+
 .ic {% for net, level in initial.items() %}v({{ net }})={{ '{' }}{{ level }}{{ '}' }} {% endfor %}
 
 .control
