@@ -20,6 +20,7 @@ library: extract
 
 gates: library
 	$(TVFIT) check-unseen
+	$(PYTHON) -m pytest -q -m library tests/test_library_figures.py
 	$(TVFIT) pending
 
 signoff: gates
@@ -33,5 +34,7 @@ sweep: extract
 study: sweep
 	$(TVFIT) library --cells $(CI_CELLS) --corners $(CI_CORNERS)
 	$(TVFIT) check-unseen
+	$(PYTHON) -m pytest -q -m library tests/test_library_figures.py
 	$(TVFIT) pending
 	signoff run signoff/tvfit.toml
+	$(TVFIT) figures --output doc/figures.rst

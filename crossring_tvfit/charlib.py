@@ -135,7 +135,7 @@ def transient_job(name: str, spec: CellSpec, arc: Arc, corner: Corner, stimuli: 
         points.append({"raw": raw, "load": decks.number(stimulus.load), "rtime": decks.number(values["rtime"]),
                        "tfall": decks.number(values["tfall"]), "tstop": decks.number(values["tstop"]),
                        "tmax": decks.number(values["tmax"]), "tstep": decks.number(values["tmax"])})
-        levels = [[ "v(in)", level * corner.vdd] for level in thresholds.input_levels()]
+        levels = [["v(in)", level * corner.vdd] for level in thresholds.input_levels()]
         levels += [["v(out)", level * corner.vdd] for level in thresholds.output_levels()]
         extract[raw] = {"crossings": levels, "stop": float(decks.number(values["tstop"])), "readback": {"temp": "v(tsense)", "vdd": "v(vdd)"},
                         "integrals": [["i(vin)", 0.0, float(decks.number(values["tfall"]))],
@@ -231,8 +231,6 @@ def find_max_load(pool: Pool, spec: CellSpec, thresholds: Thresholds, corner: Co
         history.update(by_load)
         if len(loads) == 1 and abs(by_load[loads[0]] / TARGET_SLEW - 1) < 0.02:
             return loads[0], history
-        known = sorted(history.items())
-        (low_load, low_slew), (high_load, high_slew) = known[0], known[-1]
         candidates = sorted(history.items(), key=lambda item: abs(item[1] - TARGET_SLEW))[:2]
         (low_load, low_slew), (high_load, high_slew) = sorted(candidates)
         estimate = low_load + (TARGET_SLEW - low_slew) * (high_load - low_load) / (high_slew - low_slew)
@@ -334,7 +332,7 @@ def characterise_corner(pool: Pool, spec: CellSpec, corner: Corner, grid: Grid, 
             continue
         tables = _tables(grid, measured)
         result.tables[arc.label] = tables
-        if arc.label == arcs_of(spec)[0].label or arc.pin not in result.capacitance:
+        if arc.pin not in result.capacitance:
             row, column = CAPACITANCE_POINT
             point = measured[row * len(grid.loads) + column]
             result.capacitance.setdefault(arc.pin, (point["charge_rise"] / corner.vdd,

@@ -31,7 +31,7 @@ def command_sweep(arguments) -> int:
                         write_records, write_table)
 
     path = kit.project_root() / arguments.records
-    records = Records(path, enabled=not arguments.no_cache)
+    records = Records(path, enabled=not arguments.no_cache, extra=(path.with_name("qualification.csv"),))
     pool = _pool(arguments)
     started = time.monotonic()
     rows, qualified, failed = [], [], 0

@@ -1,10 +1,36 @@
 import csv
 import json
+import re
+import statistics
+import subprocess
+import tempfile
+import time
 from collections import defaultdict
 from pathlib import Path
 
 from . import kit
+from .grids import REFERENCE
 from .pool import cache_path
+from .rings import parse_candidate
+from .sweep import ring_deck
+
+LOAD_RUNS = 3
+
+
+def load_seconds(candidate: str, step: float) -> float:
+    """Wall time of ngspice reading a sweep deck's models and netlists and quitting, median of three runs."""
+    deck = ring_deck(parse_candidate(candidate), [REFERENCE], step, 1e-9)
+    deck = re.sub(r"\.control.*?\.endc", ".control\nquit\n.endc", deck, flags=re.S)
+    times = []
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "deck.sp").write_text(deck)
+        for _ in range(LOAD_RUNS):
+            started = time.monotonic()
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+            times.append(time.monotonic() - started)
+            if done.returncode != 0:
+                raise RuntimeError(f"load-only deck of {candidate} failed: {done.stdout[-500:]}{done.stderr[-500:]}")
+    return statistics.median(times)
 
 
 def _rows(path: Path) -> list[dict]:
@@ -36,28 +62,28 @@ def sweep_section(root: Path) -> list[str]:
 
     rows = []
     for candidate in sorted(decks):
-        seconds, analysis, points, shares = 0.0, 0.0, 0, []
+        load = load_seconds(candidate, float(steps[candidate]))
+        seconds, points, shares = 0.0, 0, []
         for key in decks[candidate]:
             path = cache_path(key)
             if not path.is_file():
                 raise FileNotFoundError(f"cache entry {path} of {candidate} is missing; run the sweep first")
             entry = json.loads(path.read_text())
-            if "analysis_seconds" not in entry:
-                raise ValueError(f"cache entry {path} has no ngspice analysis time")
             seconds += entry["seconds"]
-            analysis += entry["analysis_seconds"]
             points += len(entry["files"])
-            shares.append(1 - entry["analysis_seconds"] / entry["seconds"])
+            shares.append(load / entry["seconds"])
         total = sum(1 for row in frequencies if row["candidate"] == candidate)
         rows.append([candidate, f"{float(steps[candidate]) * 1e12:g} ps", f"{measured[candidate]} of {total}",
-                     str(len(decks[candidate])), f"{analysis / points:.2f} s",
+                     str(len(decks[candidate])), f"{load:.1f} s",
+                     f"{(seconds - load * len(decks[candidate])) / points:.2f} s",
                      f"{min(shares):.1%} to {max(shares):.1%}", f"{seconds / 3600:.2f} h"])
     lines = ["Ring sweeps", "-----------", "",
-             "Figures of the sweep decks recorded in results/frequencies.csv, read from their cache entries. "
-             "Time per point is ngspice's analysis time divided by the points of the deck; the model load share is "
-             "the rest of each deck's run time.", ""]
-    lines += _table(["candidate", "qualified step", "points measured", "sweep decks", "time per point",
-                     "model load share", "core time"], rows)
+             "Figures of the sweep decks recorded in results/frequencies.csv. Deck run times are read from their "
+             "cache entries. The model load is the median wall time of three runs of the same deck with its control "
+             "block cut to quit, made when this file was generated, and its share is that time over each deck's run "
+             "time. Time per point is the rest of the run time over the points.", ""]
+    lines += _table(["candidate", "qualified step", "points measured", "sweep decks", "model load",
+                     "time per point", "model load share", "core time"], rows)
     lines += ["Sweep commands as results/sweep_runs.csv records them:", ""]
     lines += _table(["date", "candidates", "workers", "cores", "decks run", "decks from cache", "wall time"],
                     [[row["date"], row["candidates"], row["workers"], row["cores"], row["decks_run"],

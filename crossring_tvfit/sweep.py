@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import decks, frequency, kit
 from .grids import QUALIFICATION, REFERENCE, Point, fit_grid, heldout_grid, period_model
-from .pool import Job, Pool
+from .pool import Job, JobFailed, Pool, job_key
 from .rings import LOOP_NET, Candidate, ring_netlist
 
 STEPS = (4e-12, 2e-12, 1e-12, 0.5e-12, 0.25e-12, 0.125e-12)
@@ -81,18 +81,22 @@ def derive(entry: dict, job: Job) -> list[PointResult]:
 
 
 class Records:
-    """Committed frequency rows, reused where the key and the acceptance rule still match."""
+    """Committed rows, reused where the key and the acceptance rule still match."""
 
-    def __init__(self, path: Path | None, enabled: bool = True):
+    needed = {"candidate", "temp_c", "vdd_v", "period_s", "key", "acceptance", "reason"}
+
+    def __init__(self, path: Path | None, enabled: bool = True, extra: tuple[Path, ...] = ()):
         self.path = path
         self.rows: list[dict] = []
-        if enabled and path is not None and path.is_file():
-            with open(path, newline="") as handle:
-                reader = csv.DictReader(handle)
-                if reader.fieldnames != RECORD_FIELDS:
-                    raise ValueError(f"{path}: columns {reader.fieldnames} are not {RECORD_FIELDS}")
-                self.rows = list(reader)
         self.enabled = enabled
+        for source in ((path,) if path is not None else ()) + tuple(extra):
+            if enabled and source.is_file():
+                with open(source, newline="") as handle:
+                    reader = csv.DictReader(handle)
+                    missing = self.needed - set(reader.fieldnames or [])
+                    if missing:
+                        raise ValueError(f"{source}: columns {sorted(missing)} are missing")
+                    self.rows.extend(reader)
 
     def lookup(self, key: str, point: Point, candidate: str) -> PointResult | None:
         if not self.enabled:
@@ -110,9 +114,8 @@ def measure(pool: Pool, jobs: list[Job], records: Records, candidate: str) -> li
     to_run = []
     for job in jobs:
         try:
-            from .pool import job_key
             key = job_key(job)
-        except Exception:
+        except (JobFailed, kit.KitError, OSError):
             to_run.append(job)
             continue
         rows = [records.lookup(key, point, candidate) for point in job.info["points"]]
@@ -187,8 +190,9 @@ def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qua
     model = period_model(dict(zip(QUALIFICATION, final)))
     ordered = [(grid, point) for grid, points in grids.items() for point in points]
     ordered.sort(key=lambda item: (-model(item[1]), item[0]))
-    size = points_per_deck(candidate, step, len(ordered))
-    chunks = [ordered[start:start + size] for start in range(0, len(ordered), size)]
+    count = math.ceil(len(ordered) / points_per_deck(candidate, step, len(ordered)))
+    bounds = [round(index * len(ordered) / count) for index in range(count + 1)]
+    chunks = [ordered[start:stop] for start, stop in zip(bounds, bounds[1:])]
 
     jobs = []
     for index, chunk in enumerate(chunks):
@@ -237,7 +241,8 @@ def record_rows(candidate: Candidate, step: float | None, results: dict[str, lis
     return rows
 
 
-QUALIFICATION_FIELDS = ["candidate", "step_s", "temp_c", "vdd_v", "period_s", "key", "reason", "qualified_step_s"]
+QUALIFICATION_FIELDS = ["candidate", "step_s", "temp_c", "vdd_v", "period_s", "key", "acceptance", "reason",
+                        "qualified_step_s"]
 
 
 def qualification_rows(candidate: Candidate, qualification: Qualification) -> list[dict]:
@@ -246,7 +251,7 @@ def qualification_rows(candidate: Candidate, qualification: Qualification) -> li
         rows.append({"candidate": candidate.name, "step_s": f"{step:.4g}", "temp_c": f"{result.point.temp:g}",
                      "vdd_v": f"{result.point.vdd:.4g}",
                      "period_s": "" if result.period is None else f"{result.period:.10e}", "key": result.key,
-                     "reason": result.reason or "",
+                     "acceptance": ACCEPTANCE, "reason": result.reason or "",
                      "qualified_step_s": "" if qualification.step is None else f"{qualification.step:.4g}"})
     return rows
 

@@ -103,7 +103,7 @@ def test_records_bypassed_when_disabled(tmp_path):
 def test_garbled_records_are_refused(tmp_path):
     path = tmp_path / "frequencies.csv"
     path.write_text("candidate,temp\nnand2_1_n11_f1,60\n")
-    with pytest.raises(ValueError, match="columns"):
+    with pytest.raises(ValueError, match="missing"):
         sweep.Records(path)
 
 
@@ -144,3 +144,16 @@ def test_ring_deck_sets_temperature_after_every_reset():
         assert lines[index + 2].startswith("tran ")
     assert deck.count(".lib ") == 1
     assert "set num_threads=1" in deck
+
+
+def test_qualification_rows_are_reused(tmp_path):
+    path = tmp_path / "qualification.csv"
+    row = {"candidate": "nand2_1_n11_f1", "step_s": "1e-12", "temp_c": "60", "vdd_v": "1.8",
+           "period_s": "1.17e-09", "key": "qualify", "acceptance": sweep.ACCEPTANCE, "reason": "",
+           "qualified_step_s": "1e-12"}
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=sweep.QUALIFICATION_FIELDS)
+        writer.writeheader()
+        writer.writerow(row)
+    records = sweep.Records(tmp_path / "frequencies.csv", extra=(path,))
+    assert records.lookup("qualify", POINT, "nand2_1_n11_f1").period == pytest.approx(1.17e-09)
