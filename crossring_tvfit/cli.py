@@ -69,7 +69,7 @@ def _log_run(path: Path, candidates, pool: Pool, seconds: float) -> None:
         if new:
             writer.writeheader()
         writer.writerow({"date": datetime.date.today().isoformat(), "candidates": " ".join(candidates),
-                         "workers": pool.workers, "cores": os.cpu_count(), "decks_run": pool.ran,
+                         "workers": pool.workers, "cores": len(os.sched_getaffinity(0)), "decks_run": pool.ran,
                          "decks_cached": pool.cached, "wall_s": f"{seconds:.0f}"})
 
 

@@ -58,7 +58,7 @@ def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
     thresholds = Thresholds.from_header(header)
     started = time.monotonic()
     report = {"corners": [corner.name for corner in corners], "cells": {}, "left_out": [],
-              "run": {"workers": pool.workers, "cores": os.cpu_count(), "cache": pool.use_cache}}
+              "run": {"workers": pool.workers, "cores": len(os.sched_getaffinity(0)), "cache": pool.use_cache}}
     written: dict[str, list] = {corner.name: [] for corner in corners}
 
     for name in cells:

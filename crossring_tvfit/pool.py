@@ -214,7 +214,7 @@ def _worker(job: Job, runs: str, key: str) -> dict:
 class Pool:
     def __init__(self, workers: int | None = None, use_cache: bool = True, runs: Path | None = None,
                  quiet: bool = False):
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.use_cache = use_cache
         self.runs = runs or kit.project_root() / "build" / "runs"
         self.quiet = quiet
