@@ -137,7 +137,7 @@ def command_pending(arguments) -> int:
 def command_figures(arguments) -> int:
     from .figures import render
 
-    text = render()
+    text = render(Path(arguments.ci_log) if arguments.ci_log else None)
     if arguments.output:
         Path(arguments.output).write_text(text)
     else:
@@ -185,6 +185,7 @@ def main(argv: list[str] | None = None) -> int:
 
     figures = commands.add_parser("figures", help="measured figures of the last runs, as reStructuredText")
     figures.add_argument("--output")
+    figures.add_argument("--ci-log", help="saved output of .ci/run whose time is reported")
     figures.set_defaults(handler=command_figures)
 
     arguments = parser.parse_args(argv)

@@ -256,7 +256,8 @@ def qualification_rows(candidate: Candidate, qualification: Qualification) -> li
     return rows
 
 
-def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[str]) -> None:
+def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[str], order=None) -> None:
+    """Rows of the named candidates replace their old rows; the rest are kept."""
     kept = []
     if path.is_file():
         with open(path, newline="") as handle:
@@ -266,21 +267,10 @@ def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[st
     with open(partial, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
         writer.writeheader()
-        writer.writerows(kept + rows)
+        writer.writerows(sorted(kept + rows, key=order) if order else kept + rows)
     partial.replace(path)
 
 
 def write_records(path: Path, rows: list[dict], replace: set[str]) -> None:
-    kept = []
-    if path.is_file():
-        with open(path, newline="") as handle:
-            kept = [row for row in csv.DictReader(handle) if row["candidate"] not in replace]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".tmp")
-    with open(partial, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=RECORD_FIELDS, lineterminator="\n")
-        writer.writeheader()
-        for row in sorted(kept + rows, key=lambda row: (row["candidate"], row["grid"], float(row["vdd_v"]),
-                                                        float(row["temp_c"]))):
-            writer.writerow(row)
-    partial.replace(path)
+    write_table(path, RECORD_FIELDS, rows, replace,
+                order=lambda row: (row["candidate"], row["grid"], float(row["vdd_v"]), float(row["temp_c"])))

@@ -39,7 +39,9 @@ The ring node is read from the binary raw file and its rising crossings of VDD/2
 
 Before its sweep each candidate's maximum time step is qualified at 60 C and 1.80 V, 120 C and 1.65 V, and 0 C and 1.95 V. Steps of 4, 2, 1, 0.5, 0.25 and 0.125 ps are run in turn, and the qualified step is the largest whose halving changes the period by less than 1e-4 at all three points. The expected period of every sweep point comes from the model log P = a + b T + c log V through the three qualification periods at the qualified step.
 
-Sweep decks hold a fixed count of points, so that the model load stays a small share of the deck. The count is 16,000 divided by N² (F + 1) / step, with the step in ps, and lies between 1 and the number of points.
+Ring decks set ``.option reltol=1e-4``. With the default of 1e-3 the period is limited by the local error control rather than by the step bound: in the first qualification of nand2_1_n21_f1, run with the default, the period at 60 C and 1.80 V moved by 3.4e-4 between the 0.5 ps and 0.25 ps steps, so no step could meet the halving rule.
+
+Sweep decks are sized by count, so that the model load stays a small share of each deck. A deck may hold at most 16,000 / (N² (F + 1) / step) points, with the step in ps, and the points, slowest first, are split into the fewest decks of near-equal size that respect that limit.
 
 Ring candidates
 ---------------
