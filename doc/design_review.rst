@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix now in the design, and the test or run that covers it. A row whose part is not built yet names that part, and its cover is added with the part.
+The first table holds the findings of the design review of the first plan, made before design work from the requirements and the plan alone. Each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A row whose part is not built yet names that part, and its cover is added with the part.
 
 First review
 ------------
@@ -89,7 +89,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan against the requirements found three more cases. Each row gives the shortest run that shows it and where it stands.
+A second reading of the plan against the requirements gave three more cases. Each row gives the shortest run that shows it and where it stands.
 
 .. list-table::
    :header-rows: 1

@@ -9,7 +9,7 @@ crossring_tvfit reimplements the temperature and voltage monitor of "Temperature
 | `make study` | installs the Python packages, extracts the cells, sweeps the nand2_1 rings, builds the Liberty sample and signs it off |
 | `make test` | what CI runs: unit tests, the nand2_1 library at tt_025C_1v80 and tt_120C_1v65 characterised afresh, the unseen-point gate, the pending list, and `signoff run signoff/tvfit.toml` |
 
-Both commands do their own set-up on a fresh machine. The command line is `python3 -m crossring_tvfit` (`--help` lists the subcommands). `--jobs N` sets the number of ngspice processes and `--no-cache` runs ngspice afresh, bypassing both the cache and the committed records.
+Both commands do their own set-up on a fresh machine. The command line is `python3 -m crossring_tvfit`, or `tvfit` after `pip install .` (`--help` lists the subcommands). `--jobs N` sets the number of ngspice processes and `--no-cache` runs ngspice afresh, bypassing both the cache and the committed records.
 
 ## Tools
 
