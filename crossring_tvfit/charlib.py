@@ -265,6 +265,7 @@ class TableCheck:
     worst_ratio: float
     at: tuple[float, float]
     points: int
+    missed: tuple[int, ...] = ()
 
     @property
     def passed(self) -> bool:
@@ -276,16 +277,19 @@ def compare(table: Table, stimuli: list[Stimulus], simulated: list[float], arc: 
     """Worst error of a table against direct runs, as a share of the bound of 5% or 2 ps."""
     if not stimuli or len(stimuli) != len(simulated):
         raise CharacterisationError(f"{arc} {name}: no unseen points to compare")
-    worst = None
-    for stimulus, value in zip(stimuli, simulated):
+    worst, missed = None, []
+    for index, (stimulus, value) in enumerate(zip(stimuli, simulated)):
         if value is None or not math.isfinite(value):
             raise CharacterisationError(f"{arc} {name}: unseen point {stimulus} has no simulated value")
         error = abs(bilinear(table, stimulus.slew, stimulus.load) - value)
         bound = max(BOUND_FRACTION * abs(value), BOUND_SECONDS)
         ratio = error / bound if math.isfinite(error) else math.inf
+        if ratio > 1.0:
+            missed.append(index)
         if worst is None or ratio > worst.worst_ratio or not math.isfinite(ratio):
             worst = TableCheck(arc, name, pin, when, error, error / abs(value) if value else math.inf, ratio,
                                (stimulus.slew, stimulus.load), len(stimuli))
+    worst.missed = tuple(missed)
     return worst
 
 
@@ -315,10 +319,11 @@ def characterise_corner(pool: Pool, spec: CellSpec, corner: Corner, grid: Grid, 
     result = CornerResult(corner)
     arcs = arcs_of(spec)
     load_scale = grid.loads[-1]
+    unseen_stimuli = grid.unseen()
     grid_jobs = {arc: transient_job(f"{spec.name}_{corner.name}_{arc.label}_grid{round_index}", spec, arc, corner,
                                     grid.stimuli(), thresholds, load_scale) for arc in arcs}
     unseen_jobs = {arc: transient_job(f"{spec.name}_{corner.name}_{arc.label}_unseen{round_index}", spec, arc,
-                                      corner, grid.unseen(), thresholds, load_scale) for arc in arcs}
+                                      corner, unseen_stimuli, thresholds, load_scale) for arc in arcs}
     leakage_job = leakage_job_for(spec, corner)
     entries = pool.run(list(grid_jobs.values()) + list(unseen_jobs.values()) + [leakage_job])
 
@@ -346,14 +351,10 @@ def characterise_corner(pool: Pool, spec: CellSpec, corner: Corner, grid: Grid, 
         misses = set()
         width = len(grid.loads) - 1
         for name in TABLES:
-            check = compare(tables[name], grid.unseen(), [value[name] for value in unseen], arc.label, name, arc.pin,
+            check = compare(tables[name], unseen_stimuli, [value[name] for value in unseen], arc.label, name, arc.pin,
                             arc.when)
             result.checks.append(check)
-            for index, value in enumerate(unseen):
-                stimulus = grid.unseen()[index]
-                error = abs(bilinear(tables[name], stimulus.slew, stimulus.load) - value[name])
-                if error > max(BOUND_FRACTION * abs(value[name]), BOUND_SECONDS):
-                    misses.add((index // width, index % width))
+            misses.update((index // width, index % width) for index in check.missed)
         if misses:
             result.misses[arc.label] = sorted(misses)
 

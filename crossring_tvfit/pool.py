@@ -50,6 +50,18 @@ def _section_text(path: Path, section: str) -> str:
     raise JobFailed(f"section {section} not found in {path}")
 
 
+_texts: dict[tuple, str] = {}
+
+
+def _file_text(path: Path, section: str | None) -> str:
+    """A model file's text, or one of its sections, read once while the file is unchanged."""
+    status = path.stat()
+    token = (str(path), section, status.st_mtime_ns, status.st_size)
+    if token not in _texts:
+        _texts[token] = _section_text(path, section) if section else path.read_text(errors="replace")
+    return _texts[token]
+
+
 def included_files(text: str, base: Path, seen: dict | None = None) -> dict[str, Path]:
     """Every file a deck reads, followed through .lib sections and .include."""
     seen = {} if seen is None else seen
@@ -66,8 +78,7 @@ def included_files(text: str, base: Path, seen: dict | None = None) -> dict[str,
         if label in seen:
             continue
         seen[label] = path.resolve()
-        child = _section_text(path, section) if kind == "lib" else path.read_text(errors="replace")
-        included_files(child, path.parent, seen)
+        included_files(_file_text(path, section if kind == "lib" else None), path.parent, seen)
     return seen
 
 

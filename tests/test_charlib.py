@@ -506,3 +506,13 @@ def test_results_are_not_changed():
     liberty_cell(cell("nand2_1"), result, 50 * FF, 3.7536)
 
     assert result.tables == before
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_compare_lists_every_missed_point(bad_first):
+    table = Table([1 * PS, 100 * PS], [1 * FF, 100 * FF], [[100 * PS, 100 * PS], [100 * PS, 100 * PS]])
+    stimuli = [Stimulus(50 * PS, 50 * FF)] * 3
+    simulated = [120 * PS, 100 * PS, 100 * PS] if bad_first else [100 * PS, 100 * PS, 120 * PS]
+    check = compare(table, stimuli, simulated, "A_B1", "cell_rise")
+    assert check.missed == ((0,) if bad_first else (2,))
+    assert check.worst_seconds == pytest.approx(20 * PS)
