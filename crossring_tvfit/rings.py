@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from .cells import RING_CELLS, cell
 
 ENABLE_CELL = "nand2_1"
+MATCHED_ENABLE = {"nand2_4": "nand2_4"}
 TAP_CELL = "buf_1"
 TAP_LOAD = 5e-15
 MENU = ((11, 1), (21, 1), (31, 1), (11, 2), (11, 4))
@@ -24,8 +25,12 @@ class Candidate:
     def gate_type(self) -> str:
         return cell(self.cell).function
 
+    @property
+    def enable_cell(self) -> str:
+        return MATCHED_ENABLE.get(self.cell, ENABLE_CELL)
+
     def cells_used(self) -> list[str]:
-        return sorted({self.cell, ENABLE_CELL, TAP_CELL})
+        return sorted({self.cell, self.enable_cell, TAP_CELL})
 
 
 def parse_candidate(name: str) -> Candidate:
@@ -67,12 +72,15 @@ def _stage_pins(cell_name: str, pin: str, net_in: str, net_out: str, sides: dict
 def ring_netlist(candidate: Candidate) -> tuple[list[str], dict[str, str]]:
     """Instance lines of the ring and its tap, and the alternating initial levels."""
     spec = cell(candidate.cell)
-    enable = cell(ENABLE_CELL)
+    enable_name = candidate.enable_cell
+    enable = cell(enable_name)
     lines = []
     nets = [LOOP_NET] + [f"n{index}" for index in range(1, candidate.stages)]
 
     # enable gate: loop input on A, EN on B
-    lines.append(_instance("en", ENABLE_CELL, {"A": LOOP_NET, "B": "en", "VGND": "0", "VNB": "0",
+    # a nand2_4 ring gets a nand2_4 enable, because a nand2_1 driving a fourfold input would weigh
+    # more at N = 11 than at N = 31 and tilt the 1/sqrt(N) slope
+    lines.append(_instance("en", enable_name, {"A": LOOP_NET, "B": "en", "VGND": "0", "VNB": "0",
                                                "VPB": "vdd", "VPWR": "vdd", enable.output: nets[1]}))
 
     # stages, each with fan-out dummies of the cell it drives
@@ -86,8 +94,8 @@ def ring_netlist(candidate: Candidate) -> tuple[list[str], dict[str, str]]:
                                    _stage_pins(candidate.cell, spec.switching_pin, net_in,
                                                f"open{index}_{dummy}", spec.ring_sides)))
     for dummy in range(1, candidate.fanout):
-        lines.append(_instance(f"d0_{dummy}", ENABLE_CELL,
-                               _stage_pins(ENABLE_CELL, "A", LOOP_NET, f"open0_{dummy}", {"B": 1})))
+        lines.append(_instance(f"d0_{dummy}", enable_name,
+                               _stage_pins(enable_name, "A", LOOP_NET, f"open0_{dummy}", {"B": 1})))
 
     # counter tap
     tap = cell(TAP_CELL)
