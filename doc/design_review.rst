@@ -109,7 +109,7 @@ A second reading of the plan against the requirements gave three more cases. Eac
      - In a nand2_4 ring the nand2_1 enable drives a fourfold input, so its delay and mismatch weigh more at N = 11 than at N = 31, which tilts the 1/sqrt(N) slope and the linearity scores. ``python3 -m crossring_tvfit period nand2_4_n11_f1 nand2_4_n31_f1 nand2_1_n11_f1 nand2_1_n31_f1`` at 60 C and 1.80 V gave 1.1304 and 2.9851 ns for nand2_4, so each nand2_4 stage adds 92.7 ps to the period and the enable with the tap takes 203 ps, 2.2 stages: 18% of the period at N = 11 and 6.8% at N = 31. The nand2_1 rings (1.1727 and 3.2268 ns) give 1.4 stages.
      - serious
      - The enable gate must match the stage cell (nand2_4 in nand2_4 rings) in the sweep, Monte Carlo and STA netlists.
-     - nand2_4 rings and Monte Carlo, not built yet; the rule stands on signoff/pending as study:enable_gate
+     - ``test_enable_gate_and_loop_dummies_match_the_ring`` in tests/test_kit.py for the sweep netlist; the Monte Carlo and STA netlists are not built yet, and the rule stands on signoff/pending as study:enable_gate until they are
    * - 3
      - Liberty at eleven corners covers only two of the 33 linearity points, so OpenSTA cannot time the ring where the study scores it (30 C and 1.70 V, for example).
      - moderate

@@ -46,7 +46,7 @@ Sweep decks are sized by count, so that the model load stays a small share of ea
 Ring candidates
 ---------------
 
-A candidate CELL_nN_fF has N stages. The first is a nand2_1 enable gate with the loop net on A and EN on B. The other N - 1 are the candidate cell, wired as inverters through their switching pin with the side inputs below. With fan-out F, every net of the ring also drives F - 1 dummy copies of the cell it feeds, whose outputs are open. The loop net drives a buf_1 tap whose output carries 5 fF. Initial conditions alternate along the ring, so one edge travels from the start.
+A candidate CELL_nN_fF has N stages. The first is the enable gate with the loop net on A and EN on B. It is a nand2_1, except in nand2_4 rings, which get a nand2_4 enable so that the enable loads the loop net and drives the first stage as every other stage does. The other N - 1 are the candidate cell, wired as inverters through their switching pin with the side inputs below. With fan-out F, every net of the ring also drives F - 1 dummy copies of the cell it feeds, whose outputs are open. The loop net drives a buf_1 tap whose output carries 5 fF. Initial conditions alternate along the ring, so one edge travels from the start.
 
 .. list-table::
    :header-rows: 1

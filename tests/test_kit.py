@@ -222,6 +222,18 @@ def test_nand2_ring_loop():
     assert len(set(visited)) == 11
 
 
+@pytest.mark.parametrize("name, enable", [("nand2_4", "nand2_4"), ("nand2_1", "nand2_1"), ("nor3_1", "nand2_1"),
+                                           ("mux2i_1", "nand2_1")])
+def test_enable_gate_and_loop_dummies_match_the_ring(name, enable):
+    _, _, found, drivers = loop_stages(rings.Candidate(name, 11, 4))
+
+    assert drivers["n1"][1].name == enable
+    on_loop = [spec.name for label, (spec, pins) in found.items()
+               if label != "xtap" and any(pins[pin] == rings.LOOP_NET for pin in spec.inputs)]
+    assert on_loop == [enable] * 4
+    assert sorted(rings.Candidate(name, 11, 4).cells_used()) == sorted({name, enable, "buf_1"})
+
+
 def test_nand2_ring_tap():
     lines, _, found, _ = loop_stages(rings.parse_candidate("nand2_1_n11_f1"))
 
