@@ -266,6 +266,9 @@ class TableCheck:
     at: tuple[float, float]
     points: int
     missed: tuple[int, ...] = ()
+    unseen_slews_s: tuple[float, ...] = ()
+    unseen_loads_f: tuple[float, ...] = ()
+    simulated_s: tuple[float, ...] = ()
 
     @property
     def passed(self) -> bool:
@@ -290,6 +293,9 @@ def compare(table: Table, stimuli: list[Stimulus], simulated: list[float], arc: 
             worst = TableCheck(arc, name, pin, when, error, error / abs(value) if value else math.inf, ratio,
                                (stimulus.slew, stimulus.load), len(stimuli))
     worst.missed = tuple(missed)
+    worst.unseen_slews_s = tuple(stimulus.slew for stimulus in stimuli)
+    worst.unseen_loads_f = tuple(stimulus.load for stimulus in stimuli)
+    worst.simulated_s = tuple(simulated)
     return worst
 
 
