@@ -514,6 +514,12 @@ def _read_table(group, template, header: Header, where) -> Table:
     )
 
 
+def _group_name(group, where) -> str:
+    if len(group.args) != 1:
+        raise ValueError(f"{where}: expected one name, got {len(group.args)}")
+    return str(_plain(group.args[0]))
+
+
 def read_tables(path) -> dict:
     path = Path(path)
     if not path.is_file():
@@ -530,9 +536,9 @@ def read_tables(path) -> dict:
 
     tables = {}
     for cell in library.get_groups("cell"):
-        cell_name = str(_plain(cell.args[0]))
+        cell_name = _group_name(cell, f"{path} cell")
         for pin in cell.get_groups("pin"):
-            pin_name = str(_plain(pin.args[0]))
+            pin_name = _group_name(pin, f"{path} cell {cell_name} pin")
             for timing in pin.get_groups("timing"):
                 related_pin = timing.get("related_pin")
                 if related_pin is None:
