@@ -45,6 +45,13 @@ def test_last_slew_interval_first_load_interval():
     assert bilinear(TABLE, 350 * PS, 1.5 * FF) == expect(6.0625)
 
 
+def test_last_interval_of_a_two_by_three_table():
+    # x = 0.75, y = 0.25 over 4, 5, 7, 13; the axes cannot be swapped on a table that is not square
+    table = Table([100 * PS, 300 * PS], [1 * FF, 2 * FF, 6 * FF], [[1 * UNIT, 4 * UNIT, 5 * UNIT],
+                                                                   [2 * UNIT, 7 * UNIT, 13 * UNIT]])
+    assert bilinear(table, 250 * PS, 3 * FF) == expect(7.4375)
+
+
 @pytest.mark.parametrize(
     "slew, load, value",
     [
