@@ -113,11 +113,18 @@ def command_library(arguments) -> int:
 def command_check_unseen(arguments) -> int:
     from .gates import check_unseen
 
-    problems = check_unseen(Path(arguments.report), Path(arguments.pending))
-    for line in problems:
+    result = check_unseen(Path(arguments.report), Path(arguments.pending))
+    for cell, corner, check in result.tables:
+        print(f"{cell} {corner} {check.arc} {check.table}: worst unseen error "
+              f"{check.worst_seconds * 1e12:.3f} ps ({check.worst_fraction:.2%}), {check.worst_ratio:.2f} of the bound "
+              f"at slew {check.at[0]:.4g} s load {check.at[1]:.4g} F over {check.points} points")
+    for corner in dict.fromkeys(corner for _, corner, _ in result.tables):
+        cell, check = result.worst(corner)
+        print(f"{corner} worst: {cell} {check.arc} {check.table}, {check.worst_ratio:.2f} of the bound")
+    for line in result.problems:
         print(line)
-    print("unseen-point gate: " + ("FAIL" if problems else "pass"))
-    return 1 if problems else 0
+    print("unseen-point gate: " + ("FAIL" if result.problems else "pass"))
+    return 1 if result.problems else 0
 
 
 def command_pending(arguments) -> int:

@@ -90,7 +90,16 @@ Each cell has its own grid: eight slews from 5 ps to 1.5 ns and eight loads from
 Unseen-point gate
 ~~~~~~~~~~~~~~~~~
 
-Every delay and transition table is compared with direct ngspice runs at the centre of every index cell, the arithmetic midpoints of each slew interval and each load interval including the last ones (49 points on an 8 x 8 grid). The table value there is found by bilinear interpolation, as OpenSTA does. The bound is 5% of the simulated value or 2 ps, whichever is larger. Where a centre misses, the midpoints of its slew and load intervals are added to the grid and every corner is characterised again, for at most two rounds. A table that still misses is left out of the written library together with its partner table of the same edge, and listed by name with its measured error. ``python3 -m crossring_tvfit check-unseen`` fails when a written table has no passing check or a part left out is not on signoff/pending.
+Every delay and transition table is compared with direct ngspice runs at the centre of every index cell, the arithmetic midpoints of each slew interval and each load interval including the last ones (49 points on an 8 x 8 grid). The table value there is found by bilinear interpolation, as OpenSTA does. The bound is 5% of the simulated value or 2 ps, whichever is larger. Where a centre misses, the midpoints of its slew and load intervals are added to the grid and every corner is characterised again, for at most two rounds. A table that still misses is left out of the written library together with its partner table of the same edge, and listed by name with its measured error. The stimuli of the unseen points (slew and load in seconds and farads) and their simulated values are kept in build/lib/report.json for every cell, corner, arc and table.
+
+``python3 -m crossring_tvfit check-unseen`` reads every table back from each written Liberty file, in the time and capacitance units of that file's own header. It interpolates the table at the stored stimuli and compares the result with the stored values against the same bound, so a table whose axes differ from the characterised grid is still compared. The pass or fail recorded during characterisation is not used. The gate prints the worst point of every table and the worst table of each corner, and it fails when any of the following holds:
+
+* a written table misses the bound at any stored point
+* a written table has no stored values, more than one set, values of the wrong count or values that are not finite numbers
+* the stored points are not the centres of every index cell of the cell's characterised grid
+* a Liberty file or the report is missing or cannot be read
+* a Liberty file holds a cell or arc that the report does not
+* a part left out is not on signoff/pending
 
 Liberty
 ~~~~~~~
