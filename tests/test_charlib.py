@@ -516,3 +516,14 @@ def test_compare_lists_every_missed_point(bad_first):
     check = compare(table, stimuli, simulated, "A_B1", "cell_rise")
     assert check.missed == ((0,) if bad_first else (2,))
     assert check.worst_seconds == pytest.approx(20 * PS)
+
+
+def test_compare_keeps_every_stimulus_and_value_in_order():
+    stimuli = [Stimulus(20 * PS, 10 * FF), Stimulus(200 * PS, 50 * FF), Stimulus(20 * PS, 50 * FF)]
+    simulated = [99 * PS, 90 * PS, 101 * PS]
+
+    check = compare(flat_table(100 * PS), stimuli, simulated, "A_B1", "cell_fall")
+
+    assert check.unseen_slews_s == (20 * PS, 200 * PS, 20 * PS)
+    assert check.unseen_loads_f == (10 * FF, 50 * FF, 50 * FF)
+    assert check.simulated_s == (99 * PS, 90 * PS, 101 * PS)

@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 
 import pytest
 from liberty.parser import parse_liberty
@@ -400,4 +401,12 @@ def test_read_short_values(tmp_path):
     text = path.read_text()
     path.write_text(text.replace('values ("0.031, 0.054, 0.077", \\', 'values ("0.031, 0.054", \\', 1))
     with pytest.raises(ValueError, match="values do not match"):
+        read_tables(path)
+
+
+@pytest.mark.parametrize("group", ["cell", "pin"])
+def test_read_group_without_name(tmp_path, group):
+    path = write_liberty(two_cells(), tmp_path / "two.lib")
+    path.write_text(re.sub(rf'\b{group} \("[^"]*"\)', f"{group} ()", path.read_text(), count=1))
+    with pytest.raises(ValueError, match=f"{group}: expected one name, got 0"):
         read_tables(path)
