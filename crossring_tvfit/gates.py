@@ -116,13 +116,14 @@ def check_corner(library: Path, corner: str, cells: dict) -> UnseenResult:
         result.problems.append(f"{corner}: {error}")
         return result
 
-    for (cell, output, related, when, name), table in sorted(tables.items(), key=str):
+    for (cell, _, related, when, name), table in sorted(tables.items(), key=str):
         where = f"{cell} {corner} {_label(related, when)} {name}"
         entry = cells.get(cell)
-        if not isinstance(entry, dict) or corner not in (entry.get("corners") or {}):
+        corners = entry.get("corners") if isinstance(entry, dict) else None
+        if not isinstance(corners, dict) or not isinstance(corners.get(corner), dict):
             result.problems.append(f"{where}: written, but the report holds no {cell} at {corner}")
             continue
-        checks = entry["corners"][corner].get("checks") if isinstance(entry["corners"][corner], dict) else None
+        checks = corners[corner].get("checks")
         found = [check for check in checks or [] if isinstance(check, dict) and check.get("pin") == related
                  and check.get("when") == when and check.get("table") == name]
         if len(found) != 1:

@@ -345,8 +345,10 @@ def test_unusable_stored_values_fail(tmp_path, change, reason):
     lambda cell: cell.pop("slews_s"),
     lambda cell: cell.update(loads_f=[1 * FF]),
     lambda cell: cell.update(slews_s=[500 * PS, 10 * PS]),
+    lambda cell: cell.update(corners=[CORNER]),
+    lambda cell: cell["corners"].update({CORNER: []}),
 ])
-def test_report_without_usable_grid_fails(tmp_path, change):
+def test_unusable_cell_entry_fails(tmp_path, change):
     cell = nand_cell()
     report, pending = build(tmp_path, [cell], {NAND: entries(cell)})
     edit_report(report, lambda data: change(data["cells"][NAND]))
