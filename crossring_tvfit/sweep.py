@@ -183,8 +183,9 @@ def points_per_deck(candidate: Candidate, step: float, total: int) -> int:
     return max(1, min(total, int(POINT_BUDGET / work)))
 
 
-def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qualification,
-          grids: dict[str, list[Point]]) -> dict[str, list[PointResult]]:
+def sweep_jobs(candidate: Candidate, qualification: Qualification,
+               grids: dict[str, list[Point]]) -> tuple[list[list[tuple[str, Point]]], list[Job]]:
+    """Grid points, slowest first, split into decks at the qualified step."""
     step = qualification.step
     final = qualification.periods[step]
     model = period_model(dict(zip(QUALIFICATION, final)))
@@ -199,6 +200,13 @@ def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qua
         points = [point for _, point in chunk]
         jobs.append(ring_job(f"{candidate.name}_sweep_{index:02d}", candidate, points, step,
                              max(model(point) for point in points)))
+    return chunks, jobs
+
+
+def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qualification,
+          grids: dict[str, list[Point]]) -> dict[str, list[PointResult]]:
+    step = qualification.step
+    chunks, jobs = sweep_jobs(candidate, qualification, grids)
     measured = measure(pool, jobs, records, candidate.name)
 
     retries = []

@@ -1,9 +1,10 @@
 import csv
+from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import frequency, sweep
-from crossring_tvfit.grids import Point
+from crossring_tvfit import frequency, pool, sweep
+from crossring_tvfit.grids import QUALIFICATION, Point
 from crossring_tvfit.pool import Job
 from crossring_tvfit.rings import parse_candidate
 
@@ -157,3 +158,34 @@ def test_qualification_rows_are_reused(tmp_path):
         writer.writerow(row)
     records = sweep.Records(tmp_path / "frequencies.csv", extra=(path,))
     assert records.lookup("qualify", POINT, "nand2_1_n11_f1").period == pytest.approx(1.17e-09)
+
+
+# committed records
+
+RESULTS = Path(__file__).resolve().parents[1] / "results"
+
+
+def _committed(name):
+    with open(RESULTS / name, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+@pytest.mark.parametrize("candidate", ["nand2_1_n11_f1", "nand2_1_n21_f1"])
+def test_committed_sweep_keys_are_reproduced(candidate):
+    qualified = [row for row in _committed("qualification.csv") if row["candidate"] == candidate]
+    step = float(qualified[0]["qualified_step_s"])
+    at_step = [row for row in qualified if float(row["step_s"]) == step]
+    periods = [next(float(row["period_s"]) for row in reversed(at_step)
+                    if float(row["temp_c"]) == point.temp and float(row["vdd_v"]) == point.vdd)
+               for point in QUALIFICATION]
+    qualification = sweep.Qualification(step, "", {step: periods}, None, [])
+    chunks, jobs = sweep.sweep_jobs(parse_candidate(candidate), qualification, sweep.study_grids())
+
+    keys = {}
+    for chunk, job in zip(chunks, jobs):
+        key = pool.job_key(job)
+        keys.update({(grid, point.temp, point.vdd): key for grid, point in chunk})
+    rows = [row for row in _committed("frequencies.csv") if row["candidate"] == candidate]
+    assert len(rows) == 163
+    for row in rows:
+        assert keys[(row["grid"], float(row["temp_c"]), float(row["vdd_v"]))] == row["key"]
