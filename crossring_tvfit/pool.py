@@ -50,16 +50,31 @@ def _section_text(path: Path, section: str) -> str:
     raise JobFailed(f"section {section} not found in {path}")
 
 
+RACY_NS = 2_000_000_000
+
+
+def _remembered(memo: dict, path: Path, detail, read):
+    """Value read from a file, kept while its inode, size, mtime and ctime all stay the same."""
+    status = path.stat()
+    token = (str(path), detail, status.st_dev, status.st_ino, status.st_size, status.st_mtime_ns, status.st_ctime_ns)
+    if token in memo:
+        return memo[token]
+    value = read()
+
+    # an edit within the file system's timestamp resolution keeps every stamp, so a file changed
+    # in the last two seconds is read again on every use
+    if time.time_ns() - max(status.st_mtime_ns, status.st_ctime_ns) > RACY_NS:
+        memo[token] = value
+    return value
+
+
 _texts: dict[tuple, str] = {}
 
 
 def _file_text(path: Path, section: str | None) -> str:
-    """A model file's text, or one of its sections, read once while the file is unchanged."""
-    status = path.stat()
-    token = (str(path), section, status.st_mtime_ns, status.st_size)
-    if token not in _texts:
-        _texts[token] = _section_text(path, section) if section else path.read_text(errors="replace")
-    return _texts[token]
+    """A model file's text, or one of its sections."""
+    return _remembered(_texts, path, section,
+                       lambda: _section_text(path, section) if section else path.read_text(errors="replace"))
 
 
 def included_files(text: str, base: Path, seen: dict | None = None) -> dict[str, Path]:
@@ -74,10 +89,13 @@ def included_files(text: str, base: Path, seen: dict | None = None) -> dict[str,
             path = base / path
         if not path.is_file():
             raise JobFailed(f"missing input: {path}")
-        label = f"{path.resolve()}" + (f" {section}" if kind == "lib" else "")
+
+        # labels keep symbolic links, so that a kit reached through a link still maps onto $PDK_ROOT
+        path = Path(os.path.abspath(path))
+        label = f"{path}" + (f" {section}" if kind == "lib" else "")
         if label in seen:
             continue
-        seen[label] = path.resolve()
+        seen[label] = path
         included_files(_file_text(path, section if kind == "lib" else None), path.parent, seen)
     return seen
 
@@ -86,11 +104,7 @@ _digests: dict[tuple, str] = {}
 
 
 def file_digest(path: Path) -> str:
-    status = path.stat()
-    token = (str(path), status.st_mtime_ns, status.st_size)
-    if token not in _digests:
-        _digests[token] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _digests[token]
+    return _remembered(_digests, path, None, lambda: hashlib.sha256(path.read_bytes()).hexdigest())
 
 
 def _normalise(text: str) -> str:

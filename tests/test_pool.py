@@ -2,6 +2,12 @@ import json
 import os
 import re
 import shutil
+import signal
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
@@ -344,3 +350,44 @@ def test_models_tt_section_lists_every_include(project, models):
     files = set(pool.included_files(f'.lib "{models}" tt\n', project).values())
 
     assert tt_section_includes(models) <= files
+
+
+# digest memo
+
+def test_digest_follows_edit_that_keeps_size_and_mtime(tmp_path):
+    path = tmp_path / "model.sp"
+    path.write_text("r2 a 0 1k\n")
+    status = path.stat()
+    before = pool.file_digest(path)
+
+    path.write_text("r2 a 0 3k\n")
+    os.utime(path, ns=(status.st_atime_ns, status.st_mtime_ns))
+
+    assert pool.file_digest(path) != before
+
+
+# kit reached through a symbolic link
+
+@pytest.fixture
+def kit_tree(tmp_path):
+    combined = tmp_path / "tree" / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text(".lib tt\n.include continuous/models_fet.spice\n.endl tt\n")
+    (combined / "continuous" / "models_fet.spice").write_text(".param fet_scale=1\n")
+    (tmp_path / "linked").mkdir()
+    (tmp_path / "linked" / "sky130A").symlink_to(tmp_path / "tree" / "sky130A")
+    (tmp_path / "link").symlink_to(tmp_path / "tree")
+    return tmp_path
+
+
+def kit_key(root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    deck = f'kit check\n.lib "{kit.models_lib()}" tt\n{RAMP_DECK.split(chr(10), 1)[1]}'
+    return pool.job_key(Job("kit", deck, RAMP_EXTRACT))
+
+
+@pytest.mark.parametrize("linked", ["linked", "link"], ids=["kit-linked", "root-linked"])
+def test_key_of_kit_through_link_equals_plain(project, kit_tree, monkeypatch, linked):
+    plain = kit_key(kit_tree / "tree", monkeypatch)
+
+    assert kit_key(kit_tree / linked, monkeypatch) == plain
