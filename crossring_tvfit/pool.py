@@ -4,6 +4,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -204,7 +205,8 @@ def run_job(job: Job, runs: Path) -> dict:
 
     started = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                              stderr=subprocess.STDOUT)
     seconds = time.monotonic() - started
     if done.returncode < 0:
         raise JobFailed(f"{job.name}: ngspice ended by signal {-done.returncode}")
@@ -229,18 +231,34 @@ def run_job(job: Job, runs: Path) -> dict:
     return entry
 
 
-def _worker(job: Job, runs: str, key: str) -> dict:
+def _start_worker() -> None:
+    # each worker leads its own process group, so that the pool stops it together with its ngspice
+    # run, and a terminal interrupt reaches only the parent, which stops the pool itself
+    os.setpgid(0, 0)
     os.environ["OMP_NUM_THREADS"] = "1"
+
+
+def _worker(job: Job, runs: str, key: str) -> dict:
     entry = run_job(job, Path(runs))
     entry["key"] = key
     return entry
 
 
+def _stop_workers(processes: list) -> None:
+    for process in processes:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
+        process.kill()
+
+
 class Pool:
     def __init__(self, workers: int | None = None, use_cache: bool = True, runs: Path | None = None,
-                 quiet: bool = False):
+                 quiet: bool = False, store: bool | None = None):
         self.workers = workers or len(os.sched_getaffinity(0))
         self.use_cache = use_cache
+        self.store = use_cache if store is None else store
         self.runs = runs or kit.project_root() / "build" / "runs"
         self.quiet = quiet
         self.ran = 0
@@ -266,31 +284,66 @@ class Pool:
             else:
                 pending.append((job, key))
 
-        total, finished = len(pending), 0
+        total = len(pending)
         self.ran += total
-        if total:
-            self._progress(f"running {total} deck(s) on {min(self.workers, total)} worker(s), "
-                           f"{len(jobs) - total} from cache")
-        with concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, max(total, 1))) as executor:
-            futures = {executor.submit(_worker, job, str(self.runs), key): job for job, key in pending}
-            for future in concurrent.futures.as_completed(futures):
-                job = futures[future]
-                finished += 1
-                try:
-                    entry = future.result()
-                except Exception as error:
-                    results[job.name] = {"failed": f"{type(error).__name__}: {error}"}
-                    self._progress(f"[{finished}/{total}] {job.name} failed: {error}")
-                    continue
-                if self.use_cache:
-                    try:
-                        write_cache(entry)
-                    except OSError as error:
-                        results[job.name] = {"failed": f"cache write failed: {error}"}
-                        continue
-                results[job.name] = entry
-                self._progress(f"[{finished}/{total}] {job.name} {entry['seconds']:.1f} s")
+        if not total:
+            return results
+        self._progress(f"running {total} deck(s) on {min(self.workers, total)} worker(s), "
+                       f"{len(jobs) - total} from cache")
+        executor = concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, total),
+                                                          initializer=_start_worker)
+        futures = {executor.submit(_worker, job, str(self.runs), key): (job, key) for job, key in pending}
+        try:
+            for finished, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                self._finish(future, *futures[future], results, f"[{finished}/{total}]")
+        except BaseException:
+            self._stop(executor, futures, results)
+            raise
+        executor.shutdown()
         return results
+
+    def _finish(self, future, job: Job, key: str, results: dict, count: str) -> None:
+        try:
+            entry = future.result()
+        except Exception as error:
+            results[job.name] = {"failed": f"{type(error).__name__}: {error}"}
+            self._progress(f"{count} {job.name} failed: {error}")
+            return
+
+        # the deck reads its files when it starts, not when it is queued
+        try:
+            again = job_key(job)
+            changed = None if again == key else f"key {key[:12]} became {again[:12]}"
+        except (JobFailed, kit.KitError, OSError) as error:
+            changed = str(error)
+        if changed:
+            results[job.name] = {"failed": f"inputs changed while the deck waited or ran: {changed}"}
+            self._progress(f"{count} {job.name} failed: {results[job.name]['failed']}")
+            return
+
+        if self.store:
+            try:
+                write_cache(entry)
+            except OSError as error:
+                results[job.name] = {"failed": f"cache write failed: {error}"}
+                return
+        results[job.name] = entry
+        self._progress(f"{count} {job.name} {entry['seconds']:.1f} s")
+
+    def _stop(self, executor, futures: dict, results: dict) -> None:
+        """Cancel the queue, kill running decks and keep the entries of finished ones."""
+        # the executor offers no public list of its workers in this Python
+        processes = list((executor._processes or {}).values())
+        executor.shutdown(wait=False, cancel_futures=True)
+        _stop_workers(processes)
+        kept = 0
+        for future, (job, key) in futures.items():
+            if job.name in results or not future.done() or future.cancelled() or future.exception() is not None:
+                continue
+            self._finish(future, job, key, results, "[interrupted]")
+            kept += "failed" not in results[job.name]
+        self._progress(f"interrupted: {kept} finished deck(s) kept, "
+                       f"{sum(job.name not in results for job, _ in futures.values())} dropped")
 
     def _progress(self, text: str) -> None:
         if not self.quiet:

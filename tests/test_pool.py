@@ -352,6 +352,24 @@ def test_models_tt_section_lists_every_include(project, models):
     assert tt_section_includes(models) <= files
 
 
+# inputs edited while a job waits
+
+def test_input_edited_in_queue_fails_and_is_not_cached(project, tmp_path):
+    model = tmp_path / "model.sp"
+    model.write_text("r2 a 0 1k\n")
+    editor = RAMP_DECK.replace("quit\n", f"shell sed -i s/1k/3k/ {model}\nquit\n")
+    waiting = RAMP_DECK.replace("r1 a 0 1k\n", f'r1 a 0 1k\n.include "{model}"\n')
+    queued = pool.job_key(ramp_job("waiting", waiting))
+
+    results = run_pool([ramp_job("editor", editor), ramp_job("waiting", waiting)])
+
+    assert model.read_text() == "r2 a 0 3k\n"
+    assert set(results["waiting"]) == {"failed"}
+    assert "changed" in results["waiting"]["failed"]
+    assert pool.read_cache(queued) is None
+    assert cache_files(project) == [pool.cache_path(pool.job_key(ramp_job("editor", editor)))]
+
+
 # digest memo
 
 def test_digest_follows_edit_that_keeps_size_and_mtime(tmp_path):
@@ -364,6 +382,76 @@ def test_digest_follows_edit_that_keeps_size_and_mtime(tmp_path):
     os.utime(path, ns=(status.st_atime_ns, status.st_mtime_ns))
 
     assert pool.file_digest(path) != before
+
+
+# interrupts
+
+SLOW_DECK = RAMP_DECK.replace("quit\n", "shell sleep 1.5\nshell touch finished\nquit\n")
+SLOW_JOBS = [f"slow{index}" for index in range(4)]
+
+
+def slow_jobs():
+    return [ramp_job(name, SLOW_DECK) for name in SLOW_JOBS]
+
+
+def check_interrupted(project, seconds):
+    # the first deck ends near 1.6 s and the second would end near 3.1 s
+    assert seconds < 0.6
+    time.sleep(3.5 - 2.2)
+    runs = project / "build" / "runs"
+    assert (runs / "slow0" / "finished").is_file()
+    assert not (runs / "slow1" / "finished").exists()
+    assert not (runs / "slow2").exists() and not (runs / "slow3").exists()
+    assert cache_files(project) == [pool.cache_path(pool.job_key(slow_jobs()[0]))]
+
+
+def test_interrupt_of_parent_cancels_queue_and_keeps_finished(project):
+    interrupted = []
+
+    def interrupt():
+        interrupted.append(time.monotonic())
+        os.kill(os.getpid(), signal.SIGINT)
+
+    timer = threading.Timer(2.2, interrupt)
+    timer.start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            run_pool(slow_jobs())
+        returned = time.monotonic()
+    finally:
+        timer.cancel()
+
+    check_interrupted(project, returned - interrupted[0])
+
+
+INTERRUPTED_RUN = """\
+import sys, time
+from crossring_tvfit.pool import Job, Pool
+deck, extract = sys.argv[1], {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
+jobs = [Job(name, deck, extract) for name in sys.argv[2:]]
+print("ready", flush=True)
+try:
+    Pool(workers=1, quiet=True).run(jobs)
+except KeyboardInterrupt:
+    print(time.monotonic(), flush=True)
+"""
+
+
+def test_interrupt_of_process_group_cancels_queue_and_keeps_finished(project):
+    run = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN, SLOW_DECK, *SLOW_JOBS], stdout=subprocess.PIPE,
+                           text=True, start_new_session=True, cwd=Path(__file__).resolve().parents[1])
+    try:
+        assert run.stdout.readline() == "ready\n"
+        time.sleep(2.2)
+        interrupted = time.monotonic()
+        os.killpg(run.pid, signal.SIGINT)
+        returned = float(run.stdout.readline() or "inf")
+        run.wait(timeout=10)
+    finally:
+        if run.poll() is None:
+            os.killpg(run.pid, signal.SIGKILL)
+
+    check_interrupted(project, returned - interrupted)
 
 
 # kit reached through a symbolic link
