@@ -28,36 +28,44 @@ def command_extract(arguments) -> int:
 def command_sweep(arguments) -> int:
     from .rings import parse_candidate
     from .sweep import (QUALIFICATION_FIELDS, Records, qualification_rows, qualify, record_rows, study_grids, sweep,
-                        write_records, write_table)
+                        unswept_rows, write_records, write_table)
 
     path = kit.project_root() / arguments.records
-    records = Records(path, enabled=not arguments.no_cache, extra=(path.with_name("qualification.csv"),))
-    pool = _pool(arguments)
+    qualification_path = path.with_name("qualification.csv")
+    candidates = [parse_candidate(name) for name in arguments.candidates or SWEEP_CANDIDATES]
+    records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,))
+    pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True)
     started = time.monotonic()
-    rows, qualified, failed = [], [], 0
-    for name in arguments.candidates or SWEEP_CANDIDATES:
-        candidate = parse_candidate(name)
-        qualification = qualify(pool, records, candidate)
-        print(f"{candidate.name}: {qualification.text}")
-        qualified.extend(qualification_rows(candidate, qualification))
-        if qualification.step is None:
-            print(f"{candidate.name}: no qualified step, sweep not run", file=sys.stderr)
-            failed += 1
-            continue
-        results = sweep(pool, records, candidate, qualification, study_grids())
-        rows.extend(record_rows(candidate, qualification.step, results))
-        bad = [result for points in results.values() for result in points if result.period is None]
-        for result in bad:
-            print(f"{candidate.name} {result.point.label()} failed: {result.reason}", file=sys.stderr)
-        failed += bool(bad)
-        print(f"{candidate.name}: {sum(len(points) for points in results.values()) - len(bad)} points measured, "
-              f"{len(bad)} failed")
-    if not arguments.no_cache:
-        write_records(path, rows, {row["candidate"] for row in rows})
-        write_table(path.with_name("qualification.csv"), QUALIFICATION_FIELDS, qualified,
-                    {row["candidate"] for row in qualified})
-        _log_run(path.with_name("sweep_runs.csv"), arguments.candidates or SWEEP_CANDIDATES, pool,
-                 time.monotonic() - started)
+    failed, finished = 0, []
+    for candidate in candidates:
+        try:
+            qualification = qualify(pool, records, candidate)
+            print(f"{candidate.name}: {qualification.text}")
+            if qualification.step is None:
+                print(f"{candidate.name}: no qualified step, sweep not run", file=sys.stderr)
+                rows = unswept_rows(candidate, qualification.text, study_grids())
+                failed += 1
+            else:
+                results = sweep(pool, records, candidate, qualification, study_grids())
+                rows = record_rows(candidate, qualification.step, results)
+                bad = [result for points in results.values() for result in points if result.period is None]
+                for result in bad:
+                    print(f"{candidate.name} {result.point.label()} failed: {result.reason}", file=sys.stderr)
+                failed += bool(bad)
+                print(f"{candidate.name}: {sum(len(points) for points in results.values()) - len(bad)} points "
+                      f"measured, {len(bad)} failed")
+        except KeyboardInterrupt:
+            print(f"tvfit: sweep interrupted during {candidate.name}; the records of {len(finished)} finished "
+                  f"candidate(s) are written ({' '.join(finished) or 'none'})", file=sys.stderr)
+            return 130
+
+        # records are written per candidate, so that an interrupt loses no finished candidate
+        write_records(path, rows, {candidate.name})
+        write_table(qualification_path, QUALIFICATION_FIELDS, qualification_rows(candidate, qualification),
+                    {candidate.name})
+        finished.append(candidate.name)
+    _log_run(path.with_name("sweep_runs.csv"), [candidate.name for candidate in candidates], pool,
+             time.monotonic() - started)
     return 1 if failed else 0
 
 
@@ -148,8 +156,8 @@ def command_figures(arguments) -> int:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tvfit")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: every core)")
-    parser.add_argument("--no-cache", action="store_true", help="run ngspice afresh, bypassing the cache and the "
-                        "committed records")
+    parser.add_argument("--no-cache", action="store_true", help="run ngspice afresh, reading neither the cache nor "
+                        "the committed records (a sweep still stores its results and records)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     extract = commands.add_parser("extract", help="extracted netlists of the cells")

@@ -56,8 +56,12 @@ def sweep_section(root: Path) -> list[str]:
     steps = {row["candidate"]: row["qualified_step_s"] for row in qualification}
     decks = defaultdict(set)
     measured = defaultdict(int)
+    unswept = set()
     for row in frequencies:
-        decks[row["candidate"]].add(row["key"])
+        if row["key"]:
+            decks[row["candidate"]].add(row["key"])
+        else:
+            unswept.add(row["candidate"])
         measured[row["candidate"]] += bool(row["period_s"])
 
     rows = []
@@ -84,6 +88,9 @@ def sweep_section(root: Path) -> list[str]:
              "time. Time per point is the rest of the run time over the points.", ""]
     lines += _table(["candidate", "qualified step", "points measured", "sweep decks", "model load",
                      "time per point", "model load share", "core time"], rows)
+    unswept -= set(decks)
+    if unswept:
+        lines += [f"Not swept, because no step qualified: {', '.join(sorted(unswept))}.", ""]
     lines += ["Sweep commands as results/sweep_runs.csv records them:", ""]
     lines += _table(["date", "candidates", "workers", "cores", "decks run", "decks from cache", "wall time"],
                     [[row["date"], row["candidates"], row["workers"], row["cores"], row["decks_run"],

@@ -99,7 +99,8 @@ class Records:
                     self.rows.extend(reader)
 
     def lookup(self, key: str, point: Point, candidate: str) -> PointResult | None:
-        if not self.enabled:
+        """A row without a key (a point whose candidate was never swept) is never reused."""
+        if not self.enabled or not key:
             return None
         for row in self.rows:
             if (row["key"] == key and row["candidate"] == candidate and row["acceptance"] == ACCEPTANCE
@@ -247,6 +248,13 @@ def record_rows(candidate: Candidate, step: float | None, results: dict[str, lis
                 "reason": result.reason or "",
             })
     return rows
+
+
+def unswept_rows(candidate: Candidate, reason: str, grids: dict[str, list[Point]]) -> list[dict]:
+    """One keyless row per grid point of a candidate whose step did not qualify."""
+    failed = {grid: [PointResult(point, None, f"no qualified step: {reason}") for point in points]
+              for grid, points in grids.items()}
+    return record_rows(candidate, None, failed)
 
 
 QUALIFICATION_FIELDS = ["candidate", "step_s", "temp_c", "vdd_v", "period_s", "key", "acceptance", "reason",

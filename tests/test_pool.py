@@ -305,6 +305,20 @@ def test_no_cache_runs_ngspice_and_writes_nothing(project):
     assert json.loads(path.read_text()) == planted
 
 
+def test_fresh_run_replaces_entry_when_stored(project):
+    job = ramp_job()
+    entry = run_pool([job])["ramp"]
+    path = pool.cache_path(entry["key"])
+    planted = json.loads(path.read_text())
+    planted["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"] = [9e-9]
+    path.write_text(json.dumps(planted))
+
+    fresh = Pool(workers=1, use_cache=False, store=True, quiet=True).run([job])["ramp"]
+
+    assert rise(fresh) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert pool.read_cache(entry["key"]) == fresh
+
+
 def test_no_cache_on_empty_project_writes_no_entry(project):
     entry = run_pool([ramp_job()], use_cache=False)["ramp"]
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import frequency, pool, sweep
+from crossring_tvfit import cli, frequency, pool, sweep
 from crossring_tvfit.grids import QUALIFICATION, Point
 from crossring_tvfit.pool import Job
 from crossring_tvfit.rings import parse_candidate
@@ -189,3 +189,106 @@ def test_committed_sweep_keys_are_reproduced(candidate):
     assert len(rows) == 163
     for row in rows:
         assert keys[(row["grid"], float(row["temp_c"]), float(row["vdd_v"]))] == row["key"]
+
+
+# sweep command
+
+N11, N21 = "nand2_1_n11_f1", "nand2_1_n21_f1"
+
+
+def _qualified(candidate):
+    reference = sweep.PointResult(QUALIFICATION[0], 1.17e-9, None, key="q" * 64)
+    return sweep.Qualification(1e-12, "step 1e-12 s qualified", {1e-12: [1.17e-9, 1.39e-9, 1.0e-9]}, reference, [])
+
+
+def _unqualified(candidate):
+    reference = sweep.PointResult(QUALIFICATION[0], None, "no oscillation", key="q" * 64)
+    return sweep.Qualification(None, "reference estimate failed: no oscillation", {}, reference, [])
+
+
+def _swept(pool_, records, candidate, qualification, grids):
+    return {grid: [sweep.PointResult(point, 1.2e-9, None, key="s" * 64) for point in points]
+            for grid, points in grids.items()}
+
+
+def _sweep_command(path, *arguments):
+    try:
+        return cli.main(["--jobs", "1", *arguments, "sweep", N11, N21, "--records", str(path)])
+    except KeyboardInterrupt:
+        return "interrupt escaped the command"
+
+
+def _table(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+@pytest.fixture
+def old_records(tmp_path):
+    path = tmp_path / "frequencies.csv"
+    _write_records(path, [_row(candidate=N11, key="old"), _row(candidate=N21, key="old")])
+    return path
+
+
+def test_unqualified_candidate_leaves_no_stale_rows(old_records, monkeypatch, capsys):
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records, candidate:
+                        _unqualified(candidate) if candidate.name == N11 else _qualified(candidate))
+    monkeypatch.setattr(sweep, "sweep", _swept)
+
+    assert _sweep_command(old_records) == 1
+    assert "no qualified step, sweep not run" in capsys.readouterr().err
+
+    rows = [row for row in _table(old_records) if row["candidate"] == N11]
+    grids = sweep.study_grids()
+    assert sorted((row["grid"], float(row["temp_c"]), float(row["vdd_v"])) for row in rows) == sorted(
+        (grid, point.temp, point.vdd) for grid, points in grids.items() for point in points)
+    assert all(row["period_s"] == "" and row["frequency_hz"] == "" for row in rows)
+    assert all(row["reason"] == "no qualified step: reference estimate failed: no oscillation" for row in rows)
+
+    records = sweep.Records(old_records)
+    for row in rows:
+        point = Point(float(row["temp_c"]), float(row["vdd_v"]))
+        assert records.lookup(row["key"], point, N11) is None
+        assert records.lookup("old", point, N11) is None
+
+
+def test_finished_candidates_are_written_before_an_interrupt(old_records, monkeypatch, capsys):
+    def interrupted(pool_, records, candidate, qualification, grids):
+        if candidate.name == N21:
+            raise KeyboardInterrupt
+        return _swept(pool_, records, candidate, qualification, grids)
+
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records, candidate: _qualified(candidate))
+    monkeypatch.setattr(sweep, "sweep", interrupted)
+
+    code = _sweep_command(old_records)
+
+    assert code not in (0, "interrupt escaped the command")
+    assert f"interrupted during {N21}" in capsys.readouterr().err
+    rows = _table(old_records)
+    assert {row["key"] for row in rows if row["candidate"] == N11} == {"s" * 64}
+    assert len([row for row in rows if row["candidate"] == N11]) == 163
+    assert [row["key"] for row in rows if row["candidate"] == N21] == ["old"]
+    assert {row["candidate"] for row in _table(old_records.with_name("qualification.csv"))} == {N11}
+
+
+def test_no_cache_sweep_ignores_and_writes_records(old_records, monkeypatch, capsys):
+    seen = []
+
+    def qualify(pool_, records, candidate):
+        seen.append((records.lookup("old", POINT, candidate.name), pool_.use_cache, pool_.store))
+        return _qualified(candidate)
+
+    monkeypatch.setattr(sweep, "qualify", qualify)
+    monkeypatch.setattr(sweep, "sweep", _swept)
+
+    assert _sweep_command(old_records, "--no-cache") == 0
+    assert seen == [(None, False, True)] * 2
+    output = capsys.readouterr().out
+    assert f"{N11}: 163 points measured, 0 failed" in output
+
+    rows = _table(old_records)
+    assert len(rows) == 2 * 163
+    assert {row["key"] for row in rows} == {"s" * 64}
+    assert len(_table(old_records.with_name("qualification.csv"))) == 2
+    assert len(_table(old_records.with_name("sweep_runs.csv"))) == 1
