@@ -26,11 +26,13 @@ Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the mod
 Job pool and cache
 ~~~~~~~~~~~~~~~~~~
 
-A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time.
+A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once.
 
-A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Paths below the project and the PDK are replaced by tokens before hashing, so a clone elsewhere gets the same keys. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
+A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Paths below the project and ``$PDK_ROOT`` are replaced by tokens before hashing, so a clone elsewhere or a kit reached through a link gets the same keys. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
 
-Only a run that ngspice ended by itself is cached. A run ended by a signal, a missing input file, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. ``--no-cache`` neither reads nor writes the cache and ignores the committed records.
+The key is computed when a deck is queued, but ngspice reads the files when the deck starts. The parent therefore computes the key again when the deck has finished, and a deck whose key changed in between fails and is not cached. File digests are kept in memory while the inode, size, mtime and ctime of the file stay the same. A file changed in the last 2 s is hashed again on every use, because an edit within the timestamp resolution of the file system keeps all four.
+
+Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
 
 Frequency measurement
 ~~~~~~~~~~~~~~~~~~~~~
@@ -42,6 +44,11 @@ Before its sweep each candidate's maximum time step is qualified at 60 C and 1.8
 Ring decks set ``.option reltol=1e-4``. With the default of 1e-3 the period is limited by the local error control rather than by the step bound: in the first qualification of nand2_1_n21_f1, run with the default, the period at 60 C and 1.80 V moved by 3.4e-4 between the 0.5 ps and 0.25 ps steps, so no step could meet the halving rule.
 
 Sweep decks are sized by count, so that the model load stays a small share of each deck. A deck may hold at most 16,000 / (N² (F + 1) / step) points, with the step in ps, and the points, slowest first, are split into the fewest decks of near-equal size that respect that limit.
+
+Sweep records
+~~~~~~~~~~~~~
+
+The sweep command writes results/frequencies.csv and results/qualification.csv after each candidate, and every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows, and the command exits with status 130.
 
 Ring candidates
 ---------------
