@@ -99,7 +99,8 @@ class Records:
                     self.rows.extend(reader)
 
     def lookup(self, key: str, point: Point, candidate: str) -> PointResult | None:
-        if not self.enabled:
+        """A row without a key (a point whose candidate was never swept) is never reused."""
+        if not self.enabled or not key:
             return None
         for row in self.rows:
             if (row["key"] == key and row["candidate"] == candidate and row["acceptance"] == ACCEPTANCE
@@ -183,8 +184,9 @@ def points_per_deck(candidate: Candidate, step: float, total: int) -> int:
     return max(1, min(total, int(POINT_BUDGET / work)))
 
 
-def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qualification,
-          grids: dict[str, list[Point]]) -> dict[str, list[PointResult]]:
+def sweep_jobs(candidate: Candidate, qualification: Qualification,
+               grids: dict[str, list[Point]]) -> tuple[list[list[tuple[str, Point]]], list[Job]]:
+    """Grid points, slowest first, split into decks at the qualified step."""
     step = qualification.step
     final = qualification.periods[step]
     model = period_model(dict(zip(QUALIFICATION, final)))
@@ -199,6 +201,13 @@ def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qua
         points = [point for _, point in chunk]
         jobs.append(ring_job(f"{candidate.name}_sweep_{index:02d}", candidate, points, step,
                              max(model(point) for point in points)))
+    return chunks, jobs
+
+
+def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qualification,
+          grids: dict[str, list[Point]]) -> dict[str, list[PointResult]]:
+    step = qualification.step
+    chunks, jobs = sweep_jobs(candidate, qualification, grids)
     measured = measure(pool, jobs, records, candidate.name)
 
     retries = []
@@ -239,6 +248,13 @@ def record_rows(candidate: Candidate, step: float | None, results: dict[str, lis
                 "reason": result.reason or "",
             })
     return rows
+
+
+def unswept_rows(candidate: Candidate, reason: str, grids: dict[str, list[Point]]) -> list[dict]:
+    """One keyless row per grid point of a candidate whose step did not qualify."""
+    failed = {grid: [PointResult(point, None, f"no qualified step: {reason}") for point in points]
+              for grid, points in grids.items()}
+    return record_rows(candidate, None, failed)
 
 
 QUALIFICATION_FIELDS = ["candidate", "step_s", "temp_c", "vdd_v", "period_s", "key", "acceptance", "reason",

@@ -2,6 +2,12 @@ import json
 import os
 import re
 import shutil
+import signal
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
@@ -299,6 +305,20 @@ def test_no_cache_runs_ngspice_and_writes_nothing(project):
     assert json.loads(path.read_text()) == planted
 
 
+def test_fresh_run_replaces_entry_when_stored(project):
+    job = ramp_job()
+    entry = run_pool([job])["ramp"]
+    path = pool.cache_path(entry["key"])
+    planted = json.loads(path.read_text())
+    planted["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"] = [9e-9]
+    path.write_text(json.dumps(planted))
+
+    fresh = Pool(workers=1, use_cache=False, store=True, quiet=True).run([job])["ramp"]
+
+    assert rise(fresh) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert pool.read_cache(entry["key"]) == fresh
+
+
 def test_no_cache_on_empty_project_writes_no_entry(project):
     entry = run_pool([ramp_job()], use_cache=False)["ramp"]
 
@@ -344,3 +364,132 @@ def test_models_tt_section_lists_every_include(project, models):
     files = set(pool.included_files(f'.lib "{models}" tt\n', project).values())
 
     assert tt_section_includes(models) <= files
+
+
+# inputs edited while a job waits
+
+def test_input_edited_in_queue_fails_and_is_not_cached(project, tmp_path):
+    model = tmp_path / "model.sp"
+    model.write_text("r2 a 0 1k\n")
+    editor = RAMP_DECK.replace("quit\n", f"shell sed -i s/1k/3k/ {model}\nquit\n")
+    waiting = RAMP_DECK.replace("r1 a 0 1k\n", f'r1 a 0 1k\n.include "{model}"\n')
+    queued = pool.job_key(ramp_job("waiting", waiting))
+
+    results = run_pool([ramp_job("editor", editor), ramp_job("waiting", waiting)])
+
+    assert model.read_text() == "r2 a 0 3k\n"
+    assert set(results["waiting"]) == {"failed"}
+    assert "changed" in results["waiting"]["failed"]
+    assert pool.read_cache(queued) is None
+    assert cache_files(project) == [pool.cache_path(pool.job_key(ramp_job("editor", editor)))]
+
+
+# digest memo
+
+def test_digest_follows_edit_that_keeps_size_and_mtime(tmp_path):
+    path = tmp_path / "model.sp"
+    path.write_text("r2 a 0 1k\n")
+    status = path.stat()
+    before = pool.file_digest(path)
+
+    path.write_text("r2 a 0 3k\n")
+    os.utime(path, ns=(status.st_atime_ns, status.st_mtime_ns))
+
+    assert pool.file_digest(path) != before
+
+
+# interrupts
+
+SLOW_DECK = RAMP_DECK.replace("quit\n", "shell sleep 1.5\nshell touch finished\nquit\n")
+SLOW_JOBS = [f"slow{index}" for index in range(4)]
+
+
+def slow_jobs():
+    return [ramp_job(name, SLOW_DECK) for name in SLOW_JOBS]
+
+
+def check_interrupted(project, seconds):
+    # the first deck ends near 1.6 s and the second would end near 3.1 s
+    assert seconds < 0.6
+    time.sleep(3.5 - 2.2)
+    runs = project / "build" / "runs"
+    assert (runs / "slow0" / "finished").is_file()
+    assert not (runs / "slow1" / "finished").exists()
+    assert not (runs / "slow2").exists() and not (runs / "slow3").exists()
+    assert cache_files(project) == [pool.cache_path(pool.job_key(slow_jobs()[0]))]
+
+
+def test_interrupt_of_parent_cancels_queue_and_keeps_finished(project):
+    interrupted = []
+
+    def interrupt():
+        interrupted.append(time.monotonic())
+        os.kill(os.getpid(), signal.SIGINT)
+
+    timer = threading.Timer(2.2, interrupt)
+    timer.start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            run_pool(slow_jobs())
+        returned = time.monotonic()
+    finally:
+        timer.cancel()
+
+    check_interrupted(project, returned - interrupted[0])
+
+
+INTERRUPTED_RUN = """\
+import sys, time
+from crossring_tvfit.pool import Job, Pool
+deck, extract = sys.argv[1], {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
+jobs = [Job(name, deck, extract) for name in sys.argv[2:]]
+print("ready", flush=True)
+try:
+    Pool(workers=1, quiet=True).run(jobs)
+except KeyboardInterrupt:
+    print(time.monotonic(), flush=True)
+"""
+
+
+def test_interrupt_of_process_group_cancels_queue_and_keeps_finished(project):
+    run = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN, SLOW_DECK, *SLOW_JOBS], stdout=subprocess.PIPE,
+                           text=True, start_new_session=True, cwd=Path(__file__).resolve().parents[1])
+    try:
+        assert run.stdout.readline() == "ready\n"
+        time.sleep(2.2)
+        interrupted = time.monotonic()
+        os.killpg(run.pid, signal.SIGINT)
+        returned = float(run.stdout.readline() or "inf")
+        run.wait(timeout=10)
+    finally:
+        if run.poll() is None:
+            os.killpg(run.pid, signal.SIGKILL)
+
+    check_interrupted(project, returned - interrupted)
+
+
+# kit reached through a symbolic link
+
+@pytest.fixture
+def kit_tree(tmp_path):
+    combined = tmp_path / "tree" / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text(".lib tt\n.include continuous/models_fet.spice\n.endl tt\n")
+    (combined / "continuous" / "models_fet.spice").write_text(".param fet_scale=1\n")
+    (tmp_path / "linked").mkdir()
+    (tmp_path / "linked" / "sky130A").symlink_to(tmp_path / "tree" / "sky130A")
+    (tmp_path / "link").symlink_to(tmp_path / "tree")
+    return tmp_path
+
+
+def kit_key(root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    deck = f'kit check\n.lib "{kit.models_lib()}" tt\n{RAMP_DECK.split(chr(10), 1)[1]}'
+    return pool.job_key(Job("kit", deck, RAMP_EXTRACT))
+
+
+@pytest.mark.parametrize("linked", ["linked", "link"], ids=["kit-linked", "root-linked"])
+def test_key_of_kit_through_link_equals_plain(project, kit_tree, monkeypatch, linked):
+    plain = kit_key(kit_tree / "tree", monkeypatch)
+
+    assert kit_key(kit_tree / linked, monkeypatch) == plain
