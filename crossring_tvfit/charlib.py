@@ -60,9 +60,19 @@ class Thresholds:
                    header.slew_lower_threshold_pct_fall / 100, header.slew_upper_threshold_pct_fall / 100,
                    header.slew_derate_from_library)
 
-    def ramp_time(self, slew: float) -> float:
-        """Full 0 to 100% time of a straight ramp whose derated threshold time is the index slew."""
-        return slew / self.derate / (self.upper_rise - self.lower_rise)
+    def slew_span(self, edge: str) -> float:
+        if edge == "rise":
+            return self.upper_rise - self.lower_rise
+        if edge == "fall":
+            return self.upper_fall - self.lower_fall
+        raise ValueError(f"edge {edge!r} is neither rise nor fall")
+
+    def ramp_time(self, slew: float, edge: str) -> float:
+        """Full 0 to 100% time of a straight ramp that takes slew x derate between the edge's slew thresholds."""
+        return slew * self.derate / self.slew_span(edge)
+
+    def written_slew(self, threshold_time: float) -> float:
+        return threshold_time / self.derate
 
     def output_levels(self) -> list[float]:
         return sorted({self.output_rise, self.output_fall, self.lower_rise, self.upper_rise, self.lower_fall,
@@ -106,17 +116,19 @@ class Stimulus:
 
 
 def _stimulus_values(stimulus: Stimulus, thresholds: Thresholds, load_scale: float | None) -> dict:
-    rtime = thresholds.ramp_time(stimulus.slew)
+    rise_ramp = thresholds.ramp_time(stimulus.slew, "rise")
+    fall_ramp = thresholds.ramp_time(stimulus.slew, "fall")
+    longer, shorter = max(rise_ramp, fall_ramp), min(rise_ramp, fall_ramp)
     if load_scale is None:
         hold = SEARCH_HOLD
         output_slew = TARGET_SLEW
     else:
         output_slew = max(10e-12, TARGET_SLEW * stimulus.load / load_scale)
-        hold = HOLD_BASE + rtime + SETTLE_SLEWS * output_slew
-    tfall = EDGE_DELAY + rtime + hold
-    tstop = tfall + rtime + hold
-    tmax = min(max(min(rtime, output_slew) / 20, 0.25e-12), 5e-12)
-    return {"rtime": rtime, "tfall": tfall, "tstop": tstop, "tmax": tmax}
+        hold = HOLD_BASE + longer + SETTLE_SLEWS * output_slew
+    tfall = EDGE_DELAY + rise_ramp + hold
+    tstop = tfall + fall_ramp + hold
+    tmax = min(max(min(shorter, output_slew) / 20, 0.25e-12), 5e-12)
+    return {"rise_ramp": rise_ramp, "fall_ramp": fall_ramp, "tfall": tfall, "tstop": tstop, "tmax": tmax}
 
 
 def _ports(spec: CellSpec, arc: Arc) -> str:
@@ -132,7 +144,8 @@ def transient_job(name: str, spec: CellSpec, arc: Arc, corner: Corner, stimuli: 
     for index, stimulus in enumerate(stimuli):
         values = _stimulus_values(stimulus, thresholds, load_scale)
         raw = f"c{index}.raw"
-        points.append({"raw": raw, "load": decks.number(stimulus.load), "rtime": decks.number(values["rtime"]),
+        points.append({"raw": raw, "load": decks.number(stimulus.load),
+                       "rise_ramp": decks.number(values["rise_ramp"]), "fall_ramp": decks.number(values["fall_ramp"]),
                        "tfall": decks.number(values["tfall"]), "tstop": decks.number(values["tstop"]),
                        "tmax": decks.number(values["tmax"]), "tstep": decks.number(values["tmax"])})
         levels = [["v(in)", level * corner.vdd] for level in thresholds.input_levels()]
@@ -189,7 +202,7 @@ def measure_point(data: dict, point: dict, arc: Arc, corner: Corner, thresholds:
             if wrong:
                 raise CharacterisationError(f"output glitch: {other} crossing of {level:.0%} during the {output_edge}")
         result[f"cell_{output_edge}"] = t_out - t_in
-        result[f"{output_edge}_transition"] = abs(t_upper - t_lower) * thresholds.derate
+        result[f"{output_edge}_transition"] = thresholds.written_slew(abs(t_upper - t_lower))
 
     charges = list(data["integrals"].values())
     result["charge_rise"] = -charges[0]

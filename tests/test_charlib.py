@@ -1,5 +1,7 @@
 import copy
+import dataclasses
 import math
+import re
 
 import pytest
 
@@ -19,6 +21,7 @@ from crossring_tvfit.charlib import (
     measure_point,
     midpoints,
     refine,
+    transient_job,
 )
 from crossring_tvfit.corners import parse_corner
 from crossring_tvfit.libheader import kit_liberty_path, read_header
@@ -69,13 +72,27 @@ def flat_table(value):
 
 def test_ramp_time_of_20_80_slew():
     # 0.6 ns between 20% and 80% is 60% of the swing, so the full ramp is 1.0 ns
-    assert THRESHOLDS.ramp_time(0.6e-9) == pytest.approx(1.0e-9, rel=1e-12)
+    assert THRESHOLDS.ramp_time(0.6e-9, "rise") == pytest.approx(1.0e-9, rel=1e-12)
+    assert THRESHOLDS.ramp_time(0.6e-9, "fall") == pytest.approx(1.0e-9, rel=1e-12)
 
 
-def test_ramp_time_doubles_at_half_derate():
+def test_ramp_time_halves_at_half_derate():
     derated = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.5)
 
-    assert derated.ramp_time(0.6e-9) == pytest.approx(2.0e-9, rel=1e-12)
+    # 0.6 ns times 0.5 is 0.3 ns between 20% and 80%, so the full ramp is 0.5 ns
+    assert derated.ramp_time(0.6e-9, "rise") == pytest.approx(0.5e-9, rel=1e-12)
+
+
+def test_ramp_time_of_each_edge_from_its_own_thresholds():
+    thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.3, 0.7, 0.5)
+
+    assert thresholds.ramp_time(0.6e-9, "rise") == pytest.approx(0.5e-9, rel=1e-12)
+    assert thresholds.ramp_time(0.6e-9, "fall") == pytest.approx(0.75e-9, rel=1e-12)
+
+
+def test_ramp_time_of_unknown_edge_raises():
+    with pytest.raises(ValueError):
+        THRESHOLDS.ramp_time(0.6e-9, "both")
 
 
 def test_thresholds_of_kit_header():
@@ -84,6 +101,92 @@ def test_thresholds_of_kit_header():
     assert thresholds == THRESHOLDS
     assert thresholds.output_levels() == [0.2, 0.5, 0.8]
     assert thresholds.input_levels() == [0.5]
+
+
+# half derate, fall thresholds 30% to 70%
+
+
+def half_derate_header():
+    return dataclasses.replace(read_header(kit_liberty_path()), slew_lower_threshold_pct_fall=30.0,
+                               slew_upper_threshold_pct_fall=70.0, slew_derate_from_library=0.5)
+
+
+def input_waveform(deck):
+    """Corner points of the input pwl of a characterisation deck's first point, with its parameters put in."""
+    values = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", deck, re.M).group(1)))
+    first = deck.split("\nreset\n")[0]
+    values.update(re.findall(r"^alterparam (\w+)=(\S+)$", first, re.M))
+    numbers = {name: float(value) for name, value in values.items()}
+    tokens = re.search(r"^vin in 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    times = [float(eval(token.strip("{}"), {}, numbers)) for token in tokens]
+    return list(zip(times[0::2], times[1::2]))
+
+
+def ramp_crossing(waveform, level, rising):
+    for (t0, v0), (t1, v1) in zip(waveform, waveform[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"the input never crosses {level} V")
+
+
+def test_half_derate_thresholds_from_header():
+    thresholds = Thresholds.from_header(half_derate_header())
+
+    assert thresholds == Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.3, 0.7, 0.5)
+
+
+def test_deck_ramps_take_slew_times_derate_between_their_own_thresholds():
+    thresholds = Thresholds.from_header(half_derate_header())
+    job = transient_job("half_derate", cell("nand2_1"), NAND_A, CORNER, [Stimulus(0.6e-9, 10 * FF)], thresholds,
+                        100 * FF)
+
+    waveform = input_waveform(job.deck)
+    vdd = CORNER.vdd
+    rise = ramp_crossing(waveform, 0.8 * vdd, True) - ramp_crossing(waveform, 0.2 * vdd, True)
+    fall = ramp_crossing(waveform, 0.3 * vdd, False) - ramp_crossing(waveform, 0.7 * vdd, False)
+
+    # 0.6 ns index slew times 0.5 is 0.3 ns between the thresholds of either edge
+    assert rise == pytest.approx(0.3e-9, rel=1e-4)
+    assert fall == pytest.approx(0.3e-9, rel=1e-4)
+
+
+def test_deck_ramps_of_kit_header_are_unchanged():
+    thresholds = Thresholds.from_header(read_header(kit_liberty_path()))
+    job = transient_job("kit", cell("nand2_1"), NAND_A, CORNER, [Stimulus(0.6e-9, 10 * FF)], thresholds, 100 * FF)
+
+    waveform = input_waveform(job.deck)
+    vdd = CORNER.vdd
+
+    assert ramp_crossing(waveform, 0.8 * vdd, True) - ramp_crossing(waveform, 0.2 * vdd, True) == pytest.approx(
+        0.6e-9, rel=1e-4)
+    assert ramp_crossing(waveform, 0.2 * vdd, False) - ramp_crossing(waveform, 0.8 * vdd, False) == pytest.approx(
+        0.6e-9, rel=1e-4)
+
+
+def test_written_slew_is_threshold_time_over_derate():
+    derated = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.5)
+
+    result = measure_point(falling_then_rising(), POINT, NAND_A, CORNER, derated)
+
+    # 25 ps between 80% and 20% of the falling output is a 50 ps Liberty slew at derate 0.5
+    assert result["fall_transition"] == pytest.approx(50 * PS, abs=1e-16)
+    assert result["rise_transition"] == pytest.approx(70 * PS, abs=1e-16)
+    assert result["cell_fall"] == pytest.approx(20 * PS, abs=1e-16)
+
+
+def test_falling_output_slew_between_fall_thresholds():
+    thresholds = Thresholds.from_header(half_derate_header())
+    data = falling_then_rising()
+    data["crossings"].update({
+        level_key("v(out)", 0.3): {"rise": [1.108e-9], "fall": [128e-12]},
+        level_key("v(out)", 0.7): {"rise": [1.135e-9], "fall": [113e-12]},
+    })
+
+    result = measure_point(data, POINT, NAND_A, CORNER, thresholds)
+
+    assert thresholds.output_levels() == [0.2, 0.3, 0.5, 0.7, 0.8]
+    assert result["fall_transition"] == pytest.approx(30 * PS, abs=1e-16)
+    assert result["rise_transition"] == pytest.approx(70 * PS, abs=1e-16)
 
 
 # measure_point
@@ -516,3 +619,4 @@ def test_compare_lists_every_missed_point(bad_first):
     check = compare(table, stimuli, simulated, "A_B1", "cell_rise")
     assert check.missed == ((0,) if bad_first else (2,))
     assert check.worst_seconds == pytest.approx(20 * PS)
+

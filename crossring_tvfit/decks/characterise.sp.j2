@@ -1,11 +1,11 @@
 * crossring_tvfit characterisation {{ cell }} {{ pin }} {{ corner }}
-.param vsup={{ vdd }} rtime={{ points[0].rtime }} tfall={{ points[0].tfall }} load={{ points[0].load }}
+.param vsup={{ vdd }} rise_ramp={{ points[0].rise_ramp }} fall_ramp={{ points[0].fall_ramp }} tfall={{ points[0].tfall }} load={{ points[0].load }}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 
 vdd vdd 0 {vsup}
 btemp tsense 0 v=temper
-vin in 0 pwl(0 {{ start }} {{ delay }} {{ start }} {{ '{' }}{{ delay }}+rtime{{ '}' }} {{ finish }} {tfall} {{ finish }} {tfall+rtime} {{ start }})
+vin in 0 pwl(0 {{ start }} {{ delay }} {{ start }} {{ '{' }}{{ delay }}+rise_ramp{{ '}' }} {{ finish }} {tfall} {{ finish }} {tfall+fall_ramp} {{ start }})
 xdut {{ ports }} {{ subckt }}
 cload out 0 {load}
 
@@ -14,7 +14,8 @@ set num_threads=1
 set filetype=binary
 {% for point in points %}
 destroy all
-alterparam rtime={{ point.rtime }}
+alterparam rise_ramp={{ point.rise_ramp }}
+alterparam fall_ramp={{ point.fall_ramp }}
 alterparam tfall={{ point.tfall }}
 alterparam load={{ point.load }}
 reset
