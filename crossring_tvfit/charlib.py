@@ -1,5 +1,7 @@
 import math
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -26,6 +28,8 @@ SETTLE_SLEWS = 5
 SEARCH_HOLD = 12e-9
 CAPACITANCE_POINT = (3, 0)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LEAKAGE_GMIN = 1e-21
+GMIN_MARGIN = 100
 
 
 class CharacterisationError(RuntimeError):
@@ -337,8 +341,7 @@ def characterise_corner(pool: Pool, spec: CellSpec, corner: Corner, grid: Grid, 
                                     grid.stimuli(), thresholds, load_scale) for arc in arcs}
     unseen_jobs = {arc: transient_job(f"{spec.name}_{corner.name}_{arc.label}_unseen{round_index}", spec, arc,
                                       corner, unseen_stimuli, thresholds, load_scale) for arc in arcs}
-    leakage_job = leakage_job_for(spec, corner)
-    entries = pool.run(list(grid_jobs.values()) + list(unseen_jobs.values()) + [leakage_job])
+    entries = pool.run(list(grid_jobs.values()) + list(unseen_jobs.values()))
 
     for arc in arcs:
         measured = measure_job(entries[grid_jobs[arc].name], grid_jobs[arc], thresholds)
@@ -371,8 +374,29 @@ def characterise_corner(pool: Pool, spec: CellSpec, corner: Corner, grid: Grid, 
         if misses:
             result.misses[arc.label] = sorted(misses)
 
-    result.leakage = leakage_states(entries[leakage_job.name], leakage_job, spec, corner)
     return result
+
+
+def junctions(netlist: Path, subckt: str) -> int:
+    """Drain and source junctions of the subcircuit's transistors, each of which gmin shunts."""
+    inside, found, transistors = False, False, 0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and any(re.match(r"sky130_fd_pr__[np]fet", word) for word in words[1:]):
+            transistors += 1
+    if not found:
+        raise CharacterisationError(f"{netlist} holds no subcircuit {subckt}")
+    if not transistors:
+        raise CharacterisationError(f"{subckt} in {netlist} has no transistor")
+    return 2 * transistors
 
 
 def leakage_job_for(spec: CellSpec, corner: Corner) -> Job:
@@ -382,31 +406,47 @@ def leakage_job_for(spec: CellSpec, corner: Corner) -> Job:
         states.append({"raw": f"l{index}.raw", "levels": levels})
     ports = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", spec.output: "out"}
     ports.update({pin: pin for pin in spec.inputs})
+    netlist = kit.extracted_netlist(spec.name)
     deck = decks.render("leakage.sp.j2", cell=spec.full_name, corner=corner.name, vdd=decks.number(corner.vdd),
                         temp=decks.number(corner.temp), models=kit.models_lib(), section=corner.section,
-                        netlist=kit.extracted_netlist(spec.name), subckt=spec.full_name,
+                        netlist=netlist, subckt=spec.full_name, gmin=decks.number(LEAKAGE_GMIN),
                         ports=" ".join(ports[port] for port in spec.ports), inputs=list(spec.inputs), states=states)
     extract = {state["raw"]: {"values": ["i(vdd)"], "readback": {"temp": "v(tsense)", "vdd": "v(vdd)"}}
                for state in states}
-    return Job(f"{spec.name}_{corner.name}_leakage", deck, extract, {"states": states})
+    return Job(f"{spec.name}_{corner.name}_leakage", deck, extract,
+               {"states": states, "gmin": LEAKAGE_GMIN, "junctions": junctions(netlist, spec.full_name)})
 
 
 def leakage_states(entry: dict, job: Job, spec: CellSpec, corner: Corner) -> list[LeakageState]:
     if "failed" in entry:
         raise CharacterisationError(f"{spec.name} leakage at {corner.name}: {entry['failed']}")
+    # the most that gmin alone can carry, with the full supply across every junction
+    floor = job.info["junctions"] * job.info["gmin"] * corner.vdd ** 2
     states = []
     for state in job.info["states"]:
+        when = when_expression(state["levels"])
+        where = f"{spec.name} leakage {when} at {corner.name}"
         data = entry["files"].get(state["raw"], {"missing": "no result"})
         if "missing" in data:
-            raise CharacterisationError(f"{spec.name} leakage {state['levels']}: {data['missing']} {entry.get('error')}")
+            raise CharacterisationError(f"{where}: {data['missing']} {entry.get('error')}")
         reason = frequency.check_readback(corner.temp, corner.vdd, data["readback"]["temp"], data["readback"]["vdd"])
         if reason:
-            raise CharacterisationError(f"{spec.name} leakage {state['levels']}: {reason}")
+            raise CharacterisationError(f"{where}: {reason}")
         power = -data["values"]["i(vdd)"] * corner.vdd
         if not math.isfinite(power) or power <= 0:
-            raise CharacterisationError(f"{spec.name} leakage {state['levels']}: supply delivers {power:.3g} W")
-        states.append(LeakageState(when_expression(state["levels"]), power))
+            raise CharacterisationError(f"{where}: supply delivers {power:.3g} W")
+        if power < GMIN_MARGIN * floor:
+            raise CharacterisationError(f"{where}: {power:.3g} W is less than {GMIN_MARGIN} times the {floor:.3g} W "
+                                        f"that gmin {job.info['gmin']:.3g} S can carry")
+        states.append(LeakageState(when, power))
     return states
+
+
+def leakage_of(pool: Pool, spec: CellSpec, corners: list[Corner]) -> dict[str, list[LeakageState]]:
+    jobs = {corner.name: leakage_job_for(spec, corner) for corner in corners}
+    entries = pool.run(list(jobs.values()))
+    return {corner.name: leakage_states(entries[jobs[corner.name].name], jobs[corner.name], spec, corner)
+            for corner in corners}
 
 
 def refine(grid: Grid, misses: dict[str, list[tuple[int, int]]]) -> Grid:

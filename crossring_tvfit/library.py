@@ -7,7 +7,7 @@ from pathlib import Path
 from . import kit
 from .cells import cell as cell_spec
 from .charlib import (REFINE_ROUNDS, CharacterisationError, Grid, Thresholds, characterise_corner, find_max_load,
-                      liberty_cell, refine)
+                      leakage_of, liberty_cell, refine)
 from .corners import Corner
 from .libheader import kit_liberty_path, read_header
 from .liberty_writer import Corner as LibertyCorner
@@ -30,6 +30,7 @@ def characterise_cell(pool: Pool, name: str, corners: list[Corner], thresholds: 
     if spec.sequential:
         raise CharacterisationError(f"{spec.full_name} is sequential; its characterisation is not built yet")
     max_load, search = find_max_load(pool, spec, thresholds)
+    leakage = leakage_of(pool, spec, corners)
     grid = Grid.initial(max_load)
     seconds: dict[str, float] = {}
     history = []
@@ -49,6 +50,8 @@ def characterise_cell(pool: Pool, name: str, corners: list[Corner], thresholds: 
         if not misses or round_index == REFINE_ROUNDS:
             break
         grid = refine(grid, misses)
+    for corner in corners:
+        results[corner.name].leakage = leakage[corner.name]
     return {"spec": spec, "max_load": max_load, "search": search, "grid": grid, "results": results,
             "rounds": round_index, "seconds": seconds, "history": history}
 

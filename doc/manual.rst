@@ -80,7 +80,7 @@ Stimulus and measurement
 
 Units, thresholds and the slew derate are read from the header of the kit's tt_025C_1v80 Liberty with liberty-parser. Nothing else is read from any shipped Liberty; areas come from the kit's LEF. The input is a straight ramp whose time between the slew thresholds of its own edge is the index slew times the derate. The rising and the falling ramp are each sized by their own thresholds. In one transient the input rises, the output settles, and the input falls. Delays are taken between the 50% crossings, and a transition is the time between the 20% and 80% crossings of its edge divided by the derate. With a derate of 0.5 and 20% to 80% thresholds, an index slew of 0.6 ns is a ramp that takes 0.3 ns between 20% and 80%, and a measured 25 ps is written as 50 ps. Each window must hold exactly one crossing of each level in the expected direction and none in the other.
 
-Every input pin gets one arc for each side state under which the output follows it, with that state as its ``when`` and ``sdf_cond``. Pin capacitance is the input charge of each edge over the supply, at the fourth slew and the first load. Leakage is the supply power at every input state.
+Every input pin gets one arc for each side state under which the output follows it, with that state as its ``when`` and ``sdf_cond``. Pin capacitance is the input charge of each edge over the supply, at the fourth slew and the first load. Leakage is the supply power at every input state, from an operating point at gmin 1e-21 S. The default of 1e-12 S puts about 1.85 pA through every reverse-biased junction at 1.8 V, about 190 times what nand2_1 draws with both inputs low at 25 C. Below 1e-21 S the nand2_1 figures at 25 C and 120 C moved by less than 0.04%. A state whose supply power is less than 100 times what gmin alone could carry (every drain and source junction with the full supply across it) fails the cell.
 
 Index grids
 ~~~~~~~~~~~

@@ -17,12 +17,16 @@ from crossring_tvfit.charlib import (
     arcs_of,
     compare,
     geometric,
+    junctions,
+    leakage_job_for,
+    leakage_states,
     liberty_cell,
     measure_point,
     midpoints,
     refine,
     transient_job,
 )
+from crossring_tvfit import library
 from crossring_tvfit.corners import parse_corner
 from crossring_tvfit.libheader import kit_liberty_path, read_header
 from crossring_tvfit.liberty_writer import Corner, LeakageState, Library, Table, liberty_text
@@ -620,3 +624,171 @@ def test_compare_lists_every_missed_point(bad_first):
     assert check.missed == ((0,) if bad_first else (2,))
     assert check.worst_seconds == pytest.approx(20 * PS)
 
+
+# leakage
+
+NAND2_JUNCTIONS = 8
+
+
+def leakage_entry(job, current, corner=CORNER):
+    readback = {"temp": [corner.temp, corner.temp], "vdd": [corner.vdd, corner.vdd]}
+    return {"returncode": 0, "files": {state["raw"]: {"values": {"i(vdd)": current}, "readback": dict(readback)}
+                                       for state in job.info["states"]}}
+
+
+def test_leakage_deck_runs_at_low_gmin():
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+
+    assert re.findall(r"^\.option gmin=(\S+)$", job.deck, re.M) == ["1e-21"]
+    assert job.deck.index(".option gmin") < job.deck.index(".control")
+
+
+def test_nand2_1_has_four_transistors_of_two_junctions():
+    assert leakage_job_for(cell("nand2_1"), CORNER).info["junctions"] == NAND2_JUNCTIONS
+
+
+def test_leakage_of_every_state():
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+
+    states = leakage_states(leakage_entry(job, -9.79e-15), job, cell("nand2_1"), CORNER)
+
+    assert [state.when for state in states] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert [state.power for state in states] == pytest.approx([9.79e-15 * 1.8] * 4, rel=1e-12)
+
+
+def test_leakage_of_a_deck_at_default_gmin_is_refused():
+    # nand2_1 with both inputs low at 25 C and 1.8 V draws 1.85 pA when ngspice runs at gmin 1e-12
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+    job = dataclasses.replace(job, info=job.info | {"gmin": 1e-12})
+
+    with pytest.raises(CharacterisationError, match="gmin 1e-12 S"):
+        leakage_states(leakage_entry(job, -1.85227e-12), job, cell("nand2_1"), CORNER)
+
+
+@pytest.mark.parametrize("share, passes", [(1.001, True), (0.999, False)])
+def test_leakage_just_either_side_of_the_gmin_floor(share, passes):
+    # 100 times what gmin alone can carry, 8 junctions at 1e-21 S each with 1.8 V across
+    floor_current = 100 * NAND2_JUNCTIONS * 1e-21 * 1.8
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+    entry = leakage_entry(job, -9.79e-15)
+    entry["files"]["l2.raw"]["values"]["i(vdd)"] = -floor_current * share
+
+    if passes:
+        states = leakage_states(entry, job, cell("nand2_1"), CORNER)
+        assert states[2].power == pytest.approx(floor_current * share * 1.8, rel=1e-12)
+    else:
+        with pytest.raises(CharacterisationError, match="A&!B"):
+            leakage_states(entry, job, cell("nand2_1"), CORNER)
+
+
+@pytest.mark.parametrize("current", [0.0, 1e-14, math.nan])
+def test_leakage_without_supply_current_is_refused(current):
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+
+    with pytest.raises(CharacterisationError):
+        leakage_states(leakage_entry(job, current), job, cell("nand2_1"), CORNER)
+
+
+def test_leakage_missing_state_is_refused():
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+    entry = leakage_entry(job, -9.79e-15)
+    del entry["files"]["l3.raw"]
+
+    with pytest.raises(CharacterisationError):
+        leakage_states(entry, job, cell("nand2_1"), CORNER)
+
+
+def test_leakage_readback_off_is_refused():
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+    entry = leakage_entry(job, -9.79e-15)
+    entry["files"]["l0.raw"]["readback"]["temp"] = [27.0, 27.0]
+
+    with pytest.raises(CharacterisationError, match="temperature"):
+        leakage_states(entry, job, cell("nand2_1"), CORNER)
+
+
+def test_junctions_of_a_netlist_without_transistors_raise(tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\nR0 A Y 1k\n.ends\n")
+
+    with pytest.raises(CharacterisationError, match="no transistor"):
+        junctions(netlist, "sky130_fd_sc_hd__nand2_1")
+
+
+def test_junctions_of_a_missing_subcircuit_raise(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+
+    with pytest.raises(CharacterisationError, match="nand2_1"):
+        junctions(netlist, "sky130_fd_sc_hd__nand2_1")
+
+
+def test_junctions_stop_at_the_end_of_the_subcircuit(tmp_path):
+    netlist = tmp_path / "two.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                       "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n"
+                       ".subckt other A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+
+    assert junctions(netlist, "sky130_fd_sc_hd__inv_1") == 4
+
+
+# leakage scheduling
+
+
+CORNERS = [parse_corner("tt_025C_1v80"), parse_corner("tt_120C_1v65")]
+
+
+class SyntheticPool:
+    """Answers every deck with made-up crossings: 100 ps delays on the grid, 120 ps at the unseen points."""
+
+    workers = 2
+    use_cache = False
+    ran = 0
+    cached = 0
+
+    def __init__(self):
+        self.names = []
+
+    def run(self, jobs):
+        self.names.extend(job.name for job in jobs)
+        return {job.name: self.entry(job) for job in jobs}
+
+    def entry(self, job):
+        corner = next(corner for corner in CORNERS if corner.name in job.name)
+        if "states" in job.info:
+            return leakage_entry(job, -9.79e-15, corner)
+        delay = 120 * PS if "unseen" in job.name else 100 * PS
+        files = {}
+        for point in job.info["points"]:
+            spec = job.extract[point["raw"]]
+            tfall = float(point["tfall"])
+            edges = {"in": (10 * PS, tfall + 10 * PS), "out": (10 * PS + delay, tfall + 10 * PS + delay)}
+            crossings = {}
+            for vector, volts in spec["crossings"]:
+                level = volts / corner.vdd
+                start, end = edges["in"] if vector == "v(in)" else edges["out"]
+                if vector == "v(in)":
+                    crossings[f"{vector}@{volts:.9g}"] = {"rise": [start], "fall": [end]}
+                else:
+                    # the output falls first and rises second, 10 ps from 100% to 0% each way
+                    shift = (0.5 - level) * 10 * PS
+                    crossings[f"{vector}@{volts:.9g}"] = {"rise": [end - shift], "fall": [start + shift]}
+            files[point["raw"]] = {"crossings": crossings,
+                                   "readback": {"temp": [corner.temp] * 2, "vdd": [corner.vdd] * 2},
+                                   "integrals": {"rise": -4e-15, "fall": 4e-15}}
+        return {"returncode": 0, "files": files}
+
+
+def test_leakage_runs_once_per_cell_and_corner(monkeypatch):
+    monkeypatch.setattr(library, "find_max_load", lambda pool, spec, thresholds: (100 * FF, {}))
+    pool = SyntheticPool()
+
+    built = library.characterise_cell(pool, "nand2_1", CORNERS, THRESHOLDS)
+
+    assert built["rounds"] == 2
+    leakage = [name for name in pool.names if "leakage" in name]
+    assert sorted(leakage) == ["nand2_1_tt_025C_1v80_leakage", "nand2_1_tt_120C_1v65_leakage"]
+    for corner in CORNERS:
+        assert [state.when for state in built["results"][corner.name].leakage] == ["!A&!B", "!A&B", "A&!B", "A&B"]
