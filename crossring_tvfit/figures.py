@@ -1,5 +1,6 @@
 import csv
 import json
+import math
 import re
 import statistics
 import subprocess
@@ -8,8 +9,11 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from . import kit
 from .grids import REFERENCE
+from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
 from .pool import cache_path
 from .rings import parse_candidate
 from .sweep import ring_deck
@@ -91,6 +95,58 @@ def sweep_section(root: Path) -> list[str]:
     return lines
 
 
+def _cell_group(text: str, cell: str, source) -> str:
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+    if not match:
+        raise ValueError(f"{source} holds no cell {cell}")
+    depth = 0
+    for index in range(match.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[match.start():index + 1]
+    raise ValueError(f"{source}: cell {cell} is not closed")
+
+
+def kit_leakage(path: Path, cell: str) -> dict[str, float]:
+    """Leakage of one cell in a shipped Liberty, in W by `when`, read for comparison and never written."""
+    scale = read_header(path).power_scale
+    group = _cell_group(path.read_text(), cell, path)
+    try:
+        states = parse_liberty(f"library (kit) {{\n{group}\n}}\n").get_group("cell", cell).get_groups("leakage_power")
+    except Exception as error:
+        raise ValueError(f"{path}: cell {cell} does not parse: {error}") from None
+    leakage = {}
+    for state in states:
+        when, value = state.get("when"), state.get("value")
+        try:
+            power = float(str(value)) * scale
+        except (TypeError, ValueError):
+            power = math.nan
+        if when is None or not math.isfinite(power) or power <= 0:
+            raise ValueError(f"{path}: {cell} leakage_power when {when} has value {value}")
+        when = str(when).strip('"')
+        if when in leakage:
+            raise ValueError(f"{path}: {cell} has two leakage_power groups when {when}")
+        leakage[when] = power
+    if not leakage:
+        raise ValueError(f"{path}: {cell} has no leakage_power")
+    return leakage
+
+
+def leakage_rows(report: dict, kit_path: Path) -> list[list[str]]:
+    rows = []
+    for cell, entry in report["cells"].items():
+        for corner, data in entry["corners"].items():
+            kit = kit_leakage(kit_path, cell) if corner == KIT_LIBERTY_CORNER else {}
+            for when, power in data["leakage_w"].items():
+                if kit and when not in kit:
+                    raise ValueError(f"{kit_path}: {cell} has no leakage_power when {when}")
+                rows.append([cell, corner, when, f"{power * 1e12:.4g} pW",
+                             f"{kit[when] * 1e12:.4g} pW" if kit else "no kit table",
+                             f"{power / kit[when]:.2f}" if kit else ""])
+    return rows
+
+
 def library_section(root: Path) -> list[str]:
     path = root / "build" / "lib" / "report.json"
     if not path.is_file():
@@ -124,6 +180,11 @@ def library_section(root: Path) -> list[str]:
     lines += ["Worst unseen-point error of every table against direct ngspice runs at the 49 cell centres. The "
               "share of the bound is the error over 5% of the simulated value or 2 ps, whichever is larger.", ""]
     lines += _table(["arc", "corner", "table", "worst error", "relative", "share of bound", "verdict"], rows)
+    lines += [f"Leakage of every input state as written, beside the kit's {KIT_LIBERTY_CORNER} table for the same "
+              "cell and state. The kit ships no table at the other corners. The ratio is a figure only and gates "
+              "nothing.", ""]
+    lines += _table(["cell", "corner", "state", "written", "kit table", "written / kit"],
+                    leakage_rows(report, kit_liberty_path()))
     for item in report["left_out"]:
         lines.append(f"Left out: {item['key']}, {item['reason']}.")
     return lines

@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import pytest
 
 from crossring_tvfit import figures
+from crossring_tvfit.libheader import kit_liberty_path
 
 
 def test_ci_section_reads_time_and_verdict(tmp_path):
@@ -30,3 +33,77 @@ def test_signoff_section_needs_kit_median(tmp_path):
     report.write_text('{"verdict": "OPEN", "figures": {}}')
     with pytest.raises(ValueError, match="kit median"):
         figures.signoff_section(tmp_path)
+
+
+# kit leakage beside the written figure
+
+CASE = Path(__file__).parent / "cases" / "leakage_two_cells.lib"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+
+def edited_case(tmp_path, old, new):
+    text = CASE.read_text()
+    assert old in text
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_kit_leakage_of_one_cell_in_watts():
+    leakage = figures.kit_leakage(CASE, NAND2)
+
+    assert leakage == pytest.approx({"!A&!B": 0.02e-12, "!A&B": 0.4e-12, "A&!B": 0.2e-12, "A&B": 8e-12}, rel=1e-12)
+
+
+def test_kit_leakage_of_the_cell_before_stops_at_its_end():
+    assert figures.kit_leakage(CASE, "sky130_fd_sc_hd__inv_1") == pytest.approx({"A": 9.5e-12}, rel=1e-12)
+
+
+def test_kit_leakage_of_the_shipped_nand2_1_has_every_state():
+    assert sorted(figures.kit_leakage(kit_liberty_path(), NAND2)) == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('cell ("sky130_fd_sc_hd__nand2_1")', 'cell ("sky130_fd_sc_hd__nand2_2")', "no cell"),
+    ("value : 0.4;", "value : none;", "value"),
+    ("value : 0.4;", "value : -0.4;", "value"),
+    ("value : 0.4;", "", "value"),
+    ('when : "!A&B";', "", "when None"),
+    ('when : "!A&B";', 'when : "A&B";', "two leakage_power"),
+])
+def test_kit_leakage_refuses_garbled_input(tmp_path, old, new, match):
+    with pytest.raises(ValueError, match=match):
+        figures.kit_leakage(edited_case(tmp_path, old, new), NAND2)
+
+
+def test_kit_leakage_of_a_cell_without_leakage_raises(tmp_path):
+    path = edited_case(tmp_path, '        leakage_power () {\n            value : 30;\n            when : "A&B";\n        }\n', "")
+
+    with pytest.raises(ValueError, match="no leakage_power"):
+        figures.kit_leakage(path, "sky130_fd_sc_hd__nand2_4")
+
+
+def test_kit_leakage_of_an_unclosed_cell_raises(tmp_path):
+    path = tmp_path / "unclosed.lib"
+    path.write_text(CASE.read_text().rsplit("    }\n}", 1)[0])
+
+    with pytest.raises(ValueError, match="not closed"):
+        figures.kit_leakage(path, "sky130_fd_sc_hd__nand2_4")
+
+
+def report_with(leakage):
+    return {"cells": {NAND2: {"corners": {"tt_025C_1v80": {"leakage_w": leakage},
+                                          "tt_120C_1v65": {"leakage_w": {"!A&!B": 2e-11}}}}}}
+
+
+def test_leakage_rows_give_the_ratio_at_the_kit_corner_only():
+    rows = figures.leakage_rows(report_with({"!A&!B": 0.01e-12, "A&B": 16e-12}), CASE)
+
+    assert rows == [[NAND2, "tt_025C_1v80", "!A&!B", "0.01 pW", "0.02 pW", "0.50"],
+                    [NAND2, "tt_025C_1v80", "A&B", "16 pW", "8 pW", "2.00"],
+                    [NAND2, "tt_120C_1v65", "!A&!B", "20 pW", "no kit table", ""]]
+
+
+def test_leakage_rows_refuse_a_state_the_kit_lacks():
+    with pytest.raises(ValueError, match="A&C"):
+        figures.leakage_rows(report_with({"A&C": 1e-12}), CASE)
