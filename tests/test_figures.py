@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -21,7 +22,8 @@ def test_ci_section_refuses_incomplete_log(tmp_path, content):
         figures.ci_section(log)
 
 
-@pytest.mark.parametrize("section", [figures.sweep_section, figures.library_section, figures.signoff_section])
+@pytest.mark.parametrize("section", [figures.sweep_section, figures.library_section, figures.leakage_section,
+                                     figures.signoff_section])
 def test_sections_refuse_missing_inputs(tmp_path, section):
     with pytest.raises(FileNotFoundError):
         section(tmp_path)
@@ -107,3 +109,15 @@ def test_leakage_rows_give_the_ratio_at_the_kit_corner_only():
 def test_leakage_rows_refuse_a_state_the_kit_lacks():
     with pytest.raises(ValueError, match="A&C"):
         figures.leakage_rows(report_with({"A&C": 1e-12}), CASE)
+
+
+def test_leakage_section_reads_the_library_report(tmp_path, monkeypatch):
+    report = tmp_path / "build" / "lib" / "report.json"
+    report.parent.mkdir(parents=True)
+    report.write_text(json.dumps(report_with({"!A&!B": 0.01e-12})))
+    monkeypatch.setattr(figures, "kit_liberty_path", lambda: CASE)
+
+    text = "\n".join(figures.leakage_section(tmp_path))
+
+    assert "     - 0.02 pW\n     - 0.50" in text
+    assert "     - 20 pW\n     - no kit table" in text
