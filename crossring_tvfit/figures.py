@@ -143,7 +143,7 @@ def leakage_rows(report: dict, kit_path: Path) -> list[list[str]]:
                     raise ValueError(f"{kit_path}: {cell} has no leakage_power when {when}")
                 rows.append([cell, corner, when, f"{power * 1e12:.4g} pW",
                              f"{kit[when] * 1e12:.4g} pW" if kit else "no kit table",
-                             f"{power / kit[when]:.2f}" if kit else ""])
+                             f"{power / kit[when]:.2f}" if kit else "none"])
     return rows
 
 

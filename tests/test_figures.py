@@ -103,7 +103,7 @@ def test_leakage_rows_give_the_ratio_at_the_kit_corner_only():
 
     assert rows == [[NAND2, "tt_025C_1v80", "!A&!B", "0.01 pW", "0.02 pW", "0.50"],
                     [NAND2, "tt_025C_1v80", "A&B", "16 pW", "8 pW", "2.00"],
-                    [NAND2, "tt_120C_1v65", "!A&!B", "20 pW", "no kit table", ""]]
+                    [NAND2, "tt_120C_1v65", "!A&!B", "20 pW", "no kit table", "none"]]
 
 
 def test_leakage_rows_refuse_a_state_the_kit_lacks():
