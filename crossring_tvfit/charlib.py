@@ -1,5 +1,7 @@
 import math
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -26,6 +28,8 @@ SETTLE_SLEWS = 5
 SEARCH_HOLD = 12e-9
 CAPACITANCE_POINT = (3, 0)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LEAKAGE_GMIN = 1e-21
+GMIN_MARGIN = 100
 
 
 class CharacterisationError(RuntimeError):
@@ -60,9 +64,19 @@ class Thresholds:
                    header.slew_lower_threshold_pct_fall / 100, header.slew_upper_threshold_pct_fall / 100,
                    header.slew_derate_from_library)
 
-    def ramp_time(self, slew: float) -> float:
-        """Full 0 to 100% time of a straight ramp whose derated threshold time is the index slew."""
-        return slew / self.derate / (self.upper_rise - self.lower_rise)
+    def slew_span(self, edge: str) -> float:
+        if edge == "rise":
+            return self.upper_rise - self.lower_rise
+        if edge == "fall":
+            return self.upper_fall - self.lower_fall
+        raise ValueError(f"edge {edge!r} is neither rise nor fall")
+
+    def ramp_time(self, slew: float, edge: str) -> float:
+        """Full 0 to 100% time of a straight ramp that takes slew x derate between the edge's slew thresholds."""
+        return slew * self.derate / self.slew_span(edge)
+
+    def written_slew(self, threshold_time: float) -> float:
+        return threshold_time / self.derate
 
     def output_levels(self) -> list[float]:
         return sorted({self.output_rise, self.output_fall, self.lower_rise, self.upper_rise, self.lower_fall,
@@ -106,17 +120,19 @@ class Stimulus:
 
 
 def _stimulus_values(stimulus: Stimulus, thresholds: Thresholds, load_scale: float | None) -> dict:
-    rtime = thresholds.ramp_time(stimulus.slew)
+    rise_ramp = thresholds.ramp_time(stimulus.slew, "rise")
+    fall_ramp = thresholds.ramp_time(stimulus.slew, "fall")
+    longer, shorter = max(rise_ramp, fall_ramp), min(rise_ramp, fall_ramp)
     if load_scale is None:
         hold = SEARCH_HOLD
         output_slew = TARGET_SLEW
     else:
         output_slew = max(10e-12, TARGET_SLEW * stimulus.load / load_scale)
-        hold = HOLD_BASE + rtime + SETTLE_SLEWS * output_slew
-    tfall = EDGE_DELAY + rtime + hold
-    tstop = tfall + rtime + hold
-    tmax = min(max(min(rtime, output_slew) / 20, 0.25e-12), 5e-12)
-    return {"rtime": rtime, "tfall": tfall, "tstop": tstop, "tmax": tmax}
+        hold = HOLD_BASE + longer + SETTLE_SLEWS * output_slew
+    tfall = EDGE_DELAY + rise_ramp + hold
+    tstop = tfall + fall_ramp + hold
+    tmax = min(max(min(shorter, output_slew) / 20, 0.25e-12), 5e-12)
+    return {"rise_ramp": rise_ramp, "fall_ramp": fall_ramp, "tfall": tfall, "tstop": tstop, "tmax": tmax}
 
 
 def _ports(spec: CellSpec, arc: Arc) -> str:
@@ -132,7 +148,8 @@ def transient_job(name: str, spec: CellSpec, arc: Arc, corner: Corner, stimuli: 
     for index, stimulus in enumerate(stimuli):
         values = _stimulus_values(stimulus, thresholds, load_scale)
         raw = f"c{index}.raw"
-        points.append({"raw": raw, "load": decks.number(stimulus.load), "rtime": decks.number(values["rtime"]),
+        points.append({"raw": raw, "load": decks.number(stimulus.load),
+                       "rise_ramp": decks.number(values["rise_ramp"]), "fall_ramp": decks.number(values["fall_ramp"]),
                        "tfall": decks.number(values["tfall"]), "tstop": decks.number(values["tstop"]),
                        "tmax": decks.number(values["tmax"]), "tstep": decks.number(values["tmax"])})
         levels = [["v(in)", level * corner.vdd] for level in thresholds.input_levels()]
@@ -189,7 +206,7 @@ def measure_point(data: dict, point: dict, arc: Arc, corner: Corner, thresholds:
             if wrong:
                 raise CharacterisationError(f"output glitch: {other} crossing of {level:.0%} during the {output_edge}")
         result[f"cell_{output_edge}"] = t_out - t_in
-        result[f"{output_edge}_transition"] = abs(t_upper - t_lower) * thresholds.derate
+        result[f"{output_edge}_transition"] = thresholds.written_slew(abs(t_upper - t_lower))
 
     charges = list(data["integrals"].values())
     result["charge_rise"] = -charges[0]
@@ -330,8 +347,7 @@ def characterise_corner(pool: Pool, spec: CellSpec, corner: Corner, grid: Grid, 
                                     grid.stimuli(), thresholds, load_scale) for arc in arcs}
     unseen_jobs = {arc: transient_job(f"{spec.name}_{corner.name}_{arc.label}_unseen{round_index}", spec, arc,
                                       corner, unseen_stimuli, thresholds, load_scale) for arc in arcs}
-    leakage_job = leakage_job_for(spec, corner)
-    entries = pool.run(list(grid_jobs.values()) + list(unseen_jobs.values()) + [leakage_job])
+    entries = pool.run(list(grid_jobs.values()) + list(unseen_jobs.values()))
 
     for arc in arcs:
         measured = measure_job(entries[grid_jobs[arc].name], grid_jobs[arc], thresholds)
@@ -364,8 +380,29 @@ def characterise_corner(pool: Pool, spec: CellSpec, corner: Corner, grid: Grid, 
         if misses:
             result.misses[arc.label] = sorted(misses)
 
-    result.leakage = leakage_states(entries[leakage_job.name], leakage_job, spec, corner)
     return result
+
+
+def junctions(netlist: Path, subckt: str) -> int:
+    """Drain and source junctions of the subcircuit's transistors, each of which gmin shunts."""
+    inside, found, transistors = False, False, 0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and any(re.match(r"sky130_fd_pr__[np]fet", word) for word in words[1:]):
+            transistors += 1
+    if not found:
+        raise CharacterisationError(f"{netlist} holds no subcircuit {subckt}")
+    if not transistors:
+        raise CharacterisationError(f"{subckt} in {netlist} has no transistor")
+    return 2 * transistors
 
 
 def leakage_job_for(spec: CellSpec, corner: Corner) -> Job:
@@ -375,31 +412,47 @@ def leakage_job_for(spec: CellSpec, corner: Corner) -> Job:
         states.append({"raw": f"l{index}.raw", "levels": levels})
     ports = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", spec.output: "out"}
     ports.update({pin: pin for pin in spec.inputs})
+    netlist = kit.extracted_netlist(spec.name)
     deck = decks.render("leakage.sp.j2", cell=spec.full_name, corner=corner.name, vdd=decks.number(corner.vdd),
                         temp=decks.number(corner.temp), models=kit.models_lib(), section=corner.section,
-                        netlist=kit.extracted_netlist(spec.name), subckt=spec.full_name,
+                        netlist=netlist, subckt=spec.full_name, gmin=decks.number(LEAKAGE_GMIN),
                         ports=" ".join(ports[port] for port in spec.ports), inputs=list(spec.inputs), states=states)
     extract = {state["raw"]: {"values": ["i(vdd)"], "readback": {"temp": "v(tsense)", "vdd": "v(vdd)"}}
                for state in states}
-    return Job(f"{spec.name}_{corner.name}_leakage", deck, extract, {"states": states})
+    return Job(f"{spec.name}_{corner.name}_leakage", deck, extract,
+               {"states": states, "gmin": LEAKAGE_GMIN, "junctions": junctions(netlist, spec.full_name)})
 
 
 def leakage_states(entry: dict, job: Job, spec: CellSpec, corner: Corner) -> list[LeakageState]:
     if "failed" in entry:
         raise CharacterisationError(f"{spec.name} leakage at {corner.name}: {entry['failed']}")
+    # the most that gmin alone can carry, with the full supply across every junction
+    floor = job.info["junctions"] * job.info["gmin"] * corner.vdd ** 2
     states = []
     for state in job.info["states"]:
+        when = when_expression(state["levels"])
+        where = f"{spec.name} leakage {when} at {corner.name}"
         data = entry["files"].get(state["raw"], {"missing": "no result"})
         if "missing" in data:
-            raise CharacterisationError(f"{spec.name} leakage {state['levels']}: {data['missing']} {entry.get('error')}")
+            raise CharacterisationError(f"{where}: {data['missing']} {entry.get('error')}")
         reason = frequency.check_readback(corner.temp, corner.vdd, data["readback"]["temp"], data["readback"]["vdd"])
         if reason:
-            raise CharacterisationError(f"{spec.name} leakage {state['levels']}: {reason}")
+            raise CharacterisationError(f"{where}: {reason}")
         power = -data["values"]["i(vdd)"] * corner.vdd
         if not math.isfinite(power) or power <= 0:
-            raise CharacterisationError(f"{spec.name} leakage {state['levels']}: supply delivers {power:.3g} W")
-        states.append(LeakageState(when_expression(state["levels"]), power))
+            raise CharacterisationError(f"{where}: supply delivers {power:.3g} W")
+        if power < GMIN_MARGIN * floor:
+            raise CharacterisationError(f"{where}: {power:.3g} W is less than {GMIN_MARGIN} times the {floor:.3g} W "
+                                        f"that gmin {job.info['gmin']:.3g} S can carry")
+        states.append(LeakageState(when, power))
     return states
+
+
+def leakage_of(pool: Pool, spec: CellSpec, corners: list[Corner]) -> dict[str, list[LeakageState]]:
+    jobs = {corner.name: leakage_job_for(spec, corner) for corner in corners}
+    entries = pool.run(list(jobs.values()))
+    return {corner.name: leakage_states(entries[jobs[corner.name].name], jobs[corner.name], spec, corner)
+            for corner in corners}
 
 
 def refine(grid: Grid, misses: dict[str, list[tuple[int, int]]]) -> Grid:

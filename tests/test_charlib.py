@@ -1,5 +1,7 @@
 import copy
+import dataclasses
 import math
+import re
 
 import pytest
 
@@ -15,11 +17,16 @@ from crossring_tvfit.charlib import (
     arcs_of,
     compare,
     geometric,
+    junctions,
+    leakage_job_for,
+    leakage_states,
     liberty_cell,
     measure_point,
     midpoints,
     refine,
+    transient_job,
 )
+from crossring_tvfit import library
 from crossring_tvfit.corners import parse_corner
 from crossring_tvfit.libheader import kit_liberty_path, read_header
 from crossring_tvfit.liberty_writer import Corner, LeakageState, Library, Table, liberty_text
@@ -69,13 +76,27 @@ def flat_table(value):
 
 def test_ramp_time_of_20_80_slew():
     # 0.6 ns between 20% and 80% is 60% of the swing, so the full ramp is 1.0 ns
-    assert THRESHOLDS.ramp_time(0.6e-9) == pytest.approx(1.0e-9, rel=1e-12)
+    assert THRESHOLDS.ramp_time(0.6e-9, "rise") == pytest.approx(1.0e-9, rel=1e-12)
+    assert THRESHOLDS.ramp_time(0.6e-9, "fall") == pytest.approx(1.0e-9, rel=1e-12)
 
 
-def test_ramp_time_doubles_at_half_derate():
+def test_ramp_time_halves_at_half_derate():
     derated = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.5)
 
-    assert derated.ramp_time(0.6e-9) == pytest.approx(2.0e-9, rel=1e-12)
+    # 0.6 ns times 0.5 is 0.3 ns between 20% and 80%, so the full ramp is 0.5 ns
+    assert derated.ramp_time(0.6e-9, "rise") == pytest.approx(0.5e-9, rel=1e-12)
+
+
+def test_ramp_time_of_each_edge_from_its_own_thresholds():
+    thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.3, 0.7, 0.5)
+
+    assert thresholds.ramp_time(0.6e-9, "rise") == pytest.approx(0.5e-9, rel=1e-12)
+    assert thresholds.ramp_time(0.6e-9, "fall") == pytest.approx(0.75e-9, rel=1e-12)
+
+
+def test_ramp_time_of_unknown_edge_raises():
+    with pytest.raises(ValueError):
+        THRESHOLDS.ramp_time(0.6e-9, "both")
 
 
 def test_thresholds_of_kit_header():
@@ -84,6 +105,92 @@ def test_thresholds_of_kit_header():
     assert thresholds == THRESHOLDS
     assert thresholds.output_levels() == [0.2, 0.5, 0.8]
     assert thresholds.input_levels() == [0.5]
+
+
+# half derate, fall thresholds 30% to 70%
+
+
+def half_derate_header():
+    return dataclasses.replace(read_header(kit_liberty_path()), slew_lower_threshold_pct_fall=30.0,
+                               slew_upper_threshold_pct_fall=70.0, slew_derate_from_library=0.5)
+
+
+def input_waveform(deck):
+    """Corner points of the input pwl of a characterisation deck's first point, with its parameters put in."""
+    values = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", deck, re.M).group(1)))
+    first = deck.split("\nreset\n")[0]
+    values.update(re.findall(r"^alterparam (\w+)=(\S+)$", first, re.M))
+    numbers = {name: float(value) for name, value in values.items()}
+    tokens = re.search(r"^vin in 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    times = [float(eval(token.strip("{}"), {}, numbers)) for token in tokens]
+    return list(zip(times[0::2], times[1::2]))
+
+
+def ramp_crossing(waveform, level, rising):
+    for (t0, v0), (t1, v1) in zip(waveform, waveform[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"the input never crosses {level} V")
+
+
+def test_half_derate_thresholds_from_header():
+    thresholds = Thresholds.from_header(half_derate_header())
+
+    assert thresholds == Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.3, 0.7, 0.5)
+
+
+def test_deck_ramps_take_slew_times_derate_between_their_own_thresholds():
+    thresholds = Thresholds.from_header(half_derate_header())
+    job = transient_job("half_derate", cell("nand2_1"), NAND_A, CORNER, [Stimulus(0.6e-9, 10 * FF)], thresholds,
+                        100 * FF)
+
+    waveform = input_waveform(job.deck)
+    vdd = CORNER.vdd
+    rise = ramp_crossing(waveform, 0.8 * vdd, True) - ramp_crossing(waveform, 0.2 * vdd, True)
+    fall = ramp_crossing(waveform, 0.3 * vdd, False) - ramp_crossing(waveform, 0.7 * vdd, False)
+
+    # 0.6 ns index slew times 0.5 is 0.3 ns between the thresholds of either edge
+    assert rise == pytest.approx(0.3e-9, rel=1e-4)
+    assert fall == pytest.approx(0.3e-9, rel=1e-4)
+
+
+def test_deck_ramps_of_kit_header_are_unchanged():
+    thresholds = Thresholds.from_header(read_header(kit_liberty_path()))
+    job = transient_job("kit", cell("nand2_1"), NAND_A, CORNER, [Stimulus(0.6e-9, 10 * FF)], thresholds, 100 * FF)
+
+    waveform = input_waveform(job.deck)
+    vdd = CORNER.vdd
+
+    assert ramp_crossing(waveform, 0.8 * vdd, True) - ramp_crossing(waveform, 0.2 * vdd, True) == pytest.approx(
+        0.6e-9, rel=1e-4)
+    assert ramp_crossing(waveform, 0.2 * vdd, False) - ramp_crossing(waveform, 0.8 * vdd, False) == pytest.approx(
+        0.6e-9, rel=1e-4)
+
+
+def test_written_slew_is_threshold_time_over_derate():
+    derated = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.5)
+
+    result = measure_point(falling_then_rising(), POINT, NAND_A, CORNER, derated)
+
+    # 25 ps between 80% and 20% of the falling output is a 50 ps Liberty slew at derate 0.5
+    assert result["fall_transition"] == pytest.approx(50 * PS, abs=1e-16)
+    assert result["rise_transition"] == pytest.approx(70 * PS, abs=1e-16)
+    assert result["cell_fall"] == pytest.approx(20 * PS, abs=1e-16)
+
+
+def test_falling_output_slew_between_fall_thresholds():
+    thresholds = Thresholds.from_header(half_derate_header())
+    data = falling_then_rising()
+    data["crossings"].update({
+        level_key("v(out)", 0.3): {"rise": [1.108e-9], "fall": [128e-12]},
+        level_key("v(out)", 0.7): {"rise": [1.135e-9], "fall": [113e-12]},
+    })
+
+    result = measure_point(data, POINT, NAND_A, CORNER, thresholds)
+
+    assert thresholds.output_levels() == [0.2, 0.3, 0.5, 0.7, 0.8]
+    assert result["fall_transition"] == pytest.approx(30 * PS, abs=1e-16)
+    assert result["rise_transition"] == pytest.approx(70 * PS, abs=1e-16)
 
 
 # measure_point
@@ -527,3 +634,172 @@ def test_compare_keeps_every_stimulus_and_value_in_order():
     assert check.unseen_slews_s == (20 * PS, 200 * PS, 20 * PS)
     assert check.unseen_loads_f == (10 * FF, 50 * FF, 50 * FF)
     assert check.simulated_s == (99 * PS, 90 * PS, 101 * PS)
+
+
+# leakage
+
+NAND2_JUNCTIONS = 8
+
+
+def leakage_entry(job, current, corner=CORNER):
+    readback = {"temp": [corner.temp, corner.temp], "vdd": [corner.vdd, corner.vdd]}
+    return {"returncode": 0, "files": {state["raw"]: {"values": {"i(vdd)": current}, "readback": dict(readback)}
+                                       for state in job.info["states"]}}
+
+
+def test_leakage_deck_runs_at_low_gmin():
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+
+    assert re.findall(r"^\.option gmin=(\S+)$", job.deck, re.M) == ["1e-21"]
+    assert job.deck.index(".option gmin") < job.deck.index(".control")
+
+
+def test_nand2_1_has_four_transistors_of_two_junctions():
+    assert leakage_job_for(cell("nand2_1"), CORNER).info["junctions"] == NAND2_JUNCTIONS
+
+
+def test_leakage_of_every_state():
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+
+    states = leakage_states(leakage_entry(job, -9.79e-15), job, cell("nand2_1"), CORNER)
+
+    assert [state.when for state in states] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert [state.power for state in states] == pytest.approx([9.79e-15 * 1.8] * 4, rel=1e-12)
+
+
+def test_leakage_of_a_deck_at_default_gmin_is_refused():
+    # nand2_1 with both inputs low at 25 C and 1.8 V draws 1.85 pA when ngspice runs at gmin 1e-12
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+    job = dataclasses.replace(job, info=job.info | {"gmin": 1e-12})
+
+    with pytest.raises(CharacterisationError, match="gmin 1e-12 S"):
+        leakage_states(leakage_entry(job, -1.85227e-12), job, cell("nand2_1"), CORNER)
+
+
+@pytest.mark.parametrize("share, passes", [(1.001, True), (0.999, False)])
+def test_leakage_just_either_side_of_the_gmin_floor(share, passes):
+    # 100 times what gmin alone can carry, 8 junctions at 1e-21 S each with 1.8 V across
+    floor_current = 100 * NAND2_JUNCTIONS * 1e-21 * 1.8
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+    entry = leakage_entry(job, -9.79e-15)
+    entry["files"]["l2.raw"]["values"]["i(vdd)"] = -floor_current * share
+
+    if passes:
+        states = leakage_states(entry, job, cell("nand2_1"), CORNER)
+        assert states[2].power == pytest.approx(floor_current * share * 1.8, rel=1e-12)
+    else:
+        with pytest.raises(CharacterisationError, match="A&!B"):
+            leakage_states(entry, job, cell("nand2_1"), CORNER)
+
+
+@pytest.mark.parametrize("current", [0.0, 1e-14, math.nan])
+def test_leakage_without_supply_current_is_refused(current):
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+
+    with pytest.raises(CharacterisationError):
+        leakage_states(leakage_entry(job, current), job, cell("nand2_1"), CORNER)
+
+
+def test_leakage_missing_state_is_refused():
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+    entry = leakage_entry(job, -9.79e-15)
+    del entry["files"]["l3.raw"]
+
+    with pytest.raises(CharacterisationError):
+        leakage_states(entry, job, cell("nand2_1"), CORNER)
+
+
+def test_leakage_readback_off_is_refused():
+    job = leakage_job_for(cell("nand2_1"), CORNER)
+    entry = leakage_entry(job, -9.79e-15)
+    entry["files"]["l0.raw"]["readback"]["temp"] = [27.0, 27.0]
+
+    with pytest.raises(CharacterisationError, match="temperature"):
+        leakage_states(entry, job, cell("nand2_1"), CORNER)
+
+
+def test_junctions_of_a_netlist_without_transistors_raise(tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\nR0 A Y 1k\n.ends\n")
+
+    with pytest.raises(CharacterisationError, match="no transistor"):
+        junctions(netlist, "sky130_fd_sc_hd__nand2_1")
+
+
+def test_junctions_of_a_missing_subcircuit_raise(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+
+    with pytest.raises(CharacterisationError, match="nand2_1"):
+        junctions(netlist, "sky130_fd_sc_hd__nand2_1")
+
+
+def test_junctions_stop_at_the_end_of_the_subcircuit(tmp_path):
+    netlist = tmp_path / "two.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                       "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n"
+                       ".subckt other A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+
+    assert junctions(netlist, "sky130_fd_sc_hd__inv_1") == 4
+
+
+# leakage scheduling
+
+
+CORNERS = [parse_corner("tt_025C_1v80"), parse_corner("tt_120C_1v65")]
+
+
+class SyntheticPool:
+    """Answers every deck with made-up crossings: 100 ps delays on the grid, 120 ps at the unseen points."""
+
+    workers = 2
+    use_cache = False
+    ran = 0
+    cached = 0
+
+    def __init__(self):
+        self.names = []
+
+    def run(self, jobs):
+        self.names.extend(job.name for job in jobs)
+        return {job.name: self.entry(job) for job in jobs}
+
+    def entry(self, job):
+        corner = next(corner for corner in CORNERS if corner.name in job.name)
+        if "states" in job.info:
+            return leakage_entry(job, -9.79e-15, corner)
+        delay = 120 * PS if "unseen" in job.name else 100 * PS
+        files = {}
+        for point in job.info["points"]:
+            spec = job.extract[point["raw"]]
+            tfall = float(point["tfall"])
+            edges = {"in": (10 * PS, tfall + 10 * PS), "out": (10 * PS + delay, tfall + 10 * PS + delay)}
+            crossings = {}
+            for vector, volts in spec["crossings"]:
+                level = volts / corner.vdd
+                start, end = edges["in"] if vector == "v(in)" else edges["out"]
+                if vector == "v(in)":
+                    crossings[f"{vector}@{volts:.9g}"] = {"rise": [start], "fall": [end]}
+                else:
+                    # the output falls first and rises second, 10 ps from 100% to 0% each way
+                    shift = (0.5 - level) * 10 * PS
+                    crossings[f"{vector}@{volts:.9g}"] = {"rise": [end - shift], "fall": [start + shift]}
+            files[point["raw"]] = {"crossings": crossings,
+                                   "readback": {"temp": [corner.temp] * 2, "vdd": [corner.vdd] * 2},
+                                   "integrals": {"rise": -4e-15, "fall": 4e-15}}
+        return {"returncode": 0, "files": files}
+
+
+def test_leakage_runs_once_per_cell_and_corner(monkeypatch):
+    monkeypatch.setattr(library, "find_max_load", lambda pool, spec, thresholds: (100 * FF, {}))
+    pool = SyntheticPool()
+
+    built = library.characterise_cell(pool, "nand2_1", CORNERS, THRESHOLDS)
+
+    assert built["rounds"] == 2
+    leakage = [name for name in pool.names if "leakage" in name]
+    assert sorted(leakage) == ["nand2_1_tt_025C_1v80_leakage", "nand2_1_tt_120C_1v65_leakage"]
+    for corner in CORNERS:
+        assert [state.when for state in built["results"][corner.name].leakage] == ["!A&!B", "!A&B", "A&!B", "A&B"]
