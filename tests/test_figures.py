@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -40,18 +41,7 @@ def test_signoff_section_needs_kit_median(tmp_path):
 def test_sweep_section_lists_unswept_candidate(tmp_path, monkeypatch):
     monkeypatch.setenv("TVFIT_ROOT", str(tmp_path))
     monkeypatch.setattr(figures, "load_seconds", lambda candidate, step: 1.0)
-    results = tmp_path / "results"
-    results.mkdir()
-    (results / "qualification.csv").write_text(
-        "candidate,step_s,temp_c,vdd_v,period_s,key,acceptance,reason,qualified_step_s\n"
-        "nand2_1_n11_f1,1e-12,60,1.8,1.17e-09,q,rule,,1e-12\n"
-        "nand2_1_n21_f1,2e-12,60,1.8,,q,rule,no oscillation,\n")
-    (results / "frequencies.csv").write_text(
-        "candidate,grid,temp_c,vdd_v,frequency_hz,period_s,step_s,key,acceptance,reason\n"
-        f"nand2_1_n11_f1,fit,60,1.8,8.5e8,1.17e-09,1e-12,{'a' * 64},rule,\n"
-        "nand2_1_n21_f1,fit,60,1.8,,,,,rule,no qualified step: no oscillation\n")
-    (results / "sweep_runs.csv").write_text(
-        "date,candidates,workers,cores,decks_run,decks_cached,wall_s\n2026-12-19,nand2_1_n11_f1,1,1,1,0,3\n")
+    shutil.copytree(Path(__file__).parent / "cases" / "records_with_unswept_candidate", tmp_path / "results")
     entry = figures.cache_path("a" * 64)
     entry.parent.mkdir(parents=True)
     entry.write_text('{"seconds": 3.0, "files": {"p0.raw": {}}}')

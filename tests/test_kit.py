@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -20,6 +21,9 @@ from crossring_tvfit.kit import KitError
 @pytest.fixture
 def fresh_area(monkeypatch):
     monkeypatch.setattr(kit, "_area_cache", {})
+
+
+LEF_CASES = Path(__file__).parent / "cases" / "lef"
 
 
 def fake_lef(tmp_path, text):
@@ -91,9 +95,7 @@ def test_area_of_cell_missing_from_lef(fresh_area):
 
 
 def test_macro_without_size_is_refused(monkeypatch, tmp_path, fresh_area):
-    root = fake_lef(tmp_path, "MACRO sky130_fd_sc_hd__nand2_1\n  CLASS CORE ;\nEND sky130_fd_sc_hd__nand2_1\n"
-                              "MACRO sky130_fd_sc_hd__nand2_2\n  SIZE 2.300 BY 2.720 ;\n"
-                              "END sky130_fd_sc_hd__nand2_2\n")
+    root = fake_lef(tmp_path, (LEF_CASES / "macro_without_size.lef").read_text())
     monkeypatch.setenv("PDK_ROOT", str(root))
     monkeypatch.setenv("PDK", "sky130A")
 
@@ -102,10 +104,7 @@ def test_macro_without_size_is_refused(monkeypatch, tmp_path, fresh_area):
 
 
 def test_area_of_similar_macro_names(monkeypatch, tmp_path, fresh_area):
-    root = fake_lef(tmp_path, "MACRO sky130_fd_sc_hd__nand2_12\n  SIZE 9.000 BY 2.720 ;\n"
-                              "END sky130_fd_sc_hd__nand2_12\n"
-                              "MACRO sky130_fd_sc_hd__nand2_1\n  SIZE 1.380 BY 2.720 ;\n"
-                              "END sky130_fd_sc_hd__nand2_1\n")
+    root = fake_lef(tmp_path, (LEF_CASES / "similar_macro_names.lef").read_text())
     monkeypatch.setenv("PDK_ROOT", str(root))
     monkeypatch.setenv("PDK", "sky130A")
 

@@ -14,43 +14,19 @@ import pytest
 from crossring_tvfit import frequency, kit, pool
 from crossring_tvfit.pool import Job, JobFailed, Pool
 
-RAMP_DECK = """\
-pwl ramp
-v1 a 0 pwl(0 0 1n 0 2n 1 3n 1)
-r1 a 0 1k
-.control
-tran 10p 3n
-write out.raw v(a)
-quit
-.endc
-.end
-"""
+CASES = Path(__file__).parent / "cases"
 
-REJECTED_DECK = """\
-rejected model
-v1 a 0 pwl(0 0 1n 0 2n 1 3n 1)
-m1 a a 0 0 nosuchmodel w=1u l=1u
-.control
-tran 10p 3n
-write out.raw v(a)
-quit
-.endc
-.end
-"""
+
+def case_deck(name):
+    return (CASES / "decks" / name).read_text()
+
+
+RAMP_DECK = case_deck("pwl_ramp.sp")
+
+REJECTED_DECK = case_deck("rejected_model.sp")
 
 # ngspice itself cuts its raw file short through the shell command
-TRUNCATED_DECK = """\
-truncated raw
-v1 a 0 pwl(0 0 1n 0 2n 1 3n 1)
-r1 a 0 1k
-.control
-tran 10p 3n
-write out.raw v(a)
-shell truncate -s 400 out.raw
-quit
-.endc
-.end
-"""
+TRUNCATED_DECK = case_deck("truncated_raw.sp")
 
 RAMP_EXTRACT = {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
 
@@ -438,21 +414,11 @@ def test_interrupt_of_parent_cancels_queue_and_keeps_finished(project):
     check_interrupted(project, returned - interrupted[0])
 
 
-INTERRUPTED_RUN = """\
-import sys, time
-from crossring_tvfit.pool import Job, Pool
-deck, extract = sys.argv[1], {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
-jobs = [Job(name, deck, extract) for name in sys.argv[2:]]
-print("ready", flush=True)
-try:
-    Pool(workers=1, quiet=True).run(jobs)
-except KeyboardInterrupt:
-    print(time.monotonic(), flush=True)
-"""
+INTERRUPTED_RUN = CASES / "interrupted_pool_run.py"
 
 
 def test_interrupt_of_process_group_cancels_queue_and_keeps_finished(project):
-    run = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN, SLOW_DECK, *SLOW_JOBS], stdout=subprocess.PIPE,
+    run = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN.read_text(), SLOW_DECK, *SLOW_JOBS], stdout=subprocess.PIPE,
                            text=True, start_new_session=True, cwd=Path(__file__).resolve().parents[1])
     try:
         assert run.stdout.readline() == "ready\n"

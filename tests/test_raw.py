@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,63 +8,21 @@ import pytest
 from crossring_tvfit.frequency import check_readback, crossings
 from crossring_tvfit.raw import Plot, RawFileError, find_plot, read_raw, require_stop_time
 
+CASES = Path(__file__).parent / "cases"
+
+
+def case_deck(name):
+    return (CASES / "decks" / name).read_text()
+
+
 NAMES = ["time", "v(a)", "v(b)", "v(t)", "v(vdd)"]
 
-GOOD_DECK = """\
-raw reader check
-vdd vdd 0 1.8
-v1 a 0 pulse(0 1.8 0.1n 50p 50p 0.4n 1n)
-r1 a b 1k
-c1 b 0 100f
-bt t 0 v=temper
-.temp 60
-.control
-set filetype=binary
-tran 1p 2n
-write binary.raw v(a) v(b) v(t) v(vdd)
-set filetype=ascii
-write ascii.raw v(a) v(b) v(t) v(vdd)
-set appendwrite
-set filetype=binary
-write appended.raw v(a) v(b)
-tran 2p 1n
-write appended.raw v(a) v(b)
-op
-set filetype=ascii
-write appended.raw v(a) v(b)
-.endc
-.end
-"""
+GOOD_DECK = case_deck("raw_reader_check.sp")
 
 # the b source blows up near 0.11 ns and ngspice stops with "timestep too small"
-ABORTED_DECK = """\
-aborted transient
-v1 a 0 pulse(0 1.8 0.1n 50p 50p 0.4n 1n)
-r1 a b 1k
-c1 b 0 100f
-b1 c 0 i = v(c)*v(c)*v(c)*1e6 - 1e3*v(b)*exp(v(c)*40)
-c2 c 0 1f
-.options itl4=3
-.control
-set filetype=binary
-tran 1p 2n
-write aborted.raw v(a) v(b)
-.endc
-.end
-"""
+ABORTED_DECK = case_deck("aborted_transient.sp")
 
-REJECTED_DECK = """\
-rejected transient
-v1 a 0 pulse(0 1.8 0.1n 50p 50p 0.4n 1n)
-r1 a b 1k
-c1 b 0 100f
-.control
-set filetype=binary
-tran 1p 2n 3n
-write rejected.raw
-.endc
-.end
-"""
+REJECTED_DECK = case_deck("rejected_transient.sp")
 
 
 def _run_ngspice(directory, name, deck):

@@ -1,0 +1,9 @@
+pwl ramp
+v1 a 0 pwl(0 0 1n 0 2n 1 3n 1)
+r1 a 0 1k
+.control
+tran 10p 3n
+write out.raw v(a)
+quit
+.endc
+.end

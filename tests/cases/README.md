@@ -1,0 +1,17 @@
+# Test cases
+
+Inputs that the project wrote for its own tests.
+
+| path | holds |
+|---|---|
+| decks/pwl_ramp.sp | a resistor driven by a ramp, the smallest deck the job pool runs |
+| decks/rejected_model.sp | a deck that names a model ngspice does not know |
+| decks/truncated_raw.sp | a deck whose raw file ngspice cuts short through its shell command |
+| decks/raw_reader_check.sp | binary, ASCII and appended raw files of one circuit, with temperature and supply saved |
+| decks/aborted_transient.sp | a transient that stops with "timestep too small" near 0.11 ns |
+| decks/rejected_transient.sp | a transient whose arguments ngspice refuses |
+| interrupted_pool_run.py | a pool run on one worker that reports when its interrupt reached it |
+| records_with_unswept_candidate/ | study records of one swept candidate and one with no qualified step |
+| lef/macro_without_size.lef | a macro with no SIZE beside one that has it |
+| lef/similar_macro_names.lef | nand2_12 ahead of nand2_1, for the area lookup |
+| leakage_two_cells.lib | kit-style leakage groups of two cells, for the kit leakage reader |
