@@ -2,6 +2,7 @@ import copy
 import dataclasses
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -736,11 +737,7 @@ def test_junctions_of_a_missing_subcircuit_raise(tmp_path):
 
 
 def test_junctions_stop_at_the_end_of_the_subcircuit(tmp_path):
-    netlist = tmp_path / "two.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
-                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
-                       "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n"
-                       ".subckt other A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+    netlist = Path(__file__).parent / "cases" / "netlists" / "two_subcircuits.spice"
 
     assert junctions(netlist, "sky130_fd_sc_hd__inv_1") == 4
 

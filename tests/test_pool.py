@@ -87,21 +87,12 @@ def test_run_job_directly(project, tmp_path):
 @pytest.fixture
 def inputs(tmp_path):
     folder = tmp_path / "inputs"
-    (folder / "deeper").mkdir(parents=True)
-    (folder / "sub.sp").write_text('r2 a b 1k\n.include "deeper/leaf.sp"\nc2 b 0 1f\n')
-    (folder / "deeper" / "leaf.sp").write_text("r3 b 0 1k\n")
-    (folder / "models.lib").write_text(
-        ".lib one\n.include \"one.sp\"\n.param p_one=1\n.endl one\n\n"
-        ".lib two\n.include \"two.sp\"\n.param p_two=2\n.endl two\n"
-    )
-    (folder / "one.sp").write_text(".param q_one=1\n")
-    (folder / "two.sp").write_text(".param q_two=2\n")
+    shutil.copytree(CASES / "include_tree", folder)
     return folder
 
 
 def included_deck(inputs):
-    return (f'include check\n.lib "{inputs / "models.lib"}" one\nv1 a 0 1\n'
-            f'.include "{inputs / "sub.sp"}"\nr1 a 0 1k\n.end\n')
+    return case_deck("include_check.sp").format(models=inputs / "models.lib", sub=inputs / "sub.sp")
 
 
 def test_included_files_follow_include_and_named_section(project, inputs):

@@ -1,0 +1,1 @@
+r3 b 0 1k

@@ -1,0 +1,1 @@
+.param q_two=2

@@ -15,3 +15,6 @@ Inputs that the project wrote for its own tests.
 | lef/macro_without_size.lef | a macro with no SIZE beside one that has it |
 | lef/similar_macro_names.lef | nand2_12 ahead of nand2_1, for the area lookup |
 | leakage_two_cells.lib | kit-style leakage groups of two cells, for the kit leakage reader |
+| decks/include_check.sp | a deck that reads a .lib section and an .include, with the paths filled in by the test |
+| include_tree/ | model files that include each other through .lib sections and nested .include lines |
+| netlists/two_subcircuits.spice | an inverter followed by a second subcircuit, for the junction count |
