@@ -115,3 +115,63 @@ A second reading of the plan against the requirements gave three more cases. Eac
      - moderate
      - ``make study`` must write one Liberty file per fit-grid point, with the library budget resized; CI keeps its two-corner sample.
      - eleven-corner and fit-grid libraries, not built yet; listed on signoff/pending as library:fit_grid_corners
+
+Review of the first landing
+---------------------------
+
+The first landing was run on a clean clone and its tables and ring periods were compared with independent decks. The cases below were found by reading the code and shown with short runs. Each test named here failed before its fix and passes after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The leakage deck ran ``op`` at the default gmin of 1e-12 S, which puts about 1.85 pA through every reverse-biased junction at 1.8 V. nand2_1 at tt_025C_1v80 with both inputs low was written as 3.334 pW against 0.0177 pW at gmin 1e-18 S, and the second simulation ran at the same gmin, so it agreed with the wrong figure.
+     - serious
+     - Leakage is measured at gmin 1e-21 S, below which the nand2_1 figures move by less than 0.04% at 25 C and 120 C, and a supply current under 100 times what gmin alone carries through the cell's junctions fails the cell. The second simulation runs at 1e-24 S. The leakage deck runs once per cell and corner, not once per refinement round.
+     - ``test_leakage_deck_runs_at_low_gmin``, ``test_leakage_of_a_deck_at_default_gmin_is_refused``, ``test_leakage_just_either_side_of_the_gmin_floor`` and ``test_leakage_runs_once_per_cell_and_corner`` in tests/test_charlib.py; ``test_second_simulation_refuses_leakage_at_default_gmin`` and ``test_leakage_of_nand2_1_with_both_inputs_low_at_25c`` in tests/test_library_figures.py
+   * - 2
+     - The slew derate was applied the wrong way round and falling ramps took the rise thresholds. With derate 0.5, 20 to 80% and an index slew of 0.6 ns the deck drove 1.2 ns between the thresholds where Liberty means 0.3 ns, and a measured 25 ps was written as 12.5 ps where Liberty needs 50 ps. No sky130 number changed, because every sky130 header has derate 1 and equal thresholds.
+     - moderate
+     - A ramp takes the index slew times the derate between the slew thresholds of its own edge, and a written slew is the measured threshold time divided by the derate.
+     - ``test_deck_ramps_take_slew_times_derate_between_their_own_thresholds``, ``test_written_slew_is_threshold_time_over_derate`` and ``test_falling_output_slew_between_fall_thresholds`` in tests/test_charlib.py
+   * - 3
+     - ``check-unseen`` matched names against the characterisation report and never read the values of the written Liberty. A copy of the 25 C library with every cell_rise value of the A arc multiplied by 10 passed.
+     - serious
+     - The report keeps the unseen stimuli and their simulated values, and the gate interpolates each table that it reads from the written file at those stimuli, in the file's own units.
+     - ``test_tenfold_cell_rise_fails`` and ``test_command_fails_on_tenfold_table`` in tests/test_gates.py
+   * - 4
+     - A candidate whose step qualification failed kept its 163 old sweep rows and their keys, while results/qualification.csv said that it did not oscillate.
+     - moderate
+     - The records of every candidate that the sweep attempted are replaced. A candidate with no qualified step gets one row per grid point with no period, no key and the reason, and such rows are never reused.
+     - ``test_unqualified_candidate_leaves_no_stale_rows`` in tests/test_sweep.py
+   * - 5
+     - A model file edited while a deck waited in the queue was cached under the key computed at queueing, so a 3k result was later served for 1k.
+     - serious
+     - The key is computed again when the deck finishes, and a deck whose key changed fails and is not cached. The file digest memo also follows inode and ctime, and a file changed in the last 2 s is hashed again on every use.
+     - ``test_input_edited_in_queue_fails_and_is_not_cached`` and ``test_digest_follows_edit_that_keeps_size_and_mtime`` in tests/test_pool.py
+   * - 6
+     - An interrupt ran the whole queue to the end and then discarded it (13.6 s to return for 5 decks of 3 s interrupted at 4.5 s, one entry cached).
+     - moderate
+     - On an interrupt the pool cancels the queue, ends every worker's process group with its ngspice, caches the decks that had finished and returns at once. The sweep writes the records of every finished candidate after each one.
+     - ``test_interrupt_of_parent_cancels_queue_and_keeps_finished`` and ``test_interrupt_of_process_group_cancels_queue_and_keeps_finished`` in tests/test_pool.py; ``test_finished_candidates_are_written_before_an_interrupt`` in tests/test_sweep.py
+   * - 7
+     - File labels in the key came from resolved paths, so a PDK_ROOT whose sky130A is a symbolic link gave other keys for the same bytes and every committed row was simulated again.
+     - moderate
+     - Files are labelled by their absolute path with links kept and hashed by content. The labels of a tree without links are unchanged, so the committed keys still hold.
+     - ``test_key_of_kit_through_link_equals_plain`` in tests/test_pool.py; ``test_committed_sweep_keys_are_reproduced`` in tests/test_sweep.py
+   * - 8
+     - ``sweep --no-cache`` reported 163 points measured, exited 0 and left results/frequencies.csv unchanged.
+     - moderate
+     - ``--no-cache`` stops the cache and the records from being read, and the records are written whenever a sweep ran.
+     - ``test_no_cache_sweep_ignores_and_writes_records`` in tests/test_sweep.py
+   * - 9
+     - Test inputs of many lines (decks, records, LEF and netlist text) were written inside the test files.
+     - minor
+     - They are kept in tests/cases/, each named for what it holds, with an index in its README.
+     - ``test_long_inputs_live_in_cases`` in tests/test_cases_layout.py
