@@ -119,7 +119,7 @@ A second reading of the plan against the requirements gave three more cases. Eac
 Review of the first landing
 ---------------------------
 
-The first landing was run on a clean clone and its tables and ring periods were compared with independent decks. The cases below were found by reading the code and shown with short runs. Each test named here failed before its fix and passes after it.
+The first landing was run on a clean clone and its tables and ring periods were compared with independent decks. The cases below were found by reading the code and shown with short runs. Each test named here was run against the code before its fix and failed there, except ``test_committed_sweep_keys_are_reproduced``, which guards the committed keys and passed before and after.
 
 .. list-table::
    :header-rows: 1
