@@ -228,7 +228,7 @@ def ci_section(log: Path) -> list[str]:
         raise ValueError(f"{log} holds no complete run of .ci/run")
     seconds, cores = found[-1]
     return ["Continuous integration", "----------------------", "",
-            f"One run of .ci/run on a clean clone with an empty HOME, limited to {cores} cores: ``make test`` took "
+            f"One run of .ci/run on a clean clone with an empty HOME on {cores} cores: ``make test`` took "
             f"{int(seconds) / 60:.1f} min and signoff ended in SIGNOFF {verdict[-1]}.", ""]
 
 
