@@ -170,7 +170,7 @@ def _committed(name):
         return list(csv.DictReader(handle))
 
 
-@pytest.mark.parametrize("candidate", ["nand2_1_n11_f1", "nand2_1_n21_f1"])
+@pytest.mark.parametrize("candidate", sorted({row["candidate"] for row in _committed("frequencies.csv")}))
 def test_committed_sweep_keys_are_reproduced(candidate):
     qualified = [row for row in _committed("qualification.csv") if row["candidate"] == candidate]
     step = float(qualified[0]["qualified_step_s"])
