@@ -173,6 +173,10 @@ def _committed(name):
 @pytest.mark.parametrize("candidate", sorted({row["candidate"] for row in _committed("frequencies.csv")}))
 def test_committed_sweep_keys_are_reproduced(candidate):
     qualified = [row for row in _committed("qualification.csv") if row["candidate"] == candidate]
+    rows = [row for row in _committed("frequencies.csv") if row["candidate"] == candidate]
+    if not qualified[0]["qualified_step_s"]:
+        assert len(rows) == 163 and not any(row["key"] or row["period_s"] for row in rows)
+        return
     step = float(qualified[0]["qualified_step_s"])
     at_step = [row for row in qualified if float(row["step_s"]) == step]
     periods = [next(float(row["period_s"]) for row in reversed(at_step)
@@ -185,7 +189,6 @@ def test_committed_sweep_keys_are_reproduced(candidate):
     for chunk, job in zip(chunks, jobs):
         key = pool.job_key(job)
         keys.update({(grid, point.temp, point.vdd): key for grid, point in chunk})
-    rows = [row for row in _committed("frequencies.csv") if row["candidate"] == candidate]
     assert len(rows) == 163
     for row in rows:
         assert keys[(row["grid"], float(row["temp_c"]), float(row["vdd_v"]))] == row["key"]
