@@ -18,3 +18,4 @@ Inputs that the project wrote for its own tests.
 | decks/include_check.sp | a deck that reads a .lib section and an .include, with the paths filled in by the test |
 | include_tree/ | model files that include each other through .lib sections and nested .include lines |
 | netlists/two_subcircuits.spice | an inverter followed by a second subcircuit, for the junction count |
+| synthetic_menu.py | frequency table of the 30 menu candidates from a made-up delay formula, for the study tests and a trial report |
