@@ -160,6 +160,12 @@ def command_figures(arguments) -> int:
     return 0
 
 
+def command_report(arguments) -> int:
+    from .study.report import run
+
+    return run(kit.project_root() / arguments.records, kit.project_root() / arguments.output)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tvfit")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: every core)")
@@ -202,6 +208,11 @@ def main(argv: list[str] | None = None) -> int:
     figures.add_argument("--output")
     figures.add_argument("--ci-log", help="saved output of .ci/run whose time is reported")
     figures.set_defaults(handler=command_figures)
+
+    report = commands.add_parser("report", help="linearity scores, RO1 to RO3 and the exhaustive triple search")
+    report.add_argument("--records", default=RECORDS)
+    report.add_argument("--output", default="build/report")
+    report.set_defaults(handler=command_report)
 
     arguments = parser.parse_args(argv)
     try:

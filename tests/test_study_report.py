@@ -1,0 +1,158 @@
+import csv
+import runpy
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from crossring_tvfit import cli
+from crossring_tvfit.study.records import read_table
+from crossring_tvfit.study.report import analyse
+
+CASES = Path(__file__).parent / "cases"
+SYNTHETIC = runpy.run_path(str(CASES / "synthetic_menu.py"))
+PNG = b"\x89PNG\r\n\x1a\n"
+
+
+def write(path: Path, rows) -> Path:
+    return SYNTHETIC["write"](path, rows)
+
+
+@pytest.fixture(scope="module")
+def full_menu(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("menu")
+    records = write(folder / "frequencies.csv", SYNTHETIC["rows"]())
+    status = cli.main(["report", "--records", str(records), "--output", str(folder / "report")])
+    return records, folder / "report", status
+
+
+def test_full_menu_report(full_menu, capsys):
+    records, output, status = full_menu
+
+    assert status == 0
+    for name in ("summary.txt", "scores.txt", "selection.txt", "left_out.txt", "ranking.csv"):
+        assert (output / name).read_text().strip()
+    for name in ("voltage_score.png", "temperature_score.png", "normalised_sum.png"):
+        assert (output / name).read_bytes().startswith(PNG)
+    summary = (output / "summary.txt").read_text()
+    assert "menu: 30 of 30 candidates available" in summary
+    assert "exhaustive search: 4060 triples" in summary
+    assert (output / "left_out.txt").read_text() == "none\n"
+
+
+def test_report_figures_match_the_study(full_menu):
+    records, output, _ = full_menu
+    study = analyse(read_table(records))
+    search = study.search
+    index = search.index(study.selection.triple)
+    summary = (output / "summary.txt").read_text()
+
+    assert f"{search.std[index, 0]:.3f} (rank {search.rank(index, 0)})" in summary
+    assert f"{search.std[index, 1] * 1e3:.3f} (rank {search.rank(index, 1)})" in summary
+    assert f"{search.menu_mean[0]:.3f}" in summary
+    for role, pick in study.selection.picks.items():
+        assert f"{role}: {pick.candidate}," in summary
+
+    with open(output / "ranking.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 4060
+    selected = next(row for row in rows if set(row[name] for name in ("ring1", "ring2", "ring3"))
+                    == set(study.selection.triple))
+    assert int(selected["rank_temperature"]) == search.rank(index, 0)
+    assert float(selected["std_voltage_mv"]) == pytest.approx(search.std[index, 1] * 1e3, rel=1e-5)
+    assert [int(row["rank_temperature"]) for row in rows] == sorted(int(row["rank_temperature"]) for row in rows)
+
+
+def test_scores_file_against_the_score_functions(full_menu):
+    records, output, _ = full_menu
+    lines = (output / "scores.txt").read_text().splitlines()
+    row = next(line.split() for line in lines if line.startswith("nor3_1_n21_f1 "))
+    study = analyse(read_table(records))
+
+    assert float(row[-3]) == pytest.approx(study.scores["nor3_1_n21_f1"].voltage, rel=1e-6)
+    assert float(row[-2]) == pytest.approx(study.scores["nor3_1_n21_f1"].temperature, rel=1e-6)
+
+
+def test_two_candidates_of_one_type_cannot_select(tmp_path):
+    records = write(tmp_path / "frequencies.csv", SYNTHETIC["rows"](("nand2_1_n11_f1", "nand2_1_n21_f1")))
+    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")])
+    summary = (tmp_path / "report" / "summary.txt").read_text()
+
+    assert status == 1
+    assert "menu: 2 of 30 candidates available" in summary
+    assert "no triple to fit or rank" in summary
+    assert "RO2: none" in summary and "RO3: none" in summary
+    assert not (tmp_path / "report" / "ranking.csv").exists()
+
+
+def test_failed_candidate_is_left_out_and_the_rest_searched(tmp_path):
+    rows = SYNTHETIC["rows"](("nand2_1_n11_f1", "nor3_1_n21_f1", "o21ai_2_n11_f2", "a21oi_1_n11_f4",
+                              "mux2i_1_n11_f4", "mux2i_1_n31_f1"))
+    for row in rows:
+        if row["candidate"] == "a21oi_1_n11_f4" and row["grid"] == "fit" and row["temp_c"] == "120":
+            row["frequency_hz"], row["period_s"], row["reason"] = "", "", "no oscillation"
+    records = write(tmp_path / "frequencies.csv", rows)
+    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")])
+    output = tmp_path / "report"
+
+    assert status == 0
+    left_out = (output / "left_out.txt").read_text()
+    assert left_out.startswith("a21oi_1_n11_f4: left out, 7 failed point(s)\n")
+    assert "  fit 120C_1.650V: no oscillation" in left_out
+    assert "exhaustive search: 10 triples" in (output / "summary.txt").read_text()
+    assert "a21oi_1_n11_f4" not in (output / "scores.txt").read_text()
+    assert "a21oi_1_n11_f4" not in (output / "ranking.csv").read_text()
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_bad_table_fails_the_command(tmp_path, capsys, damage):
+    records = tmp_path / "frequencies.csv"
+    if damage == "garbled":
+        rows = SYNTHETIC["rows"](("nor3_1_n11_f1",))
+        rows[10]["frequency_hz"] = "7.1e8.2"
+        write(records, rows)
+    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")])
+
+    assert status == 2
+    assert ("is missing" if damage == "missing" else "nor3_1_n11_f1") in capsys.readouterr().err
+    assert not (tmp_path / "report" / "summary.txt").exists()
+
+
+def test_stale_report_files_are_removed(tmp_path):
+    output = tmp_path / "report"
+    output.mkdir()
+    (output / "ranking.csv").write_text("old\n")
+    records = write(tmp_path / "frequencies.csv", SYNTHETIC["rows"](("nand2_1_n11_f1",)))
+
+    assert cli.main(["report", "--records", str(records), "--output", str(output)]) == 1
+    assert not (output / "ranking.csv").exists()
+
+
+def test_search_time_is_reported(full_menu):
+    summary = (full_menu[1] / "summary.txt").read_text()
+
+    assert any(line.startswith("search time: ") and line.endswith(" s wall") for line in summary.splitlines())
+    assert np.isfinite(float(summary.split("search time: ")[1].split()[0]))
+
+
+def test_bad_table_removes_an_earlier_report(tmp_path):
+    output = tmp_path / "report"
+    records = write(tmp_path / "frequencies.csv", SYNTHETIC["rows"](("nand2_1_n11_f1",)))
+    cli.main(["report", "--records", str(records), "--output", str(output)])
+    assert (output / "summary.txt").exists()
+    records.write_text("candidate,grid\n")
+
+    assert cli.main(["report", "--records", str(records), "--output", str(output)]) == 2
+    assert not (output / "summary.txt").exists()
+
+
+def test_every_candidate_failed(tmp_path):
+    rows = SYNTHETIC["rows"](("nor3_1_n11_f1",))
+    rows[0]["frequency_hz"], rows[0]["period_s"], rows[0]["reason"] = "", "", "no qualified step: no oscillation"
+    records = write(tmp_path / "frequencies.csv", rows)
+    output = tmp_path / "report"
+
+    assert cli.main(["report", "--records", str(records), "--output", str(output)]) == 1
+    assert "menu: 0 of 30 candidates available" in (output / "summary.txt").read_text()
+    assert (output / "left_out.txt").read_text().startswith("nor3_1_n11_f1: left out, 1 failed point(s)\n")
+    assert not (output / "scores.txt").exists()
