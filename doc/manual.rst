@@ -79,6 +79,112 @@ A candidate CELL_nN_fF has N stages. The first is the enable gate with the loop 
 
 The fit grid runs from 0 to 120 C in 10 C steps and from 1.65 to 1.95 V in 0.05 V steps (91 points). The held-out grid runs from 5 to 115 C and from 1.675 to 1.925 V with the same steps (72 points). No point is in both.
 
+Linearity scores and selection
+------------------------------
+
+``python3 -m crossring_tvfit report`` scores every candidate, selects RO1, RO2 and RO3 as in section III.D of "Temperature and Voltage Measurement for Field Test Using an Aging-Tolerant Monitor", and fits and ranks every triple of the menu. It reads results/frequencies.csv only (``--records`` names another table) and runs no simulation. The code is in crossring_tvfit/study/.
+
+Frequency table
+~~~~~~~~~~~~~~~
+
+Each row gives a candidate, a grid (``fit`` or ``heldout``), a point and either a frequency or the reason of a failed point. Every candidate in the table must have exactly one row for each of the 91 fit-grid and 72 held-out points. A temperature or supply is matched to its grid point within 1e-6. The command fails, and names the file, the line, the candidate and the point, when any of the following holds:
+
+* the table is missing or holds no candidate
+* a column among candidate, grid, temp_c, vdd_v, frequency_hz and reason is missing, or a row has the wrong number of fields
+* a candidate is not on the menu, or a grid is neither fit nor heldout
+* a number cannot be read or is not finite, or a frequency is not positive
+* a point is not on its grid, appears twice, or is missing for a candidate
+* a row has both a frequency and a reason, or neither
+
+A candidate with any failed point, on either grid, is left out of the scores, the selection and the search, and is listed in left_out.txt with each failed point and its reason. The held-out points count as well, because every triple is compared on the same 72 points. What is left of the menu is scored and searched.
+
+Linearity scores
+~~~~~~~~~~~~~~~~
+
+The scores follow equations (2)' and (3)' of the paper. Each line is a least-squares fit with an intercept, and its mean-square error is the sum of squared residuals divided by the number of points (5 or 9), not by the degrees of freedom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - score
+     - line
+     - points of each line
+     - lines summed
+     - unit
+   * - voltage
+     - V as a line in F
+     - 1.70 to 1.90 V, step 0.05 V
+     - 30, 60 and 90 C
+     - V²
+   * - temperature
+     - T as a line in F
+     - 20 to 100 C, step 10 C
+     - 1.70, 1.80 and 1.90 V
+     - C²
+
+A lower score means a more linear ring. Both scores are unchanged when F is scaled or offset, so the stage count and the absolute frequency do not bias them.
+
+Selection
+~~~~~~~~~
+
+The gate type of a candidate is the logic function of its cell, so nand2_1 and nand2_4 rings are of one type.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pick
+     - lowest
+     - among
+     - tie broken by
+   * - RO1
+     - voltage score
+     - every available candidate
+     - temperature score, then name
+   * - RO2
+     - temperature score
+     - candidates of another gate type than RO1
+     - voltage score, then name
+   * - RO3
+     - voltage score over its largest value in the menu plus temperature score over its largest value
+     - candidates of a gate type other than those of RO1 and RO2
+     - voltage score, then name
+
+Two values within 1e-9 relative of the lowest are a tie, and the tie goes to the next measure in the table. A name tie goes to the first name in alphabetical order. A score that is zero for every candidate adds nothing to the RO3 sum. Each pick is reported with its score, the eligible candidates that it beat with their scores, the candidates skipped for gate type, and any tie it settled. When no candidate of a new gate type is left, that pick and the ones after it are not made, and the report says why.
+
+Exhaustive search
+~~~~~~~~~~~~~~~~~
+
+For every triple of the available menu (4,060 for 30 candidates), T and V are fitted as linear functions of F1, F2 and F3 with an intercept, as in equations (7) and (8) of the paper, on the 91 fit-grid points. Each frequency is centred on its fit-grid mean and divided by its fit-grid standard deviation before the fit, because raw frequencies beside a column of ones give a badly conditioned design. All triples are solved together by SVD, and singular values below 91 eps of the largest are dropped, as ``numpy.linalg.lstsq`` does by default.
+
+The fitted equations are applied to the 72 held-out points, and the error is the estimate minus the true value. Its standard deviation is taken about its mean and divided by 72, since the paper's table III gives the standard deviation of the errors. The mean error of the selected triple is printed beside it. A triple's rank in temperature or voltage is one plus the number of triples whose standard deviation is lower by more than 1e-9 relative, so tied triples share a rank. The rank 1 triple of each target is the lowest, with ties going to the other target and then to the names. The menu mean is the mean of the standard deviations over every triple.
+
+The search time is printed as CPU time, summed over every thread of the process, and as wall time. On a synthetic table of the 30 candidates it is about 0.25 s.
+
+Report files
+~~~~~~~~~~~~
+
+The report is written to build/report/ (``--output`` names another folder). Files of an earlier report are removed first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - summary.txt
+     - the table's path and SHA-256, the menu count, RO1 to RO3, the search in the layout of the paper's table III, the rank 1 triples and the search time
+   * - scores.txt
+     - gate type, voltage score, temperature score and normalised sum of every available candidate
+   * - selection.txt
+     - each pick with its reason, and any pick that could not be made
+   * - ranking.csv
+     - every triple with its rank, standard deviation and mean error in temperature (C) and voltage (mV)
+   * - left_out.txt
+     - candidates left out with their failed points, and menu candidates absent from the table
+   * - voltage_score.png, temperature_score.png, normalised_sum.png
+     - bar chart of each score, with RO1 to RO3 in orange
+
+The command exits with 0 when RO1 to RO3 are selected and the search has ranked their triple, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. A table that fails to read gives exit status 2 and no report.
+
 Characterisation
 ----------------
 
