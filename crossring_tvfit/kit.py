@@ -111,15 +111,20 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 _version: str | None = None
 
 
+def read_ngspice_version() -> str:
+    """Output of `ngspice -v` from the first ngspice on PATH, read afresh."""
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise KitError("ngspice is not installed") from error
+    lines = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice" in line.lower()]
+    if done.returncode != 0 or not lines:
+        raise KitError(f"ngspice -v failed: {done.stdout}{done.stderr}")
+    return done.stdout
+
+
 def ngspice_version() -> str:
     global _version
     if _version is None:
-        try:
-            done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-        except FileNotFoundError as error:
-            raise KitError("ngspice is not installed") from error
-        lines = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice" in line.lower()]
-        if done.returncode != 0 or not lines:
-            raise KitError(f"ngspice -v failed: {done.stdout}{done.stderr}")
-        _version = done.stdout
+        _version = read_ngspice_version()
     return _version

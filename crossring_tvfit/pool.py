@@ -1,5 +1,6 @@
 import concurrent.futures
 import hashlib
+import itertools
 import json
 import os
 import re
@@ -8,6 +9,7 @@ import signal
 import subprocess
 import sys
 import time
+from concurrent.futures import CancelledError
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -115,16 +117,35 @@ def _normalise(text: str) -> str:
     return text
 
 
-def job_key(job: Job) -> str:
-    files = included_files(job.deck, kit.project_root())
-    record = {
+def _localise(text: str) -> str:
+    """The tokens of _normalise replaced by this machine's own project root and PDK_ROOT."""
+    if "$PDK_ROOT" in text:
+        text = text.replace("$PDK_ROOT", str(kit.pdk_root()))
+    return text.replace("$ROOT", str(kit.project_root()))
+
+
+def read_inputs(deck: str) -> dict[str, str]:
+    """SHA-256 of every file the deck reads, by normalised label."""
+    files = included_files(deck, kit.project_root())
+    return {_normalise(label): file_digest(path) for label, path in sorted(files.items())}
+
+
+def key_record(job: Job) -> dict:
+    return {
         "deck": _normalise(job.deck),
         "extract": job.extract,
-        "files": {_normalise(label): file_digest(path) for label, path in sorted(files.items())},
+        "files": read_inputs(job.deck),
         "ngspice": kit.ngspice_version(),
         "crossing": frequency.CROSSING_VERSION,
     }
+
+
+def record_key(record: dict) -> str:
     return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
+
+
+def job_key(job: Job) -> str:
+    return record_key(key_record(job))
 
 
 def cache_dir() -> Path:
@@ -206,7 +227,7 @@ def run_job(job: Job, runs: Path) -> dict:
     started = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                              stderr=subprocess.STDOUT)
+                              stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
     seconds = time.monotonic() - started
     if done.returncode < 0:
         raise JobFailed(f"{job.name}: ngspice ended by signal {-done.returncode}")
@@ -244,6 +265,77 @@ def _worker(job: Job, runs: str, key: str) -> dict:
     return entry
 
 
+def _remote_worker(job: Job, runs: str) -> dict:
+    """A job on a Dask worker, with the worker's own ngspice -v and the digests of what the deck read."""
+    from distributed import get_worker
+
+    report = {"entry": None, "files": {}, "changed": [], "unreadable": None, "worker": get_worker().address}
+    try:
+        report["ngspice"] = kit.read_ngspice_version()
+    except kit.KitError as error:
+        report["ngspice"] = str(error)
+    try:
+        deck = _localise(job.deck)
+        before = read_inputs(deck)
+    except (JobFailed, kit.KitError, OSError) as error:
+        report["unreadable"] = str(error)
+        return report
+
+    report["entry"] = run_job(Job(job.name, deck, job.extract), Path(_localise(runs)))
+    report["files"] = read_inputs(deck)
+    report["changed"] = sorted(label for label in before.keys() | report["files"].keys()
+                               if before.get(label) != report["files"].get(label))
+    return report
+
+
+def _differing_line(ours: str, theirs: str) -> tuple[str, str]:
+    for first, second in itertools.zip_longest(ours.splitlines(), theirs.splitlines(), fillvalue=""):
+        if first != second:
+            return first.strip("* ").strip(), second.strip("* ").strip()
+    return "", ""
+
+
+def environment_mismatch(record: dict, report: dict) -> str | None:
+    """What a worker's ngspice and input files show that differs from the key's record."""
+    problems = []
+    if report["ngspice"] != record["ngspice"]:
+        ours, theirs = _differing_line(record["ngspice"], report["ngspice"])
+        problems.append(f"ngspice -v gives '{theirs}' on the worker and '{ours}' in the key")
+    if report["unreadable"]:
+        problems.append(f"the worker cannot read the deck's inputs: {report['unreadable']}")
+        return "; ".join(problems)
+
+    for label in sorted(record["files"].keys() | report["files"].keys()):
+        ours, theirs = record["files"].get(label), report["files"].get(label)
+        if theirs is None:
+            problems.append(f"{label} was not read on the worker")
+        elif ours is None:
+            problems.append(f"{label} was read on the worker but is not in the key")
+        elif ours != theirs:
+            problems.append(f"{label} has SHA-256 {theirs[:12]} on the worker and {ours[:12]} in the key")
+    problems.extend(f"{label} changed on the worker while the deck ran" for label in report["changed"])
+    return "; ".join(problems) or None
+
+
+TIMING_FIELDS = ("seconds", "analysis_seconds")
+
+
+def entry_differences(name: str, first: dict, second: dict) -> list[str]:
+    """Fields of two cache entries that differ, timing fields aside; equal floats must be equal bit for bit."""
+    if not isinstance(first, dict) or not isinstance(second, dict):
+        return [f"{name}: an entry is missing"]
+    problems = [f"{name}: {entry['failed']}" for entry in (first, second) if "failed" in entry]
+    if problems:
+        return problems
+    keys = (first.keys() | second.keys()) - set(TIMING_FIELDS)
+    for field in sorted(keys):
+        if json.dumps(first.get(field), sort_keys=True) != json.dumps(second.get(field), sort_keys=True):
+            problems.append(f"{name}: {field} differs")
+    if not first.get("files"):
+        problems.append(f"{name}: the entries hold no simulator output")
+    return problems
+
+
 def _stop_workers(processes: list) -> None:
     for process in processes:
         try:
@@ -253,14 +345,26 @@ def _stop_workers(processes: list) -> None:
         process.kill()
 
 
+class SchedulerError(RuntimeError):
+    """A Dask scheduler that cannot be used; no job was run."""
+
+
+CONNECT_SECONDS = 20
+POLL_SECONDS = 2
+WORKERLESS_SECONDS = 60
+
+
 class Pool:
     def __init__(self, workers: int | None = None, use_cache: bool = True, runs: Path | None = None,
-                 quiet: bool = False, store: bool | None = None):
+                 quiet: bool = False, store: bool | None = None, scheduler: str | None = None):
         self.workers = workers or len(os.sched_getaffinity(0))
         self.use_cache = use_cache
         self.store = use_cache if store is None else store
         self.runs = runs or kit.project_root() / "build" / "runs"
         self.quiet = quiet
+        self.scheduler = scheduler
+        if scheduler is not None and not scheduler.strip():
+            raise SchedulerError("the Dask scheduler address is empty")
         self.ran = 0
         self.cached = 0
 
@@ -273,42 +377,121 @@ class Pool:
         pending = []
         for job in jobs:
             try:
-                key = job_key(job)
+                record = key_record(job)
             except (JobFailed, kit.KitError, OSError) as error:
                 results[job.name] = {"failed": str(error)}
                 continue
+            key = record_key(record)
             entry = read_cache(key) if self.use_cache else None
             if entry is not None:
                 results[job.name] = entry
                 self.cached += 1
             else:
-                pending.append((job, key))
+                pending.append((job, key, record))
 
         total = len(pending)
         self.ran += total
         if not total:
             return results
-        self._progress(f"running {total} deck(s) on {min(self.workers, total)} worker(s), "
-                       f"{len(jobs) - total} from cache")
+        if self.scheduler:
+            self._run_remote(pending, results, len(jobs) - total)
+        else:
+            self._run_local(pending, results, len(jobs) - total)
+        return results
+
+    def _run_local(self, pending: list, results: dict, cached: int) -> None:
+        total = len(pending)
+        self._progress(f"running {total} deck(s) on {min(self.workers, total)} worker(s), {cached} from cache")
         executor = concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, total),
                                                           initializer=_start_worker)
-        futures = {executor.submit(_worker, job, str(self.runs), key): (job, key) for job, key in pending}
+        futures = {executor.submit(_worker, job, str(self.runs), key): (job, key, None) for job, key, _ in pending}
         try:
             for finished, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                self._finish(future, *futures[future], results, f"[{finished}/{total}]")
+                self._finish(future.result, *futures[future], results, f"[{finished}/{total}]")
         except BaseException:
             self._stop(executor, futures, results)
             raise
         executor.shutdown()
-        return results
 
-    def _finish(self, future, job: Job, key: str, results: dict, count: str) -> None:
+    def _connect(self):
         try:
-            entry = future.result()
+            from distributed import Client
+        except ImportError as error:
+            raise SchedulerError("--scheduler needs the distributed package (requirements.txt)") from error
+        try:
+            client = Client(self.scheduler, timeout=CONNECT_SECONDS, set_as_default=False)
+        except (OSError, TimeoutError, ValueError) as error:
+            raise SchedulerError(f"no Dask scheduler answers at {self.scheduler}: {error}") from error
+        try:
+            client.wait_for_workers(1, timeout=CONNECT_SECONDS)
+        except TimeoutError as error:
+            client.close()
+            raise SchedulerError(f"the Dask scheduler at {self.scheduler} has had no worker for "
+                                 f"{CONNECT_SECONDS} s") from error
+        return client
+
+    def _run_remote(self, pending: list, results: dict, cached: int) -> None:
+        from distributed import wait
+
+        client = self._connect()
+        total = len(pending)
+        try:
+            self.workers = sum(client.nthreads().values())
+            self._progress(f"running {total} deck(s) on the Dask scheduler at {self.scheduler} "
+                           f"({self.workers} worker thread(s)), {cached} from cache")
+            runs = _normalise(str(self.runs))
+            futures = {client.submit(_remote_worker, Job(job.name, _normalise(job.deck), job.extract), runs,
+                                     pure=False, priority=-index): (job, key, record)
+                       for index, (job, key, record) in enumerate(pending)}
+            waiting, finished, workerless = set(futures), 0, 0.0
+            try:
+                while waiting:
+                    try:
+                        with client.as_current():
+                            wait(waiting, timeout=POLL_SECONDS, return_when="FIRST_COMPLETED")
+                    except (TimeoutError, CancelledError):
+                        pass
+                    done = {future for future in waiting if future.status != "pending"}
+                    waiting -= done
+                    for future in done:
+                        finished += 1
+                        self._finish(future.result, *futures[future], results, f"[{finished}/{total}]")
+                    workerless = 0.0 if done or client.nthreads() else workerless + POLL_SECONDS
+                    if workerless >= WORKERLESS_SECONDS:
+                        self._fail_waiting(client, waiting, futures, results)
+                        return
+            except BaseException:
+                self._stop_remote(client, futures, results)
+                raise
+        finally:
+            client.close(timeout=5)
+
+    def _fail_waiting(self, client, waiting: set, futures: dict, results: dict) -> None:
+        client.cancel(list(waiting), force=True)
+        for future in waiting:
+            results[futures[future][0].name] = {"failed": f"the Dask scheduler at {self.scheduler} had no worker "
+                                                          f"for {WORKERLESS_SECONDS} s"}
+        self._progress(f"{len(waiting)} deck(s) failed: the scheduler had no worker for {WORKERLESS_SECONDS} s")
+
+    def _finish(self, result, job: Job, key: str, record: dict | None, results: dict, count: str) -> None:
+        try:
+            outcome = result()
         except Exception as error:
             results[job.name] = {"failed": f"{type(error).__name__}: {error}"}
             self._progress(f"{count} {job.name} failed: {error}")
             return
+
+        # a Dask worker may see another ngspice or other files under the same names
+        if record is not None:
+            mismatch = environment_mismatch(record, outcome)
+            if mismatch:
+                results[job.name] = {"failed": f"environment mismatch on {outcome['worker']}: {mismatch}"}
+                self._progress(f"{count} {job.name} failed: {results[job.name]['failed']}")
+                return
+            entry = outcome["entry"]
+            entry["key"] = key
+        else:
+            entry = outcome
 
         # the deck reads its files when it starts, not when it is queued
         try:
@@ -337,13 +520,27 @@ class Pool:
         executor.shutdown(wait=False, cancel_futures=True)
         _stop_workers(processes)
         kept = 0
-        for future, (job, key) in futures.items():
+        for future, (job, key, record) in futures.items():
             if job.name in results or not future.done() or future.cancelled() or future.exception() is not None:
                 continue
-            self._finish(future, job, key, results, "[interrupted]")
+            self._finish(future.result, job, key, record, results, "[interrupted]")
             kept += "failed" not in results[job.name]
+        self._report_stop(kept, futures, results)
+
+    def _stop_remote(self, client, futures: dict, results: dict) -> None:
+        """Cancel the queued futures and keep the entries of finished ones; a running deck ends on its worker."""
+        client.cancel([future for future in futures if not future.done()], force=True)
+        kept = 0
+        for future, (job, key, record) in futures.items():
+            if job.name in results or future.status != "finished":
+                continue
+            self._finish(future.result, job, key, record, results, "[interrupted]")
+            kept += "failed" not in results[job.name]
+        self._report_stop(kept, futures, results)
+
+    def _report_stop(self, kept: int, futures: dict, results: dict) -> None:
         self._progress(f"interrupted: {kept} finished deck(s) kept, "
-                       f"{sum(job.name not in results for job, _ in futures.values())} dropped")
+                       f"{sum(job.name not in results for job, _, _ in futures.values())} dropped")
 
     def _progress(self, text: str) -> None:
         if not self.quiet:
