@@ -9,14 +9,15 @@ from pathlib import Path
 from . import kit
 from .cells import CELLS
 from .corners import CI_CORNERS, LIBRARY_CORNERS, parse_corner
-from .pool import Pool
+from .pool import Pool, SchedulerError
 
 RECORDS = "results/frequencies.csv"
+QUALIFICATION_RECORDS = "results/qualification.csv"
 SWEEP_CANDIDATES = ("nand2_1_n11_f1", "nand2_1_n21_f1")
 
 
 def _pool(arguments) -> Pool:
-    return Pool(workers=arguments.jobs, use_cache=not arguments.no_cache)
+    return Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, scheduler=arguments.scheduler)
 
 
 def command_extract(arguments) -> int:
@@ -34,7 +35,7 @@ def command_sweep(arguments) -> int:
     qualification_path = path.with_name("qualification.csv")
     candidates = [parse_candidate(name) for name in arguments.candidates or SWEEP_CANDIDATES]
     records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,))
-    pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True)
+    pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True, scheduler=arguments.scheduler)
     started = time.monotonic()
     failed, finished = 0, []
     for candidate in candidates:
@@ -102,6 +103,57 @@ def command_period(arguments) -> int:
     return 1 if failed else 0
 
 
+def _point(text: str):
+    from .grids import Point
+
+    try:
+        temp, vdd = text.split(":")
+        return Point(float(temp), float(vdd))
+    except ValueError as error:
+        raise ValueError(f"point {text!r} is not TEMP:VDD, for example 60:1.8") from error
+
+
+def command_compare_pools(arguments) -> int:
+    from .grids import period_model
+    from .pool import entry_differences, read_cache
+    from .rings import parse_candidate
+    from .sweep import committed_qualification, ring_job
+
+    if not arguments.scheduler:
+        raise SchedulerError("compare-pools needs --scheduler ADDRESS")
+    candidate = parse_candidate(arguments.candidate)
+    step, periods = committed_qualification(kit.project_root() / QUALIFICATION_RECORDS, candidate.name)
+    model = period_model(periods)
+    jobs = [ring_job(f"{candidate.name}_pools_{point.label()}", candidate, [point], step, model(point))
+            for point in map(_point, arguments.points)]
+
+    # the Dask run stores its entries, which are then read back from the cache
+    remote_pool = Pool(use_cache=False, store=True, scheduler=arguments.scheduler)
+    started = time.monotonic()
+    remote = remote_pool.run(jobs)
+    remote_seconds = time.monotonic() - started
+    stored = {name: entry if "failed" in entry else read_cache(entry["key"]) for name, entry in remote.items()}
+
+    local_pool = Pool(workers=arguments.jobs, use_cache=False, store=False)
+    started = time.monotonic()
+    local = local_pool.run(jobs)
+    local_seconds = time.monotonic() - started
+
+    problems = []
+    for job in jobs:
+        found = entry_differences(job.name, stored[job.name], local[job.name])
+        problems.extend(found)
+        seconds = [entry.get("seconds") for entry in (stored[job.name] or {}, local[job.name])]
+        print(f"{job.name}: Dask {seconds[0]} s, local {seconds[1]} s, " + ("differs" if found else "identical"))
+    print(f"{len(jobs)} deck(s) of {candidate.name} at step {step:g} s: Dask {remote_seconds:.1f} s wall on "
+          f"{remote_pool.workers} worker thread(s), local {local_seconds:.1f} s wall on "
+          f"{min(local_pool.workers, len(jobs))} process(es)")
+    for line in problems:
+        print(line)
+    print("pool comparison: " + ("FAIL" if problems else "pass"))
+    return 1 if problems else 0
+
+
 def command_library(arguments) -> int:
     from .library import build
 
@@ -163,6 +215,8 @@ def command_figures(arguments) -> int:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tvfit")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: every core)")
+    parser.add_argument("--scheduler", metavar="ADDRESS", help="run the decks on the Dask distributed cluster of this "
+                        "scheduler (for example tcp://127.0.0.1:8786) instead of local processes")
     parser.add_argument("--no-cache", action="store_true", help="run ngspice afresh, reading neither the cache nor "
                         "the committed records (a sweep still stores its results and records)")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -182,6 +236,12 @@ def main(argv: list[str] | None = None) -> int:
     period.add_argument("--vdd", type=float, default=1.8)
     period.add_argument("--step", type=float, default=1e-12)
     period.set_defaults(handler=command_period)
+
+    compare = commands.add_parser("compare-pools", help="run decks of a candidate on the Dask scheduler and on local "
+                                  "processes, always afresh, and fail unless the entries are identical")
+    compare.add_argument("candidate")
+    compare.add_argument("--points", nargs="+", required=True, metavar="TEMP:VDD")
+    compare.set_defaults(handler=command_compare_pools)
 
     library = commands.add_parser("library", help="characterise cells and write Liberty")
     library.add_argument("--cells", nargs="*")
@@ -206,7 +266,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit.KitError, ValueError, FileNotFoundError) as error:
+    except (kit.KitError, SchedulerError, ValueError, FileNotFoundError) as error:
         print(f"tvfit: {error}", file=sys.stderr)
         return 2
 

@@ -290,3 +290,28 @@ def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[st
 def write_records(path: Path, rows: list[dict], replace: set[str]) -> None:
     write_table(path, RECORD_FIELDS, rows, replace,
                 order=lambda row: (row["candidate"], row["grid"], float(row["vdd_v"]), float(row["temp_c"])))
+
+
+def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Point, float]]:
+    """Qualified step of a candidate and its periods at that step, read from the committed table."""
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"candidate", "step_s", "temp_c", "vdd_v", "period_s", "qualified_step_s"} - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{path}: columns {sorted(missing)} are missing")
+        rows = [row for row in reader if row["candidate"] == candidate]
+    steps = {row["qualified_step_s"] for row in rows}
+    if len(steps) != 1 or not rows[0]["qualified_step_s"]:
+        raise ValueError(f"{path}: {candidate} has no single qualified step")
+
+    # the estimate row comes first, so a qualification row at the same step and point replaces it
+    step = float(rows[0]["qualified_step_s"])
+    periods = {}
+    for row in rows:
+        if math.isclose(float(row["step_s"]), step):
+            periods[Point(float(row["temp_c"]), float(row["vdd_v"]))] = float(row["period_s"])
+    if set(periods) != set(QUALIFICATION):
+        raise ValueError(f"{path}: {candidate} lacks a period at {step:g} s for every qualification point")
+    return step, periods
