@@ -3,8 +3,9 @@ TVFIT = $(PYTHON) -m crossring_tvfit
 CI_CELLS = nand2_1
 CI_CORNERS = tt_025C_1v80 tt_120C_1v65
 SWEEP = nand2_1_n11_f1 nand2_1_n21_f1
+POOL_CHECK = nand2_1_n11_f1 --points 60:1.8 0:1.95
 
-.PHONY: setup extract unit library gates signoff test study sweep
+.PHONY: setup extract unit library gates signoff pools test study sweep
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,7 +27,11 @@ gates: library
 signoff: gates
 	signoff run signoff/tvfit.toml
 
-test: unit gates signoff
+pools: extract
+	$(PYTHON) -m crossring_tvfit.loopback --workers 2 --seconds 300 -- \
+		$(TVFIT) --scheduler {scheduler} --jobs 2 compare-pools $(POOL_CHECK)
+
+test: unit gates signoff pools
 
 sweep: extract
 	$(TVFIT) sweep $(SWEEP)

@@ -1,0 +1,154 @@
+import argparse
+import json
+import os
+import signal
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from . import kit
+
+HOST = "127.0.0.1"
+PLACEHOLDER = "{scheduler}"
+
+
+class ClusterError(RuntimeError):
+    pass
+
+
+def _start(command: list[str], log: Path, environment: dict) -> subprocess.Popen:
+    with open(log, "w") as handle:
+        return subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
+                                env=environment, cwd=kit.project_root(), start_new_session=True)
+
+
+def _stop(processes: list[subprocess.Popen]) -> None:
+    for process in processes:
+        try:
+            os.killpg(process.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            pass
+    deadline = time.monotonic() + 5
+    for process in processes:
+        try:
+            process.wait(timeout=max(0.1, deadline - time.monotonic()))
+        except subprocess.TimeoutExpired:
+            pass
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        process.wait()
+
+
+def _tail(log: Path) -> str:
+    return "\n".join(log.read_text(errors="replace").splitlines()[-15:]) if log.is_file() else "(no log)"
+
+
+def _scheduler_address(path: Path, scheduler: subprocess.Popen, log: Path, deadline: float) -> str:
+    while time.monotonic() < deadline:
+        if scheduler.poll() is not None:
+            raise ClusterError(f"dask scheduler exited with status {scheduler.returncode}:\n{_tail(log)}")
+        if path.is_file():
+            try:
+                return json.loads(path.read_text())["address"]
+            except (json.JSONDecodeError, KeyError):
+                pass
+        time.sleep(0.1)
+    raise ClusterError(f"dask scheduler wrote no address in time:\n{_tail(log)}")
+
+
+def _worker_addresses(address: str, count: int, seconds: float) -> set[str]:
+    from distributed import Client
+
+    with Client(address, timeout=max(seconds, 1), set_as_default=False) as client:
+        client.wait_for_workers(count, timeout=max(seconds, 1))
+        return set(client.nthreads())
+
+
+def run(arguments: list[str], workers: int, seconds: float) -> int:
+    """Runs the command against a fresh loopback cluster; any fault of the cluster fails the run."""
+    try:
+        import distributed  # noqa: F401
+    except ImportError as error:
+        raise ClusterError(f"the distributed package cannot be imported: {error}") from error
+
+    deadline = time.monotonic() + seconds
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(kit.project_root()), os.environ.get("PYTHONPATH")]))
+
+    # a task whose worker dies fails at once instead of running again on another worker
+    environment["DASK_DISTRIBUTED__SCHEDULER__ALLOWED_FAILURES"] = "0"
+
+    with tempfile.TemporaryDirectory(prefix="tvfit-dask-") as folder:
+        folder = Path(folder)
+        scheduler_file = folder / "scheduler.json"
+        processes: list[subprocess.Popen] = []
+        logs: list[Path] = []
+        try:
+            logs.append(folder / "scheduler.log")
+            processes.append(_start([sys.executable, "-m", "dask", "scheduler", "--host", HOST, "--port", "0",
+                                     "--no-dashboard", "--scheduler-file", str(scheduler_file)], logs[0], environment))
+            address = _scheduler_address(scheduler_file, processes[0], logs[0], deadline)
+            for index in range(workers):
+                logs.append(folder / f"worker{index}.log")
+                processes.append(_start([sys.executable, "-m", "dask", "worker", address, "--host", HOST,
+                                         "--nthreads", "1", "--no-nanny", "--no-dashboard", "--name", f"worker{index}",
+                                         "--local-directory", str(folder / f"worker{index}")], logs[-1], environment))
+            try:
+                started = _worker_addresses(address, workers, deadline - time.monotonic())
+            except (OSError, TimeoutError) as error:
+                raise ClusterError(f"{workers} Dask worker(s) did not join {address} in time: {error}\n"
+                                   + "\n".join(_tail(log) for log in logs[1:])) from error
+            print(f"loopback: scheduler {address}, {len(started)} worker(s) of one thread", flush=True)
+
+            command = [address if word == PLACEHOLDER else word for word in arguments]
+            try:
+                status = subprocess.run(command, stdin=subprocess.DEVNULL, env=environment,
+                                        timeout=max(deadline - time.monotonic(), 1)).returncode
+            except subprocess.TimeoutExpired as error:
+                raise ClusterError(f"the command did not end within {seconds:g} s of the cluster start") from error
+
+            # a worker that died and was replaced would still make the count
+            for process, log in zip(processes, logs):
+                if process.poll() is not None:
+                    raise ClusterError(f"{log.stem} exited with status {process.returncode} during the run:\n"
+                                       f"{_tail(log)}")
+            try:
+                ended = _worker_addresses(address, workers, 10)
+            except (OSError, TimeoutError) as error:
+                raise ClusterError(f"the cluster did not answer after the run: {error}") from error
+            if ended != started:
+                raise ClusterError(f"the workers changed during the run: {sorted(started)} at the start, "
+                                   f"{sorted(ended)} at the end")
+            return status
+        finally:
+            _stop(processes)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m crossring_tvfit.loopback",
+                                     description="run a command against a Dask cluster on 127.0.0.1, with "
+                                                 f"{PLACEHOLDER} in its arguments replaced by the scheduler address")
+    parser.add_argument("--workers", type=int, default=2, help="worker processes of one thread each")
+    parser.add_argument("--seconds", type=float, default=300, help="limit from the cluster start to the command's end")
+    parser.add_argument("command", nargs=argparse.REMAINDER)
+    arguments = parser.parse_args(argv)
+    command = arguments.command[1:] if arguments.command[:1] == ["--"] else arguments.command
+    if not command or PLACEHOLDER not in command:
+        parser.error(f"give a command after --, with {PLACEHOLDER} where the scheduler address goes")
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+    try:
+        status = run(command, arguments.workers, arguments.seconds)
+    except ClusterError as error:
+        print(f"loopback: {error}", file=sys.stderr)
+        return 1
+    print(f"loopback: cluster stopped, command status {status}", flush=True)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
