@@ -117,10 +117,15 @@ def read_ngspice_version() -> str:
         done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     except FileNotFoundError as error:
         raise KitError("ngspice is not installed") from error
-    lines = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice" in line.lower()]
-    if done.returncode != 0 or not lines:
+    if done.returncode != 0 or not release_line(done.stdout):
         raise KitError(f"ngspice -v failed: {done.stdout}{done.stderr}")
     return done.stdout
+
+
+def release_line(text: str) -> str | None:
+    """The first line of `ngspice -v` output that names ngspice, without its stars."""
+    lines = [line.strip("* ").strip() for line in text.splitlines() if "ngspice" in line.lower()]
+    return lines[0] if lines else None
 
 
 def ngspice_version() -> str:
@@ -128,3 +133,7 @@ def ngspice_version() -> str:
     if _version is None:
         _version = read_ngspice_version()
     return _version
+
+
+def ngspice_release() -> str:
+    return release_line(ngspice_version())

@@ -25,17 +25,8 @@ def _start(command: list[str], log: Path, environment: dict) -> subprocess.Popen
 
 
 def _stop(processes: list[subprocess.Popen]) -> None:
+    # the cluster holds nothing worth a graceful close, and a kill of each group also ends running decks
     for process in processes:
-        try:
-            os.killpg(process.pid, signal.SIGTERM)
-        except ProcessLookupError:
-            pass
-    deadline = time.monotonic() + 5
-    for process in processes:
-        try:
-            process.wait(timeout=max(0.1, deadline - time.monotonic()))
-        except subprocess.TimeoutExpired:
-            pass
         try:
             os.killpg(process.pid, signal.SIGKILL)
         except ProcessLookupError:

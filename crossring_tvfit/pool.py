@@ -234,7 +234,7 @@ def run_job(job: Job, runs: Path) -> dict:
     output = (folder / "ngspice.log").read_text(errors="replace")
 
     entry = {"returncode": done.returncode, "error": _error_lines(output), "files": {}, "seconds": round(seconds, 3),
-             "ngspice": kit.ngspice_version().strip().splitlines()[1].strip("* ")}
+             "ngspice": kit.ngspice_release()}
     usage = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", output)
     if usage:
         entry["analysis_seconds"] = float(usage.group(1))
@@ -289,6 +289,8 @@ def _remote_worker(job: Job, runs: str) -> dict:
 
 
 def _differing_line(ours: str, theirs: str) -> tuple[str, str]:
+    if kit.release_line(ours) != kit.release_line(theirs):
+        return kit.release_line(ours) or "", kit.release_line(theirs) or ""
     for first, second in itertools.zip_longest(ours.splitlines(), theirs.splitlines(), fillvalue=""):
         if first != second:
             return first.strip("* ").strip(), second.strip("* ").strip()

@@ -1,0 +1,378 @@
+import json
+import math
+import os
+import shutil
+import signal
+import threading
+import time
+from pathlib import Path
+
+import dask
+import pytest
+from distributed import Client, LocalCluster
+
+from crossring_tvfit import cli, kit, pool
+from crossring_tvfit.grids import QUALIFICATION
+from crossring_tvfit.pool import Job, Pool, SchedulerError
+from crossring_tvfit.sweep import committed_qualification
+
+CASES = Path(__file__).parent / "cases"
+RAMP_DECK = (CASES / "decks" / "pwl_ramp.sp").read_text()
+RAMP_EXTRACT = {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    root.mkdir()
+    monkeypatch.setenv("TVFIT_ROOT", str(root))
+    return root
+
+
+def start_cluster(workers=1, environment=None):
+    # workers are spawned with the environment of this process, then given the extra variables
+    return LocalCluster(n_workers=workers, threads_per_worker=1, processes=True, host="127.0.0.1",
+                        dashboard_address=None, env=environment or {})
+
+
+def remote_pool(address, **options):
+    return Pool(use_cache=True, quiet=True, scheduler=address, **options)
+
+
+def cache_files(project):
+    return sorted((project / "build" / "cache").rglob("*.json"))
+
+
+def without_timing(entry):
+    return {name: value for name, value in entry.items() if name not in pool.TIMING_FIELDS}
+
+
+@pytest.fixture
+def fake_kits(tmp_path):
+    """Two kits whose device parameters differ in one file."""
+    for name, scale in (("kit_a", 1), ("kit_b", 2)):
+        combined = tmp_path / name / "sky130A" / "libs.tech" / "combined"
+        (combined / "continuous").mkdir(parents=True)
+        (combined / "sky130.lib.spice").write_text(".lib tt\n.include continuous/models_fet.spice\n.endl tt\n")
+        (combined / "continuous" / "models_fet.spice").write_text(f".param fet_scale={scale}\n")
+    return tmp_path / "kit_a", tmp_path / "kit_b"
+
+
+def kit_deck():
+    return f'kit check\n.lib "{kit.models_lib()}" tt\n{RAMP_DECK.split(chr(10), 1)[1]}'
+
+
+# same entry as the local pool
+
+def test_dask_entry_equals_local_entry(project, fake_kits, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kits[0]))
+    jobs = [Job("ramp", RAMP_DECK, RAMP_EXTRACT), Job("kit", kit_deck(), RAMP_EXTRACT)]
+    local = Pool(workers=1, use_cache=False, quiet=True).run(jobs)
+
+    with start_cluster(workers=2) as cluster:
+        remote = remote_pool(cluster.scheduler_address).run(jobs)
+
+    for job in jobs:
+        stored = json.loads(pool.cache_path(pool.job_key(job)).read_text())
+        assert stored == remote[job.name]
+        assert without_timing(stored) == without_timing(local[job.name])
+        assert pool.entry_differences(job.name, stored, local[job.name]) == []
+        assert (project / "build" / "runs" / job.name / "out.raw").is_file()
+    assert remote["ramp"]["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"] == [pytest.approx(1.5e-9, abs=1e-15)]
+
+
+# environment mismatch
+
+def test_worker_with_other_ngspice_fails_and_caches_nothing(project, tmp_path):
+    wrapper = tmp_path / "bin" / "ngspice"
+    wrapper.parent.mkdir()
+    wrapper.write_text(f'#!/bin/sh\nif [ "$1" = "-v" ]; then echo "** ngspice-44 : Circuit level simulation program"; '
+                       f'exit 0; fi\nexec {shutil.which("ngspice")} "$@"\n')
+    wrapper.chmod(0o755)
+
+    with start_cluster(environment={"PATH": f"{wrapper.parent}:{os.environ['PATH']}"}) as cluster:
+        result = remote_pool(cluster.scheduler_address).run([Job("ramp", RAMP_DECK, RAMP_EXTRACT)])["ramp"]
+
+    assert set(result) == {"failed"}
+    assert result["failed"].startswith("environment mismatch on tcp://127.0.0.1:")
+    assert "ngspice -v gives 'ngspice-44 : Circuit level simulation program' on the worker" in result["failed"]
+    assert "'ngspice-45 : Circuit level simulation program' in the key" in result["failed"]
+    assert cache_files(project) == []
+
+
+def test_worker_with_other_kit_bytes_fails_and_caches_nothing(project, fake_kits, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kits[0]))
+    job = Job("kit", kit_deck(), RAMP_EXTRACT)
+
+    with start_cluster(environment={"PDK_ROOT": str(fake_kits[1])}) as cluster:
+        result = remote_pool(cluster.scheduler_address).run([job])["kit"]
+
+    assert set(result) == {"failed"}
+    assert result["failed"].startswith("environment mismatch")
+    assert "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice has SHA-256" in result["failed"]
+    assert "sky130.lib.spice" not in result["failed"]
+    assert (project / "build" / "runs" / "kit" / "deck.sp").read_text().count(str(fake_kits[1])) == 1
+    assert cache_files(project) == []
+
+
+def test_worker_without_kit_fails_as_mismatch(project, fake_kits, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kits[0]))
+
+    with start_cluster(environment={"PDK_ROOT": str(fake_kits[0].parent / "absent")}) as cluster:
+        result = remote_pool(cluster.scheduler_address).run([Job("kit", kit_deck(), RAMP_EXTRACT)])["kit"]
+
+    assert "the worker cannot read the deck's inputs: PDK_ROOT" in result["failed"]
+    assert "absent is not a folder" in result["failed"]
+    assert cache_files(project) == []
+
+
+@pytest.fixture
+def cluster(project):
+    with start_cluster() as started:
+        yield started.scheduler_address
+
+
+@pytest.fixture
+def model(tmp_path):
+    path = tmp_path / "model.sp"
+    path.write_text("r2 a 0 1k\n")
+    return path
+
+
+def model_deck(model):
+    return RAMP_DECK.replace("r1 a 0 1k\n", f'r1 a 0 1k\n.include "{model}"\n')
+
+
+def test_file_edited_between_key_and_run_fails(project, cluster, model, monkeypatch):
+    keyed = pool.key_record
+
+    def key_then_edit(job):
+        record = keyed(job)
+        model.write_text("r2 a 0 3k\n")
+        return record
+
+    monkeypatch.setattr(pool, "key_record", key_then_edit)
+    result = remote_pool(cluster).run([Job("waiting", model_deck(model), RAMP_EXTRACT)])["waiting"]
+
+    assert set(result) == {"failed"}
+    assert result["failed"].startswith("environment mismatch")
+    assert f"{model} has SHA-256" in result["failed"]
+    assert "while the deck ran" not in result["failed"]
+    assert cache_files(project) == []
+
+
+def test_file_edited_while_the_deck_runs_fails(project, cluster, model):
+    deck = model_deck(model).replace("quit\n", f"shell sed -i s/1k/3k/ {model}\nquit\n")
+
+    result = remote_pool(cluster).run([Job("editor", deck, RAMP_EXTRACT)])["editor"]
+
+    assert model.read_text() == "r2 a 0 3k\n"
+    assert f"{model} changed on the worker while the deck ran" in result["failed"]
+    assert cache_files(project) == []
+
+
+# worker death
+
+def test_worker_killed_during_deck_fails_job(project):
+    with dask.config.set({"distributed.scheduler.allowed-failures": 0}), start_cluster() as cluster:
+        with Client(cluster) as client:
+            worker = next(iter(client.run(os.getpid).values()))
+        deck = RAMP_DECK.replace("quit\n", f"shell kill -9 {worker}\nquit\n")
+        result = remote_pool(cluster.scheduler_address).run([Job("killer", deck, RAMP_EXTRACT)])["killer"]
+
+    assert set(result) == {"failed"}
+    assert result["failed"].startswith("KilledWorker")
+    assert cache_files(project) == []
+
+
+# scheduler address
+
+def test_unreachable_scheduler_fails_clearly(project, monkeypatch):
+    monkeypatch.setattr(pool, "CONNECT_SECONDS", 1)
+    started = time.monotonic()
+
+    with pytest.raises(SchedulerError, match=r"no Dask scheduler answers at tcp://127\.0\.0\.1:1"):
+        remote_pool("tcp://127.0.0.1:1").run([Job("ramp", RAMP_DECK, RAMP_EXTRACT)])
+    assert time.monotonic() - started < 10
+    assert not (project / "build").exists()
+
+
+def test_empty_scheduler_address_fails_on_the_command_line(project, capsys):
+    assert cli.main(["--scheduler", "", "period", "nand2_1_n11_f1"]) == 2
+    assert "the Dask scheduler address is empty" in capsys.readouterr().err
+
+
+def test_scheduler_option_needs_an_address(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["--scheduler"])
+    assert "--scheduler: expected one argument" in capsys.readouterr().err
+
+
+def test_compare_pools_needs_scheduler(project, capsys):
+    assert cli.main(["compare-pools", "nand2_1_n11_f1", "--points", "60:1.8"]) == 2
+    assert "compare-pools needs --scheduler ADDRESS" in capsys.readouterr().err
+
+
+# interrupt
+
+SLOW_DECK = RAMP_DECK.replace("quit\n", "shell sleep 1.5\nshell touch finished\nquit\n")
+
+
+def test_interrupt_cancels_queued_futures_and_keeps_finished(project, cluster):
+    jobs = [Job(f"slow{index}", SLOW_DECK, RAMP_EXTRACT) for index in range(4)]
+    interrupted = []
+
+    def interrupt():
+        interrupted.append(time.monotonic())
+        os.kill(os.getpid(), signal.SIGINT)
+
+    started = time.monotonic()
+    timer = threading.Timer(2.2, interrupt)
+    timer.start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            remote_pool(cluster).run(jobs)
+        returned = time.monotonic()
+    finally:
+        timer.cancel()
+
+    # slow1 was running and ends on its worker near 3.2 s, but its result is dropped
+    assert returned - interrupted[0] < 1.0
+    time.sleep(max(0.0, started + 4.5 - time.monotonic()))
+    runs = project / "build" / "runs"
+    assert (runs / "slow0" / "finished").is_file()
+    assert not (runs / "slow2").exists() and not (runs / "slow3").exists()
+    assert cache_files(project) == [pool.cache_path(pool.job_key(jobs[0]))]
+
+
+# mismatch and comparison rules
+
+RECORD = {"ngspice": "******\n** ngspice-45 : Circuit level simulation program\n",
+          "files": {"$PDK_ROOT/a.spice": "a" * 64, "$ROOT/b.spice": "b" * 64}}
+
+
+def report(**changes):
+    base = {"entry": {}, "ngspice": RECORD["ngspice"], "files": dict(RECORD["files"]), "changed": [],
+            "unreadable": None, "worker": "tcp://127.0.0.1:9"}
+    base.update(changes)
+    return base
+
+
+def test_matching_report_is_no_mismatch():
+    assert pool.environment_mismatch(RECORD, report()) is None
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({"ngspice": RECORD["ngspice"].replace("45", "44")}, "ngspice -v gives 'ngspice-44 : Circuit level simulation "
+                                                         "program' on the worker and 'ngspice-45 : Circuit level "
+                                                         "simulation program' in the key"),
+    ({"ngspice": RECORD["ngspice"] + "extra\n"}, "ngspice -v gives 'extra' on the worker and '' in the key"),
+    ({"files": {"$PDK_ROOT/a.spice": "a" * 64, "$ROOT/b.spice": "c" * 64}},
+     "$ROOT/b.spice has SHA-256 cccccccccccc on the worker and bbbbbbbbbbbb in the key"),
+    ({"files": {"$PDK_ROOT/a.spice": "a" * 64}}, "$ROOT/b.spice was not read on the worker"),
+    ({"files": {**RECORD["files"], "/tmp/c.spice": "c" * 64}}, "/tmp/c.spice was read on the worker but is not in the key"),
+    ({"changed": ["$ROOT/b.spice"]}, "$ROOT/b.spice changed on the worker while the deck ran"),
+    ({"unreadable": "missing input: /x"}, "the worker cannot read the deck's inputs: missing input: /x"),
+], ids=["version", "extra-line", "digest", "not-read", "read-only-there", "changed", "unreadable"])
+def test_mismatch_names_what_differs(changes, expected):
+    assert pool.environment_mismatch(RECORD, report(**changes)) == expected
+
+
+ENTRY = {"returncode": 0, "error": None, "seconds": 1.2, "ngspice": "ngspice-45 : Circuit level simulation program",
+         "analysis_seconds": 0.4, "key": "k" * 64,
+         "files": {"p0.raw": {"points": 10, "crossings": {"v(x)@0.9": {"rise": [1.25e-9, 2.5e-9], "fall": [2e-9]}},
+                              "readback": {"temp": [60.0, 60.0], "vdd": [1.8, 1.8]}}}}
+
+
+def changed(path, value):
+    entry = json.loads(json.dumps(ENTRY))
+    *parents, last = path
+    target = entry
+    for name in parents:
+        target = target[name]
+    target[last] = value
+    return entry
+
+
+def test_entries_equal_but_for_timing_agree():
+    other = changed(["seconds"], 9.9)
+    other["analysis_seconds"] = 3.3
+
+    assert pool.entry_differences("deck", ENTRY, other) == []
+
+
+ONE_ULP = math.nextafter(2.5e-9, 1.0)
+
+
+@pytest.mark.parametrize("path, value", [
+    (["files", "p0.raw", "crossings", "v(x)@0.9", "rise"], [1.25e-9, ONE_ULP]),
+    (["files", "p0.raw", "readback", "vdd"], [1.8, math.nextafter(1.8, 0.0)]),
+    (["returncode"], 1),
+], ids=["crossing-one-ulp", "readback-one-ulp", "returncode"])
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_entries_one_ulp_apart_differ(path, value, order):
+    other = changed(path, value)
+    pair = (other, ENTRY) if order == "first" else (ENTRY, other)
+
+    assert pool.entry_differences("deck", *pair) == [f"deck: {path[0]} differs"]
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_failed_or_missing_entry_fails_comparison(order):
+    failed = {"failed": "environment mismatch on tcp://127.0.0.1:9: x"}
+    pair = (failed, ENTRY) if order == "first" else (ENTRY, failed)
+
+    assert pool.entry_differences("deck", *pair) == ["deck: environment mismatch on tcp://127.0.0.1:9: x"]
+    assert pool.entry_differences("deck", None, ENTRY) == ["deck: an entry is missing"]
+    assert pool.entry_differences("deck", ENTRY, None) == ["deck: an entry is missing"]
+
+
+def test_entries_without_output_fail_comparison():
+    empty = changed(["files"], {})
+
+    assert pool.entry_differences("deck", empty, empty) == ["deck: the entries hold no simulator output"]
+
+
+# committed qualification
+
+QUALIFICATION_HEADER = "candidate,step_s,temp_c,vdd_v,period_s,key,acceptance,reason,qualified_step_s\n"
+
+
+def qualification_table(path, rows):
+    lines = [f"ring_a,{step},{temp},{vdd},{period},k,a,,{qualified}\n" for step, temp, vdd, period, qualified in rows]
+    path.write_text(QUALIFICATION_HEADER + "".join(lines))
+    return path
+
+
+def qualified_rows(qualified="2e-12"):
+    estimate = [("2e-12", 60, 1.8, "9.9e-10", qualified)]
+    return estimate + [(step, point.temp, point.vdd, period, qualified)
+                       for step, period in (("4e-12", "1.2e-09"), ("2e-12", "1.1e-09"))
+                       for point in QUALIFICATION]
+
+
+def test_committed_qualification_takes_the_qualified_step(tmp_path):
+    step, periods = committed_qualification(qualification_table(tmp_path / "q.csv", qualified_rows()), "ring_a")
+
+    assert step == 2e-12
+    assert periods == {point: 1.1e-9 for point in QUALIFICATION}
+
+
+@pytest.mark.parametrize("rows, message", [
+    (qualified_rows(qualified=""), "no single qualified step"),
+    (qualified_rows()[:-1], "lacks a period"),
+    ([], "no single qualified step"),
+    (qualified_rows()[:-1] + [("2e-12", 0, 1.95, "", "2e-12")], "could not convert"),
+], ids=["unqualified", "missing-point", "no-rows", "empty-period"])
+def test_committed_qualification_refuses_incomplete_table(tmp_path, rows, message):
+    with pytest.raises(ValueError, match=message):
+        committed_qualification(qualification_table(tmp_path / "q.csv", rows), "ring_a")
+
+
+def test_committed_qualification_refuses_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError, match="is missing"):
+        committed_qualification(tmp_path / "absent.csv", "ring_a")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("candidate;step_s\nring_a;1e-12\n")
+    with pytest.raises(ValueError, match="columns"):
+        committed_qualification(garbled, "ring_a")
