@@ -453,7 +453,7 @@ class Pool:
                             wait(waiting, timeout=POLL_SECONDS, return_when="FIRST_COMPLETED")
                     except (TimeoutError, CancelledError):
                         pass
-                    done = {future for future in waiting if future.status != "pending"}
+                    done = {future for future in waiting if future.status in ("finished", "error", "cancelled")}
                     waiting -= done
                     for future in done:
                         finished += 1

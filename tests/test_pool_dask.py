@@ -376,3 +376,31 @@ def test_committed_qualification_refuses_missing_or_garbled_file(tmp_path):
     garbled.write_text("candidate;step_s\nring_a;1e-12\n")
     with pytest.raises(ValueError, match="columns"):
         committed_qualification(garbled, "ring_a")
+
+
+def test_scheduler_without_workers_fails_clearly(project, monkeypatch):
+    monkeypatch.setattr(pool, "CONNECT_SECONDS", 1)
+
+    with start_cluster(workers=0) as cluster:
+        with pytest.raises(SchedulerError, match="has had no worker for 1 s"):
+            remote_pool(cluster.scheduler_address).run([Job("ramp", RAMP_DECK, RAMP_EXTRACT)])
+    assert not (project / "build" / "runs").exists()
+
+
+def test_workers_leaving_during_run_fail_the_waiting_decks(project, monkeypatch):
+    monkeypatch.setattr(pool, "POLL_SECONDS", 0.5)
+    monkeypatch.setattr(pool, "WORKERLESS_SECONDS", 2)
+    jobs = [Job(f"slow{index}", SLOW_DECK, RAMP_EXTRACT) for index in range(2)]
+
+    with start_cluster() as cluster:
+        timer = threading.Timer(0.5, cluster.scale, [0])
+        timer.start()
+        try:
+            results = remote_pool(cluster.scheduler_address).run(jobs)
+        finally:
+            timer.cancel()
+
+    # the deck running when its worker left goes back to the queue and fails with the other
+    reason = f"the Dask scheduler at {cluster.scheduler_address} had no worker for 2 s"
+    assert results == {"slow0": {"failed": reason}, "slow1": {"failed": reason}}
+    assert cache_files(project) == []

@@ -7,15 +7,15 @@ crossring_tvfit reimplements the temperature and voltage monitor of "Temperature
 | command | what it does |
 |---|---|
 | `make study` | installs the Python packages, extracts the cells, sweeps the nand2_1 rings, builds the Liberty sample and signs it off |
-| `make test` | what CI runs: unit tests, the nand2_1 library at tt_025C_1v80 and tt_120C_1v65 characterised afresh, the unseen-point gate, the pending list, and `signoff run signoff/tvfit.toml` |
+| `make test` | what CI runs: unit tests, the nand2_1 library at tt_025C_1v80 and tt_120C_1v65 characterised afresh, the unseen-point gate, the pending list, `signoff run signoff/tvfit.toml`, and the comparison of a Dask cluster on 127.0.0.1 with the local pool |
 
-Both commands do their own set-up on a fresh machine. The command line is `python3 -m crossring_tvfit`, or `tvfit` after `pip install .` (`--help` lists the subcommands). `--jobs N` sets the number of ngspice processes and `--no-cache` runs ngspice afresh, bypassing both the cache and the committed records.
+Both commands do their own set-up on a fresh machine. The command line is `python3 -m crossring_tvfit`, or `tvfit` after `pip install .` (`--help` lists the subcommands). `--jobs N` sets the number of ngspice processes, `--scheduler ADDRESS` runs them on a Dask distributed cluster instead, and `--no-cache` runs ngspice afresh, bypassing both the cache and the committed records.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3.11 with numpy, jinja2, liberty-parser, pytest | the package and its tests (`requirements.txt`) |
+| Python 3.11 with numpy, jinja2, liberty-parser, distributed, pytest | the package and its tests (`requirements.txt`) |
 | ngspice 45 | every simulation, one thread per run |
 | sky130A in `$PDK_ROOT` | combined device models, cell layouts, LEF and the Liberty header |
 | `signoff` | extraction of the cell netlists and sign-off of the written Liberty |
