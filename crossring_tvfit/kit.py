@@ -111,15 +111,29 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 _version: str | None = None
 
 
+def read_ngspice_version() -> str:
+    """Output of `ngspice -v` from the first ngspice on PATH, read afresh."""
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise KitError("ngspice is not installed") from error
+    if done.returncode != 0 or not release_line(done.stdout):
+        raise KitError(f"ngspice -v failed: {done.stdout}{done.stderr}")
+    return done.stdout
+
+
+def release_line(text: str) -> str | None:
+    """The first line of `ngspice -v` output that names ngspice, without its stars."""
+    lines = [line.strip("* ").strip() for line in text.splitlines() if "ngspice" in line.lower()]
+    return lines[0] if lines else None
+
+
 def ngspice_version() -> str:
     global _version
     if _version is None:
-        try:
-            done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-        except FileNotFoundError as error:
-            raise KitError("ngspice is not installed") from error
-        lines = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice" in line.lower()]
-        if done.returncode != 0 or not lines:
-            raise KitError(f"ngspice -v failed: {done.stdout}{done.stderr}")
-        _version = done.stdout
+        _version = read_ngspice_version()
     return _version
+
+
+def ngspice_release() -> str:
+    return release_line(ngspice_version())
