@@ -102,6 +102,32 @@ def command_period(arguments) -> int:
     return 1 if failed else 0
 
 
+def command_resimulate(arguments) -> int:
+    from .resimulate import LIMIT, missing_coverage, read_sample, read_table, resimulate
+
+    root = kit.project_root()
+    sample = read_sample(root / arguments.sample)
+    records = read_table(root / arguments.records, {"candidate", "temp_c", "vdd_v", "frequency_hz", "step_s", "key",
+                                                    "reason"})
+    qualification = read_table((root / arguments.records).with_name("qualification.csv"),
+                               {"candidate", "step_s", "temp_c", "vdd_v", "period_s", "qualified_step_s"})
+    coverage = missing_coverage(sample, records)
+    outcomes = resimulate(Pool(workers=arguments.jobs, use_cache=False, store=False), sample, records, qualification)
+    for outcome in outcomes:
+        label = f"{outcome.row.candidate} {outcome.row.point.label()}"
+        if outcome.reason:
+            print(f"{label}: FAIL, {outcome.reason}")
+            continue
+        print(f"{label}: committed {outcome.committed:.10e} Hz, new {outcome.fresh:.10e} Hz, difference "
+              f"{outcome.difference:+.2e}, {outcome.seconds:.0f} s, {'pass' if outcome.passed else 'FAIL'}")
+    for line in coverage:
+        print(line)
+    failed = sum(not outcome.passed for outcome in outcomes)
+    print(f"resimulation: {len(outcomes) - failed} of {len(outcomes)} rows within {LIMIT:g} relative; "
+          + ("FAIL" if failed or coverage else "pass"))
+    return 1 if failed or coverage else 0
+
+
 def command_library(arguments) -> int:
     from .library import build
 
@@ -182,6 +208,12 @@ def main(argv: list[str] | None = None) -> int:
     period.add_argument("--vdd", type=float, default=1.8)
     period.add_argument("--step", type=float, default=1e-12)
     period.set_defaults(handler=command_period)
+
+    resimulate = commands.add_parser("resimulate", help="run sampled committed rows again without the cache and "
+                                     "compare their frequencies")
+    resimulate.add_argument("--sample", default="tests/cases/resimulation_sample.csv")
+    resimulate.add_argument("--records", default=RECORDS)
+    resimulate.set_defaults(handler=command_resimulate)
 
     library = commands.add_parser("library", help="characterise cells and write Liberty")
     library.add_argument("--cells", nargs="*")

@@ -1,0 +1,204 @@
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .grids import QUALIFICATION, SLOW, Point
+from .pool import JobFailed, Pool, job_key
+from .rings import Candidate, parse_candidate
+from .sweep import Qualification, derive, ring_job, study_grids, sweep_jobs
+
+LIMIT = 1e-6
+SAMPLE_FIELDS = ("candidate", "temp_c", "vdd_v")
+
+
+@dataclass(frozen=True)
+class SampleRow:
+    candidate: str
+    point: Point
+
+
+@dataclass
+class Outcome:
+    row: SampleRow
+    committed: float | None = None
+    fresh: float | None = None
+    seconds: float | None = None
+    reason: str | None = None
+
+    @property
+    def difference(self) -> float | None:
+        if self.committed is None or self.fresh is None:
+            return None
+        return (self.fresh - self.committed) / self.committed
+
+    @property
+    def passed(self) -> bool:
+        return self.reason is None and self.difference is not None and abs(self.difference) <= LIMIT
+
+
+def _number(text: str, label: str, where: str) -> float:
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{where}: {label} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {label} {text!r} is not finite")
+    return value
+
+
+def read_sample(path: Path) -> list[SampleRow]:
+    if not path.is_file():
+        raise ValueError(f"resimulation sample {path} is missing")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None:
+            raise ValueError(f"resimulation sample {path} holds no rows")
+        if tuple(reader.fieldnames) != SAMPLE_FIELDS:
+            raise ValueError(f"{path}: header must be {','.join(SAMPLE_FIELDS)}, found {reader.fieldnames}")
+        rows = []
+        for line, record in enumerate(reader, 2):
+            where = f"{path} line {line}"
+            if None in record or None in record.values():
+                raise ValueError(f"{where}: expected {len(SAMPLE_FIELDS)} fields")
+            try:
+                candidate = parse_candidate(record["candidate"].strip())
+            except ValueError as error:
+                raise ValueError(f"{where}: {error}") from None
+            row = SampleRow(candidate.name, Point(_number(record["temp_c"], "temperature", where),
+                                                  _number(record["vdd_v"], "supply", where)))
+            if row in rows:
+                raise ValueError(f"{where}: {row.candidate} {row.point.label()} is listed twice")
+            rows.append(row)
+    if not rows:
+        raise ValueError(f"resimulation sample {path} holds no rows")
+    return rows
+
+
+def read_table(path: Path, needed: set[str]) -> list[dict]:
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = needed - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{path}: columns {sorted(missing)} are missing")
+        return list(reader)
+
+
+def _same(first: Point, second: Point) -> bool:
+    return math.isclose(first.temp, second.temp) and math.isclose(first.vdd, second.vdd)
+
+
+def _at(row: dict, point: Point) -> bool:
+    return _same(Point(float(row["temp_c"]), float(row["vdd_v"])), point)
+
+
+def committed_qualification(rows: list[dict], candidate: str) -> Qualification:
+    """Periods at the qualified step, as the sweep used them to size and window its decks."""
+    own = [row for row in rows if row["candidate"] == candidate]
+    steps = {row["qualified_step_s"] for row in own}
+    if len(steps) != 1 or not own[0]["qualified_step_s"]:
+        raise ValueError(f"{candidate}: no single qualified step in the qualification records")
+    step = float(steps.pop())
+    at_step = [row for row in own if math.isclose(float(row["step_s"]), step)]
+    periods = []
+    for point in QUALIFICATION:
+        found = [row["period_s"] for row in at_step if _at(row, point)]
+        if not found or not found[-1]:
+            raise ValueError(f"{candidate}: no period at {point.label()} and step {step:g} s in the qualification "
+                             f"records")
+        periods.append(float(found[-1]))
+    return Qualification(step, "", {step: periods}, None, [])
+
+
+def committed_expected(candidate: Candidate, qualification: Qualification, records: list[dict],
+                       point: Point, key: str) -> float:
+    """Expected period of the sweep deck whose key the committed row carries."""
+    chunks, jobs = sweep_jobs(candidate, qualification, study_grids())
+    for chunk, job in zip(chunks, jobs):
+        if not any(_same(item, point) for _, item in chunk):
+            continue
+        main = job_key(job)
+        if key == main:
+            return job.info["expected"]
+
+        # a point with too few periods was run again with twice the window, with the other short points of its deck
+        retried = [item for _, item in chunk
+                   if any(row["key"] != main and _at(row, item) for row in records)]
+        retry = ring_job(f"{job.name}_w2", candidate, retried, qualification.step, 2 * job.info["expected"])
+        if key == job_key(retry):
+            return retry.info["expected"]
+        raise ValueError(f"committed key {key[:12]} matches neither its sweep deck {main[:12]} nor that deck's "
+                         f"retry; the records or the qualification records are stale")
+    raise ValueError(f"{point.label()} is not a study grid point")
+
+
+def plan(sample: list[SampleRow], records: list[dict], qualification_rows: list[dict]):
+    """One-point decks for the sample rows that can run, and the outcome of every row."""
+    outcomes, jobs = [], []
+    for row in sample:
+        outcome = Outcome(row)
+        outcomes.append(outcome)
+        own = [record for record in records if record["candidate"] == row.candidate]
+        found = [record for record in own if _at(record, row.point)]
+        if not found:
+            outcome.reason = "not in the committed records"
+            continue
+        committed = found[0]
+        if not committed["frequency_hz"]:
+            outcome.reason = f"no committed frequency ({committed['reason'] or 'no reason given'})"
+            continue
+        outcome.committed = float(committed["frequency_hz"])
+        try:
+            candidate = parse_candidate(row.candidate)
+            qualification = committed_qualification(qualification_rows, row.candidate)
+            if not math.isclose(float(committed["step_s"]), qualification.step):
+                raise ValueError(f"committed step {committed['step_s']} s differs from the qualified step "
+                                 f"{qualification.step:g} s")
+            expected = committed_expected(candidate, qualification, own, row.point, committed["key"])
+        except (ValueError, JobFailed, kit.KitError, OSError) as error:
+            outcome.reason = str(error)
+            continue
+
+        # same step, window and options as the sweep deck, so the point repeats its committed period
+        jobs.append((outcome, ring_job(f"resimulate_{row.candidate}_{row.point.label()}", candidate, [row.point],
+                                       qualification.step, expected)))
+    return outcomes, jobs
+
+
+def resimulate(pool: Pool, sample: list[SampleRow], records: list[dict],
+               qualification_rows: list[dict]) -> list[Outcome]:
+    if pool.use_cache or pool.store:
+        raise ValueError("resimulation must run with the cache off")
+    outcomes, jobs = plan(sample, records, qualification_rows)
+    entries = pool.run([job for _, job in jobs])
+    for outcome, job in jobs:
+        entry = entries[job.name]
+        outcome.seconds = entry.get("seconds")
+        result = derive(entry, job)[0]
+        if result.period is None:
+            outcome.reason = f"simulation failed: {result.reason}"
+        else:
+            outcome.fresh = 1.0 / result.period
+    return outcomes
+
+
+def missing_coverage(sample: list[SampleRow], records: list[dict]) -> list[str]:
+    """Ring cells with measured rows but no sample row, or no row of their slowest candidate at 120 C 1.65 V."""
+    measured = [record for record in records if record["frequency_hz"]]
+    problems = []
+    for cell in dict.fromkeys(parse_candidate(record["candidate"]).cell for record in measured):
+        if not any(parse_candidate(row.candidate).cell == cell for row in sample):
+            problems.append(f"{cell}: no sample row")
+        slow = {record["candidate"]: float(record["frequency_hz"]) for record in measured
+                if parse_candidate(record["candidate"]).cell == cell and _at(record, SLOW)}
+        if not slow:
+            continue
+        lowest = min(slow.values())
+        slowest = sorted(name for name, frequency in slow.items() if frequency == lowest)
+        if not any(row.candidate in slowest and _same(row.point, SLOW) for row in sample):
+            problems.append(f"{cell}: no sample row of its slowest candidate {' or '.join(slowest)} at "
+                            f"{SLOW.label()}")
+    return problems

@@ -1,0 +1,307 @@
+import csv
+from pathlib import Path
+
+import pytest
+
+from crossring_tvfit import cli, frequency, resimulate, sweep
+from crossring_tvfit.grids import QUALIFICATION, SLOW, Point
+from crossring_tvfit.pool import Pool, job_key
+from crossring_tvfit.rings import parse_candidate
+from crossring_tvfit.sweep import QUALIFICATION_FIELDS, RECORD_FIELDS
+
+ROOT = Path(__file__).resolve().parents[1]
+N11, N21 = "nand2_1_n11_f1", "nand2_1_n21_f1"
+HELDOUT = Point(55.0, 1.775)
+PERIODS = [1.1726606172e-09, 1.3855815526e-09, 1.0018065243e-09]
+COMMITTED = 7.2171861566e+08
+
+
+# synthetic records with the keys of the real sweep decks
+
+def _qualification(candidate=N11, periods=PERIODS):
+    return [{"candidate": candidate, "step_s": "1e-12", "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:.4g}",
+             "period_s": f"{period:.10e}", "key": "q", "acceptance": sweep.ACCEPTANCE, "reason": "",
+             "qualified_step_s": "1e-12"} for point, period in zip(QUALIFICATION, periods)]
+
+
+def _jobs(candidate=N11, periods=PERIODS):
+    qualification = sweep.Qualification(1e-12, "", {1e-12: periods}, None, [])
+    return sweep.sweep_jobs(parse_candidate(candidate), qualification, sweep.study_grids())
+
+
+def _deck_of(point, candidate=N11):
+    chunks, jobs = _jobs(candidate)
+    return next((chunk, job) for chunk, job in zip(chunks, jobs) if any(item == point for _, item in chunk))
+
+
+def _record(point, frequency_hz=COMMITTED, candidate=N11, key=None, reason=""):
+    if key is None:
+        key = job_key(_deck_of(point, candidate)[1])
+    grid = "fit" if point.temp % 10 == 0 else "heldout"
+    return {"candidate": candidate, "grid": grid, "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:.4g}",
+            "frequency_hz": "" if frequency_hz is None else f"{frequency_hz:.10e}",
+            "period_s": "" if frequency_hz is None else f"{1 / frequency_hz:.10e}", "step_s": "1e-12", "key": key,
+            "acceptance": sweep.ACCEPTANCE, "reason": reason}
+
+
+def _write(path, fields, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+class StandIn:
+    """Pool stand-in that answers each deck with a ring of the period given for its point."""
+
+    def __init__(self, period_of, workers=None, use_cache=True, store=None):
+        self.period_of = period_of
+        self.use_cache = use_cache
+        self.store = use_cache if store is None else store
+        self.jobs = []
+
+    def run(self, jobs):
+        self.jobs.extend(jobs)
+        entries = {}
+        for job in jobs:
+            point = job.info["points"][0]
+            period = self.period_of(point)
+            if isinstance(period, dict):
+                entries[job.name] = period
+                continue
+            _, t_stop = frequency.window(job.info["expected"])
+            rise = [0.3e-9 + index * period for index in range(int(t_stop / period))]
+            entries[job.name] = {"key": "r", "returncode": 0, "error": None, "seconds": 1.0, "files": {"p0.raw": {
+                "crossings": {f"v(loop)@{point.vdd / 2:.9g}": {"rise": rise, "fall": rise}},
+                "readback": {"temp": [point.temp] * 2, "vdd": [point.vdd] * 2}}}}
+        return entries
+
+
+@pytest.fixture
+def setup(tmp_path, monkeypatch):
+    """Sample, records and qualification in tmp_path, and the command with a stand-in pool."""
+    made = []
+
+    def make(sample_rows, records, period_of):
+        sample = tmp_path / "sample.csv"
+        sample.write_text("candidate,temp_c,vdd_v\n" + "".join(f"{row}\n" for row in sample_rows))
+        path = _write(tmp_path / "frequencies.csv", RECORD_FIELDS, records)
+        _write(tmp_path / "qualification.csv", QUALIFICATION_FIELDS, _qualification())
+
+        def pool(workers=None, use_cache=True, store=None):
+            made.append(StandIn(period_of, workers, use_cache, store))
+            return made[-1]
+
+        monkeypatch.setattr(cli, "Pool", pool)
+        return lambda *options: cli.main(["--jobs", "1", *options, "resimulate", "--sample", str(sample),
+                                          "--records", str(path)])
+    make.pools = made
+    return make
+
+
+def _exact(point):
+    return 1 / COMMITTED
+
+
+# limit
+
+@pytest.mark.parametrize("difference, code", [(+1.001e-6, 1), (+0.999e-6, 0), (-1.001e-6, 1), (-0.999e-6, 0)])
+def test_difference_against_limit(setup, capsys, difference, code):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], lambda point: 1 / (COMMITTED * (1 + difference)))
+
+    assert command() == code
+    output = capsys.readouterr().out
+    assert f"difference {difference:+.2e}" in output
+    assert output.strip().endswith("FAIL" if code else "pass")
+
+
+def test_outcome_difference_in_both_directions():
+    row = resimulate.SampleRow(N11, SLOW)
+    higher = resimulate.Outcome(row, committed=1e9, fresh=1e9 * (1 + 2e-6))
+    lower = resimulate.Outcome(row, committed=1e9 * (1 + 2e-6), fresh=1e9)
+    assert higher.difference == pytest.approx(2e-6, rel=1e-6) and not higher.passed
+    assert lower.difference == pytest.approx(-2e-6 / (1 + 2e-6), rel=1e-6) and not lower.passed
+
+
+# cache and records bypassed
+
+def test_pool_never_reads_or_stores_cache(setup):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], _exact)
+
+    assert command() == 0
+    assert [(pool.use_cache, pool.store) for pool in setup.pools] == [(False, False)]
+
+
+def test_cached_pool_is_refused():
+    with pytest.raises(ValueError, match="cache off"):
+        resimulate.resimulate(Pool(workers=1, use_cache=True), [], [], [])
+
+
+def test_committed_frequency_is_not_taken_as_result(setup, capsys):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], lambda point: 1 / (COMMITTED * 1.01))
+
+    assert command() == 1
+    assert "difference +1.00e-02" in capsys.readouterr().out
+
+
+# deck of a sampled point
+
+def test_one_point_deck_keeps_step_and_window_of_its_sweep_deck(setup):
+    command = setup(["nand2_1_n11_f1,55,1.775"], [_record(HELDOUT)], _exact)
+    chunk, sweep_job = _deck_of(HELDOUT)
+
+    assert command() == 0
+    (job,) = setup.pools[0].jobs
+    assert len(chunk) > 1 and job.info["points"] == [HELDOUT]
+    assert job.info["expected"] == sweep_job.info["expected"] and job.info["step"] == 1e-12
+    tran = [line for line in job.deck.splitlines() if line.startswith("tran ")]
+    assert set(tran) == {line for line in sweep_job.deck.splitlines() if line.startswith("tran ")}
+    assert job.deck.count(".option reltol=") == 1 and ".option reltol=0.0001" in sweep_job.deck
+
+
+def test_retried_point_runs_with_twice_the_window(setup):
+    chunk, sweep_job = _deck_of(SLOW)
+    retry = sweep.ring_job(f"{sweep_job.name}_w2", parse_candidate(N11), [SLOW], 1e-12,
+                           2 * sweep_job.info["expected"])
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW, key=job_key(retry))], _exact)
+
+    assert command() == 0
+    assert setup.pools[0].jobs[0].info["expected"] == 2 * sweep_job.info["expected"]
+
+
+def test_stale_key_fails(setup, capsys):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW, key="0" * 64)], _exact)
+
+    assert command() == 1
+    assert "matches neither its sweep deck" in capsys.readouterr().out
+    assert setup.pools[0].jobs == []
+
+
+# rows that cannot be compared
+
+def test_row_absent_from_records_fails(setup, capsys):
+    command = setup(["nand2_1_n11_f1,120,1.65", "nand2_1_n11_f1,55,1.775"], [_record(SLOW)], _exact)
+
+    assert command() == 1
+    output = capsys.readouterr().out
+    assert "nand2_1_n11_f1 55C_1.775V: FAIL, not in the committed records" in output
+    assert "1 of 2 rows within" in output
+
+
+def test_row_without_frequency_fails(setup, capsys):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW, frequency_hz=None, reason="no oscillation")], _exact)
+
+    assert command() == 1
+    assert "no committed frequency (no oscillation)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("answer, reason", [
+    ({"failed": "ngspice ended by signal 9"}, "signal 9"),
+    ({"key": "r", "returncode": 1, "error": "Error: timestep too small", "files": {
+        "p0.raw": {"missing": "transient stopped at 2e-10 s of 8.66e-09 s"}}}, "timestep too small"),
+])
+def test_failed_simulation_fails(setup, capsys, answer, reason):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], lambda point: answer)
+
+    assert command() == 1
+    output = capsys.readouterr().out
+    assert "FAIL, simulation failed" in output and reason in output
+
+
+def test_too_few_periods_fails_without_retry(setup, capsys):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], lambda point: 5e-9)
+
+    assert command() == 1
+    assert "full periods" in capsys.readouterr().out
+    assert len(setup.pools[0].jobs) == 1
+
+
+# sample file
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("", "holds no rows"),
+    ("candidate,temp_c,vdd_v\n", "holds no rows"),
+    ("candidate,temp,vdd\nnand2_1_n11_f1,120,1.65\n", "header must be"),
+    ("candidate,temp_c,vdd_v\nnand2_1_n11_f1,hot,1.65\n", "not a number"),
+    ("candidate,temp_c,vdd_v\nnand2_1_n11_f1,120\n", "expected 3 fields"),
+    ("candidate,temp_c,vdd_v\nnand2_1_n11_f1,120,1.65,x\n", "expected 3 fields"),
+    ("candidate,temp_c,vdd_v\nnokit_1_n11_f1,120,1.65\n", "not a ring cell"),
+    ("candidate,temp_c,vdd_v\nnand2_1_n11_f1,120,1.65\nnand2_1_n11_f1,120.0,1.650\n", "listed twice"),
+])
+def test_bad_sample_fails_before_any_run(setup, tmp_path, capsys, text, message):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], _exact)
+    sample = tmp_path / "sample.csv"
+    if text is None:
+        sample.unlink()
+    else:
+        sample.write_text(text)
+
+    assert command() == 2
+    assert message in capsys.readouterr().err
+    assert setup.pools == []
+
+
+def test_missing_qualification_records_fail(setup, tmp_path, capsys):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], _exact)
+    (tmp_path / "qualification.csv").unlink()
+
+    assert command() == 2
+    assert "qualification.csv is missing" in capsys.readouterr().err
+
+
+# coverage of the ring cells
+
+def _row(candidate, temp, vdd, frequency_hz):
+    return {"candidate": candidate, "temp_c": f"{temp:g}", "vdd_v": f"{vdd:.4g}", "frequency_hz": frequency_hz}
+
+
+def _sample(*items):
+    return [resimulate.SampleRow(candidate, Point(temp, vdd)) for candidate, temp, vdd in items]
+
+
+def test_committed_sample_covers_every_swept_cell():
+    sample = resimulate.read_sample(ROOT / "tests" / "cases" / "resimulation_sample.csv")
+    records = resimulate.read_table(ROOT / "results" / "frequencies.csv", {"candidate", "frequency_hz"})
+
+    assert resimulate.missing_coverage(sample, records) == []
+
+
+def test_cell_without_sample_row_is_listed():
+    records = [_row(N11, 120, 1.65, "7.2e8"), _row("nand2_4_n11_f1", 60, 1.8, "9.1e8")]
+
+    assert resimulate.missing_coverage(_sample((N11, 120, 1.65)), records) == ["nand2_4: no sample row"]
+
+
+def test_cell_with_only_failed_rows_needs_no_sample_row():
+    records = [_row(N11, 120, 1.65, "7.2e8"), _row("nand2_4_n11_f1", 120, 1.65, "")]
+
+    assert resimulate.missing_coverage(_sample((N11, 120, 1.65)), records) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("slow, fast", [(N21, N11), (N11, N21)])
+def test_slowest_candidate_at_slow_point_is_required(order, slow, fast):
+    records = [_row(slow, 120, 1.65, "3.8e8"), _row(fast, 120, 1.65, "7.2e8"), _row(fast, 60, 1.8, "8.5e8")][::order]
+
+    assert resimulate.missing_coverage(_sample((slow, 120, 1.65)), records) == []
+    assert resimulate.missing_coverage(_sample((fast, 120, 1.65), (slow, 60, 1.8)), records) == [
+        f"nand2_1: no sample row of its slowest candidate {slow} at 120C_1.650V"]
+
+
+def test_tied_slowest_candidates_take_either():
+    records = [_row(N11, 120, 1.65, "3.8e8"), _row(N21, 120, 1.65, "3.8e8")]
+
+    assert resimulate.missing_coverage(_sample((N21, 120, 1.65)), records) == []
+    assert resimulate.missing_coverage(_sample((N11, 60, 1.8)), records) == [
+        f"nand2_1: no sample row of its slowest candidate {N11} or {N21} at 120C_1.650V"]
+
+
+def test_command_fails_on_missing_coverage(setup, tmp_path, capsys):
+    other = _record(SLOW, candidate="nand2_4_n11_f1", key="k")
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW), other], _exact)
+
+    assert command() == 1
+    output = capsys.readouterr().out
+    assert "nand2_4: no sample row" in output and output.strip().endswith("FAIL")
