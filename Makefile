@@ -4,7 +4,7 @@ CI_CELLS = nand2_1
 CI_CORNERS = tt_025C_1v80 tt_120C_1v65
 SWEEP = nand2_1_n11_f1 nand2_1_n21_f1
 
-.PHONY: setup extract unit library gates signoff test study sweep
+.PHONY: setup extract unit resimulate library gates signoff test study sweep
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,6 +14,9 @@ extract: setup
 
 unit: extract
 	$(PYTHON) -m pytest -q
+
+resimulate: extract
+	$(TVFIT) resimulate
 
 library: extract
 	$(TVFIT) --no-cache library --cells $(CI_CELLS) --corners $(CI_CORNERS)
@@ -26,7 +29,7 @@ gates: library
 signoff: gates
 	signoff run signoff/tvfit.toml
 
-test: unit gates signoff
+test: unit resimulate gates signoff
 
 sweep: extract
 	$(TVFIT) sweep $(SWEEP)

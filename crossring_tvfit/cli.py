@@ -119,7 +119,7 @@ def command_resimulate(arguments) -> int:
             print(f"{label}: FAIL, {outcome.reason}")
             continue
         print(f"{label}: committed {outcome.committed:.10e} Hz, new {outcome.fresh:.10e} Hz, difference "
-              f"{outcome.difference:+.2e}, {outcome.seconds:.0f} s, {'pass' if outcome.passed else 'FAIL'}")
+              f"{outcome.difference:+.3e}, {outcome.seconds:.0f} s, {'pass' if outcome.passed else 'FAIL'}")
     for line in coverage:
         print(line)
     failed = sum(not outcome.passed for outcome in outcomes)

@@ -50,6 +50,11 @@ Sweep records
 
 The sweep command writes results/frequencies.csv and results/qualification.csv after each candidate, and every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows, and the command exits with status 130.
 
+Re-simulation of committed rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. A row whose key matches neither that deck nor its retry with twice the window fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. Its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. A row takes about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1 on a loaded 8-core machine, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s.
+
 Ring candidates
 ---------------
 

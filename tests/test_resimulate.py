@@ -112,7 +112,7 @@ def test_difference_against_limit(setup, capsys, difference, code):
 
     assert command() == code
     output = capsys.readouterr().out
-    assert f"difference {difference:+.2e}" in output
+    assert f"difference {difference:+.3e}" in output
     assert output.strip().endswith("FAIL" if code else "pass")
 
 
@@ -142,7 +142,7 @@ def test_committed_frequency_is_not_taken_as_result(setup, capsys):
     command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], lambda point: 1 / (COMMITTED * 1.01))
 
     assert command() == 1
-    assert "difference +1.00e-02" in capsys.readouterr().out
+    assert "difference +1.000e-02" in capsys.readouterr().out
 
 
 # deck of a sampled point

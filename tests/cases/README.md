@@ -12,6 +12,7 @@ Inputs that the project wrote for its own tests.
 | decks/rejected_transient.sp | a transient whose arguments ngspice refuses |
 | interrupted_pool_run.py | a pool run on one worker that reports when its interrupt reached it |
 | records_with_unswept_candidate/ | study records of one swept candidate and one with no qualified step |
+| resimulation_sample.csv | committed study rows that `make test` simulates again without the cache (candidate, temperature, supply) |
 | lef/macro_without_size.lef | a macro with no SIZE beside one that has it |
 | lef/similar_macro_names.lef | nand2_12 ahead of nand2_1, for the area lookup |
 | leakage_two_cells.lib | kit-style leakage groups of two cells, for the kit leakage reader |
