@@ -89,7 +89,9 @@ def sweep_section(root: Path) -> list[str]:
              "Figures of the sweep decks recorded in results/frequencies.csv. Deck run times are read from their "
              "cache entries. The model load is the median wall time of three runs of the same deck with its control "
              "block cut to quit, made when this file was generated, and its share is that time over each deck's run "
-             "time. Time per point is the rest of the run time over the points.", ""]
+             "time. Time per point is the rest of the run time over the points. Decks that ran while other sweep "
+             "commands shared the machine (results/sweep_runs.csv) take longer than on an idle one, and the model "
+             "load is measured on the machine as it is when this file is generated.", ""]
     lines += _table(["candidate", "qualified step", "points measured", "sweep decks", "model load",
                      "time per point", "model load share", "core time"], rows)
     unswept -= set(decks)
