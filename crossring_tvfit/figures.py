@@ -15,7 +15,7 @@ from . import kit
 from .grids import REFERENCE
 from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
 from .pool import cache_path
-from .rings import parse_candidate
+from .rings import menu, parse_candidate
 from .sweep import ring_deck
 
 LOAD_RUNS = 3
@@ -68,7 +68,7 @@ def sweep_section(root: Path) -> list[str]:
             unswept.add(row["candidate"])
         measured[row["candidate"]] += bool(row["period_s"])
 
-    rows = []
+    rows, core_seconds = [], 0.0
     for candidate in sorted(decks):
         load = load_seconds(candidate, float(steps[candidate]))
         seconds, points, shares = 0.0, 0, []
@@ -80,6 +80,7 @@ def sweep_section(root: Path) -> list[str]:
             seconds += entry["seconds"]
             points += len(entry["files"])
             shares.append(load / entry["seconds"])
+        core_seconds += seconds
         total = sum(1 for row in frequencies if row["candidate"] == candidate)
         rows.append([candidate, f"{float(steps[candidate]) * 1e12:g} ps", f"{measured[candidate]} of {total}",
                      str(len(decks[candidate])), f"{load:.1f} s",
@@ -97,11 +98,30 @@ def sweep_section(root: Path) -> list[str]:
     unswept -= set(decks)
     if unswept:
         lines += [f"Not swept, because no step qualified: {', '.join(sorted(unswept))}.", ""]
+    if not runs:
+        raise ValueError("results/sweep_runs.csv records no sweep command")
+    wall_seconds = sum(_wall_seconds(row, line) for line, row in enumerate(runs, start=2))
+    lines += [f"The {len(decks)} swept candidates of the {len(menu())} on the menu took {core_seconds / 3600:.2f} h of "
+              "core time in all, counting their sweep decks and not the decks of the step qualification. The "
+              f"{len(runs)} sweep commands below took {wall_seconds / 3600:.2f} h of wall time in all. They ran three "
+              "or four at a time, so their wall times overlap, and the sum is an upper bound on the elapsed time of "
+              "the sweeps.", ""]
     lines += ["Sweep commands as results/sweep_runs.csv records them:", ""]
     lines += _table(["date", "candidates", "workers", "cores", "decks run", "decks from cache", "wall time"],
                     [[row["date"], row["candidates"], row["workers"], row["cores"], row["decks_run"],
                       row["decks_cached"], f"{row['wall_s']} s"] for row in runs])
     return lines
+
+
+def _wall_seconds(row: dict, line: int) -> float:
+    text = row.get("wall_s")
+    try:
+        seconds = float(text)
+    except (TypeError, ValueError):
+        seconds = math.nan
+    if not math.isfinite(seconds) or seconds < 0:
+        raise ValueError(f"results/sweep_runs.csv:{line}: wall time {text!r} is not a number of seconds")
+    return seconds
 
 
 def _cell_group(text: str, cell: str, source) -> str:

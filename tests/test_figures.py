@@ -52,6 +52,51 @@ def test_sweep_section_lists_unswept_candidate(tmp_path, monkeypatch):
     assert "Not swept, because no step qualified: nand2_1_n21_f1." in text
 
 
+TWO_SWEPT = Path(__file__).parent / "cases" / "records_of_two_swept_candidates"
+
+
+def two_swept(tmp_path, monkeypatch) -> Path:
+    monkeypatch.setenv("TVFIT_ROOT", str(tmp_path))
+    monkeypatch.setattr(figures, "load_seconds", lambda candidate, step: 1.0)
+    shutil.copytree(TWO_SWEPT, tmp_path / "results")
+    for key, seconds, files in (("b" * 64, 1800.0, 2), ("c" * 64, 900.0, 1), ("d" * 64, 5400.0, 1)):
+        entry = figures.cache_path(key)
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        entry.write_text(json.dumps({"seconds": seconds, "files": {f"p{index}.raw": {} for index in range(files)}}))
+    return tmp_path
+
+
+def test_sweep_totals_against_a_hand_sum(tmp_path, monkeypatch):
+    # core time: nand2_1_n11_f1 1800 s + 900 s, nor3_1_n11_f1 5400 s, 8100 s = 2.25 h
+    # wall time: 1200 s + 2400 s + 3600 s = 7200 s = 2.00 h
+    lines = figures.sweep_section(two_swept(tmp_path, monkeypatch))
+
+    assert ("The 2 swept candidates of the 30 on the menu took 2.25 h of core time in all, counting their sweep "
+            "decks and not the decks of the step qualification. The 3 sweep commands below took 2.00 h of wall time "
+            "in all. They ran three or four at a time, so their wall times overlap, and the sum is an upper bound on "
+            "the elapsed time of the sweeps.") in lines
+    assert "     - 0.75 h" in lines and "     - 1.50 h" in lines
+
+
+@pytest.mark.parametrize("text", ["", "20 min", "nan", "-5"])
+def test_sweep_totals_refuse_a_garbled_wall_time(tmp_path, monkeypatch, text):
+    root = two_swept(tmp_path, monkeypatch)
+    runs = root / "results" / "sweep_runs.csv"
+    runs.write_text(runs.read_text().replace(",2400\n", f",{text}\n"))
+
+    with pytest.raises(ValueError, match="sweep_runs.csv:3: wall time"):
+        figures.sweep_section(root)
+
+
+def test_sweep_totals_refuse_a_run_log_without_commands(tmp_path, monkeypatch):
+    root = two_swept(tmp_path, monkeypatch)
+    runs = root / "results" / "sweep_runs.csv"
+    runs.write_text(runs.read_text().splitlines()[0] + "\n")
+
+    with pytest.raises(ValueError, match="records no sweep command"):
+        figures.sweep_section(root)
+
+
 # kit leakage beside the written figure
 
 CASE = Path(__file__).parent / "cases" / "leakage_two_cells.lib"
