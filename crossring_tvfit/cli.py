@@ -2,6 +2,7 @@ import argparse
 import csv
 import datetime
 import os
+import shlex
 import sys
 import time
 from pathlib import Path
@@ -241,7 +242,14 @@ def command_figures(arguments) -> int:
 def command_report(arguments) -> int:
     from .study.report import run
 
-    return run(kit.project_root() / arguments.records, kit.project_root() / arguments.output)
+    root = kit.project_root()
+    records = root / arguments.records
+    try:
+        label = records.resolve().relative_to(root.resolve()).as_posix()
+    except ValueError:
+        label = str(records)
+    return run(records, root / arguments.output, root / arguments.pending,
+               root / arguments.doc if arguments.doc else None, arguments.command_line, label)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -305,9 +313,15 @@ def main(argv: list[str] | None = None) -> int:
     report = commands.add_parser("report", help="linearity scores, RO1 to RO3 and the exhaustive triple search")
     report.add_argument("--records", default=RECORDS)
     report.add_argument("--output", default="build/report")
+    report.add_argument("--pending", default="signoff/pending", help="pending list on which every left-out "
+                        "candidate must stand as study:candidate:NAME")
+    report.add_argument("--doc", metavar="PAGE", help="also write the study page in reStructuredText "
+                        "(for example doc/study.rst)")
     report.set_defaults(handler=command_report)
 
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(argv)
+    arguments.command_line = "python3 -m crossring_tvfit " + shlex.join(argv)
     try:
         return arguments.handler(arguments)
     except (kit.KitError, SchedulerError, ValueError, FileNotFoundError) as error:

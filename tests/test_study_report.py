@@ -92,7 +92,9 @@ def test_failed_candidate_is_left_out_and_the_rest_searched(tmp_path):
         if row["candidate"] == "a21oi_1_n11_f4" and row["grid"] == "fit" and row["temp_c"] == "120":
             row["frequency_hz"], row["period_s"], row["reason"] = "", "", "no oscillation"
     records = write(tmp_path / "frequencies.csv", rows)
-    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")])
+    (tmp_path / "pending").write_text("study:candidate:a21oi_1_n11_f4  no oscillation at 120 C\n")
+    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report"),
+                       "--pending", str(tmp_path / "pending")])
     output = tmp_path / "report"
 
     assert status == 0
@@ -151,8 +153,10 @@ def test_every_candidate_failed(tmp_path):
     rows[0]["frequency_hz"], rows[0]["period_s"], rows[0]["reason"] = "", "", "no qualified step: no oscillation"
     records = write(tmp_path / "frequencies.csv", rows)
     output = tmp_path / "report"
+    (tmp_path / "pending").write_text("study:candidate:nor3_1_n11_f1  no qualified step\n")
 
-    assert cli.main(["report", "--records", str(records), "--output", str(output)]) == 1
+    assert cli.main(["report", "--records", str(records), "--output", str(output),
+                     "--pending", str(tmp_path / "pending")]) == 1
     assert "menu: 0 of 30 candidates available" in (output / "summary.txt").read_text()
     assert (output / "left_out.txt").read_text().startswith("nor3_1_n11_f1: left out, 1 failed point(s)\n")
     assert not (output / "scores.txt").exists()

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+from ..gates import pending_keys
 from ..rings import menu
 from .linearity import Scores, scores
+from .page import pending_key, render
 from .records import GRIDS, FrequencyTable, read_table
 from .search import SearchResult, exhaustive
 from .selection import ROLES, Selection, gate_type, select
@@ -193,11 +195,41 @@ def write(output: Path, study: Study) -> list[str]:
     return lines
 
 
-def run(records: Path, output: Path) -> int:
+class PendingError(ValueError):
+    pass
+
+
+def check_left_out(table: FrequencyTable, pending: Path) -> None:
+    """Every left-out candidate must stand on the pending list under its own key, with a reason."""
+    if not pending.is_file():
+        raise PendingError(f"{pending} is missing, so the left-out candidates cannot be checked against it")
+    try:
+        listed = set(pending_keys(pending.read_text()))
+    except ValueError as error:
+        raise PendingError(f"{pending} does not read: {error}") from None
+
+    unlisted = []
+    for name in table.left_out:
+        if pending_key(name) not in listed:
+            first = table.failed[name][0]
+            unlisted.append(f"{name} is left out for {len(table.failed[name])} failed point(s) ({first.label()}), "
+                            f"but {pending} has no row {pending_key(name)}")
+    if unlisted:
+        raise PendingError("\n".join(unlisted))
+
+
+def run(records: Path, output: Path, pending: Path, page: Path | None = None, command: str = "",
+        records_label: str | None = None) -> int:
     # an earlier report must not stand beside a table that fails to read
     clear(output)
-    study = analyse(read_table(records))
+    table = read_table(records)
+    check_left_out(table, pending)
+    study = analyse(table)
     for line in write(output, study):
         print(line)
     print(f"report written to {output}")
+    if page is not None:
+        page.parent.mkdir(parents=True, exist_ok=True)
+        page.write_text(render(study, command, records_label or str(records)))
+        print(f"study page written to {page}")
     return 0 if study.complete else 1

@@ -1,0 +1,146 @@
+import csv
+import hashlib
+from pathlib import Path
+
+from ..rings import menu
+from .records import GRIDS
+from .selection import ROLES, gate_type
+
+PAPER = '"Temperature and Voltage Measurement for Field Test Using an Aging-Tolerant Monitor"'
+
+# table III of the paper, 180 nm row: selected (rank), rank 1, average, for temperature (C) then voltage (mV)
+PAPER_TABLE_III = ("1.19 (rank 22)", "1.00", "1.82", "2.66 (rank 3)", "1.99", "4.79")
+
+
+def pending_key(name: str) -> str:
+    return f"study:candidate:{name}"
+
+
+def list_table(header: list[str], rows: list[list[str]]) -> list[str]:
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}".rstrip() for cell in row[1:])
+    return lines + [""]
+
+
+def heading(text: str, underline: str) -> list[str]:
+    return [text, underline * len(text), ""]
+
+
+def names(items: list[str]) -> str:
+    if len(items) == 1:
+        return items[0]
+    return ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def data_rows(path: Path) -> int:
+    with open(path, newline="") as handle:
+        return sum(1 for _ in csv.reader(handle)) - 1
+
+
+def menu_section(study) -> list[str]:
+    table = study.table
+    size = len(menu())
+    lines = heading("Menu", "-")
+    text = (f"The records hold {len(table.candidates)} of the {size} menu candidates, and "
+            f"{len(table.available)} of them are scored.")
+    if table.absent:
+        text += f" Absent from the records: {names(table.absent)}."
+    lines += [text, ""]
+    if not table.left_out:
+        return lines + ["No candidate is left out for failed points.", ""]
+
+    lines += ["A candidate with a failed point on either grid is left out of the scores, the selection and the "
+              "search, and stands on signoff/pending under its own key.", ""]
+    rows = []
+    for name in table.left_out:
+        failed = table.failed[name]
+        rows.append([name, str(len(failed)), f"{failed[0].grid} {failed[0].point.label()}: {failed[0].reason}",
+                     f"``{pending_key(name)}``"])
+    return lines + list_table(["candidate", "failed points", "first failed point", "pending key"], rows)
+
+
+def selection_section(study) -> list[str]:
+    lines = heading("Selection", "-")
+    selection = study.selection
+    if selection is None:
+        return lines + ["No candidate is scored, so nothing is selected.", ""]
+
+    lines += [f"The normalised sum divides each score by its largest value over the {len(study.scores)} scored "
+              "candidates, so it changes as candidates are added.", ""]
+    rows = []
+    for role in ROLES:
+        pick = selection.picks.get(role)
+        if pick is None:
+            rows.append([role, "none", "", "", "", ""])
+            continue
+        score = study.scores[pick.candidate]
+        rows.append([role, pick.candidate, f"``{gate_type(pick.candidate)}``", f"{score.voltage:.4g}",
+                     f"{score.temperature:.4g}", f"{selection.normalised.values[pick.candidate]:.4f}"])
+    lines += list_table(["pick", "candidate", "gate type", "voltage score (V²)", "temperature score (C²)",
+                         "normalised sum"], rows)
+    if "RO2" not in selection.picks:
+        lines += ["RO2 and RO3 are not selected, because every scored candidate has the gate type of RO1.", ""]
+    elif "RO3" not in selection.picks:
+        lines += ["RO3 is not selected, because every scored candidate has the gate type of RO1 or RO2.", ""]
+    return lines
+
+
+def search_section(study) -> list[str]:
+    lines = heading("Exhaustive search", "-")
+    search = study.search
+    if search is None:
+        return lines + [f"The records hold {len(study.table.available)} scored candidate(s), so there is no triple "
+                        "to fit or rank.", ""]
+
+    count = len(search.triples)
+    triples = "the one triple" if count == 1 else f"each of the {count} triples"
+    lines += [f"T and V are fitted as linear functions of F1, F2 and F3 on the {len(GRIDS['fit'])} fit-grid points "
+              f"for {triples} of the {len(search.names)} scored candidates. The table gives the "
+              f"standard deviation of the error on the {len(GRIDS['heldout'])} held-out points in the layout of "
+              f"table III of {PAPER}. Ranks are out of {count}, and the menu mean is the mean over every triple.", ""]
+    ours = [f"sky130_fd_sc_hd tt, {len(search.names)} candidates"]
+    selected = study.selection is not None and study.selection.complete
+    for target, scale in ((0, 1.0), (1, 1e3)):
+        if selected:
+            index = search.index(study.selection.triple)
+            ours.append(f"{search.std[index, target] * scale:.3f} (rank {search.rank(index, target)})")
+        else:
+            ours.append("none selected")
+        ours.append(f"{search.std[search.best(target), target] * scale:.3f}")
+        ours.append(f"{search.menu_mean[target] * scale:.3f}")
+    paper = ["paper, 180 nm, for comparison only", *PAPER_TABLE_III]
+    lines += list_table(["rings", "temperature error, selected (C)", "rank 1 (C)", "menu mean (C)",
+                         "voltage error, selected (mV)", "rank 1 (mV)", "menu mean (mV)"], [ours, paper])
+
+    best = [names(list(search.label(search.best(target)))) for target in (0, 1)]
+    lines += [f"Rank 1 in temperature is {best[0]}. Rank 1 in voltage is {best[1]}.", ""]
+    lines += ["The paper's figures are those of its 180 nm rings, ranked among the triples of its own menu. They are "
+              "set beside the figures of this project for comparison and check nothing.", ""]
+    return lines
+
+
+def run_section(study, command: str, records: str) -> list[str]:
+    path = study.table.path
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    lines = heading("Run", "-")
+    lines += ["The command below wrote this page from the records named. It runs no simulation.", ""]
+    return lines + list_table(["item", "value"], [["command", f"``{command}``"], ["records", records],
+                                                  ["records SHA-256", f"``{digest}``"],
+                                                  ["records rows", f"{data_rows(path)} below the header"]])
+
+
+def render(study, command: str, records: str) -> str:
+    """reStructuredText page of one study; records is the table's path as the page should name it."""
+    lines = [f".. generated by {command}", ""]
+    lines += heading("Ring selection study", "=")
+    lines += [f"RO1, RO2 and RO3 are selected from the linearity scores of the ring candidates in {records} by the "
+              f"three steps of section III.D of {PAPER}, and the selected triple is ranked against every triple "
+              "of the same candidates. The manual's section \"Linearity scores and selection\" gives the scores, "
+              f"the rules and the search. These figures cover {len(study.table.available)} of the {len(menu())} "
+              "menu candidates.", ""]
+    for section in (selection_section(study), search_section(study), menu_section(study),
+                    run_section(study, command, records)):
+        lines += section
+    return "\n".join(lines).rstrip() + "\n"

@@ -20,3 +20,6 @@ Inputs that the project wrote for its own tests.
 | include_tree/ | model files that include each other through .lib sections and nested .include lines |
 | netlists/two_subcircuits.spice | an inverter followed by a second subcircuit, for the junction count |
 | synthetic_menu.py | frequency table of the 30 menu candidates from a made-up delay formula, for the study tests and a trial report |
+| records_of_two_swept_candidates/ | study records of two swept candidates and three sweep commands, for the core time and wall time totals |
+| study_page/menu_with_left_out.csv | synthetic_menu.py rows of five candidates, with a21oi_1_n11_f1 failed at fit 120 C 1.65 V and held-out 115 C 1.675 V |
+| study_page/menu_of_two_gate_types.csv | synthetic_menu.py rows of nand2_1_n11_f1, nand2_4_n21_f1 and nor3_1_n11_f1, two gate types |
