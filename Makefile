@@ -45,4 +45,5 @@ study: sweep
 	$(PYTHON) -m pytest -q -m library tests/test_library_figures.py
 	$(TVFIT) pending
 	signoff run signoff/tvfit.toml
+	$(TVFIT) report --doc doc/study.rst
 	$(TVFIT) figures --output doc/figures.rst

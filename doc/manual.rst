@@ -103,7 +103,7 @@ Each row gives a candidate, a grid (``fit`` or ``heldout``), a point and either 
 * a point is not on its grid, appears twice, or is missing for a candidate
 * a row has both a frequency and a reason, or neither
 
-A candidate with any failed point, on either grid, is left out of the scores, the selection and the search, and is listed in left_out.txt with each failed point and its reason. The held-out points count as well, because every triple is compared on the same 72 points. What is left of the menu is scored and searched.
+A candidate with any failed point, on either grid, is left out of the scores, the selection and the search, and is listed in left_out.txt with each failed point and its reason. The held-out points count as well, because every triple is compared on the same 72 points. What is left of the menu is scored and searched. Every left-out candidate must also stand on signoff/pending under the key ``study:candidate:CANDIDATE`` (for example ``study:candidate:a21oi_1_n11_f4``) with its reason. The key must name the candidate exactly, so a row with a * or a commented-out row does not count. ``--pending`` names another list.
 
 Linearity scores
 ~~~~~~~~~~~~~~~~
@@ -190,7 +190,12 @@ The report is written to build/report/ (``--output`` names another folder). File
    * - voltage_score.png, temperature_score.png, normalised_sum.png
      - bar chart of each score, with RO1 to RO3 in orange
 
-The command exits with 0 when RO1 to RO3 are selected and the search has ranked their triple, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. A table that fails to read gives exit status 2 and no report.
+The command exits with 0 when RO1 to RO3 are selected and the search has ranked their triple, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. Exit status 2, with no report and no study page, is given by a table that fails to read, a pending list that is missing, is not text or has a key without a reason, and a left-out candidate without its row on the pending list. The last case prints one line for each such candidate with its failed point count and first failed point. The pending list is read on every run, so it must exist even when no candidate is left out.
+
+Study page
+~~~~~~~~~~
+
+``python3 -m crossring_tvfit report --doc doc/study.rst`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, its SHA-256 and its row count. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change.
 
 Characterisation
 ----------------

@@ -29,7 +29,7 @@ Both commands do their own set-up on a fresh machine. The command line is `pytho
 | crossring_tvfit/ | the package: cells, rings, deck templates, job pool and cache, raw reader, frequency measurement, characterisation, Liberty writer, gates |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | results/ | committed study records and the command that made them |
-| doc/ | reference manual, design review table and measured figures |
+| doc/ | reference manual, design review table, measured figures and the ring selection study (study.rst) |
 | tests/ | pytest suite; cases/ holds inputs the project wrote, fixtures/ files taken from elsewhere, faults/ the planted patches |
 
 Build output, run folders, the cache and waveforms stay under build/, which is not committed.
