@@ -2,7 +2,6 @@ PYTHON ?= python3
 TVFIT = $(PYTHON) -m crossring_tvfit
 CI_CELLS = nand2_1
 CI_CORNERS = tt_025C_1v80 tt_120C_1v65
-SWEEP = nand2_1_n11_f1 nand2_1_n21_f1
 POOL_CHECK = nand2_1_n11_f1 --points 60:1.8 0:1.95
 
 .PHONY: setup extract unit resimulate library gates signoff pools test study sweep
@@ -37,7 +36,7 @@ pools: extract
 test: unit resimulate gates signoff pools
 
 sweep: extract
-	$(TVFIT) sweep $(SWEEP)
+	$(TVFIT) sweep
 
 study: sweep
 	$(TVFIT) library --cells $(CI_CELLS) --corners $(CI_CORNERS)

@@ -14,7 +14,6 @@ from .pool import Pool, SchedulerError
 
 RECORDS = "results/frequencies.csv"
 QUALIFICATION_RECORDS = "results/qualification.csv"
-SWEEP_CANDIDATES = ("nand2_1_n11_f1", "nand2_1_n21_f1")
 
 
 def _pool(arguments) -> Pool:
@@ -28,13 +27,13 @@ def command_extract(arguments) -> int:
 
 
 def command_sweep(arguments) -> int:
-    from .rings import parse_candidate
+    from .rings import menu, parse_candidate
     from .sweep import (QUALIFICATION_FIELDS, Records, qualification_rows, qualify, record_rows, study_grids, sweep,
                         unswept_rows, write_records, write_table)
 
     path = kit.project_root() / arguments.records
     qualification_path = path.with_name("qualification.csv")
-    candidates = [parse_candidate(name) for name in arguments.candidates or SWEEP_CANDIDATES]
+    candidates = [parse_candidate(name) for name in arguments.candidates] or menu()
     records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,))
     pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True, scheduler=arguments.scheduler)
     started = time.monotonic()
@@ -266,7 +265,7 @@ def main(argv: list[str] | None = None) -> int:
     extract.set_defaults(handler=command_extract)
 
     sweep = commands.add_parser("sweep", help="qualify and sweep ring candidates over the study grids")
-    sweep.add_argument("candidates", nargs="*")
+    sweep.add_argument("candidates", nargs="*", help="default: every candidate of the menu")
     sweep.add_argument("--records", default=RECORDS)
     sweep.set_defaults(handler=command_sweep)
 

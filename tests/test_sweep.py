@@ -6,7 +6,7 @@ import pytest
 from crossring_tvfit import cli, frequency, pool, sweep
 from crossring_tvfit.grids import QUALIFICATION, Point
 from crossring_tvfit.pool import Job
-from crossring_tvfit.rings import parse_candidate
+from crossring_tvfit.rings import menu, parse_candidate
 
 POINT = Point(60.0, 1.8)
 EXPECTED = 1e-9
@@ -295,3 +295,19 @@ def test_no_cache_sweep_ignores_and_writes_records(old_records, monkeypatch, cap
     assert {row["key"] for row in rows} == {"s" * 64}
     assert len(_table(old_records.with_name("qualification.csv"))) == 2
     assert len(_table(old_records.with_name("sweep_runs.csv"))) == 1
+
+
+def test_sweep_without_names_takes_the_whole_menu(tmp_path, monkeypatch, capsys):
+    attempted = []
+
+    def qualify(pool_, records, candidate):
+        attempted.append(candidate.name)
+        return _qualified(candidate)
+
+    monkeypatch.setattr(sweep, "qualify", qualify)
+    monkeypatch.setattr(sweep, "sweep", _swept)
+
+    assert cli.main(["--jobs", "1", "sweep", "--records", str(tmp_path / "frequencies.csv")]) == 0
+    assert attempted == [candidate.name for candidate in menu()]
+    assert len(attempted) == 30
+    assert len({row["candidate"] for row in _table(tmp_path / "frequencies.csv")}) == 30
