@@ -31,14 +31,6 @@ TRUNCATED_DECK = case_deck("truncated_raw.sp")
 RAMP_EXTRACT = {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
 
 
-@pytest.fixture
-def project(tmp_path, monkeypatch):
-    root = tmp_path / "project"
-    root.mkdir()
-    monkeypatch.setenv("TVFIT_ROOT", str(root))
-    return root
-
-
 def ramp_job(name="ramp", deck=RAMP_DECK, extract=RAMP_EXTRACT):
     return Job(name, deck, extract)
 

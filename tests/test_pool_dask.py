@@ -21,14 +21,6 @@ RAMP_DECK = (CASES / "decks" / "pwl_ramp.sp").read_text()
 RAMP_EXTRACT = {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
 
 
-@pytest.fixture
-def project(tmp_path, monkeypatch):
-    root = tmp_path / "project"
-    root.mkdir()
-    monkeypatch.setenv("TVFIT_ROOT", str(root))
-    return root
-
-
 def start_cluster(workers=1, environment=None):
     # workers are spawned with the environment of this process, then given the extra variables
     return LocalCluster(n_workers=workers, threads_per_worker=1, processes=True, host="127.0.0.1",

@@ -42,22 +42,21 @@ def _values(frequencies: dict[Point, float], points: list[Point], name: str) -> 
     return np.array([frequencies[point] for point in points])
 
 
+def _summed_mse(frequencies: dict[Point, float], lines: list[list[Point]], target, name: str) -> float:
+    return sum(line_mse(_values(frequencies, points, name), np.array([target(point) for point in points]))
+               for points in lines)
+
+
 def voltage_score(frequencies: dict[Point, float], name: str = "candidate") -> float:
     """Sum over 30, 60 and 90 C of the mean-square error of V as a line in F (V^2)."""
-    total = 0.0
-    for temp in VOLTAGE_TEMPS:
-        points = [Point(temp, vdd) for vdd in VOLTAGE_VDDS]
-        total += line_mse(_values(frequencies, points, name), np.array(VOLTAGE_VDDS))
-    return total
+    lines = [[Point(temp, vdd) for vdd in VOLTAGE_VDDS] for temp in VOLTAGE_TEMPS]
+    return _summed_mse(frequencies, lines, lambda point: point.vdd, name)
 
 
 def temperature_score(frequencies: dict[Point, float], name: str = "candidate") -> float:
     """Sum over 1.70, 1.80 and 1.90 V of the mean-square error of T as a line in F (C^2)."""
-    total = 0.0
-    for vdd in TEMPERATURE_VDDS:
-        points = [Point(temp, vdd) for temp in TEMPERATURE_TEMPS]
-        total += line_mse(_values(frequencies, points, name), np.array(TEMPERATURE_TEMPS))
-    return total
+    lines = [[Point(temp, vdd) for temp in TEMPERATURE_TEMPS] for vdd in TEMPERATURE_VDDS]
+    return _summed_mse(frequencies, lines, lambda point: point.temp, name)
 
 
 def scores(frequencies: dict[Point, float], name: str = "candidate") -> Scores:
