@@ -55,7 +55,7 @@ The sweep command writes results/frequencies.csv and results/qualification.csv a
 Re-simulation of committed rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. A row whose key matches neither that deck nor its retry with twice the window fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. Its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. A row takes about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1 on a loaded 8-core machine, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s.
+``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. A row whose key matches neither that deck nor its retry with twice the window fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. Its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
 
 Ring candidates
 ---------------
@@ -205,7 +205,7 @@ Stimulus and measurement
 
 Units, thresholds and the slew derate are read from the header of the kit's tt_025C_1v80 Liberty with liberty-parser. Nothing else is read from any shipped Liberty; areas come from the kit's LEF. The input is a straight ramp whose time between the slew thresholds of its own edge is the index slew times the derate. The rising and the falling ramp are each sized by their own thresholds. In one transient the input rises, the output settles, and the input falls. Delays are taken between the 50% crossings, and a transition is the time between the 20% and 80% crossings of its edge divided by the derate. With a derate of 0.5 and 20% to 80% thresholds, an index slew of 0.6 ns is a ramp that takes 0.3 ns between 20% and 80%, and a measured 25 ps is written as 50 ps. Each window must hold exactly one crossing of each level in the expected direction and none in the other.
 
-Every input pin gets one arc for each side state under which the output follows it, with that state as its ``when`` and ``sdf_cond``. Pin capacitance is the input charge of each edge over the supply, at the fourth slew and the first load. Leakage is the supply power at every input state, from an operating point at gmin 1e-21 S. The default of 1e-12 S puts about 1.85 pA through every reverse-biased junction at 1.8 V, about 190 times what nand2_1 draws with both inputs low at 25 C. Below 1e-21 S the nand2_1 figures at 25 C and 120 C moved by less than 0.04%. A state whose supply power is less than 100 times what gmin alone could carry (every drain and source junction with the full supply across it) fails the cell.
+Every input pin gets one arc for each side state under which the output follows it, with that state as its ``when`` and ``sdf_cond``. Pin capacitance is the input charge of each edge over the supply, at the fourth slew and the first load. Leakage is the supply power at every input state, from an operating point at gmin 1e-21 S. The default of 1e-12 S puts about 1.85 pA through every reverse-biased junction at 1.8 V, about 190 times what nand2_1 draws with both inputs low at 25 C. Below 1e-21 S the nand2_1 figures at 25 C and 120 C moved by less than 0.04% in an operating-point sweep of gmin from 1e-12 to 1e-27 S over all four input states, made with a copy of the leakage deck when the value was chosen (that sweep is not committed). A state whose supply power is less than 100 times what gmin alone could carry (every drain and source junction with the full supply across it) fails the cell.
 
 Index grids
 ~~~~~~~~~~~
