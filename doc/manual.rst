@@ -103,7 +103,7 @@ Each row gives a candidate, a grid (``fit`` or ``heldout``), a point and either 
 * a point is not on its grid, appears twice, or is missing for a candidate
 * a row has both a frequency and a reason, or neither
 
-A candidate with any failed point, on either grid, is left out of the scores, the selection and the search, and is listed in left_out.txt with each failed point and its reason. The held-out points count as well, because every triple is compared on the same 72 points. What is left of the menu is scored and searched. Every left-out candidate must also stand on signoff/pending under the key ``study:candidate:CANDIDATE`` (for example ``study:candidate:a21oi_1_n11_f4``) with its reason. The key must name the candidate exactly, so a row with a * or a commented-out row does not count. ``--pending`` names another list.
+A candidate with any failed point, on either grid, is left out of the scores, the selection and the search, and is listed in left_out.txt with each failed point and its reason. The held-out points count as well, because every triple is compared on the same 72 points. What is left of the menu is scored and searched. Every left-out candidate must also stand on signoff/pending under the key ``study:candidate:CANDIDATE`` (for example ``study:candidate:a21oi_1_n11_f4``) with its reason. The key must name the candidate exactly, so a row with a * or a commented-out row does not count. A menu candidate that is not in the records at all must stand under its own key or under ``study:candidates``. The report also fails on a stale row, that is a candidate row whose candidate has every point measured, a candidate row that names no menu candidate, or ``study:candidates`` once every menu candidate is in the records. ``--pending`` names another list.
 
 Linearity scores
 ~~~~~~~~~~~~~~~~

@@ -249,3 +249,38 @@ def test_committed_page_matches_the_committed_records():
     assert committed == render(analyse(read_table(root / "results" / "frequencies.csv")), command,
                                "results/frequencies.csv"), \
         "doc/study.rst is stale: run python3 -m crossring_tvfit report --doc doc/study.rst"
+
+
+# stale and missing rows of the pending list
+
+def test_row_of_a_measured_candidate_is_stale(tmp_path, capsys):
+    status = report(tmp_path, LEFT_OUT, "study:candidates  not swept yet\n" + PENDING_ROW
+                    + "study:candidate:nand2_1_n11_f1  no qualified step\n")
+
+    assert status == 2
+    assert ("row study:candidate:nand2_1_n11_f1 is stale: every point of nand2_1_n11_f1 is measured"
+            in capsys.readouterr().err)
+    assert not (tmp_path / "study.rst").exists()
+
+
+def test_row_of_a_candidate_off_the_menu_fails(tmp_path, capsys):
+    status = report(tmp_path, LEFT_OUT, "study:candidates  not swept yet\n" + PENDING_ROW
+                    + "study:candidate:nand2_1_n41_f1  not swept\n")
+
+    assert status == 2
+    assert "row study:candidate:nand2_1_n41_f1 names no candidate of the menu" in capsys.readouterr().err
+
+
+def test_absent_candidates_need_a_row(tmp_path, capsys):
+    status = report(tmp_path, LEFT_OUT, PENDING_ROW)
+
+    assert status == 2
+    assert "but " + str(tmp_path / "pending") + " has neither the row study:candidates" in capsys.readouterr().err
+
+
+def test_absent_candidates_may_stand_by_name(tmp_path):
+    absent = read_table(LEFT_OUT).absent
+    rows = "".join(f"study:candidate:{name}  not swept yet\n" for name in absent)
+
+    assert report(tmp_path, LEFT_OUT, PENDING_ROW + rows) == 0
+    assert report(tmp_path, LEFT_OUT, PENDING_ROW + rows.split("\n", 1)[1]) == 2

@@ -18,11 +18,17 @@ def write(path: Path, rows) -> Path:
     return SYNTHETIC["write"](path, rows)
 
 
+def pending(folder: Path, text: str = "study:candidates  not swept yet\n") -> list[str]:
+    (folder / "pending").write_text(text)
+    return ["--pending", str(folder / "pending")]
+
+
 @pytest.fixture(scope="module")
 def full_menu(tmp_path_factory):
     folder = tmp_path_factory.mktemp("menu")
     records = write(folder / "frequencies.csv", SYNTHETIC["rows"]())
-    status = cli.main(["report", "--records", str(records), "--output", str(folder / "report")])
+    status = cli.main(["report", "--records", str(records), "--output", str(folder / "report")]
+                      + pending(folder, ""))
     return records, folder / "report", status
 
 
@@ -75,7 +81,7 @@ def test_scores_file_against_the_score_functions(full_menu):
 
 def test_two_candidates_of_one_type_cannot_select(tmp_path):
     records = write(tmp_path / "frequencies.csv", SYNTHETIC["rows"](("nand2_1_n11_f1", "nand2_1_n21_f1")))
-    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")])
+    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")] + pending(tmp_path))
     summary = (tmp_path / "report" / "summary.txt").read_text()
 
     assert status == 1
@@ -92,7 +98,7 @@ def test_failed_candidate_is_left_out_and_the_rest_searched(tmp_path):
         if row["candidate"] == "a21oi_1_n11_f4" and row["grid"] == "fit" and row["temp_c"] == "120":
             row["frequency_hz"], row["period_s"], row["reason"] = "", "", "no oscillation"
     records = write(tmp_path / "frequencies.csv", rows)
-    (tmp_path / "pending").write_text("study:candidate:a21oi_1_n11_f4  no oscillation at 120 C\n")
+    pending(tmp_path, "study:candidates  not swept yet\nstudy:candidate:a21oi_1_n11_f4  no oscillation at 120 C\n")
     status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report"),
                        "--pending", str(tmp_path / "pending")])
     output = tmp_path / "report"
@@ -113,7 +119,7 @@ def test_bad_table_fails_the_command(tmp_path, capsys, damage):
         rows = SYNTHETIC["rows"](("nor3_1_n11_f1",))
         rows[10]["frequency_hz"] = "7.1e8.2"
         write(records, rows)
-    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")])
+    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")] + pending(tmp_path))
 
     assert status == 2
     assert ("is missing" if damage == "missing" else "nor3_1_n11_f1") in capsys.readouterr().err
@@ -126,7 +132,7 @@ def test_stale_report_files_are_removed(tmp_path):
     (output / "ranking.csv").write_text("old\n")
     records = write(tmp_path / "frequencies.csv", SYNTHETIC["rows"](("nand2_1_n11_f1",)))
 
-    assert cli.main(["report", "--records", str(records), "--output", str(output)]) == 1
+    assert cli.main(["report", "--records", str(records), "--output", str(output)] + pending(tmp_path)) == 1
     assert not (output / "ranking.csv").exists()
 
 
@@ -140,11 +146,11 @@ def test_search_time_is_reported(full_menu):
 def test_bad_table_removes_an_earlier_report(tmp_path):
     output = tmp_path / "report"
     records = write(tmp_path / "frequencies.csv", SYNTHETIC["rows"](("nand2_1_n11_f1",)))
-    cli.main(["report", "--records", str(records), "--output", str(output)])
+    cli.main(["report", "--records", str(records), "--output", str(output)] + pending(tmp_path))
     assert (output / "summary.txt").exists()
     records.write_text("candidate,grid\n")
 
-    assert cli.main(["report", "--records", str(records), "--output", str(output)]) == 2
+    assert cli.main(["report", "--records", str(records), "--output", str(output)] + pending(tmp_path)) == 2
     assert not (output / "summary.txt").exists()
 
 
@@ -153,10 +159,18 @@ def test_every_candidate_failed(tmp_path):
     rows[0]["frequency_hz"], rows[0]["period_s"], rows[0]["reason"] = "", "", "no qualified step: no oscillation"
     records = write(tmp_path / "frequencies.csv", rows)
     output = tmp_path / "report"
-    (tmp_path / "pending").write_text("study:candidate:nor3_1_n11_f1  no qualified step\n")
+    pending(tmp_path, "study:candidates  not swept yet\nstudy:candidate:nor3_1_n11_f1  no qualified step\n")
 
     assert cli.main(["report", "--records", str(records), "--output", str(output),
                      "--pending", str(tmp_path / "pending")]) == 1
     assert "menu: 0 of 30 candidates available" in (output / "summary.txt").read_text()
     assert (output / "left_out.txt").read_text().startswith("nor3_1_n11_f1: left out, 1 failed point(s)\n")
     assert not (output / "scores.txt").exists()
+
+
+def test_candidates_row_is_stale_once_the_menu_is_in_the_records(full_menu, tmp_path, capsys):
+    records = full_menu[0]
+    status = cli.main(["report", "--records", str(records), "--output", str(tmp_path / "report")] + pending(tmp_path))
+
+    assert status == 2
+    assert "row study:candidates is stale: every menu candidate is in the records" in capsys.readouterr().err

@@ -195,12 +195,15 @@ def write(output: Path, study: Study) -> list[str]:
     return lines
 
 
+CANDIDATES_KEY = "study:candidates"
+
+
 class PendingError(ValueError):
     pass
 
 
 def check_left_out(table: FrequencyTable, pending: Path) -> None:
-    """Every left-out candidate must stand on the pending list under its own key, with a reason."""
+    """The pending list must name exactly the candidates that the study lacks."""
     if not pending.is_file():
         raise PendingError(f"{pending} is missing, so the left-out candidates cannot be checked against it")
     try:
@@ -208,14 +211,32 @@ def check_left_out(table: FrequencyTable, pending: Path) -> None:
     except ValueError as error:
         raise PendingError(f"{pending} does not read: {error}") from None
 
-    unlisted = []
+    problems = []
     for name in table.left_out:
         if pending_key(name) not in listed:
             first = table.failed[name][0]
-            unlisted.append(f"{name} is left out for {len(table.failed[name])} failed point(s) ({first.label()}), "
+            problems.append(f"{name} is left out for {len(table.failed[name])} failed point(s) ({first.label()}), "
                             f"but {pending} has no row {pending_key(name)}")
-    if unlisted:
-        raise PendingError("\n".join(unlisted))
+
+    # stale rows hide a candidate that has since been measured
+    known = {candidate.name for candidate in menu()}
+    for key in sorted(listed):
+        if not key.startswith(pending_key("")):
+            continue
+        name = key[len(pending_key("")):]
+        if name not in known:
+            problems.append(f"{pending} row {key} names no candidate of the menu")
+        elif name in table.available:
+            problems.append(f"{pending} row {key} is stale: every point of {name} is measured")
+
+    absent = [name for name in table.absent if pending_key(name) not in listed]
+    if absent and CANDIDATES_KEY not in listed:
+        problems.append(f"{len(absent)} menu candidate(s) are not in the records ({', '.join(absent)}), but {pending} "
+                        f"has neither the row {CANDIDATES_KEY} nor a row of their own")
+    if not table.absent and CANDIDATES_KEY in listed:
+        problems.append(f"{pending} row {CANDIDATES_KEY} is stale: every menu candidate is in the records")
+    if problems:
+        raise PendingError("\n".join(problems))
 
 
 def run(records: Path, output: Path, pending: Path, page: Path | None = None, command: str = "",
