@@ -28,11 +28,12 @@ def command_extract(arguments) -> int:
 
 def command_sweep(arguments) -> int:
     from .rings import menu, parse_candidate
-    from .sweep import (QUALIFICATION_FIELDS, Records, qualification_rows, qualify, record_rows, study_grids, sweep,
-                        unswept_rows, write_records, write_table)
+    from .sweep import (DECK_FIELDS, QUALIFICATION_FIELDS, Records, qualification_rows, qualify, record_rows,
+                        study_grids, sweep, swept_deck_rows, unswept_rows, write_records, write_table)
 
     path = kit.project_root() / arguments.records
     qualification_path = path.with_name("qualification.csv")
+    decks_path = path.with_name("sweep_decks.csv")
     candidates = [parse_candidate(name) for name in arguments.candidates] or menu()
     records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,))
     pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True, scheduler=arguments.scheduler)
@@ -64,6 +65,13 @@ def command_sweep(arguments) -> int:
         write_records(path, rows, {candidate.name})
         write_table(qualification_path, QUALIFICATION_FIELDS, qualification_rows(candidate, qualification),
                     {candidate.name})
+        keys = list(dict.fromkeys(row["key"] for row in rows if row["key"]))
+        decks, unknown = swept_deck_rows(decks_path, candidate.name, keys, pool.ran_keys)
+        write_table(decks_path, DECK_FIELDS, decks, {candidate.name}, order=lambda row: row["candidate"])
+        if unknown:
+            print(f"{candidate.name}: {len(unknown)} of {len(keys)} sweep deck(s) were taken from the committed "
+                  f"records and have neither a row in {decks_path.name} nor a cache entry, so their run times are "
+                  "not known", file=sys.stderr)
         finished.append(candidate.name)
     _log_run(path.with_name("sweep_runs.csv"), [candidate.name for candidate in candidates], pool,
              time.monotonic() - started)
@@ -306,7 +314,8 @@ def main(argv: list[str] | None = None) -> int:
 
     figures = commands.add_parser("figures", help="measured figures of the last runs, as reStructuredText")
     figures.add_argument("--output")
-    figures.add_argument("--ci-log", help="saved output of .ci/run whose time is reported")
+    figures.add_argument("--ci-log", help="saved output of .ci/run whose time, resimulation sample and pool "
+                         "comparison are reported")
     figures.set_defaults(handler=command_figures)
 
     report = commands.add_parser("report", help="linearity scores, RO1 to RO3 and the exhaustive triple search")

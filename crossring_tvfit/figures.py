@@ -1,4 +1,5 @@
 import csv
+import datetime
 import json
 import math
 import re
@@ -14,9 +15,8 @@ from liberty.parser import parse_liberty
 from . import kit
 from .grids import REFERENCE
 from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
-from .pool import cache_path
 from .rings import menu, parse_candidate
-from .sweep import ring_deck
+from .sweep import DECK_FIELDS, ring_deck
 
 LOAD_RUNS = 3
 
@@ -52,10 +52,96 @@ def _table(header: list[str], rows: list[list[str]]) -> list[str]:
     return lines + [""]
 
 
+HEX_KEY = re.compile(r"[0-9a-f]{64}")
+
+
+def _number(text, where: str, label: str, positive: bool = False) -> float:
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value) or value < 0 or (positive and value == 0):
+        raise ValueError(f"{where}: {label} {text!r} is not a {'positive' if positive else 'non-negative'} number")
+    return value
+
+
+def _count(text, where: str, label: str) -> int:
+    if not isinstance(text, str) or not text.isdigit() or int(text) < 1:
+        raise ValueError(f"{where}: {label} {text!r} is not a positive whole number")
+    return int(text)
+
+
+def _checked_rows(path: Path, fields: list[str]) -> list[tuple[str, dict]]:
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in fields if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ValueError(f"{path.name}: columns {missing} are missing")
+        checked = []
+        for row in reader:
+            where = f"{path.name}:{reader.line_num}"
+            if None in row or None in row.values() or not row["candidate"]:
+                raise ValueError(f"{where}: expected {len(reader.fieldnames)} fields and a candidate")
+            checked.append((where, row))
+    return checked
+
+
+def deck_times(path: Path) -> dict[str, list[dict]]:
+    """Rows of the sweep deck table by candidate, each with its points and seconds as numbers."""
+    by_candidate, seen = defaultdict(list), set()
+    for where, row in _checked_rows(path, DECK_FIELDS):
+        if not HEX_KEY.fullmatch(row["key"]):
+            raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex")
+        if row["key"] in seen:
+            raise ValueError(f"{where}: key {row['key'][:12]} is listed twice")
+        seen.add(row["key"])
+        try:
+            datetime.date.fromisoformat(row["date"])
+        except ValueError:
+            raise ValueError(f"{where}: date {row['date']!r} is not YYYY-MM-DD") from None
+        by_candidate[row["candidate"]].append({"key": row["key"], "points": _count(row["points"], where, "points"),
+                                               "seconds": _number(row["seconds"], where, "run time", positive=True)})
+    return dict(by_candidate)
+
+
+CARRIED_FIGURES = ("model_load_s", "time_per_point_s", "load_share_min_pct", "load_share_max_pct", "core_h")
+CARRIED_FIELDS = ["candidate", "keys", "sweep_decks", *CARRIED_FIGURES, "commit", "source"]
+
+
+def carried_rows(path: Path) -> dict[str, dict]:
+    """Carried-over rows by candidate, checked but kept as text so that they print as they were."""
+    carried = {}
+    for where, row in _checked_rows(path, CARRIED_FIELDS):
+        if row["candidate"] in carried:
+            raise ValueError(f"{where}: {row['candidate']} is listed twice")
+        keys = row["keys"].split()
+        if not keys or len(set(keys)) != len(keys) or not all(HEX_KEY.fullmatch(key) for key in keys):
+            raise ValueError(f"{where}: keys must be distinct SHA-256 keys in hex, separated by spaces")
+        if _count(row["sweep_decks"], where, "sweep decks") != len(keys):
+            raise ValueError(f"{where}: {row['sweep_decks']} sweep decks but {len(keys)} keys")
+        for name in CARRIED_FIGURES:
+            _number(row[name], where, name)
+        if float(row["load_share_min_pct"]) > float(row["load_share_max_pct"]):
+            raise ValueError(f"{where}: the least model load share exceeds the greatest")
+        if not re.fullmatch(r"[0-9a-f]{7,40}", row["commit"]) or not row["source"].strip():
+            raise ValueError(f"{where}: a carried-over row needs its commit and source")
+        carried[row["candidate"]] = {**row, "keys": set(keys)}
+    return carried
+
+
+def _differing_keys(candidate: str, recorded: set[str], found: set[str], label: str) -> str:
+    return (f"{label} of {candidate} names {len(found - recorded)} deck(s) that results/frequencies.csv does not and "
+            f"lacks {len(recorded - found)} that it does")
+
+
 def sweep_section(root: Path) -> list[str]:
     qualification = _rows(root / "results" / "qualification.csv")
     frequencies = _rows(root / "results" / "frequencies.csv")
     runs = _rows(root / "results" / "sweep_runs.csv")
+    times = deck_times(root / "results" / "sweep_decks.csv")
+    carried = carried_rows(root / "results" / "sweep_decks_carried.csv")
 
     steps = {row["candidate"]: row["qualified_step_s"] for row in qualification}
     decks = defaultdict(set)
@@ -68,44 +154,70 @@ def sweep_section(root: Path) -> list[str]:
             unswept.add(row["candidate"])
         measured[row["candidate"]] += bool(row["period_s"])
 
-    rows, core_seconds = [], 0.0
+    stale = sorted((set(times) | set(carried)) - set(decks))
+    if stale:
+        raise ValueError(f"deck times are given for {', '.join(stale)}, which results/frequencies.csv does not "
+                         "record as swept")
+
+    rows, core_seconds, carried_over = [], 0.0, []
     for candidate in sorted(decks):
-        load = load_seconds(candidate, float(steps[candidate]))
-        seconds, points, shares = 0.0, 0, []
-        for key in decks[candidate]:
-            path = cache_path(key)
-            if not path.is_file():
-                raise FileNotFoundError(f"cache entry {path} of {candidate} is missing; run the sweep first")
-            entry = json.loads(path.read_text())
-            seconds += entry["seconds"]
-            points += len(entry["files"])
-            shares.append(load / entry["seconds"])
-        core_seconds += seconds
         total = sum(1 for row in frequencies if row["candidate"] == candidate)
-        rows.append([candidate, f"{float(steps[candidate]) * 1e12:g} ps", f"{measured[candidate]} of {total}",
-                     str(len(decks[candidate])), f"{load:.1f} s",
-                     f"{(seconds - load * len(decks[candidate])) / points:.2f} s",
-                     f"{min(shares):.1%} to {max(shares):.1%}", f"{seconds / 3600:.2f} h"])
+        head = [candidate, f"{float(steps[candidate]) * 1e12:g} ps", f"{measured[candidate]} of {total}",
+                str(len(decks[candidate]))]
+        if candidate in times:
+            own = times[candidate]
+            found = {row["key"] for row in own}
+            if found != decks[candidate]:
+                raise ValueError(_differing_keys(candidate, decks[candidate], found, "results/sweep_decks.csv"))
+            load = load_seconds(candidate, float(steps[candidate]))
+            seconds = sum(row["seconds"] for row in own)
+            points = sum(row["points"] for row in own)
+            shares = [load / row["seconds"] for row in own]
+            core_seconds += seconds
+            rows.append(head + [f"{load:.1f} s", f"{(seconds - load * len(own)) / points:.2f} s",
+                                f"{min(shares):.1%} to {max(shares):.1%}", f"{seconds / 3600:.2f} h",
+                                "results/sweep_decks.csv"])
+        elif candidate in carried:
+            row = carried[candidate]
+            if row["keys"] != decks[candidate]:
+                raise ValueError(_differing_keys(candidate, decks[candidate], row["keys"], "the carried-over row"))
+            core_seconds += float(row["core_h"]) * 3600
+            carried_over.append(candidate)
+            rows.append(head + [f"{row['model_load_s']} s", f"{row['time_per_point_s']} s",
+                                f"{row['load_share_min_pct']}% to {row['load_share_max_pct']}%",
+                                f"{row['core_h']} h", f"carried over from commit {row['commit']}"])
+        else:
+            raise ValueError(f"{candidate} has no row in results/sweep_decks.csv and no carried-over row; its "
+                             "deck run times are not known")
+
     lines = ["Ring sweeps", "-----------", "",
-             "Figures of the sweep decks recorded in results/frequencies.csv. Deck run times are read from their "
-             "cache entries. The model load is the median wall time of three runs of the same deck with its control "
-             "block cut to quit, made when this file was generated, and its share is that time over each deck's run "
-             "time. Time per point is the rest of the run time over the points. Decks that ran while other sweep "
-             "commands shared the machine (results/sweep_runs.csv) take longer than on an idle one, and the model "
-             "load is measured on the machine as it is when this file is generated.", ""]
+             "Figures of the sweep decks recorded in results/frequencies.csv. The run time of every deck, as the "
+             "pool measured its ngspice run, is read from results/sweep_decks.csv. The model load is the median "
+             "wall time of three runs of the same deck with its control block cut to quit, made when this file was "
+             "generated, and its share is that time over each deck's run time. Time per point is the rest of the "
+             "run time over the points. Decks that ran while other sweep commands shared the machine "
+             "(results/sweep_runs.csv) take longer than on an idle one, and the model load is measured on the "
+             "machine as it is when this file is generated.", ""]
+    if carried_over:
+        lines += ["A row carried over from an earlier commit repeats the sweep decks, model load, time per point, "
+                  "model load share and core time of the Ring sweeps table generated at that commit, because the "
+                  "cache entries they were made from were not kept (results/sweep_decks_carried.csv). Its model "
+                  "load was measured when that table was generated, and none is measured for it now.", ""]
     lines += _table(["candidate", "qualified step", "points measured", "sweep decks", "model load",
-                     "time per point", "model load share", "core time"], rows)
+                     "time per point", "model load share", "core time", "deck times"], rows)
     unswept -= set(decks)
     if unswept:
         lines += [f"Not swept, because no step qualified: {', '.join(sorted(unswept))}.", ""]
     if not runs:
         raise ValueError("results/sweep_runs.csv records no sweep command")
     wall_seconds = sum(_wall_seconds(row, line) for line, row in enumerate(runs, start=2))
+    rounding = (" Carried-over rows count with their core time as printed, rounded to 0.01 h." if carried_over
+                else "")
     lines += [f"The {len(decks)} swept candidates of the {len(menu())} on the menu took {core_seconds / 3600:.2f} h of "
-              "core time in all, counting their sweep decks and not the decks of the step qualification. The "
-              f"{len(runs)} sweep commands below took {wall_seconds / 3600:.2f} h of wall time in all. They ran three "
-              "or four at a time, so their wall times overlap, and the sum is an upper bound on the elapsed time of "
-              "the sweeps.", ""]
+              "core time in all, counting their sweep decks and not the decks of the step qualification."
+              f"{rounding} The {len(runs)} sweep commands below took {wall_seconds / 3600:.2f} h of wall time in "
+              "all. They ran three or four at a time, so their wall times overlap, and the sum is an upper bound on "
+              "the elapsed time of the sweeps.", ""]
     lines += ["Sweep commands as results/sweep_runs.csv records them:", ""]
     lines += _table(["date", "candidates", "workers", "cores", "decks run", "decks from cache", "wall time"],
                     [[row["date"], row["candidates"], row["workers"], row["cores"], row["decks_run"],
@@ -254,6 +366,103 @@ def ci_section(log: Path) -> list[str]:
             f"{int(seconds) / 60:.1f} min and signoff ended in SIGNOFF {verdict[-1]}.", ""]
 
 
+RESIMULATED_ROW = re.compile(r"^(\S+ \S+): committed (\S+) Hz, new (\S+) Hz, difference (\S+), (\S+) s, (pass|FAIL)$",
+                             re.M)
+RESIMULATION_FAILED_ROW = re.compile(r"^\S+ \S+: FAIL, .+$", re.M)
+RESIMULATION_SUMMARY = re.compile(r"^resimulation: (\S+) of (\S+) rows within (\S+) relative; (pass|FAIL)$", re.M)
+
+
+def _single(pattern: re.Pattern, text: str, log: Path, what: str) -> re.Match:
+    found = list(pattern.finditer(text))
+    if len(found) != 1:
+        raise ValueError(f"{log} holds {len(found)} {what} lines, not one")
+    return found[0]
+
+
+def _whole(text: str, where: str, label: str) -> int:
+    if not text.isdigit():
+        raise ValueError(f"{where}: {label} {text!r} is not a whole number")
+    return int(text)
+
+
+def resimulation_section(log: Path) -> list[str]:
+    text = log.read_text()
+    summary = _single(RESIMULATION_SUMMARY, text, log, "resimulation summary")
+    where = f"{log}: {summary.group(0)!r}"
+    within, total = _whole(summary.group(1), where, "rows within"), _whole(summary.group(2), where, "rows")
+    limit = _number(summary.group(3), where, "limit", positive=True)
+
+    rows = []
+    for match in RESIMULATED_ROW.finditer(text, 0, summary.start()):
+        where = f"{log}: {match.group(0)!r}"
+        for index, label in ((2, "committed frequency"), (3, "new frequency"), (5, "run time")):
+            _number(match.group(index), where, label)
+        try:
+            difference = float(match.group(4))
+        except ValueError:
+            difference = math.nan
+        if not math.isfinite(difference):
+            raise ValueError(f"{where}: difference {match.group(4)!r} is not a number")
+        rows.append((abs(difference), match.group(4), match.group(1)))
+    failed = len(RESIMULATION_FAILED_ROW.findall(text, 0, summary.start()))
+    if len(rows) + failed != total or within > total:
+        raise ValueError(f"{log}: the resimulation summary gives {within} of {total} rows, but {len(rows)} rows were "
+                         f"compared and {failed} failed before it")
+    if not rows:
+        raise ValueError(f"{log}: no resimulated row was compared")
+    largest = max(rows, key=lambda row: row[0])
+
+    return ["Resimulation sample", "-------------------", "",
+            "From the output of ``python3 -m crossring_tvfit resimulate`` in the same run, which simulates the rows "
+            "of the resimulation sample again with the cache and the committed records bypassed.", ""] + _table(
+        ["figure", "value"],
+        [["rows run", str(total)], ["rows within the limit", str(within)], ["limit", f"{limit:g} relative"],
+         ["largest relative difference", f"{largest[1]} ({largest[2]})"], ["outcome", summary.group(4)]])
+
+
+LOOPBACK_START = re.compile(r"^loopback: scheduler (\S+), (\S+) worker\(s\) of one thread$", re.M)
+LOOPBACK_END = re.compile(r"^loopback: cluster stopped, command status (\S+)$", re.M)
+COMPARED_DECK = re.compile(r"^\S+_pools_\S+: Dask \S+ s, local \S+ s, (identical|differs)$", re.M)
+POOL_SUMMARY = re.compile(r"^(\S+) deck\(s\) of (\S+) at step (\S+) s: Dask (\S+) s wall on (\S+) worker thread\(s\), "
+                          r"local (\S+) s wall on (\S+) process\(es\)$", re.M)
+POOL_OUTCOME = re.compile(r"^pool comparison: (pass|FAIL)$", re.M)
+
+
+def pools_section(log: Path) -> list[str]:
+    text = log.read_text()
+    start = _single(LOOPBACK_START, text, log, "loopback cluster start")
+    end = _single(LOOPBACK_END, text, log, "loopback cluster stop")
+    summary = _single(POOL_SUMMARY, text, log, "pool comparison summary")
+    outcome = _single(POOL_OUTCOME, text, log, "pool comparison outcome")
+    if not start.end() < summary.start() < outcome.start() < end.start():
+        raise ValueError(f"{log}: compare-pools did not run between the start and the stop of the loopback cluster")
+
+    where = f"{log}: {summary.group(0)!r}"
+    decks = _whole(summary.group(1), where, "decks")
+    step = _number(summary.group(3), where, "step", positive=True)
+    dask_seconds = _number(summary.group(4), where, "Dask wall time")
+    threads = _whole(summary.group(5), where, "worker threads")
+    local_seconds = _number(summary.group(6), where, "local wall time")
+    processes = _whole(summary.group(7), where, "processes")
+    workers = _whole(start.group(2), f"{log}: {start.group(0)!r}", "workers")
+    status = _whole(end.group(1), f"{log}: {end.group(0)!r}", "command status")
+    verdicts = COMPARED_DECK.findall(text, start.end(), summary.start())
+    if len(verdicts) != decks:
+        raise ValueError(f"{log}: the pool comparison summary gives {decks} deck(s), but {len(verdicts)} were "
+                         "compared before it")
+
+    return ["Pool comparison", "---------------", "",
+            "From the output of ``compare-pools`` under ``python3 -m crossring_tvfit.loopback`` in the same run, which "
+            "runs the same decks afresh on a Dask cluster on 127.0.0.1 and on local processes and compares their "
+            "entries but for the run times.", ""] + _table(
+        ["figure", "value"],
+        [["decks compared", f"{decks} of {summary.group(2)} at step {step:g} s"],
+         ["identical entries", f"{verdicts.count('identical')} of {decks}"],
+         ["cluster", f"{workers} worker(s) of one thread, {threads} worker thread(s) seen by compare-pools"],
+         ["wall time", f"{dask_seconds:.1f} s on the cluster, {local_seconds:.1f} s on {processes} local process(es)"],
+         ["outcome", f"{outcome.group(1)}, command status {status}"]])
+
+
 def render(ci_log: Path | None = None) -> str:
     root = kit.project_root()
     lines = ["Measured figures", "================", "",
@@ -262,5 +471,6 @@ def render(ci_log: Path | None = None) -> str:
     for section in (sweep_section, library_section, leakage_section, signoff_section):
         lines += section(root) + [""]
     if ci_log is not None:
-        lines += ci_section(ci_log)
+        for section in (ci_section, resimulation_section, pools_section):
+            lines += section(ci_log) + [""]
     return "\n".join(lines).rstrip() + "\n"

@@ -369,6 +369,7 @@ class Pool:
             raise SchedulerError("the Dask scheduler address is empty")
         self.ran = 0
         self.cached = 0
+        self.ran_keys: set[str] = set()
 
     def run(self, jobs: list[Job]) -> dict[str, dict]:
         """Entries by job name; a failed job gives {"failed": reason} and is not cached."""
@@ -513,6 +514,7 @@ class Pool:
                 results[job.name] = {"failed": f"cache write failed: {error}"}
                 return
         results[job.name] = entry
+        self.ran_keys.add(key)
         self._progress(f"{count} {job.name} {entry['seconds']:.1f} s")
 
     def _stop(self, executor, futures: dict, results: dict) -> None:

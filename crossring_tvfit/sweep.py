@@ -1,11 +1,13 @@
 import csv
+import datetime
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import decks, frequency, kit
 from .grids import QUALIFICATION, REFERENCE, Point, fit_grid, heldout_grid, period_model
-from .pool import Job, JobFailed, Pool, job_key
+from .pool import Job, JobFailed, Pool, cache_dir, cache_path, job_key
 from .rings import LOOP_NET, Candidate, ring_netlist
 
 STEPS = (4e-12, 2e-12, 1e-12, 0.5e-12, 0.25e-12, 0.125e-12)
@@ -290,6 +292,49 @@ def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[st
 def write_records(path: Path, rows: list[dict], replace: set[str]) -> None:
     write_table(path, RECORD_FIELDS, rows, replace,
                 order=lambda row: (row["candidate"], row["grid"], float(row["vdd_v"]), float(row["temp_c"])))
+
+
+DECK_FIELDS = ["candidate", "key", "points", "seconds", "date"]
+
+
+def deck_rows(candidate: str, keys, cache: Path | None = None) -> list[dict]:
+    """Rows of the sweep deck table from the cache entries of these keys, dated by the entry file."""
+    folder = cache_dir() if cache is None else cache
+    rows = []
+    for key in keys:
+        path = folder / key[:2] / f"{key}.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"cache entry {path} of {candidate} is missing")
+        try:
+            entry = json.loads(path.read_text())
+            seconds = float(entry["seconds"])
+            files = entry["files"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise ValueError(f"{path}: no run time in the cache entry ({error})") from None
+        if entry.get("key") != key or not isinstance(files, dict) or not files:
+            raise ValueError(f"{path}: not the entry of a deck with key {key}")
+        if not math.isfinite(seconds) or seconds <= 0:
+            raise ValueError(f"{path}: run time {entry['seconds']!r} is not a number of seconds")
+        rows.append({"candidate": candidate, "key": key, "points": str(len(files)), "seconds": f"{seconds:.3f}",
+                     "date": datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()})
+    return rows
+
+
+def swept_deck_rows(path: Path, candidate: str, keys: list[str], ran: set[str]) -> tuple[list[dict], list[str]]:
+    """Rows of one candidate's decks, and the keys left without a row; a deck not run again keeps its earlier row."""
+    earlier = {}
+    if path.is_file():
+        with open(path, newline="") as handle:
+            earlier = {row["key"]: row for row in csv.DictReader(handle) if row["candidate"] == candidate}
+    rows, unknown = [], []
+    for key in keys:
+        if key in earlier and key not in ran:
+            rows.append(earlier[key])
+        elif cache_path(key).is_file():
+            rows.extend(deck_rows(candidate, [key]))
+        else:
+            unknown.append(key)
+    return rows, unknown
 
 
 def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Point, float]]:

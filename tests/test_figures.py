@@ -1,11 +1,15 @@
+import csv
+import importlib.util
 import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import figures
+from crossring_tvfit import cli, figures, kit
 from crossring_tvfit.libheader import kit_liberty_path
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_ci_section_reads_time_and_verdict(tmp_path):
@@ -41,10 +45,7 @@ def test_signoff_section_needs_kit_median(tmp_path):
 def test_sweep_section_lists_unswept_candidate(tmp_path, monkeypatch):
     monkeypatch.setenv("TVFIT_ROOT", str(tmp_path))
     monkeypatch.setattr(figures, "load_seconds", lambda candidate, step: 1.0)
-    shutil.copytree(Path(__file__).parent / "cases" / "records_with_unswept_candidate", tmp_path / "results")
-    entry = figures.cache_path("a" * 64)
-    entry.parent.mkdir(parents=True)
-    entry.write_text('{"seconds": 3.0, "files": {"p0.raw": {}}}')
+    shutil.copytree(CASES / "records_with_unswept_candidate", tmp_path / "results")
 
     text = "\n".join(figures.sweep_section(tmp_path))
 
@@ -52,18 +53,32 @@ def test_sweep_section_lists_unswept_candidate(tmp_path, monkeypatch):
     assert "Not swept, because no step qualified: nand2_1_n21_f1." in text
 
 
-TWO_SWEPT = Path(__file__).parent / "cases" / "records_of_two_swept_candidates"
+TWO_SWEPT = CASES / "records_of_two_swept_candidates"
+N11, NOR3 = "nand2_1_n11_f1", "nor3_1_n11_f1"
 
 
-def two_swept(tmp_path, monkeypatch) -> Path:
+def two_swept(tmp_path, monkeypatch, loads=None) -> Path:
     monkeypatch.setenv("TVFIT_ROOT", str(tmp_path))
-    monkeypatch.setattr(figures, "load_seconds", lambda candidate, step: 1.0)
+    loads = [] if loads is None else loads
+    monkeypatch.setattr(figures, "load_seconds", lambda candidate, step: loads.append(candidate) or 1.0)
     shutil.copytree(TWO_SWEPT, tmp_path / "results")
-    for key, seconds, files in (("b" * 64, 1800.0, 2), ("c" * 64, 900.0, 1), ("d" * 64, 5400.0, 1)):
-        entry = figures.cache_path(key)
-        entry.parent.mkdir(parents=True, exist_ok=True)
-        entry.write_text(json.dumps({"seconds": seconds, "files": {f"p{index}.raw": {} for index in range(files)}}))
     return tmp_path
+
+
+def table_rows(lines) -> dict[str, list[str]]:
+    rows = {}
+    for line in lines:
+        if line.startswith("   * - "):
+            cells = rows.setdefault(line[7:], [])
+        elif line.startswith("     - "):
+            cells.append(line[7:])
+    return rows
+
+
+def edit(path: Path, old: str, new: str) -> None:
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
 
 
 def test_sweep_totals_against_a_hand_sum(tmp_path, monkeypatch):
@@ -76,6 +91,16 @@ def test_sweep_totals_against_a_hand_sum(tmp_path, monkeypatch):
             "in all. They ran three or four at a time, so their wall times overlap, and the sum is an upper bound on "
             "the elapsed time of the sweeps.") in lines
     assert "     - 0.75 h" in lines and "     - 1.50 h" in lines
+
+
+def test_time_per_point_against_a_hand_calculation(tmp_path, monkeypatch):
+    # nand2_1_n11_f1: 2700 s over two decks of 2 and 1 points, less 1 s of model load per deck, (2700 - 2) / 3
+    # nor3_1_n11_f1: one deck of one point, 5400 s less 1 s
+    rows = table_rows(figures.sweep_section(two_swept(tmp_path, monkeypatch)))
+
+    assert rows[N11] == ["1 ps", "3 of 3", "2", "1.0 s", "899.33 s", "0.1% to 0.1%", "0.75 h",
+                         "results/sweep_decks.csv"]
+    assert rows[NOR3][3:6] == ["1.0 s", "5399.00 s", "0.0% to 0.0%"]
 
 
 @pytest.mark.parametrize("text", ["", "20 min", "nan", "-5"])
@@ -95,6 +120,250 @@ def test_sweep_totals_refuse_a_run_log_without_commands(tmp_path, monkeypatch):
 
     with pytest.raises(ValueError, match="records no sweep command"):
         figures.sweep_section(root)
+
+
+# deck times
+
+D_ROW = f"{NOR3},{'d' * 64},1,5400.000,2026-12-19\n"
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("d" * 64, "d" * 63, "not a SHA-256"),
+    ("d" * 64, "D" * 64, "not a SHA-256"),
+    (",1,5400.000", ",0,5400.000", "points"),
+    (",1,5400.000", ",one,5400.000", "points"),
+    ("5400.000", "nan", "run time"),
+    ("5400.000", "-5400", "run time"),
+    ("5400.000", "0", "run time"),
+    ("5400.000", "", "run time"),
+    ("2026-12-19\n", "19/12/2026\n", "date"),
+    ("2026-12-19\n", "2026-12-19,extra\n", "fields"),
+    ("5400.000,2026-12-19\n", "5400.000\n", "fields"),
+    ("candidate,key,", "candidate,deck,", "columns"),
+    (D_ROW, D_ROW.replace(NOR3, N11).replace("d" * 64, "b" * 64), "listed twice"),
+])
+def test_sweep_section_refuses_a_garbled_deck_row(tmp_path, monkeypatch, old, new, match):
+    root = two_swept(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_decks.csv", old, new)
+
+    with pytest.raises(ValueError, match=match):
+        figures.sweep_section(root)
+
+
+def test_sweep_section_refuses_a_missing_deck_table(tmp_path, monkeypatch):
+    root = two_swept(tmp_path, monkeypatch)
+    (root / "results" / "sweep_decks.csv").unlink()
+
+    with pytest.raises(FileNotFoundError, match="sweep_decks.csv"):
+        figures.sweep_section(root)
+
+
+def test_sweep_section_refuses_a_candidate_without_deck_rows(tmp_path, monkeypatch):
+    root = two_swept(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_decks.csv", D_ROW, "")
+
+    with pytest.raises(ValueError, match=f"{NOR3} has no row in results/sweep_decks.csv and no carried-over row"):
+        figures.sweep_section(root)
+
+
+def test_sweep_section_refuses_a_deck_missing_from_the_table(tmp_path, monkeypatch):
+    root = two_swept(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_decks.csv", f"{N11},{'c' * 64},1,900.000,2026-12-19\n", "")
+
+    with pytest.raises(ValueError, match=f"{N11} names 0 deck.* and lacks 1"):
+        figures.sweep_section(root)
+
+
+def test_sweep_section_refuses_rows_of_a_candidate_not_swept(tmp_path, monkeypatch):
+    root = two_swept(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_decks.csv", D_ROW, D_ROW + D_ROW.replace(NOR3, "nor3_1_n21_f1").replace("d", "e"))
+
+    with pytest.raises(ValueError, match="nor3_1_n21_f1, which results/frequencies.csv does not record as swept"):
+        figures.sweep_section(root)
+
+
+# carried-over rows
+
+def carried(tmp_path, monkeypatch, loads=None) -> Path:
+    root = two_swept(tmp_path, monkeypatch, loads)
+    edit(root / "results" / "sweep_decks.csv", D_ROW, "")
+    shutil.copy(CASES / "carried_nor3_1_n11_f1.csv", root / "results" / "sweep_decks_carried.csv")
+    return root
+
+
+def test_carried_over_row_prints_unchanged_without_a_new_model_load(tmp_path, monkeypatch):
+    loads = []
+    lines = figures.sweep_section(carried(tmp_path, monkeypatch, loads))
+
+    assert table_rows(lines)[NOR3] == ["2 ps", "1 of 1", "1", "9.4 s", "11.55 s", "0.9% to 1.1%", "0.53 h",
+                                       "carried over from commit c0c7158"]
+    assert loads == [N11]
+    assert any("core time as printed, rounded to 0.01 h" in line for line in lines)
+
+
+def test_committed_carried_over_rows_print_the_figures_of_their_commit(monkeypatch):
+    root = kit.project_root()
+    earlier = table_rows((CASES / "ring_sweeps_at_c0c7158.rst").read_text().splitlines())
+    earlier.pop("candidate")
+    with open(root / "results" / "sweep_decks_carried.csv", newline="") as handle:
+        names = {row["candidate"] for row in csv.DictReader(handle)}
+    monkeypatch.setattr(figures, "load_seconds", lambda candidate, step:
+                        pytest.fail(f"model load of {candidate}") if candidate in names else 1.0)
+
+    rows = table_rows(figures.sweep_section(root))
+
+    assert len(earlier) == 15 and set(earlier) <= set(rows)
+    for candidate, cells in earlier.items():
+        if candidate in names:
+            assert rows[candidate] == cells + ["carried over from commit c0c7158"]
+
+
+@pytest.mark.parametrize("old, new, match", [
+    (",1,9.4,", ",2,9.4,", "2 sweep decks but 1 keys"),
+    ("d" * 64, "d" * 64 + " " + "d" * 64, "distinct"),
+    ("d" * 64, "x" * 64, "SHA-256"),
+    (",9.4,", ",9.4 s,", "model_load_s"),
+    (",11.55,", ",,", "time_per_point_s"),
+    (",0.9,1.1,", ",1.2,1.1,", "least model load share exceeds"),
+    (",0.53,", ",-0.53,", "core_h"),
+    (",c0c7158,", ",,", "commit and source"),
+    ("core_h,commit,source", "core_h,commit", "columns"),
+])
+def test_sweep_section_refuses_a_garbled_carried_over_row(tmp_path, monkeypatch, old, new, match):
+    root = carried(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_decks_carried.csv", old, new)
+
+    with pytest.raises(ValueError, match=match):
+        figures.sweep_section(root)
+
+
+def test_carried_over_row_of_other_decks_is_refused(tmp_path, monkeypatch):
+    root = carried(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_decks_carried.csv", "d" * 64, "e" * 64)
+
+    with pytest.raises(ValueError, match=f"the carried-over row of {NOR3} names 1 deck"):
+        figures.sweep_section(root)
+
+
+def test_measured_rows_take_the_place_of_a_carried_over_row(tmp_path, monkeypatch):
+    root = carried(tmp_path, monkeypatch)
+    path = root / "results" / "sweep_decks.csv"
+    path.write_text(path.read_text() + D_ROW)
+
+    assert table_rows(figures.sweep_section(root))[NOR3][-1] == "results/sweep_decks.csv"
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("carry_sweep_figures",
+                                                  kit.project_root() / "results" / "carry_sweep_figures.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_generator_writes_the_committed_carried_over_rows():
+    generator = load_generator()
+    results = kit.project_root() / "results"
+    with open(results / "sweep_decks_carried.csv", newline="") as handle:
+        committed = list(csv.DictReader(handle))
+
+    rows = generator.carried_rows((CASES / "ring_sweeps_at_c0c7158.rst").read_text(),
+                                  (results / "frequencies.csv").read_text(), "c0c7158")
+
+    assert rows == committed
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("     - 8.5 s\n", "     - 8.5 ms\n", "does not read"),
+    ("     - 1.0% to 1.2%\n", "     - 1.0%\n", "does not read"),
+    ("     - 0.43 h\n", "", "7 cells, not 8"),
+    ("     - 2\n     - 8.5 s", "     - 3\n     - 8.5 s", "3 sweep decks in the table, 2 keys"),
+    ("Ring sweeps\n", "Ring sweep\n", "no Ring sweeps section"),
+    ("     - model load\n", "     - load\n", "header"),
+])
+def test_generator_refuses_a_garbled_table(old, new, match):
+    text = (CASES / "ring_sweeps_at_c0c7158.rst").read_text()
+    assert old in text
+    records = (kit.project_root() / "results" / "frequencies.csv").read_text()
+
+    with pytest.raises(ValueError, match=match):
+        load_generator().carried_rows(text.replace(old, new, 1), records, "c0c7158")
+
+
+# sections of the CI log
+
+CI_RUN = CASES / "ci_run.out"
+
+
+def ci_log(tmp_path, old="", new="") -> Path:
+    text = CI_RUN.read_text()
+    assert old in text
+    path = tmp_path / "ci.out"
+    path.write_text(text.replace(old, new, 1) if old else text)
+    return path
+
+
+def test_resimulation_section_reads_the_sample_figures(tmp_path):
+    rows = table_rows(figures.resimulation_section(ci_log(tmp_path)))
+
+    assert rows == {"figure": ["value"], "rows run": ["3"], "rows within the limit": ["3"],
+                    "limit": ["1e-06 relative"], "largest relative difference": ["-3.100e-07 (nand2_1_n21_f1 0C_1.950V)"],
+                    "outcome": ["pass"]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resimulation_section_finds_the_largest_difference_in_either_order(tmp_path, order):
+    lines = CI_RUN.read_text().splitlines()
+    rows = [line for line in lines if ": committed " in line]
+    path = tmp_path / "ci.out"
+    path.write_text("\n".join(rows[::order] + [line for line in lines if line not in rows]) + "\n")
+
+    assert table_rows(figures.resimulation_section(path))["largest relative difference"] == [
+        "-3.100e-07 (nand2_1_n21_f1 0C_1.950V)"]
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("resimulation: 3 of 3 rows within 1e-06 relative; pass\n", "", "0 resimulation summary lines"),
+    ("difference -3.100e-07", "difference -3.1OOe-07", "difference"),
+    ("new 4.4012332034e+08 Hz", "new 4.4O12332034e+08 Hz", "new frequency"),
+    ("3 of 3 rows within 1e-06", "3 of 3 rows within 1e-O6", "limit"),
+    ("3 of 3 rows", "3 of 4 rows", "4 rows, but 3 rows were compared"),
+    ("3 of 3 rows", "3x of 3 rows", "rows within"),
+])
+def test_resimulation_section_refuses_a_missing_or_garbled_figure(tmp_path, old, new, match):
+    with pytest.raises(ValueError, match=match):
+        figures.resimulation_section(ci_log(tmp_path, old, new))
+
+
+def test_pools_section_reads_the_comparison_figures(tmp_path):
+    rows = table_rows(figures.pools_section(ci_log(tmp_path)))
+
+    assert rows["decks compared"] == ["2 of nand2_1_n11_f1 at step 1e-12 s"]
+    assert rows["identical entries"] == ["2 of 2"]
+    assert rows["cluster"] == ["2 worker(s) of one thread, 2 worker thread(s) seen by compare-pools"]
+    assert rows["outcome"] == ["pass, command status 0"]
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("pool comparison: pass\n", "", "0 pool comparison outcome lines"),
+    ("loopback: scheduler", "scheduler", "0 loopback cluster start lines"),
+    ("loopback: cluster stopped", "cluster stopped", "0 loopback cluster stop lines"),
+    ("2 deck(s) of", "2x deck(s) of", "decks"),
+    ("Dask 18.3 s wall", "Dask 18,3 s wall", "Dask wall time"),
+    ("2 worker(s) of one thread", "two worker(s) of one thread", "workers"),
+    ("2 deck(s) of", "3 deck(s) of", "3 deck.* but 2 were compared"),
+])
+def test_pools_section_refuses_a_missing_or_garbled_figure(tmp_path, old, new, match):
+    with pytest.raises(ValueError, match=match):
+        figures.pools_section(ci_log(tmp_path, old, new))
+
+
+def test_figures_command_fails_on_a_log_without_the_pool_comparison(tmp_path, monkeypatch, capsys):
+    for name in ("sweep_section", "library_section", "leakage_section", "signoff_section"):
+        monkeypatch.setattr(figures, name, lambda root: [])
+
+    assert cli.main(["figures", "--ci-log", str(ci_log(tmp_path, "pool comparison: pass\n", ""))]) == 2
+    assert "pool comparison outcome" in capsys.readouterr().err
 
 
 # kit leakage beside the written figure

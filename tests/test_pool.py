@@ -442,3 +442,13 @@ def test_key_of_kit_through_link_equals_plain(project, kit_tree, monkeypatch, li
     plain = kit_key(kit_tree / "tree", monkeypatch)
 
     assert kit_key(kit_tree / linked, monkeypatch) == plain
+
+
+def test_ran_keys_name_the_decks_run_and_not_those_from_the_cache(project):
+    job = ramp_job()
+    first, second = Pool(workers=1, quiet=True), Pool(workers=1, quiet=True)
+    first.run([job])
+    second.run([job])
+
+    assert first.ran_keys == {pool.job_key(job)}
+    assert second.ran_keys == set() and second.cached == 1

@@ -1,4 +1,7 @@
 import csv
+import datetime
+import json
+import os
 from pathlib import Path
 
 import pytest
@@ -311,3 +314,93 @@ def test_sweep_without_names_takes_the_whole_menu(tmp_path, monkeypatch, capsys)
     assert attempted == [candidate.name for candidate in menu()]
     assert len(attempted) == 30
     assert len({row["candidate"] for row in _table(tmp_path / "frequencies.csv")}) == 30
+
+
+# sweep deck table
+
+def _cache_entry(folder, key, seconds=12.5, points=2, changes=None):
+    path = folder / key[:2] / f"{key}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    entry = {"key": key, "seconds": seconds, "files": {f"p{index}.raw": {} for index in range(points)}}
+    entry.update(changes or {})
+    path.write_text(json.dumps(entry))
+    return path
+
+
+def test_deck_rows_from_the_cache_of_another_checkout(tmp_path):
+    key = "a" * 64
+    path = _cache_entry(tmp_path / "cache", key)
+    stamp = datetime.datetime(2026, 12, 19, 12, 0).timestamp()
+    os.utime(path, (stamp, stamp))
+
+    assert sweep.deck_rows(N11, [key], tmp_path / "cache") == [
+        {"candidate": N11, "key": key, "points": "2", "seconds": "12.500", "date": "2026-12-19"}]
+
+
+def test_deck_rows_refuse_a_missing_entry(tmp_path):
+    with pytest.raises(FileNotFoundError, match=f"of {N11} is missing"):
+        sweep.deck_rows(N11, ["a" * 64], tmp_path)
+
+
+@pytest.mark.parametrize("changes, match", [
+    ({"seconds": None}, "no run time"),
+    ({"seconds": "fast"}, "no run time"),
+    ({"seconds": float("nan")}, "not a number of seconds"),
+    ({"seconds": 0}, "not a number of seconds"),
+    ({"seconds": -3.0}, "not a number of seconds"),
+    ({"key": "b" * 64}, "not the entry"),
+    ({"files": {}}, "not the entry"),
+    ({"files": ["p0.raw"]}, "not the entry"),
+])
+def test_deck_rows_refuse_a_garbled_entry(tmp_path, changes, match):
+    _cache_entry(tmp_path, "a" * 64, changes=changes)
+
+    with pytest.raises(ValueError, match=match):
+        sweep.deck_rows(N11, ["a" * 64], tmp_path)
+
+
+def test_deck_rows_refuse_an_entry_that_is_not_json(tmp_path):
+    _cache_entry(tmp_path, "a" * 64).write_text('{"key": ')
+
+    with pytest.raises(ValueError, match="no run time"):
+        sweep.deck_rows(N11, ["a" * 64], tmp_path)
+
+
+KEPT, RERUN, CACHED, LOST, DROPPED = ("1" * 64, "2" * 64, "3" * 64, "4" * 64, "5" * 64)
+
+
+def test_sweep_writes_the_deck_table(project, tmp_path, monkeypatch, capsys):
+    records = tmp_path / "frequencies.csv"
+    decks = tmp_path / "sweep_decks.csv"
+    decks.write_text("candidate,key,points,seconds,date\n"
+                     + "".join(f"{N11},{key},3,99.000,2026-01-02\n" for key in (KEPT, RERUN, DROPPED))
+                     + f"{N21},{LOST},3,77.000,2026-01-03\n")
+    cache = project / "build" / "cache"
+    for key in (KEPT, RERUN, CACHED):
+        _cache_entry(cache, key, seconds=5.0)
+
+    def swept(pool_, records_, candidate, qualification, grids):
+        pool_.ran_keys.add(RERUN)
+        keys = [KEPT, RERUN, CACHED, LOST]
+        return {grid: [sweep.PointResult(point, 1.2e-9, None, key=keys[index % 4])
+                       for index, point in enumerate(points)] for grid, points in grids.items()}
+
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate: _qualified(candidate))
+    monkeypatch.setattr(sweep, "sweep", swept)
+
+    assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(records)]) == 0
+
+    today = datetime.date.today().isoformat()
+    rows = {(row["candidate"], row["key"]): (row["seconds"], row["date"]) for row in _table(decks)}
+    assert rows == {(N11, KEPT): ("99.000", "2026-01-02"), (N11, RERUN): ("5.000", today),
+                    (N11, CACHED): ("5.000", today), (N21, LOST): ("77.000", "2026-01-03")}
+    assert f"{N11}: 1 of 4 sweep deck(s) were taken from the committed records" in capsys.readouterr().err
+
+
+def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatch):
+    decks = tmp_path / "sweep_decks.csv"
+    decks.write_text(f"candidate,key,points,seconds,date\n{N11},{KEPT},3,99.000,2026-01-02\n")
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate: _unqualified(candidate))
+
+    assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(tmp_path / "frequencies.csv")]) == 1
+    assert _table(decks) == []

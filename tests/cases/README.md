@@ -23,3 +23,7 @@ Inputs that the project wrote for its own tests.
 | records_of_two_swept_candidates/ | study records of two swept candidates and three sweep commands, for the core time and wall time totals |
 | study_page/menu_with_left_out.csv | synthetic_menu.py rows of five candidates, with a21oi_1_n11_f1 failed at fit 120 C 1.65 V and held-out 115 C 1.675 V |
 | study_page/menu_of_two_gate_types.csv | synthetic_menu.py rows of nand2_1_n11_f1, nand2_4_n21_f1 and nor3_1_n11_f1, two gate types |
+| records_of_two_swept_candidates/sweep_decks.csv | run times of the three sweep decks of those records, for the time per point |
+| carried_nor3_1_n11_f1.csv | a carried-over row of nor3_1_n11_f1 with the figures it had at commit c0c7158 |
+| ring_sweeps_at_c0c7158.rst | the Ring sweeps section of Measured figures as generated at commit c0c7158, up to its table's end |
+| ci_run.out | a made-up .ci/run log with lines in the form that `resimulate` and `compare-pools` under the loopback cluster print |
