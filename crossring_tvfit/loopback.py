@@ -24,13 +24,32 @@ def _start(command: list[str], log: Path, environment: dict) -> subprocess.Popen
                                 env=environment, cwd=kit.project_root(), start_new_session=True)
 
 
-def _stop(processes: list[subprocess.Popen]) -> None:
-    # the cluster holds nothing worth a graceful close, and a kill of each group also ends running decks
-    for process in processes:
+def _session_groups(session: int) -> set[int]:
+    groups = set()
+    for status in Path("/proc").glob("[0-9]*/stat"):
         try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
+            fields = status.read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        if int(fields[3]) == session:
+            groups.add(int(fields[2]))
+    return groups
+
+
+def _kill_group(group: int) -> None:
+    try:
+        os.killpg(group, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def _stop(processes: list[subprocess.Popen]) -> None:
+    # the cluster holds nothing worth a graceful close. Every ngspice on a worker leads its own process
+    # group, so the groups left in the worker's session are killed once the worker can start no more
+    for process in processes:
+        _kill_group(process.pid)
+        for group in _session_groups(process.pid):
+            _kill_group(group)
         process.wait()
 
 

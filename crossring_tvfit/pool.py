@@ -9,6 +9,7 @@ import signal
 import subprocess
 import sys
 import time
+from collections.abc import Callable
 from concurrent.futures import CancelledError
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -130,6 +131,20 @@ def read_inputs(deck: str) -> dict[str, str]:
     return {_normalise(label): file_digest(path) for label, path in sorted(files.items())}
 
 
+def input_status(deck: str) -> dict[str, tuple]:
+    """Device, inode, size, mtime and ctime of every file the deck reads, by normalised label."""
+    files = included_files(deck, kit.project_root())
+    status = {}
+    for label, path in sorted(files.items()):
+        stat = path.stat()
+        status[_normalise(label)] = (stat.st_dev, stat.st_ino, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns)
+    return status
+
+
+def differing_labels(before: dict, after: dict) -> list[str]:
+    return sorted(label for label in before.keys() | after.keys() if before.get(label) != after.get(label))
+
+
 def key_record(job: Job) -> dict:
     return {
         "deck": _normalise(job.deck),
@@ -217,7 +232,36 @@ def _extract_file(path: Path, spec: dict) -> dict:
     return result
 
 
-def run_job(job: Job, runs: Path) -> dict:
+STOP_POLL_SECONDS = 0.5
+
+
+def _ngspice(job: Job, folder: Path, log, stopped: Callable[[], bool] | None) -> int:
+    command = ["ngspice", "-b", "deck.sp"]
+    options = {"cwd": folder, "stdin": subprocess.DEVNULL, "stdout": log, "stderr": subprocess.STDOUT,
+               "env": {**os.environ, "OMP_NUM_THREADS": "1"}}
+    if stopped is None:
+        return subprocess.run(command, **options).returncode
+
+    # ngspice leads its own process group here, so that a stop from the client ends it with its children
+    process = subprocess.Popen(command, process_group=0, **options)
+    try:
+        while True:
+            try:
+                return process.wait(timeout=STOP_POLL_SECONDS)
+            except subprocess.TimeoutExpired:
+                if stopped():
+                    raise JobFailed(f"{job.name}: ngspice stopped by an interrupt of the client") from None
+    finally:
+        if process.returncode is None:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            process.wait()
+
+
+def run_job(job: Job, runs: Path, stopped: Callable[[], bool] | None = None) -> dict:
+    """One deck in its own run folder; with stopped given, ngspice is killed as soon as stopped() is true."""
     folder = runs / job.name
     if folder.exists():
         shutil.rmtree(folder)
@@ -226,14 +270,13 @@ def run_job(job: Job, runs: Path) -> dict:
 
     started = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                              stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        returncode = _ngspice(job, folder, log, stopped)
     seconds = time.monotonic() - started
-    if done.returncode < 0:
-        raise JobFailed(f"{job.name}: ngspice ended by signal {-done.returncode}")
+    if returncode < 0:
+        raise JobFailed(f"{job.name}: ngspice ended by signal {-returncode}")
     output = (folder / "ngspice.log").read_text(errors="replace")
 
-    entry = {"returncode": done.returncode, "error": _error_lines(output), "files": {}, "seconds": round(seconds, 3),
+    entry = {"returncode": returncode, "error": _error_lines(output), "files": {}, "seconds": round(seconds, 3),
              "ngspice": kit.ngspice_release()}
     usage = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", output)
     if usage:
@@ -265,7 +308,7 @@ def _worker(job: Job, runs: str, key: str) -> dict:
     return entry
 
 
-def _remote_worker(job: Job, runs: str) -> dict:
+def _remote_worker(job: Job, runs: str, stop) -> dict:
     """A job on a Dask worker, with the worker's own ngspice -v and the digests of what the deck read."""
     from distributed import get_worker
 
@@ -276,15 +319,16 @@ def _remote_worker(job: Job, runs: str) -> dict:
         report["ngspice"] = str(error)
     try:
         deck = _localise(job.deck)
+        status = input_status(deck)
         before = read_inputs(deck)
     except (JobFailed, kit.KitError, OSError) as error:
         report["unreadable"] = str(error)
         return report
 
-    report["entry"] = run_job(Job(job.name, deck, job.extract), Path(_localise(runs)))
+    report["entry"] = run_job(Job(job.name, deck, job.extract), Path(_localise(runs)), stop.is_set)
     report["files"] = read_inputs(deck)
-    report["changed"] = sorted(label for label in before.keys() | report["files"].keys()
-                               if before.get(label) != report["files"].get(label))
+    report["changed"] = sorted(set(differing_labels(before, report["files"]))
+                               | set(differing_labels(status, input_status(deck))))
     return report
 
 
@@ -379,6 +423,7 @@ class Pool:
         pending = []
         for job in jobs:
             try:
+                status = input_status(job.deck)
                 record = key_record(job)
             except (JobFailed, kit.KitError, OSError) as error:
                 results[job.name] = {"failed": str(error)}
@@ -389,7 +434,7 @@ class Pool:
                 results[job.name] = entry
                 self.cached += 1
             else:
-                pending.append((job, key, record))
+                pending.append((job, key, record, status))
 
         total = len(pending)
         self.ran += total
@@ -406,7 +451,8 @@ class Pool:
         self._progress(f"running {total} deck(s) on {min(self.workers, total)} worker(s), {cached} from cache")
         executor = concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, total),
                                                           initializer=_start_worker)
-        futures = {executor.submit(_worker, job, str(self.runs), key): (job, key, None) for job, key, _ in pending}
+        futures = {executor.submit(_worker, job, str(self.runs), key): (job, key, None, status)
+                   for job, key, _, status in pending}
         try:
             for finished, future in enumerate(concurrent.futures.as_completed(futures), 1):
                 self._finish(future.result, *futures[future], results, f"[{finished}/{total}]")
@@ -433,7 +479,7 @@ class Pool:
         return client
 
     def _run_remote(self, pending: list, results: dict, cached: int) -> None:
-        from distributed import wait
+        from distributed import Event, wait
 
         client = self._connect()
         total = len(pending)
@@ -442,9 +488,10 @@ class Pool:
             self._progress(f"running {total} deck(s) on the Dask scheduler at {self.scheduler} "
                            f"({self.workers} worker thread(s)), {cached} from cache")
             runs = _normalise(str(self.runs))
-            futures = {client.submit(_remote_worker, Job(job.name, _normalise(job.deck), job.extract), runs,
-                                     pure=False, priority=-index): (job, key, record)
-                       for index, (job, key, record) in enumerate(pending)}
+            stop = Event(client=client)
+            futures = {client.submit(_remote_worker, Job(job.name, _normalise(job.deck), job.extract), runs, stop,
+                                     pure=False, priority=-index): (job, key, record, status)
+                       for index, (job, key, record, status) in enumerate(pending)}
             waiting, finished, workerless = set(futures), 0, 0.0
             try:
                 while waiting:
@@ -463,7 +510,7 @@ class Pool:
                         self._fail_waiting(client, waiting, futures, results)
                         return
             except BaseException:
-                self._stop_remote(client, futures, results)
+                self._stop_remote(client, stop, futures, results)
                 raise
         finally:
             client.close(timeout=5)
@@ -475,7 +522,8 @@ class Pool:
                                                           f"for {WORKERLESS_SECONDS} s"}
         self._progress(f"{len(waiting)} deck(s) failed: the scheduler had no worker for {WORKERLESS_SECONDS} s")
 
-    def _finish(self, result, job: Job, key: str, record: dict | None, results: dict, count: str) -> None:
+    def _finish(self, result, job: Job, key: str, record: dict | None, status: dict, results: dict,
+                count: str) -> None:
         try:
             outcome = result()
         except Exception as error:
@@ -495,10 +543,17 @@ class Pool:
         else:
             entry = outcome
 
-        # the deck reads its files when it starts, not when it is queued
+        # the deck reads its files when it starts, not when it is queued, and a file edited and restored
+        # in between keeps its digest but not its ctime
         try:
             again = job_key(job)
-            changed = None if again == key else f"key {key[:12]} became {again[:12]}"
+            touched = differing_labels(status, input_status(job.deck))
+            if again != key:
+                changed = f"key {key[:12]} became {again[:12]}"
+            elif touched:
+                changed = f"{', '.join(touched)} changed on disk"
+            else:
+                changed = None
         except (JobFailed, kit.KitError, OSError) as error:
             changed = str(error)
         if changed:
@@ -522,27 +577,28 @@ class Pool:
         executor.shutdown(wait=False, cancel_futures=True)
         _stop_workers(processes)
         kept = 0
-        for future, (job, key, record) in futures.items():
+        for future, (job, *keyed) in futures.items():
             if job.name in results or not future.done() or future.cancelled() or future.exception() is not None:
                 continue
-            self._finish(future.result, job, key, record, results, "[interrupted]")
+            self._finish(future.result, job, *keyed, results, "[interrupted]")
             kept += "failed" not in results[job.name]
         self._report_stop(kept, futures, results)
 
-    def _stop_remote(self, client, futures: dict, results: dict) -> None:
-        """Cancel the queued futures and keep the entries of finished ones; a running deck ends on its worker."""
+    def _stop_remote(self, client, stop, futures: dict, results: dict) -> None:
+        """Stop the running decks, cancel the queued futures and keep the entries of finished ones."""
+        stop.set()
         client.cancel([future for future in futures if not future.done()], force=True)
         kept = 0
-        for future, (job, key, record) in futures.items():
+        for future, (job, *keyed) in futures.items():
             if job.name in results or future.status != "finished":
                 continue
-            self._finish(future.result, job, key, record, results, "[interrupted]")
+            self._finish(future.result, job, *keyed, results, "[interrupted]")
             kept += "failed" not in results[job.name]
         self._report_stop(kept, futures, results)
 
     def _report_stop(self, kept: int, futures: dict, results: dict) -> None:
         self._progress(f"interrupted: {kept} finished deck(s) kept, "
-                       f"{sum(job.name not in results for job, _, _ in futures.values())} dropped")
+                       f"{sum(job.name not in results for job, *_ in futures.values())} dropped")
 
     def _progress(self, text: str) -> None:
         if not self.quiet:

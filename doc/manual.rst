@@ -32,9 +32,11 @@ A result is cached under build/cache/ by the SHA-256 of the deck text, the extra
 
 The key is computed when a deck is queued, but ngspice reads the files when the deck starts. The parent therefore computes the key again when the deck has finished, and a deck whose key changed in between fails and is not cached. File digests are kept in memory while the inode, size, mtime and ctime of the file stay the same. A file changed in the last 2 s is hashed again on every use, because an edit within the timestamp resolution of the file system keeps all four.
 
+A file that is edited and restored while the deck waits or runs gets its old digest back, so the key alone cannot show that ngspice read the edited text. The parent therefore also records the device, inode, size, mtime and ctime of every input when the deck is queued, and the deck fails uncached, naming the file, when any of them differs after the run. A restore of both the content and the mtime still leaves a new ctime.
+
 Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
 
-With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them and hashed before and after the run. The entry is stored only when these equal the inputs of the key. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks and keeps the finished ones, while a deck already running on a worker runs to its end and its result is dropped. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run, or when the whole run takes more than 300 s.
+With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run, or when the whole run takes more than 300 s.
 
 Frequency measurement
 ~~~~~~~~~~~~~~~~~~~~~

@@ -1,4 +1,5 @@
 import os
+import signal
 import socket
 import subprocess
 import sys
@@ -13,6 +14,9 @@ COUNT_THREADS = ("import sys; from distributed import Client; client = Client(sy
 KILL_ONE_WORKER = ("import os, signal, sys, time; from distributed import Client; client = Client(sys.argv[1]); "
                    "[pid] = client.run(os.getpid, workers=sorted(client.nthreads())[:1]).values(); "
                    "os.kill(pid, signal.SIGKILL); time.sleep(2)")
+SPAWN_GROUP = ("import subprocess, sys; from distributed import Client; client = Client(sys.argv[1]); "
+               "spawn = lambda: subprocess.Popen(['sleep', '600'], process_group=0).pid; "
+               "print('spawned', client.submit(spawn).result(), flush=True)")
 
 
 def loopback(*arguments, environment=None, seconds=60):
@@ -61,6 +65,29 @@ def test_command_past_the_limit_fails_and_cluster_stops():
     assert "did not end within 8 s" in done.stderr
     assert seconds < 20
     assert not answers(*address_of(done.stdout))
+
+
+def alive(pid):
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+def test_process_group_left_on_a_worker_is_killed_with_the_cluster():
+    done, _ = loopback("--workers", "1", "--", sys.executable, "-c", SPAWN_GROUP, "{scheduler}")
+
+    assert done.returncode == 0, done.stderr
+    pid = int(next(line for line in done.stdout.splitlines() if line.startswith("spawned ")).split()[1])
+    try:
+        for _ in range(50):
+            if not alive(pid):
+                break
+            time.sleep(0.1)
+        assert not alive(pid)
+    finally:
+        if alive(pid):
+            os.kill(pid, signal.SIGKILL)
 
 
 def test_missing_distributed_fails(tmp_path):

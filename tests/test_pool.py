@@ -327,9 +327,7 @@ def test_models_tt_section_lists_every_include(project, models):
 
 # inputs edited while a job waits
 
-def test_input_edited_in_queue_fails_and_is_not_cached(project, tmp_path):
-    model = tmp_path / "model.sp"
-    model.write_text("r2 a 0 1k\n")
+def test_input_edited_in_queue_fails_and_is_not_cached(project, model):
     editor = RAMP_DECK.replace("quit\n", f"shell sed -i s/1k/3k/ {model}\nquit\n")
     waiting = RAMP_DECK.replace("r1 a 0 1k\n", f'r1 a 0 1k\n.include "{model}"\n')
     queued = pool.job_key(ramp_job("waiting", waiting))
@@ -341,6 +339,90 @@ def test_input_edited_in_queue_fails_and_is_not_cached(project, tmp_path):
     assert "changed" in results["waiting"]["failed"]
     assert pool.read_cache(queued) is None
     assert cache_files(project) == [pool.cache_path(pool.job_key(ramp_job("editor", editor)))]
+
+
+# inputs edited and restored while a deck runs
+
+@pytest.fixture
+def editing_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").symlink_to(CASES / "ngspice" / "edit_and_restore.sh")
+    monkeypatch.setenv("REAL_NGSPICE", shutil.which("ngspice"))
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+@pytest.fixture
+def model(tmp_path):
+    path = tmp_path / "model.sp"
+    path.write_text("r2 a 0 1k\n")
+    return path
+
+
+def model_job(name, model, deck=RAMP_DECK):
+    return ramp_job(name, deck.replace("r1 a 0 1k\n", f'r1 a 0 1k\n.include "{model}"\n'))
+
+
+def test_input_edited_and_restored_during_run_fails(project, model, editing_ngspice, monkeypatch):
+    monkeypatch.setenv("EDITED_INPUT", str(model))
+    job = model_job("restored", model)
+    before = model.stat()
+    key = pool.job_key(job)
+
+    result = run_pool([job])["restored"]
+
+    # only the ctime tells the edit apart
+    after = model.stat()
+    assert (after.st_ino, after.st_size, after.st_mtime_ns) == (before.st_ino, before.st_size, before.st_mtime_ns)
+    assert after.st_ctime_ns != before.st_ctime_ns
+    assert pool.job_key(job) == key
+    assert set(result) == {"failed"}
+    assert result["failed"] == f"inputs changed while the deck waited or ran: {model} changed on disk"
+    assert cache_files(project) == []
+
+
+def test_untouched_input_passes_beside_edited_file(project, tmp_path, model, editing_ngspice, monkeypatch):
+    other = tmp_path / "other.sp"
+    other.write_text("r9 a 0 1k\n")
+    monkeypatch.setenv("EDITED_INPUT", str(other))
+    job = model_job("untouched", model)
+
+    entry = run_pool([job])["untouched"]
+
+    assert other.read_text() == "r9 a 0 1k\n"
+    assert rise(entry) == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert cache_files(project) == [pool.cache_path(pool.job_key(job))]
+
+
+def test_input_removed_during_run_fails(project, model):
+    job = model_job("removed", model, RAMP_DECK.replace("quit\n", f"shell rm {model}\nquit\n"))
+
+    result = run_pool([job])["removed"]
+
+    assert not model.exists()
+    assert result == {"failed": f"inputs changed while the deck waited or ran: missing input: {model}"}
+    assert cache_files(project) == []
+
+
+STATUS = {"$ROOT/a.sp": (1, 2, 3, 4, 5), "$PDK_ROOT/b.spice": (1, 7, 3, 4, 5)}
+
+
+@pytest.mark.parametrize("field", range(5), ids=["device", "inode", "size", "mtime", "ctime"])
+def test_status_one_field_apart_differs(field):
+    stamp = list(STATUS["$PDK_ROOT/b.spice"])
+    stamp[field] += 1
+    moved = {**STATUS, "$PDK_ROOT/b.spice": tuple(stamp)}
+
+    assert pool.differing_labels(STATUS, moved) == ["$PDK_ROOT/b.spice"]
+    assert pool.differing_labels(moved, STATUS) == ["$PDK_ROOT/b.spice"]
+    assert pool.differing_labels(STATUS, dict(STATUS)) == []
+
+
+def test_status_of_file_on_one_side_differs():
+    fewer = {"$ROOT/a.sp": STATUS["$ROOT/a.sp"]}
+
+    assert pool.differing_labels(STATUS, fewer) == ["$PDK_ROOT/b.spice"]
+    assert pool.differing_labels(fewer, STATUS) == ["$PDK_ROOT/b.spice"]
 
 
 # digest memo

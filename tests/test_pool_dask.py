@@ -3,6 +3,8 @@ import math
 import os
 import shutil
 import signal
+import subprocess
+import sys
 import threading
 import time
 from pathlib import Path
@@ -16,6 +18,7 @@ from crossring_tvfit.grids import QUALIFICATION
 from crossring_tvfit.pool import Job, Pool, SchedulerError
 from crossring_tvfit.sweep import committed_qualification
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 RAMP_DECK = (CASES / "decks" / "pwl_ramp.sp").read_text()
 RAMP_EXTRACT = {"out.raw": {"crossings": [["v(a)", 0.5]], "stop": 3e-9}}
@@ -163,6 +166,34 @@ def test_file_edited_while_the_deck_runs_fails(project, cluster, model):
     assert cache_files(project) == []
 
 
+def fake_ngspice(tmp_path, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").symlink_to(CASES / "ngspice" / script)
+    return {"PATH": f"{folder}:{os.environ['PATH']}", "REAL_NGSPICE": shutil.which("ngspice")}
+
+
+def test_file_edited_and_restored_on_the_worker_fails(project, tmp_path, model):
+    environment = {**fake_ngspice(tmp_path, "edit_and_restore.sh"), "EDITED_INPUT": str(model)}
+
+    with start_cluster(environment=environment) as cluster:
+        result = remote_pool(cluster.scheduler_address).run([Job("restored", model_deck(model), RAMP_EXTRACT)])
+
+    assert model.read_text() == "r2 a 0 1k\n"
+    assert result["restored"]["failed"].startswith("environment mismatch")
+    assert result["restored"]["failed"].endswith(f"{model} changed on the worker while the deck ran")
+    assert cache_files(project) == []
+
+
+def test_file_removed_on_the_worker_fails(project, cluster, model):
+    deck = model_deck(model).replace("quit\n", f"shell rm {model}\nquit\n")
+
+    result = remote_pool(cluster).run([Job("removed", deck, RAMP_EXTRACT)])["removed"]
+
+    assert result == {"failed": f"JobFailed: missing input: {model}"}
+    assert cache_files(project) == []
+
+
 # worker death
 
 def test_worker_killed_during_deck_fails_job(project):
@@ -228,13 +259,72 @@ def test_interrupt_cancels_queued_futures_and_keeps_finished(project, cluster):
     finally:
         timer.cancel()
 
-    # slow1 was running and ends on its worker near 3.2 s, but its result is dropped
+    # slow1 was running and would have ended on its worker near 3.2 s
     assert returned - interrupted[0] < 1.0
     time.sleep(max(0.0, started + 4.5 - time.monotonic()))
     runs = project / "build" / "runs"
     assert (runs / "slow0" / "finished").is_file()
+    assert (runs / "slow1").is_dir() and not (runs / "slow1" / "finished").exists()
     assert not (runs / "slow2").exists() and not (runs / "slow3").exists()
     assert cache_files(project) == [pool.cache_path(pool.job_key(jobs[0]))]
+
+
+# the loopback command holds its cluster until the release file appears
+HOLD = ("import pathlib, sys, time\npathlib.Path(sys.argv[2]).write_text(sys.argv[1])\n"
+        "for _ in range(1200):\n    if pathlib.Path(sys.argv[3]).exists(): break\n    time.sleep(0.1)\n")
+
+
+def wait_for(condition, count=100):
+    for _ in range(count):
+        if condition():
+            return True
+        time.sleep(0.1)
+    return condition()
+
+
+def alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+def test_interrupt_kills_ngspice_running_on_a_loopback_worker(project, tmp_path):
+    address, release = tmp_path / "address", tmp_path / "release"
+    environment = {**os.environ, **fake_ngspice(tmp_path, "slow.sh"), "PYTHONPATH": str(ROOT)}
+    cluster = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", "1", "--seconds", "150",
+                                "--", sys.executable, "-c", HOLD, "{scheduler}", str(address), str(release)],
+                               cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    pids = project / "build" / "runs" / "slow" / "ngspice.pids"
+    returned = threading.Event()
+
+    def interrupt():
+        if wait_for(lambda: pids.is_file() or returned.is_set(), 300) and not returned.is_set():
+            os.kill(os.getpid(), signal.SIGINT)
+
+    try:
+        assert wait_for(lambda: address.is_file() or cluster.poll() is not None, 600) and address.is_file()
+        interrupter = threading.Thread(target=interrupt)
+        interrupter.start()
+        try:
+            with pytest.raises(KeyboardInterrupt):
+                remote_pool(address.read_text()).run([Job("slow", RAMP_DECK, RAMP_EXTRACT)])
+        finally:
+            returned.set()
+            interrupter.join()
+
+        started = [int(pid) for pid in pids.read_text().split()]
+        assert len(started) == 2
+        assert wait_for(lambda: not any(map(alive, started)), 50)
+        assert cache_files(project) == []
+    finally:
+        release.touch()
+        output = cluster.communicate(timeout=60)[0]
+
+    # the worker that killed its deck is the one that joined at the start
+    assert cluster.returncode == 0, output
+    assert "cluster stopped, command status 0" in output
 
 
 # mismatch and comparison rules
