@@ -28,27 +28,38 @@ def command_extract(arguments) -> int:
 
 def command_sweep(arguments) -> int:
     from .rings import menu, parse_candidate
-    from .sweep import (DECK_FIELDS, QUALIFICATION_FIELDS, Records, qualification_rows, qualify, record_rows,
-                        study_grids, sweep, swept_deck_rows, unswept_rows, write_records, write_table)
+    from .sweep import (DECK_FIELDS, PARTIAL_NAME, QUALIFICATION_FIELDS, PartialRecords, Records, qualification_rows,
+                        qualify, record_rows, recorded_candidates, study_grids, sweep, swept_deck_rows, unswept_rows,
+                        write_records, write_table)
 
     path = kit.project_root() / arguments.records
     qualification_path = path.with_name("qualification.csv")
     decks_path = path.with_name("sweep_decks.csv")
+    partial_path = path.with_name(PARTIAL_NAME)
     candidates = [parse_candidate(name) for name in arguments.candidates] or menu()
-    records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,))
+    records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,), partial=partial_path)
+    swept = recorded_candidates(path)
     pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True, scheduler=arguments.scheduler)
     started = time.monotonic()
     failed, finished = 0, []
     for candidate in candidates:
+        partial = None
         try:
             qualification = qualify(pool, records, candidate)
             print(f"{candidate.name}: {qualification.text}")
+            write_table(qualification_path, QUALIFICATION_FIELDS, qualification_rows(candidate, qualification),
+                        {candidate.name})
             if qualification.step is None:
                 print(f"{candidate.name}: no qualified step, sweep not run", file=sys.stderr)
                 rows = unswept_rows(candidate, qualification.text, study_grids())
                 failed += 1
             else:
-                results = sweep(pool, records, candidate, qualification, study_grids())
+                # a candidate already in the records keeps its rows there until it finishes, and partial rows
+                # beside them would be refused
+                if candidate.name not in swept:
+                    partial = PartialRecords(partial_path, decks_path, candidate, qualification.step, pool)
+                results = sweep(pool, records, candidate, qualification, study_grids(),
+                                keep=partial.keep if partial else None)
                 rows = record_rows(candidate, qualification.step, results)
                 bad = [result for points in results.values() for result in points if result.period is None]
                 for result in bad:
@@ -57,21 +68,25 @@ def command_sweep(arguments) -> int:
                 print(f"{candidate.name}: {sum(len(points) for points in results.values()) - len(bad)} points "
                       f"measured, {len(bad)} failed")
         except KeyboardInterrupt:
+            kept = ""
+            if partial and partial.decks:
+                kept = (f"; {len(partial.decks)} finished sweep deck(s) of {candidate.name} are kept in "
+                        f"{partial_path.name}")
             print(f"tvfit: sweep interrupted during {candidate.name}; the records of {len(finished)} finished "
-                  f"candidate(s) are written ({' '.join(finished) or 'none'})", file=sys.stderr)
+                  f"candidate(s) are written ({' '.join(finished) or 'none'}){kept}", file=sys.stderr)
             return 130
 
         # records are written per candidate, so that an interrupt loses no finished candidate
         write_records(path, rows, {candidate.name})
-        write_table(qualification_path, QUALIFICATION_FIELDS, qualification_rows(candidate, qualification),
-                    {candidate.name})
         keys = list(dict.fromkeys(row["key"] for row in rows if row["key"]))
         decks, unknown = swept_deck_rows(decks_path, candidate.name, keys, pool.ran_keys)
         write_table(decks_path, DECK_FIELDS, decks, {candidate.name}, order=lambda row: row["candidate"])
+        write_records(partial_path, [], {candidate.name})
         if unknown:
             print(f"{candidate.name}: {len(unknown)} of {len(keys)} sweep deck(s) were taken from the committed "
                   f"records and have neither a row in {decks_path.name} nor a cache entry, so their run times are "
                   "not known", file=sys.stderr)
+        swept.add(candidate.name)
         finished.append(candidate.name)
     _log_run(path.with_name("sweep_runs.csv"), [candidate.name for candidate in candidates], pool,
              time.monotonic() - started)

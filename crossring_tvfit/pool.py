@@ -414,12 +414,21 @@ class Pool:
         self.ran = 0
         self.cached = 0
         self.ran_keys: set[str] = set()
+        self.on_final: Callable[[Job, dict], None] | None = None
 
-    def run(self, jobs: list[Job]) -> dict[str, dict]:
-        """Entries by job name; a failed job gives {"failed": reason} and is not cached."""
+    def run(self, jobs: list[Job], on_final: Callable[[Job, dict], None] | None = None) -> dict[str, dict]:
+        """Entries by job name; a failed job gives {"failed": reason} and is not cached. on_final(job, entry) is
+        called in this process for every other job, as soon as its entry is read from the cache or stored."""
         names = [job.name for job in jobs]
         if len(set(names)) != len(names):
             raise ValueError("job names must be unique: each job has its own run folder")
+        self.on_final = on_final
+        try:
+            return self._run(jobs)
+        finally:
+            self.on_final = None
+
+    def _run(self, jobs: list[Job]) -> dict[str, dict]:
         results: dict[str, dict] = {}
         pending = []
         for job in jobs:
@@ -434,6 +443,8 @@ class Pool:
             if entry is not None:
                 results[job.name] = entry
                 self.cached += 1
+                if self.on_final:
+                    self.on_final(job, entry)
             else:
                 pending.append((job, key, record, status))
 
@@ -571,6 +582,8 @@ class Pool:
         results[job.name] = entry
         self.ran_keys.add(key)
         self._progress(f"{count} {job.name} {entry['seconds']:.1f} s")
+        if self.on_final:
+            self.on_final(job, entry)
 
     def _stop(self, executor, futures: dict, results: dict) -> None:
         """Cancel the queue, kill running decks and keep the entries of finished ones."""

@@ -2,13 +2,15 @@ import csv
 import datetime
 import json
 import math
+import re
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import decks, frequency, kit
 from .grids import QUALIFICATION, REFERENCE, Point, fit_grid, heldout_grid, period_model
 from .pool import Job, JobFailed, Pool, cache_dir, cache_path, job_key
-from .rings import LOOP_NET, Candidate, ring_netlist
+from .rings import LOOP_NET, Candidate, parse_candidate, ring_netlist
 
 STEPS = (4e-12, 2e-12, 1e-12, 0.5e-12, 0.25e-12, 0.125e-12)
 ESTIMATE_STEP = 2e-12
@@ -17,6 +19,7 @@ RELTOL = 1e-4
 SLOW_GUESS = 1.6
 ACCEPTANCE = f"periods>={frequency.MIN_PERIODS} spread<={frequency.AGREEMENT:g} estimate={frequency.ESTIMATE_FACTOR:g}"
 POINT_BUDGET = 16000
+PARTIAL_NAME = "sweep_partial.csv"
 RECORD_FIELDS = ["candidate", "grid", "temp_c", "vdd_v", "frequency_hz", "period_s", "step_s", "key", "acceptance",
                  "reason"]
 
@@ -58,6 +61,14 @@ def ring_job(name: str, candidate: Candidate, points: list[Point], step: float, 
                {"points": points, "expected": expected, "step": step})
 
 
+def window_retry(candidate: Candidate, job: Job, indices: list[int]) -> Job:
+    """The deck that runs the short points of a deck again with twice its window."""
+    retry = ring_job(f"{job.name}_w2", candidate, [job.info["points"][index] for index in indices], job.info["step"],
+                     2 * job.info["expected"])
+    retry.info["retry"] = True
+    return retry
+
+
 def derive(entry: dict, job: Job) -> list[PointResult]:
     """Periods and acceptance from a cache entry, computed afresh on every read."""
     points = job.info["points"]
@@ -87,7 +98,8 @@ class Records:
 
     needed = {"candidate", "temp_c", "vdd_v", "period_s", "key", "acceptance", "reason"}
 
-    def __init__(self, path: Path | None, enabled: bool = True, extra: tuple[Path, ...] = ()):
+    def __init__(self, path: Path | None, enabled: bool = True, extra: tuple[Path, ...] = (),
+                 partial: Path | None = None):
         self.path = path
         self.rows: list[dict] = []
         self.enabled = enabled
@@ -99,6 +111,12 @@ class Records:
                     if missing:
                         raise ValueError(f"{source}: columns {sorted(missing)} are missing")
                     self.rows.extend(reader)
+
+        # the partial table is checked even when it is not read, because the sweep writes it either way
+        if partial is not None:
+            rows = read_partial(partial, path)
+            if enabled:
+                self.rows.extend(rows)
 
     def lookup(self, key: str, point: Point, candidate: str) -> PointResult | None:
         """A row without a key (a point whose candidate was never swept) is never reused."""
@@ -112,23 +130,46 @@ class Records:
         return None
 
 
-def measure(pool: Pool, jobs: list[Job], records: Records, candidate: str) -> list[list[PointResult]]:
+def recorded(records: Records, candidate: Candidate, job: Job) -> list[PointResult] | None:
+    """Rows of a deck from the records, its short points found under the key of their retry."""
+    if not records.enabled:
+        return None
+    try:
+        key = job_key(job)
+        rows = [records.lookup(key, point, candidate.name) for point in job.info["points"]]
+        missing = [index for index, row in enumerate(rows) if row is None]
+        if missing and not job.info.get("retry"):
+            retry = window_retry(candidate, job, missing)
+            again = [records.lookup(job_key(retry), point, candidate.name) for point in retry.info["points"]]
+            for index, row in zip(missing, again):
+                rows[index] = row
+    except (JobFailed, kit.KitError, OSError):
+        return None
+    return rows if all(row is not None for row in rows) else None
+
+
+def measure(pool: Pool, jobs: list[Job], records: Records, candidate: Candidate,
+            finished: Callable[[Job, list[PointResult]], None] | None = None) -> list[list[PointResult]]:
+    """Results of every deck; finished(job, results) is called as soon as the results of a deck are final."""
     outcome: dict[str, list[PointResult]] = {}
     to_run = []
     for job in jobs:
-        try:
-            key = job_key(job)
-        except (JobFailed, kit.KitError, OSError):
+        rows = recorded(records, candidate, job)
+        if rows is None:
             to_run.append(job)
             continue
-        rows = [records.lookup(key, point, candidate) for point in job.info["points"]]
-        if all(row is not None for row in rows):
-            outcome[job.name] = rows
-        else:
-            to_run.append(job)
-    entries = pool.run(to_run)
+        outcome[job.name] = rows
+        if finished:
+            finished(job, rows)
+
+    def stored(job: Job, entry: dict) -> None:
+        outcome[job.name] = derive(entry, job)
+        finished(job, outcome[job.name])
+
+    entries = pool.run(to_run, on_final=stored if finished else None)
     for job in to_run:
-        outcome[job.name] = derive(entries[job.name], job)
+        if job.name not in outcome:
+            outcome[job.name] = derive(entries[job.name], job)
     return [outcome[job.name] for job in jobs]
 
 
@@ -136,11 +177,10 @@ def measure_with_retry(pool: Pool, records: Records, candidate: Candidate, name:
                        step: float, expected: float) -> list[PointResult]:
     """One deck; points with too few periods run once more with twice the window."""
     job = ring_job(name, candidate, points, step, expected)
-    results = measure(pool, [job], records, candidate.name)[0]
+    results = measure(pool, [job], records, candidate)[0]
     short = [index for index, result in enumerate(results) if result.short]
     if short:
-        retry = ring_job(f"{name}_w2", candidate, [points[index] for index in short], step, 2 * expected)
-        again = measure(pool, [retry], records, candidate.name)[0]
+        again = measure(pool, [window_retry(candidate, job, short)], records, candidate)[0]
         for index, result in zip(short, again):
             results[index] = result
     return results
@@ -206,21 +246,38 @@ def sweep_jobs(candidate: Candidate, qualification: Qualification,
     return chunks, jobs
 
 
-def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qualification,
-          grids: dict[str, list[Point]]) -> dict[str, list[PointResult]]:
-    step = qualification.step
-    chunks, jobs = sweep_jobs(candidate, qualification, grids)
-    measured = measure(pool, jobs, records, candidate.name)
+Keep = Callable[[list[tuple[str, Point]], list[PointResult]], None]
 
-    retries = []
+
+def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qualification,
+          grids: dict[str, list[Point]], keep: Keep | None = None) -> dict[str, list[PointResult]]:
+    """Results by grid; keep(chunk, results) is called for every deck as soon as none of its points is short."""
+    chunks, jobs = sweep_jobs(candidate, qualification, grids)
+    chunk_of = {job.name: chunk for chunk, job in zip(chunks, jobs)}
+
+    def finished(job: Job, results: list[PointResult]) -> None:
+        if keep and not any(result.short for result in results):
+            keep(chunk_of[job.name], results)
+
+    measured = measure(pool, jobs, records, candidate, finished)
+
+    # a deck with short points is kept only when its retry has replaced them
+    retries = {}
     for job, results in zip(jobs, measured):
         short = [index for index, result in enumerate(results) if result.short]
         if short:
-            retry = ring_job(f"{job.name}_w2", candidate, [job.info["points"][index] for index in short], step,
-                             2 * job.info["expected"])
-            retries.append((results, short, retry))
-    again = measure(pool, [retry for _, _, retry in retries], records, candidate.name)
-    for (results, short, _), results_again in zip(retries, again):
+            retries[f"{job.name}_w2"] = (job, results, short, window_retry(candidate, job, short))
+
+    def retried(retry: Job, again: list[PointResult]) -> None:
+        job, results, short, _ = retries[retry.name]
+        merged = list(results)
+        for index, result in zip(short, again):
+            merged[index] = result
+        if keep:
+            keep(chunk_of[job.name], merged)
+
+    again = measure(pool, [retry for *_, retry in retries.values()], records, candidate, retried)
+    for (_, results, short, _), results_again in zip(retries.values(), again):
         for index, result in zip(short, results_again):
             results[index] = result
 
@@ -294,6 +351,131 @@ def write_records(path: Path, rows: list[dict], replace: set[str]) -> None:
                 order=lambda row: (row["candidate"], row["grid"], float(row["vdd_v"]), float(row["temp_c"])))
 
 
+def recorded_candidates(path: Path) -> set[str]:
+    """Candidates with rows in a frequency table, none when it does not exist."""
+    if not path.is_file():
+        return set()
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if "candidate" not in (reader.fieldnames or []):
+            raise ValueError(f"{path}: column candidate is missing")
+        return {row["candidate"] for row in reader}
+
+
+def _number(text: str, where: str, label: str) -> float:
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{where}: {label} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {label} {text!r} is not finite")
+    return value
+
+
+HEX_KEY = re.compile(r"[0-9a-f]{64}")
+
+
+def read_partial(path: Path, records: Path | None) -> list[dict]:
+    """Rows of the partial table, checked, none of them of a candidate that the frequency table holds."""
+    if not path.is_file():
+        return []
+    swept = recorded_candidates(records) if records is not None else set()
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in RECORD_FIELDS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ValueError(f"{path}: columns {missing} are missing")
+        rows, seen = [], set()
+        for row in reader:
+            where = f"{path} line {reader.line_num}"
+            if None in row or None in row.values():
+                raise ValueError(f"{where}: expected {len(reader.fieldnames)} fields")
+            try:
+                parse_candidate(row["candidate"])
+            except ValueError as error:
+                raise ValueError(f"{where}: {error}") from None
+            if row["candidate"] in swept:
+                raise ValueError(f"{where}: {row['candidate']} also has rows in {records.name}, "
+                                 "so its partial rows are stale and must be removed")
+            if row["grid"] not in ("fit", "heldout"):
+                raise ValueError(f"{where}: grid {row['grid']!r} is neither fit nor heldout")
+            point = (row["candidate"], row["grid"], _number(row["temp_c"], where, "temperature"),
+                     _number(row["vdd_v"], where, "supply"))
+            if point in seen:
+                raise ValueError(f"{where}: {row['candidate']} {row['grid']} {row['temp_c']} C {row['vdd_v']} V "
+                                 "is listed twice")
+            seen.add(point)
+            if not HEX_KEY.fullmatch(row["key"]):
+                raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex")
+            if bool(row["period_s"]) == bool(row["reason"]) or bool(row["period_s"]) != bool(row["frequency_hz"]):
+                raise ValueError(f"{where}: a row needs a period and a frequency, or a reason, and not both")
+            if row["period_s"] and min(_number(row["period_s"], where, "period"),
+                                       _number(row["frequency_hz"], where, "frequency")) <= 0:
+                raise ValueError(f"{where}: period and frequency must be positive")
+            rows.append(row)
+    return rows
+
+
+class PartialRecords:
+    """Rows of the finished sweep decks of a candidate, written as each deck finishes until the candidate does."""
+
+    def __init__(self, path: Path, decks_path: Path, candidate: Candidate, step: float, pool: Pool):
+        self.path = path
+        self.decks_path = decks_path
+        self.candidate = candidate
+        self.step = step
+        self.pool = pool
+        self.decks: dict[tuple, list[dict]] = {}
+
+        # read once, because every write replaces the candidate's deck rows with those of the decks kept so far
+        self.earlier = earlier_deck_rows(decks_path, candidate.name)
+
+    def keep(self, chunk: list[tuple[str, Point]], results: list[PointResult]) -> None:
+        by_grid: dict[str, list[PointResult]] = {}
+        for (grid, _), result in zip(chunk, results):
+            by_grid.setdefault(grid, []).append(result)
+        self.decks[tuple(chunk)] = record_rows(self.candidate, self.step, by_grid)
+        rows = [row for deck in self.decks.values() for row in deck]
+        write_records(self.path, rows, {self.candidate.name})
+
+        keys = list(dict.fromkeys(row["key"] for row in rows))
+        decks, _ = swept_deck_rows(self.decks_path, self.candidate.name, keys, self.pool.ran_keys, self.earlier)
+        write_table(self.decks_path, DECK_FIELDS, decks, {self.candidate.name}, order=lambda row: row["candidate"])
+
+
+def _grid_point(grid: str, temp: float, vdd: float) -> tuple:
+    return grid, round(temp, 6), round(vdd, 6)
+
+
+def partial_key_problems(candidate: Candidate, qualification: Qualification, rows: list[dict]) -> list[str]:
+    """Partial rows of a candidate whose key is that of neither their sweep deck nor its retry, and decks with rows
+    at only some of their points."""
+    own = {_grid_point(row["grid"], float(row["temp_c"]), float(row["vdd_v"])): row
+           for row in rows if row["candidate"] == candidate.name}
+    chunks, jobs = sweep_jobs(candidate, qualification, study_grids())
+    problems, placed = [], set()
+    for chunk, job in zip(chunks, jobs):
+        points = [_grid_point(grid, point.temp, point.vdd) for grid, point in chunk]
+        found = [own.get(point) for point in points]
+        placed.update(point for point, row in zip(points, found) if row)
+        if not any(found):
+            continue
+        if not all(found):
+            problems.append(f"{job.name}: {found.count(None)} of its {len(found)} points have no partial row")
+            continue
+        main = job_key(job)
+        retried = [index for index, row in enumerate(found) if row["key"] != main]
+        retry = job_key(window_retry(candidate, job, retried)) if retried else None
+        for index in retried:
+            if found[index]["key"] != retry:
+                grid, temp, vdd = points[index]
+                problems.append(f"{candidate.name} {grid} {temp:g} C {vdd:g} V: key {found[index]['key'][:12]} is that "
+                                f"of neither its sweep deck {main[:12]} nor that deck's retry {retry[:12]}")
+    for grid, temp, vdd in sorted(set(own) - placed):
+        problems.append(f"{candidate.name} {grid} {temp:g} C {vdd:g} V is in no sweep deck")
+    return problems
+
+
 DECK_FIELDS = ["candidate", "key", "points", "seconds", "date"]
 
 
@@ -320,12 +502,17 @@ def deck_rows(candidate: str, keys, cache: Path | None = None) -> list[dict]:
     return rows
 
 
-def swept_deck_rows(path: Path, candidate: str, keys: list[str], ran: set[str]) -> tuple[list[dict], list[str]]:
+def earlier_deck_rows(path: Path, candidate: str) -> dict[str, dict]:
+    if not path.is_file():
+        return {}
+    with open(path, newline="") as handle:
+        return {row["key"]: row for row in csv.DictReader(handle) if row["candidate"] == candidate}
+
+
+def swept_deck_rows(path: Path, candidate: str, keys: list[str], ran: set[str],
+                    earlier: dict[str, dict] | None = None) -> tuple[list[dict], list[str]]:
     """Rows of one candidate's decks, and the keys left without a row; a deck not run again keeps its earlier row."""
-    earlier = {}
-    if path.is_file():
-        with open(path, newline="") as handle:
-            earlier = {row["key"]: row for row in csv.DictReader(handle) if row["candidate"] == candidate}
+    earlier = earlier_deck_rows(path, candidate) if earlier is None else earlier
     rows, unknown = [], []
     for key in keys:
         if key in earlier and key not in ran:

@@ -26,7 +26,7 @@ Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the mod
 Job pool and cache
 ~~~~~~~~~~~~~~~~~~
 
-A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once.
+A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. The parent passes every entry to the caller as soon as it is read from the cache or stored, with the local pool and with Dask alike, and a failed deck is never passed on. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once.
 
 A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Paths below the project and ``$PDK_ROOT`` are replaced by tokens before hashing, so a clone elsewhere or a kit reached through a link gets the same keys. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
 
@@ -52,7 +52,11 @@ Sweep decks are sized by count, so that the model load stays a small share of ea
 Sweep records
 ~~~~~~~~~~~~~
 
-The sweep command writes results/frequencies.csv and results/qualification.csv after each candidate, and every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows, and the command exits with status 130.
+The sweep command writes the qualification rows of a candidate to results/qualification.csv as soon as its step is qualified, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again counts as reused when its other points match its own key and its short points match the key of its retry. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
+
+A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows, because the sweep refuses a partial row of such a candidate. It also refuses a partial table with a missing column, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study, the figures and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` fails while results/sweep_decks.csv holds rows of such a candidate.
+
+On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130.
 
 Re-simulation of committed rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -534,3 +534,21 @@ def test_ran_keys_name_the_decks_run_and_not_those_from_the_cache(project):
 
     assert first.ran_keys == {pool.job_key(job)}
     assert second.ran_keys == set() and second.cached == 1
+
+
+# entries passed on as they become final
+
+def test_final_entries_reach_the_callback_in_this_process(project, tmp_path):
+    cached, fresh = ramp_job("cached"), ramp_job("fresh", RAMP_DECK.replace("1k", "2k"))
+    absent = tmp_path / "absent.sp"
+    unreadable = ramp_job("unreadable", RAMP_DECK.replace("r1 a 0 1k\n", f'r1 a 0 1k\n.include "{absent}"\n'))
+    truncated = ramp_job("truncated", TRUNCATED_DECK)
+    run_pool([cached])
+    seen = []
+
+    results = Pool(workers=2, quiet=True).run([cached, fresh, unreadable, truncated],
+                                              on_final=lambda job, entry: seen.append((job.name, entry, os.getpid())))
+
+    assert sorted(name for name, _, _ in seen) == ["cached", "fresh"]
+    assert all(entry is results[name] and pid == os.getpid() for name, entry, pid in seen)
+    assert set(results["unreadable"]) == set(results["truncated"]) == {"failed"}

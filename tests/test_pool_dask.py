@@ -138,6 +138,18 @@ def model_deck(model):
     return RAMP_DECK.replace("r1 a 0 1k\n", f'r1 a 0 1k\n.include "{model}"\n')
 
 
+def test_final_entries_reach_the_callback_in_the_client(project, cluster, model):
+    removed = Job("removed", model_deck(model).replace("quit\n", f"shell rm {model}\nquit\n"), RAMP_EXTRACT)
+    seen = []
+
+    results = remote_pool(cluster).run([Job("ramp", RAMP_DECK, RAMP_EXTRACT), removed],
+                                       on_final=lambda job, entry: seen.append((job.name, entry, os.getpid())))
+
+    assert seen == [("ramp", results["ramp"], os.getpid())]
+    assert set(results["removed"]) == {"failed"}
+    assert pool.read_cache(results["ramp"]["key"]) == results["ramp"]
+
+
 def test_file_edited_between_key_and_run_fails(project, cluster, model, monkeypatch):
     keyed = pool.key_record
 

@@ -1,7 +1,10 @@
 import csv
 import datetime
+import hashlib
 import json
 import os
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -9,6 +12,7 @@ import pytest
 from crossring_tvfit import cli, frequency, pool, sweep
 from crossring_tvfit.grids import QUALIFICATION, Point
 from crossring_tvfit.pool import Job
+from crossring_tvfit.resimulate import committed_qualification
 from crossring_tvfit.rings import menu, parse_candidate
 
 POINT = Point(60.0, 1.8)
@@ -212,7 +216,7 @@ def _unqualified(candidate):
     return sweep.Qualification(None, "reference estimate failed: no oscillation", {}, reference, [])
 
 
-def _swept(pool_, records, candidate, qualification, grids):
+def _swept(pool_, records, candidate, qualification, grids, keep=None):
     return {grid: [sweep.PointResult(point, 1.2e-9, None, key="s" * 64) for point in points]
             for grid, points in grids.items()}
 
@@ -259,7 +263,7 @@ def test_unqualified_candidate_leaves_no_stale_rows(old_records, monkeypatch, ca
 
 
 def test_finished_candidates_are_written_before_an_interrupt(old_records, monkeypatch, capsys):
-    def interrupted(pool_, records, candidate, qualification, grids):
+    def interrupted(pool_, records, candidate, qualification, grids, keep=None):
         if candidate.name == N21:
             raise KeyboardInterrupt
         return _swept(pool_, records, candidate, qualification, grids)
@@ -275,7 +279,7 @@ def test_finished_candidates_are_written_before_an_interrupt(old_records, monkey
     assert {row["key"] for row in rows if row["candidate"] == N11} == {"s" * 64}
     assert len([row for row in rows if row["candidate"] == N11]) == 163
     assert [row["key"] for row in rows if row["candidate"] == N21] == ["old"]
-    assert {row["candidate"] for row in _table(old_records.with_name("qualification.csv"))} == {N11}
+    assert {row["candidate"] for row in _table(old_records.with_name("qualification.csv"))} == {N11, N21}
 
 
 def test_no_cache_sweep_ignores_and_writes_records(old_records, monkeypatch, capsys):
@@ -379,7 +383,7 @@ def test_sweep_writes_the_deck_table(project, tmp_path, monkeypatch, capsys):
     for key in (KEPT, RERUN, CACHED):
         _cache_entry(cache, key, seconds=5.0)
 
-    def swept(pool_, records_, candidate, qualification, grids):
+    def swept(pool_, records_, candidate, qualification, grids, keep=None):
         pool_.ran_keys.add(RERUN)
         keys = [KEPT, RERUN, CACHED, LOST]
         return {grid: [sweep.PointResult(point, 1.2e-9, None, key=keys[index % 4])
@@ -404,3 +408,261 @@ def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatc
 
     assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(tmp_path / "frequencies.csv")]) == 1
     assert _table(decks) == []
+
+
+# partial records of an unfinished candidate
+
+class StoringPool:
+    """Stands in for the pool: every deck gets an entry made from its points and is stored in the cache."""
+
+    def __init__(self, stop_after=None, short=()):
+        self.workers, self.use_cache, self.store = 1, True, True
+        self.ran = self.cached = 0
+        self.ran_keys = set()
+        self.names = []
+        self.stop_after = stop_after
+        self.short = set(short)
+
+    def run(self, jobs, on_final=None):
+        entries = {}
+        for job in jobs:
+            entries[job.name] = entry = _deck_entry(job, sweep.job_key(job), job.name in self.short)
+            pool.write_cache(entry)
+            self.names.append(job.name)
+            self.ran += 1
+            self.ran_keys.add(entry["key"])
+            if on_final:
+                on_final(job, entry)
+            if len(self.names) == self.stop_after:
+                raise KeyboardInterrupt
+        return entries
+
+
+def _deck_entry(job, key, short):
+    """Six full periods per point after the discarded start, or two at the first point of a short deck."""
+    t_discard, _ = frequency.window(job.info["expected"])
+    files = {}
+    for index, point in enumerate(job.info["points"]):
+        period = 1e-9 * (1 + point.temp / 1000) / point.vdd
+        rising = [t_discard + 1e-12 + count * period for count in range(3 if short and index == 0 else 7)]
+        files[f"p{index}.raw"] = {
+            "crossings": {f"v({sweep.LOOP_NET})@{point.vdd / 2:.9g}": {"rise": rising, "fall": rising}},
+            "readback": {"temp": [point.temp] * 2, "vdd": [point.vdd] * 2}}
+    return {"key": key, "returncode": 0, "error": None, "files": files, "seconds": 2.5}
+
+
+@pytest.fixture
+def partial_sweep(project, tmp_path, monkeypatch):
+    """A sweep command of nand2_1_n11_f1 (three decks) whose decks are keyed by their text alone."""
+    monkeypatch.setattr(sweep, "ring_deck", lambda candidate, points, step, expected, section="tt", measure=None:
+                        f"* {candidate.name} {step:g} {expected:.6e} " + " ".join(point.label() for point in points))
+    monkeypatch.setattr(sweep, "job_key", lambda job: hashlib.sha256(job.deck.encode()).hexdigest())
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate: _qualified(candidate))
+    records = tmp_path / "frequencies.csv"
+    _, jobs = sweep.sweep_jobs(parse_candidate(N11), _qualified(N11), sweep.study_grids())
+    assert len(jobs) == 3
+
+    def run(stand_in):
+        monkeypatch.setattr(cli, "Pool", lambda **options: stand_in)
+        try:
+            return cli.main(["--jobs", "1", "sweep", N11, "--records", str(records)])
+        except KeyboardInterrupt:
+            return "interrupt escaped the command"
+
+    return records, jobs, run
+
+
+def _keys(jobs):
+    return [sweep.job_key(job) for job in jobs]
+
+
+def test_interrupted_sweep_keeps_its_finished_decks(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    stand_in = StoringPool(stop_after=2)
+
+    assert run(stand_in) == 130
+    assert f"2 finished sweep deck(s) of {N11} are kept in sweep_partial.csv" in capsys.readouterr().err
+
+    done = [job for job in jobs if job.name in stand_in.names]
+    partial = _table(records.with_name("sweep_partial.csv"))
+    assert len(done) == 2
+    assert len(partial) == sum(len(job.info["points"]) for job in done)
+    assert {row["key"] for row in partial} == set(_keys(done))
+    assert all(row["candidate"] == N11 and row["period_s"] and not row["reason"] for row in partial)
+    assert {row["key"] for row in _table(records.with_name("sweep_decks.csv"))} == set(_keys(done))
+    assert {row["candidate"] for row in _table(records.with_name("qualification.csv"))} == {N11}
+    assert not records.exists()
+
+
+def test_resumed_sweep_runs_only_the_missing_decks(partial_sweep, project):
+    records, jobs, run = partial_sweep
+    assert run(StoringPool(stop_after=2)) == 130
+    decks_before = _table(records.with_name("sweep_decks.csv"))
+
+    # a new session starts without the cache
+    shutil.rmtree(project / "build" / "cache")
+    stand_in = StoringPool()
+    assert run(stand_in) == 0
+
+    assert stand_in.names == [jobs[2].name]
+    rows = _table(records)
+    assert len(rows) == 163 and all(row["period_s"] for row in rows)
+    assert {row["key"] for row in rows} == set(_keys(jobs))
+    assert _table(records.with_name("sweep_partial.csv")) == []
+    decks = _table(records.with_name("sweep_decks.csv"))
+    assert {row["key"] for row in decks} == set(_keys(jobs))
+    assert all(row in decks for row in decks_before)
+
+
+def test_short_rows_wait_for_their_retry(partial_sweep, project):
+    records, jobs, run = partial_sweep
+    short = jobs[0]
+    assert run(StoringPool(stop_after=3, short=[short.name])) == 130
+
+    partial = _table(records.with_name("sweep_partial.csv"))
+    assert {row["key"] for row in partial} == set(_keys(jobs[1:]))
+    assert not [row for row in partial if row["reason"]]
+
+    shutil.rmtree(project / "build" / "cache")
+    stand_in = StoringPool(short=[short.name])
+    assert run(stand_in) == 0
+    assert stand_in.names == [short.name, f"{short.name}_w2"]
+    assert len({row["key"] for row in _table(records)}) == 4
+
+
+def _measured(row):
+    return row["grid"], row["temp_c"], row["vdd_v"], row["period_s"], row["key"], row["reason"]
+
+
+def test_finished_retry_is_reused_with_its_deck(partial_sweep, project):
+    records, jobs, run = partial_sweep
+    assert run(StoringPool(stop_after=4, short=[jobs[0].name])) == 130
+
+    partial = _table(records.with_name("sweep_partial.csv"))
+    retried = [row for row in partial if row["key"] not in _keys(jobs)]
+    assert len(partial) == 163 and len(retried) == 1 and retried[0]["period_s"]
+    assert (float(retried[0]["temp_c"]), float(retried[0]["vdd_v"])) == (jobs[0].info["points"][0].temp,
+                                                                         jobs[0].info["points"][0].vdd)
+
+    shutil.rmtree(project / "build" / "cache")
+    stand_in = StoringPool()
+    assert run(stand_in) == 0
+    assert stand_in.names == []
+    assert {_measured(row) for row in _table(records)} == {_measured(row) for row in partial}
+
+
+def test_candidate_in_the_records_gets_no_partial_rows(partial_sweep):
+    records, jobs, run = partial_sweep
+    _write_records(records, [_row(candidate=N11, key="old")])
+
+    assert run(StoringPool(stop_after=2)) == 130
+    assert not records.with_name("sweep_partial.csv").exists()
+    assert [row["key"] for row in _table(records)] == ["old"]
+
+
+def _partial_table(path, text=None):
+    _write_records(path, [_row(candidate=N21, key="a" * 64)])
+    if text is not None:
+        path.write_text(path.read_text().replace(*text))
+    return path
+
+
+@pytest.mark.parametrize("text, match", [
+    (("acceptance,", ""), r"columns \['acceptance'\] are missing"),
+    ((",9.0e8,", ","), "line 2: expected 10 fields"),
+    ((",60,", ",hot,"), "temperature 'hot' is not a number"),
+    (("a" * 64, "abc"), "key 'abc' is not a SHA-256"),
+    ((",fit,", ",train,"), "grid 'train' is neither fit nor heldout"),
+    ((f"{sweep.ACCEPTANCE},\n", f"{sweep.ACCEPTANCE},no oscillation\n"), "or a reason, and not both"),
+    ((",9.0e8,", ",,"), "or a reason, and not both"),
+    (("1.1111111111e-09", "0"), "must be positive"),
+    ((N21, "nand2_1_n20_f1"), "odd stage count"),
+])
+def test_garbled_partial_table_fails_the_sweep(tmp_path, capsys, text, match):
+    path = _partial_table(tmp_path / "sweep_partial.csv", text)
+
+    assert cli.main(["--jobs", "1", "sweep", N21, "--records", str(tmp_path / "frequencies.csv")]) == 2
+    error = capsys.readouterr().err
+    assert f"{path}" in error
+    assert re.search(match, error)
+
+
+def test_partial_rows_of_a_candidate_in_the_records_are_refused(tmp_path, capsys):
+    path = _partial_table(tmp_path / "sweep_partial.csv")
+    records = tmp_path / "frequencies.csv"
+    _write_records(records, [_row(candidate=N11), _row(candidate=N21)])
+
+    with pytest.raises(ValueError, match=f"line 2: {N21} also has rows in frequencies.csv"):
+        sweep.read_partial(path, records)
+    assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(records)]) == 2
+    assert "partial rows are stale" in capsys.readouterr().err
+
+    _write_records(records, [_row(candidate=N11)])
+    assert [row["candidate"] for row in sweep.read_partial(path, records)] == [N21]
+
+
+def test_partial_table_beside_other_records_is_read(tmp_path):
+    path = _partial_table(tmp_path / "sweep_partial.csv")
+    records = sweep.Records(tmp_path / "mine.csv", partial=path)
+
+    assert records.lookup("a" * 64, POINT, N21).period == pytest.approx(1.1111111111e-09)
+    assert sweep.Records(tmp_path / "mine.csv", enabled=False, partial=path).lookup("a" * 64, POINT, N21) is None
+
+
+# committed partial records
+
+def test_committed_partial_keys_are_reproduced():
+    assert (RESULTS / "sweep_partial.csv").read_text().splitlines()[0] == ",".join(sweep.RECORD_FIELDS)
+    rows = sweep.read_partial(RESULTS / "sweep_partial.csv", RESULTS / "frequencies.csv")
+    qualification = _committed("qualification.csv")
+    for name in sorted({row["candidate"] for row in rows}):
+        qualified = committed_qualification(qualification, name)
+        assert sweep.partial_key_problems(parse_candidate(name), qualified, rows) == []
+
+    # deck rows of a candidate that frequencies.csv lacks belong to its partial rows
+    swept = {row["candidate"] for row in _committed("frequencies.csv")}
+    kept = {(row["candidate"], row["key"]) for row in rows}
+    assert [row for row in _committed("sweep_decks.csv") if row["candidate"] not in swept
+            and (row["candidate"], row["key"]) not in kept] == []
+
+
+@pytest.fixture
+def first_deck():
+    qualification = committed_qualification(_committed("qualification.csv"), N11)
+    chunks, jobs = sweep.sweep_jobs(parse_candidate(N11), qualification, sweep.study_grids())
+    key = pool.job_key(jobs[0])
+    rows = [{"candidate": N11, "grid": grid, "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:.4g}", "key": key}
+            for grid, point in chunks[0]]
+    return qualification, jobs[0], rows
+
+
+def test_partial_rows_of_a_whole_deck_agree(first_deck):
+    qualification, _, rows = first_deck
+
+    assert sweep.partial_key_problems(parse_candidate(N11), qualification, rows) == []
+
+
+def test_partial_row_of_a_retry_agrees(first_deck):
+    qualification, job, rows = first_deck
+    rows[3]["key"] = pool.job_key(sweep.window_retry(parse_candidate(N11), job, [3]))
+
+    assert sweep.partial_key_problems(parse_candidate(N11), qualification, rows) == []
+
+
+def test_stale_partial_rows_are_found(first_deck):
+    qualification, job, rows = first_deck
+    rows[3]["key"] = "f" * 64
+    rows.append({**rows[0], "temp_c": "61"})
+
+    problems = sweep.partial_key_problems(parse_candidate(N11), qualification, rows)
+    assert len(problems) == 2
+    assert "key ffffffffffff is that of neither its sweep deck" in problems[0]
+    assert problems[1] == f"{N11} {rows[0]['grid']} 61 C {float(rows[0]['vdd_v']):g} V is in no sweep deck"
+
+
+def test_deck_with_a_missing_partial_row_is_found(first_deck):
+    qualification, job, rows = first_deck
+    del rows[5]
+
+    assert sweep.partial_key_problems(parse_candidate(N11), qualification, rows) == [
+        f"{job.name}: 1 of its {len(rows) + 1} points have no partial row"]
