@@ -16,7 +16,7 @@ from . import kit
 from .grids import REFERENCE
 from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
 from .rings import menu, parse_candidate
-from .sweep import DECK_FIELDS, ring_deck
+from .sweep import DECK_FIELDS, PARTIAL_NAME, read_partial, ring_deck
 
 LOAD_RUNS = 3
 
@@ -154,7 +154,17 @@ def sweep_section(root: Path) -> list[str]:
             unswept.add(row["candidate"])
         measured[row["candidate"]] += bool(row["period_s"])
 
-    stale = sorted((set(times) | set(carried)) - set(decks))
+    # decks of a candidate cut short mid-sweep keep their times beside their partial rows
+    partial = defaultdict(set)
+    for row in read_partial(root / "results" / PARTIAL_NAME, root / "results" / "frequencies.csv"):
+        partial[row["candidate"]].add(row["key"])
+    for candidate, keys in partial.items():
+        found = {row["key"] for row in times.get(candidate, [])}
+        if found != keys:
+            raise ValueError(f"results/sweep_decks.csv gives {len(found)} deck(s) of the partly swept {candidate}, "
+                             f"whose rows in results/{PARTIAL_NAME} come from {len(keys)}")
+
+    stale = sorted((set(times) | set(carried)) - set(decks) - set(partial))
     if stale:
         raise ValueError(f"deck times are given for {', '.join(stale)}, which results/frequencies.csv does not "
                          "record as swept")
@@ -205,6 +215,14 @@ def sweep_section(root: Path) -> list[str]:
                   "load was measured when that table was generated, and none is measured for it now.", ""]
     lines += _table(["candidate", "qualified step", "points measured", "sweep decks", "model load",
                      "time per point", "model load share", "core time", "deck times"], rows)
+    if partial:
+        parts = []
+        for candidate in sorted(partial):
+            own = times[candidate]
+            parts.append(f"{candidate} ({len(own)} deck(s), {sum(row['points'] for row in own)} points, "
+                         f"{sum(row['seconds'] for row in own) / 3600:.2f} h)")
+        lines += [f"Partly swept, with the rows of their finished decks in results/{PARTIAL_NAME} and not counted "
+                  f"above: {', '.join(parts)}.", ""]
     unswept -= set(decks)
     if unswept:
         lines += [f"Not swept, because no step qualified: {', '.join(sorted(unswept))}.", ""]

@@ -450,3 +450,43 @@ def test_leakage_section_reads_the_library_report(tmp_path, monkeypatch):
 
     assert "     - 0.02 pW\n     - 0.50" in text
     assert "     - 20 pW\n     - no kit table" in text
+
+
+# candidates cut short mid-sweep
+
+PARTIAL_ROW = f"nor3_1_n21_f1,fit,60,1.8,4.1e8,2.44e-09,2e-12,{'e' * 64},rule,\n"
+PARTIAL_DECK = f"nor3_1_n21_f1,{'e' * 64},1,3600.000,2026-12-20\n"
+
+
+def partly_swept(tmp_path, monkeypatch) -> Path:
+    root = two_swept(tmp_path, monkeypatch)
+    header = (root / "results" / "frequencies.csv").read_text().splitlines()[0]
+    (root / "results" / "sweep_partial.csv").write_text(header + "\n" + PARTIAL_ROW)
+    edit(root / "results" / "sweep_decks.csv", D_ROW, D_ROW + PARTIAL_DECK)
+    return root
+
+
+def test_partly_swept_candidate_is_listed_and_not_counted(tmp_path, monkeypatch):
+    lines = figures.sweep_section(partly_swept(tmp_path, monkeypatch))
+
+    assert ("Partly swept, with the rows of their finished decks in results/sweep_partial.csv and not counted above: "
+            "nor3_1_n21_f1 (1 deck(s), 1 points, 1.00 h).") in lines
+    assert any("took 2.25 h of core time in all" in line for line in lines)
+    assert "nor3_1_n21_f1" not in table_rows(lines)
+
+
+def test_partly_swept_candidate_needs_its_deck_rows(tmp_path, monkeypatch):
+    root = partly_swept(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_decks.csv", PARTIAL_DECK, "")
+
+    with pytest.raises(ValueError, match="gives 0 deck.* of the partly swept nor3_1_n21_f1, whose rows in "
+                                         "results/sweep_partial.csv come from 1"):
+        figures.sweep_section(root)
+
+
+def test_garbled_partial_table_fails_the_figures(tmp_path, monkeypatch):
+    root = partly_swept(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_partial.csv", "4.1e8,2.44e-09", "4.1e8,2.44e-0x")
+
+    with pytest.raises(ValueError, match="sweep_partial.csv"):
+        figures.sweep_section(root)
