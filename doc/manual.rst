@@ -54,7 +54,7 @@ Sweep records
 
 The sweep command writes the qualification rows of a candidate to results/qualification.csv as soon as its step is qualified, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again counts as reused when its other points match its own key and its short points match the key of its retry. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
 
-A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows, because the sweep refuses a partial row of such a candidate. It also refuses a partial table with a missing column, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study, the figures and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` fails while results/sweep_decks.csv holds rows of such a candidate.
+A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows, because the sweep refuses a partial row of such a candidate. It also refuses a partial table with a missing column, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
 
 On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130.
 

@@ -16,4 +16,4 @@ A sweep deck taken from the committed records or the cache keeps its earlier row
 
 The per-deck run times of the 15 candidates swept before sweep_decks.csv existed are lost, because they were only kept in cache entries that no longer exist. Their figures were printed in the Ring sweeps section of Measured figures as generated at commit c0c7158, and sweep_decks_carried.csv holds them unchanged, one row per candidate. `python3 results/carry_sweep_figures.py` wrote it from that section and the keys of frequencies.csv at that commit, both read with `git show`. `figures` prints such a row as it stands, marks it as carried over and measures no model load for it. A carried-over row is used only while its candidate has no row in sweep_decks.csv, and it fails the figures once its keys differ from those of frequencies.csv. The core time total counts a carried-over row with its core time rounded to 0.01 h, so the total of the 15 candidates is 15.43 h where commit c0c7158 printed 15.42 h.
 
-The sweep of one candidate can take longer than a session, and neither the cache nor the run folders outlive it. The sweep therefore writes the rows of each sweep deck to sweep_partial.csv as soon as the deck has finished, together with the deck's row in sweep_decks.csv. A deck with a point that had too few periods is written only when its retry with twice the window has finished, so a short result is never kept. A resumed sweep reuses the partial rows by key, as it reuses those of frequencies.csv, and runs only the decks that are missing. When the candidate finishes, its rows are written to frequencies.csv and then removed from sweep_partial.csv. A candidate that already has rows in frequencies.csv keeps them until it finishes and gets no partial rows. The sweep fails on a garbled partial table and on a partial row whose candidate has rows in frequencies.csv, and the unit suite also fails on a committed partial row whose key is not that of its sweep deck or of that deck's retry. The study report, the figures and the resimulation never read sweep_partial.csv, so a partly swept candidate stays absent from the study. `figures` refuses the sweep_decks.csv rows of such a candidate, so the figures can be generated again only when its sweep has finished.
+The sweep of one candidate can take longer than a session, and neither the cache nor the run folders outlive it. The sweep therefore writes the rows of each sweep deck to sweep_partial.csv as soon as the deck has finished, together with the deck's row in sweep_decks.csv. A deck with a point that had too few periods is written only when its retry with twice the window has finished, so a short result is never kept. A resumed sweep reuses the partial rows by key, as it reuses those of frequencies.csv, and runs only the decks that are missing. When the candidate finishes, its rows are written to frequencies.csv and then removed from sweep_partial.csv. A candidate that already has rows in frequencies.csv keeps them until it finishes and gets no partial rows. The sweep fails on a garbled partial table and on a partial row whose candidate has rows in frequencies.csv, and the unit suite also fails on a committed partial row whose key is not that of its sweep deck or of that deck's retry. The study report and the resimulation never read sweep_partial.csv, so a partly swept candidate stays absent from the study. `figures` reads it only to name such a candidate with the decks, points and run time of its finished decks, which are not counted in the sweep totals.
