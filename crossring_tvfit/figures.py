@@ -234,8 +234,8 @@ def sweep_section(root: Path) -> list[str]:
     lines += [f"The {len(decks)} swept candidates of the {len(menu())} on the menu took {core_seconds / 3600:.2f} h of "
               "core time in all, counting their sweep decks and not the decks of the step qualification."
               f"{rounding} The {len(runs)} sweep commands below took {wall_seconds / 3600:.2f} h of wall time in "
-              "all. They ran three or four at a time, so their wall times overlap, and the sum is an upper bound on "
-              "the elapsed time of the sweeps.", ""]
+              "all. Up to six of them ran at a time (results/README.md), so their wall times overlap, and the sum "
+              "is an upper bound on the elapsed time of the sweeps.", ""]
     lines += ["Sweep commands as results/sweep_runs.csv records them:", ""]
     lines += _table(["date", "candidates", "workers", "cores", "decks run", "decks from cache", "wall time"],
                     [[row["date"], row["candidates"], row["workers"], row["cores"], row["decks_run"],

@@ -88,8 +88,8 @@ def test_sweep_totals_against_a_hand_sum(tmp_path, monkeypatch):
 
     assert ("The 2 swept candidates of the 30 on the menu took 2.25 h of core time in all, counting their sweep "
             "decks and not the decks of the step qualification. The 3 sweep commands below took 2.00 h of wall time "
-            "in all. They ran three or four at a time, so their wall times overlap, and the sum is an upper bound on "
-            "the elapsed time of the sweeps.") in lines
+            "in all. Up to six of them ran at a time (results/README.md), so their wall times overlap, and the sum "
+            "is an upper bound on the elapsed time of the sweeps.") in lines
     assert "     - 0.75 h" in lines and "     - 1.50 h" in lines
 
 
