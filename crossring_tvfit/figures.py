@@ -16,7 +16,7 @@ from . import kit
 from .grids import REFERENCE
 from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
 from .rings import menu, parse_candidate
-from .sweep import DECK_FIELDS, PARTIAL_NAME, read_partial, ring_deck
+from .sweep import DECK_FIELDS, HEX_KEY, PARTIAL_NAME, read_partial, ring_deck
 
 LOAD_RUNS = 3
 
@@ -50,9 +50,6 @@ def _table(header: list[str], rows: list[list[str]]) -> list[str]:
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell}" for cell in row[1:])
     return lines + [""]
-
-
-HEX_KEY = re.compile(r"[0-9a-f]{64}")
 
 
 def _number(text, where: str, label: str, positive: bool = False) -> float:

@@ -7,7 +7,7 @@ from . import kit
 from .grids import QUALIFICATION, SLOW, Point
 from .pool import JobFailed, Pool, job_key
 from .rings import Candidate, parse_candidate
-from .sweep import Qualification, derive, ring_job, study_grids, sweep_jobs
+from .sweep import Qualification, derive, finite_number, ring_job, study_grids, sweep_jobs
 
 LIMIT = 1e-6
 SAMPLE_FIELDS = ("candidate", "temp_c", "vdd_v")
@@ -38,16 +38,6 @@ class Outcome:
         return self.reason is None and self.difference is not None and abs(self.difference) <= LIMIT
 
 
-def _number(text: str, label: str, where: str) -> float:
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ValueError(f"{where}: {label} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: {label} {text!r} is not finite")
-    return value
-
-
 def read_sample(path: Path) -> list[SampleRow]:
     if not path.is_file():
         raise ValueError(f"resimulation sample {path} is missing")
@@ -66,8 +56,8 @@ def read_sample(path: Path) -> list[SampleRow]:
                 candidate = parse_candidate(record["candidate"].strip())
             except ValueError as error:
                 raise ValueError(f"{where}: {error}") from None
-            row = SampleRow(candidate.name, Point(_number(record["temp_c"], "temperature", where),
-                                                  _number(record["vdd_v"], "supply", where)))
+            row = SampleRow(candidate.name, Point(finite_number(record["temp_c"], "temperature", where),
+                                                  finite_number(record["vdd_v"], "supply", where)))
             if row in rows:
                 raise ValueError(f"{where}: {row.candidate} {row.point.label()} is listed twice")
             rows.append(row)

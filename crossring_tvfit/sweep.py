@@ -362,7 +362,7 @@ def recorded_candidates(path: Path) -> set[str]:
         return {row["candidate"] for row in reader}
 
 
-def _number(text: str, where: str, label: str) -> float:
+def finite_number(text: str, label: str, where: str) -> float:
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -399,8 +399,8 @@ def read_partial(path: Path, records: Path | None) -> list[dict]:
                                  "so its partial rows are stale and must be removed")
             if row["grid"] not in ("fit", "heldout"):
                 raise ValueError(f"{where}: grid {row['grid']!r} is neither fit nor heldout")
-            point = (row["candidate"], row["grid"], _number(row["temp_c"], where, "temperature"),
-                     _number(row["vdd_v"], where, "supply"))
+            point = (row["candidate"], row["grid"], finite_number(row["temp_c"], "temperature", where),
+                     finite_number(row["vdd_v"], "supply", where))
             if point in seen:
                 raise ValueError(f"{where}: {row['candidate']} {row['grid']} {row['temp_c']} C {row['vdd_v']} V "
                                  "is listed twice")
@@ -409,8 +409,8 @@ def read_partial(path: Path, records: Path | None) -> list[dict]:
                 raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex")
             if bool(row["period_s"]) == bool(row["reason"]) or bool(row["period_s"]) != bool(row["frequency_hz"]):
                 raise ValueError(f"{where}: a row needs a period and a frequency, or a reason, and not both")
-            if row["period_s"] and min(_number(row["period_s"], where, "period"),
-                                       _number(row["frequency_hz"], where, "frequency")) <= 0:
+            if row["period_s"] and min(finite_number(row["period_s"], "period", where),
+                                       finite_number(row["frequency_hz"], "frequency", where)) <= 0:
                 raise ValueError(f"{where}: period and frequency must be positive")
             rows.append(row)
     return rows
