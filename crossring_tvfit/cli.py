@@ -14,6 +14,7 @@ from .pool import Pool, SchedulerError
 
 RECORDS = "results/frequencies.csv"
 QUALIFICATION_RECORDS = "results/qualification.csv"
+CUT_STATUS = 3
 
 
 def _pool(arguments) -> Pool:
@@ -28,15 +29,18 @@ def command_extract(arguments) -> int:
 
 def command_sweep(arguments) -> int:
     from .rings import menu, parse_candidate
-    from .sweep import (DECK_FIELDS, PARTIAL_NAME, QUALIFICATION_FIELDS, PartialRecords, Records, qualification_rows,
-                        qualify, record_rows, recorded_candidates, study_grids, sweep, swept_deck_rows, unswept_rows,
-                        write_records, write_table)
+    from .sweep import (DECK_FIELDS, PARTIAL_NAME, QUALIFICATION_FIELDS, CandidateCut, PartialRecords, Records,
+                        drop_finished_partial, qualification_rows, qualify, record_rows, recorded_candidates,
+                        study_grids, sweep, swept_deck_rows, unswept_rows, write_records, write_table)
 
     path = kit.project_root() / arguments.records
     qualification_path = path.with_name("qualification.csv")
     decks_path = path.with_name("sweep_decks.csv")
     partial_path = path.with_name(PARTIAL_NAME)
     candidates = [parse_candidate(name) for name in arguments.candidates] or menu()
+    for name, count in drop_finished_partial(partial_path, path).items():
+        print(f"{name}: {count} stale row(s) dropped from {partial_path.name}, because {path.name} holds every "
+              "grid point of the candidate", file=sys.stderr)
     records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,), partial=partial_path)
     swept = recorded_candidates(path)
     pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True, scheduler=arguments.scheduler)
@@ -67,14 +71,21 @@ def command_sweep(arguments) -> int:
                 failed += bool(bad)
                 print(f"{candidate.name}: {sum(len(points) for points in results.values()) - len(bad)} points "
                       f"measured, {len(bad)} failed")
-        except KeyboardInterrupt:
+        except (KeyboardInterrupt, CandidateCut) as stop:
             kept = ""
             if partial and partial.decks:
                 kept = (f"; {len(partial.decks)} finished sweep deck(s) of {candidate.name} are kept in "
                         f"{partial_path.name}")
-            print(f"tvfit: sweep interrupted during {candidate.name}; the records of {len(finished)} finished "
-                  f"candidate(s) are written ({' '.join(finished) or 'none'}){kept}", file=sys.stderr)
-            return 130
+            written = (f"the records of {len(finished)} finished candidate(s) are written "
+                       f"({' '.join(finished) or 'none'}){kept}")
+            if isinstance(stop, KeyboardInterrupt):
+                print(f"tvfit: sweep interrupted during {candidate.name}; {written}", file=sys.stderr)
+                return 130
+            for name, reason in stop.decks.items():
+                print(f"tvfit: {name} was cut from outside: {reason}", file=sys.stderr)
+            print(f"tvfit: sweep stopped during {candidate.name} with exit status {CUT_STATUS}, and no frequency row "
+                  f"is written for it; {written}; a new sweep runs the cut deck(s) again", file=sys.stderr)
+            return CUT_STATUS
 
         # records are written per candidate, so that an interrupt loses no finished candidate
         write_records(path, rows, {candidate.name})
@@ -287,7 +298,10 @@ def main(argv: list[str] | None = None) -> int:
     extract.add_argument("cells", nargs="*")
     extract.set_defaults(handler=command_extract)
 
-    sweep = commands.add_parser("sweep", help="qualify and sweep ring candidates over the study grids")
+    sweep = commands.add_parser("sweep", help="qualify and sweep ring candidates over the study grids",
+                                epilog="exit status: 0 when every point is measured, 1 when a point failed or a "
+                                "step did not qualify, 2 on unusable input, 3 when a deck was cut from outside (a "
+                                "kill signal to ngspice or a dead worker), 130 on an interrupt")
     sweep.add_argument("candidates", nargs="*", help="default: every candidate of the menu")
     sweep.add_argument("--records", default=RECORDS)
     sweep.set_defaults(handler=command_sweep)

@@ -11,6 +11,7 @@ import sys
 import time
 from collections.abc import Callable
 from concurrent.futures import CancelledError
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,6 +23,14 @@ from .raw import RawFileError, read_raw
 
 class JobFailed(RuntimeError):
     """A run that did not end by itself, or whose inputs or outputs were unusable; never cached."""
+
+
+class JobCut(JobFailed):
+    """A run ended from outside (a kill signal to ngspice), which says nothing of the deck."""
+
+
+# signals that an operator, a supervisor or the OOM killer sends; any other signal is ngspice crashing on the deck
+CUT_SIGNALS = {signal.SIGKILL, signal.SIGTERM, signal.SIGINT, signal.SIGHUP, signal.SIGQUIT}
 
 
 @dataclass
@@ -273,7 +282,14 @@ def run_job(job: Job, runs: Path, stopped: Callable[[], bool] | None = None) -> 
         returncode = _ngspice(job, folder, log, stopped)
     seconds = time.monotonic() - started
     if returncode < 0:
-        raise JobFailed(f"{job.name}: ngspice ended by signal {-returncode}")
+        number = -returncode
+        try:
+            label = f"{number} ({signal.Signals(number).name})"
+        except ValueError:
+            label = f"{number}"
+        if number in CUT_SIGNALS:
+            raise JobCut(f"{job.name}: ngspice ended by signal {label}")
+        raise JobFailed(f"{job.name}: ngspice ended by signal {label}")
     output = (folder / "ngspice.log").read_text(errors="replace")
 
     entry = {"returncode": returncode, "error": _error_lines(output), "files": {}, "seconds": round(seconds, 3),
@@ -382,6 +398,17 @@ def entry_differences(name: str, first: dict, second: dict) -> list[str]:
     return problems
 
 
+def is_cut(error: Exception) -> bool:
+    """An error that tells of a deck stopped from outside, not of the deck itself."""
+    if isinstance(error, (JobCut, BrokenProcessPool, CancelledError)):
+        return True
+    try:
+        from distributed.scheduler import KilledWorker
+    except ImportError:
+        return False
+    return isinstance(error, KilledWorker)
+
+
 def _stop_workers(processes: list) -> None:
     for process in processes:
         try:
@@ -417,8 +444,9 @@ class Pool:
         self.on_final: Callable[[Job, dict], None] | None = None
 
     def run(self, jobs: list[Job], on_final: Callable[[Job, dict], None] | None = None) -> dict[str, dict]:
-        """Entries by job name; a failed job gives {"failed": reason} and is not cached. on_final(job, entry) is
-        called in this process for every other job, as soon as its entry is read from the cache or stored."""
+        """Entries by job name; a failed job gives {"failed": reason} and is not cached, and one stopped from
+        outside (a kill signal, a dead worker) also has "cut": True. on_final(job, entry) is called in this process
+        for every other job, as soon as its entry is read from the cache or stored."""
         names = [job.name for job in jobs]
         if len(set(names)) != len(names):
             raise ValueError("job names must be unique: each job has its own run folder")
@@ -465,12 +493,17 @@ class Pool:
                                                           initializer=_start_worker)
         futures = {executor.submit(_worker, job, str(self.runs), key): (job, key, None, status)
                    for job, key, _, status in pending}
+        processes = list((executor._processes or {}).values())
         try:
             for finished, future in enumerate(concurrent.futures.as_completed(futures), 1):
                 self._finish(future.result, *futures[future], results, f"[{finished}/{total}]")
         except BaseException:
             self._stop(executor, futures, results)
             raise
+
+        # a broken pool only terminates its workers, so the ngspice runs left in their groups are killed here
+        if executor._broken:
+            _stop_workers(processes)
         executor.shutdown()
 
     def _connect(self):
@@ -531,7 +564,7 @@ class Pool:
         client.cancel(list(waiting), force=True)
         for future in waiting:
             results[futures[future][0].name] = {"failed": f"the Dask scheduler at {self.scheduler} had no worker "
-                                                          f"for {WORKERLESS_SECONDS} s"}
+                                                          f"for {WORKERLESS_SECONDS} s", "cut": True}
         self._progress(f"{len(waiting)} deck(s) failed: the scheduler had no worker for {WORKERLESS_SECONDS} s")
 
     def _finish(self, result, job: Job, key: str, record: dict | None, status: dict, results: dict,
@@ -540,7 +573,11 @@ class Pool:
             outcome = result()
         except Exception as error:
             results[job.name] = {"failed": f"{type(error).__name__}: {error}"}
-            self._progress(f"{count} {job.name} failed: {error}")
+            if is_cut(error):
+                results[job.name]["cut"] = True
+                self._progress(f"{count} {job.name} cut: {error}")
+            else:
+                self._progress(f"{count} {job.name} failed: {error}")
             return
 
         # a Dask worker may see another ngspice or other files under the same names

@@ -148,9 +148,21 @@ def recorded(records: Records, candidate: Candidate, job: Job) -> list[PointResu
     return rows if all(row is not None for row in rows) else None
 
 
+class CandidateCut(RuntimeError):
+    """Decks of a candidate stopped from outside, so that the candidate cannot finish in this run."""
+
+    def __init__(self, candidate: str, decks: dict[str, str]):
+        super().__init__(f"{candidate}: {len(decks)} deck(s) cut: "
+                         + "; ".join(f"{name} ({reason})" for name, reason in decks.items()))
+        self.candidate = candidate
+        self.decks = decks
+
+
 def measure(pool: Pool, jobs: list[Job], records: Records, candidate: Candidate,
-            finished: Callable[[Job, list[PointResult]], None] | None = None) -> list[list[PointResult]]:
-    """Results of every deck; finished(job, results) is called as soon as the results of a deck are final."""
+            finished: Callable[[Job, list[PointResult]], None] | None = None,
+            stop_on_cut: bool = False) -> list[list[PointResult]]:
+    """Results of every deck; finished(job, results) is called as soon as the results of a deck are final. With
+    stop_on_cut, a deck stopped from outside raises CandidateCut once the pool has returned."""
     outcome: dict[str, list[PointResult]] = {}
     to_run = []
     for job in jobs:
@@ -167,6 +179,9 @@ def measure(pool: Pool, jobs: list[Job], records: Records, candidate: Candidate,
         finished(job, outcome[job.name])
 
     entries = pool.run(to_run, on_final=stored if finished else None)
+    cut = {job.name: entries[job.name]["failed"] for job in to_run if entries[job.name].get("cut")}
+    if cut and stop_on_cut:
+        raise CandidateCut(candidate.name, cut)
     for job in to_run:
         if job.name not in outcome:
             outcome[job.name] = derive(entries[job.name], job)
@@ -174,13 +189,13 @@ def measure(pool: Pool, jobs: list[Job], records: Records, candidate: Candidate,
 
 
 def measure_with_retry(pool: Pool, records: Records, candidate: Candidate, name: str, points: list[Point],
-                       step: float, expected: float) -> list[PointResult]:
+                       step: float, expected: float, stop_on_cut: bool = False) -> list[PointResult]:
     """One deck; points with too few periods run once more with twice the window."""
     job = ring_job(name, candidate, points, step, expected)
-    results = measure(pool, [job], records, candidate)[0]
+    results = measure(pool, [job], records, candidate, stop_on_cut=stop_on_cut)[0]
     short = [index for index, result in enumerate(results) if result.short]
     if short:
-        again = measure(pool, [window_retry(candidate, job, short)], records, candidate)[0]
+        again = measure(pool, [window_retry(candidate, job, short)], records, candidate, stop_on_cut=stop_on_cut)[0]
         for index, result in zip(short, again):
             results[index] = result
     return results
@@ -198,7 +213,7 @@ class Qualification:
 def qualify(pool: Pool, records: Records, candidate: Candidate) -> Qualification:
     guess = 2 * candidate.stages * STAGE_DELAY_GUESS * candidate.fanout
     reference = measure_with_retry(pool, records, candidate, f"{candidate.name}_estimate", [REFERENCE],
-                                   ESTIMATE_STEP, guess)[0]
+                                   ESTIMATE_STEP, guess, stop_on_cut=True)[0]
     if reference.period is None:
         return Qualification(None, f"reference estimate failed: {reference.reason}", {}, reference, [])
 
@@ -207,7 +222,7 @@ def qualify(pool: Pool, records: Records, candidate: Candidate) -> Qualification
     rows: list[tuple[float, PointResult]] = []
     for step in STEPS:
         results = measure_with_retry(pool, records, candidate, f"{candidate.name}_qualify_{step * 1e15:.0f}fs",
-                                     list(QUALIFICATION), step, expected)
+                                     list(QUALIFICATION), step, expected, stop_on_cut=True)
         rows.extend((step, result) for result in results)
         periods[step] = [result.period for result in results]
         if all(result.period for result in results):
@@ -259,7 +274,7 @@ def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qua
         if keep and not any(result.short for result in results):
             keep(chunk_of[job.name], results)
 
-    measured = measure(pool, jobs, records, candidate, finished)
+    measured = measure(pool, jobs, records, candidate, finished, stop_on_cut=True)
 
     # a deck with short points is kept only when its retry has replaced them
     retries = {}
@@ -276,7 +291,7 @@ def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qua
         if keep:
             keep(chunk_of[job.name], merged)
 
-    again = measure(pool, [retry for *_, retry in retries.values()], records, candidate, retried)
+    again = measure(pool, [retry for *_, retry in retries.values()], records, candidate, retried, stop_on_cut=True)
     for (_, results, short, _), results_again in zip(retries.values(), again):
         for index, result in zip(short, results_again):
             results[index] = result
@@ -414,6 +429,46 @@ def read_partial(path: Path, records: Path | None) -> list[dict]:
                 raise ValueError(f"{where}: period and frequency must be positive")
             rows.append(row)
     return rows
+
+
+def drop_finished_partial(path: Path, records: Path) -> dict[str, int]:
+    """Remove the partial rows of candidates whose every grid point the frequency table holds; rows dropped by
+    candidate. A sweep stopped between writing a finished candidate and clearing its partial rows leaves such rows."""
+    swept = recorded_candidates(records)
+    if not path.is_file() or not swept:
+        return {}
+    with open(path, newline="") as handle:
+        stale = {}
+        for row in csv.DictReader(handle):
+            if row.get("candidate") in swept:
+                stale[row["candidate"]] = stale.get(row["candidate"], 0) + 1
+    if not stale:
+        return {}
+
+    grid_points = {_grid_point(grid, point.temp, point.vdd) for grid, points in study_grids().items()
+                   for point in points}
+    with open(records, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"grid", "temp_c", "vdd_v"} - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{records}: columns {sorted(missing)} are missing")
+        held = {name: set() for name in stale}
+        for row in reader:
+            if row["candidate"] in held:
+                where = f"{records} line {reader.line_num}"
+                held[row["candidate"]].add(_grid_point(row["grid"], finite_number(row["temp_c"], "temperature", where),
+                                                       finite_number(row["vdd_v"], "supply", where)))
+    for name in sorted(stale):
+        found = len(grid_points & held[name])
+        if found != len(grid_points):
+            raise ValueError(f"{path}: {name} has {stale[name]} partial row(s), and {records.name} holds only "
+                             f"{found} of its {len(grid_points)} grid points, so it is not known which of the two "
+                             "tables is stale")
+
+    # every row is checked before the table is written again, because the writer would pad a short row
+    read_partial(path, None)
+    write_records(path, [], set(stale))
+    return stale
 
 
 class PartialRecords:

@@ -34,7 +34,7 @@ The key is computed when a deck is queued, but ngspice reads the files when the 
 
 A file that is edited and restored while the deck waits or runs gets its old digest back, so the key alone cannot show that ngspice read the edited text. The parent therefore also records the device, inode, size, mtime and ctime of every input when the deck is queued, and the deck fails uncached, naming the file, when any of them differs after the run. A restore of both the content and the mtime still leaves a new ctime.
 
-Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
+Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. A run ended by SIGKILL, SIGTERM, SIGINT, SIGHUP or SIGQUIT, or whose worker died, is also marked as cut, because it was stopped from outside (an operator's ``pkill``, the OOM killer) and says nothing of the deck. On Dask a worker killed during the deck, and a scheduler left without workers, count as a dead worker. Any other signal, such as SIGSEGV, is ngspice crashing on the deck and is an ordinary failure. When a local worker dies, the pool kills the process group of every worker, so that no ngspice run is left behind. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
 
 With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run, or when the whole run takes more than 300 s.
 
@@ -54,9 +54,25 @@ Sweep records
 
 The sweep command writes the qualification rows of a candidate to results/qualification.csv as soon as its step is qualified, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again counts as reused when its other points match its own key and its short points match the key of its retry. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
 
-A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows, because the sweep refuses a partial row of such a candidate. It also refuses a partial table with a missing column, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
+A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows. A sweep stopped between the two writes leaves partial rows of a finished candidate, and the next sweep drops them, printing one line per candidate, provided that the frequency table holds all 163 grid points of that candidate. Otherwise the sweep fails and leaves both tables as they are. ``figures`` still refuses such rows. It also refuses a partial table with a missing column, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
 
-On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130.
+On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130. A deck cut from outside stops the sweep in the same way once the pool has returned, after the decks that finished beside it have been written to the partial table. The cut decks are printed with their reason, the candidate gets no frequency rows, and the next sweep runs the cut decks again. Other commands count a cut deck as a failed one.
+
+.. list-table:: Exit status of the sweep command
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0
+     - every point measured
+   * - 1
+     - a point failed or a candidate's step did not qualify
+   * - 2
+     - unusable input, such as a garbled or stale table
+   * - 3
+     - a deck was cut from outside
+   * - 130
+     - interrupt
 
 Re-simulation of committed rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -162,10 +162,10 @@ def test_signal_is_not_cached_and_runs_again(project, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{bin_folder}:{real_path}")
     job = ramp_job()
 
-    with pytest.raises(JobFailed, match="signal 9"):
+    with pytest.raises(pool.JobCut, match="signal 9"):
         pool.run_job(job, tmp_path / "runs")
     failed = run_pool([job])["ramp"]
-    assert set(failed) == {"failed"}
+    assert set(failed) == {"failed", "cut"}
     assert "signal 9" in failed["failed"]
     assert cache_files(project) == []
 
@@ -173,6 +173,63 @@ def test_signal_is_not_cached_and_runs_again(project, tmp_path, monkeypatch):
     entry = run_pool([job])["ramp"]
     assert rise(entry) == [pytest.approx(1.5e-9, abs=1e-15)]
     assert cache_files(project) == [pool.cache_path(pool.job_key(job))]
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    def install(script):
+        folder = tmp_path / "bin"
+        folder.mkdir()
+        (folder / "ngspice").symlink_to(CASES / "ngspice" / script)
+        monkeypatch.setenv("REAL_NGSPICE", shutil.which("ngspice"))
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return install
+
+
+def signal_deck(name):
+    return f"signal {name}\n" + RAMP_DECK.split("\n", 1)[1]
+
+
+@pytest.mark.parametrize("name, cut", [("KILL", True), ("TERM", True), ("SEGV", False)])
+def test_outside_signal_cuts_the_deck_and_a_crash_fails_it(project, stand_in, name, cut):
+    stand_in("signal.sh")
+    job = ramp_job(deck=signal_deck(name))
+
+    entry = run_pool([job])["ramp"]
+
+    kind, number = "JobCut" if cut else "JobFailed", signal.Signals[f"SIG{name}"].value
+    assert entry["failed"] == f"{kind}: ramp: ngspice ended by signal {number} (SIG{name})"
+    assert entry == ({"failed": entry["failed"], "cut": True} if cut else {"failed": entry["failed"]})
+    assert cache_files(project) == []
+
+
+def alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+def test_dead_worker_cuts_its_decks_and_leaves_no_ngspice(project, stand_in):
+    stand_in("kill_worker.sh")
+    jobs = [ramp_job("killer"), ramp_job("queued", RAMP_DECK.replace("1k", "2k"))]
+
+    results = run_pool(jobs)
+
+    pid = int((project / "build" / "runs" / "killer" / "ngspice.pid").read_text())
+    try:
+        for name in ("killer", "queued"):
+            assert results[name]["cut"] is True
+            assert results[name]["failed"].startswith("BrokenProcessPool: ")
+        deadline = time.monotonic() + 2
+        while alive(pid) and time.monotonic() < deadline:
+            time.sleep(0.05)
+        assert not alive(pid)
+        assert cache_files(project) == []
+    finally:
+        if alive(pid):
+            os.killpg(os.getpgid(pid), signal.SIGKILL)
 
 
 def test_missing_include_fails_and_names_file(project, tmp_path):

@@ -208,15 +208,27 @@ def test_file_removed_on_the_worker_fails(project, cluster, model):
 
 # worker death
 
-def test_worker_killed_during_deck_fails_job(project):
+def test_worker_killed_during_deck_cuts_job(project):
     with dask.config.set({"distributed.scheduler.allowed-failures": 0}), start_cluster() as cluster:
         with Client(cluster) as client:
             worker = next(iter(client.run(os.getpid).values()))
         deck = RAMP_DECK.replace("quit\n", f"shell kill -9 {worker}\nquit\n")
         result = remote_pool(cluster.scheduler_address).run([Job("killer", deck, RAMP_EXTRACT)])["killer"]
 
-    assert set(result) == {"failed"}
+    assert set(result) == {"failed", "cut"} and result["cut"] is True
     assert result["failed"].startswith("KilledWorker")
+    assert cache_files(project) == []
+
+
+def test_signal_on_the_worker_cuts_or_fails_the_deck(project, tmp_path):
+    body = RAMP_DECK.split("\n", 1)[1]
+    jobs = [Job(name, f"signal {name.upper()}\n{body}", RAMP_EXTRACT) for name in ("kill", "segv")]
+
+    with start_cluster(environment=fake_ngspice(tmp_path, "signal.sh")) as cluster:
+        results = remote_pool(cluster.scheduler_address).run(jobs)
+
+    assert results["kill"] == {"failed": "JobCut: kill: ngspice ended by signal 9 (SIGKILL)", "cut": True}
+    assert results["segv"] == {"failed": "JobFailed: segv: ngspice ended by signal 11 (SIGSEGV)"}
     assert cache_files(project) == []
 
 
@@ -496,5 +508,5 @@ def test_workers_leaving_during_run_fail_the_waiting_decks(project, monkeypatch)
 
     # the deck running when its worker left goes back to the queue and fails with the other
     reason = f"the Dask scheduler at {cluster.scheduler_address} had no worker for 2 s"
-    assert results == {"slow0": {"failed": reason}, "slow1": {"failed": reason}}
+    assert results == {"slow0": {"failed": reason, "cut": True}, "slow1": {"failed": reason, "cut": True}}
     assert cache_files(project) == []

@@ -415,17 +415,22 @@ def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatc
 class StoringPool:
     """Stands in for the pool: every deck gets an entry made from its points and is stored in the cache."""
 
-    def __init__(self, stop_after=None, short=()):
+    def __init__(self, stop_after=None, short=(), cut=()):
         self.workers, self.use_cache, self.store = 1, True, True
         self.ran = self.cached = 0
         self.ran_keys = set()
         self.names = []
         self.stop_after = stop_after
         self.short = set(short)
+        self.cut = set(cut)
 
     def run(self, jobs, on_final=None):
         entries = {}
         for job in jobs:
+            if job.name in self.cut:
+                entries[job.name] = {"failed": f"JobCut: {job.name}: ngspice ended by signal 9 (SIGKILL)", "cut": True}
+                self.names.append(job.name)
+                continue
             entries[job.name] = entry = _deck_entry(job, sweep.job_key(job), job.name in self.short)
             pool.write_cache(entry)
             self.names.append(job.name)
@@ -452,11 +457,16 @@ def _deck_entry(job, key, short):
 
 
 @pytest.fixture
-def partial_sweep(project, tmp_path, monkeypatch):
-    """A sweep command of nand2_1_n11_f1 (three decks) whose decks are keyed by their text alone."""
+def text_decks(project, monkeypatch):
+    """Decks keyed by their text alone."""
     monkeypatch.setattr(sweep, "ring_deck", lambda candidate, points, step, expected, section="tt", measure=None:
                         f"* {candidate.name} {step:g} {expected:.6e} " + " ".join(point.label() for point in points))
     monkeypatch.setattr(sweep, "job_key", lambda job: hashlib.sha256(job.deck.encode()).hexdigest())
+
+
+@pytest.fixture
+def partial_sweep(text_decks, tmp_path, monkeypatch):
+    """A sweep command of nand2_1_n11_f1 (three decks)."""
     monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate: _qualified(candidate))
     records = tmp_path / "frequencies.csv"
     _, jobs = sweep.sweep_jobs(parse_candidate(N11), _qualified(N11), sweep.study_grids())
@@ -560,6 +570,95 @@ def test_candidate_in_the_records_gets_no_partial_rows(partial_sweep):
     assert [row["key"] for row in _table(records)] == ["old"]
 
 
+# decks cut from outside
+
+def test_cut_deck_stops_the_candidate_and_runs_again(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    stand_in = StoringPool(cut=[jobs[1].name])
+
+    assert run(stand_in) == cli.CUT_STATUS == 3
+    error = capsys.readouterr().err
+    assert f"tvfit: {jobs[1].name} was cut from outside: JobCut: {jobs[1].name}: ngspice ended by signal 9" in error
+    assert f"sweep stopped during {N11} with exit status 3" in error
+    assert f"2 finished sweep deck(s) of {N11} are kept in sweep_partial.csv" in error
+    assert not records.exists()
+    partial = _table(records.with_name("sweep_partial.csv"))
+    assert {row["key"] for row in partial} == set(_keys([jobs[0], jobs[2]]))
+    assert {row["key"] for row in _table(records.with_name("sweep_decks.csv"))} == set(_keys([jobs[0], jobs[2]]))
+
+    again = StoringPool()
+    assert run(again) == 0
+    assert again.names == [jobs[1].name]
+    assert len(_table(records)) == 163 and {row["key"] for row in _table(records)} == set(_keys(jobs))
+    assert _table(records.with_name("sweep_partial.csv")) == []
+
+
+def test_cut_estimate_stops_the_qualification(text_decks):
+    estimate = f"{N11}_estimate"
+
+    with pytest.raises(sweep.CandidateCut, match=f"{estimate} .JobCut: {estimate}: ngspice ended by signal 9"):
+        sweep.qualify(StoringPool(cut=[estimate]), sweep.Records(None, enabled=False), parse_candidate(N11))
+
+
+def test_cut_deck_is_a_failed_point_outside_the_sweep(text_decks):
+    candidate = parse_candidate(N11)
+    job = sweep.ring_job("period", candidate, [POINT], 1e-12, EXPECTED)
+
+    [results] = sweep.measure(StoringPool(cut=["period"]), [job], sweep.Records(None, enabled=False), candidate)
+
+    assert results[0].period is None and "signal 9" in results[0].reason
+
+
+# partial rows left behind by a sweep that stopped after writing its candidate
+
+def test_partial_rows_of_a_recorded_candidate_are_dropped(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    assert run(StoringPool()) == 0
+    _write_records(records.with_name("sweep_partial.csv"), _table(records)[:40])
+    capsys.readouterr()
+
+    stand_in = StoringPool()
+    assert run(stand_in) == 0
+    assert f"{N11}: 40 stale row(s) dropped from sweep_partial.csv" in capsys.readouterr().err
+    assert stand_in.names == []
+    assert _table(records.with_name("sweep_partial.csv")) == []
+
+
+def test_partial_rows_beside_an_incomplete_candidate_fail(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    assert run(StoringPool()) == 0
+    rows = _table(records)
+    partial = records.with_name("sweep_partial.csv")
+    _write_records(partial, rows[:40])
+    _write_records(records, rows[1:])
+    kept = partial.read_text()
+
+    assert run(StoringPool()) == 2
+    assert f"{N11} has 40 partial row(s), and frequencies.csv holds only 162 of its 163 grid points" in \
+        capsys.readouterr().err
+    assert partial.read_text() == kept
+
+
+@pytest.mark.parametrize("table, edit, match", [
+    ("sweep_partial.csv", lambda line: line.replace(f"{sweep.ACCEPTANCE},", sweep.ACCEPTANCE),
+     "line 2: expected 10 fields"),
+    ("frequencies.csv", lambda line: re.sub(r",fit,[^,]+,", ",fit,hot,", line),
+     "line 2: temperature 'hot' is not a number"),
+], ids=["short-partial-row", "garbled-frequency-row"])
+def test_garbled_table_beside_stale_partial_rows_fails(partial_sweep, capsys, table, edit, match):
+    records, jobs, run = partial_sweep
+    assert run(StoringPool()) == 0
+    partial = records.with_name("sweep_partial.csv")
+    _write_records(partial, _table(records)[:40])
+    header, first, *rest = records.with_name(table).read_text().splitlines(keepends=True)
+    records.with_name(table).write_text("".join([header, edit(first), *rest]))
+    kept = partial.read_text()
+
+    assert run(StoringPool()) == 2
+    assert re.search(match, capsys.readouterr().err)
+    assert partial.read_text() == kept
+
+
 def _partial_table(path, text=None):
     _write_records(path, [_row(candidate=N21, key="a" * 64)])
     if text is not None:
@@ -595,7 +694,8 @@ def test_partial_rows_of_a_candidate_in_the_records_are_refused(tmp_path, capsys
     with pytest.raises(ValueError, match=f"line 2: {N21} also has rows in frequencies.csv"):
         sweep.read_partial(path, records)
     assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(records)]) == 2
-    assert "partial rows are stale" in capsys.readouterr().err
+    assert f"{N21} has 1 partial row(s), and frequencies.csv holds only 1 of its 163 grid points" in \
+        capsys.readouterr().err
 
     _write_records(records, [_row(candidate=N11)])
     assert [row["candidate"] for row in sweep.read_partial(path, records)] == [N21]
