@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 
@@ -7,3 +9,17 @@ def project(tmp_path, monkeypatch):
     root.mkdir()
     monkeypatch.setenv("TVFIT_ROOT", str(root))
     return root
+
+
+def _alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+@pytest.fixture
+def alive():
+    """Whether a process runs, a zombie counting as ended."""
+    return _alive

@@ -203,15 +203,7 @@ def test_outside_signal_cuts_the_deck_and_a_crash_fails_it(project, stand_in, na
     assert cache_files(project) == []
 
 
-def alive(pid):
-    try:
-        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
-    except FileNotFoundError:
-        return False
-    return state != "Z"
-
-
-def test_dead_worker_cuts_its_decks_and_leaves_no_ngspice(project, stand_in):
+def test_dead_worker_cuts_its_decks_and_leaves_no_ngspice(project, stand_in, alive):
     stand_in("kill_worker.sh")
     jobs = [ramp_job("killer"), ramp_job("queued", RAMP_DECK.replace("1k", "2k"))]
 
@@ -401,12 +393,8 @@ def test_input_edited_in_queue_fails_and_is_not_cached(project, model):
 # inputs edited and restored while a deck runs
 
 @pytest.fixture
-def editing_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").symlink_to(CASES / "ngspice" / "edit_and_restore.sh")
-    monkeypatch.setenv("REAL_NGSPICE", shutil.which("ngspice"))
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+def editing_ngspice(stand_in):
+    stand_in("edit_and_restore.sh")
 
 
 @pytest.fixture

@@ -306,15 +306,7 @@ def wait_for(condition, count=100):
     return condition()
 
 
-def alive(pid):
-    try:
-        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
-    except FileNotFoundError:
-        return False
-    return state != "Z"
-
-
-def test_interrupt_kills_ngspice_running_on_a_loopback_worker(project, tmp_path):
+def test_interrupt_kills_ngspice_running_on_a_loopback_worker(project, tmp_path, alive):
     address, release = tmp_path / "address", tmp_path / "release"
     environment = {**os.environ, **fake_ngspice(tmp_path, "slow.sh"), "PYTHONPATH": str(ROOT)}
     cluster = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", "1", "--seconds", "150",
