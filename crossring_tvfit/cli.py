@@ -30,8 +30,9 @@ def command_extract(arguments) -> int:
 def command_sweep(arguments) -> int:
     from .rings import menu, parse_candidate
     from .sweep import (DECK_FIELDS, PARTIAL_NAME, QUALIFICATION_FIELDS, CandidateCut, PartialRecords, Records,
-                        drop_finished_partial, qualification_rows, qualify, record_rows, recorded_candidates,
-                        study_grids, sweep, swept_deck_rows, unswept_rows, write_records, write_table)
+                        UnfinishedQualification, drop_finished_partial, qualification_rows, qualified_candidates,
+                        qualify, record_rows, recorded_candidates, study_grids, sweep, swept_deck_rows, unswept_rows,
+                        write_records, write_table)
 
     path = kit.project_root() / arguments.records
     qualification_path = path.with_name("qualification.csv")
@@ -43,16 +44,22 @@ def command_sweep(arguments) -> int:
               "grid point of the candidate", file=sys.stderr)
     records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,), partial=partial_path)
     swept = recorded_candidates(path)
+    qualified = qualified_candidates(qualification_path)
     pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True, scheduler=arguments.scheduler)
     started = time.monotonic()
     failed, finished = 0, []
     for candidate in candidates:
-        partial = None
+        partial = unfinished = None
         try:
-            qualification = qualify(pool, records, candidate)
+            # qualified rows stay until the new qualification ends, because the candidate's sweep rows and partial
+            # rows were made at their step
+            if candidate.name not in qualified:
+                unfinished = UnfinishedQualification(qualification_path, candidate)
+            qualification = qualify(pool, records, candidate, unfinished.keep if unfinished else None)
             print(f"{candidate.name}: {qualification.text}")
             write_table(qualification_path, QUALIFICATION_FIELDS, qualification_rows(candidate, qualification),
                         {candidate.name})
+            unfinished = None
             if qualification.step is None:
                 print(f"{candidate.name}: no qualified step, sweep not run", file=sys.stderr)
                 rows = unswept_rows(candidate, qualification.text, study_grids())
@@ -73,6 +80,9 @@ def command_sweep(arguments) -> int:
                       f"measured, {len(bad)} failed")
         except (KeyboardInterrupt, CandidateCut) as stop:
             kept = ""
+            if unfinished and unfinished.decks:
+                kept = (f"; the rows of {unfinished.decks} finished qualification deck(s) of {candidate.name} are "
+                        f"kept in {qualification_path.name}")
             if partial and partial.decks:
                 kept = (f"; {len(partial.decks)} finished sweep deck(s) of {candidate.name} are kept in "
                         f"{partial_path.name}")

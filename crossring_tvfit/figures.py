@@ -134,16 +134,20 @@ def _differing_keys(candidate: str, recorded: set[str], found: set[str], label: 
 
 
 def sweep_section(root: Path) -> list[str]:
-    qualification = _rows(root / "results" / "qualification.csv")
+    qualification = _checked_rows(root / "results" / "qualification.csv", ["candidate", "qualified_step_s"])
     frequencies = _rows(root / "results" / "frequencies.csv")
     runs = _rows(root / "results" / "sweep_runs.csv")
     times = deck_times(root / "results" / "sweep_decks.csv")
     carried = carried_rows(root / "results" / "sweep_decks_carried.csv")
 
-    steps = {row["candidate"]: row["qualified_step_s"] for row in qualification}
+    qualified, first = defaultdict(set), {}
+    for where, row in qualification:
+        qualified[row["candidate"]].add(row["qualified_step_s"])
+        first.setdefault(row["candidate"], where)
     decks = defaultdict(set)
     measured = defaultdict(int)
     unswept = set()
+    listed = {row["candidate"] for row in frequencies}
     for row in frequencies:
         if row["key"]:
             decks[row["candidate"]].add(row["key"])
@@ -166,17 +170,24 @@ def sweep_section(root: Path) -> list[str]:
         raise ValueError(f"deck times are given for {', '.join(stale)}, which results/frequencies.csv does not "
                          "record as swept")
 
+    steps = {}
+    for candidate in sorted(decks):
+        if len(qualified[candidate]) != 1 or "" in qualified[candidate]:
+            raise ValueError(f"results/qualification.csv gives no single qualified step of {candidate}, which "
+                             "results/frequencies.csv records as swept")
+        steps[candidate] = _number(min(qualified[candidate]), first[candidate], "qualified step", positive=True)
+
     rows, core_seconds, carried_over = [], 0.0, []
     for candidate in sorted(decks):
         total = sum(1 for row in frequencies if row["candidate"] == candidate)
-        head = [candidate, f"{float(steps[candidate]) * 1e12:g} ps", f"{measured[candidate]} of {total}",
+        head = [candidate, f"{steps[candidate] * 1e12:g} ps", f"{measured[candidate]} of {total}",
                 str(len(decks[candidate]))]
         if candidate in times:
             own = times[candidate]
             found = {row["key"] for row in own}
             if found != decks[candidate]:
                 raise ValueError(_differing_keys(candidate, decks[candidate], found, "results/sweep_decks.csv"))
-            load = load_seconds(candidate, float(steps[candidate]))
+            load = load_seconds(candidate, steps[candidate])
             seconds = sum(row["seconds"] for row in own)
             points = sum(row["points"] for row in own)
             shares = [load / row["seconds"] for row in own]
@@ -223,6 +234,13 @@ def sweep_section(root: Path) -> list[str]:
     unswept -= set(decks)
     if unswept:
         lines += [f"Not swept, because no step qualified: {', '.join(sorted(unswept))}.", ""]
+
+    # rows without a qualified step of a candidate that frequencies.csv lacks are those of an unfinished qualification
+    unfinished = sorted(candidate for candidate, found in qualified.items()
+                        if found == {""} and candidate not in listed and candidate not in partial)
+    if unfinished:
+        lines += ["Qualification in progress, with the rows of the finished qualification decks in "
+                  f"results/qualification.csv and not counted above: {', '.join(unfinished)}.", ""]
     if not runs:
         raise ValueError("results/sweep_runs.csv records no sweep command")
     wall_seconds = sum(_wall_seconds(row, line) for line, row in enumerate(runs, start=2))

@@ -7,7 +7,7 @@ from . import kit
 from .grids import QUALIFICATION, SLOW, Point
 from .pool import JobFailed, Pool, job_key
 from .rings import Candidate, parse_candidate
-from .sweep import Qualification, derive, finite_number, ring_job, study_grids, sweep_jobs
+from .sweep import Qualification, derive, finite_number, ring_job, study_grids, sweep_jobs, unqualified_hint
 
 LIMIT = 1e-6
 SAMPLE_FIELDS = ("candidate", "temp_c", "vdd_v")
@@ -90,7 +90,8 @@ def committed_qualification(rows: list[dict], candidate: str) -> Qualification:
     own = [row for row in rows if row["candidate"] == candidate]
     steps = {row["qualified_step_s"] for row in own}
     if len(steps) != 1 or not own[0]["qualified_step_s"]:
-        raise ValueError(f"{candidate}: no single qualified step in the qualification records")
+        raise ValueError(f"{candidate}: no single qualified step in the qualification records"
+                         + unqualified_hint(steps))
     step = float(steps.pop())
     at_step = [row for row in own if math.isclose(float(row["step_s"]), step)]
     periods = []

@@ -210,10 +210,18 @@ class Qualification:
     rows: list[tuple[float, PointResult]]
 
 
-def qualify(pool: Pool, records: Records, candidate: Candidate) -> Qualification:
+UNFINISHED = "qualification in progress"
+
+
+def qualify(pool: Pool, records: Records, candidate: Candidate,
+            progress: Callable[[Qualification], None] | None = None) -> Qualification:
+    """Qualified step of a candidate. As soon as the estimate deck or a step deck has its final results, its window
+    retry included, progress is called with the decks finished so far and no step."""
     guess = 2 * candidate.stages * STAGE_DELAY_GUESS * candidate.fanout
     reference = measure_with_retry(pool, records, candidate, f"{candidate.name}_estimate", [REFERENCE],
                                    ESTIMATE_STEP, guess, stop_on_cut=True)[0]
+    if progress:
+        progress(Qualification(None, UNFINISHED, {}, reference, []))
     if reference.period is None:
         return Qualification(None, f"reference estimate failed: {reference.reason}", {}, reference, [])
 
@@ -225,6 +233,8 @@ def qualify(pool: Pool, records: Records, candidate: Candidate) -> Qualification
                                      list(QUALIFICATION), step, expected, stop_on_cut=True)
         rows.extend((step, result) for result in results)
         periods[step] = [result.period for result in results]
+        if progress:
+            progress(Qualification(None, UNFINISHED, dict(periods), reference, list(rows)))
         if all(result.period for result in results):
             model = period_model({result.point: result.period for result in results})
             expected = max(model(point) for point in QUALIFICATION)
@@ -344,6 +354,33 @@ def qualification_rows(candidate: Candidate, qualification: Qualification) -> li
                      "acceptance": ACCEPTANCE, "reason": result.reason or "",
                      "qualified_step_s": "" if qualification.step is None else f"{qualification.step:.4g}"})
     return rows
+
+
+def qualified_candidates(path: Path) -> set[str]:
+    """Candidates whose rows in a qualification table carry a qualified step, none when it does not exist."""
+    if not path.is_file():
+        return set()
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"candidate", "qualified_step_s"} - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{path}: columns {sorted(missing)} are missing")
+        return {row["candidate"] for row in reader if row["qualified_step_s"]}
+
+
+class UnfinishedQualification:
+    """Rows of the finished qualification decks of a candidate, with no qualified step, written as each deck
+    finishes until the qualification ends."""
+
+    def __init__(self, path: Path, candidate: Candidate):
+        self.path = path
+        self.candidate = candidate
+        self.decks = 0
+
+    def keep(self, qualification: Qualification) -> None:
+        write_table(self.path, QUALIFICATION_FIELDS, qualification_rows(self.candidate, qualification),
+                    {self.candidate.name})
+        self.decks = 1 + len(qualification.periods)
 
 
 def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[str], order=None) -> None:
@@ -579,6 +616,12 @@ def swept_deck_rows(path: Path, candidate: str, keys: list[str], ran: set[str],
     return rows, unknown
 
 
+def unqualified_hint(steps: set[str]) -> str:
+    if steps == {""}:
+        return ", because its rows carry none (no step qualified, or its qualification has not finished)"
+    return ""
+
+
 def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Point, float]]:
     """Qualified step of a candidate and its periods at that step, read from the committed table."""
     if not path.is_file():
@@ -591,7 +634,7 @@ def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Poi
         rows = [row for row in reader if row["candidate"] == candidate]
     steps = {row["qualified_step_s"] for row in rows}
     if len(steps) != 1 or not rows[0]["qualified_step_s"]:
-        raise ValueError(f"{path}: {candidate} has no single qualified step")
+        raise ValueError(f"{path}: {candidate} has no single qualified step{unqualified_hint(steps)}")
 
     # the estimate row comes first, so a qualification row at the same step and point replaces it
     step = float(rows[0]["qualified_step_s"])

@@ -122,6 +122,56 @@ def test_sweep_totals_refuse_a_run_log_without_commands(tmp_path, monkeypatch):
         figures.sweep_section(root)
 
 
+# qualification in progress
+
+N21 = "nand2_1_n21_f1"
+UNFINISHED = (f"{N21},2e-12,60,1.8,1.3e-09,{'e' * 64},rule,,\n"
+              + "".join(f"{N21},4e-12,{temp},{vdd},{period},{'f' * 64},rule,,\n"
+                        for temp, vdd, period in ((60, 1.8, "1.31e-09"), (120, 1.65, "1.55e-09"), (0, 1.95, "1.12e-09"))))
+IN_PROGRESS = (f"Qualification in progress, with the rows of the finished qualification decks in "
+               f"results/qualification.csv and not counted above: {N21}.")
+
+
+def test_sweep_section_names_a_qualification_in_progress(tmp_path, monkeypatch):
+    root = two_swept(tmp_path, monkeypatch)
+    before = figures.sweep_section(root)
+    table = root / "results" / "qualification.csv"
+    table.write_text(table.read_text() + UNFINISHED)
+
+    lines = figures.sweep_section(root)
+    index = lines.index(IN_PROGRESS)
+    assert lines[:index] + lines[index + 2:] == before
+    assert set(table_rows(lines)) == set(table_rows(before))
+
+
+def test_unqualified_candidate_is_not_in_progress(tmp_path, monkeypatch):
+    monkeypatch.setenv("TVFIT_ROOT", str(tmp_path))
+    monkeypatch.setattr(figures, "load_seconds", lambda candidate, step: 1.0)
+    shutil.copytree(CASES / "records_with_unswept_candidate", tmp_path / "results")
+
+    text = "\n".join(figures.sweep_section(tmp_path))
+
+    assert "Not swept, because no step qualified: nand2_1_n21_f1." in text
+    assert "in progress" not in text
+
+
+@pytest.mark.parametrize("old, new, match", [
+    (",1e-12\n", ",\n", f"no single qualified step of {N11}, which results/frequencies.csv records as swept"),
+    (",1e-12\n", ",1e-12\nnand2_1_n11_f1,2e-12,60,1.8,1.17e-09,q,rule,,2e-12\n", f"no single qualified step of {N11}"),
+    ("nand2_1_n11_f1,", "nand2_1_n11_f2,", f"no single qualified step of {N11}"),
+    (",1e-12\n", ",1ps\n", "qualification.csv:2: qualified step '1ps' is not a positive number"),
+    (",1e-12\n", ",0\n", "qualification.csv:2: qualified step '0' is not a positive number"),
+    (",1e-12\n", ",1e-12,extra\n", "qualification.csv:2: expected 9 fields"),
+    (",qualified_step_s\n", ",step\n", r"columns \['qualified_step_s'\] are missing"),
+], ids=["in-progress", "two-steps", "no-rows", "garbled", "zero", "extra-field", "no-column"])
+def test_sweep_section_refuses_a_swept_candidate_without_one_step(tmp_path, monkeypatch, old, new, match):
+    root = two_swept(tmp_path, monkeypatch)
+    edit(root / "results" / "qualification.csv", old, new)
+
+    with pytest.raises(ValueError, match=match):
+        figures.sweep_section(root)
+
+
 # deck times
 
 D_ROW = f"{NOR3},{'d' * 64},1,5400.000,2026-12-19\n"

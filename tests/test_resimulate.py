@@ -251,6 +251,33 @@ def test_missing_qualification_records_fail(setup, tmp_path, capsys):
     assert "qualification.csv is missing" in capsys.readouterr().err
 
 
+# qualification in progress
+
+def _unfinished(candidate=N21):
+    return [{**row, "qualified_step_s": ""} for row in _qualification(candidate)]
+
+
+def test_qualification_in_progress_beside_the_sample(setup, tmp_path, capsys):
+    command = setup([f"{N11},120,1.65", f"{N21},120,1.65"], [_record(SLOW)], _exact)
+    _write(tmp_path / "qualification.csv", QUALIFICATION_FIELDS, _unfinished() + _qualification())
+
+    assert command() == 1
+    output = capsys.readouterr().out
+    assert f"{N11} {SLOW.label()}: committed {COMMITTED:.10e} Hz" in output and "+0.000e+00" in output
+    assert f"{N21} {SLOW.label()}: FAIL, not in the committed records" in output
+    assert "resimulation: 1 of 2 rows within" in output
+
+
+def test_swept_candidate_whose_qualification_is_in_progress_fails(setup, tmp_path, capsys):
+    command = setup([f"{N11},120,1.65"], [_record(SLOW)], _exact)
+    _write(tmp_path / "qualification.csv", QUALIFICATION_FIELDS, _unfinished(N11))
+
+    assert command() == 1
+    assert (f"{N11} {SLOW.label()}: FAIL, {N11}: no single qualified step in the qualification records, because its "
+            "rows carry none (no step qualified, or its qualification has not finished)") in capsys.readouterr().out
+    assert setup.pools[0].jobs == []
+
+
 # coverage of the ring cells
 
 def _row(candidate, temp, vdd, frequency_hz):

@@ -174,3 +174,26 @@ def test_candidates_row_is_stale_once_the_menu_is_in_the_records(full_menu, tmp_
 
     assert status == 2
     assert "row study:candidates is stale: every menu candidate is in the records" in capsys.readouterr().err
+
+
+def test_qualification_in_progress_beside_the_records(tmp_path):
+    """The study reads frequencies.csv alone, so that a candidate whose qualification is in progress is not swept."""
+    names = ("nand2_1_n11_f1", "nor3_1_n21_f1", "o21ai_2_n11_f2", "a21oi_1_n11_f4", "mux2i_1_n11_f4")
+    unfinished = "".join(f"nand2_4_n21_f1,{step},60,1.8,1.3e-09,{key * 64},rule,,\n"
+                         for step, key in (("2e-12", "e"), ("4e-12", "f")))
+    reports = []
+    for folder in (tmp_path / "alone", tmp_path / "beside"):
+        folder.mkdir()
+        records = write(folder / "frequencies.csv", SYNTHETIC["rows"](names))
+        if folder.name == "beside":
+            (folder / "qualification.csv").write_text(
+                "candidate,step_s,temp_c,vdd_v,period_s,key,acceptance,reason,qualified_step_s\n" + unfinished)
+        assert cli.main(["report", "--records", str(records), "--output", str(folder / "report")]
+                        + pending(folder)) == 0
+        reports.append({name: (folder / "report" / name).read_text()
+                        for name in ("scores.txt", "selection.txt", "left_out.txt", "ranking.csv")})
+
+    assert reports[0] == reports[1]
+    assert "menu: 5 of 30 candidates available" in (tmp_path / "beside" / "report" / "summary.txt").read_text()
+    assert "nand2_4_n21_f1: not in the table\n" in reports[1]["left_out.txt"]
+    assert "nand2_4_n21_f1" not in reports[1]["scores.txt"] + reports[1]["ranking.csv"]

@@ -181,6 +181,7 @@ def _committed(name):
 def test_committed_sweep_keys_are_reproduced(candidate):
     qualified = [row for row in _committed("qualification.csv") if row["candidate"] == candidate]
     rows = [row for row in _committed("frequencies.csv") if row["candidate"] == candidate]
+    assert len({row["qualified_step_s"] for row in qualified}) == 1
     if not qualified[0]["qualified_step_s"]:
         assert len(rows) == 163 and not any(row["key"] or row["period_s"] for row in rows)
         return
@@ -201,9 +202,48 @@ def test_committed_sweep_keys_are_reproduced(candidate):
         assert keys[(row["grid"], float(row["temp_c"]), float(row["vdd_v"]))] == row["key"]
 
 
+class _DeckToRun(Exception):
+    pass
+
+
+class _RecordsOnly:
+    """Stands in for the pool where every deck must come from the records."""
+
+    workers, use_cache, store = 1, True, False
+
+    def run(self, jobs, on_final=None):
+        if jobs:
+            raise _DeckToRun(" ".join(job.name for job in jobs))
+        return {}
+
+
+def _reproduce_qualification(folder, candidate):
+    """A qualification from the rows alone rebuilds them. Rows without a qualified step are those of a qualification
+    that ended with no step or of one in progress, which reuses every row and stops at its next deck."""
+    with open(folder / "qualification.csv", newline="") as handle:
+        own = [row for row in csv.DictReader(handle) if row["candidate"] == candidate]
+    steps = {row["qualified_step_s"] for row in own}
+    assert len(steps) == 1
+
+    kept = []
+    records = sweep.Records(None, extra=(folder / "qualification.csv",))
+    try:
+        qualification = sweep.qualify(_RecordsOnly(), records, parse_candidate(candidate), kept.append)
+    except _DeckToRun as deck:
+        assert steps == {""} and kept, f"{candidate}: deck {deck} has no rows"
+        qualification = kept[-1]
+    assert sweep.qualification_rows(parse_candidate(candidate), qualification) == own
+
+
+@pytest.mark.parametrize("candidate", sorted({row["candidate"] for row in _committed("qualification.csv")}))
+def test_committed_qualification_rows_are_reproduced(candidate):
+    _reproduce_qualification(RESULTS, candidate)
+
+
 # sweep command
 
 N11, N21 = "nand2_1_n11_f1", "nand2_1_n21_f1"
+QUALIFICATION_HEADER = ",".join(sweep.QUALIFICATION_FIELDS) + "\n"
 
 
 def _qualified(candidate):
@@ -241,7 +281,7 @@ def old_records(tmp_path):
 
 
 def test_unqualified_candidate_leaves_no_stale_rows(old_records, monkeypatch, capsys):
-    monkeypatch.setattr(sweep, "qualify", lambda pool_, records, candidate:
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records, candidate, progress=None:
                         _unqualified(candidate) if candidate.name == N11 else _qualified(candidate))
     monkeypatch.setattr(sweep, "sweep", _swept)
 
@@ -268,7 +308,7 @@ def test_finished_candidates_are_written_before_an_interrupt(old_records, monkey
             raise KeyboardInterrupt
         return _swept(pool_, records, candidate, qualification, grids)
 
-    monkeypatch.setattr(sweep, "qualify", lambda pool_, records, candidate: _qualified(candidate))
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records, candidate, progress=None: _qualified(candidate))
     monkeypatch.setattr(sweep, "sweep", interrupted)
 
     code = _sweep_command(old_records)
@@ -285,7 +325,7 @@ def test_finished_candidates_are_written_before_an_interrupt(old_records, monkey
 def test_no_cache_sweep_ignores_and_writes_records(old_records, monkeypatch, capsys):
     seen = []
 
-    def qualify(pool_, records, candidate):
+    def qualify(pool_, records, candidate, progress=None):
         seen.append((records.lookup("old", POINT, candidate.name), pool_.use_cache, pool_.store))
         return _qualified(candidate)
 
@@ -307,7 +347,7 @@ def test_no_cache_sweep_ignores_and_writes_records(old_records, monkeypatch, cap
 def test_sweep_without_names_takes_the_whole_menu(tmp_path, monkeypatch, capsys):
     attempted = []
 
-    def qualify(pool_, records, candidate):
+    def qualify(pool_, records, candidate, progress=None):
         attempted.append(candidate.name)
         return _qualified(candidate)
 
@@ -389,7 +429,7 @@ def test_sweep_writes_the_deck_table(project, tmp_path, monkeypatch, capsys):
         return {grid: [sweep.PointResult(point, 1.2e-9, None, key=keys[index % 4])
                        for index, point in enumerate(points)] for grid, points in grids.items()}
 
-    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate: _qualified(candidate))
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _qualified(candidate))
     monkeypatch.setattr(sweep, "sweep", swept)
 
     assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(records)]) == 0
@@ -404,7 +444,7 @@ def test_sweep_writes_the_deck_table(project, tmp_path, monkeypatch, capsys):
 def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatch):
     decks = tmp_path / "sweep_decks.csv"
     decks.write_text(f"candidate,key,points,seconds,date\n{N11},{KEPT},3,99.000,2026-01-02\n")
-    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate: _unqualified(candidate))
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _unqualified(candidate))
 
     assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(tmp_path / "frequencies.csv")]) == 1
     assert _table(decks) == []
@@ -415,7 +455,7 @@ def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatc
 class StoringPool:
     """Stands in for the pool: every deck gets an entry made from its points and is stored in the cache."""
 
-    def __init__(self, stop_after=None, short=(), cut=()):
+    def __init__(self, stop_after=None, short=(), cut=(), step_error=0.0):
         self.workers, self.use_cache, self.store = 1, True, True
         self.ran = self.cached = 0
         self.ran_keys = set()
@@ -423,6 +463,7 @@ class StoringPool:
         self.stop_after = stop_after
         self.short = set(short)
         self.cut = set(cut)
+        self.step_error = step_error
 
     def run(self, jobs, on_final=None):
         entries = {}
@@ -431,7 +472,7 @@ class StoringPool:
                 entries[job.name] = {"failed": f"JobCut: {job.name}: ngspice ended by signal 9 (SIGKILL)", "cut": True}
                 self.names.append(job.name)
                 continue
-            entries[job.name] = entry = _deck_entry(job, sweep.job_key(job), job.name in self.short)
+            entries[job.name] = entry = _deck_entry(job, sweep.job_key(job), job.name in self.short, self.step_error)
             pool.write_cache(entry)
             self.names.append(job.name)
             self.ran += 1
@@ -443,12 +484,13 @@ class StoringPool:
         return entries
 
 
-def _deck_entry(job, key, short):
-    """Six full periods per point after the discarded start, or two at the first point of a short deck."""
+def _deck_entry(job, key, short, step_error=0.0):
+    """Six full periods per point after the discarded start, or two at the first point of a short deck; the period
+    grows by step_error times the square of the step in ps."""
     t_discard, _ = frequency.window(job.info["expected"])
     files = {}
     for index, point in enumerate(job.info["points"]):
-        period = 1e-9 * (1 + point.temp / 1000) / point.vdd
+        period = 1e-9 * (1 + point.temp / 1000) / point.vdd * (1 + step_error * (job.info["step"] / 1e-12) ** 2)
         rising = [t_discard + 1e-12 + count * period for count in range(3 if short and index == 0 else 7)]
         files[f"p{index}.raw"] = {
             "crossings": {f"v({sweep.LOOP_NET})@{point.vdd / 2:.9g}": {"rise": rising, "fall": rising}},
@@ -467,7 +509,7 @@ def text_decks(project, monkeypatch):
 @pytest.fixture
 def partial_sweep(text_decks, tmp_path, monkeypatch):
     """A sweep command of nand2_1_n11_f1 (three decks)."""
-    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate: _qualified(candidate))
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _qualified(candidate))
     records = tmp_path / "frequencies.csv"
     _, jobs = sweep.sweep_jobs(parse_candidate(N11), _qualified(N11), sweep.study_grids())
     assert len(jobs) == 3
@@ -607,6 +649,178 @@ def test_cut_deck_is_a_failed_point_outside_the_sweep(text_decks):
     [results] = sweep.measure(StoringPool(cut=["period"]), [job], sweep.Records(None, enabled=False), candidate)
 
     assert results[0].period is None and "signal 9" in results[0].reason
+
+
+# qualification rows of an unfinished candidate
+
+STEP_ERROR = 1e-4
+ESTIMATE, Q4, Q2, Q1, Q05 = f"{N11}_estimate", *(f"{N11}_qualify_{fs}fs" for fs in (4000, 2000, 1000, 500))
+
+
+@pytest.fixture
+def qualifying(text_decks, tmp_path, monkeypatch):
+    """A sweep command of nand2_1_n11_f1 whose step qualifies at 1 ps, after decks at 4, 2, 1 and 0.5 ps, and whose
+    sweep is a stand-in."""
+    monkeypatch.setattr(sweep, "sweep", _swept)
+    records = tmp_path / "frequencies.csv"
+
+    def run(stand_in):
+        monkeypatch.setattr(cli, "Pool", lambda **options: stand_in)
+        try:
+            return cli.main(["--jobs", "1", "sweep", N11, "--records", str(records)])
+        except KeyboardInterrupt:
+            return "interrupt escaped the command"
+
+    return records, records.with_name("qualification.csv"), run
+
+
+def _without_step(rows):
+    return [{name: value for name, value in row.items() if name != "qualified_step_s"} for row in rows]
+
+
+def _places(rows):
+    return [(row["step_s"], row["temp_c"], row["vdd_v"]) for row in rows]
+
+
+ESTIMATE_ROW = [("2e-12", "60", "1.8")]
+AT_4PS = [("4e-12", f"{point.temp:g}", f"{point.vdd:.4g}") for point in QUALIFICATION]
+
+
+def test_interrupted_qualification_keeps_its_finished_decks(qualifying, capsys):
+    records, table, run = qualifying
+    stand_in = StoringPool(stop_after=3, step_error=STEP_ERROR)
+
+    assert run(stand_in) == 130
+    assert stand_in.names == [ESTIMATE, Q4, Q2]
+    assert f"the rows of 2 finished qualification deck(s) of {N11} are kept in qualification.csv" in \
+        capsys.readouterr().err
+    rows = _table(table)
+    assert _places(rows) == ESTIMATE_ROW + AT_4PS
+    assert all(row["candidate"] == N11 and row["period_s"] and not row["reason"] for row in rows)
+    assert [row["qualified_step_s"] for row in rows] == [""] * 4
+    assert len({row["key"] for row in rows}) == 2
+    assert not records.exists()
+
+
+def test_resumed_qualification_runs_only_the_later_decks(qualifying, project):
+    records, table, run = qualifying
+    assert run(StoringPool(stop_after=3, step_error=STEP_ERROR)) == 130
+    before = _table(table)
+
+    # a new session starts without the cache
+    shutil.rmtree(project / "build" / "cache")
+    stand_in = StoringPool(step_error=STEP_ERROR)
+    assert run(stand_in) == 0
+
+    assert stand_in.names == [Q2, Q1, Q05]
+    rows = _table(table)
+    assert len(rows) == 1 + 4 * len(QUALIFICATION)
+    assert {row["qualified_step_s"] for row in rows} == {"1e-12"}
+    assert _without_step(rows[:4]) == _without_step(before)
+    assert len(_table(records)) == 163
+
+    # the same rows as a run that was never interrupted
+    for name in ("qualification.csv", "frequencies.csv"):
+        records.with_name(name).unlink()
+    shutil.rmtree(project / "build" / "cache")
+    assert run(StoringPool(step_error=STEP_ERROR)) == 0
+    assert _table(table) == rows
+
+
+def test_qualification_rows_wait_for_their_retry(qualifying, project):
+    records, table, run = qualifying
+    assert run(StoringPool(stop_after=3, short=[Q4], step_error=STEP_ERROR)) == 130
+    assert _places(_table(table)) == ESTIMATE_ROW
+
+    stand_in = StoringPool(stop_after=3, short=[Q4], step_error=STEP_ERROR)
+    assert run(stand_in) == 130
+    assert stand_in.names == [Q4, f"{Q4}_w2", Q2]
+    rows = _table(table)
+    assert _places(rows) == ESTIMATE_ROW + AT_4PS
+    assert all(row["period_s"] and not row["reason"] for row in rows)
+    assert len({row["key"] for row in rows}) == 3 and rows[1]["key"] != rows[2]["key"] == rows[3]["key"]
+
+    shutil.rmtree(project / "build" / "cache")
+    stand_in = StoringPool(short=[Q4], step_error=STEP_ERROR)
+    assert run(stand_in) == 0
+    assert stand_in.names == [Q2, Q1, Q05]
+
+
+def test_cut_qualification_deck_keeps_the_finished_ones(qualifying, capsys):
+    records, table, run = qualifying
+
+    assert run(StoringPool(cut=[Q2], step_error=STEP_ERROR)) == cli.CUT_STATUS
+    assert f"the rows of 2 finished qualification deck(s) of {N11} are kept in qualification.csv" in \
+        capsys.readouterr().err
+    assert _places(_table(table)) == ESTIMATE_ROW + AT_4PS
+
+
+def test_qualified_rows_stay_until_the_new_qualification_ends(qualifying, project):
+    records, table, run = qualifying
+    assert run(StoringPool(step_error=STEP_ERROR)) == 0
+
+    # a stale 1 ps row makes its deck run again
+    rows = _table(table)
+    stale = next(row for row in rows if row["step_s"] == "1e-12")
+    table.write_text(table.read_text().replace(stale["key"], "f" * 64))
+    kept = table.read_text()
+    shutil.rmtree(project / "build" / "cache")
+    stand_in = StoringPool(stop_after=1, step_error=STEP_ERROR)
+
+    assert run(stand_in) == 130
+    assert stand_in.names == [Q1]
+    assert table.read_text() == kept
+
+
+def test_unqualified_candidate_in_the_records_keeps_its_finished_decks(qualifying):
+    records, table, run = qualifying
+    _write_records(records, [_row(candidate=N11, key="", frequency_hz="", period_s="", step_s="",
+                                  reason="no qualified step: no oscillation")])
+    table.write_text(QUALIFICATION_HEADER + f"{N11},2e-12,60,1.8,,{'e' * 64},{sweep.ACCEPTANCE},no oscillation,\n")
+
+    assert run(StoringPool(stop_after=3, step_error=STEP_ERROR)) == 130
+    assert _places(_table(table)) == ESTIMATE_ROW + AT_4PS
+    assert len(_table(records)) == 1
+
+
+def test_unfinished_qualification_has_no_committed_step(qualifying):
+    records, table, run = qualifying
+    assert run(StoringPool(stop_after=3, step_error=STEP_ERROR)) == 130
+
+    with pytest.raises(ValueError, match=f"{N11}: no single qualified step .* its qualification has not finished"):
+        committed_qualification(_table(table), N11)
+    with pytest.raises(ValueError, match=f"{N11} has no single qualified step, because its rows carry none"):
+        sweep.committed_qualification(table, N11)
+    assert sweep.qualified_candidates(table) == set()
+
+
+def test_unfinished_qualification_rows_are_reproduced(qualifying):
+    records, table, run = qualifying
+    assert run(StoringPool(stop_after=3, step_error=STEP_ERROR)) == 130
+    _reproduce_qualification(table.parent, N11)
+
+    # a qualified step on rows that stop short
+    table.write_text(table.read_text().replace(",\n", ",1e-12\n"))
+    with pytest.raises(AssertionError, match=f"{N11}: deck {Q2} has no rows"):
+        _reproduce_qualification(table.parent, N11)
+    table.write_text(table.read_text().replace(",1e-12\n", ",\n"))
+
+    # 4 ps rows that no deck of the candidate gives
+    table.write_text(table.read_text().replace(_table(table)[2]["key"], "f" * 64))
+    with pytest.raises(AssertionError):
+        _reproduce_qualification(table.parent, N11)
+
+
+def test_qualified_candidates_of_a_table(tmp_path):
+    path = tmp_path / "qualification.csv"
+    assert sweep.qualified_candidates(path) == set()
+
+    path.write_text(QUALIFICATION_HEADER + f"{N11},2e-12,60,1.8,1e-09,k,a,,1e-12\n{N21},2e-12,60,1.8,1e-09,k,a,,\n")
+    assert sweep.qualified_candidates(path) == {N11}
+
+    path.write_text("candidate,step_s\n")
+    with pytest.raises(ValueError, match="qualified_step_s"):
+        sweep.qualified_candidates(path)
 
 
 # partial rows left behind by a sweep that stopped after writing its candidate
