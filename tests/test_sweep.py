@@ -506,14 +506,8 @@ def text_decks(project, monkeypatch):
     monkeypatch.setattr(sweep, "job_key", lambda job: hashlib.sha256(job.deck.encode()).hexdigest())
 
 
-@pytest.fixture
-def partial_sweep(text_decks, tmp_path, monkeypatch):
-    """A sweep command of nand2_1_n11_f1 (three decks)."""
-    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _qualified(candidate))
-    records = tmp_path / "frequencies.csv"
-    _, jobs = sweep.sweep_jobs(parse_candidate(N11), _qualified(N11), sweep.study_grids())
-    assert len(jobs) == 3
-
+def _command_of(records, monkeypatch):
+    """The sweep command of nand2_1_n11_f1 on a stand-in pool."""
     def run(stand_in):
         monkeypatch.setattr(cli, "Pool", lambda **options: stand_in)
         try:
@@ -521,7 +515,17 @@ def partial_sweep(text_decks, tmp_path, monkeypatch):
         except KeyboardInterrupt:
             return "interrupt escaped the command"
 
-    return records, jobs, run
+    return run
+
+
+@pytest.fixture
+def partial_sweep(text_decks, tmp_path, monkeypatch):
+    """A sweep command of nand2_1_n11_f1 (three decks)."""
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _qualified(candidate))
+    records = tmp_path / "frequencies.csv"
+    _, jobs = sweep.sweep_jobs(parse_candidate(N11), _qualified(N11), sweep.study_grids())
+    assert len(jobs) == 3
+    return records, jobs, _command_of(records, monkeypatch)
 
 
 def _keys(jobs):
@@ -663,15 +667,7 @@ def qualifying(text_decks, tmp_path, monkeypatch):
     sweep is a stand-in."""
     monkeypatch.setattr(sweep, "sweep", _swept)
     records = tmp_path / "frequencies.csv"
-
-    def run(stand_in):
-        monkeypatch.setattr(cli, "Pool", lambda **options: stand_in)
-        try:
-            return cli.main(["--jobs", "1", "sweep", N11, "--records", str(records)])
-        except KeyboardInterrupt:
-            return "interrupt escaped the command"
-
-    return records, records.with_name("qualification.csv"), run
+    return records, records.with_name("qualification.csv"), _command_of(records, monkeypatch)
 
 
 def _without_step(rows):
