@@ -1,6 +1,12 @@
+import signal
 from pathlib import Path
 
 import pytest
+
+# a suite started in the background of a non-interactive shell inherits an ignored SIGINT, which the interrupt
+# tests and their child processes need; a Python handler is reset to the default in every child at exec
+if signal.getsignal(signal.SIGINT) == signal.SIG_IGN:
+    signal.signal(signal.SIGINT, signal.default_int_handler)
 
 
 @pytest.fixture
