@@ -269,3 +269,8 @@ Sign-off
    * - half_period
      - tests/faults/half_period.patch makes the reader take every crossing, rising or falling, as the start of a period
      - tests/test_period.py: the period of a waveform of exactly 50% duty and known period, and the ngspice ``.meas`` period of nand2_1_n11_f1 at 60 C and 1.80 V run without the cache
+
+Continuous integration
+----------------------
+
+``.ci/run`` installs make and patch and the Python packages of requirements.txt, checks that python3, ngspice, ``signoff`` and ``$PDK_ROOT`` are present, and runs ``make test``. Its time on two cores must stay within 45 minutes. On 20 December it took 637 s in all (``make test`` 631 s) for a clean clone of commit 9f71df4 with an empty HOME, restricted with ``taskset -c 0,1`` to two cores of the 8-core machine while sweep ngspice runs used the other six. The figure counts the resimulation sample of that commit (10 rows) and the Dask comparison.
