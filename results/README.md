@@ -10,7 +10,7 @@
 | sweep_decks_carried.csv | one carried-over row per candidate swept before sweep_decks.csv existed: the keys of its sweep decks, and its sweep decks, model load, time per point, model load share and core time as they were printed at commit c0c7158 |
 | carry_sweep_figures.py | the generator of sweep_decks_carried.csv |
 
-The first four and sweep_partial.csv are written by `python3 -m crossring_tvfit sweep [CANDIDATE ...]` (`make sweep` for the whole menu). qualification.csv is written as each qualification deck finishes and again when the qualification ends, frequencies.csv when its sweep has finished, and sweep_runs.csv when the command ends. The nand2_1 rows come from `python3 -m crossring_tvfit --jobs 6 sweep nand2_1_n11_f1 nand2_1_n21_f1`. Every other candidate was swept by a command of its own, `python3 -m crossring_tvfit --jobs 2 sweep CANDIDATE --records FILE`, with three or four such commands running at once on 19 December and up to six on 20 December (two ngspice processes each on 8 cores, and three each for mux2i_1_n31_f1 and nor3_1_n31_f1 in the second session of 20 December), each on records of its own, and its rows were then copied into these files unchanged. The rows of sweep_partial.csv and the qualification rows of candidates not swept yet were copied in the same way when the commands of 20 December were interrupted at the end of the session. sweep_runs.csv gives each command's workers, cores and wall time, which include the load of the other commands. A fresh checkout reuses a row of frequencies.csv where its key and acceptance rule still match the deck that would be run. A candidate whose step did not qualify has one row per point with no period and no key, and such a row is never reused. `--no-cache` runs every deck again without reading these rows, and the sweep still writes its records.
+The first four and sweep_partial.csv are written by `python3 -m crossring_tvfit sweep [CANDIDATE ...]` (`make sweep` for the whole menu). qualification.csv is written as each qualification deck finishes and again when the qualification ends, frequencies.csv when its sweep has finished, and sweep_runs.csv when the command ends. The nand2_1 rows come from `python3 -m crossring_tvfit --jobs 6 sweep nand2_1_n11_f1 nand2_1_n21_f1`. Every other candidate was swept by a command of its own, `python3 -m crossring_tvfit --jobs 2 sweep CANDIDATE --records FILE`, with three or four such commands running at once on 19 December and up to six on 20 December (two ngspice processes each on 8 cores). In the second session of 20 December, mux2i_1_n31_f1 and nor3_1_n31_f1 were restarted with three processes each, and the last decks of o21ai_2_n31_f1 and nand2_4_n31_f1 ran with five and eight, after the finished decks of their first commands had been kept as partial rows. From 12:21 to 12:42 UTC the sweep processes were restricted to six of the 8 cores while CI was timed on the other two, so the row of mux2i_1_n31_f1 in sweep_runs.csv gives 6 cores. Each command wrote records of its own, whose rows were then copied into these files unchanged. The rows of sweep_partial.csv and the qualification rows of candidates not swept yet were copied in the same way when the commands of 20 December were interrupted at the end of the session. sweep_runs.csv gives each command's workers, cores and wall time, which include the load of the other commands. A fresh checkout reuses a row of frequencies.csv where its key and acceptance rule still match the deck that would be run. A candidate whose step did not qualify has one row per point with no period and no key, and such a row is never reused. `--no-cache` runs every deck again without reading these rows, and the sweep still writes its records.
 
 A sweep deck taken from the committed records or the cache keeps its earlier row of sweep_decks.csv, and a deck that ran gets a new row made from its cache entry. A deck with neither an earlier row nor a cache entry gets no row, and the sweep says so on stderr. The rows of decks that ran in another checkout are made from that checkout's cache with `crossring_tvfit.sweep.deck_rows(candidate, keys, cache)`, which dates each row by the modification time of its entry file. `python3 -m crossring_tvfit figures` reads the deck run times from sweep_decks.csv and fails on a garbled row, on a swept candidate without rows, and on rows whose keys differ from those of frequencies.csv.
 
