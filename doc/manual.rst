@@ -180,14 +180,14 @@ The gate type of a candidate is the logic function of its cell, so nand2_1 and n
      - candidates of a gate type other than those of RO1 and RO2
      - voltage score, then name
 
-Two values within 1e-9 relative of the lowest are a tie, and the tie goes to the next measure in the table. A name tie goes to the first name in alphabetical order. A score that is zero for every candidate adds nothing to the RO3 sum. Each pick is reported with its score, the eligible candidates that it beat with their scores, the candidates skipped for gate type, and any tie it settled. When no candidate of a new gate type is left, that pick and the ones after it are not made, and the report says why.
+A value within 1e-9 relative of the lowest ties with it, and the tied candidates go to the next measure in the table. A tie left after the last measure goes to the candidate whose name comes first in alphabetical order. The exhaustive search settles its ties by the same rule, comparing the three names of each triple, sorted alphabetically, as a tuple. A score that is zero for every candidate adds nothing to the RO3 sum. Each pick is reported with its score, the eligible candidates that it beat with their scores, the candidates skipped for gate type, and any tie it settled. When no candidate of a new gate type is left, that pick and the ones after it are not made, and the report says why.
 
 Exhaustive search
 ~~~~~~~~~~~~~~~~~
 
 For every triple of the available menu (4,060 for 30 candidates), T and V are fitted as linear functions of F1, F2 and F3 with an intercept, as in equations (7) and (8) of the paper, on the 91 fit-grid points. Each frequency is centred on its fit-grid mean and divided by its fit-grid standard deviation before the fit, because raw frequencies beside a column of ones give a badly conditioned design. All triples are solved together by SVD, and singular values below 91 eps of the largest are dropped, as ``numpy.linalg.lstsq`` does by default.
 
-The fitted equations are applied to the 72 held-out points, and the error is the estimate minus the true value. Its standard deviation is taken about its mean and divided by 72, since the paper's table III gives the standard deviation of the errors. The mean error of the selected triple is printed beside it. A triple's rank in temperature or voltage is one plus the number of triples whose standard deviation is lower by more than 1e-9 relative, so tied triples share a rank. The rank 1 triple of each target is the lowest, with ties going to the other target and then to the names. The menu mean is the mean of the standard deviations over every triple.
+The fitted equations are applied to the 72 held-out points, and the error is the estimate minus the true value. Its standard deviation is taken about its mean and divided by 72, since the paper's table III gives the standard deviation of the errors. The mean error of the selected triple is printed beside it. A triple's rank in temperature or voltage is one plus the number of triples whose standard deviation is lower by more than 1e-9 relative, so tied triples share a rank. The rank 1 triple of each target is the lowest, with ties settled by the rule of the selection and the other target as the next measure. The menu mean is the mean of the standard deviations over every triple.
 
 The search time is printed as CPU time, summed over every thread of the process, and as wall time. On a synthetic table of the 30 candidates it is about 0.25 s.
 

@@ -153,6 +153,17 @@ def test_full_tie_goes_to_the_names():
     assert set(result.ranks(0)) == {1}
 
 
+@pytest.mark.parametrize("target", [0, 1])
+def test_tie_goes_to_the_sorted_names_of_a_menu_out_of_name_order(target):
+    # triples in menu order: (b, a, c), (b, a, d), (b, c, d), (a, c, d); the second and fourth tie on both errors,
+    # and their sorted names (a, b, d) come before (a, c, d) although the label (a, c, d) comes before (b, a, d)
+    result = SearchResult(["b", "a", "c", "d"], np.array(list(itertools.combinations(range(4), 3))),
+                          np.array([[3.0, 3.0], [1.0, 2.0], [4.0, 4.0], [1.0 * (1 + 0.5 * TIE), 2.0]]),
+                          np.zeros((4, 2)), 0.0, 0.0)
+
+    assert result.label(result.best(target)) == ("b", "a", "d")
+
+
 def test_unknown_triple_fails():
     with pytest.raises(ValueError, match="not in the search"):
         made_up([[1.0, 1.0]] * 4).index(("a", "b", "e"))

@@ -100,6 +100,19 @@ def test_full_tie_goes_to_the_name():
     assert "taken by name" in selection.picks["RO1"].reason()
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_on_both_scores_goes_to_the_name_in_either_order(order):
+    # a21oi_1_n11_f1 is higher on both scores, but within 1e-9, so the name settles RO1 whatever the order
+    tied = [("nor3_1_n11_f1", (1.0, 2.0)), ("a21oi_1_n11_f1", (1.0 * (1 + 0.5 * TIE), 2.0 * (1 + 0.5 * TIE)))]
+    selection = select({name: Scores(*values) for name, values in [*tied[::order], ("mux2i_1_n11_f1", (3.0, 3.0))]})
+
+    assert selection.picks["RO1"].candidate == "a21oi_1_n11_f1"
+    assert selection.picks["RO1"].ties == [
+        "a21oi_1_n11_f1, nor3_1_n11_f1 tied on the voltage score within 1e-09 relative",
+        "a21oi_1_n11_f1, nor3_1_n11_f1 tied on the temperature score within 1e-09 relative",
+        "a21oi_1_n11_f1 taken by name"]
+
+
 @pytest.mark.parametrize("lower_voltage", ["mux2i_1_n11_f1", "o21ai_2_n21_f1"])
 def test_ro2_tie_goes_to_the_voltage_score(lower_voltage):
     other = "o21ai_2_n21_f1" if lower_voltage == "mux2i_1_n11_f1" else "mux2i_1_n11_f1"

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .fits import solve, standardise, with_intercept
-from .selection import TIE
+from .selection import TIE, settle
 
 TARGETS = ("temperature", "voltage")
 
@@ -45,14 +45,10 @@ class SearchResult:
         return 1 + np.searchsorted(ordered, column - TIE * np.abs(column), side="left")
 
     def best(self, target: int) -> int:
-        """Lowest error in the target, ties going to the other target and then to the names."""
-        other = 1 - target
-        candidates = np.arange(len(self.triples))
-        for column in (target, other):
-            values = self.std[candidates, column]
-            lowest = values.min()
-            candidates = candidates[values <= lowest + TIE * abs(lowest)]
-        return int(min(candidates, key=self.label))
+        """Lowest error in the target, ties settled as in the selection with the other target next."""
+        column, other = self.std[:, target], self.std[:, 1 - target]
+        winner, _ = settle(range(len(self.triples)), [column.item, other.item], self.label)
+        return winner
 
     @property
     def menu_mean(self) -> np.ndarray:

@@ -1,3 +1,4 @@
+from collections.abc import Callable
 from dataclasses import dataclass, field
 
 from ..rings import parse_candidate
@@ -62,19 +63,33 @@ def gate_type(name: str) -> str:
     return parse_candidate(name).gate_type
 
 
-def lowest(names: list[str], measures: list[Measure]) -> tuple[str, list[str]]:
-    """Lowest by the first measure; values within TIE relative go to the next measure, and then to the name."""
-    remaining = sorted(names)
-    ties = []
+def settle(entries: list, measures: list[Callable], names: Callable) -> tuple[object, list[list]]:
+    """Lowest entry by the first measure, and the entries tied on each measure, in name order.
+
+    Values within TIE relative of the lowest tie and go to the next measure. A tie left after the last measure
+    goes to the entry whose names, sorted alphabetically, come first as a tuple.
+    """
+    def order(entry) -> tuple[str, ...]:
+        return tuple(sorted(names(entry)))
+
+    remaining = sorted(entries, key=order)
+    tied_on = []
     for measure in measures:
-        best = min(measure.values[name] for name in remaining)
-        tied = [name for name in remaining if measure.values[name] <= best + TIE * abs(best)]
-        if len(tied) > 1:
-            ties.append(f"{', '.join(tied)} tied on the {measure.label} within {TIE:g} relative")
-        remaining = tied
-    if len(remaining) > 1:
-        ties.append(f"{remaining[0]} taken by name")
-    return remaining[0], ties
+        values = [measure(entry) for entry in remaining]
+        best = min(values)
+        remaining = [entry for entry, value in zip(remaining, values) if value <= best + TIE * abs(best)]
+        tied_on.append(remaining)
+    return remaining[0], tied_on
+
+
+def lowest(names: list[str], measures: list[Measure]) -> tuple[str, list[str]]:
+    winner, tied_on = settle(names, [lambda name, measure=measure: measure.values[name] for measure in measures],
+                             lambda name: (name,))
+    ties = [f"{', '.join(tied)} tied on the {measure.label} within {TIE:g} relative"
+            for measure, tied in zip(measures, tied_on) if len(tied) > 1]
+    if len(tied_on[-1]) > 1:
+        ties.append(f"{winner} taken by name")
+    return winner, ties
 
 
 def _pick(role: str, names: list[str], measures: list[Measure], excluded_types: set[str]) -> Pick | None:
