@@ -219,7 +219,7 @@ The command exits with 0 when RO1 to RO3 are selected and the search has ranked 
 Study page
 ~~~~~~~~~~
 
-``python3 -m crossring_tvfit report --doc doc/study.rst`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, its SHA-256 and its row count. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change.
+``python3 -m crossring_tvfit report --doc doc/study.rst`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
 
 Characterisation
 ----------------

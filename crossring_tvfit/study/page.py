@@ -2,6 +2,7 @@ import csv
 import hashlib
 from pathlib import Path
 
+from ..provenance import records_commit
 from ..rings import menu
 from .records import GRIDS
 from .selection import ROLES, gate_type
@@ -125,8 +126,10 @@ def run_section(study, command: str, records: str) -> list[str]:
     path = study.table.path
     digest = hashlib.sha256(path.read_bytes()).hexdigest()
     lines = heading("Run", "-")
-    lines += ["The command below wrote this page from the records named. It runs no simulation.", ""]
+    lines += ["The command below wrote this page from the records named. It runs no simulation. The records commit "
+              "is the last commit that changed the records file.", ""]
     return lines + list_table(["item", "value"], [["command", f"``{command}``"], ["records", records],
+                                                  ["records commit", records_commit([path])],
                                                   ["records SHA-256", f"``{digest}``"],
                                                   ["records rows", f"{data_rows(path)} below the header"]])
 
