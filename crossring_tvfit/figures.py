@@ -15,6 +15,7 @@ from liberty.parser import parse_liberty
 from . import kit
 from .grids import REFERENCE
 from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
+from .provenance import own_command, records_commit
 from .rings import menu, parse_candidate
 from .sweep import DECK_FIELDS, HEX_KEY, PARTIAL_NAME, read_partial, ring_deck
 
@@ -387,16 +388,30 @@ def signoff_section(root: Path) -> list[str]:
     return lines
 
 
+CI_COMMIT = re.compile(r"^ci: commit(.*)$", re.M)
+
+
+def ci_commit(log: Path, text: str) -> str:
+    """Commit of the run that .ci/run prints on its first line."""
+    found = CI_COMMIT.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{log} holds {len(found)} 'ci: commit' lines, not one")
+    if not re.fullmatch(r" [0-9a-f]{40}", found[0]):
+        raise ValueError(f"{log}: {'ci: commit' + found[0]!r} does not give a commit of 40 hex digits")
+    return found[0][1:]
+
+
 def ci_section(log: Path) -> list[str]:
     text = log.read_text()
+    commit = ci_commit(log, text)
     found = re.findall(r"^ci: make test took (\d+) s on (\d+) cores$", text, re.M)
     verdict = re.findall(r"^SIGNOFF (PASS|OPEN|FAIL|ERROR|PARTIAL)", text, re.M)
     if not found or not verdict:
         raise ValueError(f"{log} holds no complete run of .ci/run")
     seconds, cores = found[-1]
     return ["Continuous integration", "----------------------", "",
-            f"One run of .ci/run on a clean clone with an empty HOME on {cores} cores: ``make test`` took "
-            f"{int(seconds) / 60:.1f} min and signoff ended in SIGNOFF {verdict[-1]}.", ""]
+            f"One run of .ci/run at commit ``{commit}`` on a clean clone with an empty HOME on {cores} cores: "
+            f"``make test`` took {int(seconds) / 60:.1f} min and signoff ended in SIGNOFF {verdict[-1]}.", ""]
 
 
 RESIMULATED_ROW = re.compile(r"^(\S+ \S+): committed (\S+) Hz, new (\S+) Hz, difference (\S+), (\S+) s, (pass|FAIL)$",
@@ -420,6 +435,7 @@ def _whole(text: str, where: str, label: str) -> int:
 
 def resimulation_section(log: Path) -> list[str]:
     text = log.read_text()
+    commit = ci_commit(log, text)
     summary = _single(RESIMULATION_SUMMARY, text, log, "resimulation summary")
     where = f"{log}: {summary.group(0)!r}"
     within, total = _whole(summary.group(1), where, "rows within"), _whole(summary.group(2), where, "rows")
@@ -446,8 +462,9 @@ def resimulation_section(log: Path) -> list[str]:
     largest = max(rows, key=lambda row: row[0])
 
     return ["Resimulation sample", "-------------------", "",
-            "From the output of ``python3 -m crossring_tvfit resimulate`` in the same run, which simulates the rows "
-            "of the resimulation sample again with the cache and the committed records bypassed.", ""] + _table(
+            f"From the output of ``python3 -m crossring_tvfit resimulate`` in the CI run of commit ``{commit}``, "
+            "which simulates the rows of the resimulation sample again with the cache and the committed records "
+            "bypassed.", ""] + _table(
         ["figure", "value"],
         [["rows run", str(total)], ["rows within the limit", str(within)], ["limit", f"{limit:g} relative"],
          ["largest relative difference", f"{largest[1]} ({largest[2]})"], ["outcome", summary.group(4)]])
@@ -463,6 +480,7 @@ POOL_OUTCOME = re.compile(r"^pool comparison: (pass|FAIL)$", re.M)
 
 def pools_section(log: Path) -> list[str]:
     text = log.read_text()
+    commit = ci_commit(log, text)
     start = _single(LOOPBACK_START, text, log, "loopback cluster start")
     end = _single(LOOPBACK_END, text, log, "loopback cluster stop")
     summary = _single(POOL_SUMMARY, text, log, "pool comparison summary")
@@ -485,9 +503,9 @@ def pools_section(log: Path) -> list[str]:
                          "compared before it")
 
     return ["Pool comparison", "---------------", "",
-            "From the output of ``compare-pools`` under ``python3 -m crossring_tvfit.loopback`` in the same run, which "
-            "runs the same decks afresh on a Dask cluster on 127.0.0.1 and on local processes and compares their "
-            "entries but for the run times.", ""] + _table(
+            "From the output of ``compare-pools`` under ``python3 -m crossring_tvfit.loopback`` in the CI run of "
+            f"commit ``{commit}``, which runs the same decks afresh on a Dask cluster on 127.0.0.1 and on local "
+            "processes and compares their entries but for the run times.", ""] + _table(
         ["figure", "value"],
         [["decks compared", f"{decks} of {summary.group(2)} at step {step:g} s"],
          ["identical entries", f"{verdicts.count('identical')} of {decks}"],
@@ -496,14 +514,32 @@ def pools_section(log: Path) -> list[str]:
          ["outcome", f"{outcome.group(1)}, command status {status}"]])
 
 
-def render(ci_log: Path | None = None) -> str:
+RECORD_NAMES = ("frequencies.csv", "qualification.csv", "sweep_decks.csv", "sweep_decks_carried.csv", PARTIAL_NAME,
+                "sweep_runs.csv")
+
+
+def run_section(root: Path, command: str, with_log: bool) -> list[str]:
+    records = [f"results/{name}" for name in RECORD_NAMES]
+    text = ("The command below wrote this file. The ring sweep figures are read from the records named, and the "
+            "records commit is the last commit that changed any of them. The characterisation, leakage and "
+            "sign-off figures are read from the build folder as it was when the command ran.")
+    if with_log:
+        text += " The sections taken from the CI log name the commit of that run."
+    return ["Run", "---", "", text, ""] + _table(
+        ["item", "value"],
+        [["command", f"``{command}``"], ["records", ", ".join(records)],
+         ["records commit", records_commit([root / name for name in records])]])
+
+
+def render(ci_log: Path | None = None, command: str | None = None) -> str:
+    """Measured figures as reStructuredText; command defaults to this process's own command line."""
     root = kit.project_root()
-    lines = ["Measured figures", "================", "",
-             ".. this file is generated by python3 -m crossring_tvfit figures from the committed results and the "
-             "build folder of the run it describes", ""]
+    command = command or own_command()
+    lines = ["Measured figures", "================", "", f".. generated by {command}", ""]
     for section in (sweep_section, library_section, leakage_section, signoff_section):
         lines += section(root) + [""]
     if ci_log is not None:
         for section in (ci_section, resimulation_section, pools_section):
             lines += section(ci_log) + [""]
+    lines += run_section(root, command, ci_log is not None)
     return "\n".join(lines).rstrip() + "\n"

@@ -270,6 +270,13 @@ Sign-off
      - tests/faults/half_period.patch makes the reader take every crossing, rising or falling, as the start of a period
      - tests/test_period.py: the period of a waveform of exactly 50% duty and known period, and the ngspice ``.meas`` period of nand2_1_n11_f1 at 60 C and 1.80 V run without the cache
 
+Measured figures
+----------------
+
+``python3 -m crossring_tvfit figures --output doc/figures.rst`` writes the figures of the ring sweeps from the committed records, and those of characterisation, leakage and sign-off from the build folder. With ``--ci-log FILE``, the saved output of one run of .ci/run, it adds the time of ``make test``, the resimulation sample and the pool comparison of that run. A comment under the title gives the command, and the Run section at the end repeats the command with the record files and the last commit that changed any of them. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such.
+
+The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of the commit under test, and every section taken from the log names that commit. The command fails, naming the log, when the log holds no such line, more than one, or one whose hash is not 40 lower-case hex digits.
+
 Continuous integration
 ----------------------
 

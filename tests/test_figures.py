@@ -2,6 +2,8 @@ import csv
 import importlib.util
 import json
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,16 +12,21 @@ from crossring_tvfit import cli, figures, kit
 from crossring_tvfit.libheader import kit_liberty_path
 
 CASES = Path(__file__).parent / "cases"
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
+COMMIT_LINE = f"ci: commit {COMMIT}\n"
 
 
 def test_ci_section_reads_time_and_verdict(tmp_path):
     log = tmp_path / "ci.out"
-    log.write_text("PASS  arcs\nSIGNOFF OPEN tvfit (not signed off)\nci: make test took 240 s on 2 cores\n")
+    log.write_text(COMMIT_LINE + "PASS  arcs\nSIGNOFF OPEN tvfit (not signed off)\n"
+                   "ci: make test took 240 s on 2 cores\n")
     text = "\n".join(figures.ci_section(log))
     assert "4.0 min" in text and "2 cores" in text and "SIGNOFF OPEN" in text
+    assert f"One run of .ci/run at commit ``{COMMIT}`` on a clean clone" in text
 
 
-@pytest.mark.parametrize("content", ["", "ci: make test took 240 s on 2 cores\n", "SIGNOFF PASS tvfit\n"])
+@pytest.mark.parametrize("content", ["", COMMIT_LINE, COMMIT_LINE + "ci: make test took 240 s on 2 cores\n",
+                                     COMMIT_LINE + "SIGNOFF PASS tvfit\n"])
 def test_ci_section_refuses_incomplete_log(tmp_path, content):
     log = tmp_path / "ci.out"
     log.write_text(content)
@@ -408,6 +415,46 @@ def test_pools_section_refuses_a_missing_or_garbled_figure(tmp_path, old, new, m
         figures.pools_section(ci_log(tmp_path, old, new))
 
 
+@pytest.mark.parametrize("section", [figures.ci_section, figures.resimulation_section, figures.pools_section])
+def test_ci_log_sections_name_the_commit_of_the_log(tmp_path, section):
+    other = "fedcba9876543210fedcba9876543210fedcba98"
+    text = "\n".join(section(ci_log(tmp_path, COMMIT, other)))
+
+    assert f"``{other}``" in text and COMMIT not in text
+
+
+@pytest.mark.parametrize("old, new, match", [
+    (COMMIT_LINE, "", "holds 0 'ci: commit' lines, not one"),
+    (COMMIT_LINE, COMMIT_LINE * 2, "holds 2 'ci: commit' lines, not one"),
+    (COMMIT_LINE, COMMIT_LINE + "ci: commit fedcba9876543210fedcba9876543210fedcba98\n", "holds 2"),
+    (COMMIT, COMMIT[:7], "does not give a commit of 40 hex digits"),
+    (COMMIT, COMMIT.upper(), "does not give a commit"),
+    (COMMIT, COMMIT + "0", "does not give a commit"),
+    (COMMIT, COMMIT + " (dirty)", "does not give a commit"),
+    (COMMIT_LINE, "ci: commit\n", "does not give a commit"),
+    (COMMIT_LINE, "ci: commit  " + COMMIT + "\n", "does not give a commit"),
+])
+@pytest.mark.parametrize("section", [figures.ci_section, figures.resimulation_section, figures.pools_section])
+def test_ci_log_sections_refuse_a_missing_repeated_or_garbled_commit(tmp_path, section, old, new, match):
+    log = ci_log(tmp_path, old, new)
+
+    with pytest.raises(ValueError, match=match) as raised:
+        section(log)
+    assert str(raised.value).startswith(str(log))
+
+
+def test_ci_run_prints_the_commit_line_first(tmp_path):
+    root = kit.project_root()
+    script = (root / ".ci" / "run").read_text().splitlines()
+    first = script.index('cd "$(dirname "$0")/.."') + 1
+    printed = subprocess.run(["bash", "-c", script[first]], cwd=root, capture_output=True, text=True, check=True).stdout
+    log = tmp_path / "ci.out"
+    log.write_text(printed)
+
+    assert printed.count("\n") == 1
+    assert figures.ci_commit(log, printed) == git(root, "rev-parse", "HEAD")
+
+
 def test_figures_command_fails_on_a_log_without_the_pool_comparison(tmp_path, monkeypatch, capsys):
     for name in ("sweep_section", "library_section", "leakage_section", "signoff_section"):
         monkeypatch.setattr(figures, name, lambda root: [])
@@ -540,3 +587,126 @@ def test_garbled_partial_table_fails_the_figures(tmp_path, monkeypatch):
 
     with pytest.raises(ValueError, match="sweep_partial.csv"):
         figures.sweep_section(root)
+
+
+# command and records commit of the whole file
+
+def no_sections(monkeypatch, root: Path) -> None:
+    monkeypatch.setenv("TVFIT_ROOT", str(root))
+    for name in ("sweep_section", "library_section", "leakage_section", "signoff_section"):
+        monkeypatch.setattr(figures, name, lambda root: [])
+
+
+def git(folder: Path, *arguments: str) -> str:
+    return subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+RECORDS = ["results/frequencies.csv", "results/qualification.csv", "results/sweep_decks.csv",
+           "results/sweep_decks_carried.csv", "results/sweep_partial.csv", "results/sweep_runs.csv"]
+
+
+def test_figures_name_their_command_and_the_commit_of_the_records(monkeypatch):
+    root = kit.project_root()
+    no_sections(monkeypatch, root)
+    command = "python3 -m crossring_tvfit figures --output doc/figures.rst"
+    lines = figures.render(command=command).splitlines()
+    rows = table_rows(lines)
+
+    assert lines[3] == f".. generated by {command}"
+    assert rows["command"] == [f"``{command}``"]
+    assert rows["records"] == [", ".join(RECORDS)]
+    assert rows["records commit"] == [f"``{git(root, 'log', '-1', '--format=%H', '--', *RECORDS)}``"]
+
+
+def test_figures_command_writes_its_own_command_line(tmp_path, monkeypatch):
+    no_sections(monkeypatch, kit.project_root())
+    output = tmp_path / "figures.rst"
+    monkeypatch.setattr(sys, "argv", ["tvfit", "figures", "--output", str(output)])
+
+    assert cli.main() == 0
+    lines = output.read_text().splitlines()
+    assert lines[3] == f".. generated by python3 -m crossring_tvfit figures --output {output}"
+    assert table_rows(lines)["command"] == [f"``python3 -m crossring_tvfit figures --output {output}``"]
+
+
+def test_figures_name_the_commit_of_the_ci_run(tmp_path, monkeypatch):
+    no_sections(monkeypatch, kit.project_root())
+    monkeypatch.setattr(figures, "resimulation_section", lambda log: [])
+    monkeypatch.setattr(figures, "pools_section", lambda log: [])
+    text = figures.render(ci_log(tmp_path), "python3 -m crossring_tvfit figures --ci-log ci.out")
+
+    assert f"One run of .ci/run at commit ``{COMMIT}``" in text
+
+
+def test_figures_outside_a_checkout_say_so(tmp_path, monkeypatch):
+    shutil.copytree(TWO_SWEPT, tmp_path / "results")
+    no_sections(monkeypatch, tmp_path)
+
+    assert table_rows(figures.render(command="tvfit figures").splitlines())["records commit"] == [
+        "none, because the records are not in a git checkout"]
+
+
+def checkout(tmp_path: Path) -> Path:
+    """A git checkout whose one commit holds two record files."""
+    (tmp_path / "results").mkdir()
+    for name in ("frequencies.csv", "sweep_runs.csv"):
+        (tmp_path / "results" / name).write_text("candidate\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", "results")
+    git(tmp_path, "-c", "user.name=tvfit", "-c", "user.email=tvfit@localhost", "commit", "-q", "-m", "records")
+    return tmp_path
+
+
+def test_figures_note_uncommitted_records(tmp_path, monkeypatch):
+    root = checkout(tmp_path)
+    no_sections(monkeypatch, root)
+    commit = git(root, "rev-parse", "HEAD")
+    (root / "results" / "sweep_runs.csv").write_text("candidate\nnand2_1_n11_f1\n")
+    (root / "results" / "sweep_partial.csv").write_text("candidate\n")
+    (root / "results" / "unrelated.csv").write_text("candidate\n")
+
+    assert table_rows(figures.render(command="tvfit figures").splitlines())["records commit"] == [
+        f"``{commit}``, and the working tree holds uncommitted changes to results/sweep_partial.csv, "
+        "results/sweep_runs.csv"]
+
+
+def test_figures_of_clean_records_give_the_commit_alone(tmp_path, monkeypatch):
+    root = checkout(tmp_path)
+    no_sections(monkeypatch, root)
+    commit = git(root, "rev-parse", "HEAD")
+    (root / "notes.txt").write_text("later\n")
+    git(root, "add", "notes.txt")
+    git(root, "-c", "user.name=tvfit", "-c", "user.email=tvfit@localhost", "commit", "-q", "-m", "notes")
+
+    assert table_rows(figures.render(command="tvfit figures").splitlines())["records commit"] == [f"``{commit}``"]
+
+
+def test_figures_of_records_that_no_commit_holds(tmp_path, monkeypatch):
+    (tmp_path / "results").mkdir()
+    (tmp_path / "results" / "frequencies.csv").write_text("candidate\n")
+    git(tmp_path, "init", "-q")
+    no_sections(monkeypatch, tmp_path)
+
+    assert table_rows(figures.render(command="tvfit figures").splitlines())["records commit"] == [
+        "none, because no commit holds the records, and the working tree holds uncommitted changes to "
+        "results/frequencies.csv"]
+
+
+def test_figures_fail_without_git(tmp_path, monkeypatch):
+    no_sections(monkeypatch, kit.project_root())
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    with pytest.raises(ValueError, match="git is not installed, so the commit of the records is not known"):
+        figures.render(command="tvfit figures")
+
+
+def test_figures_fail_when_git_fails(tmp_path, monkeypatch):
+    no_sections(monkeypatch, kit.project_root())
+    stand_in = tmp_path / "git"
+    stand_in.write_text("#!/bin/sh\necho 'fatal: detected dubious ownership' >&2\nexit 128\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+
+    with pytest.raises(ValueError, match="git rev-parse --show-toplevel failed in .*: fatal: detected dubious"):
+        figures.render(command="tvfit figures")

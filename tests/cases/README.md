@@ -30,4 +30,4 @@ Inputs that the project wrote for its own tests.
 | records_of_two_swept_candidates/sweep_decks.csv | run times of the three sweep decks of those records, for the time per point |
 | carried_nor3_1_n11_f1.csv | a carried-over row of nor3_1_n11_f1 with the figures it had at commit c0c7158 |
 | ring_sweeps_at_c0c7158.rst | the Ring sweeps section of Measured figures as generated at commit c0c7158, up to its table's end |
-| ci_run.out | a made-up .ci/run log with lines in the form that `resimulate` and `compare-pools` under the loopback cluster print |
+| ci_run.out | a made-up .ci/run log, with a made-up commit on its `ci: commit` line and lines in the form that `resimulate` and `compare-pools` under the loopback cluster print |
