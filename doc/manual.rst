@@ -180,14 +180,14 @@ The gate type of a candidate is the logic function of its cell, so nand2_1 and n
      - candidates of a gate type other than those of RO1 and RO2
      - voltage score, then name
 
-Two values within 1e-9 relative of the lowest are a tie, and the tie goes to the next measure in the table. A name tie goes to the first name in alphabetical order. A score that is zero for every candidate adds nothing to the RO3 sum. Each pick is reported with its score, the eligible candidates that it beat with their scores, the candidates skipped for gate type, and any tie it settled. When no candidate of a new gate type is left, that pick and the ones after it are not made, and the report says why.
+A value within 1e-9 relative of the lowest ties with it, and the tied candidates go to the next measure in the table. A tie left after the last measure goes to the candidate whose name comes first in alphabetical order. The exhaustive search settles its ties by the same rule, comparing the three names of each triple, sorted alphabetically, as a tuple. A score that is zero for every candidate adds nothing to the RO3 sum. Each pick is reported with its score, the eligible candidates that it beat with their scores, the candidates skipped for gate type, and any tie it settled. When no candidate of a new gate type is left, that pick and the ones after it are not made, and the report says why.
 
 Exhaustive search
 ~~~~~~~~~~~~~~~~~
 
 For every triple of the available menu (4,060 for 30 candidates), T and V are fitted as linear functions of F1, F2 and F3 with an intercept, as in equations (7) and (8) of the paper, on the 91 fit-grid points. Each frequency is centred on its fit-grid mean and divided by its fit-grid standard deviation before the fit, because raw frequencies beside a column of ones give a badly conditioned design. All triples are solved together by SVD, and singular values below 91 eps of the largest are dropped, as ``numpy.linalg.lstsq`` does by default.
 
-The fitted equations are applied to the 72 held-out points, and the error is the estimate minus the true value. Its standard deviation is taken about its mean and divided by 72, since the paper's table III gives the standard deviation of the errors. The mean error of the selected triple is printed beside it. A triple's rank in temperature or voltage is one plus the number of triples whose standard deviation is lower by more than 1e-9 relative, so tied triples share a rank. The rank 1 triple of each target is the lowest, with ties going to the other target and then to the names. The menu mean is the mean of the standard deviations over every triple.
+The fitted equations are applied to the 72 held-out points, and the error is the estimate minus the true value. Its standard deviation is taken about its mean and divided by 72, since the paper's table III gives the standard deviation of the errors. The mean error of the selected triple is printed beside it. A triple's rank in temperature or voltage is one plus the number of triples whose standard deviation is lower by more than 1e-9 relative, so tied triples share a rank. The rank 1 triple of each target is the lowest, with ties settled by the rule of the selection and the other target as the next measure. The menu mean is the mean of the standard deviations over every triple.
 
 The search time is printed as CPU time, summed over every thread of the process, and as wall time. On a synthetic table of the 30 candidates it is about 0.25 s.
 
@@ -219,7 +219,7 @@ The command exits with 0 when RO1 to RO3 are selected and the search has ranked 
 Study page
 ~~~~~~~~~~
 
-``python3 -m crossring_tvfit report --doc doc/study.rst`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, its SHA-256 and its row count. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change.
+``python3 -m crossring_tvfit report --doc doc/study.rst`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
 
 Characterisation
 ----------------
@@ -269,6 +269,13 @@ Sign-off
    * - half_period
      - tests/faults/half_period.patch makes the reader take every crossing, rising or falling, as the start of a period
      - tests/test_period.py: the period of a waveform of exactly 50% duty and known period, and the ngspice ``.meas`` period of nand2_1_n11_f1 at 60 C and 1.80 V run without the cache
+
+Measured figures
+----------------
+
+``python3 -m crossring_tvfit figures --output doc/figures.rst`` writes the figures of the ring sweeps from the committed records, and those of characterisation, leakage and sign-off from the build folder. With ``--ci-log FILE``, the saved output of one run of .ci/run, it adds the time of ``make test``, the resimulation sample and the pool comparison of that run. A comment under the title gives the command, and the Run section at the end repeats the command with the record files and the last commit that changed any of them. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such.
+
+The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of the commit under test, and every section taken from the log names that commit. The command fails, naming the log, when the log holds no such line, more than one, or one whose hash is not 40 lower-case hex digits.
 
 Continuous integration
 ----------------------
