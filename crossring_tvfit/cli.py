@@ -274,7 +274,7 @@ def command_pending(arguments) -> int:
 def command_figures(arguments) -> int:
     from .figures import render
 
-    text = render(Path(arguments.ci_log) if arguments.ci_log else None)
+    text = render(Path(arguments.ci_log) if arguments.ci_log else None, command=arguments.command_line)
     if arguments.output:
         Path(arguments.output).write_text(text)
     else:

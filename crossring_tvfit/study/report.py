@@ -137,7 +137,7 @@ def left_out_lines(table: FrequencyTable) -> list[str]:
 def write_ranking(path: Path, search: SearchResult) -> None:
     ranks = [search.ranks(0), search.ranks(1)]
     order = sorted(range(len(search.triples)),
-                   key=lambda index: (ranks[0][index], ranks[1][index], search.label(index)))
+                   key=lambda index: (ranks[0][index], ranks[1][index], tuple(sorted(search.label(index)))))
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["rank_temperature", "rank_voltage", "std_temperature_c", "std_voltage_mv",
