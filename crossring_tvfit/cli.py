@@ -31,14 +31,23 @@ def command_sweep(arguments) -> int:
     from .rings import menu, parse_candidate
     from .sweep import (DECK_FIELDS, PARTIAL_NAME, QUALIFICATION_FIELDS, CandidateCut, PartialRecords, Records,
                         UnfinishedQualification, drop_finished_partial, qualification_rows, qualified_candidates,
-                        qualify, record_rows, recorded_candidates, study_grids, sweep, swept_deck_rows, unswept_rows,
-                        write_records, write_table)
+                        qualify, read_decks, read_partial, read_qualification, read_records, read_runs, record_rows,
+                        recorded_candidates, study_grids, sweep, swept_deck_rows, unswept_rows, write_records,
+                        write_table)
 
     path = kit.project_root() / arguments.records
     qualification_path = path.with_name("qualification.csv")
     decks_path = path.with_name("sweep_decks.csv")
     partial_path = path.with_name(PARTIAL_NAME)
     candidates = [parse_candidate(name) for name in arguments.candidates] or menu()
+
+    # every table is read before anything runs or is written
+    read_records(path)
+    read_qualification(qualification_path)
+    read_partial(partial_path, None)
+    read_decks(decks_path)
+    read_runs(path.with_name("sweep_runs.csv"))
+
     for name, count in drop_finished_partial(partial_path, path).items():
         print(f"{name}: {count} stale row(s) dropped from {partial_path.name}, because {path.name} holds every "
               "grid point of the candidate", file=sys.stderr)
@@ -115,10 +124,16 @@ def command_sweep(arguments) -> int:
 
 
 def _log_run(path: Path, candidates, pool: Pool, seconds: float) -> None:
-    fields = ["date", "candidates", "workers", "cores", "decks_run", "decks_cached", "wall_s"]
+    from .sweep import RUN_FIELDS, read_runs
+
+    # a garbled table is refused here too, because an append would leave its rows as they are
+    read_runs(path)
     new = not path.is_file()
+    ends_open = not new and not path.read_bytes().endswith(b"\n")
     with open(path, "a", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
+        if ends_open:
+            handle.write("\n")
+        writer = csv.DictWriter(handle, fieldnames=RUN_FIELDS, lineterminator="\n")
         if new:
             writer.writeheader()
         writer.writerow({"date": datetime.date.today().isoformat(), "candidates": " ".join(candidates),

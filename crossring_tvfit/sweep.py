@@ -96,21 +96,17 @@ def derive(entry: dict, job: Job) -> list[PointResult]:
 class Records:
     """Committed rows, reused where the key and the acceptance rule still match."""
 
-    needed = {"candidate", "temp_c", "vdd_v", "period_s", "key", "acceptance", "reason"}
-
     def __init__(self, path: Path | None, enabled: bool = True, extra: tuple[Path, ...] = (),
                  partial: Path | None = None):
+        """Rows of the frequency table at path and of the qualification tables in extra."""
         self.path = path
         self.rows: list[dict] = []
         self.enabled = enabled
-        for source in ((path,) if path is not None else ()) + tuple(extra):
-            if enabled and source.is_file():
-                with open(source, newline="") as handle:
-                    reader = csv.DictReader(handle)
-                    missing = self.needed - set(reader.fieldnames or [])
-                    if missing:
-                        raise ValueError(f"{source}: columns {sorted(missing)} are missing")
-                    self.rows.extend(reader)
+        if enabled:
+            if path is not None:
+                self.rows.extend(read_records(path))
+            for source in extra:
+                self.rows.extend(read_qualification(source))
 
         # the partial table is checked even when it is not read, because the sweep writes it either way
         if partial is not None:
@@ -358,14 +354,7 @@ def qualification_rows(candidate: Candidate, qualification: Qualification) -> li
 
 def qualified_candidates(path: Path) -> set[str]:
     """Candidates whose rows in a qualification table carry a qualified step, none when it does not exist."""
-    if not path.is_file():
-        return set()
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"candidate", "qualified_step_s"} - set(reader.fieldnames or [])
-        if missing:
-            raise ValueError(f"{path}: columns {sorted(missing)} are missing")
-        return {row["candidate"] for row in reader if row["qualified_step_s"]}
+    return {row["candidate"] for row in read_qualification(path) if row["qualified_step_s"]}
 
 
 class UnfinishedQualification:
@@ -384,11 +373,11 @@ class UnfinishedQualification:
 
 
 def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[str], order=None) -> None:
-    """Rows of the named candidates replace their old rows; the rest are kept."""
-    kept = []
-    if path.is_file():
-        with open(path, newline="") as handle:
-            kept = [row for row in csv.DictReader(handle) if row["candidate"] not in replace]
+    """Rows of the named candidates replace their old rows; the rest are kept. The table on disk is read with its
+    own reader first, because csv would write a short row back padded and fail on a long one."""
+    read = READERS.get(tuple(fields))
+    old = read(path) if read else [row for _, row in table_rows(path, fields)]
+    kept = [row for row in old if row["candidate"] not in replace]
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".tmp")
     with open(partial, "w", newline="") as handle:
@@ -405,13 +394,7 @@ def write_records(path: Path, rows: list[dict], replace: set[str]) -> None:
 
 def recorded_candidates(path: Path) -> set[str]:
     """Candidates with rows in a frequency table, none when it does not exist."""
-    if not path.is_file():
-        return set()
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if "candidate" not in (reader.fieldnames or []):
-            raise ValueError(f"{path}: column candidate is missing")
-        return {row["candidate"] for row in reader}
+    return {row["candidate"] for row in read_records(path)}
 
 
 def finite_number(text: str, label: str, where: str) -> float:
@@ -425,76 +408,162 @@ def finite_number(text: str, label: str, where: str) -> float:
 
 
 HEX_KEY = re.compile(r"[0-9a-f]{64}")
+WHOLE = re.compile(r"[0-9]+")
+RUN_FIELDS = ["date", "candidates", "workers", "cores", "decks_run", "decks_cached", "wall_s"]
+
+
+def table_rows(path: Path, fields: list[str]) -> list[tuple[str, dict]]:
+    """Rows of a record table, each with its file and line, none when the table does not exist. The header must
+    be exactly the table's columns and every row must have one field for each."""
+    if not path.is_file():
+        return []
+    rows = []
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            header = reader.fieldnames
+            if not header:
+                raise ValueError(f"{path} line 1: the table has no header")
+            if header != fields:
+                missing = [name for name in fields if name not in header]
+                raise ValueError(f"{path} line 1: " + (f"columns {missing} are missing" if missing else
+                                                       f"the header is {','.join(header)}, not {','.join(fields)}"))
+            for row in reader:
+                where = f"{path} line {reader.line_num}"
+                if None in row or None in row.values():
+                    raise ValueError(f"{where}: expected {len(fields)} fields")
+                rows.append((where, row))
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: not a readable table ({error})") from None
+    return rows
+
+
+def _candidate(text: str, where: str) -> None:
+    try:
+        name = parse_candidate(text).name
+    except ValueError as error:
+        raise ValueError(f"{where}: {error}") from None
+    if name != text:
+        raise ValueError(f"{where}: candidate {text!r} is written {name} in the records")
+
+
+def _positive(text: str, label: str, where: str) -> float:
+    value = finite_number(text, label, where)
+    if value <= 0:
+        raise ValueError(f"{where}: {label} {text!r} is not positive")
+    return value
+
+
+def _record_rows(path: Path) -> list[tuple[str, dict]]:
+    """Rows in the columns of the frequency table, with the rules of both tables that use them."""
+    rows, seen = [], set()
+    for where, row in table_rows(path, RECORD_FIELDS):
+        _candidate(row["candidate"], where)
+        if row["grid"] not in ("fit", "heldout"):
+            raise ValueError(f"{where}: grid {row['grid']!r} is neither fit nor heldout")
+        point = (row["candidate"], row["grid"], finite_number(row["temp_c"], "temperature", where),
+                 finite_number(row["vdd_v"], "supply", where))
+        if point in seen:
+            raise ValueError(f"{where}: {row['candidate']} {row['grid']} {row['temp_c']} C {row['vdd_v']} V "
+                             "is listed twice")
+        seen.add(point)
+        if bool(row["period_s"]) == bool(row["reason"]) or bool(row["period_s"]) != bool(row["frequency_hz"]):
+            raise ValueError(f"{where}: a row needs a period and a frequency, or a reason, and not both")
+        if row["period_s"] and min(finite_number(row["period_s"], "period", where),
+                                   finite_number(row["frequency_hz"], "frequency", where)) <= 0:
+            raise ValueError(f"{where}: period and frequency must be positive")
+        if row["step_s"]:
+            _positive(row["step_s"], "step", where)
+        rows.append((where, row))
+    return rows
+
+
+def read_records(path: Path) -> list[dict]:
+    """Rows of a frequency table, checked, none when it does not exist."""
+    return [row for _, row in _record_rows(path)]
 
 
 def read_partial(path: Path, records: Path | None) -> list[dict]:
     """Rows of the partial table, checked, none of them of a candidate that the frequency table holds."""
-    if not path.is_file():
-        return []
     swept = recorded_candidates(records) if records is not None else set()
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [name for name in RECORD_FIELDS if name not in (reader.fieldnames or [])]
-        if missing:
-            raise ValueError(f"{path}: columns {missing} are missing")
-        rows, seen = [], set()
-        for row in reader:
-            where = f"{path} line {reader.line_num}"
-            if None in row or None in row.values():
-                raise ValueError(f"{where}: expected {len(reader.fieldnames)} fields")
-            try:
-                parse_candidate(row["candidate"])
-            except ValueError as error:
-                raise ValueError(f"{where}: {error}") from None
-            if row["candidate"] in swept:
-                raise ValueError(f"{where}: {row['candidate']} also has rows in {records.name}, "
-                                 "so its partial rows are stale and must be removed")
-            if row["grid"] not in ("fit", "heldout"):
-                raise ValueError(f"{where}: grid {row['grid']!r} is neither fit nor heldout")
-            point = (row["candidate"], row["grid"], finite_number(row["temp_c"], "temperature", where),
-                     finite_number(row["vdd_v"], "supply", where))
-            if point in seen:
-                raise ValueError(f"{where}: {row['candidate']} {row['grid']} {row['temp_c']} C {row['vdd_v']} V "
-                                 "is listed twice")
-            seen.add(point)
-            if not HEX_KEY.fullmatch(row["key"]):
-                raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex")
-            if bool(row["period_s"]) == bool(row["reason"]) or bool(row["period_s"]) != bool(row["frequency_hz"]):
-                raise ValueError(f"{where}: a row needs a period and a frequency, or a reason, and not both")
-            if row["period_s"] and min(finite_number(row["period_s"], "period", where),
-                                       finite_number(row["frequency_hz"], "frequency", where)) <= 0:
-                raise ValueError(f"{where}: period and frequency must be positive")
-            rows.append(row)
+    rows = []
+    for where, row in _record_rows(path):
+        if row["candidate"] in swept:
+            raise ValueError(f"{where}: {row['candidate']} also has rows in {records.name}, "
+                             "so its partial rows are stale and must be removed")
+        if not HEX_KEY.fullmatch(row["key"]):
+            raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex")
+        rows.append(row)
+    return rows
+
+
+def read_qualification(path: Path) -> list[dict]:
+    """Rows of a qualification table, checked, none when it does not exist."""
+    rows = []
+    for where, row in table_rows(path, QUALIFICATION_FIELDS):
+        _candidate(row["candidate"], where)
+        _positive(row["step_s"], "step", where)
+        finite_number(row["temp_c"], "temperature", where)
+        finite_number(row["vdd_v"], "supply", where)
+        if bool(row["period_s"]) == bool(row["reason"]):
+            raise ValueError(f"{where}: a row needs a period or a reason, and not both")
+        if row["period_s"]:
+            _positive(row["period_s"], "period", where)
+        if row["qualified_step_s"]:
+            _positive(row["qualified_step_s"], "qualified step", where)
+        rows.append(row)
+    return rows
+
+
+def read_decks(path: Path) -> list[dict]:
+    """Rows of the sweep deck table, checked as the figures check them, none when it does not exist."""
+    from .figures import deck_times
+
+    rows = [row for _, row in table_rows(path, DECK_FIELDS)]
+    if rows:
+        deck_times(path)
+    return rows
+
+
+def read_runs(path: Path) -> list[dict]:
+    """Rows of the sweep command table, checked, none when it does not exist."""
+    rows = []
+    for where, row in table_rows(path, RUN_FIELDS):
+        try:
+            datetime.date.fromisoformat(row["date"])
+        except ValueError:
+            raise ValueError(f"{where}: date {row['date']!r} is not YYYY-MM-DD") from None
+        for name in row["candidates"].split(" "):
+            _candidate(name, where)
+        for name in ("workers", "cores", "decks_run", "decks_cached"):
+            if not WHOLE.fullmatch(row[name]):
+                raise ValueError(f"{where}: {name} {row[name]!r} is not a whole number")
+        if min(int(row["workers"]), int(row["cores"])) < 1:
+            raise ValueError(f"{where}: workers and cores must be at least 1")
+        if finite_number(row["wall_s"], "wall time", where) < 0:
+            raise ValueError(f"{where}: wall time {row['wall_s']!r} is negative")
+        rows.append(row)
     return rows
 
 
 def drop_finished_partial(path: Path, records: Path) -> dict[str, int]:
     """Remove the partial rows of candidates whose every grid point the frequency table holds; rows dropped by
     candidate. A sweep stopped between writing a finished candidate and clearing its partial rows leaves such rows."""
-    swept = recorded_candidates(records)
-    if not path.is_file() or not swept:
-        return {}
-    with open(path, newline="") as handle:
-        stale = {}
-        for row in csv.DictReader(handle):
-            if row.get("candidate") in swept:
-                stale[row["candidate"]] = stale.get(row["candidate"], 0) + 1
+    recorded = read_records(records)
+    swept = {row["candidate"] for row in recorded}
+    stale = {}
+    for row in read_partial(path, None):
+        if row["candidate"] in swept:
+            stale[row["candidate"]] = stale.get(row["candidate"], 0) + 1
     if not stale:
         return {}
 
     grid_points = {_grid_point(grid, point.temp, point.vdd) for grid, points in study_grids().items()
                    for point in points}
-    with open(records, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"grid", "temp_c", "vdd_v"} - set(reader.fieldnames or [])
-        if missing:
-            raise ValueError(f"{records}: columns {sorted(missing)} are missing")
-        held = {name: set() for name in stale}
-        for row in reader:
-            if row["candidate"] in held:
-                where = f"{records} line {reader.line_num}"
-                held[row["candidate"]].add(_grid_point(row["grid"], finite_number(row["temp_c"], "temperature", where),
-                                                       finite_number(row["vdd_v"], "supply", where)))
+    held = {name: set() for name in stale}
+    for row in recorded:
+        if row["candidate"] in held:
+            held[row["candidate"]].add(_grid_point(row["grid"], float(row["temp_c"]), float(row["vdd_v"])))
     for name in sorted(stale):
         found = len(grid_points & held[name])
         if found != len(grid_points):
@@ -502,8 +571,6 @@ def drop_finished_partial(path: Path, records: Path) -> dict[str, int]:
                              f"{found} of its {len(grid_points)} grid points, so it is not known which of the two "
                              "tables is stale")
 
-    # every row is checked before the table is written again, because the writer would pad a short row
-    read_partial(path, None)
     write_records(path, [], set(stale))
     return stale
 
@@ -595,10 +662,7 @@ def deck_rows(candidate: str, keys, cache: Path | None = None) -> list[dict]:
 
 
 def earlier_deck_rows(path: Path, candidate: str) -> dict[str, dict]:
-    if not path.is_file():
-        return {}
-    with open(path, newline="") as handle:
-        return {row["key"]: row for row in csv.DictReader(handle) if row["candidate"] == candidate}
+    return {row["key"]: row for row in read_decks(path) if row["candidate"] == candidate}
 
 
 def swept_deck_rows(path: Path, candidate: str, keys: list[str], ran: set[str],
@@ -645,3 +709,7 @@ def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Poi
     if set(periods) != set(QUALIFICATION):
         raise ValueError(f"{path}: {candidate} lacks a period at {step:g} s for every qualification point")
     return step, periods
+
+
+READERS = {tuple(RECORD_FIELDS): read_records, tuple(QUALIFICATION_FIELDS): read_qualification,
+           tuple(DECK_FIELDS): read_decks}

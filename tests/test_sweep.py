@@ -976,3 +976,199 @@ def test_deck_with_a_missing_partial_row_is_found(first_deck):
 
     assert sweep.partial_key_problems(parse_candidate(N11), qualification, rows) == [
         f"{job.name}: 1 of its {len(rows) + 1} points have no partial row"]
+
+
+# garbled record tables
+
+TABLES = ("frequencies.csv", "qualification.csv", "sweep_partial.csv", "sweep_decks.csv", "sweep_runs.csv")
+OTHER_PARTIAL_ROW = f"nor3_1_n11_f1,fit,60,1.8,9.0e8,1.1111111111e-09,1e-12,{'a' * 64},{sweep.ACCEPTANCE},\n"
+
+
+@pytest.fixture
+def swept_tables(text_decks, tmp_path, monkeypatch):
+    """Every table of a finished sweep of nand2_1_n21_f1, the partial table with its header only, and the sweep
+    command of nand2_1_n11_f1, whose decks are not in the records."""
+    monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _qualified(candidate))
+    records = tmp_path / "frequencies.csv"
+    monkeypatch.setattr(cli, "Pool", lambda **options: StoringPool())
+    assert cli.main(["--jobs", "1", "sweep", N21, "--records", str(records)]) == 0
+    assert all(records.with_name(name).is_file() for name in TABLES)
+    return records, _command_of(records, monkeypatch)
+
+
+def _field(index, value):
+    def edit(line):
+        fields = line.rstrip("\n").split(",")
+        fields[index] = value
+        return ",".join(fields) + "\n"
+
+    return edit
+
+
+def _garble(path, edit):
+    """The first row edited, or a row added to a table with none."""
+    header, *rows = path.read_text().splitlines(keepends=True)
+    path.write_text("".join([header, edit(rows[0] if rows else OTHER_PARTIAL_ROW), *rows[1:]]))
+
+
+def _contents(records):
+    return {name: records.with_name(name).read_bytes() for name in TABLES}
+
+
+@pytest.mark.parametrize("table, edit, match", [
+    ("frequencies.csv", lambda line: ",".join(line.split(",")[:5]) + "\n", "expected 10 fields"),
+    ("frequencies.csv", lambda line: line.replace("\n", ",1\n"), "expected 10 fields"),
+    ("qualification.csv", _field(4, "fast"), "period 'fast' is not a number"),
+    ("sweep_partial.csv", _field(6, "coarse"), "step 'coarse' is not a number"),
+    ("sweep_decks.csv", _field(3, "fast"), "run time 'fast' is not a positive number"),
+    ("sweep_runs.csv", _field(6, "long"), "wall time 'long' is not a number"),
+], ids=["cut-after-frequency", "one-field-too-many", "qualification-period", "partial-step", "deck-seconds",
+        "run-wall-time"])
+def test_garbled_table_stops_the_sweep_before_any_deck(swept_tables, capsys, table, edit, match):
+    records, run = swept_tables
+    _garble(records.with_name(table), edit)
+    before = _contents(records)
+    stand_in = StoringPool()
+
+    assert run(stand_in) == 2
+    assert stand_in.names == []
+    assert re.search(rf"{table}( line |:)2: {match}", capsys.readouterr().err)
+    assert _contents(records) == before
+
+
+@pytest.mark.parametrize("table", TABLES)
+def test_table_with_a_foreign_header_stops_the_sweep(swept_tables, capsys, table):
+    records, run = swept_tables
+    path = records.with_name(table)
+    header, *rows = path.read_text().splitlines(keepends=True)
+    fields = header.rstrip("\n").split(",")
+
+    for garbled in (fields[1:] + fields[:1], fields + ["extra"], fields[:-1], None):
+        path.write_text("" if garbled is None else ",".join(garbled) + "\n" + "".join(rows))
+        before = _contents(records)
+        stand_in = StoringPool()
+        assert run(stand_in) == 2
+        assert stand_in.names == []
+        assert f"{path} line 1: " in capsys.readouterr().err
+        assert _contents(records) == before
+
+
+def test_table_that_is_not_text_is_refused(tmp_path):
+    path = tmp_path / "sweep_runs.csv"
+    path.write_bytes(",".join(sweep.RUN_FIELDS).encode() + b"\n\xff\xfe\n")
+
+    with pytest.raises(ValueError, match=f"{path}: not a readable table"):
+        sweep.read_runs(path)
+
+
+def test_writers_refuse_a_garbled_table(swept_tables):
+    records, _ = swept_tables
+    writers = {
+        "frequencies.csv": lambda path: sweep.write_records(path, [], {N11}),
+        "qualification.csv": lambda path: sweep.write_table(path, sweep.QUALIFICATION_FIELDS, [], {N11}),
+        "sweep_partial.csv": lambda path: sweep.write_records(path, [], {N11}),
+        "sweep_decks.csv": lambda path: sweep.write_table(path, sweep.DECK_FIELDS, [], {N11}),
+        "sweep_runs.csv": lambda path: cli._log_run(path, [N11], StoringPool(), 1.0),
+    }
+    for table, write in writers.items():
+        path = records.with_name(table)
+        _garble(path, lambda line: ",".join(line.split(",")[:3]) + "\n")
+        kept = path.read_bytes()
+        with pytest.raises(ValueError, match=rf"{path} line 2: expected \d+ fields"):
+            write(path)
+        assert path.read_bytes() == kept
+
+
+def test_run_is_logged_on_a_line_of_its_own(tmp_path):
+    path = tmp_path / "sweep_runs.csv"
+    path.write_text(",".join(sweep.RUN_FIELDS) + f"\n2026-12-19,{N11},6,6,13,10,562")
+
+    cli._log_run(path, [N11, N21], StoringPool(), 12.0)
+
+    assert [row["candidates"] for row in sweep.read_runs(path)] == [N11, f"{N11} {N21}"]
+
+
+def _one_row_table(path, fields, row, text=None):
+    line = ",".join(row[name] for name in fields) + "\n"
+    if text is not None:
+        assert text[0] in line
+        line = line.replace(*text)
+    path.write_text(",".join(fields) + "\n" + line)
+    return path
+
+
+QUALIFICATION_ROW = {"candidate": N11, "step_s": "2e-12", "temp_c": "60", "vdd_v": "1.8", "period_s": "1.17e-09",
+                     "key": "k", "acceptance": "a", "reason": "", "qualified_step_s": "1e-12"}
+RUN_ROW = {"date": "2026-12-19", "candidates": f"{N11} {N21}", "workers": "1", "cores": "1", "decks_run": "0",
+           "decks_cached": "0", "wall_s": "0"}
+
+
+@pytest.mark.parametrize("text, match", [
+    ((N11, "nand2_1_n011_f1"), "candidate 'nand2_1_n011_f1' is written nand2_1_n11_f1"),
+    ((",2e-12,", ",0,"), "step '0' is not positive"),
+    ((",60,", ",hot,"), "temperature 'hot' is not a number"),
+    ((",1.8,", ",inf,"), "supply 'inf' is not finite"),
+    ((",1.17e-09,", ",-1.17e-09,"), "period '-1.17e-09' is not positive"),
+    ((",1.17e-09,", ",,"), "a row needs a period or a reason, and not both"),
+    ((",a,,", ",a,no oscillation,"), "a row needs a period or a reason, and not both"),
+    ((",1e-12", ",fine"), "qualified step 'fine' is not a number"),
+])
+def test_garbled_qualification_row_is_refused(tmp_path, text, match):
+    path = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS, QUALIFICATION_ROW, text)
+
+    with pytest.raises(ValueError, match=f"{path} line 2: {match}"):
+        sweep.read_qualification(path)
+
+
+@pytest.mark.parametrize("text, match", [
+    (("2026-12-19", "19.12.2026"), "date '19.12.2026' is not YYYY-MM-DD"),
+    ((f"{N11} {N21}", f"{N11}  {N21}"), "candidate name '' is not CELL_nN_fF"),
+    ((f"{N11} ", "nand2_1_n12_f1 "), "nand2_1_n12_f1: a ring needs an odd stage count"),
+    ((",1,1,", ",0,1,"), "workers and cores must be at least 1"),
+    ((",1,1,", ",1,0,"), "workers and cores must be at least 1"),
+    ((",1,0,", ",1,-1,"), "decks_run '-1' is not a whole number"),
+    ((",0,0,", ",0,2.5,"), "decks_cached '2.5' is not a whole number"),
+    ((",0\n", ",-1\n"), "wall time '-1' is negative"),
+])
+def test_garbled_run_row_is_refused(tmp_path, text, match):
+    path = _one_row_table(tmp_path / "sweep_runs.csv", sweep.RUN_FIELDS, RUN_ROW, text)
+
+    with pytest.raises(ValueError, match=f"{path} line 2: {match}"):
+        sweep.read_runs(path)
+
+
+@pytest.mark.parametrize("text, match", [
+    ((N11, "nand2_1_n011_f1"), "candidate 'nand2_1_n011_f1' is written nand2_1_n11_f1"),
+    ((",1e-12,", ",0,"), "step '0' is not positive"),
+    ((",1e-12,", ",coarse,"), "step 'coarse' is not a number"),
+])
+def test_garbled_frequency_row_is_refused(tmp_path, text, match):
+    path = tmp_path / "frequencies.csv"
+    _write_records(path, [_row()])
+    path.write_text(path.read_text().replace(*text))
+
+    with pytest.raises(ValueError, match=f"{path} line 2: {match}"):
+        sweep.read_records(path)
+
+
+def test_rows_at_the_limits_are_read(tmp_path):
+    qualification = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS,
+                                    {**QUALIFICATION_ROW, "step_s": "1e-300", "period_s": "", "reason": "no oscillation",
+                                     "qualified_step_s": ""})
+    runs = _one_row_table(tmp_path / "sweep_runs.csv", sweep.RUN_FIELDS, {**RUN_ROW, "candidates": N11})
+    records = tmp_path / "frequencies.csv"
+    _write_records(records, [_row(step_s="1e-300"), _row(grid="heldout", key="", step_s="", frequency_hz="",
+                                                         period_s="", reason="no qualified step: no oscillation")])
+
+    assert len(sweep.read_qualification(qualification)) == 1
+    assert len(sweep.read_runs(runs)) == 1
+    assert len(sweep.read_records(records)) == 2
+
+
+def test_committed_tables_read_cleanly():
+    assert sweep.read_records(RESULTS / "frequencies.csv")
+    assert sweep.read_qualification(RESULTS / "qualification.csv")
+    assert sweep.read_partial(RESULTS / "sweep_partial.csv", RESULTS / "frequencies.csv") == []
+    assert sweep.read_decks(RESULTS / "sweep_decks.csv")
+    assert sweep.read_runs(RESULTS / "sweep_runs.csv")
+
