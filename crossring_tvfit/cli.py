@@ -40,6 +40,12 @@ def command_sweep(arguments) -> int:
     decks_path = path.with_name("sweep_decks.csv")
     partial_path = path.with_name(PARTIAL_NAME)
     candidates = [parse_candidate(name) for name in arguments.candidates] or menu()
+    spellings: dict[str, list[str]] = {}
+    for name, candidate in zip(arguments.candidates, candidates):
+        spellings.setdefault(candidate.name, []).append(name)
+    for name, given in spellings.items():
+        if len(given) > 1:
+            raise ValueError(f"candidate {name} is named {len(given)} times ({' '.join(given)}); name it once")
 
     # every table is read before anything runs or is written
     read_records(path)

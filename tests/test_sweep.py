@@ -1172,3 +1172,24 @@ def test_committed_tables_read_cleanly():
     assert sweep.read_decks(RESULTS / "sweep_decks.csv")
     assert sweep.read_runs(RESULTS / "sweep_runs.csv")
 
+
+# candidates named more than once
+
+@pytest.mark.parametrize("names, given", [
+    ([N11, N21, N11], f"{N11} {N11}"),
+    ([N11, "nand2_1_n011_f1"], f"{N11} nand2_1_n011_f1"),
+], ids=["same-spelling", "other-spelling"])
+def test_candidate_named_twice_is_refused(tmp_path, monkeypatch, capsys, names, given):
+    attempted = []
+
+    def qualify(pool_, records, candidate, progress=None):
+        attempted.append(candidate.name)
+        return _qualified(candidate)
+
+    monkeypatch.setattr(sweep, "qualify", qualify)
+    monkeypatch.setattr(sweep, "sweep", _swept)
+
+    assert cli.main(["--jobs", "1", "sweep", *names, "--records", str(tmp_path / "frequencies.csv")]) == 2
+    assert f"candidate {N11} is named 2 times ({given})" in capsys.readouterr().err
+    assert attempted == []
+    assert list(tmp_path.iterdir()) == []
