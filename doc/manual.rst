@@ -74,7 +74,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
    * - sweep_runs.csv
      - the date is not YYYY-MM-DD, a candidate is not named as the sweep names it, a count is not a whole number, the workers or cores are fewer than 1, or the wall time is negative
 
-The sweep does not check that every candidate of the frequency table has all its grid points, which the study refuses. A candidate named twice on the command line, also in two spellings of one name (nand2_1_n11_f1 and nand2_1_n011_f1), stops the command with exit status 2 before anything is read or run.
+The sweep does not check that a candidate of the frequency table is on the menu, that its points lie on their grids or that it has every grid point, all of which the study refuses. A candidate named twice on the command line, also in two spellings of one name (nand2_1_n11_f1 and nand2_1_n011_f1), stops the command with exit status 2 before anything is read or run.
 
 On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130. A deck cut from outside stops the sweep in the same way once the pool has returned, after the decks that finished beside it have been written to the partial table. The cut decks are printed with their reason, the candidate gets no frequency rows, and the next sweep runs the cut decks again. Other commands count a cut deck as a failed one.
 
