@@ -120,18 +120,38 @@ def file_digest(path: Path) -> str:
     return _remembered(_digests, path, None, lambda: hashlib.sha256(path.read_bytes()).hexdigest())
 
 
+# a root matches as whole path components only, so that /x/proj leaves /x/proj-pdk and /x/projects alone
+_word_start = r"(?<![^\s\"'])"
+_word_end = r"(?=[/\s\"']|\Z)"
+_tokens = re.compile(rf"{_word_start}(\$PDK_ROOT|\$ROOT){_word_end}")
+
+
+def _spellings(value: str) -> set[str]:
+    """A root as os.path.abspath writes it and, where that drops a .. component, as pathlib keeps it."""
+    return {spelling for spelling in (os.path.abspath(value), str(Path(value))) if os.path.isabs(spelling)}
+
+
 def _normalise(text: str) -> str:
+    """The project root and PDK_ROOT in a deck or a label replaced by $ROOT and $PDK_ROOT."""
+    tokens = {}
     for value, token in ((str(kit.project_root()), "$ROOT"), (os.environ.get("PDK_ROOT", ""), "$PDK_ROOT")):
         if value:
-            text = text.replace(value, token)
-    return text
+            for spelling in _spellings(value):
+                tokens.setdefault(spelling, token)
+    if not tokens:
+        return text
+
+    # the longer root goes first, because one root may lie inside the other
+    roots = "|".join(re.escape(spelling) for spelling in sorted(tokens, key=len, reverse=True))
+    return re.sub(rf"{_word_start}({roots}){_word_end}", lambda match: tokens[match.group(1)], text)
 
 
 def _localise(text: str) -> str:
     """The tokens of _normalise replaced by this machine's own project root and PDK_ROOT."""
-    if "$PDK_ROOT" in text:
-        text = text.replace("$PDK_ROOT", str(kit.pdk_root()))
-    return text.replace("$ROOT", str(kit.project_root()))
+    def root(match: re.Match) -> str:
+        return os.path.abspath(kit.pdk_root() if match.group(1) == "$PDK_ROOT" else kit.project_root())
+
+    return _tokens.sub(root, text)
 
 
 def read_inputs(deck: str) -> dict[str, str]:

@@ -28,7 +28,7 @@ Job pool and cache
 
 A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. The parent passes every entry to the caller as soon as it is read from the cache or stored, with the local pool and with Dask alike, and a failed deck is never passed on. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once.
 
-A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Paths below the project and ``$PDK_ROOT`` are replaced by tokens before hashing, so a clone elsewhere or a kit reached through a link gets the same keys. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
+A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Before hashing, the project root and ``$PDK_ROOT`` are replaced by the tokens ``$ROOT`` and ``$PDK_ROOT`` in the deck text and in the labels, so a clone elsewhere or a kit reached through a link gets the same keys. Both roots are taken as ``os.path.abspath`` gives them, so a trailing slash, a doubled slash, a ``.`` or a ``..`` component gives the same keys. A root is replaced only as whole path components, so with the project in /x/proj the paths /x/proj-pdk and /x/projects are left as they are. Where one root lies inside the other, the longer one is replaced first. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
 
 The key is computed when a deck is queued, but ngspice reads the files when the deck starts. The parent therefore computes the key again when the deck has finished, and a deck whose key changed in between fails and is not cached. File digests are kept in memory while the inode, size, mtime and ctime of the file stay the same. A file changed in the last 2 s is hashed again on every use, because an edit within the timestamp resolution of the file system keeps all four.
 
@@ -36,7 +36,7 @@ A file that is edited and restored while the deck waits or runs gets its old dig
 
 Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. A run ended by SIGKILL, SIGTERM, SIGINT, SIGHUP or SIGQUIT, or whose worker died, is also marked as cut, because it was stopped from outside (an operator's ``pkill``, the OOM killer) and says nothing of the deck. On Dask a worker killed during the deck, and a scheduler left without workers, count as a dead worker. Any other signal, such as SIGSEGV, is ngspice crashing on the deck and is an ordinary failure. When a local worker dies, the pool kills the process group of every worker, so that no ngspice run is left behind. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
 
-With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run, or when the whole run takes more than 300 s.
+With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own roots as ``os.path.abspath`` gives them, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run, or when the whole run takes more than 300 s.
 
 Frequency measurement
 ~~~~~~~~~~~~~~~~~~~~~
