@@ -30,7 +30,7 @@ def load_seconds(candidate: str, step: float) -> float:
         (Path(folder) / "deck.sp").write_text(deck)
         for _ in range(LOAD_RUNS):
             started = time.monotonic()
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+            done = subprocess.run(["ngspice", "-n", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
             times.append(time.monotonic() - started)
             if done.returncode != 0:
                 raise RuntimeError(f"load-only deck of {candidate} failed: {done.stdout[-500:]}{done.stderr[-500:]}")

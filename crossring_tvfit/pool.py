@@ -265,7 +265,8 @@ STOP_POLL_SECONDS = 0.5
 
 
 def _ngspice(job: Job, folder: Path, log, stopped: Callable[[], bool] | None) -> int:
-    command = ["ngspice", "-b", "deck.sp"]
+    # -n leaves out any .spiceinit, which can change the integration method and so the result but not the key
+    command = ["ngspice", "-n", "-b", "deck.sp"]
     options = {"cwd": folder, "stdin": subprocess.DEVNULL, "stdout": log, "stderr": subprocess.STDOUT,
                "env": {**os.environ, "OMP_NUM_THREADS": "1"}}
     if stopped is None:

@@ -5,7 +5,8 @@ import pytest
 from distributed import LocalCluster
 
 import test_sweep
-from crossring_tvfit import kit, pool
+from crossring_tvfit import kit, pool, resimulate
+from crossring_tvfit.grids import Point
 from crossring_tvfit.pool import Job, Pool
 from crossring_tvfit.rings import parse_candidate
 
@@ -173,3 +174,25 @@ def test_committed_keys_in_other_layouts(linked_layouts, monkeypatch, layout, ca
 
     test_sweep.test_committed_sweep_keys_are_reproduced(candidate)
 
+
+# user init file
+
+def test_user_spiceinit_leaves_the_entry_unchanged(tmp_path, monkeypatch):
+    monkeypatch.setenv("TVFIT_ROOT", str(ROOT))
+    records = resimulate.read_table(ROOT / "results" / "frequencies.csv", set())
+    qualification = resimulate.read_table(ROOT / "results" / "qualification.csv", set())
+    outcomes, jobs = resimulate.plan([resimulate.SampleRow("nand2_1_n11_f1", Point(60.0, 1.8))], records,
+                                     qualification)
+    assert outcomes[0].reason is None
+    (_, job), = jobs
+
+    entries = {}
+    for name, init in (("empty", None), ("gear", "option method=gear\n")):
+        home = tmp_path / name
+        home.mkdir()
+        if init:
+            (home / ".spiceinit").write_text(init)
+        monkeypatch.setenv("HOME", str(home))
+        entries[name] = Pool(workers=1, use_cache=False, quiet=True, runs=tmp_path / f"runs_{name}").run([job])[job.name]
+
+    assert pool.entry_differences(job.name, entries["empty"], entries["gear"]) == []

@@ -30,7 +30,7 @@ def _run_ngspice(directory, name, deck):
     assert executable is not None, "ngspice is not on PATH; the raw reader cannot be checked"
     (directory / name).write_text(deck)
     return subprocess.run(
-        [executable, "-b", name], cwd=directory, capture_output=True, text=True, check=False
+        [executable, "-n", "-b", name], cwd=directory, capture_output=True, text=True, check=False
     )
 
 
