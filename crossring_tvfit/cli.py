@@ -243,7 +243,8 @@ def command_library(arguments) -> int:
 def command_check_unseen(arguments) -> int:
     from .gates import check_unseen
 
-    result = check_unseen(Path(arguments.report), Path(arguments.pending))
+    root = kit.project_root()
+    result = check_unseen(root / arguments.report, root / arguments.pending)
     for cell, corner, check in result.tables:
         print(f"{cell} {corner} {check.arc} {check.table}: worst unseen error "
               f"{check.worst_seconds * 1e12:.3f} ps ({check.worst_fraction:.2%}), {check.worst_ratio:.2f} of the bound "
@@ -260,9 +261,10 @@ def command_check_unseen(arguments) -> int:
 def command_pending(arguments) -> int:
     from .gates import check_pending
 
-    text = Path(arguments.pending).read_text() if Path(arguments.pending).is_file() else None
+    path = kit.project_root() / arguments.pending
+    text = path.read_text() if path.is_file() else None
     if text is None:
-        print(f"{arguments.pending} is missing")
+        print(f"{path} is missing")
         return 1
     print(text, end="")
     problems = check_pending(text)
@@ -274,9 +276,10 @@ def command_pending(arguments) -> int:
 def command_figures(arguments) -> int:
     from .figures import render
 
-    text = render(Path(arguments.ci_log) if arguments.ci_log else None)
+    root = kit.project_root()
+    text = render(root / arguments.ci_log if arguments.ci_log else None)
     if arguments.output:
-        Path(arguments.output).write_text(text)
+        (root / arguments.output).write_text(text)
     else:
         print(text, end="")
     return 0
@@ -297,6 +300,8 @@ def command_report(arguments) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tvfit")
+    parser.add_argument("--root", metavar="DIR", help="folder whose results/, signoff/ and build/ the command reads "
+                        "and writes (default: the TVFIT_ROOT environment variable, else the current folder)")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: every core)")
     parser.add_argument("--scheduler", metavar="ADDRESS", help="run the decks on the Dask distributed cluster of this "
                         "scheduler (for example tcp://127.0.0.1:8786) instead of local processes")
@@ -368,6 +373,16 @@ def main(argv: list[str] | None = None) -> int:
 
     argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(argv)
+    if arguments.root is not None:
+        if not Path(arguments.root).is_dir():
+            print(f"tvfit: --root {arguments.root} is not a folder", file=sys.stderr)
+            return 2
+
+        # the root goes into the environment, so that signoff, ngspice and pool workers started here share it
+        os.environ["TVFIT_ROOT"] = os.path.abspath(arguments.root)
+    elif os.environ.get("TVFIT_ROOT") and not kit.project_root().is_dir():
+        print(f"tvfit: TVFIT_ROOT {os.environ['TVFIT_ROOT']} is not a folder", file=sys.stderr)
+        return 2
     arguments.command_line = "python3 -m crossring_tvfit " + shlex.join(argv)
     try:
         return arguments.handler(arguments)

@@ -13,7 +13,9 @@ class KitError(RuntimeError):
 
 
 def project_root() -> Path:
-    return Path(os.environ.get("TVFIT_ROOT", Path(__file__).resolve().parent.parent))
+    """Folder of results/, signoff/ and build/: TVFIT_ROOT, which tvfit --root sets, else the current folder."""
+    value = os.environ.get("TVFIT_ROOT")
+    return Path(value) if value else Path.cwd()
 
 
 def pdk_root() -> Path:
