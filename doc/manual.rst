@@ -297,7 +297,14 @@ Measured figures
 
 The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of the commit under test, and every section taken from the log names that commit. The command fails, naming the log, when the log holds no such line, more than one, or one whose hash is not 40 lower-case hex digits.
 
+Command line
+------------
+
+The commands run as ``python3 -m crossring_tvfit`` in a checkout, or as ``tvfit`` after ``pip install .``. Every relative path that a command reads or writes (results/, signoff/, build/ and the samples in tests/cases/) is taken below the project folder. That folder is the one named by ``--root DIR``, else by the ``TVFIT_ROOT`` environment variable, else the current folder, and it is never taken from where the package is installed. ``--root`` is passed on in ``TVFIT_ROOT`` to the processes that the command starts. A ``--root`` or ``TVFIT_ROOT`` that is not a folder fails the command with exit status 2. The deck templates are package data and are read from the package. A Dask worker replaces the project token of a deck by its own project folder, so it must be started in that folder or with ``TVFIT_ROOT`` set. The loopback cluster starts its workers in its own project folder.
+
 Continuous integration
 ----------------------
 
 ``.ci/run`` installs make and patch and the Python packages of requirements.txt, checks that python3, ngspice, ``signoff`` and ``$PDK_ROOT`` are present, and runs ``make test``. Its time on two cores must stay within 45 minutes. On 20 December it took 637 s in all (``make test`` 631 s) for a clean clone of commit 9f71df4 with an empty HOME, restricted with ``taskset -c 0,1`` to two cores of the 8-core machine while sweep ngspice runs used the other six. The figure counts the resimulation sample of that commit (10 rows) and the Dask comparison.
+
+``make installed``, the last step of ``make test``, installs the package with pip into a fresh virtual environment in build/venv. The environment takes numpy and the other dependencies from the machine's Python (``--system-site-packages``), while pip fetches setuptools for its isolated build. The package is built from a copy in build/package, because setuptools writes build/lib in the folder it builds from, and build/lib of the checkout holds the Liberty. The environment's ``tvfit report`` is then run on copies of results/ and signoff/pending in a fresh temporary folder, once from that folder and once from its parent with ``--root``. The check fails unless both runs end with status 0, every report file is written to the folder's build/report, and no build/ folder appears in the environment's site-packages. It is the ``installed`` test of tests/test_root.py, which the plain unit run leaves out.

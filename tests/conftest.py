@@ -1,7 +1,11 @@
+import os
 import signal
 from pathlib import Path
 
 import pytest
+
+# the suite reads the checkout's records wherever it is started from
+os.environ.setdefault("TVFIT_ROOT", str(Path(__file__).resolve().parents[1]))
 
 # a suite started in the background of a non-interactive shell inherits an ignored SIGINT, which the interrupt
 # tests and their child processes need; a Python handler is reset to the default in every child at exec
