@@ -409,6 +409,7 @@ def finite_number(text: str, label: str, where: str) -> float:
 
 HEX_KEY = re.compile(r"[0-9a-f]{64}")
 WHOLE = re.compile(r"[0-9]+")
+ISO_DATE = re.compile(r"[0-9]{4}-[0-9]{2}-[0-9]{2}")
 RUN_FIELDS = ["date", "candidates", "workers", "cores", "decks_run", "decks_cached", "wall_s"]
 
 
@@ -438,7 +439,7 @@ def table_rows(path: Path, fields: list[str]) -> list[tuple[str, dict]]:
     return rows
 
 
-def _candidate(text: str, where: str) -> None:
+def check_candidate(text: str, where: str) -> None:
     try:
         name = parse_candidate(text).name
     except ValueError as error:
@@ -454,11 +455,21 @@ def _positive(text: str, label: str, where: str) -> float:
     return value
 
 
+def _date(text: str, where: str) -> None:
+    # fromisoformat alone also takes 20261219 and 2026-W51-6
+    try:
+        if not ISO_DATE.fullmatch(text):
+            raise ValueError
+        datetime.date.fromisoformat(text)
+    except ValueError:
+        raise ValueError(f"{where}: date {text!r} is not YYYY-MM-DD") from None
+
+
 def _record_rows(path: Path) -> list[tuple[str, dict]]:
     """Rows in the columns of the frequency table, with the rules of both tables that use them."""
     rows, seen = [], set()
     for where, row in table_rows(path, RECORD_FIELDS):
-        _candidate(row["candidate"], where)
+        check_candidate(row["candidate"], where)
         if row["grid"] not in ("fit", "heldout"):
             raise ValueError(f"{where}: grid {row['grid']!r} is neither fit nor heldout")
         point = (row["candidate"], row["grid"], finite_number(row["temp_c"], "temperature", where),
@@ -501,7 +512,7 @@ def read_qualification(path: Path) -> list[dict]:
     """Rows of a qualification table, checked, none when it does not exist."""
     rows = []
     for where, row in table_rows(path, QUALIFICATION_FIELDS):
-        _candidate(row["candidate"], where)
+        check_candidate(row["candidate"], where)
         _positive(row["step_s"], "step", where)
         finite_number(row["temp_c"], "temperature", where)
         finite_number(row["vdd_v"], "supply", where)
@@ -515,26 +526,44 @@ def read_qualification(path: Path) -> list[dict]:
     return rows
 
 
-def read_decks(path: Path) -> list[dict]:
-    """Rows of the sweep deck table, checked as the figures check them, none when it does not exist."""
-    from .figures import deck_times
-
-    rows = [row for _, row in table_rows(path, DECK_FIELDS)]
-    if rows:
-        deck_times(path)
+def _deck_rows(path: Path) -> list[tuple[str, dict]]:
+    rows, seen = [], set()
+    for where, row in table_rows(path, DECK_FIELDS):
+        check_candidate(row["candidate"], where)
+        if not HEX_KEY.fullmatch(row["key"]):
+            raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex")
+        if row["key"] in seen:
+            raise ValueError(f"{where}: key {row['key'][:12]} is listed twice")
+        seen.add(row["key"])
+        _date(row["date"], where)
+        if not WHOLE.fullmatch(row["points"]) or int(row["points"]) < 1:
+            raise ValueError(f"{where}: points {row['points']!r} is not a positive whole number")
+        _positive(row["seconds"], "run time", where)
+        rows.append((where, row))
     return rows
+
+
+def read_decks(path: Path) -> list[dict]:
+    """Rows of the sweep deck table, checked, none when it does not exist."""
+    return [row for _, row in _deck_rows(path)]
+
+
+def deck_times(path: Path) -> dict[str, list[dict]]:
+    """Rows of the sweep deck table by candidate, each with its points and seconds as numbers."""
+    by_candidate: dict[str, list[dict]] = {}
+    for _, row in _deck_rows(path):
+        by_candidate.setdefault(row["candidate"], []).append(
+            {"key": row["key"], "points": int(row["points"]), "seconds": float(row["seconds"])})
+    return by_candidate
 
 
 def read_runs(path: Path) -> list[dict]:
     """Rows of the sweep command table, checked, none when it does not exist."""
     rows = []
     for where, row in table_rows(path, RUN_FIELDS):
-        try:
-            datetime.date.fromisoformat(row["date"])
-        except ValueError:
-            raise ValueError(f"{where}: date {row['date']!r} is not YYYY-MM-DD") from None
+        _date(row["date"], where)
         for name in row["candidates"].split(" "):
-            _candidate(name, where)
+            check_candidate(name, where)
         for name in ("workers", "cores", "decks_run", "decks_cached"):
             if not WHOLE.fullmatch(row[name]):
                 raise ValueError(f"{where}: {name} {row[name]!r} is not a whole number")

@@ -72,7 +72,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
    * - qualification.csv
      - the candidate is not named as the sweep names it, the step, temperature or supply is not a finite number, the step is not positive, the row does not hold exactly one of a positive period and a reason, or the qualified step is neither empty nor positive
    * - sweep_decks.csv
-     - a rule of ``figures`` is broken: the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, or the run time is not positive
+     - the candidate is not named as the sweep names it, the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, or the run time is not positive
    * - sweep_runs.csv
      - the date is not YYYY-MM-DD, a candidate is not named as the sweep names it, a count is not a whole number, the workers or cores are fewer than 1, or the wall time is negative
 

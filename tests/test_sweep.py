@@ -1020,7 +1020,7 @@ def _contents(records):
     ("frequencies.csv", lambda line: line.replace("\n", ",1\n"), "expected 10 fields"),
     ("qualification.csv", _field(4, "fast"), "period 'fast' is not a number"),
     ("sweep_partial.csv", _field(6, "coarse"), "step 'coarse' is not a number"),
-    ("sweep_decks.csv", _field(3, "fast"), "run time 'fast' is not a positive number"),
+    ("sweep_decks.csv", _field(3, "fast"), "run time 'fast' is not a number"),
     ("sweep_runs.csv", _field(6, "long"), "wall time 'long' is not a number"),
 ], ids=["cut-after-frequency", "one-field-too-many", "qualification-period", "partial-step", "deck-seconds",
         "run-wall-time"])
@@ -1032,7 +1032,7 @@ def test_garbled_table_stops_the_sweep_before_any_deck(swept_tables, capsys, tab
 
     assert run(stand_in) == 2
     assert stand_in.names == []
-    assert re.search(rf"{table}( line |:)2: {match}", capsys.readouterr().err)
+    assert re.search(rf"{table} line 2: {match}", capsys.readouterr().err)
     assert _contents(records) == before
 
 
