@@ -1,5 +1,3 @@
-import csv
-import datetime
 import json
 import math
 import re
@@ -17,7 +15,8 @@ from .grids import REFERENCE
 from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
 from .provenance import own_command, records_commit
 from .rings import menu, parse_candidate
-from .sweep import DECK_FIELDS, HEX_KEY, PARTIAL_NAME, read_partial, ring_deck
+from .sweep import (HEX_KEY, PARTIAL_NAME, check_candidate, deck_times, read_partial, read_qualification, read_records,
+                    read_runs, ring_deck, table_rows)
 
 LOAD_RUNS = 3
 
@@ -38,11 +37,10 @@ def load_seconds(candidate: str, step: float) -> float:
     return statistics.median(times)
 
 
-def _rows(path: Path) -> list[dict]:
+def _committed(path: Path) -> Path:
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        return list(csv.DictReader(handle))
+    return path
 
 
 def _table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -69,41 +67,6 @@ def _count(text, where: str, label: str) -> int:
     return int(text)
 
 
-def _checked_rows(path: Path, fields: list[str]) -> list[tuple[str, dict]]:
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [name for name in fields if name not in (reader.fieldnames or [])]
-        if missing:
-            raise ValueError(f"{path.name}: columns {missing} are missing")
-        checked = []
-        for row in reader:
-            where = f"{path.name}:{reader.line_num}"
-            if None in row or None in row.values() or not row["candidate"]:
-                raise ValueError(f"{where}: expected {len(reader.fieldnames)} fields and a candidate")
-            checked.append((where, row))
-    return checked
-
-
-def deck_times(path: Path) -> dict[str, list[dict]]:
-    """Rows of the sweep deck table by candidate, each with its points and seconds as numbers."""
-    by_candidate, seen = defaultdict(list), set()
-    for where, row in _checked_rows(path, DECK_FIELDS):
-        if not HEX_KEY.fullmatch(row["key"]):
-            raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex")
-        if row["key"] in seen:
-            raise ValueError(f"{where}: key {row['key'][:12]} is listed twice")
-        seen.add(row["key"])
-        try:
-            datetime.date.fromisoformat(row["date"])
-        except ValueError:
-            raise ValueError(f"{where}: date {row['date']!r} is not YYYY-MM-DD") from None
-        by_candidate[row["candidate"]].append({"key": row["key"], "points": _count(row["points"], where, "points"),
-                                               "seconds": _number(row["seconds"], where, "run time", positive=True)})
-    return dict(by_candidate)
-
-
 CARRIED_FIGURES = ("model_load_s", "time_per_point_s", "load_share_min_pct", "load_share_max_pct", "core_h")
 CARRIED_FIELDS = ["candidate", "keys", "sweep_decks", *CARRIED_FIGURES, "commit", "source"]
 
@@ -111,7 +74,8 @@ CARRIED_FIELDS = ["candidate", "keys", "sweep_decks", *CARRIED_FIGURES, "commit"
 def carried_rows(path: Path) -> dict[str, dict]:
     """Carried-over rows by candidate, checked but kept as text so that they print as they were."""
     carried = {}
-    for where, row in _checked_rows(path, CARRIED_FIELDS):
+    for where, row in table_rows(_committed(path), CARRIED_FIELDS):
+        check_candidate(row["candidate"], where)
         if row["candidate"] in carried:
             raise ValueError(f"{where}: {row['candidate']} is listed twice")
         keys = row["keys"].split()
@@ -135,16 +99,16 @@ def _differing_keys(candidate: str, recorded: set[str], found: set[str], label: 
 
 
 def sweep_section(root: Path) -> list[str]:
-    qualification = _checked_rows(root / "results" / "qualification.csv", ["candidate", "qualified_step_s"])
-    frequencies = _rows(root / "results" / "frequencies.csv")
-    runs = _rows(root / "results" / "sweep_runs.csv")
-    times = deck_times(root / "results" / "sweep_decks.csv")
-    carried = carried_rows(root / "results" / "sweep_decks_carried.csv")
+    results = root / "results"
+    qualification = read_qualification(_committed(results / "qualification.csv"))
+    frequencies = read_records(_committed(results / "frequencies.csv"))
+    runs = read_runs(_committed(results / "sweep_runs.csv"))
+    times = deck_times(_committed(results / "sweep_decks.csv"))
+    carried = carried_rows(results / "sweep_decks_carried.csv")
 
-    qualified, first = defaultdict(set), {}
-    for where, row in qualification:
+    qualified = defaultdict(set)
+    for row in qualification:
         qualified[row["candidate"]].add(row["qualified_step_s"])
-        first.setdefault(row["candidate"], where)
     decks = defaultdict(set)
     measured = defaultdict(int)
     unswept = set()
@@ -158,7 +122,7 @@ def sweep_section(root: Path) -> list[str]:
 
     # decks of a candidate cut short mid-sweep keep their times beside their partial rows
     partial = defaultdict(set)
-    for row in read_partial(root / "results" / PARTIAL_NAME, root / "results" / "frequencies.csv"):
+    for row in read_partial(results / PARTIAL_NAME, results / "frequencies.csv"):
         partial[row["candidate"]].add(row["key"])
     for candidate, keys in partial.items():
         found = {row["key"] for row in times.get(candidate, [])}
@@ -176,7 +140,7 @@ def sweep_section(root: Path) -> list[str]:
         if len(qualified[candidate]) != 1 or "" in qualified[candidate]:
             raise ValueError(f"results/qualification.csv gives no single qualified step of {candidate}, which "
                              "results/frequencies.csv records as swept")
-        steps[candidate] = _number(min(qualified[candidate]), first[candidate], "qualified step", positive=True)
+        steps[candidate] = float(min(qualified[candidate]))
 
     rows, core_seconds, carried_over = [], 0.0, []
     for candidate in sorted(decks):
@@ -244,7 +208,7 @@ def sweep_section(root: Path) -> list[str]:
                   f"results/qualification.csv and not counted above: {', '.join(unfinished)}.", ""]
     if not runs:
         raise ValueError("results/sweep_runs.csv records no sweep command")
-    wall_seconds = sum(_wall_seconds(row, line) for line, row in enumerate(runs, start=2))
+    wall_seconds = sum(float(row["wall_s"]) for row in runs)
     rounding = (" Carried-over rows count with their core time as printed, rounded to 0.01 h." if carried_over
                 else "")
     lines += [f"The {len(decks)} swept candidates of the {len(menu())} on the menu took {core_seconds / 3600:.2f} h of "
@@ -257,17 +221,6 @@ def sweep_section(root: Path) -> list[str]:
                     [[row["date"], row["candidates"], row["workers"], row["cores"], row["decks_run"],
                       row["decks_cached"], f"{row['wall_s']} s"] for row in runs])
     return lines
-
-
-def _wall_seconds(row: dict, line: int) -> float:
-    text = row.get("wall_s")
-    try:
-        seconds = float(text)
-    except (TypeError, ValueError):
-        seconds = math.nan
-    if not math.isfinite(seconds) or seconds < 0:
-        raise ValueError(f"results/sweep_runs.csv:{line}: wall time {text!r} is not a number of seconds")
-    return seconds
 
 
 def _cell_group(text: str, cell: str, source) -> str:

@@ -295,6 +295,8 @@ Measured figures
 
 ``python3 -m crossring_tvfit figures --output doc/figures.rst`` writes the figures of the ring sweeps from the committed records, and those of characterisation, leakage and sign-off from the build folder. With ``--ci-log FILE``, the saved output of one run of .ci/run, it adds the time of ``make test``, the resimulation sample and the pool comparison of that run. A comment under the title gives the command, and the Run section at the end repeats the command with the record files and the last commit that changed any of them. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such.
 
+The record tables are read with the readers of the sweep, so ``figures`` fails on every table or row that the sweep refuses. It also fails when the frequency table, qualification.csv, sweep_decks.csv, sweep_runs.csv or sweep_decks_carried.csv is missing, because the figures describe committed records. The carried-over table must have exactly its own header, and every row a candidate named as the sweep names it.
+
 The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of the commit under test, and every section taken from the log names that commit. The command fails, naming the log, when the log holds no such line, more than one, or one whose hash is not 40 lower-case hex digits.
 
 Continuous integration

@@ -116,7 +116,7 @@ def test_sweep_totals_refuse_a_garbled_wall_time(tmp_path, monkeypatch, text):
     runs = root / "results" / "sweep_runs.csv"
     runs.write_text(runs.read_text().replace(",2400\n", f",{text}\n"))
 
-    with pytest.raises(ValueError, match="sweep_runs.csv:3: wall time"):
+    with pytest.raises(ValueError, match="sweep_runs.csv line 3: wall time"):
         figures.sweep_section(root)
 
 
@@ -166,9 +166,9 @@ def test_unqualified_candidate_is_not_in_progress(tmp_path, monkeypatch):
     (",1e-12\n", ",\n", f"no single qualified step of {N11}, which results/frequencies.csv records as swept"),
     (",1e-12\n", ",1e-12\nnand2_1_n11_f1,2e-12,60,1.8,1.17e-09,q,rule,,2e-12\n", f"no single qualified step of {N11}"),
     ("nand2_1_n11_f1,", "nand2_1_n11_f2,", f"no single qualified step of {N11}"),
-    (",1e-12\n", ",1ps\n", "qualification.csv:2: qualified step '1ps' is not a positive number"),
-    (",1e-12\n", ",0\n", "qualification.csv:2: qualified step '0' is not a positive number"),
-    (",1e-12\n", ",1e-12,extra\n", "qualification.csv:2: expected 9 fields"),
+    (",1e-12\n", ",1ps\n", "qualification.csv line 2: qualified step '1ps' is not a number"),
+    (",1e-12\n", ",0\n", "qualification.csv line 2: qualified step '0' is not positive"),
+    (",1e-12\n", ",1e-12,extra\n", "qualification.csv line 2: expected 9 fields"),
     (",qualified_step_s\n", ",step\n", r"columns \['qualified_step_s'\] are missing"),
 ], ids=["in-progress", "two-steps", "no-rows", "garbled", "zero", "extra-field", "no-column"])
 def test_sweep_section_refuses_a_swept_candidate_without_one_step(tmp_path, monkeypatch, old, new, match):
@@ -207,11 +207,13 @@ def test_sweep_section_refuses_a_garbled_deck_row(tmp_path, monkeypatch, old, ne
         figures.sweep_section(root)
 
 
-def test_sweep_section_refuses_a_missing_deck_table(tmp_path, monkeypatch):
+@pytest.mark.parametrize("table", ["frequencies.csv", "qualification.csv", "sweep_decks.csv",
+                                   "sweep_decks_carried.csv", "sweep_runs.csv"])
+def test_sweep_section_refuses_a_missing_table(tmp_path, monkeypatch, table):
     root = two_swept(tmp_path, monkeypatch)
-    (root / "results" / "sweep_decks.csv").unlink()
+    (root / "results" / table).unlink()
 
-    with pytest.raises(FileNotFoundError, match="sweep_decks.csv"):
+    with pytest.raises(FileNotFoundError, match=f"{table} is missing"):
         figures.sweep_section(root)
 
 
@@ -308,6 +310,49 @@ def test_measured_rows_take_the_place_of_a_carried_over_row(tmp_path, monkeypatc
     path.write_text(path.read_text() + D_ROW)
 
     assert table_rows(figures.sweep_section(root))[NOR3][-1] == "results/sweep_decks.csv"
+
+
+# rows the sweep refuses
+
+def extra_column(text: str) -> str:
+    return text.replace("\n", ",note\n")
+
+
+@pytest.mark.parametrize("table, old, new, match", [
+    ("frequencies.csv", f"{N11},fit,60,", f"{N11},fit,hot,", "line 2: temperature 'hot' is not a number"),
+    ("frequencies.csv", "d" * 64 + ",rule,\n", "d" * 64 + ",rule\n", "line 5: expected 10 fields"),
+    ("frequencies.csv", None, None, "line 1: the header is .*,note, not "),
+    ("qualification.csv", ",1.17e-09,q,", ",fast,q,", "line 2: period 'fast' is not a number"),
+    ("qualification.csv", f"{NOR3},2e-12,", f"{NOR3},0,", "line 3: step '0' is not positive"),
+    ("qualification.csv", ",2.44e-09,q,", ",,q,", "line 3: a row needs a period or a reason"),
+    ("qualification.csv", None, None, "line 1: the header is .*,note, not "),
+    ("sweep_decks.csv", f"{N11},{'c' * 64}", f"nand2_1_n011_f1,{'c' * 64}",
+     f"line 3: candidate 'nand2_1_n011_f1' is written {N11}"),
+    ("sweep_decks.csv", f"{'c' * 64},1,900.000,2026-12-19", f"{'c' * 64},1,900.000,20261219",
+     "line 3: date '20261219' is not YYYY-MM-DD"),
+    ("sweep_decks.csv", None, None, "line 1: the header is .*,note, not "),
+    ("sweep_decks_carried.csv", f"{NOR3},", ",", "line 2: candidate name '' is not CELL_nN_fF"),
+    ("sweep_decks_carried.csv", None, None, "line 1: the header is .*,note, not "),
+    ("sweep_runs.csv", f"2026-12-19,{NOR3},", f"19.12.2026,{NOR3},", "line 3: date '19.12.2026' is not YYYY-MM-DD"),
+    ("sweep_runs.csv", f"2026-12-19,{NOR3},", f"2026-W51-6,{NOR3},", "line 3: date '2026-W51-6' is not YYYY-MM-DD"),
+    ("sweep_runs.csv", f"{NOR3},2,8,", f"{NOR3},0,8,", "line 3: workers and cores must be at least 1"),
+    ("sweep_runs.csv", f"{NOR3},2,8,", f"{NOR3},2,eight,", "line 3: cores 'eight' is not a whole number"),
+    ("sweep_runs.csv", f",{NOR3},", ",nor3_1_n011_f1,", f"line 3: candidate 'nor3_1_n011_f1' is written {NOR3}"),
+    ("sweep_runs.csv", None, None, "line 1: the header is .*,note, not "),
+], ids=["frequency-temperature", "frequency-short-row", "frequency-header", "qualification-period",
+        "qualification-step", "qualification-neither", "qualification-header", "decks-candidate", "decks-basic-date",
+        "decks-header", "carried-no-candidate", "carried-header", "runs-date", "runs-week-date", "runs-workers",
+        "runs-cores", "runs-candidate", "runs-header"])
+def test_sweep_section_refuses_every_row_that_the_sweep_refuses(tmp_path, monkeypatch, table, old, new, match):
+    root = carried(tmp_path, monkeypatch)
+    path = root / "results" / table
+    if old is None:
+        path.write_text(extra_column(path.read_text()))
+    else:
+        edit(path, old, new)
+
+    with pytest.raises(ValueError, match=f"{table} {match}"):
+        figures.sweep_section(root)
 
 
 def load_generator():
