@@ -72,7 +72,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
    * - qualification.csv
      - the candidate is not named as the sweep names it, the step, temperature or supply is not a finite number, the step is not positive, the row does not hold exactly one of a positive period and a reason, or the qualified step is neither empty nor positive
    * - sweep_decks.csv
-     - a rule of ``figures`` is broken: the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, or the run time is not positive
+     - the candidate is not named as the sweep names it, the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, or the run time is not positive
    * - sweep_runs.csv
      - the date is not YYYY-MM-DD, a candidate is not named as the sweep names it, a count is not a whole number, the workers or cores are fewer than 1, or the wall time is negative
 
@@ -294,6 +294,8 @@ Measured figures
 ----------------
 
 ``python3 -m crossring_tvfit figures --output doc/figures.rst`` writes the figures of the ring sweeps from the committed records, and those of characterisation, leakage and sign-off from the build folder. With ``--ci-log FILE``, the saved output of one run of .ci/run, it adds the time of ``make test``, the resimulation sample and the pool comparison of that run. A comment under the title gives the command, and the Run section at the end repeats the command with the record files and the last commit that changed any of them. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such.
+
+The record tables are read with the readers of the sweep, so ``figures`` fails on every table or row that the sweep refuses. It also fails when the frequency table, qualification.csv, sweep_decks.csv, sweep_runs.csv or sweep_decks_carried.csv is missing, because the figures describe committed records. The carried-over table must have exactly its own header, and every row a candidate named as the sweep names it.
 
 The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of the commit under test, and every section taken from the log names that commit. The command fails, naming the log, when the log holds no such line, more than one, or one whose hash is not 40 lower-case hex digits.
 
