@@ -10,7 +10,7 @@ from pathlib import Path
 from . import kit
 from .cells import CELLS
 from .corners import CI_CORNERS, LIBRARY_CORNERS, parse_corner
-from .pool import Pool, SchedulerError
+from .pool import Pool, SchedulerError, Stopped, stop_on_signals
 
 RECORDS = "results/frequencies.csv"
 QUALIFICATION_RECORDS = "results/qualification.csv"
@@ -88,6 +88,10 @@ def command_sweep(arguments) -> int:
                         f"{partial_path.name}")
             written = (f"the records of {len(finished)} finished candidate(s) are written "
                        f"({' '.join(finished) or 'none'}){kept}")
+            if isinstance(stop, Stopped):
+                print(f"tvfit: sweep stopped by {stop.signal.name} during {candidate.name}; {written}",
+                      file=sys.stderr)
+                return 128 + stop.signal
             if isinstance(stop, KeyboardInterrupt):
                 print(f"tvfit: sweep interrupted during {candidate.name}; {written}", file=sys.stderr)
                 return 130
@@ -311,7 +315,8 @@ def main(argv: list[str] | None = None) -> int:
     sweep = commands.add_parser("sweep", help="qualify and sweep ring candidates over the study grids",
                                 epilog="exit status: 0 when every point is measured, 1 when a point failed or a "
                                 "step did not qualify, 2 on unusable input, 3 when a deck was cut from outside (a "
-                                "kill signal to ngspice or a dead worker), 130 on an interrupt")
+                                "kill signal to ngspice or a dead worker), 130 on an interrupt, 143 on SIGTERM and "
+                                "129 on SIGHUP")
     sweep.add_argument("candidates", nargs="*", help="default: every candidate of the menu")
     sweep.add_argument("--records", default=RECORDS)
     sweep.set_defaults(handler=command_sweep)
@@ -370,7 +375,11 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     arguments.command_line = "python3 -m crossring_tvfit " + shlex.join(argv)
     try:
-        return arguments.handler(arguments)
+        with stop_on_signals():
+            return arguments.handler(arguments)
+    except Stopped as stop:
+        print(f"tvfit: stopped by {stop.signal.name}", file=sys.stderr)
+        return 128 + stop.signal
     except (kit.KitError, SchedulerError, ValueError, FileNotFoundError) as error:
         print(f"tvfit: {error}", file=sys.stderr)
         return 2

@@ -1,4 +1,5 @@
 import concurrent.futures
+import contextlib
 import hashlib
 import itertools
 import json
@@ -8,6 +9,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 import time
 from collections.abc import Callable
 from concurrent.futures import CancelledError
@@ -311,11 +313,67 @@ def run_job(job: Job, runs: Path, stopped: Callable[[], bool] | None = None) -> 
     return entry
 
 
+class Stopped(KeyboardInterrupt):
+    """SIGTERM or SIGHUP, which stops a pool as an interrupt does."""
+
+    def __init__(self, number: int):
+        super().__init__(number)
+        self.signal = signal.Signals(number)
+
+
+STOP_SIGNALS = (signal.SIGTERM, signal.SIGHUP)
+_stopping = False
+
+
+def _raise_stopped(number: int, frame) -> None:
+    global _stopping
+    # a second signal would cut short the stop that the first one started
+    if _stopping:
+        return
+    _stopping = True
+    raise Stopped(number)
+
+
+def _stop_begins() -> None:
+    global _stopping
+    _stopping = True
+
+
+@contextlib.contextmanager
+def stop_on_signals():
+    """SIGTERM and SIGHUP raise Stopped in the main thread while the block runs, and the handlers found at its start
+    are put back at its end. A signal that is ignored at the start (SIGHUP under nohup) stays ignored."""
+    global _stopping
+    if threading.current_thread() is not threading.main_thread() or any(
+            signal.getsignal(number) is _raise_stopped for number in STOP_SIGNALS):
+        yield
+        return
+
+    previous = {}
+    for number in STOP_SIGNALS:
+        handler = signal.getsignal(number)
+        if handler is not None and handler != signal.SIG_IGN:
+            previous[number] = handler
+    _stopping = False
+    try:
+        for number in previous:
+            signal.signal(number, _raise_stopped)
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
 def _start_worker() -> None:
     # each worker leads its own process group, so that the pool stops it together with its ngspice
     # run, and a terminal interrupt reaches only the parent, which stops the pool itself
     os.setpgid(0, 0)
     os.environ["OMP_NUM_THREADS"] = "1"
+
+    # a forked worker inherits the parent's handlers, and a broken pool ends its workers with SIGTERM
+    for number in STOP_SIGNALS:
+        if signal.getsignal(number) is _raise_stopped:
+            signal.signal(number, signal.SIG_DFL)
 
 
 def _worker(job: Job, runs: str, key: str) -> dict:
@@ -446,13 +504,15 @@ class Pool:
     def run(self, jobs: list[Job], on_final: Callable[[Job, dict], None] | None = None) -> dict[str, dict]:
         """Entries by job name; a failed job gives {"failed": reason} and is not cached, and one stopped from
         outside (a kill signal, a dead worker) also has "cut": True. on_final(job, entry) is called in this process
-        for every other job, as soon as its entry is read from the cache or stored."""
+        for every other job, as soon as its entry is read from the cache or stored. SIGTERM and SIGHUP stop the run
+        as an interrupt does and raise Stopped."""
         names = [job.name for job in jobs]
         if len(set(names)) != len(names):
             raise ValueError("job names must be unique: each job has its own run folder")
         self.on_final = on_final
         try:
-            return self._run(jobs)
+            with stop_on_signals():
+                return self._run(jobs)
         finally:
             self.on_final = None
 
@@ -491,14 +551,16 @@ class Pool:
         self._progress(f"running {total} deck(s) on {min(self.workers, total)} worker(s), {cached} from cache")
         executor = concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, total),
                                                           initializer=_start_worker)
-        futures = {executor.submit(_worker, job, str(self.runs), key): (job, key, None, status)
-                   for job, key, _, status in pending}
-        processes = list((executor._processes or {}).values())
+        futures = {}
         try:
+            for job, key, _, status in pending:
+                futures[executor.submit(_worker, job, str(self.runs), key)] = (job, key, None, status)
+            processes = list((executor._processes or {}).values())
             for finished, future in enumerate(concurrent.futures.as_completed(futures), 1):
                 self._finish(future.result, *futures[future], results, f"[{finished}/{total}]")
-        except BaseException:
-            self._stop(executor, futures, results)
+        except BaseException as error:
+            _stop_begins()
+            self._stop(executor, futures, results, error)
             raise
 
         # a broken pool only terminates its workers, so the ngspice runs left in their groups are killed here
@@ -534,11 +596,13 @@ class Pool:
                            f"({self.workers} worker thread(s)), {cached} from cache")
             runs = _normalise(str(self.runs))
             stop = Event(client=client)
-            futures = {client.submit(_remote_worker, Job(job.name, _normalise(job.deck), job.extract), runs, stop,
-                                     pure=False, priority=-index): (job, key, record, status)
-                       for index, (job, key, record, status) in enumerate(pending)}
-            waiting, finished, workerless = set(futures), 0, 0.0
+            futures, waiting, finished, workerless = {}, set(), 0, 0.0
             try:
+                for index, (job, key, record, status) in enumerate(pending):
+                    future = client.submit(_remote_worker, Job(job.name, _normalise(job.deck), job.extract), runs,
+                                           stop, pure=False, priority=-index)
+                    futures[future] = (job, key, record, status)
+                    waiting.add(future)
                 while waiting:
                     try:
                         with client.as_current():
@@ -554,8 +618,9 @@ class Pool:
                     if workerless >= WORKERLESS_SECONDS:
                         self._fail_waiting(client, waiting, futures, results)
                         return
-            except BaseException:
-                self._stop_remote(client, stop, futures, results)
+            except BaseException as error:
+                _stop_begins()
+                self._stop_remote(client, stop, futures, results, error)
                 raise
         finally:
             client.close(timeout=5)
@@ -622,7 +687,7 @@ class Pool:
         if self.on_final:
             self.on_final(job, entry)
 
-    def _stop(self, executor, futures: dict, results: dict) -> None:
+    def _stop(self, executor, futures: dict, results: dict, cause: BaseException) -> None:
         """Cancel the queue, kill running decks and keep the entries of finished ones."""
         # the executor offers no public list of its workers in this Python
         processes = list((executor._processes or {}).values())
@@ -634,9 +699,9 @@ class Pool:
                 continue
             self._finish(future.result, job, *keyed, results, "[interrupted]")
             kept += "failed" not in results[job.name]
-        self._report_stop(kept, futures, results)
+        self._report_stop(kept, futures, results, cause)
 
-    def _stop_remote(self, client, stop, futures: dict, results: dict) -> None:
+    def _stop_remote(self, client, stop, futures: dict, results: dict, cause: BaseException) -> None:
         """Stop the running decks, cancel the queued futures and keep the entries of finished ones."""
         stop.set()
         client.cancel([future for future in futures if not future.done()], force=True)
@@ -646,11 +711,12 @@ class Pool:
                 continue
             self._finish(future.result, job, *keyed, results, "[interrupted]")
             kept += "failed" not in results[job.name]
-        self._report_stop(kept, futures, results)
+        self._report_stop(kept, futures, results, cause)
 
-    def _report_stop(self, kept: int, futures: dict, results: dict) -> None:
-        self._progress(f"interrupted: {kept} finished deck(s) kept, "
-                       f"{sum(job.name not in results for job, *_ in futures.values())} dropped")
+    def _report_stop(self, kept: int, futures: dict, results: dict, cause: BaseException) -> None:
+        label = f"stopped by {cause.signal.name}" if isinstance(cause, Stopped) else "interrupted"
+        dropped = {job.name for job, *_ in futures.values()} - results.keys()
+        self._progress(f"{label}: {kept} finished deck(s) kept, {len(dropped)} dropped")
 
     def _progress(self, text: str) -> None:
         if not self.quiet:

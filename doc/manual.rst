@@ -26,7 +26,7 @@ Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the mod
 Job pool and cache
 ~~~~~~~~~~~~~~~~~~
 
-A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. The parent passes every entry to the caller as soon as it is read from the cache or stored, with the local pool and with Dask alike, and a failed deck is never passed on. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once.
+A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. The parent passes every entry to the caller as soon as it is read from the cache or stored, with the local pool and with Dask alike, and a failed deck is never passed on. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once. SIGTERM and SIGHUP take the same path, with the local pool and with Dask alike, while a pool or a ``tvfit`` command runs in the main thread, and the pool then raises ``Stopped``, an interrupt that names the signal. The handlers found at the start are put back at the end, and a signal that was ignored at the start (SIGHUP under ``nohup``) stays ignored. Once a stop has begun, a further SIGTERM or SIGHUP is ignored, so that it cannot cut the stop short. A ``tvfit`` command stopped in this way prints the name of the signal and exits with status 128 plus the signal number (143 for SIGTERM, 129 for SIGHUP). It does not end by the signal itself.
 
 A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Paths below the project and ``$PDK_ROOT`` are replaced by tokens before hashing, so a clone elsewhere or a kit reached through a link gets the same keys. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
 
@@ -58,7 +58,7 @@ A sweep can be cut short and resumed in another session, with neither the cache 
 
 A qualification can be resumed in the same way. As soon as the estimate deck or a step deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step, the study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
 
-On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130. A deck cut from outside stops the sweep in the same way once the pool has returned, after the decks that finished beside it have been written to the partial table. The cut decks are printed with their reason, the candidate gets no frequency rows, and the next sweep runs the cut decks again. Other commands count a cut deck as a failed one.
+On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130. SIGTERM and SIGHUP stop a sweep in the same way, and the message names the signal. A deck cut from outside stops the sweep in the same way once the pool has returned, after the decks that finished beside it have been written to the partial table. The cut decks are printed with their reason, the candidate gets no frequency rows, and the next sweep runs the cut decks again. Other commands count a cut deck as a failed one.
 
 .. list-table:: Exit status of the sweep command
    :header-rows: 1
@@ -73,8 +73,12 @@ On an interrupt the candidates finished so far keep their new rows, the interrup
      - unusable input, such as a garbled or stale table
    * - 3
      - a deck was cut from outside
+   * - 129
+     - SIGHUP
    * - 130
      - interrupt
+   * - 143
+     - SIGTERM
 
 Re-simulation of committed rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

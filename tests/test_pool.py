@@ -1,3 +1,4 @@
+import contextlib
 import json
 import os
 import re
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import frequency, kit, pool
+from crossring_tvfit import cli, frequency, kit, pool
 from crossring_tvfit.pool import Job, JobFailed, Pool
 
 CASES = Path(__file__).parent / "cases"
@@ -505,43 +506,175 @@ def check_interrupted(project, seconds):
     assert cache_files(project) == [pool.cache_path(pool.job_key(slow_jobs()[0]))]
 
 
-def test_interrupt_of_parent_cancels_queue_and_keeps_finished(project):
+STOPS = ["INT", "TERM", "HUP"]
+
+
+@contextlib.contextmanager
+def handler_outside_pool(number):
+    """A handler that only notes the signal, so that a run the pool does not stop goes on; SIGINT keeps Python's own."""
+    taken = []
+    if number == signal.SIGINT:
+        yield taken
+        return
+    previous = signal.signal(number, lambda *_: taken.append(number))
+    try:
+        yield taken
+    finally:
+        signal.signal(number, previous)
+
+
+@pytest.mark.parametrize("name", STOPS)
+def test_interrupt_of_parent_cancels_queue_and_keeps_finished(project, name):
+    number = signal.Signals[f"SIG{name}"]
     interrupted = []
 
     def interrupt():
         interrupted.append(time.monotonic())
-        os.kill(os.getpid(), signal.SIGINT)
+        os.kill(os.getpid(), number)
 
     timer = threading.Timer(2.2, interrupt)
     timer.start()
     try:
-        with pytest.raises(KeyboardInterrupt):
-            run_pool(slow_jobs())
-        returned = time.monotonic()
+        with handler_outside_pool(number) as taken:
+            before = signal.getsignal(number)
+            with pytest.raises(KeyboardInterrupt) as stop:
+                run_pool(slow_jobs())
+            returned = time.monotonic()
+            after = signal.getsignal(number)
     finally:
         timer.cancel()
 
+    assert getattr(stop.value, "signal", signal.SIGINT) == number
+    assert taken == [] and after is before
     check_interrupted(project, returned - interrupted[0])
 
 
 INTERRUPTED_RUN = CASES / "interrupted_pool_run.py"
 
 
-def test_interrupt_of_process_group_cancels_queue_and_keeps_finished(project):
-    run = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN.read_text(), SLOW_DECK, *SLOW_JOBS], stdout=subprocess.PIPE,
-                           text=True, start_new_session=True, cwd=Path(__file__).resolve().parents[1])
+def pool_run(workers, deck, names):
+    return subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN.read_text(), str(workers), deck, *names],
+                            stdout=subprocess.PIPE, text=True, start_new_session=True,
+                            cwd=Path(__file__).resolve().parents[1])
+
+
+def pool_workers(pid):
+    """Children of a pool's parent that lead their own process group."""
+    children = set()
+    for task in Path(f"/proc/{pid}/task").iterdir():
+        children.update(int(child) for child in (task / "children").read_text().split())
+    groups = {}
+    for child in children:
+        try:
+            groups[child] = os.getpgid(child)
+        except ProcessLookupError:
+            pass
+    return sorted(child for child, group in groups.items() if group == child)
+
+
+def kill_groups(pids):
+    for pid in pids:
+        try:
+            os.killpg(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
+def left_alive(alive, pids):
+    for _ in range(40):
+        if not any(map(alive, pids)):
+            break
+        time.sleep(0.05)
+    return [pid for pid in pids if alive(pid)]
+
+
+def ended_run(run, alive, pids):
+    """Output of a pool's parent and the given processes still alive once it has ended; a worker left alive holds
+    the output pipe open, so every group is killed before the output is read."""
     try:
-        assert run.stdout.readline() == "ready\n"
-        time.sleep(2.2)
-        interrupted = time.monotonic()
-        os.killpg(run.pid, signal.SIGINT)
-        returned = float(run.stdout.readline() or "inf")
         run.wait(timeout=10)
+        left = left_alive(alive, pids)
     finally:
         if run.poll() is None:
             os.killpg(run.pid, signal.SIGKILL)
+        kill_groups(pids)
+        output = run.stdout.read()
+        run.wait()
+    return output, left
 
-    check_interrupted(project, returned - interrupted)
+
+@pytest.mark.parametrize("name", STOPS)
+def test_interrupt_of_process_group_cancels_queue_and_keeps_finished(project, alive, name):
+    run = pool_run(1, SLOW_DECK, SLOW_JOBS)
+    assert run.stdout.readline() == "ready\n"
+    time.sleep(2.2)
+    workers = pool_workers(run.pid)
+    interrupted = time.monotonic()
+    os.killpg(run.pid, signal.Signals[f"SIG{name}"])
+    output, left = ended_run(run, alive, workers)
+
+    assert len(workers) == 1 and left == []
+    returned, stop = output.split() or ["inf", "none"]
+    assert stop == f"SIG{name}"
+    check_interrupted(project, float(returned) - interrupted)
+
+
+@pytest.mark.parametrize("name", ["TERM", "HUP"])
+def test_stop_signal_of_parent_kills_every_worker_and_its_ngspice(project, stand_in, alive, name):
+    stand_in("slow.sh")
+    run = pool_run(2, RAMP_DECK, ["slow0", "slow1", "queued"])
+    runs = project / "build" / "runs"
+    assert run.stdout.readline() == "ready\n"
+    for _ in range(200):
+        if all((runs / name / "ngspice.pids").is_file() for name in ("slow0", "slow1")):
+            break
+        time.sleep(0.05)
+    workers = pool_workers(run.pid)
+    started = [int(pid) for name in ("slow0", "slow1") for pid in (runs / name / "ngspice.pids").read_text().split()]
+    os.kill(run.pid, signal.Signals[f"SIG{name}"])
+    output, left = ended_run(run, alive, workers + started)
+
+    assert len(workers) == 2 and len(started) == 4
+    assert left == []
+    assert output.split()[1:] == [f"SIG{name}"]
+    assert not (runs / "queued").exists()
+    assert cache_files(project) == []
+
+
+def test_ignored_hangup_stays_ignored_and_handlers_come_back(project):
+    seen = []
+
+    def hang_up(job, entry):
+        seen.append(job.name)
+        signal.raise_signal(signal.SIGHUP)
+
+    previous = signal.signal(signal.SIGHUP, signal.SIG_IGN)
+    try:
+        results = Pool(workers=1, quiet=True).run([ramp_job("first"), ramp_job("second", RAMP_DECK.replace("1k", "2k"))],
+                                                  on_final=hang_up)
+        assert signal.getsignal(signal.SIGHUP) == signal.SIG_IGN
+        assert signal.getsignal(signal.SIGTERM) == signal.SIG_DFL
+    finally:
+        signal.signal(signal.SIGHUP, previous)
+
+    assert seen == ["first", "second"]
+    assert all("failed" not in entry for entry in results.values())
+
+
+def test_stop_signal_in_a_command_ends_it_with_the_signal_status(project, monkeypatch, capsys):
+    def hung_up(arguments):
+        signal.raise_signal(signal.SIGHUP)
+        return 0
+
+    monkeypatch.setattr(cli, "command_period", hung_up)
+    with handler_outside_pool(signal.SIGHUP) as taken:
+        before = signal.getsignal(signal.SIGHUP)
+        status = cli.main(["period", "nand2_1_n11_f1"])
+        after = signal.getsignal(signal.SIGHUP)
+
+    assert status == 128 + signal.SIGHUP
+    assert "tvfit: stopped by SIGHUP" in capsys.readouterr().err
+    assert taken == [] and after is before
 
 
 # kit reached through a symbolic link

@@ -1,3 +1,4 @@
+import contextlib
 import json
 import math
 import os
@@ -265,23 +266,44 @@ def test_compare_pools_needs_scheduler(project, capsys):
 SLOW_DECK = RAMP_DECK.replace("quit\n", "shell sleep 1.5\nshell touch finished\nquit\n")
 
 
-def test_interrupt_cancels_queued_futures_and_keeps_finished(project, cluster):
+STOPS = ["INT", "TERM", "HUP"]
+
+
+@contextlib.contextmanager
+def handler_outside_pool(number):
+    """A handler that only notes the signal, so that a run the pool does not stop goes on; SIGINT keeps Python's own."""
+    taken = []
+    if number == signal.SIGINT:
+        yield taken
+        return
+    previous = signal.signal(number, lambda *_: taken.append(number))
+    try:
+        yield taken
+    finally:
+        signal.signal(number, previous)
+
+
+@pytest.mark.parametrize("name", STOPS)
+def test_interrupt_cancels_queued_futures_and_keeps_finished(project, cluster, name):
+    number = signal.Signals[f"SIG{name}"]
     jobs = [Job(f"slow{index}", SLOW_DECK, RAMP_EXTRACT) for index in range(4)]
     interrupted = []
 
     def interrupt():
         interrupted.append(time.monotonic())
-        os.kill(os.getpid(), signal.SIGINT)
+        os.kill(os.getpid(), number)
 
     started = time.monotonic()
     timer = threading.Timer(2.2, interrupt)
     timer.start()
     try:
-        with pytest.raises(KeyboardInterrupt):
+        with handler_outside_pool(number) as taken, pytest.raises(KeyboardInterrupt) as stop:
             remote_pool(cluster).run(jobs)
         returned = time.monotonic()
     finally:
         timer.cancel()
+
+    assert getattr(stop.value, "signal", signal.SIGINT) == number and taken == []
 
     # slow1 was running and would have ended on its worker near 3.2 s
     assert returned - interrupted[0] < 1.0
@@ -306,41 +328,54 @@ def wait_for(condition, count=100):
     return condition()
 
 
-def test_interrupt_kills_ngspice_running_on_a_loopback_worker(project, tmp_path, alive):
+@contextlib.contextmanager
+def held_loopback(tmp_path, environment, workers=1):
+    """Address of a loopback cluster held while the block runs; its output and status are filled in at the end."""
     address, release = tmp_path / "address", tmp_path / "release"
-    environment = {**os.environ, **fake_ngspice(tmp_path, "slow.sh"), "PYTHONPATH": str(ROOT)}
-    cluster = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", "1", "--seconds", "150",
-                                "--", sys.executable, "-c", HOLD, "{scheduler}", str(address), str(release)],
-                               cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    cluster = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", str(workers),
+                                "--seconds", "150", "--",
+                                sys.executable, "-c", HOLD, "{scheduler}", str(address), str(release)],
+                               cwd=ROOT, env={**os.environ, **environment, "PYTHONPATH": str(ROOT)},
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    ended = {}
+    try:
+        assert wait_for(lambda: address.is_file() or cluster.poll() is not None, 600) and address.is_file()
+        yield address.read_text(), ended
+    finally:
+        release.touch()
+        ended["output"] = cluster.communicate(timeout=60)[0]
+        ended["status"] = cluster.returncode
+
+
+@pytest.mark.parametrize("name", STOPS)
+def test_interrupt_kills_ngspice_running_on_a_loopback_worker(project, tmp_path, alive, name):
+    number = signal.Signals[f"SIG{name}"]
     pids = project / "build" / "runs" / "slow" / "ngspice.pids"
     returned = threading.Event()
 
     def interrupt():
         if wait_for(lambda: pids.is_file() or returned.is_set(), 300) and not returned.is_set():
-            os.kill(os.getpid(), signal.SIGINT)
+            os.kill(os.getpid(), number)
 
-    try:
-        assert wait_for(lambda: address.is_file() or cluster.poll() is not None, 600) and address.is_file()
+    with held_loopback(tmp_path, fake_ngspice(tmp_path, "slow.sh")) as (address, ended):
         interrupter = threading.Thread(target=interrupt)
         interrupter.start()
         try:
-            with pytest.raises(KeyboardInterrupt):
-                remote_pool(address.read_text()).run([Job("slow", RAMP_DECK, RAMP_EXTRACT)])
+            with handler_outside_pool(number) as taken, pytest.raises(KeyboardInterrupt) as stop:
+                remote_pool(address).run([Job("slow", RAMP_DECK, RAMP_EXTRACT)])
         finally:
             returned.set()
             interrupter.join()
 
+        assert getattr(stop.value, "signal", signal.SIGINT) == number and taken == []
         started = [int(pid) for pid in pids.read_text().split()]
         assert len(started) == 2
         assert wait_for(lambda: not any(map(alive, started)), 50)
         assert cache_files(project) == []
-    finally:
-        release.touch()
-        output = cluster.communicate(timeout=60)[0]
 
     # the worker that killed its deck is the one that joined at the start
-    assert cluster.returncode == 0, output
-    assert "cluster stopped, command status 0" in output
+    assert ended["status"] == 0, ended["output"]
+    assert "cluster stopped, command status 0" in ended["output"]
 
 
 # mismatch and comparison rules

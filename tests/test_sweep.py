@@ -5,6 +5,7 @@ import json
 import os
 import re
 import shutil
+import signal
 from pathlib import Path
 
 import pytest
@@ -455,7 +456,7 @@ def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatc
 class StoringPool:
     """Stands in for the pool: every deck gets an entry made from its points and is stored in the cache."""
 
-    def __init__(self, stop_after=None, short=(), cut=(), step_error=0.0):
+    def __init__(self, stop_after=None, short=(), cut=(), step_error=0.0, stop_signal=None):
         self.workers, self.use_cache, self.store = 1, True, True
         self.ran = self.cached = 0
         self.ran_keys = set()
@@ -464,6 +465,7 @@ class StoringPool:
         self.short = set(short)
         self.cut = set(cut)
         self.step_error = step_error
+        self.stop_signal = stop_signal
 
     def run(self, jobs, on_final=None):
         entries = {}
@@ -480,6 +482,8 @@ class StoringPool:
             if on_final:
                 on_final(job, entry)
             if len(self.names) == self.stop_after:
+                if self.stop_signal:
+                    signal.raise_signal(self.stop_signal)
                 raise KeyboardInterrupt
         return entries
 
@@ -547,6 +551,32 @@ def test_interrupted_sweep_keeps_its_finished_decks(partial_sweep, capsys):
     assert all(row["candidate"] == N11 and row["period_s"] and not row["reason"] for row in partial)
     assert {row["key"] for row in _table(records.with_name("sweep_decks.csv"))} == set(_keys(done))
     assert {row["candidate"] for row in _table(records.with_name("qualification.csv"))} == {N11}
+    assert not records.exists()
+
+
+def test_sweep_stopped_by_sigterm_keeps_its_finished_decks(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    stand_in = StoringPool(stop_after=2, stop_signal=signal.SIGTERM)
+
+    # a sweep that does not take the signal goes on past it
+    def outside(number, frame):
+        pass
+
+    previous = signal.signal(signal.SIGTERM, outside)
+    try:
+        status = run(stand_in)
+        restored = signal.getsignal(signal.SIGTERM)
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+    assert status == 128 + signal.SIGTERM
+    assert restored is outside
+    error = capsys.readouterr().err
+    assert f"tvfit: sweep stopped by SIGTERM during {N11}" in error
+    assert f"2 finished sweep deck(s) of {N11} are kept in sweep_partial.csv" in error
+    done = [job for job in jobs if job.name in stand_in.names]
+    assert len(done) == 2
+    assert {row["key"] for row in _table(records.with_name("sweep_partial.csv"))} == set(_keys(done))
     assert not records.exists()
 
 
