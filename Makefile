@@ -30,7 +30,7 @@ signoff: gates
 	signoff run signoff/tvfit.toml
 
 pools: extract
-	$(PYTHON) -m crossring_tvfit.loopback --workers 2 --seconds 300 -- \
+	$(PYTHON) -m crossring_tvfit.loopback --workers 2 -- \
 		$(TVFIT) --scheduler {scheduler} --jobs 2 compare-pools $(POOL_CHECK)
 
 test: unit resimulate gates signoff pools

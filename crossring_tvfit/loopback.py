@@ -9,9 +9,11 @@ import time
 from pathlib import Path
 
 from . import kit
+from .pool import Stopped, stop_on_signals
 
 HOST = "127.0.0.1"
 PLACEHOLDER = "{scheduler}"
+POLL_SECONDS = 0.1
 
 
 class ClusterError(RuntimeError):
@@ -57,35 +59,71 @@ def _tail(log: Path) -> str:
     return "\n".join(log.read_text(errors="replace").splitlines()[-15:]) if log.is_file() else "(no log)"
 
 
-def _scheduler_address(path: Path, scheduler: subprocess.Popen, log: Path, deadline: float) -> str:
-    while time.monotonic() < deadline:
-        if scheduler.poll() is not None:
-            raise ClusterError(f"dask scheduler exited with status {scheduler.returncode}:\n{_tail(log)}")
+def _check_running(processes: list[subprocess.Popen], logs: list[Path], when: str) -> None:
+    for process, log in zip(processes, logs):
+        if process.poll() is not None:
+            raise ClusterError(f"{log.stem} exited with status {process.returncode} {when}:\n{_tail(log)}")
+
+
+def _scheduler_address(path: Path, scheduler: subprocess.Popen, log: Path) -> str:
+    while scheduler.poll() is None:
         if path.is_file():
             try:
                 return json.loads(path.read_text())["address"]
             except (json.JSONDecodeError, KeyError):
                 pass
-        time.sleep(0.1)
-    raise ClusterError(f"dask scheduler wrote no address in time:\n{_tail(log)}")
+        time.sleep(POLL_SECONDS)
+    raise ClusterError(f"dask scheduler exited with status {scheduler.returncode}:\n{_tail(log)}")
 
 
-def _worker_addresses(address: str, count: int, seconds: float) -> set[str]:
+def _client(address: str, processes: list[subprocess.Popen], logs: list[Path], when: str):
     from distributed import Client
 
-    with Client(address, timeout=max(seconds, 1), set_as_default=False) as client:
-        client.wait_for_workers(count, timeout=max(seconds, 1))
-        return set(client.nthreads())
+    # Dask bounds every connection attempt by its own time-out, so an attempt that runs out is made again for as
+    # long as every process of the cluster runs
+    while True:
+        _check_running(processes, logs, when)
+        try:
+            return Client(address, set_as_default=False)
+        except (OSError, TimeoutError):
+            time.sleep(POLL_SECONDS)
 
 
-def run(arguments: list[str], workers: int, seconds: float) -> int:
+def _joined(address: str, count: int, processes: list[subprocess.Popen], logs: list[Path]) -> set[str]:
+    with _client(address, processes, logs, "before the workers joined") as client:
+        while True:
+            _check_running(processes, logs, "before the workers joined")
+            workers = set(client.nthreads())
+            if len(workers) >= count:
+                return workers
+            time.sleep(POLL_SECONDS)
+
+
+def _run_command(command: list[str], environment: dict) -> int:
+    process = subprocess.Popen(command, stdin=subprocess.DEVNULL, env=environment)
+    try:
+        return process.wait()
+    except KeyboardInterrupt:
+        # the command is sent SIGTERM, so that it stops its own decks before the cluster goes, and a second
+        # interrupt kills it
+        try:
+            if process.poll() is None:
+                process.terminate()
+                process.wait()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+        raise
+
+
+def run(arguments: list[str], workers: int) -> int:
     """Runs the command against a fresh loopback cluster; any fault of the cluster fails the run."""
     try:
         import distributed  # noqa: F401
     except ImportError as error:
         raise ClusterError(f"the distributed package cannot be imported: {error}") from error
 
-    deadline = time.monotonic() + seconds
     environment = dict(os.environ)
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(kit.project_root()), os.environ.get("PYTHONPATH")]))
 
@@ -101,35 +139,22 @@ def run(arguments: list[str], workers: int, seconds: float) -> int:
             logs.append(folder / "scheduler.log")
             processes.append(_start([sys.executable, "-m", "dask", "scheduler", "--host", HOST, "--port", "0",
                                      "--no-dashboard", "--scheduler-file", str(scheduler_file)], logs[0], environment))
-            address = _scheduler_address(scheduler_file, processes[0], logs[0], deadline)
+            address = _scheduler_address(scheduler_file, processes[0], logs[0])
             for index in range(workers):
                 logs.append(folder / f"worker{index}.log")
                 processes.append(_start([sys.executable, "-m", "dask", "worker", address, "--host", HOST,
                                          "--nthreads", "1", "--no-nanny", "--no-dashboard", "--name", f"worker{index}",
                                          "--local-directory", str(folder / f"worker{index}")], logs[-1], environment))
-            try:
-                started = _worker_addresses(address, workers, deadline - time.monotonic())
-            except (OSError, TimeoutError) as error:
-                raise ClusterError(f"{workers} Dask worker(s) did not join {address} in time: {error}\n"
-                                   + "\n".join(_tail(log) for log in logs[1:])) from error
+            started = _joined(address, workers, processes, logs)
             print(f"loopback: scheduler {address}, {len(started)} worker(s) of one thread", flush=True)
 
             command = [address if word == PLACEHOLDER else word for word in arguments]
-            try:
-                status = subprocess.run(command, stdin=subprocess.DEVNULL, env=environment,
-                                        timeout=max(deadline - time.monotonic(), 1)).returncode
-            except subprocess.TimeoutExpired as error:
-                raise ClusterError(f"the command did not end within {seconds:g} s of the cluster start") from error
+            status = _run_command(command, environment)
 
             # a worker that died and was replaced would still make the count
-            for process, log in zip(processes, logs):
-                if process.poll() is not None:
-                    raise ClusterError(f"{log.stem} exited with status {process.returncode} during the run:\n"
-                                       f"{_tail(log)}")
-            try:
-                ended = _worker_addresses(address, workers, 10)
-            except (OSError, TimeoutError) as error:
-                raise ClusterError(f"the cluster did not answer after the run: {error}") from error
+            _check_running(processes, logs, "during the run")
+            with _client(address, processes, logs, "after the run") as client:
+                ended = set(client.nthreads())
             if ended != started:
                 raise ClusterError(f"the workers changed during the run: {sorted(started)} at the start, "
                                    f"{sorted(ended)} at the end")
@@ -141,9 +166,10 @@ def run(arguments: list[str], workers: int, seconds: float) -> int:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m crossring_tvfit.loopback",
                                      description="run a command against a Dask cluster on 127.0.0.1, with "
-                                                 f"{PLACEHOLDER} in its arguments replaced by the scheduler address")
+                                                 f"{PLACEHOLDER} in its arguments replaced by the scheduler address; "
+                                                 "the cluster stops when the command ends or on an interrupt, "
+                                                 "SIGTERM or SIGHUP")
     parser.add_argument("--workers", type=int, default=2, help="worker processes of one thread each")
-    parser.add_argument("--seconds", type=float, default=300, help="limit from the cluster start to the command's end")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     arguments = parser.parse_args(argv)
     command = arguments.command[1:] if arguments.command[:1] == ["--"] else arguments.command
@@ -152,10 +178,15 @@ def main(argv: list[str] | None = None) -> int:
     if arguments.workers < 1:
         parser.error("--workers must be at least 1")
     try:
-        status = run(command, arguments.workers, arguments.seconds)
+        with stop_on_signals():
+            status = run(command, arguments.workers)
     except ClusterError as error:
         print(f"loopback: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt as stop:
+        number = stop.signal if isinstance(stop, Stopped) else signal.SIGINT
+        print(f"loopback: stopped by {number.name}, cluster stopped", file=sys.stderr)
+        return 128 + number
     print(f"loopback: cluster stopped, command status {status}", flush=True)
     return status
 

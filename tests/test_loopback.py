@@ -1,3 +1,4 @@
+import itertools
 import os
 import signal
 import socket
@@ -5,6 +6,11 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from crossring_tvfit import loopback as loopback_module
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,11 +25,9 @@ SPAWN_GROUP = ("import subprocess, sys; from distributed import Client; client =
                "print('spawned', client.submit(spawn).result(), flush=True)")
 
 
-def loopback(*arguments, environment=None, seconds=60):
-    started = time.monotonic()
-    done = subprocess.run([sys.executable, "-m", "crossring_tvfit.loopback", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, timeout=seconds + 30, env={**os.environ, **(environment or {})})
-    return done, time.monotonic() - started
+def loopback(*arguments, environment=None):
+    return subprocess.run([sys.executable, "-m", "crossring_tvfit.loopback", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=90, env={**os.environ, **(environment or {})})
 
 
 def address_of(output):
@@ -39,7 +43,7 @@ def answers(host, port):
 
 
 def test_command_runs_on_two_single_thread_workers_and_cluster_stops():
-    done, _ = loopback("--workers", "2", "--", sys.executable, "-c", COUNT_THREADS, "{scheduler}")
+    done = loopback("--workers", "2", "--", sys.executable, "-c", COUNT_THREADS, "{scheduler}")
 
     assert done.returncode == 3, done.stderr
     assert "threads [1, 1]" in done.stdout
@@ -50,21 +54,30 @@ def test_command_runs_on_two_single_thread_workers_and_cluster_stops():
 
 
 def test_worker_that_dies_fails_the_run():
-    done, _ = loopback("--workers", "2", "--", sys.executable, "-c", KILL_ONE_WORKER, "{scheduler}")
+    done = loopback("--workers", "2", "--", sys.executable, "-c", KILL_ONE_WORKER, "{scheduler}")
 
     assert done.returncode == 1
     assert "exited with status -9 during the run" in done.stderr
     assert not answers(*address_of(done.stdout))
 
 
-def test_command_past_the_limit_fails_and_cluster_stops():
-    done, seconds = loopback("--workers", "1", "--seconds", "8", "--", sys.executable, "-c",
-                             "import time; time.sleep(60)", "{scheduler}")
+def test_clock_far_ahead_cuts_nothing(monkeypatch, capfd):
+    readings = itertools.count(0.0, 1e6)
+    monkeypatch.setattr(loopback_module, "time", SimpleNamespace(monotonic=lambda: next(readings), sleep=time.sleep))
 
-    assert done.returncode == 1
-    assert "did not end within 8 s" in done.stderr
-    assert seconds < 20
-    assert not answers(*address_of(done.stdout))
+    status = loopback_module.main(["--workers", "1", "--", sys.executable, "-c", COUNT_THREADS, "{scheduler}"])
+
+    output, error = capfd.readouterr()
+    assert status == 3, error
+    assert "threads [1]" in output
+    assert "cluster stopped, command status 3" in output
+
+
+def test_seconds_option_is_refused():
+    done = loopback("--workers", "1", "--seconds", "8", "--", "true", "{scheduler}")
+
+    assert done.returncode == 2
+    assert "unrecognized arguments: --seconds" in done.stderr
 
 
 def alive(pid):
@@ -74,8 +87,60 @@ def alive(pid):
         return False
 
 
+def children(pid):
+    found = set()
+    for task in Path(f"/proc/{pid}/task").iterdir():
+        found.update(int(child) for child in (task / "children").read_text().split())
+    return sorted(found)
+
+
+# the command notes its pid and waits; SIGTERM makes it note that and end
+WAIT_FOR_TERM = ("import os, pathlib, signal, sys, time\n"
+                 "folder = pathlib.Path(sys.argv[2])\n"
+                 "signal.signal(signal.SIGTERM, lambda *_: (folder.joinpath('terminated').touch(), sys.exit(0)))\n"
+                 "folder.joinpath('pid').write_text(str(os.getpid()))\n"
+                 "time.sleep(600)\n")
+
+
+@pytest.mark.parametrize("name", ["INT", "TERM", "HUP"])
+def test_stopped_loopback_ends_its_command_and_cluster(tmp_path, name):
+    number = signal.Signals[f"SIG{name}"]
+    with open(tmp_path / "out", "w") as output, open(tmp_path / "err", "w") as error:
+        run = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", "1", "--",
+                                sys.executable, "-c", WAIT_FOR_TERM, "{scheduler}", str(tmp_path)],
+                               cwd=ROOT, stdout=output, stderr=error, start_new_session=True)
+    started = []
+    try:
+        for _ in range(600):
+            if (tmp_path / "pid").is_file() or run.poll() is not None:
+                break
+            time.sleep(0.1)
+        assert (tmp_path / "pid").is_file(), (tmp_path / "err").read_text()
+        started = children(run.pid)
+        os.kill(run.pid, number)
+        run.wait(timeout=60)
+        for _ in range(50):
+            if not any(map(alive, started)):
+                break
+            time.sleep(0.1)
+        left = [pid for pid in started if alive(pid)]
+    finally:
+        for group in [run.pid, *started]:
+            try:
+                os.killpg(group, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        run.wait()
+
+    assert len(started) == 3 and left == []
+    assert run.returncode == 128 + number
+    assert f"loopback: stopped by SIG{name}, cluster stopped" in (tmp_path / "err").read_text()
+    assert (tmp_path / "terminated").is_file()
+    assert not answers(*address_of((tmp_path / "out").read_text()))
+
+
 def test_process_group_left_on_a_worker_is_killed_with_the_cluster():
-    done, _ = loopback("--workers", "1", "--", sys.executable, "-c", SPAWN_GROUP, "{scheduler}")
+    done = loopback("--workers", "1", "--", sys.executable, "-c", SPAWN_GROUP, "{scheduler}")
 
     assert done.returncode == 0, done.stderr
     pid = int(next(line for line in done.stdout.splitlines() if line.startswith("spawned ")).split()[1])
@@ -94,7 +159,7 @@ def test_missing_distributed_fails(tmp_path):
     (tmp_path / "distributed").mkdir()
     (tmp_path / "distributed" / "__init__.py").write_text("raise ImportError('no distributed here')\n")
 
-    done, _ = loopback("--", "true", "{scheduler}", environment={"PYTHONPATH": str(tmp_path)})
+    done = loopback("--", "true", "{scheduler}", environment={"PYTHONPATH": str(tmp_path)})
 
     assert done.returncode == 1
     assert "the distributed package cannot be imported: no distributed here" in done.stderr
@@ -105,7 +170,7 @@ def test_scheduler_that_does_not_start_fails(tmp_path):
 
     # python reports a failed site import as status 1
 
-    done, _ = loopback("--", "true", "{scheduler}", environment={"PYTHONPATH": str(tmp_path)})
+    done = loopback("--", "true", "{scheduler}", environment={"PYTHONPATH": str(tmp_path)})
 
     assert done.returncode == 1
     assert "dask scheduler exited with status 1" in done.stderr
@@ -113,7 +178,7 @@ def test_scheduler_that_does_not_start_fails(tmp_path):
 
 
 def test_command_without_placeholder_is_refused():
-    done, _ = loopback("--", "true")
+    done = loopback("--", "true")
 
     assert done.returncode == 2
     assert "{scheduler}" in done.stderr

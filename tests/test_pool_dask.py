@@ -332,8 +332,7 @@ def wait_for(condition, count=100):
 def held_loopback(tmp_path, environment, workers=1):
     """Address of a loopback cluster held while the block runs; its output and status are filled in at the end."""
     address, release = tmp_path / "address", tmp_path / "release"
-    cluster = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", str(workers),
-                                "--seconds", "150", "--",
+    cluster = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", str(workers), "--",
                                 sys.executable, "-c", HOLD, "{scheduler}", str(address), str(release)],
                                cwd=ROOT, env={**os.environ, **environment, "PYTHONPATH": str(ROOT)},
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
