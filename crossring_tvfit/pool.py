@@ -458,13 +458,21 @@ def entry_differences(name: str, first: dict, second: dict) -> list[str]:
 
 def is_cut(error: Exception) -> bool:
     """An error that tells of a deck stopped from outside, not of the deck itself."""
-    if isinstance(error, (JobCut, BrokenProcessPool, CancelledError)):
-        return True
-    try:
-        from distributed.scheduler import KilledWorker
-    except ImportError:
-        return False
-    return isinstance(error, KilledWorker)
+    return isinstance(error, (JobCut, BrokenProcessPool, CancelledError))
+
+
+def worker_death(future) -> tuple[int, str] | None:
+    """Attempts of a Dask future whose workers died while running it, and the address of the last such worker."""
+    if future.status != "error":
+        return None
+    from distributed.scheduler import KilledWorker
+
+    error = future.exception()
+    if not isinstance(error, KilledWorker):
+        return None
+
+    # a scheduler that allows failures has already run the task again on as many other workers
+    return error.allowed_failures + 1, error.last_worker.address
 
 
 def _stop_workers(processes: list) -> None:
@@ -483,6 +491,7 @@ class SchedulerError(RuntimeError):
 CONNECT_SECONDS = 20
 POLL_SECONDS = 2
 WORKERLESS_SECONDS = 60
+KILLING_ATTEMPTS = 2
 
 
 class Pool:
@@ -503,9 +512,9 @@ class Pool:
 
     def run(self, jobs: list[Job], on_final: Callable[[Job, dict], None] | None = None) -> dict[str, dict]:
         """Entries by job name; a failed job gives {"failed": reason} and is not cached, and one stopped from
-        outside (a kill signal, a dead worker) also has "cut": True. on_final(job, entry) is called in this process
-        for every other job, as soon as its entry is read from the cache or stored. SIGTERM and SIGHUP stop the run
-        as an interrupt does and raise Stopped."""
+        outside (a kill signal, a dead local worker) also has "cut": True. on_final(job, entry) is called in this
+        process for every other job, as soon as its entry is read from the cache or stored. SIGTERM and SIGHUP stop
+        the run as an interrupt does and raise Stopped."""
         names = [job.name for job in jobs]
         if len(set(names)) != len(names):
             raise ValueError("job names must be unique: each job has its own run folder")
@@ -596,13 +605,19 @@ class Pool:
                            f"({self.workers} worker thread(s)), {cached} from cache")
             runs = _normalise(str(self.runs))
             stop = Event(client=client)
-            futures, waiting, finished, workerless = {}, set(), 0, 0.0
+            futures, waiting, order, deaths = {}, set(), {}, {}
+
+            def submit(job: Job, *keyed) -> None:
+                future = client.submit(_remote_worker, Job(job.name, _normalise(job.deck), job.extract), runs, stop,
+                                       pure=False, priority=-order[job.name])
+                futures[future] = (job, *keyed)
+                waiting.add(future)
+
+            finished, workerless = 0, 0.0
             try:
-                for index, (job, key, record, status) in enumerate(pending):
-                    future = client.submit(_remote_worker, Job(job.name, _normalise(job.deck), job.extract), runs,
-                                           stop, pure=False, priority=-index)
-                    futures[future] = (job, key, record, status)
-                    waiting.add(future)
+                for index, item in enumerate(pending):
+                    order[item[0].name] = index
+                    submit(*item)
                 while waiting:
                     try:
                         with client.as_current():
@@ -612,8 +627,14 @@ class Pool:
                     done = {future for future in waiting if future.status in ("finished", "error", "cancelled")}
                     waiting -= done
                     for future in done:
+                        item = futures[future]
+                        if self._killed_worker(future, item[0], deaths, results, f"[{finished + 1}/{total}]"):
+                            submit(*item)
+                            del futures[future]
+                            continue
                         finished += 1
-                        self._finish(future.result, *futures[future], results, f"[{finished}/{total}]")
+                        if item[0].name not in results:
+                            self._finish(future.result, *item, results, f"[{finished}/{total}]")
                     workerless = 0.0 if done or client.nthreads() else workerless + POLL_SECONDS
                     if workerless >= WORKERLESS_SECONDS:
                         self._fail_waiting(client, waiting, futures, results)
@@ -624,6 +645,23 @@ class Pool:
                 raise
         finally:
             client.close(timeout=5)
+
+    def _killed_worker(self, future, job: Job, deaths: dict, results: dict, label: str) -> bool:
+        """Whether a deck whose worker died runs once more; after its last attempt it is a failed deck."""
+        death = worker_death(future)
+        if death is None:
+            return False
+        deaths.setdefault(job.name, []).append(death)
+        attempts = sum(count for count, _ in deaths[job.name])
+        if attempts < KILLING_ATTEMPTS:
+            self._progress(f"{label} {job.name}: worker {death[1]} died during the deck, which runs once more")
+            return True
+
+        # a deck that kills every worker it runs on would otherwise stop every sweep that reaches it
+        workers = ", ".join(worker for _, worker in deaths[job.name])
+        results[job.name] = {"failed": f"{job.name} killed its Dask worker on {attempts} attempts ({workers})"}
+        self._progress(f"{label} {job.name} failed: {results[job.name]['failed']}")
+        return False
 
     def _fail_waiting(self, client, waiting: set, futures: dict, results: dict) -> None:
         client.cancel(list(waiting), force=True)

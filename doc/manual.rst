@@ -34,9 +34,9 @@ The key is computed when a deck is queued, but ngspice reads the files when the 
 
 A file that is edited and restored while the deck waits or runs gets its old digest back, so the key alone cannot show that ngspice read the edited text. The parent therefore also records the device, inode, size, mtime and ctime of every input when the deck is queued, and the deck fails uncached, naming the file, when any of them differs after the run. A restore of both the content and the mtime still leaves a new ctime.
 
-Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. A run ended by SIGKILL, SIGTERM, SIGINT, SIGHUP or SIGQUIT, or whose worker died, is also marked as cut, because it was stopped from outside (an operator's ``pkill``, the OOM killer) and says nothing of the deck. On Dask a worker killed during the deck, and a scheduler left without workers, count as a dead worker. Any other signal, such as SIGSEGV, is ngspice crashing on the deck and is an ordinary failure. When a local worker dies, the pool kills the process group of every worker, so that no ngspice run is left behind. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
+Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. A run ended by SIGKILL, SIGTERM, SIGINT, SIGHUP or SIGQUIT, or whose local worker died, is also marked as cut, because it was stopped from outside (an operator's ``pkill``, the OOM killer) and says nothing of the deck. On Dask a scheduler left without workers counts as a dead worker. Any other signal, such as SIGSEGV, is ngspice crashing on the deck and is an ordinary failure. When a local worker dies, the pool kills the process group of every worker, so that no ngspice run is left behind. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
 
-With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run. The loopback has no time limit. It waits until the scheduler has written its address and every worker has joined, and fails as soon as the scheduler or a worker process exits first. The command then runs for as long as it takes. The cluster stops when the command ends, or when the loopback gets an interrupt, SIGTERM or SIGHUP. In that case the command is sent SIGTERM and waited for, so that it stops its own decks first, and the loopback exits with status 128 plus the signal number. The loopback scheduler allows no failures, so that every worker death reaches the pool, and its workers run without a nanny, so a killed worker is not replaced.
+With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A deck whose worker dies while running it is submitted once more. When its worker dies again, the deck is a failed deck, not a cut one, whose reason names both workers, and it is not cached, because a deck that kills every worker it runs on would otherwise stop every sweep that reaches it. The pool keeps this count itself and adds every death that the scheduler reports, so a scheduler that already runs a task again after a death (``distributed.scheduler.allowed-failures`` above 0) gets no further attempt, and the reason then names only the last worker of each report. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run. The loopback has no time limit. It waits until the scheduler has written its address and every worker has joined, and fails as soon as the scheduler or a worker process exits first. The command then runs for as long as it takes. The cluster stops when the command ends, or when the loopback gets an interrupt, SIGTERM or SIGHUP. In that case the command is sent SIGTERM and waited for, so that it stops its own decks first, and the loopback exits with status 128 plus the signal number. The loopback scheduler allows no failures, so that every worker death reaches the pool, and its workers run without a nanny, so a killed worker is not replaced.
 
 Frequency measurement
 ~~~~~~~~~~~~~~~~~~~~~

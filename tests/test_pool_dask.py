@@ -2,6 +2,7 @@ import contextlib
 import json
 import math
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import dask
 import pytest
-from distributed import Client, LocalCluster
+from distributed import LocalCluster
 
 from crossring_tvfit import cli, kit, pool
 from crossring_tvfit.grids import QUALIFICATION
@@ -209,15 +210,53 @@ def test_file_removed_on_the_worker_fails(project, cluster, model):
 
 # worker death
 
-def test_worker_killed_during_deck_cuts_job(project):
-    with dask.config.set({"distributed.scheduler.allowed-failures": 0}), start_cluster() as cluster:
-        with Client(cluster) as client:
-            worker = next(iter(client.run(os.getpid).values()))
-        deck = RAMP_DECK.replace("quit\n", f"shell kill -9 {worker}\nquit\n")
-        result = remote_pool(cluster.scheduler_address).run([Job("killer", deck, RAMP_EXTRACT)])["killer"]
+def killing_ngspice(tmp_path, kills):
+    """Workers whose ngspice kills its worker on its first runs; the pid of every killed worker is noted."""
+    killed = tmp_path / "killed"
+    return {**fake_ngspice(tmp_path, "kill_worker_times.sh"), "KILLS": str(kills), "KILLED": str(killed)}, killed
 
-    assert set(result) == {"failed", "cut"} and result["cut"] is True
-    assert result["failed"].startswith("KilledWorker")
+
+def killed_workers(path):
+    return path.read_text().split() if path.is_file() else []
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_deck_that_kills_its_worker_twice_fails_and_is_not_cut(project, tmp_path, workers):
+    environment, killed = killing_ngspice(tmp_path, 9)
+
+    # the nanny of each worker starts a new one in place of the killed one
+    with dask.config.set({"distributed.scheduler.allowed-failures": 0}), \
+            start_cluster(workers, environment) as cluster:
+        result = remote_pool(cluster.scheduler_address).run([Job("killer", RAMP_DECK, RAMP_EXTRACT)])["killer"]
+
+    assert set(result) == {"failed"}
+    first, second = re.fullmatch(r"killer killed its Dask worker on 2 attempts \((\S+), (\S+)\)", result["failed"]).groups()
+    assert first != second and first.startswith("tcp://127.0.0.1:")
+    assert len(set(killed_workers(killed))) == 2
+    assert cache_files(project) == []
+
+
+def test_deck_whose_worker_died_once_runs_again_and_is_stored(project, tmp_path):
+    environment, killed = killing_ngspice(tmp_path, 1)
+    job = Job("survivor", RAMP_DECK, RAMP_EXTRACT)
+
+    with dask.config.set({"distributed.scheduler.allowed-failures": 0}), start_cluster(1, environment) as cluster:
+        entry = remote_pool(cluster.scheduler_address).run([job])["survivor"]
+
+    assert len(killed_workers(killed)) == 1
+    assert entry["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"] == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert pool.read_cache(pool.job_key(job)) == entry
+
+
+def test_scheduler_that_runs_a_deck_again_itself_gets_no_further_attempt(project, tmp_path):
+    environment, killed = killing_ngspice(tmp_path, 9)
+
+    with dask.config.set({"distributed.scheduler.allowed-failures": 1}), start_cluster(2, environment) as cluster:
+        result = remote_pool(cluster.scheduler_address).run([Job("killer", RAMP_DECK, RAMP_EXTRACT)])["killer"]
+
+    assert set(result) == {"failed"}
+    assert re.fullmatch(r"killer killed its Dask worker on 2 attempts \(tcp://127\.0\.0\.1:\d+\)", result["failed"])
+    assert len(killed_workers(killed)) == 2
     assert cache_files(project) == []
 
 
@@ -375,6 +414,21 @@ def test_interrupt_kills_ngspice_running_on_a_loopback_worker(project, tmp_path,
     # the worker that killed its deck is the one that joined at the start
     assert ended["status"] == 0, ended["output"]
     assert "cluster stopped, command status 0" in ended["output"]
+
+
+def test_deck_whose_only_worker_died_is_cut_once_no_worker_is_left(project, tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "POLL_SECONDS", 0.5)
+    monkeypatch.setattr(pool, "WORKERLESS_SECONDS", 2)
+    environment, killed = killing_ngspice(tmp_path, 1)
+
+    # a loopback worker runs without a nanny, so nothing takes the place of the killed one
+    with held_loopback(tmp_path, environment) as (address, ended):
+        result = remote_pool(address).run([Job("orphan", RAMP_DECK, RAMP_EXTRACT)])["orphan"]
+
+    assert result == {"failed": f"the Dask scheduler at {address} had no worker for 2 s", "cut": True}
+    assert len(killed_workers(killed)) == 1
+    assert ended["status"] == 1 and "worker0 exited with status -9 during the run" in ended["output"]
+    assert cache_files(project) == []
 
 
 # mismatch and comparison rules

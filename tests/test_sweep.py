@@ -456,7 +456,7 @@ def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatc
 class StoringPool:
     """Stands in for the pool: every deck gets an entry made from its points and is stored in the cache."""
 
-    def __init__(self, stop_after=None, short=(), cut=(), step_error=0.0, stop_signal=None):
+    def __init__(self, stop_after=None, short=(), cut=(), step_error=0.0, stop_signal=None, failed=None):
         self.workers, self.use_cache, self.store = 1, True, True
         self.ran = self.cached = 0
         self.ran_keys = set()
@@ -466,12 +466,17 @@ class StoringPool:
         self.cut = set(cut)
         self.step_error = step_error
         self.stop_signal = stop_signal
+        self.failed = failed or {}
 
     def run(self, jobs, on_final=None):
         entries = {}
         for job in jobs:
             if job.name in self.cut:
                 entries[job.name] = {"failed": f"JobCut: {job.name}: ngspice ended by signal 9 (SIGKILL)", "cut": True}
+                self.names.append(job.name)
+                continue
+            if job.name in self.failed:
+                entries[job.name] = {"failed": self.failed[job.name]}
                 self.names.append(job.name)
                 continue
             entries[job.name] = entry = _deck_entry(job, sweep.job_key(job), job.name in self.short, self.step_error)
@@ -683,6 +688,21 @@ def test_cut_deck_is_a_failed_point_outside_the_sweep(text_decks):
     [results] = sweep.measure(StoringPool(cut=["period"]), [job], sweep.Records(None, enabled=False), candidate)
 
     assert results[0].period is None and "signal 9" in results[0].reason
+
+
+def test_deck_that_killed_its_workers_gives_failed_points(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    reason = f"{jobs[1].name} killed its Dask worker on 2 attempts (tcp://127.0.0.1:40001, tcp://127.0.0.1:40002)"
+
+    assert run(StoringPool(failed={jobs[1].name: reason})) == 1
+
+    rows = _table(records)
+    failed = [row for row in rows if row["reason"]]
+    assert len(rows) == 163
+    assert len(failed) == len(jobs[1].info["points"])
+    assert all(row["period_s"] == "" and reason in row["reason"] for row in failed)
+    assert _table(records.with_name("sweep_partial.csv")) == []
+    assert "was cut from outside" not in capsys.readouterr().err
 
 
 # qualification rows of an unfinished candidate

@@ -15,6 +15,7 @@ Inputs that the project wrote for its own tests.
 | ngspice/slow.sh | an ngspice stand-in that starts a long sleep and writes its own and the sleep's pid to ngspice.pids |
 | ngspice/signal.sh | an ngspice stand-in that ends itself with the signal named on the deck's title line (for example signal TERM) |
 | ngspice/kill_worker.sh | an ngspice stand-in that writes its pid to ngspice.pid, kills the pool worker that started it and sleeps |
+| ngspice/kill_worker_times.sh | an ngspice stand-in that kills the worker that started it on its first $KILLS runs, adding the worker's pid to $KILLED, and runs $REAL_NGSPICE after that |
 | records_with_unswept_candidate/ | study records of one swept candidate and one with no qualified step |
 | resimulation_sample.csv | committed study rows that `make test` simulates again without the cache (candidate, temperature, supply) |
 | lef/macro_without_size.lef | a macro with no SIZE beside one that has it |
