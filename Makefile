@@ -31,7 +31,7 @@ signoff: gates
 	signoff run signoff/tvfit.toml
 
 pools: extract
-	$(PYTHON) -m crossring_tvfit.loopback --workers 2 --seconds 300 -- \
+	$(PYTHON) -m crossring_tvfit.loopback --workers 2 -- \
 		$(TVFIT) --scheduler {scheduler} --jobs 2 compare-pools $(POOL_CHECK)
 
 # the package is built from a copy, because setuptools writes build/lib in the folder it builds from, and

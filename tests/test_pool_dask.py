@@ -1,6 +1,8 @@
+import contextlib
 import json
 import math
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -11,7 +13,7 @@ from pathlib import Path
 
 import dask
 import pytest
-from distributed import Client, LocalCluster
+from distributed import LocalCluster
 
 from crossring_tvfit import cli, kit, pool
 from crossring_tvfit.grids import QUALIFICATION
@@ -208,15 +210,53 @@ def test_file_removed_on_the_worker_fails(project, cluster, model):
 
 # worker death
 
-def test_worker_killed_during_deck_cuts_job(project):
-    with dask.config.set({"distributed.scheduler.allowed-failures": 0}), start_cluster() as cluster:
-        with Client(cluster) as client:
-            worker = next(iter(client.run(os.getpid).values()))
-        deck = RAMP_DECK.replace("quit\n", f"shell kill -9 {worker}\nquit\n")
-        result = remote_pool(cluster.scheduler_address).run([Job("killer", deck, RAMP_EXTRACT)])["killer"]
+def killing_ngspice(tmp_path, kills):
+    """Workers whose ngspice kills its worker on its first runs; the pid of every killed worker is noted."""
+    killed = tmp_path / "killed"
+    return {**fake_ngspice(tmp_path, "kill_worker_times.sh"), "KILLS": str(kills), "KILLED": str(killed)}, killed
 
-    assert set(result) == {"failed", "cut"} and result["cut"] is True
-    assert result["failed"].startswith("KilledWorker")
+
+def killed_workers(path):
+    return path.read_text().split() if path.is_file() else []
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_deck_that_kills_its_worker_twice_fails_and_is_not_cut(project, tmp_path, workers):
+    environment, killed = killing_ngspice(tmp_path, 9)
+
+    # the nanny of each worker starts a new one in place of the killed one
+    with dask.config.set({"distributed.scheduler.allowed-failures": 0}), \
+            start_cluster(workers, environment) as cluster:
+        result = remote_pool(cluster.scheduler_address).run([Job("killer", RAMP_DECK, RAMP_EXTRACT)])["killer"]
+
+    assert set(result) == {"failed"}
+    first, second = re.fullmatch(r"killer killed its Dask worker on 2 attempts \((\S+), (\S+)\)", result["failed"]).groups()
+    assert first != second and first.startswith("tcp://127.0.0.1:")
+    assert len(set(killed_workers(killed))) == 2
+    assert cache_files(project) == []
+
+
+def test_deck_whose_worker_died_once_runs_again_and_is_stored(project, tmp_path):
+    environment, killed = killing_ngspice(tmp_path, 1)
+    job = Job("survivor", RAMP_DECK, RAMP_EXTRACT)
+
+    with dask.config.set({"distributed.scheduler.allowed-failures": 0}), start_cluster(1, environment) as cluster:
+        entry = remote_pool(cluster.scheduler_address).run([job])["survivor"]
+
+    assert len(killed_workers(killed)) == 1
+    assert entry["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"] == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert pool.read_cache(pool.job_key(job)) == entry
+
+
+def test_scheduler_that_runs_a_deck_again_itself_gets_no_further_attempt(project, tmp_path):
+    environment, killed = killing_ngspice(tmp_path, 9)
+
+    with dask.config.set({"distributed.scheduler.allowed-failures": 1}), start_cluster(2, environment) as cluster:
+        result = remote_pool(cluster.scheduler_address).run([Job("killer", RAMP_DECK, RAMP_EXTRACT)])["killer"]
+
+    assert set(result) == {"failed"}
+    assert re.fullmatch(r"killer killed its Dask worker on 2 attempts \(tcp://127\.0\.0\.1:\d+\)", result["failed"])
+    assert len(killed_workers(killed)) == 2
     assert cache_files(project) == []
 
 
@@ -265,23 +305,44 @@ def test_compare_pools_needs_scheduler(project, capsys):
 SLOW_DECK = RAMP_DECK.replace("quit\n", "shell sleep 1.5\nshell touch finished\nquit\n")
 
 
-def test_interrupt_cancels_queued_futures_and_keeps_finished(project, cluster):
+STOPS = ["INT", "TERM", "HUP"]
+
+
+@contextlib.contextmanager
+def handler_outside_pool(number):
+    """A handler that only notes the signal, so that a run the pool does not stop goes on; SIGINT keeps Python's own."""
+    taken = []
+    if number == signal.SIGINT:
+        yield taken
+        return
+    previous = signal.signal(number, lambda *_: taken.append(number))
+    try:
+        yield taken
+    finally:
+        signal.signal(number, previous)
+
+
+@pytest.mark.parametrize("name", STOPS)
+def test_interrupt_cancels_queued_futures_and_keeps_finished(project, cluster, name):
+    number = signal.Signals[f"SIG{name}"]
     jobs = [Job(f"slow{index}", SLOW_DECK, RAMP_EXTRACT) for index in range(4)]
     interrupted = []
 
     def interrupt():
         interrupted.append(time.monotonic())
-        os.kill(os.getpid(), signal.SIGINT)
+        os.kill(os.getpid(), number)
 
     started = time.monotonic()
     timer = threading.Timer(2.2, interrupt)
     timer.start()
     try:
-        with pytest.raises(KeyboardInterrupt):
+        with handler_outside_pool(number) as taken, pytest.raises(KeyboardInterrupt) as stop:
             remote_pool(cluster).run(jobs)
         returned = time.monotonic()
     finally:
         timer.cancel()
+
+    assert getattr(stop.value, "signal", signal.SIGINT) == number and taken == []
 
     # slow1 was running and would have ended on its worker near 3.2 s
     assert returned - interrupted[0] < 1.0
@@ -306,41 +367,68 @@ def wait_for(condition, count=100):
     return condition()
 
 
-def test_interrupt_kills_ngspice_running_on_a_loopback_worker(project, tmp_path, alive):
+@contextlib.contextmanager
+def held_loopback(tmp_path, environment, workers=1):
+    """Address of a loopback cluster held while the block runs; its output and status are filled in at the end."""
     address, release = tmp_path / "address", tmp_path / "release"
-    environment = {**os.environ, **fake_ngspice(tmp_path, "slow.sh"), "PYTHONPATH": str(ROOT)}
-    cluster = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", "1", "--seconds", "150",
-                                "--", sys.executable, "-c", HOLD, "{scheduler}", str(address), str(release)],
-                               cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    cluster = subprocess.Popen([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", str(workers), "--",
+                                sys.executable, "-c", HOLD, "{scheduler}", str(address), str(release)],
+                               cwd=ROOT, env={**os.environ, **environment, "PYTHONPATH": str(ROOT)},
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    ended = {}
+    try:
+        assert wait_for(lambda: address.is_file() or cluster.poll() is not None, 600) and address.is_file()
+        yield address.read_text(), ended
+    finally:
+        release.touch()
+        ended["output"] = cluster.communicate(timeout=60)[0]
+        ended["status"] = cluster.returncode
+
+
+@pytest.mark.parametrize("name", STOPS)
+def test_interrupt_kills_ngspice_running_on_a_loopback_worker(project, tmp_path, alive, name):
+    number = signal.Signals[f"SIG{name}"]
     pids = project / "build" / "runs" / "slow" / "ngspice.pids"
     returned = threading.Event()
 
     def interrupt():
         if wait_for(lambda: pids.is_file() or returned.is_set(), 300) and not returned.is_set():
-            os.kill(os.getpid(), signal.SIGINT)
+            os.kill(os.getpid(), number)
 
-    try:
-        assert wait_for(lambda: address.is_file() or cluster.poll() is not None, 600) and address.is_file()
+    with held_loopback(tmp_path, fake_ngspice(tmp_path, "slow.sh")) as (address, ended):
         interrupter = threading.Thread(target=interrupt)
         interrupter.start()
         try:
-            with pytest.raises(KeyboardInterrupt):
-                remote_pool(address.read_text()).run([Job("slow", RAMP_DECK, RAMP_EXTRACT)])
+            with handler_outside_pool(number) as taken, pytest.raises(KeyboardInterrupt) as stop:
+                remote_pool(address).run([Job("slow", RAMP_DECK, RAMP_EXTRACT)])
         finally:
             returned.set()
             interrupter.join()
 
+        assert getattr(stop.value, "signal", signal.SIGINT) == number and taken == []
         started = [int(pid) for pid in pids.read_text().split()]
         assert len(started) == 2
         assert wait_for(lambda: not any(map(alive, started)), 50)
         assert cache_files(project) == []
-    finally:
-        release.touch()
-        output = cluster.communicate(timeout=60)[0]
 
     # the worker that killed its deck is the one that joined at the start
-    assert cluster.returncode == 0, output
-    assert "cluster stopped, command status 0" in output
+    assert ended["status"] == 0, ended["output"]
+    assert "cluster stopped, command status 0" in ended["output"]
+
+
+def test_deck_whose_only_worker_died_is_cut_once_no_worker_is_left(project, tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "POLL_SECONDS", 0.5)
+    monkeypatch.setattr(pool, "WORKERLESS_SECONDS", 2)
+    environment, killed = killing_ngspice(tmp_path, 1)
+
+    # a loopback worker runs without a nanny, so nothing takes the place of the killed one
+    with held_loopback(tmp_path, environment) as (address, ended):
+        result = remote_pool(address).run([Job("orphan", RAMP_DECK, RAMP_EXTRACT)])["orphan"]
+
+    assert result == {"failed": f"the Dask scheduler at {address} had no worker for 2 s", "cut": True}
+    assert len(killed_workers(killed)) == 1
+    assert ended["status"] == 1 and "worker0 exited with status -9 during the run" in ended["output"]
+    assert cache_files(project) == []
 
 
 # mismatch and comparison rules

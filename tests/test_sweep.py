@@ -5,6 +5,7 @@ import json
 import os
 import re
 import shutil
+import signal
 from pathlib import Path
 
 import pytest
@@ -455,7 +456,7 @@ def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatc
 class StoringPool:
     """Stands in for the pool: every deck gets an entry made from its points and is stored in the cache."""
 
-    def __init__(self, stop_after=None, short=(), cut=(), step_error=0.0):
+    def __init__(self, stop_after=None, short=(), cut=(), step_error=0.0, stop_signal=None, failed=None):
         self.workers, self.use_cache, self.store = 1, True, True
         self.ran = self.cached = 0
         self.ran_keys = set()
@@ -464,12 +465,18 @@ class StoringPool:
         self.short = set(short)
         self.cut = set(cut)
         self.step_error = step_error
+        self.stop_signal = stop_signal
+        self.failed = failed or {}
 
     def run(self, jobs, on_final=None):
         entries = {}
         for job in jobs:
             if job.name in self.cut:
                 entries[job.name] = {"failed": f"JobCut: {job.name}: ngspice ended by signal 9 (SIGKILL)", "cut": True}
+                self.names.append(job.name)
+                continue
+            if job.name in self.failed:
+                entries[job.name] = {"failed": self.failed[job.name]}
                 self.names.append(job.name)
                 continue
             entries[job.name] = entry = _deck_entry(job, sweep.job_key(job), job.name in self.short, self.step_error)
@@ -480,6 +487,8 @@ class StoringPool:
             if on_final:
                 on_final(job, entry)
             if len(self.names) == self.stop_after:
+                if self.stop_signal:
+                    signal.raise_signal(self.stop_signal)
                 raise KeyboardInterrupt
         return entries
 
@@ -547,6 +556,32 @@ def test_interrupted_sweep_keeps_its_finished_decks(partial_sweep, capsys):
     assert all(row["candidate"] == N11 and row["period_s"] and not row["reason"] for row in partial)
     assert {row["key"] for row in _table(records.with_name("sweep_decks.csv"))} == set(_keys(done))
     assert {row["candidate"] for row in _table(records.with_name("qualification.csv"))} == {N11}
+    assert not records.exists()
+
+
+def test_sweep_stopped_by_sigterm_keeps_its_finished_decks(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    stand_in = StoringPool(stop_after=2, stop_signal=signal.SIGTERM)
+
+    # a sweep that does not take the signal goes on past it
+    def outside(number, frame):
+        pass
+
+    previous = signal.signal(signal.SIGTERM, outside)
+    try:
+        status = run(stand_in)
+        restored = signal.getsignal(signal.SIGTERM)
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+    assert status == 128 + signal.SIGTERM
+    assert restored is outside
+    error = capsys.readouterr().err
+    assert f"tvfit: sweep stopped by SIGTERM during {N11}" in error
+    assert f"2 finished sweep deck(s) of {N11} are kept in sweep_partial.csv" in error
+    done = [job for job in jobs if job.name in stand_in.names]
+    assert len(done) == 2
+    assert {row["key"] for row in _table(records.with_name("sweep_partial.csv"))} == set(_keys(done))
     assert not records.exists()
 
 
@@ -653,6 +688,21 @@ def test_cut_deck_is_a_failed_point_outside_the_sweep(text_decks):
     [results] = sweep.measure(StoringPool(cut=["period"]), [job], sweep.Records(None, enabled=False), candidate)
 
     assert results[0].period is None and "signal 9" in results[0].reason
+
+
+def test_deck_that_killed_its_workers_gives_failed_points(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    reason = f"{jobs[1].name} killed its Dask worker on 2 attempts (tcp://127.0.0.1:40001, tcp://127.0.0.1:40002)"
+
+    assert run(StoringPool(failed={jobs[1].name: reason})) == 1
+
+    rows = _table(records)
+    failed = [row for row in rows if row["reason"]]
+    assert len(rows) == 163
+    assert len(failed) == len(jobs[1].info["points"])
+    assert all(row["period_s"] == "" and reason in row["reason"] for row in failed)
+    assert _table(records.with_name("sweep_partial.csv")) == []
+    assert "was cut from outside" not in capsys.readouterr().err
 
 
 # qualification rows of an unfinished candidate
