@@ -124,8 +124,11 @@ def run(arguments: list[str], workers: int) -> int:
     except ImportError as error:
         raise ClusterError(f"the distributed package cannot be imported: {error}") from error
 
+    # workers import this process's own package and take its project folder
     environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(kit.project_root()), os.environ.get("PYTHONPATH")]))
+    package = Path(__file__).resolve().parent.parent
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(package), os.environ.get("PYTHONPATH")]))
+    environment["TVFIT_ROOT"] = str(kit.project_root())
 
     # a task whose worker dies fails at once instead of running again on another worker
     environment["DASK_DISTRIBUTED__SCHEDULER__ALLOWED_FAILURES"] = "0"

@@ -306,7 +306,7 @@ The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of th
 Command line
 ------------
 
-The commands run as ``python3 -m crossring_tvfit`` in a checkout, or as ``tvfit`` after ``pip install .``. Every relative path that a command reads or writes (results/, signoff/, build/ and the samples in tests/cases/) is taken below the project folder. That folder is the one named by ``--root DIR``, else by the ``TVFIT_ROOT`` environment variable, else the current folder, and it is never taken from where the package is installed. ``--root`` is passed on in ``TVFIT_ROOT`` to the processes that the command starts. A ``--root`` or ``TVFIT_ROOT`` that is not a folder fails the command with exit status 2. The deck templates are package data and are read from the package. A Dask worker replaces the project token of a deck by its own project folder, so it must be started in that folder or with ``TVFIT_ROOT`` set. The loopback cluster starts its workers in its own project folder.
+The commands run as ``python3 -m crossring_tvfit`` in a checkout, or as ``tvfit`` after ``pip install .``. Every relative path that a command reads or writes (results/, signoff/, build/ and the samples in tests/cases/) is taken below the project folder. That folder is the one named by ``--root DIR``, else by the ``TVFIT_ROOT`` environment variable, else the current folder, and it is never taken from where the package is installed. ``--root`` is passed on in ``TVFIT_ROOT`` to the processes that the command starts. A ``--root`` or ``TVFIT_ROOT`` that is not a folder fails the command with exit status 2. The deck templates are package data and are read from the package. A Dask worker replaces the project token of a deck by its own project folder, so it must be started in that folder or with ``TVFIT_ROOT`` set. The loopback cluster starts its workers and its command in its own project folder, with ``TVFIT_ROOT`` set to it and the folder that holds its own crossring_tvfit package on ``PYTHONPATH``.
 
 Continuous integration
 ----------------------

@@ -182,3 +182,21 @@ def test_command_without_placeholder_is_refused():
 
     assert done.returncode == 2
     assert "{scheduler}" in done.stderr
+
+
+# project folder and package of the workers
+
+WORKER_PATHS = ("import os, sys; from distributed import Client; client = Client(sys.argv[1]); "
+                "probe = lambda: (os.environ['TVFIT_ROOT'], __import__('crossring_tvfit').__file__); "
+                "print('worker', *client.submit(probe).result(), flush=True)")
+
+
+def test_workers_take_the_project_folder_and_package_of_the_loopback(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "crossring_tvfit.loopback", "--workers", "1", "--", sys.executable,
+                           "-c", WORKER_PATHS, "{scheduler}"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=90, env={**{name: value for name, value in os.environ.items()
+                                              if name != "TVFIT_ROOT"}, "PYTHONPATH": str(ROOT)})
+
+    assert done.returncode == 0, done.stderr
+    line = next(line for line in done.stdout.splitlines() if line.startswith("worker "))
+    assert line.split()[1:] == [str(tmp_path), str(ROOT / "crossring_tvfit" / "__init__.py")]
