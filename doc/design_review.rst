@@ -175,3 +175,68 @@ The first landing was run on a clean clone and its tables and ring periods were 
      - minor
      - They are kept in tests/cases/, each named for what it holds, with an index in its README.
      - ``test_long_inputs_live_in_cases`` in tests/test_cases_layout.py
+
+Review of the 30-candidate landing
+----------------------------------
+
+The landing of all 30 ring candidates (commit 89e73dc) was run on a copy of main, and each case below was shown there by a short run. Each test named here was run against the code of 89e73dc and failed there, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Keys followed the spelling of PDK_ROOT. With a trailing slash on PDK_ROOT, or with the project in a folder ``proj`` and the kit beside it in ``proj-pdk``, none of the 160 committed decks and none of the 10 resimulation rows had their committed keys, because the path tokens were put in by text replacement, the project root first.
+     - serious
+     - Both roots are taken through ``os.path.abspath`` and replaced only as whole path components, the longer root first where one lies inside the other. A Dask worker puts back its own roots the same way. Keys of the plain spelling are unchanged.
+     - ``test_key_is_the_same_for_every_spelling_of_a_root``, ``test_key_is_the_same_in_every_layout``, ``test_path_that_only_starts_with_a_root_is_left_alone``, ``test_dask_worker_with_its_own_spelling_of_the_roots``, ``test_committed_keys_with_a_trailing_slash_on_the_kit`` and ``test_committed_keys_in_other_layouts`` in tests/test_keys.py; the cases of a project inside the kit folder and of a TVFIT_ROOT spelled with a trailing slash, a doubled slash or a ``.`` passed before and after and guard the fix
+   * - 2
+     - A sweep rewrote another candidate's garbled row. The frequency row ``a21oi_1_n11_f1,fit,60,1.8,4.87``, cut short after its frequency, was written back padded by ``sweep nor3_1_n31_f1``, which exited 0, and the study then read 4.87 Hz and moved the candidate's temperature score from 59.78 to 706.5 C². A row with one field too many failed only after the whole candidate had run.
+     - serious
+     - Before any deck runs, the sweep reads the frequency, qualification, partial, deck time and sweep command tables, each with its own reader (exact header, one field per column, the table's own row rules), and stops with exit status 2, naming the file and line. Every writer reads the table on disk the same way first and refuses to rewrite one that does not read cleanly.
+     - ``test_garbled_table_stops_the_sweep_before_any_deck`` (one case per table, and the two rows of the issue), ``test_writers_refuse_a_garbled_table`` and the header cases in tests/test_sweep.py
+   * - 3
+     - SIGTERM and SIGHUP left workers running. A pool of two workers given six 3 s decks and sent SIGTERM at 1.5 s ended with -15, while its workers stayed alive and ran the remaining decks, whose results were lost. With 40 s decks both ngspice runs outlived the parent, for SIGTERM and SIGHUP alike.
+     - serious
+     - While a pool or a ``tvfit`` command runs in the main thread, SIGTERM and SIGHUP raise an interrupt that names the signal, so they take the stop path of Ctrl-C: the queue is dropped, every worker's process group is killed with its ngspice, and the finished decks are stored. The handlers found at the start are put back, an ignored SIGHUP stays ignored, and ``tvfit`` exits with 128 plus the signal number.
+     - ``test_stop_signal_of_parent_kills_every_worker_and_its_ngspice``, ``test_stop_signal_in_a_command_ends_it_with_the_signal_status`` and the SIGTERM and SIGHUP cases of the two interrupt tests in tests/test_pool.py; the SIGTERM and SIGHUP cases of ``test_interrupt_cancels_queued_futures_and_keeps_finished`` and ``test_interrupt_kills_ngspice_running_on_a_loopback_worker`` in tests/test_pool_dask.py; ``test_sweep_stopped_by_sigterm_keeps_its_finished_decks`` in tests/test_sweep.py. ``test_ignored_hangup_stays_ignored_and_handlers_come_back`` passed before and after and guards the fix
+   * - 4
+     - A ``.spiceinit`` in HOME changed results under the same key. One nand2_1_n11_f1 point at 60 C and 1.80 V gave 1.17266042e-9 s with an empty HOME and 1.17274674e-9 s (7.4e-5 relative) with ``option method=gear`` in ``~/.spiceinit``.
+     - moderate
+     - Every ngspice run that makes a result is started with ``-n``, which leaves out the user's init file and still reads the system spinit. With an empty HOME the committed deck gave bit-identical crossings with and without ``-n``, so no key changed.
+     - ``test_user_spiceinit_leaves_the_entry_unchanged`` in tests/test_keys.py
+   * - 5
+     - An installed tvfit wrote into site-packages. After ``pip install .``, ``tvfit report`` run from a work folder took its records and wrote its report below the package's location, because the project root came from the package's own path.
+     - moderate
+     - The project folder is the one that ``--root`` names, else ``TVFIT_ROOT``, else the current folder. The package list takes every subpackage. The loopback cluster gives its workers its own project folder and the folder of its own package. ``make installed`` installs the package into a fresh virtual environment and runs ``tvfit report`` on a copy of the committed records in a temporary folder.
+     - tests/test_root.py, whose ``installed`` test ``make test`` runs after the install (on an install of 89e73dc it failed on its first read of the records), and whose ``test_current_folder_by_default`` passed before and after; ``test_workers_take_the_project_folder_and_package_of_the_loopback`` in tests/test_loopback.py
+   * - 6
+     - The loopback cluster had a lifetime in seconds (``--seconds 300`` in ``make pools``), so a slow machine could cut the pool comparison.
+     - moderate
+     - The loopback holds no time limit. Its start-up ends when the scheduler has written its address and the workers have joined, and fails when the scheduler or a worker process exits first. The command runs for as long as it takes, and the cluster stops when the command ends or when the loopback gets an interrupt, SIGTERM or SIGHUP, after the command has been sent SIGTERM and has ended.
+     - ``test_clock_far_ahead_cuts_nothing``, ``test_seconds_option_is_refused`` and ``test_stopped_loopback_ends_its_command_and_cluster`` in tests/test_loopback.py
+   * - 7
+     - doc/figures.rst named its CI run only in a commit message, so the file alone could not be traced to the run that made its figures.
+     - moderate
+     - ``figures`` writes its own command line and the last commit that changed the record files, with a note when they hold uncommitted changes. .ci/run prints its commit first, every section taken from a CI log names that commit, and a log with no such line, two of them or a garbled one is refused. The study page names the commit of its records in the same way.
+     - ``test_figures_name_their_command_and_the_commit_of_the_records``, ``test_ci_log_sections_name_the_commit_of_the_log``, ``test_ci_log_sections_refuse_a_missing_repeated_or_garbled_commit`` and ``test_ci_run_prints_the_commit_line_first`` in tests/test_figures.py; ``test_page_notes_uncommitted_records`` and ``test_page_outside_a_checkout_says_so`` in tests/test_study_page.py
+   * - 8
+     - ``sweep A A`` ran A twice and, on the second pass, rewrote A's qualification rows with an empty step, so an interrupt there left a swept candidate without a qualified step.
+     - moderate
+     - A candidate named more than once, also in two spellings that parse to the same name, is refused with exit status 2 before anything runs or is written.
+     - ``test_candidate_named_twice_is_refused`` in tests/test_sweep.py
+   * - 9
+     - A Dask deck that killed its worker every time was reported as cut on every sweep and never became a failed point, so its candidate could never finish.
+     - moderate
+     - A deck whose Dask worker dies is submitted once more. The pool counts the deaths itself, adding every death that the scheduler reports, and at two the deck is a failed deck, not a cut one, whose reason names the workers. It is not cached. A scheduler left without workers is still a cut.
+     - ``test_deck_that_kills_its_worker_twice_fails_and_is_not_cut``, ``test_deck_whose_worker_died_once_runs_again_and_is_stored``, ``test_scheduler_that_runs_a_deck_again_itself_gets_no_further_attempt`` and ``test_deck_whose_only_worker_died_is_cut_once_no_worker_is_left`` in tests/test_pool_dask.py; ``test_deck_that_killed_its_workers_gives_failed_points`` in tests/test_sweep.py, which passed before and after, shows that the sweep writes such a deck's points as failed points with the reason
+   * - 10
+     - Ties were settled by two orders. The exhaustive search gave a tie to the triple first in menu order and the selection to the first name in alphabetical order, while the manual said only "then to the names".
+     - minor
+     - One rule serves both. Values within 1e-9 relative of the lowest tie and go to the next measure, and a tie left after the last one goes to the names in alphabetical order, a triple's three names being sorted and compared as a tuple. The manual states the rule once, under Selection.
+     - ``test_tie_goes_to_the_sorted_names_of_a_menu_out_of_name_order`` in tests/test_study_search.py; ``test_tie_on_both_scores_goes_to_the_name_in_either_order`` in tests/test_study_selection.py, which passed before and after, because the selection already went by name
