@@ -719,12 +719,7 @@ def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Poi
     """Qualified step of a candidate and its periods at that step, read from the committed table."""
     if not path.is_file():
         raise ValueError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"candidate", "step_s", "temp_c", "vdd_v", "period_s", "qualified_step_s"} - set(reader.fieldnames or [])
-        if missing:
-            raise ValueError(f"{path}: columns {sorted(missing)} are missing")
-        rows = [row for row in reader if row["candidate"] == candidate]
+    rows = [row for row in read_qualification(path) if row["candidate"] == candidate]
     steps = {row["qualified_step_s"] for row in rows}
     if len(steps) != 1 or not rows[0]["qualified_step_s"]:
         raise ValueError(f"{path}: {candidate} has no single qualified step{unqualified_hint(steps)}")
@@ -733,8 +728,13 @@ def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Poi
     step = float(rows[0]["qualified_step_s"])
     periods = {}
     for row in rows:
-        if math.isclose(float(row["step_s"]), step):
-            periods[Point(float(row["temp_c"]), float(row["vdd_v"]))] = float(row["period_s"])
+        if not math.isclose(float(row["step_s"]), step):
+            continue
+        point = Point(float(row["temp_c"]), float(row["vdd_v"]))
+        if not row["period_s"]:
+            raise ValueError(f"{path}: {candidate} has no period at {point.label()} and step {step:g} s "
+                             f"({row['reason']})")
+        periods[point] = float(row["period_s"])
     if set(periods) != set(QUALIFICATION):
         raise ValueError(f"{path}: {candidate} lacks a period at {step:g} s for every qualification point")
     return step, periods

@@ -522,11 +522,12 @@ def test_entries_without_output_fail_comparison():
 # committed qualification
 
 QUALIFICATION_HEADER = "candidate,step_s,temp_c,vdd_v,period_s,key,acceptance,reason,qualified_step_s\n"
+N11 = "nand2_1_n11_f1"
 
 
-def qualification_table(path, rows):
-    lines = [f"ring_a,{step},{temp},{vdd},{period},k,a,,{qualified}\n" for step, temp, vdd, period, qualified in rows]
-    path.write_text(QUALIFICATION_HEADER + "".join(lines))
+def qualification_table(path, rows, extra="", header=QUALIFICATION_HEADER):
+    lines = [f"{N11},{step},{temp},{vdd},{period},k,a,,{qualified}\n" for step, temp, vdd, period, qualified in rows]
+    path.write_text(header + "".join(lines) + extra)
     return path
 
 
@@ -538,7 +539,7 @@ def qualified_rows(qualified="2e-12"):
 
 
 def test_committed_qualification_takes_the_qualified_step(tmp_path):
-    step, periods = committed_qualification(qualification_table(tmp_path / "q.csv", qualified_rows()), "ring_a")
+    step, periods = committed_qualification(qualification_table(tmp_path / "q.csv", qualified_rows()), N11)
 
     assert step == 2e-12
     assert periods == {point: 1.1e-9 for point in QUALIFICATION}
@@ -548,20 +549,44 @@ def test_committed_qualification_takes_the_qualified_step(tmp_path):
     (qualified_rows(qualified=""), "no single qualified step"),
     (qualified_rows()[:-1], "lacks a period"),
     ([], "no single qualified step"),
-    (qualified_rows()[:-1] + [("2e-12", 0, 1.95, "", "2e-12")], "could not convert"),
+    (qualified_rows()[:-1] + [("2e-12", 0, 1.95, "", "2e-12")],
+     f"line {len(qualified_rows()) + 1}: a row needs a period or a reason"),
 ], ids=["unqualified", "missing-point", "no-rows", "empty-period"])
 def test_committed_qualification_refuses_incomplete_table(tmp_path, rows, message):
     with pytest.raises(ValueError, match=message):
-        committed_qualification(qualification_table(tmp_path / "q.csv", rows), "ring_a")
+        committed_qualification(qualification_table(tmp_path / "q.csv", rows), N11)
+
+
+def test_committed_qualification_refuses_a_failed_point_at_the_qualified_step(tmp_path):
+    failed = f"{N11},2e-12,0,1.95,,k,a,no oscillation,2e-12\n"
+    path = qualification_table(tmp_path / "q.csv", qualified_rows()[:-1], failed)
+
+    with pytest.raises(ValueError, match=rf"{N11} has no period at 0C_1\.950V and step 2e-12 s \(no oscillation\)"):
+        committed_qualification(path, N11)
 
 
 def test_committed_qualification_refuses_missing_or_garbled_file(tmp_path):
     with pytest.raises(ValueError, match="is missing"):
-        committed_qualification(tmp_path / "absent.csv", "ring_a")
+        committed_qualification(tmp_path / "absent.csv", N11)
     garbled = tmp_path / "garbled.csv"
-    garbled.write_text("candidate;step_s\nring_a;1e-12\n")
+    garbled.write_text(f"candidate;step_s\n{N11};1e-12\n")
     with pytest.raises(ValueError, match="columns"):
-        committed_qualification(garbled, "ring_a")
+        committed_qualification(garbled, N11)
+
+
+# each of these tables was taken before the sweep's reader read it
+@pytest.mark.parametrize("extra, header, message", [
+    (f"{N11},2e-12,0,1.95,1.1e-09,k,a,,2e-12,x\n", None, "line 9: expected 9 fields"),
+    (f"{N11},2e-12,0,1.95,nan,k,a,,2e-12\n", None, "line 9: period 'nan' is not finite"),
+    ("nand2_1_n21_f1,2e-12,hot,1.8,1e-09,k,a,,2e-12\n", None, "line 9: temperature 'hot' is not a number"),
+    ("ring_a,2e-12,60,1.8,1e-09,k,a,,2e-12\n", None, "line 9: "),
+    ("", QUALIFICATION_HEADER.replace("\n", ",note\n"), "line 1: the header is"),
+], ids=["long-row", "nan-period", "other-candidate", "unknown-candidate", "extra-column"])
+def test_committed_qualification_refuses_rows_the_sweep_refuses(tmp_path, extra, header, message):
+    path = qualification_table(tmp_path / "q.csv", qualified_rows(), extra, header or QUALIFICATION_HEADER)
+
+    with pytest.raises(ValueError, match=f"{path} {message}"):
+        committed_qualification(path, N11)
 
 
 def test_scheduler_without_workers_fails_clearly(project, monkeypatch):
