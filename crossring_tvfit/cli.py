@@ -224,14 +224,13 @@ def command_compare_pools(arguments) -> int:
 
 
 def command_resimulate(arguments) -> int:
-    from .resimulate import LIMIT, missing_coverage, read_sample, read_table, resimulate
+    from .resimulate import LIMIT, missing_coverage, read_committed, read_sample, resimulate
+    from .sweep import read_qualification, read_records
 
     root = kit.project_root()
     sample = read_sample(root / arguments.sample)
-    records = read_table(root / arguments.records, {"candidate", "temp_c", "vdd_v", "frequency_hz", "step_s", "key",
-                                                    "reason"})
-    qualification = read_table((root / arguments.records).with_name("qualification.csv"),
-                               {"candidate", "step_s", "temp_c", "vdd_v", "period_s", "qualified_step_s"})
+    records = read_committed(root / arguments.records, read_records)
+    qualification = read_committed((root / arguments.records).with_name("qualification.csv"), read_qualification)
     coverage = missing_coverage(sample, records)
     outcomes = resimulate(Pool(workers=arguments.jobs, use_cache=False, store=False), sample, records, qualification)
     for outcome in outcomes:

@@ -1,5 +1,6 @@
 import csv
 import math
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,15 +67,11 @@ def read_sample(path: Path) -> list[SampleRow]:
     return rows
 
 
-def read_table(path: Path, needed: set[str]) -> list[dict]:
+def read_committed(path: Path, read: Callable[[Path], list[dict]]) -> list[dict]:
+    """Rows of a committed record table, read with the sweep's reader of that table."""
     if not path.is_file():
         raise ValueError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = needed - set(reader.fieldnames or [])
-        if missing:
-            raise ValueError(f"{path}: columns {sorted(missing)} are missing")
-        return list(reader)
+    return read(path)
 
 
 def _same(first: Point, second: Point) -> bool:

@@ -574,7 +574,6 @@ def test_committed_qualification_refuses_missing_or_garbled_file(tmp_path):
         committed_qualification(garbled, N11)
 
 
-# each of these tables was taken before the sweep's reader read it
 @pytest.mark.parametrize("extra, header, message", [
     (f"{N11},2e-12,0,1.95,1.1e-09,k,a,,2e-12,x\n", None, "line 9: expected 9 fields"),
     (f"{N11},2e-12,0,1.95,nan,k,a,,2e-12\n", None, "line 9: period 'nan' is not finite"),

@@ -243,12 +243,45 @@ def test_bad_sample_fails_before_any_run(setup, tmp_path, capsys, text, message)
     assert setup.pools == []
 
 
-def test_missing_qualification_records_fail(setup, tmp_path, capsys):
+# committed tables
+
+@pytest.mark.parametrize("name", ["frequencies.csv", "qualification.csv"])
+def test_missing_committed_table_fails(setup, tmp_path, capsys, name):
     command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], _exact)
-    (tmp_path / "qualification.csv").unlink()
+    (tmp_path / name).unlink()
 
     assert command() == 2
-    assert "qualification.csv is missing" in capsys.readouterr().err
+    assert f"{name} is missing" in capsys.readouterr().err
+    assert setup.pools == []
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("frequencies.csv", lambda rows: rows + [rows[1] + ["x"]], "line 3: expected 10 fields"),
+    ("frequencies.csv", lambda rows: rows + [rows[1]], f"line 3: {N11} fit 120 C 1.65 V is listed twice"),
+    ("frequencies.csv", lambda rows: rows + [[N11, "heldout", "55", "1.775", "nan", *rows[1][5:]]],
+     "line 3: frequency 'nan' is not finite"),
+    ("frequencies.csv", lambda rows: rows[:1] + [[N11, "other", *rows[1][2:]]],
+     "line 2: grid 'other' is neither fit nor heldout"),
+    ("frequencies.csv", lambda rows: [rows[0] + ["note"], rows[1] + [""]], "line 1: the header is"),
+    ("qualification.csv", lambda rows: rows + [rows[1] + ["x"]], "line 5: expected 9 fields"),
+    ("qualification.csv", lambda rows: rows + [[N21, *rows[1][1:4], "nan", *rows[1][5:]]],
+     "line 5: period 'nan' is not finite"),
+    ("qualification.csv", lambda rows: rows + [["ring_a", *rows[1][1:]]], "line 5: "),
+    ("qualification.csv", lambda rows: [rows[0] + ["note"]] + [row + [""] for row in rows[1:]],
+     "line 1: the header is"),
+], ids=["long-row", "listed-twice", "nan-frequency", "unknown-grid", "extra-column",
+        "long-qualification-row", "nan-period", "unknown-candidate", "extra-qualification-column"])
+def test_rows_the_sweep_refuses_fail_before_any_run(setup, tmp_path, capsys, name, change, message):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], _exact)
+    path = tmp_path / name
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    with open(path, "w", newline="") as handle:
+        csv.writer(handle, lineterminator="\n").writerows(change(rows))
+
+    assert command() == 2
+    assert f"{path} {message}" in capsys.readouterr().err
+    assert setup.pools == []
 
 
 # qualification in progress
@@ -290,7 +323,7 @@ def _sample(*items):
 
 def test_committed_sample_covers_every_swept_cell():
     sample = resimulate.read_sample(ROOT / "tests" / "cases" / "resimulation_sample.csv")
-    records = resimulate.read_table(ROOT / "results" / "frequencies.csv", {"candidate", "frequency_hz"})
+    records = resimulate.read_committed(ROOT / "results" / "frequencies.csv", sweep.read_records)
 
     assert resimulate.missing_coverage(sample, records) == []
 
