@@ -485,6 +485,8 @@ def _record_rows(path: Path) -> list[tuple[str, dict]]:
             raise ValueError(f"{where}: period and frequency must be positive")
         if row["step_s"]:
             _positive(row["step_s"], "step", where)
+        elif row["period_s"]:
+            raise ValueError(f"{where}: a measured row needs the step it was measured at")
         rows.append((where, row))
     return rows
 

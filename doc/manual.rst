@@ -68,7 +68,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
    * - Table
      - A row is refused when
    * - frequency table and sweep_partial.csv
-     - the candidate is not named as the sweep names it (nand2_1_n11_f1), the grid is neither fit nor heldout, a temperature or supply is not a finite number, the step is neither empty nor positive, a point appears twice, or the row does not hold exactly one of a positive period with its frequency and a reason. In sweep_partial.csv the key must also be a SHA-256 in hex.
+     - the candidate is not named as the sweep names it (nand2_1_n11_f1), the grid is neither fit nor heldout, a temperature or supply is not a finite number, the step is neither empty nor positive, a row with a period has no step, a point appears twice, or the row does not hold exactly one of a positive period with its frequency and a reason. In sweep_partial.csv the key must also be a SHA-256 in hex.
    * - qualification.csv
      - the candidate is not named as the sweep names it, the step, temperature or supply is not a finite number, the step is not positive, the row does not hold exactly one of a positive period and a reason, or the qualified step is neither empty nor positive
    * - sweep_decks.csv

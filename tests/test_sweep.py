@@ -1191,6 +1191,7 @@ def test_garbled_run_row_is_refused(tmp_path, text, match):
     ((N11, "nand2_1_n011_f1"), "candidate 'nand2_1_n011_f1' is written nand2_1_n11_f1"),
     ((",1e-12,", ",0,"), "step '0' is not positive"),
     ((",1e-12,", ",coarse,"), "step 'coarse' is not a number"),
+    ((",1e-12,", ",,"), "a measured row needs the step it was measured at"),
 ])
 def test_garbled_frequency_row_is_refused(tmp_path, text, match):
     path = tmp_path / "frequencies.csv"
