@@ -19,6 +19,7 @@ from crossring_tvfit import cli, kit, pool
 from crossring_tvfit.grids import QUALIFICATION
 from crossring_tvfit.pool import Job, Pool, SchedulerError
 from crossring_tvfit.sweep import committed_qualification
+from test_pool import STOPS, handler_outside_pool
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -303,23 +304,6 @@ def test_compare_pools_needs_scheduler(project, capsys):
 # interrupt
 
 SLOW_DECK = RAMP_DECK.replace("quit\n", "shell sleep 1.5\nshell touch finished\nquit\n")
-
-
-STOPS = ["INT", "TERM", "HUP"]
-
-
-@contextlib.contextmanager
-def handler_outside_pool(number):
-    """A handler that only notes the signal, so that a run the pool does not stop goes on; SIGINT keeps Python's own."""
-    taken = []
-    if number == signal.SIGINT:
-        yield taken
-        return
-    previous = signal.signal(number, lambda *_: taken.append(number))
-    try:
-        yield taken
-    finally:
-        signal.signal(number, previous)
 
 
 @pytest.mark.parametrize("name", STOPS)
