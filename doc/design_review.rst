@@ -214,7 +214,7 @@ The landing of all 30 ring candidates (commit 89e73dc) was run on a copy of main
      - An installed tvfit wrote into site-packages. After ``pip install .``, ``tvfit report`` run from a work folder took its records and wrote its report below the package's location, because the project root came from the package's own path.
      - moderate
      - The project folder is the one that ``--root`` names, else ``TVFIT_ROOT``, else the current folder. The package list takes every subpackage. The loopback cluster gives its workers its own project folder and the folder of its own package. ``make installed`` installs the package into a fresh virtual environment and runs ``tvfit report`` on a copy of the committed records in a temporary folder.
-     - tests/test_root.py, whose ``installed`` test ``make test`` runs after the install (on an install of 89e73dc it failed on its first read of the records), and whose ``test_current_folder_by_default`` passed before and after; ``test_workers_take_the_project_folder_and_package_of_the_loopback`` in tests/test_loopback.py
+     - tests/test_root.py, whose ``installed`` test ``make test`` runs after the install (on an install of 89e73dc it failed on its first read of the records), and whose ``test_current_folder_by_default`` passed before and after; ``test_workers_take_the_project_folder_and_package_of_the_loopback`` in tests/test_loopback.py, which was run against the loopback of commit a6e1736, before its fix, and failed there
    * - 6
      - The loopback cluster had a lifetime in seconds (``--seconds 300`` in ``make pools``), so a slow machine could cut the pool comparison.
      - moderate
