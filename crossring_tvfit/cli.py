@@ -224,8 +224,8 @@ def command_compare_pools(arguments) -> int:
 
 
 def command_resimulate(arguments) -> int:
-    from .resimulate import LIMIT, missing_coverage, read_committed, read_sample, resimulate
-    from .sweep import read_qualification, read_records
+    from .resimulate import LIMIT, missing_coverage, read_sample, resimulate
+    from .sweep import read_committed, read_qualification, read_records
 
     root = kit.project_root()
     sample = read_sample(root / arguments.sample)

@@ -15,8 +15,8 @@ from .grids import REFERENCE
 from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
 from .provenance import own_command, records_commit
 from .rings import menu, parse_candidate
-from .sweep import (HEX_KEY, PARTIAL_NAME, check_candidate, deck_times, read_partial, read_qualification, read_records,
-                    read_runs, ring_deck, table_rows)
+from .sweep import (HEX_KEY, PARTIAL_NAME, check_candidate, deck_times, read_committed, read_partial,
+                    read_qualification, read_records, read_runs, ring_deck, table_rows)
 
 LOAD_RUNS = 3
 
@@ -35,12 +35,6 @@ def load_seconds(candidate: str, step: float) -> float:
             if done.returncode != 0:
                 raise RuntimeError(f"load-only deck of {candidate} failed: {done.stdout[-500:]}{done.stderr[-500:]}")
     return statistics.median(times)
-
-
-def _committed(path: Path) -> Path:
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    return path
 
 
 def _table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -74,7 +68,7 @@ CARRIED_FIELDS = ["candidate", "keys", "sweep_decks", *CARRIED_FIGURES, "commit"
 def carried_rows(path: Path) -> dict[str, dict]:
     """Carried-over rows by candidate, checked but kept as text so that they print as they were."""
     carried = {}
-    for where, row in table_rows(_committed(path), CARRIED_FIELDS):
+    for where, row in read_committed(path, lambda found: table_rows(found, CARRIED_FIELDS)):
         check_candidate(row["candidate"], where)
         if row["candidate"] in carried:
             raise ValueError(f"{where}: {row['candidate']} is listed twice")
@@ -100,10 +94,10 @@ def _differing_keys(candidate: str, recorded: set[str], found: set[str], label: 
 
 def sweep_section(root: Path) -> list[str]:
     results = root / "results"
-    qualification = read_qualification(_committed(results / "qualification.csv"))
-    frequencies = read_records(_committed(results / "frequencies.csv"))
-    runs = read_runs(_committed(results / "sweep_runs.csv"))
-    times = deck_times(_committed(results / "sweep_decks.csv"))
+    qualification = read_committed(results / "qualification.csv", read_qualification)
+    frequencies = read_committed(results / "frequencies.csv", read_records)
+    runs = read_committed(results / "sweep_runs.csv", read_runs)
+    times = read_committed(results / "sweep_decks.csv", deck_times)
     carried = carried_rows(results / "sweep_decks_carried.csv")
 
     qualified = defaultdict(set)

@@ -1,6 +1,5 @@
 import csv
 import math
-from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,13 +64,6 @@ def read_sample(path: Path) -> list[SampleRow]:
     if not rows:
         raise ValueError(f"resimulation sample {path} holds no rows")
     return rows
-
-
-def read_committed(path: Path, read: Callable[[Path], list[dict]]) -> list[dict]:
-    """Rows of a committed record table, read with the sweep's reader of that table."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    return read(path)
 
 
 def _same(first: Point, second: Point) -> bool:

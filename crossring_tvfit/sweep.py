@@ -375,9 +375,7 @@ class UnfinishedQualification:
 def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[str], order=None) -> None:
     """Rows of the named candidates replace their old rows; the rest are kept. The table on disk is read with its
     own reader first, because csv would write a short row back padded and fail on a long one."""
-    read = READERS.get(tuple(fields))
-    old = read(path) if read else [row for _, row in table_rows(path, fields)]
-    kept = [row for row in old if row["candidate"] not in replace]
+    kept = [row for row in READERS[tuple(fields)](path) if row["candidate"] not in replace]
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".tmp")
     with open(partial, "w", newline="") as handle:
@@ -494,6 +492,13 @@ def _record_rows(path: Path) -> list[tuple[str, dict]]:
 def read_records(path: Path) -> list[dict]:
     """Rows of a frequency table, checked, none when it does not exist."""
     return [row for _, row in _record_rows(path)]
+
+
+def read_committed(path: Path, read):
+    """A committed record table read with its own reader; unlike a table the sweep writes, it must exist."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    return read(path)
 
 
 def read_partial(path: Path, records: Path | None) -> list[dict]:
@@ -719,9 +724,7 @@ def unqualified_hint(steps: set[str]) -> str:
 
 def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Point, float]]:
     """Qualified step of a candidate and its periods at that step, read from the committed table."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    rows = [row for row in read_qualification(path) if row["candidate"] == candidate]
+    rows = [row for row in read_committed(path, read_qualification) if row["candidate"] == candidate]
     steps = {row["qualified_step_s"] for row in rows}
     if len(steps) != 1 or not rows[0]["qualified_step_s"]:
         raise ValueError(f"{path}: {candidate} has no single qualified step{unqualified_hint(steps)}")

@@ -179,8 +179,8 @@ def test_committed_keys_in_other_layouts(linked_layouts, monkeypatch, layout, ca
 
 def test_user_spiceinit_leaves_the_entry_unchanged(tmp_path, monkeypatch):
     monkeypatch.setenv("TVFIT_ROOT", str(ROOT))
-    records = resimulate.read_committed(ROOT / "results" / "frequencies.csv", sweep.read_records)
-    qualification = resimulate.read_committed(ROOT / "results" / "qualification.csv", sweep.read_qualification)
+    records = sweep.read_committed(ROOT / "results" / "frequencies.csv", sweep.read_records)
+    qualification = sweep.read_committed(ROOT / "results" / "qualification.csv", sweep.read_qualification)
     outcomes, jobs = resimulate.plan([resimulate.SampleRow("nand2_1_n11_f1", Point(60.0, 1.8))], records,
                                      qualification)
     assert outcomes[0].reason is None

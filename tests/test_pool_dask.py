@@ -550,7 +550,7 @@ def test_committed_qualification_refuses_a_failed_point_at_the_qualified_step(tm
 
 
 def test_committed_qualification_refuses_missing_or_garbled_file(tmp_path):
-    with pytest.raises(ValueError, match="is missing"):
+    with pytest.raises(FileNotFoundError, match="is missing"):
         committed_qualification(tmp_path / "absent.csv", N11)
     garbled = tmp_path / "garbled.csv"
     garbled.write_text(f"candidate;step_s\n{N11};1e-12\n")

@@ -323,7 +323,7 @@ def _sample(*items):
 
 def test_committed_sample_covers_every_swept_cell():
     sample = resimulate.read_sample(ROOT / "tests" / "cases" / "resimulation_sample.csv")
-    records = resimulate.read_committed(ROOT / "results" / "frequencies.csv", sweep.read_records)
+    records = sweep.read_committed(ROOT / "results" / "frequencies.csv", sweep.read_records)
 
     assert resimulate.missing_coverage(sample, records) == []
 
