@@ -30,7 +30,7 @@ A job is one deck. The pool runs jobs in a local process pool, each in its own f
 
 A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Before hashing, the project root and ``$PDK_ROOT`` are replaced by the tokens ``$ROOT`` and ``$PDK_ROOT`` in the deck text and in the labels, so a clone elsewhere or a kit reached through a link gets the same keys. Both roots are taken as ``os.path.abspath`` gives them, so a trailing slash, a doubled slash, a ``.`` or a ``..`` component gives the same keys. A root is replaced only as whole path components, so with the project in /x/proj the paths /x/proj-pdk and /x/projects are left as they are. Where one root lies inside the other, the longer one is replaced first. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
 
-ngspice is started with ``-n``, so it reads no ``.spiceinit`` of the user, while the system ``spinit`` with its code models is still loaded. A ``.spiceinit`` in HOME can set the integration method and so change a result without changing the key. With ``option method=gear`` in it, the nand2_1_n11_f1 period at 60 C and 1.80 V moved by 7.4e-5. With an empty HOME, the crossing times of that point were bit-identical with and without ``-n``.
+ngspice is started with ``-n``, so it reads no ``.spiceinit`` of the user, while the system ``spinit`` with its code models is still loaded. A ``.spiceinit`` in HOME can set the integration method and so change a result without changing the key. The figures that follow come from the resimulation's one-point deck of nand2_1_n11_f1 at 60 C and 1.80 V, run in ngspice 45 on 20 December while ``-n`` was added. With ``option method=gear`` in the ``.spiceinit`` the period moved by 7.4e-5. With an empty HOME, the crossing times were bit-identical with and without ``-n``. ``test_user_spiceinit_leaves_the_entry_unchanged`` in tests/test_keys.py runs the same deck under both HOMEs with ``-n`` and requires equal entries.
 
 The key is computed when a deck is queued, but ngspice reads the files when the deck starts. The parent therefore computes the key again when the deck has finished, and a deck whose key changed in between fails and is not cached. File digests are kept in memory while the inode, size, mtime and ctime of the file stay the same. A file changed in the last 2 s is hashed again on every use, because an edit within the timestamp resolution of the file system keeps all four.
 
