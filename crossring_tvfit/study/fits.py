@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..grids import REFERENCE
+
 
 def solve(design: np.ndarray, targets: np.ndarray) -> np.ndarray:
     """Least squares of every stacked design matrix against the same targets, by SVD.
@@ -61,3 +63,49 @@ def full_range_fit(frequencies: np.ndarray, targets: np.ndarray) -> FullRangeFit
     centre, scale = standardise(frequencies)
     design = with_intercept((np.asarray(frequencies, dtype=float) - centre) / scale)
     return FullRangeFit(centre, scale, solve(design, np.asarray(targets, dtype=float)))
+
+
+@dataclass
+class DifferentialFit:
+    """Paper equations (9) and (10): dT and dV linear in dF about the reference point."""
+
+    reference: np.ndarray
+    origin: np.ndarray
+    linear: FullRangeFit
+
+    def predict(self, frequencies: np.ndarray) -> np.ndarray:
+        return self.linear.predict(np.asarray(frequencies, dtype=float) - self.reference) + self.origin
+
+    def in_hertz(self) -> np.ndarray:
+        return self.linear.in_hertz()
+
+
+def differential_fit(frequencies: np.ndarray, targets: np.ndarray, reference: np.ndarray,
+                     origin: np.ndarray) -> DifferentialFit:
+    reference = np.asarray(reference, dtype=float)
+    if reference.ndim != 1 or not np.all(np.isfinite(reference)) or np.any(reference <= 0):
+        raise ValueError(f"reference frequencies {reference.tolist()} are not positive numbers, one per ring")
+    origin = np.asarray(origin, dtype=float)
+    shifted = np.asarray(frequencies, dtype=float) - reference
+    return DifferentialFit(reference, origin, full_range_fit(shifted, np.asarray(targets, dtype=float) - origin))
+
+
+def reference_frequencies(table, names) -> np.ndarray:
+    """F0 of each ring: its tt frequency at the reference point, 60 C and 1.80 V, from the records."""
+    values = []
+    for name in names:
+        if name not in table.frequencies:
+            raise ValueError(f"{name} is not in {table.path}, so it has no reference frequency")
+        frequency = table.at(name, "fit").get(REFERENCE)
+        if frequency is None or not np.isfinite(frequency):
+            raise ValueError(f"{name} has no frequency at the reference point {REFERENCE.label()} in {table.path}")
+        values.append(frequency)
+    return np.array(values)
+
+
+def errors(estimates: np.ndarray, truth: np.ndarray) -> np.ndarray:
+    """Estimate minus true value, points by (T, V)."""
+    estimates, truth = np.asarray(estimates, dtype=float), np.asarray(truth, dtype=float)
+    if estimates.shape != truth.shape:
+        raise ValueError(f"{estimates.shape[0]} estimates for {truth.shape[0]} points")
+    return estimates - truth

@@ -1,0 +1,99 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..grids import REFERENCE, Point
+from .fits import DifferentialFit, FullRangeFit, differential_fit, errors, full_range_fit, reference_frequencies
+from .records import GRIDS, FrequencyTable
+from .search import SearchResult
+from .selection import settle
+from .subranges import TEMP_BOUNDS, VDD_BOUNDS, Hierarchical, hierarchical_fit, true_subrange
+
+METHODS = ("full", "differential", "hierarchical")
+TITLES = {"full": "full range", "differential": "differential", "hierarchical": "hierarchical"}
+
+
+def targets(grid: str) -> np.ndarray:
+    return np.array([[point.temp, point.vdd] for point in GRIDS[grid]])
+
+
+@dataclass
+class Spread:
+    """Held-out error figures of one target: population standard deviation and the largest absolute error."""
+
+    std: float
+    mean: float
+    largest: float
+    where: Point
+
+    @classmethod
+    def of(cls, error: np.ndarray, points: list[Point]) -> "Spread":
+        error = np.asarray(error, dtype=float)
+        if error.size == 0 or not np.all(np.isfinite(error)):
+            raise ValueError("held-out errors are missing or not finite")
+        worst = int(np.argmax(np.abs(error)))
+        return cls(float(error.std()), float(error.mean()), float(abs(error[worst])), points[worst])
+
+
+@dataclass
+class MethodResult:
+    method: str
+    model: FullRangeFit | DifferentialFit | Hierarchical
+    estimates: np.ndarray
+    error: np.ndarray
+
+    def spread(self, target: int) -> Spread:
+        return Spread.of(self.error[:, target], GRIDS["heldout"])
+
+
+@dataclass
+class TripleMethods:
+    role: str
+    triple: tuple[str, ...]
+    results: dict[str, MethodResult]
+
+    @property
+    def hierarchical(self) -> Hierarchical:
+        return self.results["hierarchical"].model
+
+    def by_subrange(self) -> dict[tuple[int, int], np.ndarray]:
+        """Hierarchical held-out errors grouped by the nominal sub-range of each point's true T and V."""
+        groups: dict[tuple[int, int], list[np.ndarray]] = {}
+        for point, error in zip(GRIDS["heldout"], self.results["hierarchical"].error):
+            groups.setdefault(true_subrange(point.temp, point.vdd), []).append(error)
+        return {key: np.array(value) for key, value in sorted(groups.items())}
+
+
+def frequencies(table: FrequencyTable, triple: tuple[str, ...], grid: str) -> np.ndarray:
+    return np.array([table.frequencies[name][grid] for name in triple]).T
+
+
+def run_methods(table: FrequencyTable, triple: tuple[str, ...], role: str) -> TripleMethods:
+    fit, heldout = frequencies(table, triple, "fit"), frequencies(table, triple, "heldout")
+    if not (np.all(np.isfinite(fit)) and np.all(np.isfinite(heldout))):
+        raise ValueError(f"triple {' '.join(triple)} has a failed point, so no method is fitted")
+    fit_targets, heldout_targets = targets("fit"), targets("heldout")
+
+    models = {"full": full_range_fit(fit, fit_targets),
+              "differential": differential_fit(fit, fit_targets, reference_frequencies(table, triple),
+                                               np.array([REFERENCE.temp, REFERENCE.vdd])),
+              "hierarchical": hierarchical_fit(fit, fit_targets)}
+    results = {}
+    for method in METHODS:
+        estimates = np.atleast_2d(models[method].predict(heldout))
+        results[method] = MethodResult(method, models[method], estimates, errors(estimates, heldout_targets))
+    return TripleMethods(role, tuple(triple), results)
+
+
+def best_triple(search: SearchResult) -> int:
+    """Lowest sum of the held-out temperature and voltage deviations, each divided by its largest value over
+    the triples, as RO3 is picked from the scores; ties by temperature deviation, then by names."""
+    normalised = (search.std / search.std.max(axis=0)).sum(axis=1)
+    winner, _ = settle(range(len(search.triples)), [normalised.item, search.std[:, 0].item], search.label)
+    return winner
+
+
+SUBRANGE_LABELS = {
+    "temp": [f"{low:g} to {high:g} C" for low, high in zip(TEMP_BOUNDS[:-1], TEMP_BOUNDS[1:])],
+    "vdd": [f"{low:.2f} to {high:.2f} V" for low, high in zip(VDD_BOUNDS[:-1], VDD_BOUNDS[1:])],
+}
