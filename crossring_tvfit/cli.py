@@ -322,6 +322,34 @@ def command_report(arguments) -> int:
                root / arguments.doc if arguments.doc else None, arguments.command_line, label)
 
 
+def _frequency(text: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"frequency {text!r} is not a number in hertz") from None
+
+
+def command_estimate(arguments) -> int:
+    from .study.coefficients import estimate, read_coefficients
+
+    coefficients = read_coefficients(kit.project_root() / arguments.coefficients, arguments.method, arguments.triple)
+    given = arguments.frequencies
+    if len(given) != 3:
+        named = ", ".join(f"F{index + 1} {ring}" for index, ring in enumerate(coefficients.rings))
+        missing = [f"F{index + 1} ({ring})" for index, ring in enumerate(coefficients.rings) if index >= len(given)]
+        problem = f"no frequency for {', '.join(missing)}" if missing else f"{len(given)} frequencies given"
+        raise ValueError(f"{problem}; the {arguments.triple} triple needs three, in the order {named}")
+    result = estimate(coefficients, tuple(given))
+    print(f"T {result.temp:.4f} C")
+    print(f"V {result.vdd:.5f} V")
+    if result.subrange is not None:
+        (temp_low, temp_high), (vdd_low, vdd_high) = result.subrange
+        print(f"sub-range {temp_low:g} to {temp_high:g} C, {vdd_low:.2f} to {vdd_high:.2f} V")
+    if result.outside:
+        print("note: the estimate lies outside the study range, 0 to 120 C and 1.65 to 1.95 V")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tvfit")
     parser.add_argument("--root", metavar="DIR", help="folder whose results/, signoff/ and build/ the command reads "
@@ -395,6 +423,15 @@ def main(argv: list[str] | None = None) -> int:
     report.add_argument("--doc", metavar="PAGE", help="also write the study page in reStructuredText "
                         "(for example doc/study.rst)")
     report.set_defaults(handler=command_report)
+
+    estimate = commands.add_parser("estimate", help="temperature and supply from three measured ring frequencies")
+    estimate.add_argument("--method", choices=("full", "differential", "hierarchical"), default="hierarchical")
+    estimate.add_argument("--triple", choices=("selected", "best"), default="selected",
+                          help="RO1 to RO3 of the selection, or the best triple of the exhaustive search")
+    estimate.add_argument("--coefficients", default="results/coefficients.csv")
+    estimate.add_argument("frequencies", nargs="*", type=_frequency, metavar="F",
+                          help="frequencies of the triple's rings in hertz, in the order of the coefficient file")
+    estimate.set_defaults(handler=command_estimate)
 
     argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(argv)
