@@ -319,7 +319,8 @@ def command_report(arguments) -> int:
     except ValueError:
         label = str(records)
     return run(records, root / arguments.output, root / arguments.pending,
-               root / arguments.doc if arguments.doc else None, arguments.command_line, label)
+               root / arguments.doc if arguments.doc else None, arguments.command_line, label,
+               root / arguments.coefficients)
 
 
 def _frequency(text: str) -> float:
@@ -420,6 +421,8 @@ def main(argv: list[str] | None = None) -> int:
     report.add_argument("--output", default="build/report")
     report.add_argument("--pending", default="signoff/pending", help="pending list on which every left-out "
                         "candidate must stand as study:candidate:NAME")
+    report.add_argument("--coefficients", default="results/coefficients.csv", help="coefficient file of every "
+                        "method and both triples, which `tvfit estimate` reads")
     report.add_argument("--doc", metavar="PAGE", help="also write the study page in reStructuredText "
                         "(for example doc/study.rst)")
     report.set_defaults(handler=command_report)

@@ -215,6 +215,62 @@ The fitted equations are applied to the 72 held-out points, and the error is the
 
 The search time is printed as CPU time, summed over every thread of the process, and as wall time. On a synthetic table of the 30 candidates it is about 0.25 s.
 
+Temperature and voltage methods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three methods turn the frequencies F1, F2 and F3 of a triple into T and V. Each is run for the selected triple (RO1, RO2 and RO3 in that order) and for the best triple of the search, the one with the lowest sum of its temperature and voltage deviations each divided by its largest value over the triples, with ties settled by the temperature deviation and then by names. Every fit is the least-squares fit of the search, with centred and scaled frequencies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - method
+     - equations
+     - fitted on
+   * - full range
+     - T and V linear in F1, F2 and F3 (paper (7) and (8))
+     - the 91 fit-grid points
+   * - differential
+     - T − T0 and V − V0 linear in Fi − Fi0 (paper (9) and (10)), with T0 = 60 C, V0 = 1.80 V and Fi0 the tt frequency of ring i at that point in the records
+     - the 91 fit-grid points
+   * - hierarchical
+     - the full-range V picks a supply sub-range, that sub-range's T equation picks a temperature sub-range, and that cell's own equations give T and V (paper section II.E)
+     - the fit-grid points of each widened sub-range
+
+The nominal sub-ranges are 0 to 40, 40 to 80 and 80 to 120 C by 1.65 to 1.75, 1.75 to 1.85 and 1.85 to 1.95 V. A value on a boundary belongs to the lower sub-range, as in the paper's algorithm, and a value outside the study range takes the nearest end sub-range. E_T and E_V are the largest absolute errors of the full-range equations on the fit grid. Each of the three supply equations is fitted on the fit-grid points between its supply bounds widened by E_V, at every temperature, and each of the nine cell equations on the points inside its bounds widened by E_T and E_V. A part with fewer than 5 points fails the report. The paper's algorithm picks the temperature sub-range of the lowest supply band with the full-range T, and of the other bands with the band's own T. Here every band uses its own T equation.
+
+On tt rows the differential form is an affine change of variables of the full range and gives the same estimates within rounding. Its use is calibration, where each chip's own F0 takes the place of the tt one.
+
+For every method and both triples the report gives the population standard deviation and the largest absolute error of T and of V on the 72 held-out points, with the point of the largest, and a text histogram of each in ten equal bins over plus and minus the largest error. The hierarchical errors are also grouped by the nominal sub-range of each held-out point's true T and V (8 points each) and set beside table IV of the paper, whose 180 nm figures are for comparison only and gate nothing. The report counts the held-out points for which the method picks another sub-range than the true point's own.
+
+Coefficients and estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The report writes the equations of every method and both triples to results/coefficients.csv (``--coefficients`` names another file). Its first line names the command that wrote it. Each row holds one equation in the paper's form, a·F1 + b·F2 + c·F3 + d, with the slopes per hertz and every number written to full double precision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - contents
+   * - method
+     - full, differential or hierarchical
+   * - triple
+     - selected or best
+   * - ring1 to ring3
+     - the rings whose frequencies are F1 to F3
+   * - part
+     - full, supply (a supply band over the whole temperature range) or subrange (one of the nine cells)
+   * - temp_low_c to vdd_high_v
+     - the nominal bounds of the part
+   * - target
+     - T (C) or V (V)
+   * - a_per_hz, b_per_hz, c_per_hz, d
+     - the equation
+   * - reference1_hz to reference3_hz, reference_value
+     - for the differential form, F10 to F30 and T0 or V0, so that T = T0 + a·(F1 − F10) + b·(F2 − F20) + c·(F3 − F30) + d
+
+``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. An estimate outside 0 to 120 C or 1.65 to 1.95 V is printed with a note. The command exits with 2 and a message when the file is missing or garbled, the method or triple has no rows, a part lacks its T or V equation, fewer or more than three frequencies are given (naming the ring without one), or a frequency is not a positive number. A negative frequency must follow ``--`` so that it is not read as an option.
+
 Report files
 ~~~~~~~~~~~~
 
@@ -237,8 +293,12 @@ The report is written to build/report/ (``--output`` names another folder). File
      - candidates left out with their failed points, and menu candidates absent from the table
    * - voltage_score.png, temperature_score.png, normalised_sum.png
      - bar chart of each score, with RO1 to RO3 in orange
+   * - methods.txt
+     - for both triples, the held-out figures of every method, the sub-range table (nominal and widened bounds, fit points), the hierarchical deviations beside the paper's table IV, and the text histograms
+   * - histogram_TRIPLE_METHOD.png
+     - histograms of the temperature and voltage errors on the held-out points, one file per triple (selected, best) and method (full, differential, hierarchical)
 
-The command exits with 0 when RO1 to RO3 are selected and the search has ranked their triple, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. Exit status 2, with no report and no study page, is given by a table that fails to read, a pending list that is missing, is not text or has a key without a reason, and a left-out candidate without its row on the pending list. The last case prints one line for each such candidate with its failed point count and first failed point. The pending list is read on every run, so it must exist even when no candidate is left out.
+The command exits with 0 when RO1 to RO3 are selected, the search has ranked their triple and every method is fitted for both triples, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. Exit status 2, with no report and no study page, is given by a table that fails to read, a pending list that is missing, is not text or has a key without a reason, and a left-out candidate without its row on the pending list. The last case prints one line for each such candidate with its failed point count and first failed point. The pending list is read on every run, so it must exist even when no candidate is left out.
 
 Study page
 ~~~~~~~~~~

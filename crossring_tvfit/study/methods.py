@@ -41,6 +41,7 @@ class MethodResult:
     model: FullRangeFit | DifferentialFit | Hierarchical
     estimates: np.ndarray
     error: np.ndarray
+    heldout: np.ndarray
 
     def spread(self, target: int) -> Spread:
         return Spread.of(self.error[:, target], GRIDS["heldout"])
@@ -56,12 +57,23 @@ class TripleMethods:
     def hierarchical(self) -> Hierarchical:
         return self.results["hierarchical"].model
 
+    def off_subrange(self) -> list[Point]:
+        """Held-out points for which the hierarchical method picks another sub-range than that of the true point."""
+        model = self.hierarchical
+        heldout = GRIDS["heldout"]
+        rows = frequencies_of(self.results["hierarchical"])
+        return [point for point, row in zip(heldout, rows) if model.pick(row) != true_subrange(point.temp, point.vdd)]
+
     def by_subrange(self) -> dict[tuple[int, int], np.ndarray]:
         """Hierarchical held-out errors grouped by the nominal sub-range of each point's true T and V."""
         groups: dict[tuple[int, int], list[np.ndarray]] = {}
         for point, error in zip(GRIDS["heldout"], self.results["hierarchical"].error):
             groups.setdefault(true_subrange(point.temp, point.vdd), []).append(error)
         return {key: np.array(value) for key, value in sorted(groups.items())}
+
+
+def frequencies_of(result: MethodResult) -> np.ndarray:
+    return result.heldout
 
 
 def frequencies(table: FrequencyTable, triple: tuple[str, ...], grid: str) -> np.ndarray:
@@ -81,7 +93,8 @@ def run_methods(table: FrequencyTable, triple: tuple[str, ...], role: str) -> Tr
     results = {}
     for method in METHODS:
         estimates = np.atleast_2d(models[method].predict(heldout))
-        results[method] = MethodResult(method, models[method], estimates, errors(estimates, heldout_targets))
+        results[method] = MethodResult(method, models[method], estimates, errors(estimates, heldout_targets),
+                                       heldout)
     return TripleMethods(role, tuple(triple), results)
 
 

@@ -122,6 +122,54 @@ def search_section(study) -> list[str]:
     return lines
 
 
+def methods_section(study) -> list[str]:
+    from .methods import METHODS, TITLES
+    from .report import TABLE_IV_HEADER, table_iv
+
+    lines = heading("Temperature and voltage", "-")
+    if not study.methods:
+        return lines + ["No triple is fitted, so no method is reported.", ""]
+
+    lines += [f"Each method is fitted on the {len(GRIDS['fit'])} fit-grid points and scored on the "
+              f"{len(GRIDS['heldout'])} held-out points, for the selected triple and for the best triple of the "
+              "search, which has the lowest sum of its temperature and voltage deviations each divided by its "
+              "largest value over the triples. An error is the estimate minus the true value, and the deviation "
+              "is the population standard deviation. The coefficients are in results/coefficients.csv.", ""]
+    rows = []
+    for role, methods in study.methods.items():
+        for method in METHODS:
+            result = methods.results[method]
+            temp, vdd = result.spread(0), result.spread(1)
+            rows.append([f"{role}: {names(list(methods.triple))}" if method == METHODS[0] else "", TITLES[method],
+                         f"{temp.std:.3f}", f"{temp.largest:.3f} at {temp.where.label()}",
+                         f"{vdd.std * 1e3:.3f}", f"{vdd.largest * 1e3:.3f} at {vdd.where.label()}"])
+    lines += list_table(["triple", "method", "T deviation (C)", "largest T error (C)", "V deviation (mV)",
+                         "largest V error (mV)"], rows)
+    lines += ["The differential form is an affine change of variables of the full range on tt rows, so both give "
+              "the same errors. Its F0 is the tt frequency of each ring at 60 C and 1.80 V.", ""]
+
+    for role, methods in study.methods.items():
+        model = methods.hierarchical
+        lines += heading(f"Sub-ranges of the {role} triple", "~")
+        off = methods.off_subrange()
+        lines += [f"E_T is {model.e_t:.3f} C and E_V is {model.e_v * 1e3:.2f} mV, the largest full-range errors on "
+                  "the fit grid. Each sub-range is fitted on the fit-grid points inside its widened bounds. The "
+                  f"method picks a sub-range other than the true point's own for {len(off)} of the "
+                  f"{len(GRIDS['heldout'])} held-out points.", ""]
+        rows = []
+        parts = [("supply", part) for part in model.supplies]
+        parts += [("sub-range", part) for row in model.cells for part in row]
+        for kind, part in parts:
+            rows.append([kind, f"{part.temp[0]:g} to {part.temp[1]:g}", f"{part.vdd[0]:.2f} to {part.vdd[1]:.2f}",
+                         f"{part.widened_temp[0]:.2f} to {part.widened_temp[1]:.2f}",
+                         f"{part.widened_vdd[0]:.4f} to {part.widened_vdd[1]:.4f}", str(part.points)])
+        lines += list_table(["equation", "T (C)", "V (V)", "widened T (C)", "widened V (V)", "fit points"], rows)
+        lines += [f"Held-out deviations of the {role} triple by the sub-range of the true point, beside table IV "
+                  f"of {PAPER} (180 nm, for comparison only). Each sky130 sub-range holds 8 held-out points.", ""]
+        lines += list_table(TABLE_IV_HEADER, table_iv(methods))
+    return lines
+
+
 def run_section(study, command: str, records: str) -> list[str]:
     path = study.table.path
     digest = hashlib.sha256(path.read_bytes()).hexdigest()
@@ -143,7 +191,7 @@ def render(study, command: str, records: str) -> str:
               "of the same candidates. The manual's section \"Linearity scores and selection\" gives the scores, "
               f"the rules and the search. These figures cover {len(study.table.available)} of the {len(menu())} "
               "menu candidates.", ""]
-    for section in (selection_section(study), search_section(study), menu_section(study),
+    for section in (selection_section(study), search_section(study), methods_section(study), menu_section(study),
                     run_section(study, command, records)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"

@@ -1,13 +1,15 @@
 import csv
 import hashlib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from ..gates import pending_keys
 from ..rings import menu
+from .coefficients import write_coefficients
 from .linearity import Scores, scores
+from .methods import METHODS, SUBRANGE_LABELS, TITLES, TripleMethods, best_triple, run_methods
 from .page import pending_key, render
 from .records import GRIDS, FrequencyTable, read_table
 from .search import SearchResult, exhaustive
@@ -21,14 +23,25 @@ class Study:
     selection: Selection | None
     search: SearchResult | None
     problems: list[str]
+    methods: dict[str, TripleMethods] = field(default_factory=dict)
 
     @property
     def complete(self) -> bool:
-        return self.selection is not None and self.selection.complete and self.search is not None
+        return (self.selection is not None and self.selection.complete and self.search is not None
+                and set(self.methods) == {"selected", "best"})
 
 
 def targets(grid: str) -> np.ndarray:
     return np.array([[point.temp, point.vdd] for point in GRIDS[grid]])
+
+
+def triples_of(selection: Selection | None, search: SearchResult | None) -> dict[str, tuple[str, ...]]:
+    found = {}
+    if selection is not None and selection.complete:
+        found["selected"] = selection.triple
+    if search is not None:
+        found["best"] = search.label(best_triple(search))
+    return found
 
 
 def analyse(table: FrequencyTable) -> Study:
@@ -55,7 +68,14 @@ def analyse(table: FrequencyTable) -> Study:
         problems.append(f"the menu has {len(names)} available candidate(s), so there is no triple to fit or rank")
     if selection is not None and not selection.complete:
         problems.append("no triple is selected, so the selected triple has no rank")
-    return Study(table, found, selection, search, problems)
+
+    methods = {}
+    for role, triple in triples_of(selection, search).items():
+        try:
+            methods[role] = run_methods(table, triple, role)
+        except ValueError as error:
+            problems.append(f"{role} triple {' '.join(triple)}: {error}")
+    return Study(table, found, selection, search, problems, methods)
 
 
 def _digest(path: Path) -> str:
@@ -81,6 +101,118 @@ def table_iii(study: Study) -> list[str]:
         rows[1].append(f"{search.std[search.best(target), target] * scale:.3f}")
         rows[1].append(f"{search.menu_mean[target] * scale:.3f}")
     return columns(rows)
+
+
+# table IV of the paper, 180 nm: full range, then supply sub-ranges from the highest, by temperature sub-range
+PAPER_TABLE_IV = {
+    "full": (3.21, 11.77),
+    "supply": {2: ((0.86, 0.93, 0.99), (3.58, 3.58, 3.55)),
+               1: ((0.86, 0.91, 0.98), (3.97, 3.32, 3.34)),
+               0: ((0.94, 0.91, 0.94), (4.17, 3.52, 2.98))},
+}
+HISTOGRAM_BINS = 10
+
+
+def method_lines(methods: TripleMethods) -> list[str]:
+    rows = [["method", "T std (C)", "T largest (C)", "at", "V std (mV)", "V largest (mV)", "at"]]
+    for method in METHODS:
+        result = methods.results[method]
+        temp, vdd = result.spread(0), result.spread(1)
+        rows.append([TITLES[method], f"{temp.std:.4f}", f"{temp.largest:.4f}", temp.where.label(),
+                     f"{vdd.std * 1e3:.4f}", f"{vdd.largest * 1e3:.4f}", vdd.where.label()])
+    return columns(rows)
+
+
+def histogram_lines(values: np.ndarray, unit: str, bins: int = HISTOGRAM_BINS) -> list[str]:
+    """Counts of the errors in equal bins over plus and minus the largest absolute error."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("a histogram was given no errors or an error that is not a finite number")
+    reach = float(np.abs(values).max()) or 1.0
+    counts, edges = np.histogram(values, bins=bins, range=(-reach, reach))
+    return [f"{low:+10.4f} to {high:+10.4f} {unit} |{'#' * count:<{counts.max()}} {count}"
+            for low, high, count in zip(edges[:-1], edges[1:], counts)]
+
+
+def subrange_lines(methods: TripleMethods) -> list[str]:
+    model = methods.hierarchical
+    lines = [f"E_T {model.e_t:.4f} C, E_V {model.e_v * 1e3:.4f} mV (largest full-range errors on the fit grid)"]
+    rows = [["part", "nominal T (C)", "nominal V (V)", "widened T (C)", "widened V (V)", "points"]]
+    parts = [("supply", part) for part in model.supplies]
+    parts += [("sub-range", part) for row in model.cells for part in row]
+    for kind, part in parts:
+        rows.append([kind, f"{part.temp[0]:g} to {part.temp[1]:g}", f"{part.vdd[0]:.2f} to {part.vdd[1]:.2f}",
+                     f"{part.widened_temp[0]:.3f} to {part.widened_temp[1]:.3f}",
+                     f"{part.widened_vdd[0]:.4f} to {part.widened_vdd[1]:.4f}", str(part.points)])
+    lines += columns(rows)
+    off = methods.off_subrange()
+    lines.append(f"held-out points whose picked sub-range is not their own: {len(off)} of {len(GRIDS['heldout'])}"
+                 + (f" ({', '.join(point.label() for point in off)})" if off else ""))
+    return lines
+
+
+def table_iv(methods: TripleMethods) -> list[list[str]]:
+    """Rows of held-out error deviations in the layout of the paper's table IV, ours then the paper's."""
+    groups = methods.by_subrange()
+    full_t, full_v = methods.results["full"].spread(0).std, methods.results["full"].spread(1).std
+    rows = [["sky130 full range", "1.65 to 1.95 V", f"{full_t:.3f}", "", "", "", f"{full_v * 1e3:.3f}", "", "", ""]]
+    for supply in (2, 1, 0):
+        temps = [groups[(supply, temp)][:, 0].std() for temp in range(3)]
+        vdds = [groups[(supply, temp)][:, 1].std() * 1e3 for temp in range(3)]
+        rows.append(["sky130 sub-range", SUBRANGE_LABELS["vdd"][supply], "", *(f"{value:.3f}" for value in temps),
+                     "", *(f"{value:.3f}" for value in vdds)])
+    paper_t, paper_v = PAPER_TABLE_IV["full"]
+    rows.append(["paper 180 nm full range", "1.65 to 1.95 V", f"{paper_t:.2f}", "", "", "", f"{paper_v:.2f}", "",
+                 "", ""])
+    for supply in (2, 1, 0):
+        temps, vdds = PAPER_TABLE_IV["supply"][supply]
+        rows.append(["paper 180 nm sub-range", SUBRANGE_LABELS["vdd"][supply], "",
+                     *(f"{value:.2f}" for value in temps), "", *(f"{value:.2f}" for value in vdds)])
+    return rows
+
+
+TABLE_IV_HEADER = ["rows", "supply", "T full (C)", *(f"T {label}" for label in SUBRANGE_LABELS["temp"]),
+                   "V full (mV)", *(f"V {label}" for label in SUBRANGE_LABELS["temp"])]
+
+
+def methods_report(study: Study) -> list[str]:
+    lines = []
+    for role, methods in study.methods.items():
+        lines.append(f"{role} triple: {' '.join(methods.triple)}")
+        lines += method_lines(methods)
+        lines.append("")
+        lines += subrange_lines(methods)
+        lines.append("")
+        lines.append("held-out error deviation beside table IV of the paper (180 nm, for comparison only)")
+        lines += columns([TABLE_IV_HEADER, *table_iv(methods)])
+        lines.append("")
+        for method in METHODS:
+            error = methods.results[method].error
+            lines.append(f"{role} {TITLES[method]}: temperature error on the {len(error)} held-out points")
+            lines += histogram_lines(error[:, 0], "C")
+            lines.append(f"{role} {TITLES[method]}: voltage error on the {len(error)} held-out points")
+            lines += histogram_lines(error[:, 1] * 1e3, "mV")
+            lines.append("")
+    return lines
+
+
+def histogram_chart(path: Path, methods: TripleMethods, method: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    error = methods.results[method].error
+    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.6))
+    for axis, values, label in ((axes[0], error[:, 0], "temperature error (C)"),
+                                (axes[1], error[:, 1] * 1e3, "voltage error (mV)")):
+        reach = float(np.abs(values).max()) or 1.0
+        axis.hist(values, bins=HISTOGRAM_BINS, range=(-reach, reach), color="tab:blue", edgecolor="black")
+        axis.set_xlabel(label)
+        axis.set_ylabel("held-out points")
+    figure.suptitle(f"{TITLES[method]}, {methods.role} triple {' '.join(methods.triple)}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    pyplot.close(figure)
 
 
 def summary(study: Study) -> list[str]:
@@ -112,6 +244,10 @@ def summary(study: Study) -> list[str]:
             lines.append(f"selected triple mean error: {search.mean[index, 0]:.4f} C, "
                          f"{search.mean[index, 1] * 1e3:.4f} mV")
         lines.append(f"search time: {search.cpu_seconds:.3f} s CPU, {search.seconds:.3f} s wall")
+    for role, methods in study.methods.items():
+        lines.append("")
+        lines.append(f"{role} triple: {' '.join(methods.triple)}, held-out errors")
+        lines += method_lines(methods)
     return lines
 
 
@@ -166,7 +302,8 @@ def bar_chart(path: Path, values: dict[str, float], label: str, chosen: set[str]
 
 
 FILES = ("summary.txt", "scores.txt", "selection.txt", "left_out.txt", "ranking.csv", "voltage_score.png",
-         "temperature_score.png", "normalised_sum.png")
+         "temperature_score.png", "normalised_sum.png", "methods.txt",
+         *(f"histogram_{role}_{method}.png" for role in ("selected", "best") for method in METHODS))
 
 
 def clear(output: Path) -> None:
@@ -192,6 +329,11 @@ def write(output: Path, study: Study) -> list[str]:
         bar_chart(output / "normalised_sum.png", study.selection.normalised.values, "normalised score sum", chosen)
     if study.search is not None:
         write_ranking(output / "ranking.csv", study.search)
+    if study.methods:
+        (output / "methods.txt").write_text("\n".join(methods_report(study)) + "\n")
+        for role, methods in study.methods.items():
+            for method in METHODS:
+                histogram_chart(output / f"histogram_{role}_{method}.png", methods, method)
     return lines
 
 
@@ -240,7 +382,7 @@ def check_left_out(table: FrequencyTable, pending: Path) -> None:
 
 
 def run(records: Path, output: Path, pending: Path, page: Path | None = None, command: str = "",
-        records_label: str | None = None) -> int:
+        records_label: str | None = None, coefficients: Path | None = None) -> int:
     # an earlier report must not stand beside a table that fails to read
     clear(output)
     table = read_table(records)
@@ -249,6 +391,12 @@ def run(records: Path, output: Path, pending: Path, page: Path | None = None, co
     for line in write(output, study):
         print(line)
     print(f"report written to {output}")
+    if coefficients is not None:
+        if study.methods:
+            write_coefficients(coefficients, study.methods, command)
+            print(f"coefficients of {' and '.join(study.methods)} triple written to {coefficients}")
+        else:
+            print(f"note: no triple was fitted, so {coefficients} is left as it was")
     if page is not None:
         page.parent.mkdir(parents=True, exist_ok=True)
         page.write_text(render(study, command, records_label or str(records)))
