@@ -55,5 +55,5 @@ study: sweep
 	$(PYTHON) -m pytest -q -m library tests/test_library_figures.py
 	$(TVFIT) pending
 	signoff run signoff/tvfit.toml
-	$(TVFIT) report --doc doc/study.rst
+	$(TVFIT) report --doc doc/study.rst --coefficients results/coefficients.csv
 	$(TVFIT) figures --output doc/figures.rst

@@ -320,7 +320,7 @@ def command_report(arguments) -> int:
         label = str(records)
     return run(records, root / arguments.output, root / arguments.pending,
                root / arguments.doc if arguments.doc else None, arguments.command_line, label,
-               root / arguments.coefficients)
+               root / arguments.coefficients if arguments.coefficients else None)
 
 
 def _frequency(text: str) -> float:
@@ -421,8 +421,9 @@ def main(argv: list[str] | None = None) -> int:
     report.add_argument("--output", default="build/report")
     report.add_argument("--pending", default="signoff/pending", help="pending list on which every left-out "
                         "candidate must stand as study:candidate:NAME")
-    report.add_argument("--coefficients", default="results/coefficients.csv", help="coefficient file of every "
-                        "method and both triples, which `tvfit estimate` reads")
+    report.add_argument("--coefficients", metavar="FILE", help="also write the coefficient file of every method "
+                        "and both triples here (for example results/coefficients.csv, which `tvfit estimate` reads); "
+                        "it is always written to the output folder")
     report.add_argument("--doc", metavar="PAGE", help="also write the study page in reStructuredText "
                         "(for example doc/study.rst)")
     report.set_defaults(handler=command_report)

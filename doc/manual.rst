@@ -245,7 +245,7 @@ For every method and both triples the report gives the population standard devia
 Coefficients and estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The report writes the equations of every method and both triples to results/coefficients.csv (``--coefficients`` names another file). Its first line names the command that wrote it. Each row holds one equation in the paper's form, a·F1 + b·F2 + c·F3 + d, with the slopes per hertz and every number written to full double precision.
+The report writes the equations of every method and both triples to coefficients.csv in its output folder, and ``--coefficients FILE`` writes the same file there as well. The committed results/coefficients.csv is written by ``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv``, and the unit suite fails when it differs from what the committed records give. Its first line names the command that wrote it. Each row holds one equation in the paper's form, a·F1 + b·F2 + c·F3 + d, with the slopes per hertz and every number written to full double precision.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +295,8 @@ The report is written to build/report/ (``--output`` names another folder). File
      - bar chart of each score, with RO1 to RO3 in orange
    * - methods.txt
      - for both triples, the held-out figures of every method, the sub-range table (nominal and widened bounds, fit points), the hierarchical deviations beside the paper's table IV, and the text histograms
+   * - coefficients.csv
+     - the equations of every method and both triples, as described in "Coefficients and estimates"
    * - histogram_TRIPLE_METHOD.png
      - histograms of the temperature and voltage errors on the held-out points, one file per triple (selected, best) and method (full, differential, hierarchical)
 
@@ -303,7 +305,7 @@ The command exits with 0 when RO1 to RO3 are selected, the search has ranked the
 Study page
 ~~~~~~~~~~
 
-``python3 -m crossring_tvfit report --doc doc/study.rst`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
+``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
 
 Characterisation
 ----------------

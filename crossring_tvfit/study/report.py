@@ -302,7 +302,7 @@ def bar_chart(path: Path, values: dict[str, float], label: str, chosen: set[str]
 
 
 FILES = ("summary.txt", "scores.txt", "selection.txt", "left_out.txt", "ranking.csv", "voltage_score.png",
-         "temperature_score.png", "normalised_sum.png", "methods.txt",
+         "temperature_score.png", "normalised_sum.png", "methods.txt", "coefficients.csv",
          *(f"histogram_{role}_{method}.png" for role in ("selected", "best") for method in METHODS))
 
 
@@ -391,12 +391,12 @@ def run(records: Path, output: Path, pending: Path, page: Path | None = None, co
     for line in write(output, study):
         print(line)
     print(f"report written to {output}")
-    if coefficients is not None:
-        if study.methods:
-            write_coefficients(coefficients, study.methods, command)
-            print(f"coefficients of {' and '.join(study.methods)} triple written to {coefficients}")
-        else:
-            print(f"note: no triple was fitted, so {coefficients} is left as it was")
+    if study.methods:
+        for path in [output / "coefficients.csv"] + ([coefficients] if coefficients is not None else []):
+            write_coefficients(path, study.methods, command)
+            print(f"coefficients of the {' and '.join(study.methods)} triples written to {path}")
+    elif coefficients is not None:
+        print(f"note: no triple was fitted, so {coefficients} is left as it was")
     if page is not None:
         page.parent.mkdir(parents=True, exist_ok=True)
         page.write_text(render(study, command, records_label or str(records)))
