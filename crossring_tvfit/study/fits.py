@@ -83,7 +83,8 @@ class DifferentialFit:
 def differential_fit(frequencies: np.ndarray, targets: np.ndarray, reference: np.ndarray,
                      origin: np.ndarray) -> DifferentialFit:
     reference = np.asarray(reference, dtype=float)
-    if reference.ndim != 1 or not np.all(np.isfinite(reference)) or np.any(reference <= 0):
+    rings = np.shape(frequencies)[-1]
+    if reference.shape != (rings,) or not np.all(np.isfinite(reference)) or np.any(reference <= 0):
         raise ValueError(f"reference frequencies {reference.tolist()} are not positive numbers, one per ring")
     origin = np.asarray(origin, dtype=float)
     shifted = np.asarray(frequencies, dtype=float) - reference
