@@ -120,14 +120,15 @@ def read_coefficients(path: Path, method: str, triple: str = "selected") -> Coef
     if not path.is_file():
         raise CoefficientError(f"coefficient file {path} is missing; `tvfit report` writes it")
     with open(path, newline="") as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    reader = csv.DictReader(lines)
+        numbered = [(number, line) for number, line in enumerate(handle, start=1) if not line.startswith("#")]
+    reader = csv.DictReader(line for _, line in numbered)
     if tuple(reader.fieldnames or ()) != FIELDS:
         raise CoefficientError(f"{path}: the header is not {','.join(FIELDS)}")
 
+    # messages name the line of the file, counting the comment lines that the reader does not see
     rings, equations = None, {}
-    for number, row in enumerate(reader, start=2):
-        where = f"{path}:{number}"
+    for row in reader:
+        where = f"{path}:{numbered[reader.line_num - 1][0]}"
         if None in row or any(row.get(name) is None for name in FIELDS):
             raise CoefficientError(f"{where}: the row does not have one field for each column")
         if row["method"] not in METHODS or row["triple"] not in TRIPLES or row["part"] not in PARTS \
