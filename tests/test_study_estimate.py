@@ -199,6 +199,12 @@ def other_rings(rows):
     return rows
 
 
+def differ_reference(rows):
+    second = [index for index, row in enumerate(rows) if row["method"] == "differential"][1]
+    rows[second]["reference1_hz"] = repr(float(rows[second]["reference1_hz"]) * (1 + 1e-9))
+    return rows
+
+
 HIERARCHICAL_CELL = {"method": "hierarchical", "triple": "selected", "part": "subrange", "temp_low_c": "40",
                      "temp_high_c": "80", "vdd_low_v": "1.75", "vdd_high_v": "1.85"}
 
@@ -222,6 +228,12 @@ REFUSED = {
                   "hierarchical subrange part lacks the equation of T or of V"),
     "duplicate T": (double_row(**HIERARCHICAL_CELL, target="T"), "hierarchical", "T of this part appears twice"),
     "two ring lists": (other_rings, "hierarchical", "differ from"),
+    "garbled row of another method": (set_field("hierarchical", "c_per_hz", "x"), "full",
+                                      r"c_per_hz 'x' is not a number"),
+    "reference on a full-range row": (set_field("full", "reference1_hz", "171146169.92"), "full",
+                                      "only differential rows carry"),
+    "T and V references differ": (differ_reference, "differential",
+                                  "reference frequencies differ from those of the rows above"),
 }
 
 

@@ -134,7 +134,7 @@ def test_method_spread_keeps_temperature_and_voltage_apart():
     error = np.zeros((len(points), 2))
     error[[0, 10, 20, 30, 40], 0] = [2.0, -1.0, 4.0, -3.0, 3.0]
     error[[5, 71], 1] = [-0.002, 0.004]
-    result = MethodResult("full", None, error, error)
+    result = MethodResult("full", None, error, error, np.zeros((len(points), 3)))
 
     # population deviation (ddof 0) over the 72 held-out points
     assert len(points) == 72

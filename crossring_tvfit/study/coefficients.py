@@ -125,8 +125,10 @@ def read_coefficients(path: Path, method: str, triple: str = "selected") -> Coef
     if tuple(reader.fieldnames or ()) != FIELDS:
         raise CoefficientError(f"{path}: the header is not {','.join(FIELDS)}")
 
-    # messages name the line of the file, counting the comment lines that the reader does not see
-    rings, equations = None, {}
+    # every row is read, so a garbled row of another method or triple fails too; messages name the line of the
+    # file, counting the comment lines that the reader does not see
+    found: dict[tuple[str, str], Coefficients] = {}
+    references: dict[tuple[str, str], tuple[float, float, float]] = {}
     for row in reader:
         where = f"{path}:{numbered[reader.line_num - 1][0]}"
         if None in row or any(row.get(name) is None for name in FIELDS):
@@ -134,32 +136,40 @@ def read_coefficients(path: Path, method: str, triple: str = "selected") -> Coef
         if row["method"] not in METHODS or row["triple"] not in TRIPLES or row["part"] not in PARTS \
                 or row["target"] not in ("T", "V"):
             raise CoefficientError(f"{where}: method, triple, part or target is not known")
-        if row["method"] != method or row["triple"] != triple:
-            continue
+        key = (row["method"], row["triple"])
         these = (row["ring1"], row["ring2"], row["ring3"])
-        if rings is not None and these != rings:
-            raise CoefficientError(f"{where}: rings {' '.join(these)} differ from {' '.join(rings)} above")
-        rings = these
+        if key not in found:
+            found[key] = Coefficients(row["method"], row["triple"], these, {})
+        elif these != found[key].rings:
+            raise CoefficientError(f"{where}: rings {' '.join(these)} differ from {' '.join(found[key].rings)} above")
         temp = (_field(row, "temp_low_c", where), _field(row, "temp_high_c", where))
         vdd = (_field(row, "vdd_low_v", where), _field(row, "vdd_high_v", where))
         slopes = tuple(_field(row, name, where) for name in ("a_per_hz", "b_per_hz", "c_per_hz"))
         reference, origin = None, 0.0
-        if method == "differential":
-            reference = tuple(_field(row, f"reference{index}_hz", where) for index in (1, 2, 3))
+        names = [f"reference{index}_hz" for index in (1, 2, 3)] + ["reference_value"]
+        if row["method"] == "differential":
+            reference = tuple(_field(row, name, where) for name in names[:3])
             if any(value <= 0 for value in reference):
                 raise CoefficientError(f"{where}: a reference frequency is not positive")
+            if references.setdefault(key, reference) != reference:
+                raise CoefficientError(f"{where}: reference frequencies differ from those of the rows above")
             origin = _field(row, "reference_value", where)
-        part = equations.setdefault((row["part"], temp, vdd), {})
+        elif any(row[name].strip() for name in names):
+            raise CoefficientError(f"{where}: a {row['method']} row has a reference, which only differential rows "
+                                   "carry")
+        part = found[key].equations.setdefault((row["part"], temp, vdd), {})
         if row["target"] in part:
             raise CoefficientError(f"{where}: {row['target']} of this part appears twice")
         part[row["target"]] = Equation(slopes, _field(row, "d", where), reference, origin)
 
-    if rings is None:
+    for (name, role), coefficients in found.items():
+        for bounds, part in coefficients.equations.items():
+            if set(part) != {"T", "V"}:
+                raise CoefficientError(f"{path}: {name} {bounds[0]} part lacks the equation of T or of V in the "
+                                       f"{role} triple")
+    if (method, triple) not in found:
         raise CoefficientError(f"{path} holds no {method} coefficients for the {triple} triple")
-    for key, part in equations.items():
-        if set(part) != {"T", "V"}:
-            raise CoefficientError(f"{path}: {method} {key[0]} part lacks the equation of T or of V")
-    return Coefficients(method, triple, rings, equations)
+    return found[(method, triple)]
 
 
 @dataclass
