@@ -269,7 +269,7 @@ The report writes the equations of every method and both triples to coefficients
    * - reference1_hz to reference3_hz, reference_value
      - for the differential form, F10 to F30 and T0 or V0, so that T = T0 + a·(F1 − F10) + b·(F2 − F20) + c·(F3 − F30) + d
 
-``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. An estimate outside 0 to 120 C or 1.65 to 1.95 V is printed with a note. The command exits with 2 and a message when the file is missing or garbled, the method or triple has no rows, a part lacks its T or V equation, fewer or more than three frequencies are given (naming the ring without one), or a frequency is not a positive number. A negative frequency must follow ``--`` so that it is not read as an option.
+``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. An estimate outside 0 to 120 C or 1.65 to 1.95 V is printed with a note. The command exits with 2 and a message when the file is missing or garbled in any row, the method or triple has no rows, a part lacks its T or V equation, a row that is not differential carries a reference, the rows of one differential triple differ in their reference frequencies, fewer or more than three frequencies are given (naming the ring without one), or a frequency is not a positive number. A negative frequency must follow ``--`` so that it is not read as an option.
 
 Report files
 ~~~~~~~~~~~~
