@@ -10,6 +10,7 @@ Inputs that the project wrote for its own tests.
 | decks/raw_reader_check.sp | binary, ASCII and appended raw files of one circuit, with temperature and supply saved |
 | decks/aborted_transient.sp | a transient that stops with "timestep too small" near 0.11 ns |
 | decks/rejected_transient.sp | a transient whose arguments ngspice refuses |
+| decks/threshold_operating_point.sp | one transistor at a given gate and drain voltage and temperature, whose operating point checks the threshold run |
 | interrupted_pool_run.py | a pool run on the given number of workers that reports when an interrupt or SIGTERM or SIGHUP reached it, and which one |
 | ngspice/edit_and_restore.sh | an ngspice stand-in that edits $EDITED_INPUT, runs $REAL_NGSPICE on it, then restores its content and mtime |
 | ngspice/slow.sh | an ngspice stand-in that starts a long sleep and writes its own and the sleep's pid to ngspice.pids |
