@@ -22,6 +22,8 @@ Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the mod
      - one cell arc over a list of (input slew, load) points
    * - leakage.sp.j2
      - one cell over every input state, by operating point
+   * - threshold.sp.j2
+     - the ring cells' nfet and pfet over a list of temperatures, by DC sweep of the gate
 
 Job pool and cache
 ~~~~~~~~~~~~~~~~~~
@@ -214,6 +216,58 @@ For every triple of the available menu (4,060 for 30 candidates), T and V are fi
 The fitted equations are applied to the 72 held-out points, and the error is the estimate minus the true value. Its standard deviation is taken about its mean and divided by 72, since the paper's table III gives the standard deviation of the errors. The mean error of the selected triple is printed beside it. A triple's rank in temperature or voltage is one plus the number of triples whose standard deviation is lower by more than 1e-9 relative, so tied triples share a rank. The rank 1 triple of each target is the lowest, with ties settled by the rule of the selection and the other target as the next measure. The menu mean is the mean of the standard deviations over every triple.
 
 The search time is printed as CPU time, summed over every thread of the process, and as wall time. On a synthetic table of the 30 candidates it is about 0.25 s.
+
+Physics baseline
+~~~~~~~~~~~~~~~~
+
+The baseline fits the stage delay of every candidate to equation 1 of "Detecting Delay Flaws by Very-Low-Voltage Testing" (section 3),
+
+.. code-block:: text
+
+   Td = K Vdd / (Vdd - Vt)^2
+
+with Td = 1 / (2 N F) for a ring of N stages at frequency F, the enable NAND counted among the N stages. The fit uses the 91 fit-grid points. A candidate with a failed or non-positive frequency on the fit grid is refused. The code is in crossring_tvfit/study/baseline.py.
+
+Vt is taken from one DC deck (threshold.sp.j2) of the kit's sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt in the tt section. Each device stands alone with its bulk tied to its source. Its threshold is the gate-source voltage magnitude at which the drain current magnitude reaches the target current of the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - target current
+     - 100 nA x W/L (433.333 nA for the nfet, 666.667 nA for the pfet)
+   * - drain
+     - \|Vds\| = 1.80 V, Vbs = 0
+   * - sweep
+     - \|Vgs\| from 0 to 1.80 V in 1 mV steps
+   * - crossing
+     - log\|Id\| interpolated linearly between the two samples either side of the target
+   * - sizes
+     - W = 0.65 um, L = 0.15 um (nfet_01v8) and W = 1 um, L = 0.15 um (pfet_01v8_hvt)
+   * - temperatures
+     - 0 to 120 C in 10 C steps, each set with ``option temp`` after its ``reset``
+
+The sizes are read from the extracted netlist of every ring cell of the menu. A cell with two sizes of either model, with none of one, or with another device model stops the run, and so do ring cells that differ in size. For each sweep ngspice writes the two samples either side of the target, the number of times the current passes it, and the saved temperature and drain voltage. The run fails, naming the device and the temperature, when a result is missing, when the readback differs from the request by more than the tolerances of the ring sweep, when the current passes the target other than exactly once, or when the two samples are not adjacent or do not bracket the target. A sample exactly at the target counts as the one above it. The deck goes through the job pool, so a second report reads it from the cache. tests/test_study_baseline.py runs an operating point of the nfet at 120 C and of the pfet at 0 C at the extracted Vgs, and requires the drain current within 1% of the target.
+
+Two fits are made for every candidate. Both minimise the sum of squared relative residuals r = K Vdd / ((Vdd - Vt)^2 Td) - 1, so r is the model over the simulated delay, less one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fit
+     - unknowns
+     - Vt at temperature T
+   * - dc
+     - K
+     - the smaller of Vtn(T) and \|Vtp(T)\|, as section 1 of "Detecting Delay Flaws by Very-Low-Voltage Testing" prescribes
+   * - free
+     - K and one Vt for each of the 13 fit-grid temperatures
+     - fitted, between 0 and 1.6 V
+
+The dc fit has the closed form K = sum(u) / sum(u^2) with u = Vdd / ((Vdd - Vt)^2 Td). The free fit uses ``scipy.optimize.least_squares`` with an analytic Jacobian and starts from the dc fit. K is solved there as a multiple of the dc K, so that every unknown is of order one. The upper bound keeps Vdd - Vt positive at 1.65 V. A free fit that ends without meeting its tolerances of 1e-12 within 2,000 evaluations is an error. K holds the mobility, which falls as temperature rises, and one K serves every temperature. A free Vt absorbs such departures from the model, so it is not a device threshold.
+
+For every candidate the report gives K of both fits in ps V and, for each, the residual of largest magnitude with its point. A tie goes to the earlier point of the fit grid, in which temperature varies fastest. For the rings that the report names, it gives Vtn, \|Vtp\|, the smaller of the two and the free Vt at every fit-grid temperature.
 
 Report files
 ~~~~~~~~~~~~
