@@ -320,7 +320,7 @@ def command_report(arguments) -> int:
         label = str(records)
     return run(records, root / arguments.output, root / arguments.pending,
                root / arguments.doc if arguments.doc else None, arguments.command_line, label,
-               root / arguments.coefficients if arguments.coefficients else None)
+               root / arguments.coefficients if arguments.coefficients else None, _pool(arguments))
 
 
 def _frequency(text: str) -> float:

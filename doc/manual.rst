@@ -139,7 +139,7 @@ The fit grid runs from 0 to 120 C in 10 C steps and from 1.65 to 1.95 V in 0.05 
 Linearity scores and selection
 ------------------------------
 
-``python3 -m crossring_tvfit report`` scores every candidate, selects RO1, RO2 and RO3 as in section III.D of "Temperature and Voltage Measurement for Field Test Using an Aging-Tolerant Monitor", and fits and ranks every triple of the menu. It reads results/frequencies.csv only (``--records`` names another table) and runs no simulation. The code is in crossring_tvfit/study/.
+``python3 -m crossring_tvfit report`` scores every candidate, selects RO1, RO2 and RO3 as in section III.D of "Temperature and Voltage Measurement for Field Test Using an Aging-Tolerant Monitor", and fits and ranks every triple of the menu. It also fits the temperature and voltage methods and the physics baseline. It reads results/frequencies.csv only (``--records`` names another table), and its one simulation is the DC deck of the physics baseline, which the job pool takes from its cache when the deck and models are unchanged. The code is in crossring_tvfit/study/.
 
 Frequency table
 ~~~~~~~~~~~~~~~
@@ -351,15 +351,17 @@ The report is written to build/report/ (``--output`` names another folder). File
      - for both triples, the held-out figures of every method, the sub-range table (nominal and widened bounds, fit points), the hierarchical deviations beside the paper's table IV, and the text histograms
    * - coefficients.csv
      - the equations of every method and both triples, as described in "Coefficients and estimates"
+   * - baseline.txt
+     - K and the worst residual with its point of both baseline fits for every scored candidate, and the thresholds of the DC deck beside the free Vt of RO1 to RO3
    * - histogram_TRIPLE_METHOD.png
      - histograms of the temperature and voltage errors on the held-out points, one file per triple (selected, best) and method (full, differential, hierarchical)
 
-The command exits with 0 when RO1 to RO3 are selected, the search has ranked their triple and every method is fitted for both triples, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. Exit status 2, with no report and no study page, is given by a table that fails to read, a pending list that is missing, is not text or has a key without a reason, and a left-out candidate without its row on the pending list. The last case prints one line for each such candidate with its failed point count and first failed point. The pending list is read on every run, so it must exist even when no candidate is left out.
+The command exits with 0 when RO1 to RO3 are selected, the search has ranked their triple, every method is fitted for both triples and every scored candidate has its baseline fits, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. Exit status 2, with no report and no study page, is given by a table that fails to read, a pending list that is missing, is not text or has a key without a reason, and a left-out candidate without its row on the pending list. The last case prints one line for each such candidate with its failed point count and first failed point. The pending list is read on every run, so it must exist even when no candidate is left out.
 
 Study page
 ~~~~~~~~~~
 
-``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
+``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the held-out figures of every method for both triples, the sub-range tables, the hierarchical deviations beside table IV of the paper, the physics baseline, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
 
 Characterisation
 ----------------

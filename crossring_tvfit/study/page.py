@@ -170,12 +170,44 @@ def methods_section(study) -> list[str]:
     return lines
 
 
+def baseline_section(study) -> list[str]:
+    lines = heading("Physics baseline", "-")
+    if study.thresholds is None:
+        return lines + ["The DC deck of the physics baseline was not run for this page, so no baseline is given.", ""]
+
+    lines += ["The stage delay Td = 1 / (2 N F) of every scored candidate is fitted on the fit grid to "
+              "K Vdd / (Vdd − Vt)², equation 1 of \"Detecting Delay Flaws by Very-Low-Voltage Testing\". In the dc "
+              "fit Vt is the smaller of Vtn and \\|Vtp\\| from the DC deck at each temperature and only K is fitted. "
+              "In the free fit K and one Vt per temperature are fitted. A residual is the model over the simulated "
+              "delay, less one, and the table gives the residual of largest magnitude with its point.", ""]
+    rows = []
+    for name, fit in study.baseline.items():
+        rows.append([name, f"{fit.dc.k * 1e12:.3f}", f"{fit.dc.worst:+.2%}", fit.dc.worst_point.label(),
+                     f"{fit.free.k * 1e12:.3f}", f"{fit.free.worst:+.2%}", fit.free.worst_point.label()])
+    lines += list_table(["candidate", "K, dc (ps V)", "worst residual, dc", "at", "K, free (ps V)",
+                         "worst residual, free", "at"], rows)
+    missing = [name for name in study.scores if name not in study.baseline]
+    if missing:
+        lines += [f"No baseline fit for {names(missing)}.", ""]
+
+    rings = [name for name in (study.selection.triple if study.selection else ()) if name in study.baseline]
+    if rings:
+        lines += [f"Thresholds from the DC deck beside the free Vt of {names(rings)}, in volts.", ""]
+        rows = []
+        for temp, threshold in study.thresholds.items():
+            rows.append([f"{temp:g}", f"{threshold.nfet:.4f}", f"{threshold.pfet:.4f}", f"{threshold.smaller:.4f}",
+                         *(f"{study.baseline[name].free.thresholds[temp]:.4f}" for name in rings)])
+        lines += list_table(["T (C)", "Vtn", "\\|Vtp\\|", "smaller", *(f"free, {name}" for name in rings)], rows)
+    return lines
+
+
 def run_section(study, command: str, records: str) -> list[str]:
     path = study.table.path
     digest = hashlib.sha256(path.read_bytes()).hexdigest()
     lines = heading("Run", "-")
-    lines += ["The command below wrote this page from the records named. It runs no simulation. The records commit "
-              "is the last commit that changed the records file.", ""]
+    lines += ["The command below wrote this page from the records named. It runs no ring simulation, and its one "
+              "simulation is the DC deck of the physics baseline, which the job pool may read from its cache. The "
+              "records commit is the last commit that changed the records file.", ""]
     return lines + list_table(["item", "value"], [["command", f"``{command}``"], ["records", records],
                                                   ["records commit", records_commit([path])],
                                                   ["records SHA-256", f"``{digest}``"],
@@ -191,7 +223,8 @@ def render(study, command: str, records: str) -> str:
               "of the same candidates. The manual's section \"Linearity scores and selection\" gives the scores, "
               f"the rules and the search. These figures cover {len(study.table.available)} of the {len(menu())} "
               "menu candidates.", ""]
-    for section in (selection_section(study), search_section(study), methods_section(study), menu_section(study),
+    for section in (selection_section(study), search_section(study), methods_section(study),
+                    baseline_section(study), menu_section(study),
                     run_section(study, command, records)):
         lines += section
     return "\n".join(lines).rstrip() + "\n"

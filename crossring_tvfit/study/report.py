@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from ..gates import pending_keys
+from ..grids import FIT_TEMPS
 from ..rings import menu
+from .baseline import BaselineError, BaselineFit, Threshold, baseline_lines, fit_baseline, threshold_voltages
 from .coefficients import write_coefficients
 from .linearity import Scores, scores
 from .methods import METHODS, SUBRANGE_LABELS, TITLES, TripleMethods, best_triple, run_methods
@@ -24,11 +26,14 @@ class Study:
     search: SearchResult | None
     problems: list[str]
     methods: dict[str, TripleMethods] = field(default_factory=dict)
+    thresholds: dict[float, Threshold] | None = None
+    baseline: dict[str, BaselineFit] = field(default_factory=dict)
 
     @property
     def complete(self) -> bool:
         return (self.selection is not None and self.selection.complete and self.search is not None
-                and set(self.methods) == {"selected", "best"})
+                and set(self.methods) == {"selected", "best"} and self.thresholds is not None
+                and set(self.baseline) == set(self.scores))
 
 
 def targets(grid: str) -> np.ndarray:
@@ -44,7 +49,17 @@ def triples_of(selection: Selection | None, search: SearchResult | None) -> dict
     return found
 
 
-def analyse(table: FrequencyTable) -> Study:
+def add_baseline(study: Study, pool) -> None:
+    """Delay model of every scored candidate, with Vt from one DC deck of the ring cells' devices."""
+    study.thresholds = threshold_voltages(pool, [float(temp) for temp in FIT_TEMPS])
+    for name in study.scores:
+        try:
+            study.baseline[name] = fit_baseline(name, study.table, study.thresholds)
+        except BaselineError as error:
+            study.problems.append(f"baseline of {name}: {error}")
+
+
+def analyse(table: FrequencyTable, pool=None) -> Study:
     names = table.available
     problems = []
     menu_size = len(menu())
@@ -75,7 +90,10 @@ def analyse(table: FrequencyTable) -> Study:
             methods[role] = run_methods(table, triple, role)
         except ValueError as error:
             problems.append(f"{role} triple {' '.join(triple)}: {error}")
-    return Study(table, found, selection, search, problems, methods)
+    study = Study(table, found, selection, search, problems, methods)
+    if pool is not None:
+        add_baseline(study, pool)
+    return study
 
 
 def _digest(path: Path) -> str:
@@ -248,6 +266,13 @@ def summary(study: Study) -> list[str]:
         lines.append("")
         lines.append(f"{role} triple: {' '.join(methods.triple)}, held-out errors")
         lines += method_lines(methods)
+    if study.selection is not None and study.baseline:
+        lines.append("")
+        for name in study.selection.triple:
+            fit = study.baseline.get(name)
+            if fit is not None:
+                lines.append(f"baseline {name}: worst residual {fit.dc.worst:+.3%} at {fit.dc.worst_point.label()} "
+                             f"with the DC Vt, {fit.free.worst:+.3%} at {fit.free.worst_point.label()} with Vt free")
     return lines
 
 
@@ -302,7 +327,7 @@ def bar_chart(path: Path, values: dict[str, float], label: str, chosen: set[str]
 
 
 FILES = ("summary.txt", "scores.txt", "selection.txt", "left_out.txt", "ranking.csv", "voltage_score.png",
-         "temperature_score.png", "normalised_sum.png", "methods.txt", "coefficients.csv",
+         "temperature_score.png", "normalised_sum.png", "methods.txt", "coefficients.csv", "baseline.txt",
          *(f"histogram_{role}_{method}.png" for role in ("selected", "best") for method in METHODS))
 
 
@@ -329,6 +354,9 @@ def write(output: Path, study: Study) -> list[str]:
         bar_chart(output / "normalised_sum.png", study.selection.normalised.values, "normalised score sum", chosen)
     if study.search is not None:
         write_ranking(output / "ranking.csv", study.search)
+    if study.baseline:
+        rings = [name for name in (study.selection.triple if study.selection else ()) if name in study.baseline]
+        (output / "baseline.txt").write_text("\n".join(baseline_lines(study.baseline, study.thresholds, rings)) + "\n")
     if study.methods:
         (output / "methods.txt").write_text("\n".join(methods_report(study)) + "\n")
         for role, methods in study.methods.items():
@@ -382,12 +410,12 @@ def check_left_out(table: FrequencyTable, pending: Path) -> None:
 
 
 def run(records: Path, output: Path, pending: Path, page: Path | None = None, command: str = "",
-        records_label: str | None = None, coefficients: Path | None = None) -> int:
+        records_label: str | None = None, coefficients: Path | None = None, pool=None) -> int:
     # an earlier report must not stand beside a table that fails to read
     clear(output)
     table = read_table(records)
     check_left_out(table, pending)
-    study = analyse(table)
+    study = analyse(table, pool)
     for line in write(output, study):
         print(line)
     print(f"report written to {output}")
