@@ -293,6 +293,12 @@ Sign-off
    * - half_period
      - tests/faults/half_period.patch makes the reader take every crossing, rising or falling, as the start of a period
      - tests/test_period.py: the period of a waveform of exactly 50% duty and known period, and the ngspice ``.meas`` period of nand2_1_n11_f1 at 60 C and 1.80 V run without the cache
+   * - ss_reference
+     - tests/faults/ss_reference.patch makes the differential form take F0 of each ring from a simulation of the ss section at 60 C and 1.80 V instead of the tt records
+     - tests/test_study_reference.py: F0 of the selected triple against a second tt simulation of each ring at 60 C and 1.80 V, run without the cache at the committed step, within 1e-4
+   * - subrange_shift
+     - tests/faults/subrange_shift.patch moves the first temperature boundary of the sub-ranges from 40 C to 50 C, one fit-grid step
+     - tests/test_study_subranges.py: the sub-range of values on and 1e-9 beside every boundary, the nine sub-ranges and their widened bounds and points for the selected triple, and the sub-range picked at fit-grid points beside every boundary
 
 Measured figures
 ----------------
