@@ -242,7 +242,7 @@ The nominal sub-ranges are 0 to 40, 40 to 80 and 80 to 120 C by 1.65 to 1.75, 1.
 
 On tt rows the differential form is an affine change of variables of the full range and gives the same estimates within rounding. Its use is calibration, where each chip's own F0 takes the place of the tt one.
 
-For every method and both triples the report gives the population standard deviation and the largest absolute error of T and of V on the 72 held-out points, with the point of the largest, and a text histogram of each in ten equal bins over plus and minus the largest error. The hierarchical errors are also grouped by the nominal sub-range of each held-out point's true T and V (8 points each) and set beside table IV of the paper, whose 180 nm figures are for comparison only and gate nothing. The report counts the held-out points for which the method picks another sub-range than the true point's own.
+For every method and both triples the report gives the population standard deviation and the largest absolute error of T and of V on the 72 held-out points, with the point of the largest, and a text histogram of each in ten equal bins over plus and minus the largest error. The hierarchical errors are also grouped by the nominal sub-range of each held-out point's true T and V (8 points each) and set beside table IV of the paper, whose 180 nm figures are for comparison only and gate nothing. The report counts the held-out points for which the method picks another sub-range than the true point's own, and the fit-grid points on a nominal boundary that it picks into a neighbouring sub-range. The second count is expected to be high, because an estimate of a point on a boundary lands on either side of it, and the widened sub-ranges are there to hold such points.
 
 Coefficients and estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from crossring_tvfit.grids import fit_grid, heldout_grid
-from crossring_tvfit.study.methods import frequencies, targets
+from crossring_tvfit.study.methods import MethodResult, TripleMethods, frequencies, targets
 from crossring_tvfit.study.records import read_table
 from crossring_tvfit.study.report import analyse
 from crossring_tvfit.study.subranges import TEMP_BOUNDS, VDD_BOUNDS, band, hierarchical_fit
@@ -208,3 +208,24 @@ def test_a_ring_frequency_that_is_not_a_number_fails(committed):
     row[1] = math.nan
     with pytest.raises(ValueError, match="not a finite number"):
         model.predict(row)
+
+
+class ShiftedPick:
+    """Stands in for the hierarchical model: picks by the nominal bounds from T and V carried in the row."""
+
+    def pick(self, row):
+        return nominal_band(row[1], "vdd"), nominal_band(row[0], "temp")
+
+
+@pytest.mark.parametrize("shift, moved", [((+NUDGE, 0.0), 2 * 7), ((-NUDGE, 0.0), 0), ((0.0, +NUDGE), 2 * 13),
+                                          ((+NUDGE, +NUDGE), 2 * 7 + 2 * 13 - 2 * 2)])
+def test_boundary_picks_count_the_fit_grid_points_moved_off_their_own_subrange(shift, moved):
+    grid = np.array([[p.temp, p.vdd] for p in fit_grid()])
+    result = MethodResult("hierarchical", ShiftedPick(), grid, np.zeros_like(grid), np.zeros((len(grid), 3)))
+    methods = TripleMethods("selected", ("a", "b", "c"), {"hierarchical": result}, grid + np.array(shift))
+
+    count, points = methods.boundary_picks()
+
+    # 2 inner temperature boundaries at 7 supplies, 2 inner supply boundaries at 13 temperatures, 4 on both
+    assert count == 2 * 7 + 2 * 13 - 2 * 2
+    assert len(points) == moved

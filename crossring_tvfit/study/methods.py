@@ -52,6 +52,7 @@ class TripleMethods:
     role: str
     triple: tuple[str, ...]
     results: dict[str, MethodResult]
+    fit_frequencies: np.ndarray | None = None
 
     @property
     def hierarchical(self) -> Hierarchical:
@@ -63,6 +64,17 @@ class TripleMethods:
         heldout = GRIDS["heldout"]
         rows = frequencies_of(self.results["hierarchical"])
         return [point for point, row in zip(heldout, rows) if model.pick(row) != true_subrange(point.temp, point.vdd)]
+
+    def boundary_picks(self) -> tuple[int, list[Point]]:
+        """Fit-grid points on a nominal boundary, and those of them that the method picks into the upper
+        neighbour or another sub-range than their own."""
+        model = self.hierarchical
+        on_boundary = [(index, point) for index, point in enumerate(GRIDS["fit"])
+                       if point.temp in TEMP_BOUNDS[1:-1] or point.vdd in VDD_BOUNDS[1:-1]]
+        rows = self.fit_frequencies
+        moved = [point for index, point in on_boundary
+                 if model.pick(rows[index]) != true_subrange(point.temp, point.vdd)]
+        return len(on_boundary), moved
 
     def by_subrange(self) -> dict[tuple[int, int], np.ndarray]:
         """Hierarchical held-out errors grouped by the nominal sub-range of each point's true T and V."""
@@ -95,7 +107,7 @@ def run_methods(table: FrequencyTable, triple: tuple[str, ...], role: str) -> Tr
         estimates = np.atleast_2d(models[method].predict(heldout))
         results[method] = MethodResult(method, models[method], estimates, errors(estimates, heldout_targets),
                                        heldout)
-    return TripleMethods(role, tuple(triple), results)
+    return TripleMethods(role, tuple(triple), results, fit)
 
 
 def best_triple(search: SearchResult) -> int:

@@ -152,10 +152,13 @@ def methods_section(study) -> list[str]:
         model = methods.hierarchical
         lines += heading(f"Sub-ranges of the {role} triple", "~")
         off = methods.off_subrange()
+        count, moved = methods.boundary_picks()
         lines += [f"E_T is {model.e_t:.3f} C and E_V is {model.e_v * 1e3:.2f} mV, the largest full-range errors on "
                   "the fit grid. Each sub-range is fitted on the fit-grid points inside its widened bounds. The "
                   f"method picks a sub-range other than the true point's own for {len(off)} of the "
-                  f"{len(GRIDS['heldout'])} held-out points.", ""]
+                  f"{len(GRIDS['heldout'])} held-out points. Of the {count} fit-grid points that lie on a "
+                  f"nominal boundary, {len(moved)} are picked into the neighbouring sub-range, whose widened bounds "
+                  "hold them.", ""]
         rows = []
         parts = [("supply", part) for part in model.supplies]
         parts += [("sub-range", part) for row in model.cells for part in row]

@@ -166,6 +166,9 @@ def subrange_lines(methods: TripleMethods) -> list[str]:
     off = methods.off_subrange()
     lines.append(f"held-out points whose picked sub-range is not their own: {len(off)} of {len(GRIDS['heldout'])}"
                  + (f" ({', '.join(point.label() for point in off)})" if off else ""))
+    count, moved = methods.boundary_picks()
+    lines.append(f"fit-grid points on a nominal boundary picked into a neighbouring sub-range: {len(moved)} of {count}"
+                 + (f" ({', '.join(point.label() for point in moved)})" if moved else ""))
     return lines
 
 
