@@ -437,4 +437,4 @@ Continuous integration
 
 ``.ci/run`` installs make and patch and the Python packages of requirements.txt, checks that python3, ngspice, ``signoff`` and ``$PDK_ROOT`` are present, and runs ``make test``. Its time on two cores must stay within 45 minutes. On 20 December it took 637 s in all (``make test`` 631 s) for a clean clone of commit 9f71df4 with an empty HOME, restricted with ``taskset -c 0,1`` to two cores of the 8-core machine while sweep ngspice runs used the other six. The figure counts the resimulation sample of that commit (10 rows) and the Dask comparison.
 
-``make installed``, the last step of ``make test``, installs the package with pip into a fresh virtual environment in build/venv. The environment takes numpy and the other dependencies from the machine's Python (``--system-site-packages``), while pip fetches setuptools for its isolated build. The package is built from a copy in build/package, because setuptools writes build/lib in the folder it builds from, and build/lib of the checkout holds the Liberty. The environment's ``tvfit report`` is then run on copies of results/ and signoff/pending in a fresh temporary folder, once from that folder and once from its parent with ``--root``. The check fails unless both runs end with status 0, every report file is written to the folder's build/report, and no build/ folder appears in the environment's site-packages. It is the ``installed`` test of tests/test_root.py, which the plain unit run leaves out.
+``make installed``, the last step of ``make test``, installs the package with pip into a fresh virtual environment in build/venv. The environment takes numpy and the other dependencies from the machine's Python (``--system-site-packages``), while pip fetches setuptools for its isolated build. The package is built from a copy in build/package, because setuptools writes build/lib in the folder it builds from, and build/lib of the checkout holds the Liberty. The environment's ``tvfit report`` is then run on copies of results/, signoff/pending and build/extracted in a fresh temporary folder (the physics baseline reads the device sizes from the extracted netlists), once from that folder and once from its parent with ``--root``. The check fails unless both runs end with status 0, every report file is written to the folder's build/report, and no build/ folder appears in the environment's site-packages. It is the ``installed`` test of tests/test_root.py, which the plain unit run leaves out.

@@ -16,6 +16,9 @@ def _work_folder(folder: Path) -> Path:
     shutil.copytree(CHECKOUT / "results", folder / "results")
     (folder / "signoff").mkdir()
     shutil.copy(CHECKOUT / "signoff" / "pending", folder / "signoff" / "pending")
+
+    # the physics baseline reads the device sizes of the ring cells from their extracted netlists
+    shutil.copytree(CHECKOUT / "build" / "extracted", folder / "build" / "extracted")
     return folder
 
 
