@@ -8,7 +8,7 @@ import pytest
 from crossring_tvfit.grids import REFERENCE, Point, fit_grid, heldout_grid
 from crossring_tvfit.study.fits import differential_fit, errors, full_range_fit, reference_frequencies
 from crossring_tvfit.study.methods import METHODS, MethodResult, Spread, best_triple, run_methods
-from crossring_tvfit.study.records import FrequencyTable, read_table
+from crossring_tvfit.study.records import FrequencyTable, TableError, read_table
 from crossring_tvfit.study.report import analyse
 from crossring_tvfit.study.search import SearchResult
 from crossring_tvfit.study.subranges import true_subrange
@@ -242,6 +242,19 @@ def test_reference_frequency_is_the_committed_fit_grid_value(committed):
 
     # the reverse order returns the reverse values
     assert list(reference_frequencies(table, triple[::-1])) == [expected[name] for name in triple[::-1]]
+
+
+def test_table_without_the_reference_row_of_a_ring_fails(tmp_path):
+    kept = tmp_path / "frequencies.csv"
+    with open(COMMITTED, newline="") as source, open(kept, "w", newline="") as target:
+        reader = csv.DictReader(source)
+        writer = csv.DictWriter(target, fieldnames=reader.fieldnames, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(row for row in reader if not (row["candidate"] == "nand2_4_n31_f1" and row["grid"] == "fit"
+                                                       and row["temp_c"] == "60" and row["vdd_v"] == "1.8"))
+
+    with pytest.raises(TableError, match="nand2_4_n31_f1 has no row for fit point 60C_1.800V"):
+        read_table(kept)
 
 
 def test_reference_frequency_of_a_ring_not_in_the_table():
