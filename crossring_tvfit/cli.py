@@ -186,15 +186,17 @@ def command_compare_pools(arguments) -> int:
     from .grids import period_model
     from .pool import entry_differences, read_cache
     from .rings import parse_candidate
-    from .sweep import committed_qualification, ring_job
+    from .grids import QUALIFICATION
+    from .sweep import committed_qualification, pair_job
 
     if not arguments.scheduler:
         raise SchedulerError("compare-pools needs --scheduler ADDRESS")
     candidate = parse_candidate(arguments.candidate)
-    step, periods = committed_qualification(kit.project_root() / QUALIFICATION_RECORDS, candidate.name)
-    model = period_model(periods)
-    jobs = [ring_job(f"{candidate.name}_pools_{point.label()}", candidate, [point], step, model(point))
-            for point in map(_point, arguments.points)]
+    qualification = committed_qualification(kit.project_root() / QUALIFICATION_RECORDS, candidate.name)
+    step = qualification.step
+    model = period_model(dict(zip(QUALIFICATION, qualification.periods[step])))
+    jobs = [pair_job(f"{candidate.name}_pools_{point.label()}", candidate, [point], step, model(point),
+                     qualification.levels, qualification.settle) for point in map(_point, arguments.points)]
 
     # the Dask run stores its entries, which are then read back from the cache
     remote_pool = Pool(use_cache=False, store=True, scheduler=arguments.scheduler)

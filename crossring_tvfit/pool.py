@@ -245,6 +245,12 @@ def _extract_file(path: Path, spec: dict) -> dict:
         rising, falling = frequency.crossings(time_axis, plot.vector(vector), level)
         result.setdefault("crossings", {})[f"{vector}@{level:.9g}"] = {"rise": rising.tolist(), "fall": falling.tolist()}
 
+    if "levels" in spec:
+        levels = spec["levels"]
+        rising, _ = frequency.crossings(time_axis, plot.vector(levels["edge"]), levels["level"])
+        waveforms = {vector: plot.vector(vector) for vector in levels["vectors"]}
+        result["levels"] = frequency.settled_levels(time_axis, waveforms, rising, levels["supply"], levels["before"])
+
     if "readback" in spec:
         result["readback"] = {}
         for label, vector in spec["readback"].items():

@@ -7,7 +7,7 @@ from . import kit
 from .grids import QUALIFICATION, SLOW, Point
 from .pool import JobFailed, Pool, job_key
 from .rings import Candidate, parse_candidate
-from .sweep import Qualification, derive, finite_number, ring_job, study_grids, sweep_jobs, unqualified_hint
+from .sweep import deck_of_key, derive, finite_number, pair_job, qualification_of
 
 LIMIT = 1e-6
 SAMPLE_FIELDS = ("candidate", "temp_c", "vdd_v")
@@ -74,47 +74,6 @@ def _at(row: dict, point: Point) -> bool:
     return _same(Point(float(row["temp_c"]), float(row["vdd_v"])), point)
 
 
-def committed_qualification(rows: list[dict], candidate: str) -> Qualification:
-    """Periods at the qualified step, as the sweep used them to size and window its decks."""
-    own = [row for row in rows if row["candidate"] == candidate]
-    steps = {row["qualified_step_s"] for row in own}
-    if len(steps) != 1 or not own[0]["qualified_step_s"]:
-        raise ValueError(f"{candidate}: no single qualified step in the qualification records"
-                         + unqualified_hint(steps))
-    step = float(steps.pop())
-    at_step = [row for row in own if math.isclose(float(row["step_s"]), step)]
-    periods = []
-    for point in QUALIFICATION:
-        found = [row["period_s"] for row in at_step if _at(row, point)]
-        if not found or not found[-1]:
-            raise ValueError(f"{candidate}: no period at {point.label()} and step {step:g} s in the qualification "
-                             f"records")
-        periods.append(float(found[-1]))
-    return Qualification(step, "", {step: periods}, None, [])
-
-
-def committed_expected(candidate: Candidate, qualification: Qualification, records: list[dict],
-                       point: Point, key: str) -> float:
-    """Expected period of the sweep deck whose key the committed row carries."""
-    chunks, jobs = sweep_jobs(candidate, qualification, study_grids())
-    for chunk, job in zip(chunks, jobs):
-        if not any(_same(item, point) for _, item in chunk):
-            continue
-        main = job_key(job)
-        if key == main:
-            return job.info["expected"]
-
-        # a point with too few periods was run again with twice the window, with the other short points of its deck
-        retried = [item for _, item in chunk
-                   if any(row["key"] != main and _at(row, item) for row in records)]
-        retry = ring_job(f"{job.name}_w2", candidate, retried, qualification.step, 2 * job.info["expected"])
-        if key == job_key(retry):
-            return retry.info["expected"]
-        raise ValueError(f"committed key {key[:12]} matches neither its sweep deck {main[:12]} nor that deck's "
-                         f"retry; the records or the qualification records are stale")
-    raise ValueError(f"{point.label()} is not a study grid point")
-
-
 def plan(sample: list[SampleRow], records: list[dict], qualification_rows: list[dict]):
     """One-point decks for the sample rows that can run, and the outcome of every row."""
     outcomes, jobs = [], []
@@ -133,18 +92,20 @@ def plan(sample: list[SampleRow], records: list[dict], qualification_rows: list[
         outcome.committed = float(committed["frequency_hz"])
         try:
             candidate = parse_candidate(row.candidate)
-            qualification = committed_qualification(qualification_rows, row.candidate)
-            if not math.isclose(float(committed["step_s"]), qualification.step):
-                raise ValueError(f"committed step {committed['step_s']} s differs from the qualified step "
-                                 f"{qualification.step:g} s")
-            expected = committed_expected(candidate, qualification, own, row.point, committed["key"])
+            qualification = qualification_of(qualification_rows, row.candidate, "the qualification records")
+            deck = deck_of_key(candidate, qualification, own, row.point, committed["key"])
+            if not math.isclose(float(committed["step_s"]), deck.info["step"]):
+                raise ValueError(f"committed step {committed['step_s']} s differs from the step "
+                                 f"{deck.info['step']:g} s of its deck")
         except (ValueError, JobFailed, kit.KitError, OSError) as error:
             outcome.reason = str(error)
             continue
 
-        # same step, window and options as the sweep deck, so the point repeats its committed period
-        jobs.append((outcome, ring_job(f"resimulate_{row.candidate}_{row.point.label()}", candidate, [row.point],
-                                       qualification.step, expected)))
+        # same steps, window, start and options as the sweep deck, so the point repeats its committed period
+        info = deck.info
+        jobs.append((outcome, pair_job(f"resimulate_{row.candidate}_{row.point.label()}", candidate, [row.point],
+                                       info["step"], info["expected"], info["levels"], info["settle"],
+                                       info["reltol"], info["section"])))
     return outcomes, jobs
 
 

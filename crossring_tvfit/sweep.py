@@ -4,11 +4,11 @@ import json
 import math
 import re
 from collections.abc import Callable
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import decks, frequency, kit
-from .grids import QUALIFICATION, REFERENCE, Point, fit_grid, heldout_grid, period_model
+from .grids import FAST, QUALIFICATION, REFERENCE, Point, fit_grid, heldout_grid, period_model
 from .pool import Job, JobFailed, Pool, cache_dir, cache_path, job_key
 from .rings import LOOP_NET, Candidate, parse_candidate, ring_netlist
 
@@ -16,12 +16,23 @@ STEPS = (4e-12, 2e-12, 1e-12, 0.5e-12, 0.25e-12, 0.125e-12)
 ESTIMATE_STEP = 2e-12
 STAGE_DELAY_GUESS = 60e-12
 RELTOL = 1e-4
+
+# pair decks: each point runs at h and h/2 from a settled start, at a reltol below which the step sets the error
+PAIR_STEPS = (4e-12, 2e-12, 1e-12, 0.5e-12)
+SWEEP_RELTOL = 1e-5
+REFERENCE_RELTOL = 1e-6
+QUALIFICATION_AGREEMENT = 1e-5
+SETTLED_PERIODS = 8
+SETTLED_BEFORE = 0.1
+SWEEP_DECKS = 16
 SLOW_GUESS = 1.6
 ACCEPTANCE = f"periods>={frequency.MIN_PERIODS} spread<={frequency.AGREEMENT:g} estimate={frequency.ESTIMATE_FACTOR:g}"
+PAIR_ACCEPTANCE = (f"pair reltol={SWEEP_RELTOL:g} periods={frequency.MEASURED_PERIODS} "
+                   f"agreement={frequency.PERIOD_AGREEMENT:g} d within 2x")
 POINT_BUDGET = 16000
 PARTIAL_NAME = "sweep_partial.csv"
 RECORD_FIELDS = ["candidate", "grid", "temp_c", "vdd_v", "frequency_hz", "period_s", "step_s", "key", "acceptance",
-                 "reason"]
+                 "reason", "step_difference"]
 
 
 @dataclass
@@ -31,46 +42,145 @@ class PointResult:
     reason: str | None
     short: bool = False
     key: str = ""
+    runs: list = field(default_factory=list)
+    step_difference: float | None = None
+    first: float | None = None
+    levels: dict | None = None
+    off_step: bool = False
+    step: float | None = None
 
     @property
     def frequency(self) -> float | None:
         return None if self.period is None else 1.0 / self.period
 
 
+def initial_levels(candidate: Candidate, levels: dict[str, float] | None) -> dict[str, str]:
+    """Alternating rails, or the settled levels k of every net as k vsup."""
+    _, alternating = ring_netlist(candidate)
+    if levels is None:
+        return alternating
+    missing = sorted(set(alternating) - set(levels))
+    if missing:
+        raise ValueError(f"{candidate.name}: no settled level for {', '.join(missing)}")
+    return {net: f"{levels[net]!r}*vsup" for net in sorted(levels)}
+
+
+def top_nets(candidate: Candidate) -> list[str]:
+    """Every net of the ring that a settled start sets: ring nets, open dummy outputs and the tap output."""
+    lines, alternating = ring_netlist(candidate)
+    nets = list(alternating)
+    for line in lines:
+        for word in line.split()[1:-1]:
+            if word not in nets and word not in ("0", "vdd", "en"):
+                nets.append(word)
+    return nets
+
+
+def pair_stop(expected: float, settle: int) -> float:
+    """Stop time from a settled start: the discarded periods, the measured ones and a spare, at the estimate
+    factor, after the first rising crossing near 0.1 period."""
+    periods = settle + frequency.MEASURED_PERIODS + 1
+    return frequency.ESTIMATE_FACTOR * expected * (periods + SETTLED_BEFORE)
+
+
 def ring_deck(candidate: Candidate, points: list[Point], step: float, expected: float, section: str = "tt",
-              measure: tuple[int, int] | None = None) -> str:
-    lines, initial = ring_netlist(candidate)
+              measure: tuple[int, int] | None = None, runs: list[float] | None = None, reltol: float = RELTOL,
+              levels: dict[str, float] | None = None, saved: list[str] | None = None,
+              stop: float | None = None) -> str:
+    lines, _ = ring_netlist(candidate)
     netlists = [kit.extracted_netlist(name) for name in candidate.cells_used()]
-    _, t_stop = frequency.window(expected)
+    t_stop = frequency.window(expected)[1] if stop is None else stop
+    runs = [step] if runs is None else runs
+    names = (lambda index, run: f"p{index}.raw") if len(runs) == 1 and levels is None and saved is None \
+        else (lambda index, run: f"p{index}_{run}.raw")
     return decks.render(
         "ring_sweep.sp.j2", candidate=candidate.name, models=kit.models_lib(), section=section,
-        netlists=netlists, instances=lines, initial=initial, ring_node=LOOP_NET, step=decks.number(step), reltol=decks.number(RELTOL),
-        tstop=decks.number(t_stop), measure=measure,
-        points=[{"temp": decks.number(point.temp), "vdd": decks.number(point.vdd), "raw": f"p{index}.raw",
-                 "half": decks.number(point.vdd / 2)}
+        netlists=netlists, instances=lines, initial=initial_levels(candidate, levels), ring_node=LOOP_NET,
+        reltol=decks.number(reltol), tstop=decks.number(t_stop), measure=measure, saved=saved or [LOOP_NET],
+        points=[{"temp": decks.number(point.temp), "vdd": decks.number(point.vdd), "half": decks.number(point.vdd / 2),
+                 "runs": [{"step": decks.number(value), "raw": names(index, run)} for run, value in enumerate(runs)]}
                 for index, point in enumerate(points)])
+
+
+def _extract(points: list[Point], names: list[str], t_stop: float, levels_of: list[str] | None = None) -> dict:
+    extract = {}
+    for index, point in enumerate(points):
+        for name in names:
+            spec = {"crossings": [[f"v({LOOP_NET})", point.vdd / 2]], "stop": float(decks.number(t_stop)),
+                    "readback": {"temp": "v(tsense)", "vdd": "v(vdd)"}}
+            if levels_of:
+                spec["levels"] = {"edge": f"v({LOOP_NET})", "level": point.vdd / 2, "before": SETTLED_BEFORE,
+                                  "vectors": [f"v({net})" for net in levels_of], "supply": point.vdd}
+            extract[name.format(index=index)] = spec
+    return extract
 
 
 def ring_job(name: str, candidate: Candidate, points: list[Point], step: float, expected: float,
              measure: tuple[int, int] | None = None) -> Job:
+    """One run per point at one step from alternating rails, as the estimate and the period command use."""
     _, t_stop = frequency.window(expected)
-    extract = {f"p{index}.raw": {"crossings": [[f"v({LOOP_NET})", point.vdd / 2]], "stop": float(decks.number(t_stop)),
-                                 "readback": {"temp": "v(tsense)", "vdd": "v(vdd)"}}
-               for index, point in enumerate(points)}
-    return Job(name, ring_deck(candidate, points, step, expected, measure=measure), extract,
-               {"points": points, "expected": expected, "step": step})
+    return Job(name, ring_deck(candidate, points, step, expected, measure=measure),
+               _extract(points, ["p{index}.raw"], t_stop), {"points": points, "expected": expected, "step": step})
+
+
+def settled_job(name: str, candidate: Candidate, expected: float, section: str = "tt") -> Job:
+    """A long run at the reference point from alternating rails, which gives the settled level of every net."""
+    nets = top_nets(candidate)
+    stop = frequency.ESTIMATE_FACTOR * expected * SETTLED_PERIODS
+    deck = ring_deck(candidate, [REFERENCE], ESTIMATE_STEP, expected, section, runs=[ESTIMATE_STEP],
+                     reltol=SWEEP_RELTOL, saved=nets, stop=stop)
+    return Job(name, deck, _extract([REFERENCE], ["p{index}_0.raw"], stop, nets),
+               {"points": [REFERENCE], "expected": expected, "step": ESTIMATE_STEP, "settled": True})
+
+
+def pair_job(name: str, candidate: Candidate, points: list[Point], step: float, expected: float,
+             levels: dict[str, float], settle: int, reltol: float = SWEEP_RELTOL, section: str = "tt") -> Job:
+    """Every point at step and step/2 in one session from the settled levels; settle periods are discarded."""
+    runs = [step, step / 2]
+    stop = pair_stop(expected, settle)
+    deck = ring_deck(candidate, points, step, expected, section, runs=runs, reltol=reltol, levels=levels, stop=stop)
+    return Job(name, deck, _extract(points, [f"p{{index}}_{run}.raw" for run in range(len(runs))], stop),
+               {"points": points, "expected": expected, "step": step, "runs": runs, "settle": settle,
+                "reltol": reltol, "levels": levels, "section": section})
 
 
 def window_retry(candidate: Candidate, job: Job, indices: list[int]) -> Job:
     """The deck that runs the short points of a deck again with twice its window."""
-    retry = ring_job(f"{job.name}_w2", candidate, [job.info["points"][index] for index in indices], job.info["step"],
-                     2 * job.info["expected"])
+    points = [job.info["points"][index] for index in indices]
+    if "runs" in job.info:
+        retry = pair_job(f"{job.name}_w2", candidate, points, job.info["step"], 2 * job.info["expected"],
+                         job.info["levels"], job.info["settle"], job.info["reltol"], job.info["section"])
+    else:
+        retry = ring_job(f"{job.name}_w2", candidate, points, job.info["step"], 2 * job.info["expected"])
     retry.info["retry"] = True
     return retry
 
 
+def step_retry(candidate: Candidate, job: Job, indices: list[int]) -> Job:
+    """The pair deck that runs the points of a pair deck whose step difference is out of bounds again at half the
+    steps."""
+    points = [job.info["points"][index] for index in indices]
+    retry = pair_job(f"{job.name}_h2", candidate, points, job.info["step"] / 2, job.info["expected"],
+                     job.info["levels"], job.info["settle"], job.info["reltol"], job.info["section"])
+    retry.info["step_retry"] = True
+    return retry
+
+
+def _missing(entry: dict, data: dict | None) -> str:
+    return (data or {}).get("missing", "no result") + (f" ({entry['error']})" if entry.get("error") else "")
+
+
+def _run_period(data: dict, point: Point, settle: int) -> tuple[frequency.PeriodResult, float | None]:
+    """Mean of the measured periods after settle discarded ones, and the first period of the run."""
+    rising = data["crossings"][f"v({LOOP_NET})@{point.vdd / 2:.9g}"]["rise"]
+    first = rising[1] - rising[0] if len(rising) >= 2 else None
+    return frequency.settled_period(rising, settle), first
+
+
 def derive(entry: dict, job: Job) -> list[PointResult]:
     """Periods and acceptance from a cache entry, computed afresh on every read."""
+    if "runs" in job.info or job.info.get("settled"):
+        return derive_pair(entry, job)
     points = job.info["points"]
     t_discard, _ = frequency.window(job.info["expected"])
     key = entry.get("key", "")
@@ -80,8 +190,7 @@ def derive(entry: dict, job: Job) -> list[PointResult]:
     for index, point in enumerate(points):
         data = entry["files"].get(f"p{index}.raw")
         if data is None or "missing" in data:
-            reason = (data or {}).get("missing", "no result") + (f" ({entry['error']})" if entry.get("error") else "")
-            results.append(PointResult(point, None, reason, key=key))
+            results.append(PointResult(point, None, _missing(entry, data), key=key))
             continue
         reason = frequency.check_readback(point.temp, point.vdd, data["readback"]["temp"], data["readback"]["vdd"])
         if reason:
@@ -91,6 +200,86 @@ def derive(entry: dict, job: Job) -> list[PointResult]:
         measured = frequency.ring_period(edges, t_discard)
         results.append(PointResult(point, measured.period, measured.reason, measured.short, key))
     return results
+
+
+def derive_pair(entry: dict, job: Job) -> list[PointResult]:
+    """A pair point's period extrapolated from its runs at h and h/2 as (4 P(h/2) - P(h)) / 3, with
+    d = (P(h) - P(h/2)) / P; a settled run gives the levels of its nets."""
+    points = job.info["points"]
+    runs = job.info.get("runs", [job.info["step"]])
+    settle = job.info.get("settle", 0)
+    step = job.info["step"]
+    key = entry.get("key", "")
+    if "failed" in entry:
+        return [PointResult(point, None, entry["failed"], key=key, step=step) for point in points]
+    results = []
+    for index, point in enumerate(points):
+        periods, firsts, reason, short = [], [], None, False
+        for run in range(len(runs)):
+            data = entry["files"].get(f"p{index}_{run}.raw")
+            if data is None or "missing" in data:
+                reason = _missing(entry, data)
+                break
+            reason = frequency.check_readback(point.temp, point.vdd, data["readback"]["temp"],
+                                              data["readback"]["vdd"])
+            if reason:
+                break
+            if job.info.get("settled"):
+                levels = data.get("levels")
+                if not isinstance(levels, dict) or "values" not in levels:
+                    reason = "the settled run gave no levels"
+                    break
+                values = {name[2:-1] if name.startswith("v(") else name: value
+                          for name, value in levels["values"].items()}
+                return [PointResult(point, None, None, key=key, levels=values)]
+            measured, first = _run_period(data, point, settle)
+            if measured.reason:
+                reason, short = f"run at {runs[run]:g} s: {measured.reason}", measured.short
+                break
+            periods.append(measured.period)
+            firsts.append(first)
+        if reason:
+            results.append(PointResult(point, None, reason, short, key, step=step))
+            continue
+        if len(periods) == 1:
+            results.append(PointResult(point, periods[0], None, key=key, runs=periods, first=firsts[0], step=step))
+            continue
+        coarse, fine = periods
+        period = frequency.extrapolate(coarse, fine)
+        results.append(PointResult(point, period, None, key=key, runs=periods,
+                                   step_difference=frequency.step_difference(coarse, fine), first=firsts[-1],
+                                   step=step))
+    return results
+
+
+def _number_or_none(text: str | None) -> float | None:
+    return float(text) if text else None
+
+
+def format_levels(levels: dict[str, float] | None) -> str:
+    return "" if levels is None else " ".join(f"{net}={value!r}" for net, value in levels.items())
+
+
+def parse_levels(text: str, where: str = "levels") -> dict[str, float] | None:
+    if not text:
+        return None
+    levels = {}
+    for item in text.split(" "):
+        net, _, value = item.partition("=")
+        if not net or not value or net in levels:
+            raise ValueError(f"{where}: settled level {item!r} is not NET=VALUE, once per net")
+        levels[net] = finite_number(value, f"settled level of {net}", where)
+    return levels
+
+
+def result_of_row(row: dict, point: Point, key: str) -> PointResult:
+    """A point's result as a record row keeps it; pair rows also carry their runs, first period and levels."""
+    runs = [value for value in (_number_or_none(row.get("coarse_s")), _number_or_none(row.get("fine_s")))
+            if value is not None]
+    return PointResult(point, _number_or_none(row["period_s"]), row["reason"] or None, key=key, runs=runs,
+                       step_difference=_number_or_none(row.get("step_difference")),
+                       first=_number_or_none(row.get("first_s")), levels=parse_levels(row.get("levels", "")),
+                       step=_number_or_none(row.get("step_s")))
 
 
 class Records:
@@ -119,10 +308,9 @@ class Records:
         if not self.enabled or not key:
             return None
         for row in self.rows:
-            if (row["key"] == key and row["candidate"] == candidate and row["acceptance"] == ACCEPTANCE
+            if (row["key"] == key and row["candidate"] == candidate and row["acceptance"] in (ACCEPTANCE, PAIR_ACCEPTANCE)
                     and math.isclose(float(row["temp_c"]), point.temp) and math.isclose(float(row["vdd_v"]), point.vdd)):
-                period = float(row["period_s"]) if row["period_s"] else None
-                return PointResult(point, period, row["reason"] or None, key=key)
+                return result_of_row(row, point, key)
         return None
 
 
@@ -136,6 +324,14 @@ def recorded(records: Records, candidate: Candidate, job: Job) -> list[PointResu
         missing = [index for index, row in enumerate(rows) if row is None]
         if missing and not job.info.get("retry"):
             retry = window_retry(candidate, job, missing)
+            again = [records.lookup(job_key(retry), point, candidate.name) for point in retry.info["points"]]
+            for index, row in zip(missing, again):
+                rows[index] = row
+
+        # a pair point whose step difference was out of bounds has its row under the key of the step retry
+        missing = [index for index, row in enumerate(rows) if row is None]
+        if missing and "runs" in job.info and not job.info.get("retry") and not job.info.get("step_retry"):
+            retry = step_retry(candidate, job, missing)
             again = [records.lookup(job_key(retry), point, candidate.name) for point in retry.info["points"]]
             for index, row in zip(missing, again):
                 rows[index] = row
@@ -203,53 +399,115 @@ class Qualification:
     text: str
     periods: dict[float, list[float | None]]
     reference: PointResult
-    rows: list[tuple[float, PointResult]]
+    rows: list[tuple[str, float, PointResult]]
+    levels: dict[str, float] | None = None
+    settle: int | None = None
+    step_difference: float | None = None
+    reference_period: float | None = None
 
 
 UNFINISHED = "qualification in progress"
 
 
+def run_with_retry(pool: Pool, records: Records, candidate: Candidate, job: Job,
+                   stop_on_cut: bool = False) -> list[PointResult]:
+    """One deck; points with too few periods run once more with twice the window."""
+    results = measure(pool, [job], records, candidate, stop_on_cut=stop_on_cut)[0]
+    short = [index for index, result in enumerate(results) if result.short]
+    if short:
+        again = measure(pool, [window_retry(candidate, job, short)], records, candidate, stop_on_cut=stop_on_cut)[0]
+        for index, result in zip(short, again):
+            results[index] = result
+    return results
+
+
+def _first_settled(results: list[PointResult]) -> tuple[bool, float]:
+    """Whether the first period of every run at h/2 lies within SETTLED_FIRST of the periods measured after it."""
+    worst = max(abs(result.first - result.runs[-1]) / result.runs[-1] for result in results)
+    return worst <= frequency.SETTLED_FIRST, worst
+
+
 def qualify(pool: Pool, records: Records, candidate: Candidate,
-            progress: Callable[[Qualification], None] | None = None) -> Qualification:
-    """Qualified step of a candidate. As soon as the estimate deck or a step deck has its final results, its window
-    retry included, progress is called with the decks finished so far and no step."""
+            progress: Callable[[Qualification], None] | None = None, section: str = "tt") -> Qualification:
+    """Qualified pair step, settled levels and settling choice of a candidate. As soon as a deck has its final
+    results, its window retry included, progress is called with the decks finished so far and no step."""
     guess = 2 * candidate.stages * STAGE_DELAY_GUESS * candidate.fanout
     reference = measure_with_retry(pool, records, candidate, f"{candidate.name}_estimate", [REFERENCE],
                                    ESTIMATE_STEP, guess, stop_on_cut=True)[0]
+    rows: list[tuple[str, float, PointResult]] = []
     if progress:
         progress(Qualification(None, UNFINISHED, {}, reference, []))
     if reference.period is None:
         return Qualification(None, f"reference estimate failed: {reference.reason}", {}, reference, [])
 
+    settled = run_with_retry(pool, records, candidate, settled_job(f"{candidate.name}_settled", candidate,
+                                                                    reference.period, section), stop_on_cut=True)[0]
+    rows.append(("settled", ESTIMATE_STEP, settled))
+    if progress:
+        progress(Qualification(None, UNFINISHED, {}, reference, list(rows)))
+    if settled.levels is None:
+        return Qualification(None, f"settled run failed: {settled.reason}", {}, reference, rows)
+    levels = settled.levels
+
     expected = SLOW_GUESS * reference.period
     periods: dict[float, list[float | None]] = {}
-    rows: list[tuple[float, PointResult]] = []
-    for step in STEPS:
-        results = measure_with_retry(pool, records, candidate, f"{candidate.name}_qualify_{step * 1e15:.0f}fs",
-                                     list(QUALIFICATION), step, expected, stop_on_cut=True)
-        rows.extend((step, result) for result in results)
-        periods[step] = [result.period for result in results]
+    failures = []
+    for step in PAIR_STEPS:
+        label = f"{step * 1e15:.0f}fs"
+        pair = run_with_retry(pool, records, candidate, pair_job(f"{candidate.name}_pair_{label}", candidate,
+                                                                 list(QUALIFICATION), step, expected, levels, 1,
+                                                                 SWEEP_RELTOL, section), stop_on_cut=True)
+        rows.extend(("pair", step, result) for result in pair)
+        periods[step] = [result.period for result in pair]
         if progress:
-            progress(Qualification(None, UNFINISHED, dict(periods), reference, list(rows)))
-        if all(result.period for result in results):
-            model = period_model({result.point: result.period for result in results})
-            expected = max(model(point) for point in QUALIFICATION)
-        chosen, text = frequency.qualify_step(periods)
-        if chosen is not None:
-            return Qualification(chosen, text, periods, reference, rows)
-    chosen, text = frequency.qualify_step(periods)
-    return Qualification(chosen, text, periods, reference, rows)
+            progress(Qualification(None, UNFINISHED, dict(periods), reference, list(rows), levels))
+        if not all(result.period for result in pair):
+            failures.append(f"{step:g} s: " + "; ".join(f"{result.point.label()} {result.reason}"
+                                                        for result in pair if result.period is None))
+            continue
+        model = period_model({result.point: result.period for result in pair})
+        expected = max(model(point) for point in QUALIFICATION)
+
+        tight = run_with_retry(pool, records, candidate, pair_job(f"{candidate.name}_tight_{label}", candidate,
+                                                                  [REFERENCE, FAST], step / 4, expected, levels, 1,
+                                                                  REFERENCE_RELTOL, section), stop_on_cut=True)
+        rows.extend(("tight", step / 4, result) for result in tight)
+        if progress:
+            progress(Qualification(None, UNFINISHED, dict(periods), reference, list(rows), levels))
+        if not all(result.period for result in tight):
+            failures.append(f"{step:g} s reference: " + "; ".join(f"{result.point.label()} {result.reason}"
+                                                                  for result in tight if result.period is None))
+            continue
+
+        by_point = {result.point: result for result in pair}
+        errors = [(abs(by_point[result.point].period - result.period) / result.period, result.point)
+                  for result in tight]
+        worst, where = max(errors, key=lambda item: item[0])
+        if worst > QUALIFICATION_AGREEMENT:
+            failures.append(f"{step:g} s: {worst:.2e} from the reference at {where.label()}")
+            continue
+
+        settled_first, first_error = _first_settled(pair)
+        settle = 0 if settled_first else 1
+        text = (f"step {step:g} s qualified: the pair extrapolation lies within {worst:.2e} of the extrapolation "
+                f"from {step / 4:g} s and {step / 8:g} s at reltol {REFERENCE_RELTOL:g} (limit "
+                f"{QUALIFICATION_AGREEMENT:g}); the first period lies within {first_error:.2e} of the settled one, "
+                f"so {settle} period is discarded")
+        reference_pair = by_point[REFERENCE]
+        return Qualification(step, text, periods, reference, rows, levels, settle, reference_pair.step_difference,
+                             reference_pair.period)
+    return Qualification(None, "no step qualified; " + "; ".join(failures), periods, reference, rows, levels)
 
 
 def points_per_deck(candidate: Candidate, step: float, total: int) -> int:
-    """Deck size by count, so that the model load stays a small share of every deck."""
-    work = candidate.stages ** 2 * (candidate.fanout + 1) / (step * 1e12)
-    return max(1, min(total, int(POINT_BUDGET / work)))
+    """Deck size by count: the section's own model files load in well under a second, so a candidate's points are
+    split into SWEEP_DECKS decks, enough to keep every worker busy and to lose little to an interrupted deck."""
+    return max(1, math.ceil(total / SWEEP_DECKS))
 
 
 def sweep_jobs(candidate: Candidate, qualification: Qualification,
                grids: dict[str, list[Point]]) -> tuple[list[list[tuple[str, Point]]], list[Job]]:
-    """Grid points, slowest first, split into decks at the qualified step."""
+    """Grid points, slowest first, split into pair decks at the qualified step."""
     step = qualification.step
     final = qualification.periods[step]
     model = period_model(dict(zip(QUALIFICATION, final)))
@@ -262,9 +520,25 @@ def sweep_jobs(candidate: Candidate, qualification: Qualification,
     jobs = []
     for index, chunk in enumerate(chunks):
         points = [point for _, point in chunk]
-        jobs.append(ring_job(f"{candidate.name}_sweep_{index:02d}", candidate, points, step,
-                             max(model(point) for point in points)))
+        jobs.append(pair_job(f"{candidate.name}_sweep_{index:02d}", candidate, points, step,
+                             max(model(point) for point in points), qualification.levels, qualification.settle))
     return chunks, jobs
+
+
+def judge(result: PointResult, qualification: Qualification, halved: bool = False) -> PointResult:
+    """A pair point whose step difference lies outside a factor of 2 of the qualification's, scaled by the square
+    of the period ratio (and by 1/4 at half the steps), is marked for a run at half the steps, or failed after
+    one."""
+    if result.period is None or result.step_difference is None:
+        return result
+    expected = qualification.step_difference / (4 if halved else 1)
+    if frequency.consistent(result.step_difference, expected, qualification.reference_period, result.period):
+        return result
+    scaled = expected * (qualification.reference_period / result.period) ** 2
+    reason = (f"step difference {result.step_difference:.3g} lies outside a factor of 2 of {scaled:.3g}"
+              + (" at half the steps too" if halved else ""))
+    return PointResult(result.point, None, reason, key=result.key, runs=result.runs,
+                       step_difference=result.step_difference, off_step=not halved, step=result.step)
 
 
 Keep = Callable[[list[tuple[str, Point]], list[PointResult]], None]
@@ -272,40 +546,58 @@ Keep = Callable[[list[tuple[str, Point]], list[PointResult]], None]
 
 def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qualification,
           grids: dict[str, list[Point]], keep: Keep | None = None) -> dict[str, list[PointResult]]:
-    """Results by grid; keep(chunk, results) is called for every deck as soon as none of its points is short."""
+    """Results by grid; keep(chunk, results) is called for every deck as soon as its results are final, with its
+    short points run again with twice the window and its points of an outlying step difference at half the steps."""
     chunks, jobs = sweep_jobs(candidate, qualification, grids)
     chunk_of = {job.name: chunk for chunk, job in zip(chunks, jobs)}
+    final: dict[str, list[PointResult]] = {}
 
-    def finished(job: Job, results: list[PointResult]) -> None:
-        if keep and not any(result.short for result in results):
+    def pending(results: list[PointResult]) -> bool:
+        return any(result.short or result.off_step for result in results)
+
+    def settle_deck(job: Job, results: list[PointResult]) -> None:
+        final[job.name] = results
+        if keep and not pending(results):
             keep(chunk_of[job.name], results)
 
-    measured = measure(pool, jobs, records, candidate, finished, stop_on_cut=True)
+    def finished(job: Job, results: list[PointResult]) -> None:
+        settle_deck(job, [judge(result, qualification) for result in results])
 
-    # a deck with short points is kept only when its retry has replaced them
-    retries = {}
-    for job, results in zip(jobs, measured):
-        short = [index for index, result in enumerate(results) if result.short]
-        if short:
-            retries[f"{job.name}_w2"] = (job, results, short, window_retry(candidate, job, short))
+    measure(pool, jobs, records, candidate, finished, stop_on_cut=True)
 
-    def retried(retry: Job, again: list[PointResult]) -> None:
-        job, results, short, _ = retries[retry.name]
-        merged = list(results)
-        for index, result in zip(short, again):
-            merged[index] = result
-        if keep:
-            keep(chunk_of[job.name], merged)
+    # short points, then points whose step difference is out of bounds, each with a deck of their own
+    for kind in ("short", "off_step"):
+        retries = {}
+        for job in jobs:
+            results = final[job.name]
+            indices = [index for index, result in enumerate(results) if getattr(result, kind)]
+            if indices:
+                retry = (window_retry if kind == "short" else step_retry)(candidate, job, indices)
+                retries[retry.name] = (job, indices, retry)
 
-    again = measure(pool, [retry for *_, retry in retries.values()], records, candidate, retried, stop_on_cut=True)
-    for (_, results, short, _), results_again in zip(retries.values(), again):
-        for index, result in zip(short, results_again):
-            results[index] = result
+        def retried(retry: Job, again: list[PointResult]) -> None:
+            job, indices, _ = retries[retry.name]
+            merged = list(final[job.name])
+            for index, result in zip(indices, again):
+                merged[index] = judge(result, qualification, halved=kind == "off_step" or
+                                      bool(job.info.get("step_retry")))
+            settle_deck(job, merged)
+
+        measure(pool, [retry for *_, retry in retries.values()], records, candidate, retried, stop_on_cut=True)
+
+    # a point still short or out of bounds after its retry is a failed point
+    for job in jobs:
+        results = final[job.name]
+        if pending(results):
+            settle_deck(job, [PointResult(result.point, None, result.reason or "short window after its retry",
+                                          key=result.key, runs=result.runs, step_difference=result.step_difference,
+                                          step=result.step)
+                              if result.short or result.off_step else result for result in results])
 
     by_grid: dict[str, list[PointResult]] = {grid: [] for grid in grids}
-    flat = [result for results in measured for result in results]
-    for (grid, _), result in zip([item for chunk in chunks for item in chunk], flat):
-        by_grid[grid].append(result)
+    for job in jobs:
+        for (grid, _), result in zip(chunk_of[job.name], final[job.name]):
+            by_grid[grid].append(result)
     for grid in by_grid:
         by_grid[grid].sort(key=lambda result: (result.point.vdd, result.point.temp))
     return by_grid
@@ -319,13 +611,15 @@ def record_rows(candidate: Candidate, step: float | None, results: dict[str, lis
     rows = []
     for grid, points in results.items():
         for result in points:
+            at = result.step if result.step is not None else step
             rows.append({
                 "candidate": candidate.name, "grid": grid, "temp_c": f"{result.point.temp:g}",
                 "vdd_v": f"{result.point.vdd:.4g}",
                 "frequency_hz": "" if result.period is None else f"{1.0 / result.period:.10e}",
                 "period_s": "" if result.period is None else f"{result.period:.10e}",
-                "step_s": "" if step is None else f"{step:.4g}", "key": result.key, "acceptance": ACCEPTANCE,
-                "reason": result.reason or "",
+                "step_s": "" if at is None else f"{at:.4g}", "key": result.key,
+                "acceptance": PAIR_ACCEPTANCE if result.key else ACCEPTANCE, "reason": result.reason or "",
+                "step_difference": "" if result.step_difference is None else f"{result.step_difference:.6e}",
             })
     return rows
 
@@ -337,18 +631,30 @@ def unswept_rows(candidate: Candidate, reason: str, grids: dict[str, list[Point]
     return record_rows(candidate, None, failed)
 
 
-QUALIFICATION_FIELDS = ["candidate", "step_s", "temp_c", "vdd_v", "period_s", "key", "acceptance", "reason",
-                        "qualified_step_s"]
+QUALIFICATION_FIELDS = ["candidate", "run", "step_s", "reltol", "temp_c", "vdd_v", "period_s", "coarse_s", "fine_s",
+                        "first_s", "step_difference", "levels", "key", "acceptance", "reason", "qualified_step_s",
+                        "settle"]
+RUNS = ("estimate", "settled", "pair", "tight")
+
+
+def _seconds(value: float | None) -> str:
+    return "" if value is None else f"{value:.10e}"
 
 
 def qualification_rows(candidate: Candidate, qualification: Qualification) -> list[dict]:
+    reltols = {"estimate": RELTOL, "settled": SWEEP_RELTOL, "pair": SWEEP_RELTOL, "tight": REFERENCE_RELTOL}
     rows = []
-    for step, result in [(ESTIMATE_STEP, qualification.reference)] + qualification.rows:
-        rows.append({"candidate": candidate.name, "step_s": f"{step:.4g}", "temp_c": f"{result.point.temp:g}",
-                     "vdd_v": f"{result.point.vdd:.4g}",
-                     "period_s": "" if result.period is None else f"{result.period:.10e}", "key": result.key,
-                     "acceptance": ACCEPTANCE, "reason": result.reason or "",
-                     "qualified_step_s": "" if qualification.step is None else f"{qualification.step:.4g}"})
+    for run, step, result in [("estimate", ESTIMATE_STEP, qualification.reference)] + qualification.rows:
+        runs = result.runs if len(result.runs) == 2 else [None, None]
+        rows.append({"candidate": candidate.name, "run": run, "step_s": f"{step:.4g}", "reltol": f"{reltols[run]:g}",
+                     "temp_c": f"{result.point.temp:g}", "vdd_v": f"{result.point.vdd:.4g}",
+                     "period_s": _seconds(result.period), "coarse_s": _seconds(runs[0]), "fine_s": _seconds(runs[1]),
+                     "first_s": _seconds(result.first),
+                     "step_difference": "" if result.step_difference is None else f"{result.step_difference:.6e}",
+                     "levels": format_levels(result.levels), "key": result.key,
+                     "acceptance": ACCEPTANCE if run == "estimate" else PAIR_ACCEPTANCE, "reason": result.reason or "",
+                     "qualified_step_s": "" if qualification.step is None else f"{qualification.step:.4g}",
+                     "settle": "" if qualification.settle is None else str(qualification.settle)})
     return rows
 
 
@@ -369,7 +675,7 @@ class UnfinishedQualification:
     def keep(self, qualification: Qualification) -> None:
         write_table(self.path, QUALIFICATION_FIELDS, qualification_rows(self.candidate, qualification),
                     {self.candidate.name})
-        self.decks = 1 + len(qualification.periods)
+        self.decks = 1 + len({(run, step) for run, step, _ in qualification.rows})
 
 
 def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[str], order=None) -> None:
@@ -520,15 +826,27 @@ def read_qualification(path: Path) -> list[dict]:
     rows = []
     for where, row in table_rows(path, QUALIFICATION_FIELDS):
         check_candidate(row["candidate"], where)
+        if row["run"] not in RUNS:
+            raise ValueError(f"{where}: run {row['run']!r} is not one of {', '.join(RUNS)}")
         _positive(row["step_s"], "step", where)
+        _positive(row["reltol"], "reltol", where)
         finite_number(row["temp_c"], "temperature", where)
         finite_number(row["vdd_v"], "supply", where)
-        if bool(row["period_s"]) == bool(row["reason"]):
-            raise ValueError(f"{where}: a row needs a period or a reason, and not both")
-        if row["period_s"]:
-            _positive(row["period_s"], "period", where)
-        if row["qualified_step_s"]:
-            _positive(row["qualified_step_s"], "qualified step", where)
+        levels = parse_levels(row["levels"], where)
+        if (levels is None) == (row["run"] == "settled") and not row["reason"]:
+            raise ValueError(f"{where}: a settled run has levels and no other run has them")
+        if bool(row["period_s"] or levels) == bool(row["reason"]):
+            raise ValueError(f"{where}: a row needs a period (or the levels of a settled run) or a reason, "
+                             "and not both")
+        for name in ("period_s", "coarse_s", "fine_s", "first_s", "qualified_step_s"):
+            if row[name]:
+                _positive(row[name], name, where)
+        if row["step_difference"]:
+            finite_number(row["step_difference"], "step difference", where)
+        if row["settle"] not in ("", "0", "1"):
+            raise ValueError(f"{where}: settle {row['settle']!r} is neither 0 nor 1")
+        if bool(row["settle"]) != bool(row["qualified_step_s"]):
+            raise ValueError(f"{where}: a qualified step and its settling choice come together")
         rows.append(row)
     return rows
 
@@ -659,13 +977,20 @@ def partial_key_problems(candidate: Candidate, qualification: Qualification, row
             problems.append(f"{job.name}: {found.count(None)} of its {len(found)} points have no partial row")
             continue
         main = job_key(job)
-        retried = [index for index, row in enumerate(found) if row["key"] != main]
-        retry = job_key(window_retry(candidate, job, retried)) if retried else None
-        for index in retried:
-            if found[index]["key"] != retry:
+        groups: dict[str, list[int]] = {}
+        for index, row in enumerate(found):
+            if row["key"] != main:
+                groups.setdefault(row["key"], []).append(index)
+        for key, indices in groups.items():
+            retries = {job_key(window_retry(candidate, job, indices))}
+            if "runs" in job.info:
+                retries.add(job_key(step_retry(candidate, job, indices)))
+            if key in retries:
+                continue
+            for index in indices:
                 grid, temp, vdd = points[index]
-                problems.append(f"{candidate.name} {grid} {temp:g} C {vdd:g} V: key {found[index]['key'][:12]} is that "
-                                f"of neither its sweep deck {main[:12]} nor that deck's retry {retry[:12]}")
+                problems.append(f"{candidate.name} {grid} {temp:g} C {vdd:g} V: key {key[:12]} is that of neither "
+                                f"its sweep deck {main[:12]} nor a window or step retry of it")
     for grid, temp, vdd in sorted(set(own) - placed):
         problems.append(f"{candidate.name} {grid} {temp:g} C {vdd:g} V is in no sweep deck")
     return problems
@@ -722,27 +1047,64 @@ def unqualified_hint(steps: set[str]) -> str:
     return ""
 
 
-def committed_qualification(path: Path, candidate: str) -> tuple[float, dict[Point, float]]:
-    """Qualified step of a candidate and its periods at that step, read from the committed table."""
-    rows = [row for row in read_committed(path, read_qualification) if row["candidate"] == candidate]
+def qualification_of(rows: list[dict], candidate: str, where: str) -> Qualification:
+    """The qualification of a candidate as its rows hold it: qualified step, settled levels, settling choice, the
+    pair periods at the qualified step and the reference point's step difference."""
+    rows = [row for row in rows if row["candidate"] == candidate]
     steps = {row["qualified_step_s"] for row in rows}
     if len(steps) != 1 or not rows[0]["qualified_step_s"]:
-        raise ValueError(f"{path}: {candidate} has no single qualified step{unqualified_hint(steps)}")
-
-    # the estimate row comes first, so a qualification row at the same step and point replaces it
+        raise ValueError(f"{where}: {candidate} has no single qualified step{unqualified_hint(steps)}")
     step = float(rows[0]["qualified_step_s"])
-    periods = {}
+    settle = int(rows[0]["settle"])
+
+    settled = [row for row in rows if row["run"] == "settled" and row["levels"]]
+    if len(settled) != 1:
+        raise ValueError(f"{where}: {candidate} has {len(settled)} settled runs with levels, exactly one needed")
+    levels = parse_levels(settled[0]["levels"])
+
+    # the last row of each point at the qualified step, which a window retry wrote after its deck
+    results = {}
     for row in rows:
-        if not math.isclose(float(row["step_s"]), step):
+        if row["run"] == "pair" and math.isclose(float(row["step_s"]), step):
+            point = Point(float(row["temp_c"]), float(row["vdd_v"]))
+            results[point] = result_of_row(row, point, row["key"])
+    if set(results) != set(QUALIFICATION) or any(result.period is None for result in results.values()):
+        raise ValueError(f"{where}: {candidate} lacks a pair period at {step:g} s for every qualification point")
+    reference = results[REFERENCE]
+    if reference.step_difference is None:
+        raise ValueError(f"{where}: {candidate} has no step difference at {REFERENCE.label()} and {step:g} s")
+    return Qualification(step, "", {step: [results[point].period for point in QUALIFICATION]}, None, [], levels,
+                         settle, reference.step_difference, reference.period)
+
+
+def committed_qualification(path: Path, candidate: str) -> Qualification:
+    return qualification_of(read_committed(path, read_qualification), candidate, str(path))
+
+
+def deck_of_key(candidate: Candidate, qualification: Qualification, rows: list[dict], point: Point,
+                key: str) -> Job:
+    """The sweep deck, window retry or step retry whose key a committed row of this point carries."""
+    def at(row: dict, item: Point) -> bool:
+        return math.isclose(float(row["temp_c"]), item.temp) and math.isclose(float(row["vdd_v"]), item.vdd)
+
+    chunks, jobs = sweep_jobs(candidate, qualification, study_grids())
+    for chunk, job in zip(chunks, jobs):
+        points = [item for _, item in chunk]
+        if not any(math.isclose(item.temp, point.temp) and math.isclose(item.vdd, point.vdd) for item in points):
             continue
-        point = Point(float(row["temp_c"]), float(row["vdd_v"]))
-        if not row["period_s"]:
-            raise ValueError(f"{path}: {candidate} has no period at {point.label()} and step {step:g} s "
-                             f"({row['reason']})")
-        periods[point] = float(row["period_s"])
-    if set(periods) != set(QUALIFICATION):
-        raise ValueError(f"{path}: {candidate} lacks a period at {step:g} s for every qualification point")
-    return step, periods
+        main = job_key(job)
+        if key == main:
+            return job
+
+        # the retried points of a deck share the key of their retry deck
+        same = [index for index, item in enumerate(points)
+                if any(row["key"] == key and at(row, item) for row in rows)]
+        for retry in (window_retry(candidate, job, same), step_retry(candidate, job, same)):
+            if key == job_key(retry):
+                return retry
+        raise ValueError(f"committed key {key[:12]} matches neither its sweep deck {main[:12]} nor a window or step "
+                         "retry of it; the records or the qualification records are stale")
+    raise ValueError(f"{point.label()} is not a study grid point")
 
 
 READERS = {tuple(RECORD_FIELDS): read_records, tuple(QUALIFICATION_FIELDS): read_qualification,

@@ -1,4 +1,4 @@
-* crossring_tvfit ring sweep {{ candidate }}
+* crossring_tvfit ring sweep {{ candidate }} ({{ section }} section)
 .param vsup={{ points[0].vdd }}
 .lib "{{ models }}" {{ section }}
 {% for netlist in netlists %}
@@ -13,7 +13,6 @@ btemp tsense 0 v=temper
 {{ line }}
 {% endfor %}
 
-* the period settles to 1e-4 under step halving only with a tighter local error than the default 1e-3
 .option reltol={{ reltol }}
 
 .ic {% for net, level in initial.items() %}v({{ net }})={{ '{' }}{{ level }}{{ '}' }} {% endfor %}
@@ -26,8 +25,10 @@ destroy all
 alterparam vsup={{ point.vdd }}
 reset
 option temp={{ point.temp }}
-tran {{ step }} {{ tstop }} 0 {{ step }}
-write {{ point.raw }} v({{ ring_node }}) v(vdd) v(tsense)
+{% for run in point.runs %}
+tran {{ run.step }} {{ tstop }} 0 {{ run.step }}
+write {{ run.raw }} {% for net in saved %}v({{ net }}) {% endfor %}v(vdd) v(tsense)
+{% endfor %}
 {% if measure %}
 meas tran first_rise when v({{ ring_node }})={{ point.half }} rise={{ measure[0] }}
 meas tran last_rise when v({{ ring_node }})={{ point.half }} rise={{ measure[1] }}
