@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 KIT = "sky130A"
@@ -46,6 +47,82 @@ def models_lib() -> Path:
     path = kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise KitError(f"combined device models missing: {path}")
+    return path
+
+
+def models_dir() -> Path:
+    return project_root() / "build" / "models"
+
+
+_include_line = re.compile(r"\s*\.inc(?:lude)?\s+(\"[^\"]+\"|'[^']+'|[^\s\"']+)\s*", re.I)
+
+
+def _is_section_start(words: list[str], section: str) -> bool:
+    return len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == section.lower()
+
+
+def _section_body(combined: Path, section: str) -> list[str]:
+    """The .param lines and the .include lines of one section, with every include made absolute."""
+    lines = combined.read_text(errors="replace").splitlines()
+    starts = [number for number, line in enumerate(lines, 1) if _is_section_start(line.split(), section)]
+    if not starts:
+        raise KitError(f"section {section} is missing from {combined}")
+    if len(starts) > 1:
+        raise KitError(f"section {section} appears {len(starts)} times in {combined} "
+                       f"(lines {', '.join(map(str, starts))})")
+
+    body = []
+    for number, line in enumerate(lines[starts[0]:], starts[0] + 1):
+        words = line.split()
+        where = f"{combined} line {number}"
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".endl":
+            if len(words) > 2 or (len(words) == 2 and words[1].lower() != section.lower()):
+                raise KitError(f"section {section} ends with '{line.strip()}' at {where}")
+            return body
+        if keyword == ".lib" and len(words) == 2:
+            raise KitError(f"section {section} has no .endl before '{line.strip()}' at {where}")
+        if keyword == ".param":
+            body.append(line.strip())
+        elif keyword in (".include", ".inc"):
+            match = _include_line.fullmatch(line)
+            if not match:
+                raise KitError(f"section {section} holds an include that cannot be read at {where}: {line.strip()}")
+            path = Path(os.path.abspath(combined.parent / match.group(1).strip("\"'")))
+            if not path.is_file():
+                raise KitError(f"section {section} includes {match.group(1)}, which does not exist ({path}), "
+                               f"at {where}")
+            body.append(f'.include "{path}"')
+        else:
+            raise KitError(f"section {section} holds a line that is not a comment, .param or .include at "
+                           f"{where}: {line.strip()}")
+    raise KitError(f"section {section} has no .endl in {combined}")
+
+
+def section_models(section: str = "tt") -> Path:
+    """A file under build/models with the .param and .include lines of one section of the combined library.
+    ngspice loads it far faster than the section through .lib, which parses every section of the file."""
+    if not re.fullmatch(r"\w+", section):
+        raise KitError(f"process section {section!r} is not a plain name")
+    combined = Path(os.path.abspath(models_lib()))
+    lines = [f"* generated from the combined library {combined}, section {section}"]
+    lines += _section_body(combined, section)
+    text = "\n".join(lines) + "\n"
+
+    path = Path(os.path.abspath(models_dir() / f"{kit_name()}_{section}.spice"))
+    try:
+        if path.read_text() == text:
+            return path
+    except FileNotFoundError:
+        pass
+
+    # the file is replaced whole and left alone when unchanged, because other workers may be reading it
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.name}.tmp{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
     return path
 
 

@@ -24,6 +24,7 @@ Inputs that the project wrote for its own tests.
 | leakage_two_cells.lib | kit-style leakage groups of two cells, for the kit leakage reader |
 | decks/include_check.sp | a deck that reads a .lib section and an .include, with the paths filled in by the test |
 | include_tree/ | model files that include each other through .lib sections and nested .include lines |
+| combined/ | a combined model library of nokit in the sky130A layout, with sections tt and ss and nested includes, for the generated section files |
 | netlists/two_subcircuits.spice | an inverter followed by a second subcircuit, for the junction count |
 | synthetic_menu.py | frequency table of the 30 menu candidates from a made-up delay formula, for the study tests and a trial report |
 | records_of_two_swept_candidates/ | study records of two swept candidates and three sweep commands, for the core time and wall time totals |
