@@ -115,13 +115,6 @@ def included_files(text: str, base: Path, seen: dict | None = None) -> dict[str,
     return seen
 
 
-_digests: dict[tuple, str] = {}
-
-
-def file_digest(path: Path) -> str:
-    return _remembered(_digests, path, None, lambda: hashlib.sha256(path.read_bytes()).hexdigest())
-
-
 # a root matches as whole path components only, so that /x/proj leaves /x/proj-pdk and /x/projects alone
 _word_start = r"(?<![^\s\"'])"
 _word_end = r"(?=[/\s\"']|\Z)"
@@ -133,13 +126,18 @@ def _spellings(value: str) -> set[str]:
     return {spelling for spelling in (os.path.abspath(value), str(Path(value))) if os.path.isabs(spelling)}
 
 
-def _normalise(text: str) -> str:
-    """The project root and PDK_ROOT in a deck or a label replaced by $ROOT and $PDK_ROOT."""
+def _root_tokens() -> dict[str, str]:
     tokens = {}
     for value, token in ((str(kit.project_root()), "$ROOT"), (os.environ.get("PDK_ROOT", ""), "$PDK_ROOT")):
         if value:
             for spelling in _spellings(value):
                 tokens.setdefault(spelling, token)
+    return tokens
+
+
+def _normalise(text: str, tokens: dict[str, str] | None = None) -> str:
+    """The project root and PDK_ROOT in a deck, a label or a file replaced by $ROOT and $PDK_ROOT."""
+    tokens = _root_tokens() if tokens is None else tokens
     if not tokens:
         return text
 
@@ -154,6 +152,23 @@ def _localise(text: str) -> str:
         return os.path.abspath(kit.pdk_root() if match.group(1) == "$PDK_ROOT" else kit.project_root())
 
     return _tokens.sub(root, text)
+
+
+_digests: dict[tuple, str] = {}
+
+
+def _portable_digest(path: Path, tokens: dict[str, str]) -> str:
+    data = path.read_bytes()
+    if any(spelling.encode() in data for spelling in tokens):
+        data = _normalise(data.decode("utf-8", "surrogateescape"), tokens).encode("utf-8", "surrogateescape")
+    return hashlib.sha256(data).hexdigest()
+
+
+def file_digest(path: Path) -> str:
+    """SHA-256 of a file with the roots replaced as in the deck, because the generated model files name the kit's
+    files by absolute path."""
+    tokens = _root_tokens()
+    return _remembered(_digests, path, tuple(sorted(tokens.items())), lambda: _portable_digest(path, tokens))
 
 
 def read_inputs(deck: str) -> dict[str, str]:
