@@ -160,7 +160,7 @@ def transient_job(name: str, spec: CellSpec, arc: Arc, corner: Corner, stimuli: 
                                        float(decks.number(values["tstop"]))]]}
     deck = decks.render(
         "characterise.sp.j2", cell=spec.full_name, pin=arc.label, corner=corner.name,
-        vdd=decks.number(corner.vdd), temp=decks.number(corner.temp), models=kit.models_lib(),
+        vdd=decks.number(corner.vdd), temp=decks.number(corner.temp), models=kit.section_models(corner.section),
         section=corner.section, netlist=kit.extracted_netlist(spec.name), subckt=spec.full_name,
         ports=_ports(spec, arc), start="0", finish="{vsup}", delay=decks.number(EDGE_DELAY), points=points)
     return Job(name, deck, extract, {"stimuli": stimuli, "arc": arc, "corner": corner, "points": points})
@@ -414,7 +414,7 @@ def leakage_job_for(spec: CellSpec, corner: Corner) -> Job:
     ports.update({pin: pin for pin in spec.inputs})
     netlist = kit.extracted_netlist(spec.name)
     deck = decks.render("leakage.sp.j2", cell=spec.full_name, corner=corner.name, vdd=decks.number(corner.vdd),
-                        temp=decks.number(corner.temp), models=kit.models_lib(), section=corner.section,
+                        temp=decks.number(corner.temp), models=kit.section_models(corner.section), section=corner.section,
                         netlist=netlist, subckt=spec.full_name, gmin=decks.number(LEAKAGE_GMIN),
                         ports=" ".join(ports[port] for port in spec.ports), inputs=list(spec.inputs), states=states)
     extract = {state["raw"]: {"values": ["i(vdd)"], "readback": {"temp": "v(tsense)", "vdd": "v(vdd)"}}

@@ -43,7 +43,7 @@ def ring_deck(candidate: Candidate, points: list[Point], step: float, expected: 
     netlists = [kit.extracted_netlist(name) for name in candidate.cells_used()]
     _, t_stop = frequency.window(expected)
     return decks.render(
-        "ring_sweep.sp.j2", candidate=candidate.name, models=kit.models_lib(), section=section,
+        "ring_sweep.sp.j2", candidate=candidate.name, models=kit.section_models(section), section=section,
         netlists=netlists, instances=lines, initial=initial, ring_node=LOOP_NET, step=decks.number(step), reltol=decks.number(RELTOL),
         tstop=decks.number(t_stop), measure=measure,
         points=[{"temp": decks.number(point.temp), "vdd": decks.number(point.vdd), "raw": f"p{index}.raw",

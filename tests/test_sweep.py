@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import cli, frequency, pool, sweep
+from crossring_tvfit import cli, frequency, kit, pool, sweep
 from crossring_tvfit.grids import QUALIFICATION, Point
 from crossring_tvfit.pool import Job
 from crossring_tvfit.resimulate import committed_qualification
@@ -151,7 +151,8 @@ def test_ring_deck_sets_temperature_after_every_reset():
         assert lines[index - 1].startswith("alterparam vsup=")
         assert lines[index + 1].startswith("option temp=")
         assert lines[index + 2].startswith("tran ")
-    assert deck.count(".lib ") == 1
+    assert deck.count(f'.include "{kit.section_models("tt")}"') == 1
+    assert ".lib " not in deck
     assert "set num_threads=1" in deck
 
 

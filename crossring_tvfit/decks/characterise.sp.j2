@@ -1,6 +1,7 @@
 * crossring_tvfit characterisation {{ cell }} {{ pin }} {{ corner }}
 .param vsup={{ vdd }} rise_ramp={{ points[0].rise_ramp }} fall_ramp={{ points[0].fall_ramp }} tfall={{ points[0].tfall }} load={{ points[0].load }}
-.lib "{{ models }}" {{ section }}
+* process section {{ section }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 
 vdd vdd 0 {vsup}

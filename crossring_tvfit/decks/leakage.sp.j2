@@ -1,7 +1,8 @@
 * crossring_tvfit leakage {{ cell }} {{ corner }}
 .param vsup={{ vdd }}{% for pin in inputs %} level_{{ pin }}=0{% endfor %}
 
-.lib "{{ models }}" {{ section }}
+* process section {{ section }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 
 vdd vdd 0 {vsup}

@@ -1,6 +1,7 @@
 * crossring_tvfit ring sweep {{ candidate }}
 .param vsup={{ points[0].vdd }}
-.lib "{{ models }}" {{ section }}
+* process section {{ section }}
+.include "{{ models }}"
 {% for netlist in netlists %}
 .include "{{ netlist }}"
 {% endfor %}

@@ -1,5 +1,6 @@
 * crossring_tvfit threshold {{ devices | map(attribute='model') | join(' ') }}
-.lib "{{ models }}" {{ section }}
+* process section {{ section }}
+.include "{{ models }}"
 
 btemp tsense 0 v=temper
 {% for device in devices %}
