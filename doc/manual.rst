@@ -25,12 +25,16 @@ Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the mod
    * - threshold.sp.j2
      - the ring cells' nfet and pfet over a list of temperatures, by DC sweep of the gate
 
+Every deck reads its process section through a file generated from the kit's combined library (``kit.section_models``), for example build/models/sky130A_tt.spice for tt, and names the section in a comment. The file holds the section's ``.param`` lines and its ``.include`` lines with every path made absolute, read from the combined file on every use, and its first line names the combined file and the section. Loading the section with ``.lib`` on the combined file costs far more, because ngspice then parses every section of the file to keep one. The load-only deck of nand2_1_n11_f1 (its control block cut to quit) took 5.6 to 8.0 s of ngspice CPU time through ``.lib`` and 0.47 to 0.66 s through the generated file, in five runs each with ngspice 45 on a shared machine. A ring point of that candidate at 60 C and 1.80 V gives bit-identical crossing times either way.
+
+The file is written only when its text changes, and then replaced whole, so parallel runs can share it. A missing combined file, a section that is missing, appears twice or has no ``.endl``, a section line other than a comment, ``.param`` or ``.include``, and an included file that does not exist each stop the deck with an error.
+
 Job pool and cache
 ~~~~~~~~~~~~~~~~~~
 
 A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. The parent passes every entry to the caller as soon as it is read from the cache or stored, with the local pool and with Dask alike, and a failed deck is never passed on. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once. SIGTERM and SIGHUP take the same path, with the local pool and with Dask alike, while a pool or a ``tvfit`` command runs in the main thread, and the pool then raises ``Stopped``, an interrupt that names the signal. The handlers found at the start are put back at the end, and a signal that was ignored at the start (SIGHUP under ``nohup``) stays ignored. Once a stop has begun, a further SIGTERM or SIGHUP is ignored, so that it cannot cut the stop short. A ``tvfit`` command stopped in this way prints the name of the signal and exits with status 128 plus the signal number (143 for SIGTERM, 129 for SIGHUP). It does not end by the signal itself.
 
-A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Before hashing, the project root and ``$PDK_ROOT`` are replaced by the tokens ``$ROOT`` and ``$PDK_ROOT`` in the deck text and in the labels, so a clone elsewhere or a kit reached through a link gets the same keys. Both roots are taken as ``os.path.abspath`` gives them, so a trailing slash, a doubled slash, a ``.`` or a ``..`` component gives the same keys. A root is replaced only as whole path components, so with the project in /x/proj the paths /x/proj-pdk and /x/projects are left as they are. Where one root lies inside the other, the longer one is replaced first. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
+A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Before hashing, the project root and ``$PDK_ROOT`` are replaced by the tokens ``$ROOT`` and ``$PDK_ROOT`` in the deck text, in the labels and in the text of every file read, so a clone elsewhere or a kit reached through a link gets the same keys. The files matter here because the generated model files name the kit's files by absolute path. Both roots are taken as ``os.path.abspath`` gives them, so a trailing slash, a doubled slash, a ``.`` or a ``..`` component gives the same keys. A root is replaced only as whole path components, so with the project in /x/proj the paths /x/proj-pdk and /x/projects are left as they are. Where one root lies inside the other, the longer one is replaced first. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
 
 ngspice is started with ``-n``, so it reads no ``.spiceinit`` of the user, while the system ``spinit`` with its code models is still loaded. A ``.spiceinit`` in HOME can set the integration method and so change a result without changing the key. The figures that follow come from the resimulation's one-point deck of nand2_1_n11_f1 at 60 C and 1.80 V, run in ngspice 45 on 20 December while ``-n`` was added. With ``option method=gear`` in the ``.spiceinit`` the period moved by 7.4e-5. With an empty HOME, the crossing times were bit-identical with and without ``-n``. ``test_user_spiceinit_leaves_the_entry_unchanged`` in tests/test_keys.py runs the same deck under both HOMEs with ``-n`` and requires equal entries.
 
@@ -40,7 +44,7 @@ A file that is edited and restored while the deck waits or runs gets its old dig
 
 Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. A run ended by SIGKILL, SIGTERM, SIGINT, SIGHUP or SIGQUIT, or whose local worker died, is also marked as cut, because it was stopped from outside (an operator's ``pkill``, the OOM killer) and says nothing of the deck. On Dask a scheduler left without workers counts as a dead worker. Any other signal, such as SIGSEGV, is ngspice crashing on the deck and is an ordinary failure. When a local worker dies, the pool kills the process group of every worker, so that no ngspice run is left behind. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
 
-With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own roots as ``os.path.abspath`` gives them, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A deck whose worker dies while running it is submitted once more. When its worker dies again, the deck is a failed deck, not a cut one, whose reason names both workers, and it is not cached, because a deck that kills every worker it runs on would otherwise stop every sweep that reaches it. The pool keeps this count itself and adds every death that the scheduler reports, so a scheduler that already runs a task again after a death (``distributed.scheduler.allowed-failures`` above 0) gets no further attempt, and the reason then names only the last worker of each report. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run. The loopback has no time limit. It waits until the scheduler has written its address and every worker has joined, and fails as soon as the scheduler or a worker process exits first. The command then runs for as long as it takes. The cluster stops when the command ends, or when the loopback gets an interrupt, SIGTERM or SIGHUP. In that case the command is sent SIGTERM and waited for, so that it stops its own decks first, and the loopback exits with status 128 plus the signal number. The loopback scheduler allows no failures, so that every worker death reaches the pool, and its workers run without a nanny, so a killed worker is not replaced.
+With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own roots as ``os.path.abspath`` gives them, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The generated model files are read from the worker's own build/models/, which the worker does not write, so on a worker that does not share the client's file system a deck fails as an environment mismatch that names the missing file, unless the file is already there. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A deck whose worker dies while running it is submitted once more. When its worker dies again, the deck is a failed deck, not a cut one, whose reason names both workers, and it is not cached, because a deck that kills every worker it runs on would otherwise stop every sweep that reaches it. The pool keeps this count itself and adds every death that the scheduler reports, so a scheduler that already runs a task again after a death (``distributed.scheduler.allowed-failures`` above 0) gets no further attempt, and the reason then names only the last worker of each report. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run. The loopback has no time limit. It waits until the scheduler has written its address and every worker has joined, and fails as soon as the scheduler or a worker process exits first. The command then runs for as long as it takes. The cluster stops when the command ends, or when the loopback gets an interrupt, SIGTERM or SIGHUP. In that case the command is sent SIGTERM and waited for, so that it stops its own decks first, and the loopback exits with status 128 plus the signal number. The loopback scheduler allows no failures, so that every worker death reaches the pool, and its workers run without a nanny, so a killed worker is not replaced.
 
 Frequency measurement
 ~~~~~~~~~~~~~~~~~~~~~
