@@ -414,8 +414,8 @@ def leakage_job_for(spec: CellSpec, corner: Corner) -> Job:
     ports.update({pin: pin for pin in spec.inputs})
     netlist = kit.extracted_netlist(spec.name)
     deck = decks.render("leakage.sp.j2", cell=spec.full_name, corner=corner.name, vdd=decks.number(corner.vdd),
-                        temp=decks.number(corner.temp), models=kit.section_models(corner.section), section=corner.section,
-                        netlist=netlist, subckt=spec.full_name, gmin=decks.number(LEAKAGE_GMIN),
+                        temp=decks.number(corner.temp), models=kit.section_models(corner.section),
+                        section=corner.section, netlist=netlist, subckt=spec.full_name, gmin=decks.number(LEAKAGE_GMIN),
                         ports=" ".join(ports[port] for port in spec.ports), inputs=list(spec.inputs), states=states)
     extract = {state["raw"]: {"values": ["i(vdd)"], "readback": {"temp": "v(tsense)", "vdd": "v(vdd)"}}
                for state in states}

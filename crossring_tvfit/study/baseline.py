@@ -134,7 +134,8 @@ def threshold_job(temps: list[float]) -> Job:
              "l": decks.number(device.length), "drain": decks.number(device.polarity * DRAIN),
              "stop": decks.number(device.polarity * DRAIN), "step": decks.number(device.polarity * GATE_STEP),
              "target": decks.number(device.target)} for device in parts]
-    deck = decks.render("threshold.sp.j2", models=kit.section_models(SECTION), section=SECTION, devices=rows, points=points)
+    deck = decks.render("threshold.sp.j2", models=kit.section_models(SECTION), section=SECTION, devices=rows,
+                        points=points)
     extract = {point["raw"][device.label]: {"values": list(VALUES),
                                             "readback": {"temp": "v(tsense)", "drain": f"v({device.label}d)"}}
                for point in points for device in parts}
