@@ -5,7 +5,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-CROSSING_VERSION = "1"
+CROSSING_VERSION = "2"
+NEWTON_ITERATIONS = 100
+NEWTON_RESOLUTION = 1e-12
 
 ESTIMATE_FACTOR = 1.25
 WINDOW_PERIODS = 5
@@ -46,16 +48,72 @@ def crossings(time, values, level: float) -> tuple[np.ndarray, np.ndarray]:
     last_set = np.where(side != 0, np.arange(side.size), 0)
     side = side[np.maximum.accumulate(last_set)]
 
-    # interpolate inside each straddling interval
+    # root of the local cubic inside each straddling interval
     rising = np.flatnonzero((side[:-1] < 0) & (side[1:] > 0))
     falling = np.flatnonzero((side[:-1] > 0) & (side[1:] < 0))
-    return _interpolate(time, values, level, rising), _interpolate(time, values, level, falling)
+    return _cubic_crossings(time, values, level, rising), _cubic_crossings(time, values, level, falling)
 
 
-def _interpolate(time: np.ndarray, values: np.ndarray, level: float, index: np.ndarray) -> np.ndarray:
+def _cubic_crossings(time: np.ndarray, values: np.ndarray, level: float, index: np.ndarray) -> np.ndarray:
+    """Crossing times inside the intervals [index, index + 1], each from the cubic through four samples."""
+    if index.size == 0:
+        return np.empty(0)
     t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    width = t1 - t0
+    y0 = values[index] - level
+    y1 = values[index + 1] - level
+
+    # the first and last intervals lack a side sample and take the quadratic through three samples,
+    # a run of two samples the line, and a side sample at the same time as its neighbour is dropped
+    has_left = index >= 1
+    has_right = index + 2 < time.size
+    left = np.maximum(index - 1, 0)
+    right = np.minimum(index + 2, time.size - 1)
+    has_left &= time[left] < t0
+    has_right &= time[right] > t1
+    instant = width <= 0
+    has_left &= ~instant
+    has_right &= ~instant
+    scale = np.where(instant, 1.0, width)
+
+    # newton form on s = (t - t0) / width with nodes 0, 1, then left, then right
+    s_left = np.where(has_left, (time[left] - t0) / scale, -1.0)
+    s_right = np.where(has_right, (time[right] - t0) / scale, 2.0)
+    y_left = values[left] - level
+    y_right = values[right] - level
+    c1 = y1 - y0
+    third = np.where(has_left, s_left, s_right)
+    y_third = np.where(has_left, y_left, y_right)
+    c2 = np.where(has_left | has_right, ((y_third - y1) / (third - 1.0) - c1) / third, 0.0)
+    both = has_left & has_right
+    upper = ((y_right - y_left) / (s_right - s_left) - (y_left - y1) / (s_left - 1.0)) / (s_right - 1.0)
+    c3 = np.where(both, (upper - c2) / s_right, 0.0)
+
+    # bracketed newton from the linear estimate, so that the root stays inside the interval
+    sense = np.sign(y1)
+    low = np.zeros_like(y0)
+    high = np.ones_like(y0)
+    s = -y0 / c1
+    done = y0 == 0
+    for _ in range(NEWTON_ITERATIONS):
+        quadratic = c2 + (s - third) * c3
+        linear = c1 + (s - 1.0) * quadratic
+        value = sense * (y0 + s * linear)
+        slope = sense * (linear + s * (quadratic + (s - 1.0) * c3))
+        low = np.where(value < 0, s, low)
+        high = np.where(value > 0, s, high)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            step = s - value / slope
+        bisect = ~np.isfinite(step) | (step <= low) | (step >= high)
+        following = np.where(value == 0, s, np.where(bisect, 0.5 * (low + high), step))
+        settled = (value == 0) | (np.abs(following - s) <= NEWTON_RESOLUTION)
+        s = np.where(done, s, following)
+        done |= settled
+        if np.all(done):
+            break
+    if not np.all(done):
+        raise ValueError(f"cubic crossing search did not settle in {NEWTON_ITERATIONS} iterations")
+    return np.where(instant, t0, t0 + s * scale)
 
 
 def window(expected_period: float) -> tuple[float, float]:

@@ -13,8 +13,7 @@ from crossring_tvfit.frequency import (
     measure_period,
     next_step_to_run,
     qualify_step,
-    window,
-)
+    window,)
 
 PERIOD = 789e-12
 
@@ -51,12 +50,19 @@ def test_period_of_known_50_percent_duty_waveform(shape):
     assert abs(len(rising) - len(falling)) <= 1
 
 
-def test_crossing_interpolation_worked_example():
+def test_crossing_worked_example_inside_run():
+    rising, _ = crossings([-1.0, 0.0, 1.0, 2.0], [-1.0, 0.0, 1.0, 8.0], 0.5)
+
+    # the four samples lie on t^3, the line through the middle two would give 0.5
+    assert rising.tolist() == [pytest.approx(0.5 ** (1 / 3), rel=1e-12)]
+
+
+def test_crossing_worked_example_in_end_intervals():
     rising, falling = crossings([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 4.0, 0.0], 1.0)
 
-    # 0 + (1 - 0) / (2 - 0) and 2 + (1 - 4) / (0 - 4)
-    assert rising.tolist() == [0.5]
-    assert falling.tolist() == [2.75]
+    # first interval: the three samples are on a line; last interval: 4 - u - 3u^2 = 1 with u = t - 2
+    assert rising.tolist() == [pytest.approx(0.5, rel=1e-12)]
+    assert falling.tolist() == [pytest.approx(2 + (math.sqrt(37) - 1) / 6, rel=1e-12)]
 
 
 def test_sample_exactly_on_level_gives_one_crossing():
@@ -79,14 +85,15 @@ def test_plateau_on_level_gives_one_crossing():
 
 
 def test_rising_and_falling_edges_not_swapped():
-    time = [0.0, 0.8, 1.0, 1.8, 2.0]
-    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    # slow rise over 0.8 sampled every 0.1, fast fall over 0.2 sampled every 0.05
+    time = np.concatenate([np.linspace(0.0, 0.7, 8), np.linspace(0.8, 0.95, 4),
+                           np.linspace(1.0, 1.7, 8), np.linspace(1.8, 2.0, 5)])
+    values = np.interp(time, [0.0, 0.8, 1.0, 1.8, 2.0], [0.0, 1.0, 0.0, 1.0, 0.0])
 
-    rising, falling = crossings(time, values, 0.25)
+    rising, falling = crossings(time, values, 0.3)
 
-    # slow rise over 0.8, fast fall over 0.2
-    np.testing.assert_allclose(rising, [0.2, 1.2], rtol=1e-12)
-    np.testing.assert_allclose(falling, [0.95, 1.95], rtol=1e-12)
+    np.testing.assert_allclose(rising, [0.24, 1.24], rtol=1e-12)
+    np.testing.assert_allclose(falling, [0.94, 1.94], rtol=1e-12)
 
 
 @pytest.mark.parametrize(
@@ -104,6 +111,89 @@ def test_rising_and_falling_edges_not_swapped():
 def test_crossings_rejects_bad_input(time, values, level):
     with pytest.raises(ValueError):
         crossings(time, values, level)
+
+
+def _linear_rising(time, values, level):
+    index = np.flatnonzero((values[:-1] < level) & (values[1:] > level))
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def _sine(time):
+    return 0.9 + 0.9 * np.sin(2 * np.pi * time / PERIOD)
+
+
+# level of sin = 0.5, where the curvature is not zero, rising at P/12 and falling at 5P/12
+SINE_LEVEL = 1.35
+
+
+def test_cubic_crossing_of_coarse_sine_beats_the_line():
+    step = PERIOD / 40
+    time = 0.3 * step + step * np.arange(240)
+    values = _sine(time)
+
+    rising, falling = crossings(time, values, SINE_LEVEL)
+    known_rising = PERIOD / 12 + PERIOD * np.arange(rising.size)
+    known_falling = 5 * PERIOD / 12 + PERIOD * np.arange(falling.size)
+    linear = _linear_rising(time, values, SINE_LEVEL)
+
+    # measured: rising 1.7e-7 and falling 1.2e-6 of a period from the cubic, rising 4.1e-5 from the line
+    assert rising.size == linear.size == 6
+    cubic_error = np.max(np.abs(rising - known_rising)) / PERIOD
+    linear_error = np.max(np.abs(linear - known_rising)) / PERIOD
+    assert cubic_error < 1e-6
+    assert linear_error > 3e-5
+    assert np.max(np.abs(falling - known_falling)) / PERIOD < 3e-6
+
+
+def test_crossings_in_first_and_last_interval():
+    step = PERIOD / 40
+    crossing = PERIOD / 12
+    time = crossing - 0.3 * step + step * np.arange(42)
+    values = _sine(time)
+
+    rising, _ = crossings(time, values, SINE_LEVEL)
+    linear = _linear_rising(time, values, SINE_LEVEL)
+
+    # three samples at each end, measured 3.5e-5 and 2.9e-5 of a period against 2.5e-4 for the line
+    known = np.array([crossing, crossing + PERIOD])
+    assert time[0] < known[0] < time[1] and time[-2] < known[1] < time[-1]
+    cubic_error = np.abs(rising - known) / PERIOD
+    linear_error = np.abs(linear - known) / PERIOD
+    assert np.all(cubic_error < 5e-5)
+    assert np.all(linear_error > 2e-4)
+
+
+def test_two_samples_give_the_line():
+    rising, falling = crossings([1.0, 3.0], [0.0, 4.0], 1.0)
+    assert rising.tolist() == [1.5]
+    assert falling.size == 0
+
+
+def test_interval_of_zero_length_gives_its_time():
+    rising, _ = crossings([0.0, 1.0, 1.0, 2.0, 3.0], [0.0, 0.4, 0.6, 1.0, 1.2], 0.5)
+    assert rising.tolist() == [1.0]
+
+
+@pytest.mark.parametrize("seed", range(5))
+def test_cubic_crossing_stays_inside_its_interval(seed):
+    generator = np.random.default_rng(seed)
+    time = np.cumsum(generator.uniform(0.1, 2.0, 400))
+    values = generator.normal(0.0, 1.0, 400)
+
+    rising, falling = crossings(time, values, 0.2)
+
+    for found, sense in ((rising, 1), (falling, -1)):
+        index = np.flatnonzero((sense * (values[:-1] - 0.2) < 0) & (sense * (values[1:] - 0.2) > 0))
+        assert found.size == index.size
+        assert np.all(found >= time[index])
+        assert np.all(found <= time[index + 1])
+
+        # a root of the cubic through the four samples, away from the ends
+        for at, start in zip(found, index):
+            if 1 <= start <= time.size - 3:
+                around = slice(start - 1, start + 3)
+                cubic = np.polyfit(time[around] - time[start], values[around], 3)
+                assert np.polyval(cubic, at - time[start]) == pytest.approx(0.2, abs=1e-9)
 
 
 # window
