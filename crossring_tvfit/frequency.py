@@ -23,6 +23,8 @@ QUALIFICATION_POINTS = ((60.0, 1.80), (120.0, 1.65), (0.0, 1.95))
 
 _STEP_MATCH = 1e-9
 
+STEP_FACTOR = 2.0
+
 
 def crossings(time, values, level: float) -> tuple[np.ndarray, np.ndarray]:
     """Rising and falling times at which values pass through level."""
@@ -302,3 +304,60 @@ def next_step_to_run(periods: dict[float, list[float | None]]) -> float | None:
         if present is None:
             return half
         step = present
+
+
+# step pair
+
+
+def _positive(label: str, value) -> float:
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{label} {value!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{label} {value!r} is not positive and finite")
+    return value
+
+
+def extrapolate(coarse: float, fine: float) -> float:
+    """Period extrapolated to zero step from the periods at steps h and h/2."""
+    coarse = _positive("period at h", coarse)
+    fine = _positive("period at h/2", fine)
+    period = (4 * fine - coarse) / 3
+    if not period > 0:
+        raise ValueError(f"periods {coarse!r} at h and {fine!r} at h/2 extrapolate to {period!r}")
+    return period
+
+
+def step_difference(coarse: float, fine: float) -> float:
+    """d = (P(h) - P(h/2)) / P, with P the extrapolated period."""
+    period = extrapolate(coarse, fine)
+    return (float(coarse) - float(fine)) / period
+
+
+def scaled_difference(d_qualification: float, period_qualification: float, period: float) -> float:
+    """The qualification's d carried to another period, as the step error follows h^2 over the edges."""
+    try:
+        d_qualification = float(d_qualification)
+    except (TypeError, ValueError):
+        raise ValueError(f"qualification d {d_qualification!r} is not a number") from None
+    if not math.isfinite(d_qualification):
+        raise ValueError(f"qualification d {d_qualification!r} is not finite")
+    if d_qualification == 0:
+        raise ValueError("qualification d is zero, no point can be compared with it")
+    period_qualification = _positive("qualification period", period_qualification)
+    period = _positive("period", period)
+    return d_qualification * (period_qualification / period) ** 2
+
+
+def consistent(d: float, d_qualification: float, period_qualification: float, period: float) -> bool:
+    """Whether d lies within STEP_FACTOR of the qualification's d scaled to this period."""
+    expected = scaled_difference(d_qualification, period_qualification, period)
+    try:
+        d = float(d)
+    except (TypeError, ValueError):
+        raise ValueError(f"d {d!r} is not a number") from None
+    if not math.isfinite(d):
+        raise ValueError(f"d {d!r} is not finite")
+    ratio = d / expected
+    return 1 / STEP_FACTOR <= ratio <= STEP_FACTOR

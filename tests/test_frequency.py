@@ -9,10 +9,14 @@ from crossring_tvfit.frequency import (
     MIN_PERIODS,
     MIN_STEP,
     check_readback,
+    consistent,
     crossings,
+    extrapolate,
     measure_period,
     next_step_to_run,
     qualify_step,
+    scaled_difference,
+    step_difference,
     window,)
 
 PERIOD = 789e-12
@@ -429,3 +433,82 @@ def test_next_step_stops_at_min_step():
 def test_next_step_rejects_empty_set():
     with pytest.raises(ValueError):
         next_step_to_run({})
+
+
+# step pair
+
+
+def _quadratic_pair(correction):
+    # P(h) = P0 (1 + c h^2) at h = 4 ps and 2 ps, with c h^2 = correction
+    return PERIOD * (1 + correction), PERIOD * (1 + correction / 4)
+
+
+@pytest.mark.parametrize("correction", [4.3e-4, -4.3e-4])
+def test_extrapolation_of_quadratic_error_gives_the_period(correction):
+    coarse, fine = _quadratic_pair(correction)
+    assert extrapolate(coarse, fine) == pytest.approx(PERIOD, rel=1e-12)
+
+    # d = (P(h) - P(h/2)) / P0 = 3/4 c h^2, with the sign of the correction
+    d = step_difference(coarse, fine)
+    assert d == pytest.approx(0.75 * correction, rel=1e-9)
+    assert math.copysign(1.0, d) == math.copysign(1.0, correction)
+
+
+def test_extrapolation_worked_example():
+    # (4 x 1.001 - 1.004) / 3 = 1.0 and d = (1.004 - 1.001) / 1.0
+    assert extrapolate(1.004e-9, 1.001e-9) == pytest.approx(1.0e-9, rel=1e-12)
+    assert step_difference(1.004e-9, 1.001e-9) == pytest.approx(3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "coarse, fine",
+    [(0.0, 1e-9), (1e-9, -1e-9), (math.nan, 1e-9), (1e-9, math.inf), (5e-9, 1e-9), (None, 1e-9), ("fast", 1e-9)],
+)
+def test_extrapolation_refuses_bad_periods(coarse, fine):
+    with pytest.raises(ValueError):
+        extrapolate(coarse, fine)
+    with pytest.raises(ValueError):
+        step_difference(coarse, fine)
+
+
+def test_scaling_by_period_squared_worked_example():
+    # 2e-4 x (1.0 / 0.5)^2 = 8e-4, an exponent of 1 would give 4e-4 and an inverted ratio 5e-5
+    assert scaled_difference(2e-4, 1.0e-9, 0.5e-9) == pytest.approx(8e-4, rel=1e-12)
+    assert consistent(1.6e-3, 2e-4, 1.0e-9, 0.5e-9)
+    assert not consistent(3.9e-4, 2e-4, 1.0e-9, 0.5e-9)
+    assert not consistent(1.7e-3, 2e-4, 1.0e-9, 0.5e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize(
+    "ratio, inside",
+    [(0.5, True), (0.5 * (1 + 1e-9), True), (0.5 * (1 - 1e-9), False),
+     (2.0, True), (2.0 * (1 - 1e-9), True), (2.0 * (1 + 1e-9), False)],
+)
+def test_consistency_limits(ratio, inside, sign):
+    d_qualification = sign * 4e-4
+    assert consistent(ratio * d_qualification, d_qualification, 0.8e-9, 0.8e-9) is inside
+
+
+@pytest.mark.parametrize("d, d_qualification", [(-4e-4, 4e-4), (4e-4, -4e-4), (0.0, 4e-4)])
+def test_difference_of_wrong_sign_is_outside(d, d_qualification):
+    assert not consistent(d, d_qualification, 0.8e-9, 0.8e-9)
+
+
+@pytest.mark.parametrize(
+    "d, d_qualification, period_qualification, period",
+    [
+        (4e-4, 0.0, 1e-9, 1e-9),
+        (4e-4, math.nan, 1e-9, 1e-9),
+        (math.inf, 4e-4, 1e-9, 1e-9),
+        (math.nan, 4e-4, 1e-9, 1e-9),
+        (4e-4, 4e-4, 0.0, 1e-9),
+        (4e-4, 4e-4, 1e-9, -1e-9),
+        (4e-4, 4e-4, math.inf, 1e-9),
+        (4e-4, 4e-4, 1e-9, math.nan),
+        (None, 4e-4, 1e-9, 1e-9),
+    ],
+)
+def test_consistency_refuses_bad_input(d, d_qualification, period_qualification, period):
+    with pytest.raises(ValueError):
+        consistent(d, d_qualification, period_qualification, period)
