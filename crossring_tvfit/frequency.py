@@ -23,6 +23,11 @@ QUALIFICATION_POINTS = ((60.0, 1.80), (120.0, 1.65), (0.0, 1.95))
 
 _STEP_MATCH = 1e-9
 
+MEASURED_PERIODS = 2
+PERIOD_AGREEMENT = 1e-5
+SETTLED_FIRST = 1e-6
+SETTLED_LEAD = 0.1
+SETTLED_CROSSINGS = 3
 STEP_FACTOR = 2.0
 
 
@@ -139,14 +144,21 @@ class PeriodResult:
         return self.reason is None
 
 
-def measure_period(rising, t_discard: float) -> PeriodResult:
+def _checked_rising(rising) -> np.ndarray:
     rising = np.asarray(rising, dtype=np.float64)
     if rising.ndim != 1:
         raise ValueError("rising crossings must be one-dimensional")
-    if not (np.all(np.isfinite(rising)) and math.isfinite(t_discard)):
-        raise ValueError("non-finite rising crossing or discard time")
+    if not np.all(np.isfinite(rising)):
+        raise ValueError("non-finite rising crossing")
     if np.any(np.diff(rising) <= 0):
         raise ValueError("rising crossings are not strictly increasing")
+    return rising
+
+
+def measure_period(rising, t_discard: float) -> PeriodResult:
+    rising = _checked_rising(rising)
+    if not math.isfinite(t_discard):
+        raise ValueError("non-finite discard time")
 
     if rising.size == 0:
         return PeriodResult(period=None, count=0, spread=None, reason="no oscillation")
@@ -361,3 +373,91 @@ def consistent(d: float, d_qualification: float, period_qualification: float, pe
         raise ValueError(f"d {d!r} is not finite")
     ratio = d / expected
     return 1 / STEP_FACTOR <= ratio <= STEP_FACTOR
+
+
+# settled start
+
+
+def _discard_count(discard) -> int:
+    if isinstance(discard, bool) or not isinstance(discard, (int, np.integer)) or discard not in (0, 1):
+        raise ValueError(f"periods to discard must be 0 or 1, got {discard!r}")
+    return int(discard)
+
+
+def two_periods(rising, discard: int) -> PeriodResult:
+    """Mean of the MEASURED_PERIODS periods after the discarded ones, counted from the first rising crossing."""
+    rising = _checked_rising(rising)
+    discard = _discard_count(discard)
+    if rising.size == 0:
+        return PeriodResult(period=None, count=0, spread=None, reason="no oscillation")
+
+    available = max(rising.size - 1 - discard, 0)
+    if available < MEASURED_PERIODS:
+        return PeriodResult(
+            period=None,
+            count=available,
+            spread=None,
+            reason=f"{available} full periods after discarding {discard}, fewer than {MEASURED_PERIODS}",
+            short=True,
+        )
+
+    periods = np.diff(rising[discard : discard + MEASURED_PERIODS + 1])
+    mean = float(np.mean(periods))
+    spread = float((np.max(periods) - np.min(periods)) / mean)
+    if spread > PERIOD_AGREEMENT:
+        return PeriodResult(
+            period=None,
+            count=MEASURED_PERIODS,
+            spread=spread,
+            reason=f"measured periods differ by {spread:.3g}, more than {PERIOD_AGREEMENT:g}",
+        )
+    return PeriodResult(period=mean, count=MEASURED_PERIODS, spread=spread, reason=None)
+
+
+def first_period_offset(rising) -> float:
+    """(first period - second period) / second period of a run from the settled start."""
+    rising = _checked_rising(rising)
+    if rising.size < 3:
+        raise ValueError(f"{rising.size} rising crossings, a first and a second period need 3")
+    first, second = np.diff(rising[:3])
+    return float((first - second) / second)
+
+
+def first_period_settled(rising) -> bool:
+    return abs(first_period_offset(rising)) <= SETTLED_FIRST
+
+
+def settled_time(rising) -> float:
+    """SETTLED_LEAD of a period before the last rising crossing, which has a full period before it."""
+    rising = _checked_rising(rising)
+    if rising.size < SETTLED_CROSSINGS:
+        raise ValueError(f"{rising.size} rising crossings, a settled run needs {SETTLED_CROSSINGS}")
+    return float(rising[-1] - SETTLED_LEAD * (rising[-1] - rising[-2]))
+
+
+def settled_levels(time, waveforms: dict, rising, supply: float) -> dict[str, float]:
+    """k = v(node) / supply of every node at the settled time, linear in time between samples."""
+    time = np.asarray(time, dtype=np.float64)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("time must be one-dimensional with at least two samples")
+    if not np.all(np.isfinite(time)):
+        raise ValueError("non-finite time")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not non-decreasing")
+    supply = _positive("supply", supply)
+    if not waveforms:
+        raise ValueError("no node waveform given")
+
+    at = settled_time(rising)
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"settled time {at:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+
+    levels = {}
+    for node, values in waveforms.items():
+        values = np.asarray(values, dtype=np.float64)
+        if values.shape != time.shape:
+            raise ValueError(f"{node} has {values.size} samples, time has {time.size}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{node} holds non-finite values")
+        levels[node] = float(np.interp(at, time, values)) / supply
+    return levels

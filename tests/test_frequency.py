@@ -6,18 +6,27 @@ import pytest
 from crossring_tvfit.frequency import (
     AGREEMENT,
     HALVING_LIMIT,
+    MEASURED_PERIODS,
     MIN_PERIODS,
     MIN_STEP,
+    PERIOD_AGREEMENT,
+    SETTLED_FIRST,
     check_readback,
     consistent,
     crossings,
     extrapolate,
+    first_period_offset,
+    first_period_settled,
     measure_period,
     next_step_to_run,
     qualify_step,
     scaled_difference,
+    settled_levels,
+    settled_time,
     step_difference,
-    window,)
+    two_periods,
+    window,
+)
 
 PERIOD = 789e-12
 
@@ -512,3 +521,160 @@ def test_difference_of_wrong_sign_is_outside(d, d_qualification):
 def test_consistency_refuses_bad_input(d, d_qualification, period_qualification, period):
     with pytest.raises(ValueError):
         consistent(d, d_qualification, period_qualification, period)
+
+
+# two periods after the settling part
+
+
+def _two_apart(difference, long_first):
+    periods = [PERIOD * (1 - difference / 2), PERIOD * (1 + difference / 2)]
+    return periods[::-1] if long_first else periods
+
+
+@pytest.mark.parametrize("long_first", [False, True])
+def test_two_periods_just_inside_agreement(long_first):
+    result = two_periods(_rising_from_periods(_two_apart(0.9e-5, long_first)), 0)
+    assert result.accepted
+    assert result.period == pytest.approx(PERIOD, rel=1e-12)
+    assert result.spread == pytest.approx(0.9e-5, rel=1e-6)
+    assert result.count == MEASURED_PERIODS == 2
+
+
+@pytest.mark.parametrize("long_first", [False, True])
+def test_two_periods_just_past_agreement(long_first):
+    result = two_periods(_rising_from_periods(_two_apart(1.1e-5, long_first)), 0)
+    assert not result.accepted
+    assert result.period is None
+    assert not result.short
+    assert "1.1e-05" in result.reason
+    assert PERIOD_AGREEMENT == 1e-5
+
+
+@pytest.mark.parametrize("periods, discard", [([PERIOD], 0), ([PERIOD, PERIOD], 1), ([], 0), ([], 1)])
+def test_fewer_than_two_periods_after_discard_fail(periods, discard):
+    result = two_periods(_rising_from_periods(periods), discard)
+    assert not result.accepted
+    assert result.short
+    assert result.period is None
+    assert "fewer than 2" in result.reason
+
+
+def test_no_rising_crossing_is_no_oscillation_after_settling():
+    result = two_periods([], 1)
+    assert result.reason == "no oscillation"
+    assert not result.short
+
+
+def test_discarding_one_period_drops_exactly_the_first():
+    # a slow first period, two equal ones, then one that only a longer measurement would see
+    rising = _rising_from_periods([1.3 * PERIOD, PERIOD, PERIOD, 5 * PERIOD])
+
+    settled = two_periods(rising, 1)
+    assert settled.accepted
+    assert settled.period == pytest.approx(PERIOD, rel=1e-12)
+
+    unsettled = two_periods(rising, 0)
+    assert not unsettled.accepted
+    assert unsettled.spread == pytest.approx(0.3 / 1.15, rel=1e-9)
+
+
+def test_two_periods_from_the_first_crossing_not_by_time():
+    rising = _rising_from_periods([PERIOD, PERIOD, 2 * PERIOD], start=50e-9)
+    result = two_periods(rising, 0)
+    assert result.period == pytest.approx(PERIOD, rel=1e-12)
+
+
+@pytest.mark.parametrize("discard", [2, -1, 0.0, 1.0, True, None, "1"])
+def test_two_periods_refuses_other_discards(discard):
+    with pytest.raises(ValueError):
+        two_periods(_rising_from_periods([PERIOD] * 3), discard)
+
+
+@pytest.mark.parametrize(
+    "rising", [[1e-9, math.nan, 3e-9, 4e-9], [2e-9, 1e-9, 3e-9, 4e-9], [1e-9, 1e-9, 2e-9, 3e-9]])
+def test_two_periods_refuses_garbled_crossings(rising):
+    with pytest.raises(ValueError):
+        two_periods(rising, 0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("offset, settled", [(0.9e-6, True), (1.1e-6, False)])
+def test_first_period_against_the_second(offset, settled, sign):
+    rising = _rising_from_periods([PERIOD * (1 + sign * offset), PERIOD, PERIOD])
+    assert first_period_offset(rising) == pytest.approx(sign * offset, rel=1e-6)
+    assert first_period_settled(rising) is settled
+    assert SETTLED_FIRST == 1e-6
+
+
+@pytest.mark.parametrize("rising", [[], [1e-9], [1e-9, 2e-9], [1e-9, 3e-9, 2e-9], [1e-9, 2e-9, math.inf]])
+def test_first_period_check_refuses_short_or_garbled_runs(rising):
+    with pytest.raises(ValueError):
+        first_period_settled(rising)
+
+
+# settled levels
+
+
+def _settled_run():
+    # samples every 0.2 ns from 0.1 ns, so the chosen time 4.8 ns falls between 4.7 and 4.9 ns
+    time = 0.1e-9 + 0.2e-9 * np.arange(30)
+    index = np.arange(30)
+    waveforms = {"v(x1)": 0.1 + 0.2 * time / 1e-9, "v(x2)": 1e-3 * index ** 2}
+    return time, waveforms, [1e-9, 3e-9, 5e-9]
+
+
+def test_settled_levels_worked_example():
+    time, waveforms, rising = _settled_run()
+
+    # last crossing 5 ns with a 2 ns period before it, so 4.8 ns
+    assert settled_time(rising) == pytest.approx(4.8e-9, rel=1e-12)
+    levels = settled_levels(time, waveforms, rising, 1.8)
+
+    # x1: 0.1 + 0.2 x 4.8 = 1.06 V, x2: halfway between 23^2 and 24^2 mV, 0.5525 V
+    assert set(levels) == {"v(x1)", "v(x2)"}
+    assert levels["v(x1)"] == pytest.approx(1.06 / 1.8, rel=1e-12)
+    assert levels["v(x2)"] == pytest.approx(0.5525 / 1.8, rel=1e-12)
+
+
+def test_settled_levels_use_the_last_crossing():
+    time, waveforms, rising = _settled_run()
+    levels = settled_levels(time, waveforms, [0.4e-9] + rising, 1.8)
+    assert levels["v(x1)"] == pytest.approx(1.06 / 1.8, rel=1e-12)
+
+
+@pytest.mark.parametrize("rising", [[1e-9, 3e-9], [3e-9], []])
+def test_settled_levels_refuse_fewer_than_three_crossings(rising):
+    time, waveforms, _ = _settled_run()
+    with pytest.raises(ValueError, match="rising crossings"):
+        settled_levels(time, waveforms, rising, 1.8)
+
+
+@pytest.mark.parametrize("position", [0, 24, -1])
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_settled_levels_refuse_non_finite_node(position, bad):
+    time, waveforms, rising = _settled_run()
+    waveforms["v(x2)"] = waveforms["v(x2)"].copy()
+    waveforms["v(x2)"][position] = bad
+    with pytest.raises(ValueError, match="v\\(x2\\)"):
+        settled_levels(time, waveforms, rising, 1.8)
+
+
+@pytest.mark.parametrize(
+    "change", ["no nodes", "short node", "zero supply", "nan supply", "unsorted time", "late crossings"])
+def test_settled_levels_refuse_garbled_runs(change):
+    time, waveforms, rising = _settled_run()
+    supply = 1.8
+    if change == "no nodes":
+        waveforms = {}
+    elif change == "short node":
+        waveforms["v(x1)"] = waveforms["v(x1)"][:-1]
+    elif change == "zero supply":
+        supply = 0.0
+    elif change == "nan supply":
+        supply = math.nan
+    elif change == "unsorted time":
+        time = time[::-1]
+    else:
+        rising = [10e-9, 12e-9, 14e-9]
+    with pytest.raises(ValueError):
+        settled_levels(time, waveforms, rising, supply)
