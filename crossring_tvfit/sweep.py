@@ -7,7 +7,7 @@ from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks, frequency, kit
+from . import decks, fingers, frequency, kit
 from .grids import QUALIFICATION, REFERENCE, Point, fit_grid, heldout_grid, period_model
 from .pool import Job, JobFailed, Pool, cache_dir, cache_path, job_key
 from .rings import LOOP_NET, Candidate, parse_candidate, ring_netlist
@@ -38,9 +38,10 @@ class PointResult:
 
 
 def ring_deck(candidate: Candidate, points: list[Point], step: float, expected: float, section: str = "tt",
-              measure: tuple[int, int] | None = None) -> str:
+              measure: tuple[int, int] | None = None, netlist: Callable[[str], Path] | None = None) -> str:
+    """The sweep deck of a candidate, with the merged cell netlists unless netlist gives another source."""
     lines, initial = ring_netlist(candidate)
-    netlists = [kit.extracted_netlist(name) for name in candidate.cells_used()]
+    netlists = [(netlist or fingers.merged_netlist)(name) for name in candidate.cells_used()]
     _, t_stop = frequency.window(expected)
     return decks.render(
         "ring_sweep.sp.j2", candidate=candidate.name, models=kit.models_lib(), section=section,
