@@ -25,6 +25,51 @@ Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the mod
    * - threshold.sp.j2
      - the ring cells' nfet and pfet over a list of temperatures, by DC sweep of the gate
 
+The ring sweep decks include every cell (stage, enable gate and tap) from build/merged/, in which crossring_tvfit/fingers.py has merged the parallel fingers of the extracted netlist. Devices are parallel when they share the drain, gate, source and bulk nets (a finger with drain and source exchanged counts as parallel), the model, w and l, and every other parameter apart from ad, as, pd and ps. Each such group becomes one instance with m equal to the count of its fingers, under the name of the first finger. The m of a subcircuit instance reaches the BSIM4 device inside the kit's subcircuit and scales its junction charge along with everything else (a one-device operating point in ngspice 45 with m=4 gives four times the drain junction capacitance of m=1 at the same ad), so the merged instance carries the areas and perimeters summed per terminal over its fingers and divided by m. nand2_4 drops from 16 devices to 4 and o21ai_2 from 12 to 6, while the other cells of the ring decks have no parallel fingers. A merged file starts with a comment that names its source, and it is written again only when its text changes. An instance line that cannot be read stops the deck with the file and line.
+
+Characterisation, leakage and threshold decks keep the extracted netlist, because signoff simulates that netlist and the leakage floor counts its junctions. Monte Carlo decks must keep it as well, because a merged instance draws one mismatch value for all of its fingers. A Dask worker that does not share the project folder needs build/merged/ beside build/extracted/.
+
+The merge is proven for the N = 11, F = 1 ring of every ring cell at 60 C and 1.80 V by ``test_merged_ring_period_matches_the_extracted_ring`` in tests/test_fingers.py. Two decks that differ only in their netlists run afresh at a 0.5 ps step and reltol 1e-6, and their periods must agree within 1e-6. The figures below come from two runs of that test on two workers of an 8-core machine shared with other runs. The periods were the same in both runs. Decks of cells without merges ran up to 17% apart in time, so the times are given as ranges. Deck times include about 7 s of model loading, and the analysis time is the one ngspice reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - merged period (s)
+     - relative difference
+     - deck time, merged / extracted (s)
+     - analysis speed-up
+   * - nand2_1
+     - 1.1726358575e-09
+     - 0
+     - 13 to 16 / 13 to 15
+     - 1.0
+   * - nand2_4
+     - 1.0309365175e-09
+     - +2.60e-07
+     - 12 to 14 / 33 to 34
+     - 3.2 to 3.3
+   * - nor3_1
+     - 2.7696967377e-09
+     - 0
+     - 31 to 32 / 27 to 36
+     - 0.85 to 1.16
+   * - o21ai_2
+     - 2.2292660867e-09
+     - +5.21e-07
+     - 22 to 33 / 48 to 56
+     - 1.9 to 2.4
+   * - a21oi_1
+     - 2.0525326998e-09
+     - 0
+     - 27 to 32 / 28 to 33
+     - 0.96 to 0.98
+   * - mux2i_1
+     - 1.9001311785e-09
+     - 0
+     - 35 to 41 / 32 to 36
+     - 0.88
+
 Job pool and cache
 ~~~~~~~~~~~~~~~~~~
 
