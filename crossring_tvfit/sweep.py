@@ -7,7 +7,7 @@ from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import decks, frequency, kit
+from . import decks, fingers, frequency, kit
 from .grids import FAST, QUALIFICATION, REFERENCE, Point, fit_grid, heldout_grid, period_model
 from .pool import Job, JobFailed, Pool, cache_dir, cache_path, job_key
 from .rings import LOOP_NET, Candidate, parse_candidate, ring_netlist
@@ -23,7 +23,6 @@ SWEEP_RELTOL = 1e-5
 REFERENCE_RELTOL = 1e-6
 QUALIFICATION_AGREEMENT = 1e-5
 SETTLED_PERIODS = 8
-SETTLED_BEFORE = 0.1
 SWEEP_DECKS = 16
 SLOW_GUESS = 1.6
 ACCEPTANCE = f"periods>={frequency.MIN_PERIODS} spread<={frequency.AGREEMENT:g} estimate={frequency.ESTIMATE_FACTOR:g}"
@@ -80,21 +79,22 @@ def pair_stop(expected: float, settle: int) -> float:
     """Stop time from a settled start: the discarded periods, the measured ones and a spare, at the estimate
     factor, after the first rising crossing near 0.1 period."""
     periods = settle + frequency.MEASURED_PERIODS + 1
-    return frequency.ESTIMATE_FACTOR * expected * (periods + SETTLED_BEFORE)
+    return frequency.ESTIMATE_FACTOR * expected * (periods + frequency.SETTLED_LEAD)
 
 
 def ring_deck(candidate: Candidate, points: list[Point], step: float, expected: float, section: str = "tt",
               measure: tuple[int, int] | None = None, runs: list[float] | None = None, reltol: float = RELTOL,
               levels: dict[str, float] | None = None, saved: list[str] | None = None,
-              stop: float | None = None) -> str:
+              stop: float | None = None, netlist: Callable[[str], Path] | None = None) -> str:
+    """The sweep deck of a candidate, with the merged cell netlists unless netlist gives another source."""
     lines, _ = ring_netlist(candidate)
-    netlists = [kit.extracted_netlist(name) for name in candidate.cells_used()]
+    netlists = [(netlist or fingers.merged_netlist)(name) for name in candidate.cells_used()]
     t_stop = frequency.window(expected)[1] if stop is None else stop
     runs = [step] if runs is None else runs
     names = (lambda index, run: f"p{index}.raw") if len(runs) == 1 and levels is None and saved is None \
         else (lambda index, run: f"p{index}_{run}.raw")
     return decks.render(
-        "ring_sweep.sp.j2", candidate=candidate.name, models=kit.models_lib(), section=section,
+        "ring_sweep.sp.j2", candidate=candidate.name, models=kit.section_models(section), section=section,
         netlists=netlists, instances=lines, initial=initial_levels(candidate, levels), ring_node=LOOP_NET,
         reltol=decks.number(reltol), tstop=decks.number(t_stop), measure=measure, saved=saved or [LOOP_NET],
         points=[{"temp": decks.number(point.temp), "vdd": decks.number(point.vdd), "half": decks.number(point.vdd / 2),
@@ -109,7 +109,7 @@ def _extract(points: list[Point], names: list[str], t_stop: float, levels_of: li
             spec = {"crossings": [[f"v({LOOP_NET})", point.vdd / 2]], "stop": float(decks.number(t_stop)),
                     "readback": {"temp": "v(tsense)", "vdd": "v(vdd)"}}
             if levels_of:
-                spec["levels"] = {"edge": f"v({LOOP_NET})", "level": point.vdd / 2, "before": SETTLED_BEFORE,
+                spec["levels"] = {"edge": f"v({LOOP_NET})", "level": point.vdd / 2,
                                   "vectors": [f"v({net})" for net in levels_of], "supply": point.vdd}
             extract[name.format(index=index)] = spec
     return extract
@@ -174,7 +174,7 @@ def _run_period(data: dict, point: Point, settle: int) -> tuple[frequency.Period
     """Mean of the measured periods after settle discarded ones, and the first period of the run."""
     rising = data["crossings"][f"v({LOOP_NET})@{point.vdd / 2:.9g}"]["rise"]
     first = rising[1] - rising[0] if len(rising) >= 2 else None
-    return frequency.settled_period(rising, settle), first
+    return frequency.two_periods(rising, settle), first
 
 
 def derive(entry: dict, job: Job) -> list[PointResult]:
