@@ -76,9 +76,9 @@ def top_nets(candidate: Candidate) -> list[str]:
 
 
 def pair_stop(expected: float, settle: int) -> float:
-    """Stop time from a settled start: the discarded periods, the measured ones and a spare, at the estimate
-    factor, after the first rising crossing near 0.1 period."""
-    periods = settle + frequency.MEASURED_PERIODS + 1
+    """Stop time from a settled start, whose first rising crossing comes near 0.1 period: the discarded and the
+    measured periods and half a period to spare, at the estimate factor."""
+    periods = settle + frequency.MEASURED_PERIODS + 0.5
     return frequency.ESTIMATE_FACTOR * expected * (periods + frequency.SETTLED_LEAD)
 
 
