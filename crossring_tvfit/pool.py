@@ -260,6 +260,13 @@ def _extract_file(path: Path, spec: dict) -> dict:
         rising, falling = frequency.crossings(time_axis, plot.vector(vector), level)
         result.setdefault("crossings", {})[f"{vector}@{level:.9g}"] = {"rise": rising.tolist(), "fall": falling.tolist()}
 
+    if "levels" in spec:
+        levels = spec["levels"]
+        rising, _ = frequency.crossings(time_axis, plot.vector(levels["edge"]), levels["level"])
+        waveforms = {vector: plot.vector(vector) for vector in levels["vectors"]}
+        result["levels"] = {"time": frequency.settled_time(rising),
+                            "values": frequency.settled_levels(time_axis, waveforms, rising, levels["supply"])}
+
     if "readback" in spec:
         result["readback"] = {}
         for label, vector in spec["readback"].items():
