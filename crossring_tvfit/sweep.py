@@ -491,8 +491,8 @@ def qualify(pool: Pool, records: Records, candidate: Candidate,
         settle = 0 if settled_first else 1
         text = (f"step {step:g} s qualified: the pair extrapolation lies within {worst:.2e} of the extrapolation "
                 f"from {step / 4:g} s and {step / 8:g} s at reltol {REFERENCE_RELTOL:g} (limit "
-                f"{QUALIFICATION_AGREEMENT:g}); the first period lies within {first_error:.2e} of the settled one, "
-                f"so {settle} period is discarded")
+                f"{QUALIFICATION_AGREEMENT:g}); the first period differs from the settled one by up to "
+                f"{first_error:.2e} (limit {frequency.SETTLED_FIRST:g}), so {settle} period is discarded")
         reference_pair = by_point[REFERENCE]
         return Qualification(step, text, periods, reference, rows, levels, settle, reference_pair.step_difference,
                              reference_pair.period)
