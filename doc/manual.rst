@@ -94,13 +94,43 @@ With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed
 Frequency measurement
 ~~~~~~~~~~~~~~~~~~~~~
 
-The ring node is read from the binary raw file and its rising crossings of VDD/2 are found by linear interpolation. The transient of a deck covers five periods of its slowest point, each estimated at 1.25 times the expected period. Everything up to the first rising crossing after one estimated period is discarded, and at least three full periods must follow. A point with fewer is run once more with twice the window, and fails if it still has fewer. The period is the mean of the full periods, and the point is accepted when they agree within 5e-5 relative.
+Each crossing of VDD/2 on the ring node is taken from the cubic through the four samples around it, and from the quadratic through three samples in the first and last interval of a run.
 
-Before its sweep each candidate's maximum time step is qualified at 60 C and 1.80 V, 120 C and 1.65 V, and 0 C and 1.95 V. Steps of 4, 2, 1, 0.5, 0.25 and 0.125 ps are run in turn, and the qualified step is the largest whose halving changes the period by less than 1e-4 at all three points. The expected period of every sweep point comes from the model log P = a + b T + c log V through the three qualification periods at the qualified step.
+A sweep point runs twice in one ngspice session, at the candidate's qualified step h and at h/2, with ``.option reltol=1e-5``, every step being taken at the maximum step. Both runs start from the settled state of the ring: every net of the ring (the stage outputs, the open outputs of the fan-out dummies and the tap output) starts at k vsup, where k is the level of that net in a settled run of the candidate at 60 C and 1.80 V, 0.1 period before a rising crossing of the loop net. The first rising crossing then comes about 0.1 period into the run. A candidate whose qualification shows a first period off its settled period by more than 1e-6 discards one period, counted from the first rising crossing, and every other candidate discards none. Two periods are measured after that, and they must agree within 1e-5. The window is 1.25 times the expected period times the discarded and measured periods plus 0.6. A run with fewer periods is run once more with twice the window, and its point fails if it still has fewer.
 
-Ring decks set ``.option reltol=1e-4``. With the default of 1e-3 the period is limited by the local error control rather than by the step bound: in the first qualification of nand2_1_n21_f1, run with the default, the period at 60 C and 1.80 V moved by 3.4e-4 between the 0.5 ps and 0.25 ps steps, so no step could meet the halving rule.
+The period of the point is extrapolated from the two runs as (4 P(h/2) − P(h)) / 3, because the period error of a run at the maximum step grows as the square of the step. The relative difference d = (P(h) − P(h/2)) / P is the correction, not the error, and it is kept in the records. It must lie within a factor of 2 of the qualification's d at 60 C and 1.80 V scaled by (P_qualification / P)², because the step error follows h² over the period's edges. A point outside that is run again at h/2 and h/4, where the expected d is a quarter as large, and it fails if it is still outside.
 
-Sweep decks are sized by count, so that the model load stays a small share of each deck. A deck may hold at most 16,000 / (N² (F + 1) / step) points, with the step in ps, and the points, slowest first, are split into the fewest decks of near-equal size that respect that limit.
+The qualification of each candidate runs these decks in turn, each from the records or the cache where its key matches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - points
+     - runs
+     - gives
+   * - estimate
+     - 60 C, 1.80 V
+     - one run at 2 ps and reltol 1e-4 from alternating rails, five estimated periods
+     - the period that sizes the next decks
+   * - settled
+     - 60 C, 1.80 V
+     - one run at 2 ps and reltol 1e-5 from alternating rails, eight estimated periods
+     - the level k of every net
+   * - pair, for h of 4, 2, 1 and 0.5 ps in turn
+     - 60 C, 1.80 V; 120 C, 1.65 V; 0 C, 1.95 V
+     - h and h/2 at reltol 1e-5 from the settled start, one period discarded
+     - the pair periods, d and the first period of each run
+   * - tight, after each pair deck
+     - 60 C, 1.80 V; 0 C, 1.95 V
+     - h/4 and h/8 at reltol 1e-6 from the settled start, one period discarded
+     - the reference against which the pair is judged
+
+The qualified step is the largest h whose pair extrapolation lies within 1e-5 of the tight extrapolation at both tight points. A reference at reltol 1e-4 could not judge that, because below 2 ps its error no longer follows the step. The settling choice comes from the pair runs at h/2: no period is discarded when the first period of all three lies within 1e-6 of the periods after it. The expected period of every sweep point comes from the model log P = a + b T + c log V through the three pair periods at the qualified step.
+
+The points of a candidate, slowest first, are split into 16 sweep decks of near-equal size. The section's own model files load in well under a second, so a small deck costs little and an interrupted one loses little.
+
+The estimate deck and ``python3 -m crossring_tvfit period`` still run one step from alternating rails with the window of five estimated periods at 1.25 times the expected period, of which the first estimated period is discarded, and at least three full periods agreeing within 5e-5.
 
 Sweep records
 ~~~~~~~~~~~~~
