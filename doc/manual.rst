@@ -135,11 +135,11 @@ The estimate deck and ``python3 -m crossring_tvfit period`` still run one step f
 Sweep records
 ~~~~~~~~~~~~~
 
-The sweep command writes the qualification rows of a candidate to results/qualification.csv when its qualification ends, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again counts as reused when its other points match its own key and its short points match the key of its retry. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
+The sweep command writes the qualification rows of a candidate to results/qualification.csv when its qualification ends, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again, or whose points of an outlying d were run again at half the steps, counts as reused when its other points match its own key and those points match the key of their retry deck. A deck is kept only when both kinds of retry have ended. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
 
 A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows. A sweep stopped between the two writes leaves partial rows of a finished candidate, and the next sweep drops them, printing one line per candidate, provided that the frequency table holds all 163 grid points of that candidate. Otherwise the sweep fails and leaves both tables as they are. ``figures`` still refuses such rows. It also refuses a partial table whose header is not its own columns, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
 
-A qualification can be resumed in the same way. As soon as the estimate deck or a step deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step, the study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
+A qualification can be resumed in the same way. As soon as the estimate, settled, pair or tight deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step, the study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
 
 Before anything runs or is written, the sweep reads the five tables it uses: the frequency table, qualification.csv, sweep_partial.csv, sweep_decks.csv and sweep_runs.csv. A missing table is created when it is first written. A garbled table stops the command with exit status 2 and a message naming the file and line, and every table is left as it was. Each table is read again in the same way before it is rewritten or appended to, so a table garbled while the sweep runs is not written over either. A table is garbled when its header is not exactly its own columns in their order (an empty file has no header), when a row has more or fewer fields than the header, or when a row breaks a rule of its table:
 
@@ -151,7 +151,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
    * - frequency table and sweep_partial.csv
      - the candidate is not named as the sweep names it (nand2_1_n11_f1), the grid is neither fit nor heldout, a temperature or supply is not a finite number, the step is neither empty nor positive, a row with a period has no step, a point appears twice, or the row does not hold exactly one of a positive period with its frequency and a reason. In sweep_partial.csv the key must also be a SHA-256 in hex.
    * - qualification.csv
-     - the candidate is not named as the sweep names it, the step, temperature or supply is not a finite number, the step is not positive, the row does not hold exactly one of a positive period and a reason, or the qualified step is neither empty nor positive
+     - the candidate is not named as the sweep names it, the run is not estimate, settled, pair or tight, the step or reltol is not positive, a temperature or supply is not a finite number, a settled run lacks its levels or another run has levels, a level is not NET=VALUE once per net, the row does not hold exactly one of a positive period (or the levels of a settled run) and a reason, a period, run period or first period is not positive, d is not finite, the settling choice is neither 0 nor 1, or a qualified step comes without its settling choice or the other way round
    * - sweep_decks.csv
      - the candidate is not named as the sweep names it, the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, or the run time is not positive
    * - sweep_runs.csv
