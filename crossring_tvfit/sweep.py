@@ -1017,7 +1017,9 @@ def deck_rows(candidate: str, keys, cache: Path | None = None) -> list[dict]:
             raise ValueError(f"{path}: not the entry of a deck with key {key}")
         if not math.isfinite(seconds) or seconds <= 0:
             raise ValueError(f"{path}: run time {entry['seconds']!r} is not a number of seconds")
-        rows.append({"candidate": candidate, "key": key, "points": str(len(files)), "seconds": f"{seconds:.3f}",
+        # a pair deck writes two raw files per point, p0_0.raw and p0_1.raw
+        points = {re.match(r"p(\d+)", name).group(1) for name in files if re.match(r"p(\d+)", name)}
+        rows.append({"candidate": candidate, "key": key, "points": str(len(points)), "seconds": f"{seconds:.3f}",
                      "date": datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()})
     return rows
 
