@@ -214,7 +214,7 @@ def derive_pair(entry: dict, job: Job) -> list[PointResult]:
         return [PointResult(point, None, entry["failed"], key=key, step=step) for point in points]
     results = []
     for index, point in enumerate(points):
-        periods, firsts, reason, short = [], [], None, False
+        periods, firsts, reason, short, disagree = [], [], None, False, False
         for run in range(len(runs)):
             data = entry["files"].get(f"p{index}_{run}.raw")
             if data is None or "missing" in data:
@@ -235,11 +235,16 @@ def derive_pair(entry: dict, job: Job) -> list[PointResult]:
             measured, first = _run_period(data, point, settle)
             if measured.reason:
                 reason, short = f"run at {runs[run]:g} s: {measured.reason}", measured.short
+
+                # periods that disagree at the maximum step are step noise as often as settling, so such a point
+                # goes to the retry at half the steps, as a point of an outlying d does
+                disagree = measured.spread is not None and not measured.short
                 break
             periods.append(measured.period)
             firsts.append(first)
         if reason:
-            results.append(PointResult(point, None, reason, short, key, step=step))
+            results.append(PointResult(point, None, reason, short, key, step=step,
+                                       off_step=disagree and not job.info.get("step_retry")))
             continue
         if len(periods) == 1:
             results.append(PointResult(point, periods[0], None, key=key, runs=periods, first=firsts[0], step=step))
