@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import cli, frequency, resimulate, sweep
+from crossring_tvfit import cli, resimulate, sweep
 from crossring_tvfit.grids import QUALIFICATION, SLOW, Point
 from crossring_tvfit.pool import Pool, job_key
 from crossring_tvfit.rings import parse_candidate
@@ -12,20 +12,37 @@ from crossring_tvfit.sweep import QUALIFICATION_FIELDS, RECORD_FIELDS
 ROOT = Path(__file__).resolve().parents[1]
 N11, N21 = "nand2_1_n11_f1", "nand2_1_n21_f1"
 HELDOUT = Point(55.0, 1.775)
-PERIODS = [1.1726606172e-09, 1.3855815526e-09, 1.0018065243e-09]
+STEP = 4e-12
+PERIODS = [1.1726311535e-09, 1.3855562038e-09, 1.0017696032e-09]
+D_REFERENCE = 3.019335e-04
 COMMITTED = 7.2171861566e+08
 
 
 # synthetic records with the keys of the real sweep decks
 
+def _levels(candidate=N11):
+    return {net: 0.25 if index % 2 else 0.75 for index, net in enumerate(sweep.top_nets(parse_candidate(candidate)))}
+
+
 def _qualification(candidate=N11, periods=PERIODS):
-    return [{"candidate": candidate, "step_s": "1e-12", "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:.4g}",
-             "period_s": f"{period:.10e}", "key": "q", "acceptance": sweep.ACCEPTANCE, "reason": "",
-             "qualified_step_s": "1e-12"} for point, period in zip(QUALIFICATION, periods)]
+    """Rows of a qualification at 4 ps with one settling period: estimate, settled run and pair points."""
+    common = {"candidate": candidate, "reltol": "1e-05", "coarse_s": "", "fine_s": "", "first_s": "",
+              "step_difference": "", "levels": "", "key": "q" * 64, "acceptance": sweep.PAIR_ACCEPTANCE, "reason": "",
+              "qualified_step_s": "4e-12", "settle": "1"}
+    rows = [{**common, "run": "estimate", "step_s": "2e-12", "reltol": "0.0001", "temp_c": "60", "vdd_v": "1.8",
+             "period_s": f"{periods[0]:.10e}", "acceptance": sweep.ACCEPTANCE},
+            {**common, "run": "settled", "step_s": "2e-12", "temp_c": "60", "vdd_v": "1.8", "period_s": "",
+             "levels": sweep.format_levels(_levels(candidate))}]
+    for point, period in zip(QUALIFICATION, periods):
+        rows.append({**common, "run": "pair", "step_s": "4e-12", "temp_c": f"{point.temp:g}",
+                     "vdd_v": f"{point.vdd:.4g}", "period_s": f"{period:.10e}",
+                     "step_difference": f"{D_REFERENCE:.6e}" if point == QUALIFICATION[0] else "2.0e-04"})
+    return rows
 
 
 def _jobs(candidate=N11, periods=PERIODS):
-    qualification = sweep.Qualification(1e-12, "", {1e-12: periods}, None, [])
+    qualification = sweep.Qualification(STEP, "", {STEP: periods}, None, [], _levels(candidate), 1, D_REFERENCE,
+                                        periods[0])
     return sweep.sweep_jobs(parse_candidate(candidate), qualification, sweep.study_grids())
 
 
@@ -34,14 +51,19 @@ def _deck_of(point, candidate=N11):
     return next((chunk, job) for chunk, job in zip(chunks, jobs) if any(item == point for _, item in chunk))
 
 
-def _record(point, frequency_hz=COMMITTED, candidate=N11, key=None, reason=""):
+def _index(point, chunk):
+    return next(index for index, (_, item) in enumerate(chunk) if item == point)
+
+
+def _record(point, frequency_hz=COMMITTED, candidate=N11, key=None, reason="", step="4e-12"):
     if key is None:
         key = job_key(_deck_of(point, candidate)[1])
     grid = "fit" if point.temp % 10 == 0 else "heldout"
     return {"candidate": candidate, "grid": grid, "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:.4g}",
             "frequency_hz": "" if frequency_hz is None else f"{frequency_hz:.10e}",
-            "period_s": "" if frequency_hz is None else f"{1 / frequency_hz:.10e}", "step_s": "1e-12", "key": key,
-            "acceptance": sweep.ACCEPTANCE, "reason": reason}
+            "period_s": "" if frequency_hz is None else f"{1 / frequency_hz:.10e}", "step_s": step, "key": key,
+            "acceptance": sweep.PAIR_ACCEPTANCE, "reason": reason,
+            "step_difference": "" if frequency_hz is None else "2.0e-04"}
 
 
 def _write(path, fields, rows):
@@ -53,7 +75,7 @@ def _write(path, fields, rows):
 
 
 class StandIn:
-    """Pool stand-in that answers each deck with a ring of the period given for its point."""
+    """Pool stand-in that answers each pair deck with both runs of a ring of the period given for its point."""
 
     def __init__(self, period_of, workers=None, use_cache=True, store=None):
         self.period_of = period_of
@@ -70,11 +92,12 @@ class StandIn:
             if isinstance(period, dict):
                 entries[job.name] = period
                 continue
-            _, t_stop = frequency.window(job.info["expected"])
-            rise = [0.3e-9 + index * period for index in range(int(t_stop / period))]
-            entries[job.name] = {"key": "r", "returncode": 0, "error": None, "seconds": 1.0, "files": {"p0.raw": {
-                "crossings": {f"v(loop)@{point.vdd / 2:.9g}": {"rise": rise, "fall": rise}},
-                "readback": {"temp": [point.temp] * 2, "vdd": [point.vdd] * 2}}}}
+            stop = sweep.pair_stop(job.info["expected"], job.info["settle"])
+            rise = [0.1 * period + index * period for index in range(int(stop / period - 0.1) + 1)]
+            data = {"crossings": {f"v(loop)@{point.vdd / 2:.9g}": {"rise": rise, "fall": rise}},
+                    "readback": {"temp": [point.temp] * 2, "vdd": [point.vdd] * 2}}
+            entries[job.name] = {"key": "r", "returncode": 0, "error": None, "seconds": 1.0,
+                                 "files": {f"p0_{run}.raw": data for run in range(len(job.info["runs"]))}}
         return entries
 
 
@@ -154,20 +177,49 @@ def test_one_point_deck_keeps_step_and_window_of_its_sweep_deck(setup):
     assert command() == 0
     (job,) = setup.pools[0].jobs
     assert len(chunk) > 1 and job.info["points"] == [HELDOUT]
-    assert job.info["expected"] == sweep_job.info["expected"] and job.info["step"] == 1e-12
-    tran = [line for line in job.deck.splitlines() if line.startswith("tran ")]
-    assert set(tran) == {line for line in sweep_job.deck.splitlines() if line.startswith("tran ")}
-    assert job.deck.count(".option reltol=") == 1 and ".option reltol=0.0001" in sweep_job.deck
+    for name in ("expected", "step", "runs", "settle", "reltol", "levels", "section"):
+        assert job.info[name] == sweep_job.info[name], name
+    assert job.info["runs"] == [4e-12, 2e-12] and job.info["settle"] == 1
+    for start in ("tran ", ".ic ", ".option reltol="):
+        lines = [line for line in job.deck.splitlines() if line.startswith(start)]
+        assert set(lines) == {line for line in sweep_job.deck.splitlines() if line.startswith(start)}, start
+    assert ".option reltol=1e-05" in job.deck.splitlines()
 
 
-def test_retried_point_runs_with_twice_the_window(setup):
-    chunk, sweep_job = _deck_of(SLOW)
-    retry = sweep.ring_job(f"{sweep_job.name}_w2", parse_candidate(N11), [SLOW], 1e-12,
-                           2 * sweep_job.info["expected"])
-    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW, key=job_key(retry))], _exact)
+def _retried_record(point, retry, step="4e-12"):
+    chunk, sweep_job = _deck_of(point)
+    job = retry(parse_candidate(N11), sweep_job, [_index(point, chunk)])
+    return sweep_job, job, _record(point, key=job_key(job), step=step)
+
+
+def test_window_retried_point_runs_with_twice_the_window(setup):
+    sweep_job, retry, record = _retried_record(SLOW, sweep.window_retry)
+    command = setup(["nand2_1_n11_f1,120,1.65"], [record], _exact)
 
     assert command() == 0
-    assert setup.pools[0].jobs[0].info["expected"] == 2 * sweep_job.info["expected"]
+    (job,) = setup.pools[0].jobs
+    assert job.info["expected"] == 2 * sweep_job.info["expected"] and job.info["step"] == STEP
+    assert job.deck.split("\n", 1)[1] == retry.deck.split("\n", 1)[1]
+
+
+def test_step_retried_point_runs_at_half_the_steps(setup):
+    sweep_job, retry, record = _retried_record(SLOW, sweep.step_retry, step="2e-12")
+    command = setup(["nand2_1_n11_f1,120,1.65"], [record], _exact)
+
+    assert command() == 0
+    (job,) = setup.pools[0].jobs
+    assert job.info["expected"] == sweep_job.info["expected"]
+    assert job.info["step"] == 2e-12 and job.info["runs"] == [2e-12, 1e-12]
+    assert job.deck.split("\n", 1)[1] == retry.deck.split("\n", 1)[1]
+
+
+def test_step_retried_row_at_the_main_step_fails(setup, capsys):
+    _, _, record = _retried_record(SLOW, sweep.step_retry)
+    command = setup(["nand2_1_n11_f1,120,1.65"], [record], _exact)
+
+    assert command() == 1
+    assert "committed step 4e-12 s differs from the step 2e-12 s of its deck" in capsys.readouterr().out
+    assert setup.pools[0].jobs == []
 
 
 def test_stale_key_fails(setup, capsys):
@@ -199,7 +251,7 @@ def test_row_without_frequency_fails(setup, capsys):
 @pytest.mark.parametrize("answer, reason", [
     ({"failed": "ngspice ended by signal 9"}, "signal 9"),
     ({"key": "r", "returncode": 1, "error": "Error: timestep too small", "files": {
-        "p0.raw": {"missing": "transient stopped at 2e-10 s of 8.66e-09 s"}}}, "timestep too small"),
+        "p0_0.raw": {"missing": "transient stopped at 2e-10 s of 6.24e-09 s"}}}, "timestep too small"),
 ])
 def test_failed_simulation_fails(setup, capsys, answer, reason):
     command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], lambda point: answer)
@@ -256,21 +308,24 @@ def test_missing_committed_table_fails(setup, tmp_path, capsys, name):
 
 
 @pytest.mark.parametrize("name, change, message", [
-    ("frequencies.csv", lambda rows: rows + [rows[1] + ["x"]], "line 3: expected 10 fields"),
+    ("frequencies.csv", lambda rows: rows + [rows[1] + ["x"]], "line 3: expected 11 fields"),
     ("frequencies.csv", lambda rows: rows + [rows[1]], f"line 3: {N11} fit 120 C 1.65 V is listed twice"),
     ("frequencies.csv", lambda rows: rows + [[N11, "heldout", "55", "1.775", "nan", *rows[1][5:]]],
      "line 3: frequency 'nan' is not finite"),
     ("frequencies.csv", lambda rows: rows[:1] + [[N11, "other", *rows[1][2:]]],
      "line 2: grid 'other' is neither fit nor heldout"),
     ("frequencies.csv", lambda rows: [rows[0] + ["note"], rows[1] + [""]], "line 1: the header is"),
-    ("qualification.csv", lambda rows: rows + [rows[1] + ["x"]], "line 5: expected 9 fields"),
-    ("qualification.csv", lambda rows: rows + [[N21, *rows[1][1:4], "nan", *rows[1][5:]]],
-     "line 5: period 'nan' is not finite"),
-    ("qualification.csv", lambda rows: rows + [["ring_a", *rows[1][1:]]], "line 5: "),
+    ("qualification.csv", lambda rows: rows + [rows[3] + ["x"]], "line 7: expected 17 fields"),
+    ("qualification.csv", lambda rows: rows + [[N21, *rows[3][1:6], "nan", *rows[3][7:]]],
+     "line 7: period_s 'nan' is not finite"),
+    ("qualification.csv", lambda rows: rows + [["ring_a", *rows[3][1:]]], "line 7: "),
+    ("qualification.csv", lambda rows: rows[:1] + [[*rows[1][:11], "loop=0.5", *rows[1][12:]]] + rows[2:],
+     "line 2: a settled run has levels and no other run has them"),
     ("qualification.csv", lambda rows: [rows[0] + ["note"]] + [row + [""] for row in rows[1:]],
      "line 1: the header is"),
 ], ids=["long-row", "listed-twice", "nan-frequency", "unknown-grid", "extra-column",
-        "long-qualification-row", "nan-period", "unknown-candidate", "extra-qualification-column"])
+        "long-qualification-row", "nan-period", "unknown-candidate", "levels-on-the-estimate",
+        "extra-qualification-column"])
 def test_rows_the_sweep_refuses_fail_before_any_run(setup, tmp_path, capsys, name, change, message):
     command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], _exact)
     path = tmp_path / name
@@ -287,7 +342,7 @@ def test_rows_the_sweep_refuses_fail_before_any_run(setup, tmp_path, capsys, nam
 # qualification in progress
 
 def _unfinished(candidate=N21):
-    return [{**row, "qualified_step_s": ""} for row in _qualification(candidate)]
+    return [{**row, "qualified_step_s": "", "settle": ""} for row in _qualification(candidate)]
 
 
 def test_qualification_in_progress_beside_the_sample(setup, tmp_path, capsys):
@@ -306,8 +361,8 @@ def test_swept_candidate_whose_qualification_is_in_progress_fails(setup, tmp_pat
     _write(tmp_path / "qualification.csv", QUALIFICATION_FIELDS, _unfinished(N11))
 
     assert command() == 1
-    assert (f"{N11} {SLOW.label()}: FAIL, {N11}: no single qualified step in the qualification records, because its "
-            "rows carry none (no step qualified, or its qualification has not finished)") in capsys.readouterr().out
+    assert (f"{N11} {SLOW.label()}: FAIL, the qualification records: {N11} has no single qualified step, because "
+            "its rows carry none (no step qualified, or its qualification has not finished)") in capsys.readouterr().out
     assert setup.pools[0].jobs == []
 
 
@@ -325,6 +380,7 @@ def test_committed_sample_covers_every_swept_cell():
     sample = resimulate.read_sample(ROOT / "tests" / "cases" / "resimulation_sample.csv")
     records = sweep.read_committed(ROOT / "results" / "frequencies.csv", sweep.read_records)
 
+    assert records, "the committed records hold no candidate: results/frequencies.csv has no rows"
     assert resimulate.missing_coverage(sample, records) == []
 
 

@@ -2,6 +2,7 @@ import csv
 import datetime
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -10,15 +11,15 @@ from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import cli, frequency, kit, pool, sweep
-from crossring_tvfit.grids import QUALIFICATION, Point
+from crossring_tvfit import cli, decks, frequency, kit, pool, sweep
+from crossring_tvfit.grids import FAST, QUALIFICATION, REFERENCE, SLOW, Point
 from crossring_tvfit.pool import Job
-from crossring_tvfit.resimulate import committed_qualification
 from crossring_tvfit.rings import menu, parse_candidate
 
 POINT = Point(60.0, 1.8)
 EXPECTED = 1e-9
 LEVEL_KEY = f"v(loop)@{0.9:.9g}"
+N11, N21 = "nand2_1_n11_f1", "nand2_1_n21_f1"
 
 
 def _job(points=(POINT,)):
@@ -76,6 +77,191 @@ def test_short_window_is_marked_for_retry():
     assert result.period is None and result.short
 
 
+# pair runs
+
+COARSE, FINE = 1.0003e-9, 1.000075e-9
+
+
+def _pair_job(points=(POINT,), settle=1, step=4e-12, **info):
+    return Job("pair", "* pair\n", {}, {"points": list(points), "expected": EXPECTED, "step": step,
+                                         "runs": [step, step / 2], "settle": settle, "reltol": sweep.SWEEP_RELTOL,
+                                         "levels": {}, "section": "tt", **info})
+
+
+def _run(period, count=5, first=None, start=0.1e-9, temp=60.0, vdd=1.8):
+    """A raw file's entry with count rising crossings one period apart, the first period of length first."""
+    rising = [start, start + (period if first is None else first)]
+    while len(rising) < count:
+        rising.append(rising[-1] + period)
+
+    # falling crossings a period of their own apart, so that a reader of the wrong edge gets another period
+    falling = [value + 0.4 * period + 0.01 * period * index for index, value in enumerate(rising)]
+    return {"crossings": {f"v(loop)@{vdd / 2:.9g}": {"rise": rising, "fall": falling}},
+            "readback": {"temp": [temp, temp], "vdd": [vdd, vdd]}}
+
+
+def _pair_entry(*runs, index=0):
+    return {"key": "p" * 64, "returncode": 0, "error": None,
+            "files": {f"p{index}_{run}.raw": data for run, data in enumerate(runs)}}
+
+
+def test_pair_period_and_step_difference_against_a_hand_calculation():
+    entry = _pair_entry(_run(COARSE, first=COARSE * 1.001), _run(FINE, first=FINE * 1.002))
+    [result] = sweep.derive_pair(entry, _pair_job())
+
+    # (4 x 1.000075 - 1.0003) / 3 = 1.0 ns, and d = (1.0003 - 1.000075) / 1.0 = 2.25e-4
+    assert result.period == pytest.approx(1.0e-9, rel=1e-12)
+    assert result.step_difference == pytest.approx(2.25e-4, rel=1e-6)
+    assert result.runs == pytest.approx([COARSE, FINE], rel=1e-12)
+    assert result.first == pytest.approx(FINE * 1.002, rel=1e-12)
+    assert result.step == 4e-12 and result.key == "p" * 64 and result.reason is None
+
+
+def test_pair_is_read_through_derive():
+    entry = _pair_entry(_run(COARSE), _run(FINE))
+
+    assert sweep.derive(entry, _pair_job())[0].period == sweep.derive_pair(entry, _pair_job())[0].period
+
+
+def test_unsettled_first_period_is_measured_without_its_discard():
+    entry = _pair_entry(_run(COARSE, first=COARSE * 1.001), _run(FINE, first=FINE * 1.001))
+
+    [result] = sweep.derive_pair(entry, _pair_job(settle=0))
+    assert result.period is None
+    assert result.reason.startswith("run at 4e-12 s: measured periods differ by")
+
+
+def test_pair_of_several_points_reads_each_file():
+    slow = Point(120.0, 1.65)
+    entry = _pair_entry(_run(COARSE), _run(FINE))
+    entry["files"].update(_pair_entry(_run(2 * COARSE, temp=120.0, vdd=1.65), _run(2 * FINE, temp=120.0, vdd=1.65),
+                                      index=1)["files"])
+
+    first, second = sweep.derive_pair(entry, _pair_job([POINT, slow]))
+    assert first.point == POINT and first.period == pytest.approx(1.0e-9, rel=1e-12)
+    assert second.point == slow and second.period == pytest.approx(2.0e-9, rel=1e-12)
+
+
+def test_pair_without_its_second_run_fails():
+    entry = _pair_entry(_run(COARSE))
+
+    [result] = sweep.derive_pair(entry, _pair_job())
+    assert result.period is None and result.reason == "no result" and not result.short
+
+
+def test_pair_run_stopped_early_keeps_the_ngspice_error():
+    entry = _pair_entry(_run(COARSE), {"missing": "transient stopped at 2e-10 s of 4.5e-09 s"})
+    entry["error"] = "Error: timestep too small"
+
+    [result] = sweep.derive_pair(entry, _pair_job())
+    assert result.period is None
+    assert "stopped at 2e-10 s" in result.reason and "timestep too small" in result.reason
+
+
+@pytest.mark.parametrize("settle", [0, 1])
+def test_short_pair_run_is_marked_for_retry(settle):
+    entry = _pair_entry(_run(COARSE, count=settle + 3), _run(FINE, count=settle + 2))
+
+    [result] = sweep.derive_pair(entry, _pair_job(settle=settle))
+    assert result.period is None and result.short
+    assert result.reason == f"run at 2e-12 s: 1 full periods after discarding {settle}, fewer than 2"
+
+
+@pytest.mark.parametrize("run", [0, 1])
+@pytest.mark.parametrize("temp, vdd", [(60.0 + 2e-6, 1.8), (60.0, 1.8 * (1 + 2e-6))])
+def test_pair_readback_mismatch_fails_point(run, temp, vdd):
+    runs = [_run(COARSE), _run(FINE)]
+    runs[run]["readback"] = {"temp": [temp, temp], "vdd": [vdd, vdd]}
+
+    [result] = sweep.derive_pair(_pair_entry(*runs), _pair_job())
+    assert result.period is None and "readback" in result.reason and not result.short
+
+
+def test_failed_pair_deck_fails_every_point():
+    results = sweep.derive_pair({"failed": "ngspice ended by signal 9"}, _pair_job([POINT, FAST]))
+
+    assert [(result.period, result.reason, result.step) for result in results] == [
+        (None, "ngspice ended by signal 9", 4e-12)] * 2
+
+
+def test_pair_acceptance_applies_to_cached_entry(monkeypatch):
+    fine = _run(FINE, count=3)
+    rising = fine["crossings"][LEVEL_KEY]["rise"]
+    rising.append(rising[-1] + FINE * (1 + 8e-6))
+    entry = _pair_entry(_run(COARSE), fine)
+    assert sweep.derive_pair(entry, _pair_job())[0].period is not None
+
+    monkeypatch.setattr(frequency, "PERIOD_AGREEMENT", 5e-6)
+    again = sweep.derive_pair(entry, _pair_job())[0]
+    assert again.period is None and "measured periods differ" in again.reason
+
+
+def test_settled_run_gives_its_levels():
+    data = _run(1.0e-9, count=9)
+    data["levels"] = {"time": 8.3e-9, "values": {"v(loop)": 0.4, "v(n1)": 0.93, "v(tap)": 0.35}}
+    job = Job("settled", "* settled\n", {}, {"points": [REFERENCE], "expected": EXPECTED, "step": 2e-12,
+                                              "settled": True})
+
+    [result] = sweep.derive(_pair_entry(data), job)
+    assert result.levels == {"loop": 0.4, "n1": 0.93, "tap": 0.35}
+    assert result.period is None and result.reason is None
+
+    del data["levels"]
+    [result] = sweep.derive(_pair_entry(data), job)
+    assert result.levels is None and result.reason == "the settled run gave no levels"
+
+
+# step difference against the qualification's
+
+D_QUALIFICATION, P_QUALIFICATION, P_POINT = 2.0e-4, 1.0e-9, 1.25e-9
+
+# 2e-4 x (1.0 / 1.25)^2
+SCALED = 1.28e-4
+
+
+def _judged(d, halved=False, period=P_POINT):
+    qualification = sweep.Qualification(4e-12, "", {}, None, [], {}, 1, D_QUALIFICATION, P_QUALIFICATION)
+    result = sweep.PointResult(SLOW, period, None, key="j" * 64, runs=[1.0, 1.0], step_difference=d, step=4e-12)
+    return sweep.judge(result, qualification, halved)
+
+
+@pytest.mark.parametrize("ratio, inside", [(2 * (1 - 1e-6), True), (2 * (1 + 1e-6), False),
+                                           (0.5 * (1 + 1e-6), True), (0.5 * (1 - 1e-6), False)])
+@pytest.mark.parametrize("halved", [False, True])
+def test_step_difference_against_the_factor_of_2(ratio, inside, halved):
+    expected = SCALED / (4 if halved else 1)
+    judged = _judged(ratio * expected, halved)
+
+    if inside:
+        assert judged.period == P_POINT and judged.reason is None and not judged.off_step
+        return
+    assert judged.period is None
+    assert judged.off_step is not halved
+    assert judged.reason == (f"step difference {ratio * expected:.3g} lies outside a factor of 2 of {expected:.3g}"
+                             + (" at half the steps too" if halved else ""))
+    assert judged.step_difference == ratio * expected and judged.key == "j" * 64 and judged.step == 4e-12
+
+
+def test_step_difference_of_the_qualification_period_is_not_scaled():
+    assert _judged(1.9 * D_QUALIFICATION, period=P_QUALIFICATION).period == P_QUALIFICATION
+    assert _judged(2.1 * D_QUALIFICATION, period=P_QUALIFICATION).period is None
+
+
+def test_step_difference_of_the_wrong_sign_is_outside():
+    assert _judged(-SCALED).off_step
+
+
+def test_point_without_a_step_difference_is_not_judged():
+    qualification = sweep.Qualification(4e-12, "", {}, None, [], {}, 1, D_QUALIFICATION, P_QUALIFICATION)
+    failed = sweep.PointResult(SLOW, None, "no oscillation")
+    single = sweep.PointResult(SLOW, P_POINT, None, runs=[P_POINT])
+
+    assert sweep.judge(failed, qualification) is failed
+    assert sweep.judge(single, qualification) is single
+
+
+# record tables
+
 def _write_records(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=sweep.RECORD_FIELDS)
@@ -84,9 +270,9 @@ def _write_records(path, rows):
 
 
 def _row(**changes):
-    row = {"candidate": "nand2_1_n11_f1", "grid": "fit", "temp_c": "60", "vdd_v": "1.8",
-           "frequency_hz": "9.0e8", "period_s": "1.1111111111e-09", "step_s": "1e-12", "key": "abc",
-           "acceptance": sweep.ACCEPTANCE, "reason": ""}
+    row = {"candidate": N11, "grid": "fit", "temp_c": "60", "vdd_v": "1.8", "frequency_hz": "9.0e8",
+           "period_s": "1.1111111111e-09", "step_s": "1e-12", "key": "abc", "acceptance": sweep.PAIR_ACCEPTANCE,
+           "reason": "", "step_difference": "1.5e-05"}
     row.update(changes)
     return row
 
@@ -95,18 +281,21 @@ def test_records_reused_only_on_matching_key_and_rule(tmp_path):
     path = tmp_path / "frequencies.csv"
     _write_records(path, [_row()])
     records = sweep.Records(path)
-    assert records.lookup("abc", POINT, "nand2_1_n11_f1").period == pytest.approx(1.1111111111e-09)
-    assert records.lookup("abd", POINT, "nand2_1_n11_f1") is None
-    assert records.lookup("abc", Point(70.0, 1.8), "nand2_1_n11_f1") is None
+    found = records.lookup("abc", POINT, N11)
+    assert found.period == pytest.approx(1.1111111111e-09)
+    assert found.step_difference == 1.5e-05 and found.step == 1e-12
+    assert records.lookup("abd", POINT, N11) is None
+    assert records.lookup("abc", Point(70.0, 1.8), N11) is None
+    assert records.lookup("abc", POINT, N21) is None
 
     _write_records(path, [_row(acceptance="periods>=2")])
-    assert sweep.Records(path).lookup("abc", POINT, "nand2_1_n11_f1") is None
+    assert sweep.Records(path).lookup("abc", POINT, N11) is None
 
 
 def test_records_bypassed_when_disabled(tmp_path):
     path = tmp_path / "frequencies.csv"
     _write_records(path, [_row()])
-    assert sweep.Records(path, enabled=False).lookup("abc", POINT, "nand2_1_n11_f1") is None
+    assert sweep.Records(path, enabled=False).lookup("abc", POINT, N11) is None
 
 
 def test_garbled_records_are_refused(tmp_path):
@@ -119,31 +308,47 @@ def test_garbled_records_are_refused(tmp_path):
 def test_failed_record_keeps_its_reason(tmp_path):
     path = tmp_path / "frequencies.csv"
     _write_records(path, [_row(frequency_hz="", period_s="", reason="no oscillation")])
-    result = sweep.Records(path).lookup("abc", POINT, "nand2_1_n11_f1")
+    result = sweep.Records(path).lookup("abc", POINT, N11)
     assert result.period is None and result.reason == "no oscillation"
 
 
 def test_write_records_replaces_only_named_candidates(tmp_path):
     path = tmp_path / "frequencies.csv"
-    _write_records(path, [_row(), _row(candidate="nand2_1_n21_f1")])
-    sweep.write_records(path, [_row(period_s="2e-09")], {"nand2_1_n11_f1"})
+    _write_records(path, [_row(), _row(candidate=N21)])
+    sweep.write_records(path, [_row(period_s="2e-09")], {N11})
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
     assert sorted((row["candidate"], row["period_s"]) for row in rows) == [
-        ("nand2_1_n11_f1", "2e-09"), ("nand2_1_n21_f1", "1.1111111111e-09")]
+        (N11, "2e-09"), (N21, "1.1111111111e-09")]
+
+
+def test_record_rows_carry_the_step_and_step_difference_of_each_point():
+    results = {"fit": [sweep.PointResult(POINT, 1.0e-9, None, key="a" * 64, step_difference=2.25e-4, step=2e-12),
+                       sweep.PointResult(SLOW, None, "no oscillation", key="a" * 64)]}
+
+    first, second = sweep.record_rows(parse_candidate(N11), 4e-12, results)
+    assert (first["step_s"], first["step_difference"], first["period_s"], first["acceptance"]) == (
+        "2e-12", "2.250000e-04", "1.0000000000e-09", sweep.PAIR_ACCEPTANCE)
+    assert (second["step_s"], second["step_difference"], second["period_s"], second["reason"]) == (
+        "4e-12", "", "", "no oscillation")
 
 
 def test_points_per_deck_by_count():
-    small = sweep.points_per_deck(parse_candidate("nand2_1_n11_f1"), 1e-12, 163)
-    large = sweep.points_per_deck(parse_candidate("nand2_1_n31_f1"), 1e-12, 163)
-    finer = sweep.points_per_deck(parse_candidate("nand2_1_n11_f1"), 0.5e-12, 163)
-    assert 1 <= large < small <= 163
-    assert finer < small
-    assert sweep.points_per_deck(parse_candidate("nand2_1_n11_f1"), 1e-12, 3) == 3
+    for name in (N11, "nand2_1_n31_f1", "nand2_4_n11_f4"):
+        for step in (4e-12, 0.5e-12):
+            assert sweep.points_per_deck(parse_candidate(name), step, 163) == math.ceil(163 / sweep.SWEEP_DECKS)
+    assert sweep.points_per_deck(parse_candidate(N11), 1e-12, 3) == 1
+    assert sweep.points_per_deck(parse_candidate(N11), 1e-12, 17) == 2
+
+
+# decks
+
+def _levels(name):
+    return {net: 0.25 if index % 2 else 0.75 for index, net in enumerate(sweep.top_nets(parse_candidate(name)))}
 
 
 def test_ring_deck_sets_temperature_after_every_reset():
-    deck = sweep.ring_deck(parse_candidate("nand2_1_n11_f1"), [POINT, Point(120.0, 1.65)], 1e-12, EXPECTED)
+    deck = sweep.ring_deck(parse_candidate(N11), [POINT, Point(120.0, 1.65)], 1e-12, EXPECTED)
     lines = [line.strip() for line in deck.splitlines()]
     resets = [index for index, line in enumerate(lines) if line == "reset"]
     assert len(resets) == 2
@@ -156,52 +361,266 @@ def test_ring_deck_sets_temperature_after_every_reset():
     assert "set num_threads=1" in deck
 
 
-def test_qualification_rows_are_reused(tmp_path):
-    path = tmp_path / "qualification.csv"
-    row = {"candidate": "nand2_1_n11_f1", "step_s": "1e-12", "temp_c": "60", "vdd_v": "1.8",
-           "period_s": "1.17e-09", "key": "qualify", "acceptance": sweep.ACCEPTANCE, "reason": "",
-           "qualified_step_s": "1e-12"}
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=sweep.QUALIFICATION_FIELDS)
-        writer.writeheader()
-        writer.writerow(row)
-    records = sweep.Records(tmp_path / "frequencies.csv", extra=(path,))
-    assert records.lookup("qualify", POINT, "nand2_1_n11_f1").period == pytest.approx(1.17e-09)
+def test_pair_deck_runs_both_steps_from_the_settled_levels():
+    candidate = parse_candidate(N11)
+    levels = _levels(N11)
+    job = sweep.pair_job("pair", candidate, [POINT, SLOW], 4e-12, EXPECTED, levels, 1)
+    lines = [line.strip() for line in job.deck.splitlines()]
+
+    # 1.25 x 1 ns x (1 + 2 + 0.5 + 0.1)
+    stop = decks.number(4.5e-9)
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == 2
+    for point, index in zip(range(2), resets):
+        assert lines[index + 1].startswith("option temp=")
+        assert lines[index + 2] == f"tran 4e-12 {stop} 0 4e-12"
+        assert lines[index + 3].startswith(f"write p{point}_0.raw v(loop) v(vdd)")
+        assert lines[index + 4] == f"tran 2e-12 {stop} 0 2e-12"
+        assert lines[index + 5].startswith(f"write p{point}_1.raw v(loop) v(vdd)")
+    assert ".option reltol=1e-05" in lines
+    [initial] = [line for line in lines if line.startswith(".ic ")]
+    assert initial.split()[1:] == [f"v({net})={{{value!r}*vsup}}" for net, value in sorted(levels.items())]
+    assert set(levels) == {"loop", "tap"} | {f"n{index}" for index in range(1, 11)}
+    assert sorted(job.extract) == ["p0_0.raw", "p0_1.raw", "p1_0.raw", "p1_1.raw"]
+    assert {spec["stop"] for spec in job.extract.values()} == {4.5e-9}
 
 
-# committed records
-
-RESULTS = Path(__file__).resolve().parents[1] / "results"
-
-
-def _committed(name):
-    with open(RESULTS / name, newline="") as handle:
-        return list(csv.DictReader(handle))
+def test_pair_stop_against_a_hand_calculation():
+    assert sweep.pair_stop(1e-9, 1) == pytest.approx(4.5e-9, rel=1e-12)
+    assert sweep.pair_stop(1e-9, 0) == pytest.approx(3.25e-9, rel=1e-12)
 
 
-@pytest.mark.parametrize("candidate", sorted({row["candidate"] for row in _committed("frequencies.csv")}))
-def test_committed_sweep_keys_are_reproduced(candidate):
-    qualified = [row for row in _committed("qualification.csv") if row["candidate"] == candidate]
-    rows = [row for row in _committed("frequencies.csv") if row["candidate"] == candidate]
-    assert len({row["qualified_step_s"] for row in qualified}) == 1
-    if not qualified[0]["qualified_step_s"]:
-        assert len(rows) == 163 and not any(row["key"] or row["period_s"] for row in rows)
-        return
-    step = float(qualified[0]["qualified_step_s"])
-    at_step = [row for row in qualified if float(row["step_s"]) == step]
-    periods = [next(float(row["period_s"]) for row in reversed(at_step)
-                    if float(row["temp_c"]) == point.temp and float(row["vdd_v"]) == point.vdd)
-               for point in QUALIFICATION]
-    qualification = sweep.Qualification(step, "", {step: periods}, None, [])
-    chunks, jobs = sweep.sweep_jobs(parse_candidate(candidate), qualification, sweep.study_grids())
+def test_pair_deck_refuses_levels_without_every_ring_net():
+    levels = _levels(N11)
+    del levels["n4"]
 
-    keys = {}
-    for chunk, job in zip(chunks, jobs):
-        key = pool.job_key(job)
-        keys.update({(grid, point.temp, point.vdd): key for grid, point in chunk})
-    assert len(rows) == 163
-    for row in rows:
-        assert keys[(row["grid"], float(row["temp_c"]), float(row["vdd_v"]))] == row["key"]
+    with pytest.raises(ValueError, match=f"{N11}: no settled level for n4"):
+        sweep.pair_job("pair", parse_candidate(N11), [POINT], 4e-12, EXPECTED, levels, 1)
+
+
+def test_settled_deck_saves_every_top_net():
+    candidate = parse_candidate("nand2_1_n11_f2")
+    job = sweep.settled_job("settled", candidate, EXPECTED)
+    nets = sweep.top_nets(candidate)
+
+    assert sorted(nets) == sorted(["loop", "tap"] + [f"n{index}" for index in range(1, 11)]
+                                  + [f"open{index}_1" for index in range(11)])
+    assert job.extract["p0_0.raw"]["levels"]["vectors"] == [f"v({net})" for net in nets]
+    assert job.extract["p0_0.raw"]["stop"] == pytest.approx(1.25 * EXPECTED * sweep.SETTLED_PERIODS)
+    assert "reset" in job.deck and ".ic v(loop)={0}" in job.deck
+
+
+# sweep of a pool stand-in
+
+# the stand-in's step error: a quadratic term that makes d follow the square of the period ratio, and a cubic term
+# that the extrapolation leaves over
+QUADRATIC = 2.5e-5
+
+
+def _base(point):
+    return 1e-9 * (1 + point.temp / 1000) / point.vdd
+
+
+def _stand_in_period(point, step, cubic=0.0, factor=1.0):
+    size = step / 1e-12
+    return _base(point) * (1 + factor * (QUADRATIC * size ** 2 + cubic * size ** 3)
+                           * (_base(REFERENCE) / _base(point)) ** 2)
+
+
+def _stand_in_difference(step, point=REFERENCE):
+    coarse, fine = _stand_in_period(point, step), _stand_in_period(point, step / 2)
+    return frequency.step_difference(coarse, fine)
+
+
+class StoringPool:
+    """Stands in for the pool: every deck gets an entry made from its points and is stored in the cache. short names
+    the decks whose first point (or the points given by index) gets too few periods, scale multiplies the step error
+    at points of a deck, first sets the first period's offset at a point of every pair deck, tight offsets the
+    periods at a point of every tight deck."""
+
+    def __init__(self, stop_after=None, short=(), cut=(), stop_signal=None, failed=None, cubic=0.0, scale=None,
+                 first=None, tight=None, levels=True):
+        self.workers, self.use_cache, self.store = 1, True, True
+        self.ran = self.cached = 0
+        self.ran_keys = set()
+        self.names = []
+        self.stop_after = stop_after
+        self.short = short if isinstance(short, dict) else {name: {0} for name in short}
+        self.cut = set(cut)
+        self.stop_signal = stop_signal
+        self.failed = failed or {}
+        self.cubic = cubic
+        self.scale = scale or {}
+        self.first = first or {}
+        self.tight = tight or {}
+        self.levels = levels
+
+    def run(self, jobs, on_final=None):
+        entries = {}
+        for job in jobs:
+            if job.name in self.cut:
+                entries[job.name] = {"failed": f"JobCut: {job.name}: ngspice ended by signal 9 (SIGKILL)", "cut": True}
+                self.names.append(job.name)
+                continue
+            if job.name in self.failed:
+                entries[job.name] = {"failed": self.failed[job.name]}
+                self.names.append(job.name)
+                continue
+            entries[job.name] = entry = self.entry(job, sweep.job_key(job))
+            pool.write_cache(entry)
+            self.names.append(job.name)
+            self.ran += 1
+            self.ran_keys.add(entry["key"])
+            if on_final:
+                on_final(job, entry)
+            if len(self.names) == self.stop_after:
+                if self.stop_signal:
+                    signal.raise_signal(self.stop_signal)
+                raise KeyboardInterrupt
+        return entries
+
+    def entry(self, job, key):
+        files = {}
+        short = self.short.get(job.name, set())
+        for index, point in enumerate(job.info["points"]):
+            readback = {"temp": [point.temp] * 2, "vdd": [point.vdd] * 2}
+            edge = f"v({sweep.LOOP_NET})@{point.vdd / 2:.9g}"
+            if job.info.get("settled"):
+                period = _base(point)
+                rising = [period * (count + 0.5) for count in range(8)]
+                files["p0_0.raw"] = data = {"crossings": {edge: {"rise": rising, "fall": rising}},
+                                            "readback": readback}
+                if self.levels:
+                    name = job.name.removesuffix("_settled")
+                    data["levels"] = {"time": 7.4 * period,
+                                      "values": {f"v({net})": value for net, value in _levels(name).items()}}
+                continue
+            if "runs" not in job.info:
+                # six full periods after the discard time, or two
+                t_discard, _ = frequency.window(job.info["expected"])
+                period = _stand_in_period(point, job.info["step"])
+                rising = [t_discard + 1e-12 + count * period for count in range(3 if index in short else 7)]
+                files[f"p{index}.raw"] = {"crossings": {edge: {"rise": rising, "fall": rising}}, "readback": readback}
+                continue
+            offset = self.tight.get(index, 0.0) if "_tight_" in job.name else 0.0
+            for run, step in enumerate(job.info["runs"]):
+                period = _stand_in_period(point, step, self.cubic, self.scale.get(job.name, {}).get(index, 1.0))
+                period *= 1 + offset
+                count = job.info["settle"] + (2 if index in short else 4)
+                rising = [0.1 * period, 0.1 * period + period * (1 + self.first.get(index, 0.0))]
+                while len(rising) < count:
+                    rising.append(rising[-1] + period)
+                files[f"p{index}_{run}.raw"] = {
+                    "crossings": {edge: {"rise": rising, "fall": [value + period / 2 for value in rising]}},
+                    "readback": readback}
+        return {"key": key, "returncode": 0, "error": None, "files": files, "seconds": 2.5}
+
+
+@pytest.fixture
+def text_decks(project, monkeypatch):
+    """Decks keyed by their text alone, with times to six digits as the deck template has them."""
+    def deck(candidate, points, step, expected, section="tt", measure=None, runs=None, reltol=sweep.RELTOL,
+             levels=None, saved=None, stop=None):
+        times = " ".join(decks.number(value) for value in [step, expected, stop or 0] + (runs or []))
+        return (f"* {candidate.name} {section} {times} {reltol:g} {measure} {saved} {sweep.format_levels(levels)} "
+                + " ".join(point.label() for point in points))
+
+    monkeypatch.setattr(sweep, "ring_deck", deck)
+    monkeypatch.setattr(sweep, "job_key", lambda job: hashlib.sha256(job.deck.encode()).hexdigest())
+
+
+def _qualified(candidate, step=1e-12):
+    name = candidate if isinstance(candidate, str) else candidate.name
+    reference = sweep.PointResult(REFERENCE, _base(REFERENCE), None, key="q" * 64)
+    return sweep.Qualification(step, f"step {step:g} s qualified", {step: [_base(point) for point in QUALIFICATION]},
+                               reference, [], _levels(name), 0, _stand_in_difference(step), _base(REFERENCE))
+
+
+def _unqualified(candidate):
+    reference = sweep.PointResult(REFERENCE, None, "no oscillation", key="q" * 64)
+    return sweep.Qualification(None, "reference estimate failed: no oscillation", {}, reference, [])
+
+
+EIGHT = {"fit": [Point(temp, vdd) for temp in (0.0, 120.0) for vdd in (1.65, 1.75, 1.85, 1.95)]}
+
+
+@pytest.fixture
+def two_decks(text_decks, monkeypatch):
+    """Eight points of nand2_1_n11_f1 in two pair decks of four at 1 ps, and their keep calls."""
+    monkeypatch.setattr(sweep, "SWEEP_DECKS", 2)
+    candidate = parse_candidate(N11)
+    qualification = _qualified(N11)
+    chunks, jobs = sweep.sweep_jobs(candidate, qualification, EIGHT)
+    assert [len(chunk) for chunk in chunks] == [4, 4]
+    kept = []
+    return candidate, qualification, chunks, jobs, kept, lambda chunk, results: kept.append((chunk, results))
+
+
+def _retried(candidate, job, kind, indices):
+    return (sweep.window_retry if kind == "w2" else sweep.step_retry)(candidate, job, indices)
+
+
+def test_sweep_retries_short_and_outlying_points(two_decks):
+    candidate, qualification, chunks, jobs, kept, keep = two_decks
+    first, second = (job.name for job in jobs)
+    stand_in = StoringPool(short={first: {0}}, scale={second: {1: 3.0, 2: 3.0}, f"{second}_h2": {1: 3.0}})
+
+    results = sweep.sweep(stand_in, sweep.Records(None, enabled=False), candidate, qualification, EIGHT, keep)
+
+    assert stand_in.names == [first, second, f"{first}_w2", f"{second}_h2"]
+    window = _retried(candidate, jobs[0], "w2", [0])
+    halved = _retried(candidate, jobs[1], "h2", [1, 2])
+    assert window.info["points"] == [chunks[0][0][1]] and window.info["expected"] == 2 * jobs[0].info["expected"]
+    assert halved.info["points"] == [chunks[1][1][1], chunks[1][2][1]]
+    assert halved.info["runs"] == [0.5e-12, 0.25e-12] and halved.info["settle"] == 0
+
+    # the keep of each deck comes once, with its final rows
+    assert [chunk for chunk, _ in kept] == chunks
+    by_point = {}
+    for chunk, final in kept:
+        assert not any(result.short or result.off_step for result in final)
+        by_point.update({point: result for (_, point), result in zip(chunk, final)})
+    retried, healed, failed = chunks[0][0][1], chunks[1][1][1], chunks[1][2][1]
+    assert (by_point[retried].key, by_point[retried].step) == (sweep.job_key(window), 1e-12)
+    assert (by_point[healed].key, by_point[healed].step) == (sweep.job_key(halved), 0.5e-12)
+    assert by_point[healed].step_difference == pytest.approx(_stand_in_difference(0.5e-12, healed), rel=1e-9)
+    assert by_point[failed].period is None and by_point[failed].key == sweep.job_key(halved)
+    assert by_point[failed].reason.endswith("lies outside a factor of 2 of "
+                                            f"{_stand_in_difference(0.5e-12, failed):.3g} at half the steps too")
+    for point, result in by_point.items():
+        if point != failed:
+            assert result.period == pytest.approx(_base(point), rel=1e-9) and result.reason is None
+
+    # results by grid, in the order of supply and temperature
+    assert [result.point for result in results["fit"]] == sorted(EIGHT["fit"], key=lambda item: (item.vdd, item.temp))
+    assert {result.point: result for result in results["fit"]} == by_point
+
+
+def test_point_still_short_after_its_retry_fails(two_decks):
+    candidate, qualification, chunks, jobs, kept, keep = two_decks
+    first = jobs[0].name
+    stand_in = StoringPool(short={first: {2}, f"{first}_w2": {0}})
+
+    sweep.sweep(stand_in, sweep.Records(None, enabled=False), candidate, qualification, EIGHT, keep)
+
+    assert stand_in.names == [first, jobs[1].name, f"{first}_w2"]
+    chunk, final = kept[1]
+    assert chunk == chunks[0] and len(kept) == 2
+    assert final[2].period is None and not final[2].short
+    assert final[2].reason == "run at 1e-12 s: 1 full periods after discarding 0, fewer than 2"
+
+
+def test_window_retry_of_an_outlying_point_goes_on_to_half_the_steps(two_decks):
+    candidate, qualification, chunks, jobs, kept, keep = two_decks
+    first = jobs[0].name
+    stand_in = StoringPool(short={first: {3}}, scale={f"{first}_w2": {0: 0.3}})
+
+    sweep.sweep(stand_in, sweep.Records(None, enabled=False), candidate, qualification, EIGHT, keep)
+
+    assert stand_in.names == [first, jobs[1].name, f"{first}_w2", f"{first}_h2"]
+    [(chunk, final)] = [item for item in kept if item[0] == chunks[0]]
+    assert final[3].key == sweep.job_key(_retried(candidate, jobs[0], "h2", [3]))
+    assert final[3].step == 0.5e-12 and final[3].period == pytest.approx(_base(chunk[3][1]), rel=1e-9)
 
 
 class _DeckToRun(Exception):
@@ -212,11 +631,285 @@ class _RecordsOnly:
     """Stands in for the pool where every deck must come from the records."""
 
     workers, use_cache, store = 1, True, False
+    ran_keys: set = set()
 
     def run(self, jobs, on_final=None):
         if jobs:
             raise _DeckToRun(" ".join(job.name for job in jobs))
         return {}
+
+
+def _resweep(two_decks, tmp_path, stand_in):
+    """The rows of a sweep written to a frequency table, and a second sweep that must take them all from it."""
+    candidate, qualification, chunks, jobs, kept, keep = two_decks
+    first = sweep.sweep(stand_in, sweep.Records(None, enabled=False), candidate, qualification, EIGHT, keep)
+    path = tmp_path / "frequencies.csv"
+    sweep.write_records(path, sweep.record_rows(candidate, qualification.step, first), set())
+
+    again = sweep.sweep(_RecordsOnly(), sweep.Records(path), candidate, qualification, EIGHT)
+
+    def fields(result):
+        return (result.point, result.key, result.step, result.reason,
+                None if result.period is None else f"{result.period:.10e}")
+
+    assert [fields(result) for result in again["fit"]] == [fields(result) for result in first["fit"]]
+    return first
+
+
+def test_records_reused_under_all_three_keys(two_decks, tmp_path):
+    candidate, qualification, chunks, jobs, _, _ = two_decks
+    first, second = (job.name for job in jobs)
+    stand_in = StoringPool(short={first: {0}}, scale={second: {1: 3.0, 2: 3.0}})
+
+    results = _resweep(two_decks, tmp_path, stand_in)
+    keys = {sweep.job_key(job) for job in jobs + [_retried(candidate, jobs[0], "w2", [0]),
+                                                  _retried(candidate, jobs[1], "h2", [1, 2])]}
+    assert {result.key for result in results["fit"]} == keys
+
+    # the rows of each deck as recorded() finds them
+    records = sweep.Records(tmp_path / "frequencies.csv")
+    for chunk, job in zip(chunks, jobs):
+        rows = sweep.recorded(records, candidate, job)
+        by_point = {result.point: result for result in results["fit"]}
+        assert [(row.point, row.key, row.step) for row in rows] == [
+            (point, by_point[point].key, by_point[point].step) for _, point in chunk]
+
+
+def test_records_reused_after_a_step_retry_with_a_failed_point(two_decks, tmp_path):
+    _, _, _, jobs, _, _ = two_decks
+    second = jobs[1].name
+    stand_in = StoringPool(scale={second: {1: 3.0, 2: 3.0}, f"{second}_h2": {1: 3.0}})
+
+    results = _resweep(two_decks, tmp_path, stand_in)
+    assert sum(result.period is None for result in results["fit"]) == 1
+
+
+def test_records_reused_for_a_deck_with_both_retries(two_decks, tmp_path):
+    _, _, _, jobs, _, _ = two_decks
+    first = jobs[0].name
+    stand_in = StoringPool(short={first: {0}}, scale={first: {1: 3.0}})
+
+    results = _resweep(two_decks, tmp_path, stand_in)
+    assert len({result.key for result in results["fit"]}) == 4
+
+
+# qualification of a pool stand-in
+
+NAMES = {kind: f"{N11}_{kind}" for kind in ("estimate", "settled")}
+NAMES.update({f"{kind}{step}": f"{N11}_{kind}_{step * 1000}fs" for kind in ("pair", "tight") for step in (4, 2, 1)})
+
+
+def _qualify(stand_in, progress=None):
+    return sweep.qualify(stand_in, sweep.Records(None, enabled=False), parse_candidate(N11), progress)
+
+
+def test_first_step_qualifies(text_decks):
+    stand_in = StoringPool()
+    qualification = _qualify(stand_in)
+
+    assert stand_in.names == [NAMES[name] for name in ("estimate", "settled", "pair4", "tight4")]
+    assert qualification.step == 4e-12 and qualification.settle == 0
+    assert qualification.levels == _levels(N11)
+    assert qualification.step_difference == pytest.approx(_stand_in_difference(4e-12), rel=1e-9)
+    assert qualification.reference_period == pytest.approx(_base(REFERENCE), rel=1e-9)
+    assert qualification.periods[4e-12] == pytest.approx([_base(point) for point in QUALIFICATION], rel=1e-9)
+    assert [(run, step, result.point) for run, step, result in qualification.rows] == (
+        [("settled", 2e-12, REFERENCE)] + [("pair", 4e-12, point) for point in QUALIFICATION]
+        + [("tight", 1e-12, point) for point in (REFERENCE, FAST)])
+    assert qualification.text.startswith("step 4e-12 s qualified")
+
+
+def test_step_that_fails_gives_way_to_the_next(text_decks):
+    # the cubic term leaves b h^3 (1/6 - 1/384) between the pair and the tight extrapolation: 5.3e-5 at 4 ps and
+    # 6.6e-6 at 2 ps
+    stand_in = StoringPool(cubic=5e-6)
+    qualification = _qualify(stand_in)
+
+    assert stand_in.names == [NAMES[name] for name in ("estimate", "settled", "pair4", "tight4", "pair2", "tight2")]
+    assert qualification.step == 2e-12
+    assert sorted(qualification.periods) == [2e-12, 4e-12]
+    worst = 5e-6 * 8 * (1 / 6 - 1 / 384) * (_base(REFERENCE) / _base(FAST)) ** 2
+    found = re.search(r"lies within (\S+) of the extrapolation", qualification.text)
+    assert float(found.group(1)) == pytest.approx(worst, rel=1e-2)
+
+
+@pytest.mark.parametrize("offsets, where", [({0: 0.5e-5, 1: 1.01e-5}, FAST), ({0: 1.01e-5, 1: 0.5e-5}, REFERENCE)])
+def test_agreement_just_past_the_limit_fails_at_the_worst_point(text_decks, offsets, where):
+    qualification = _qualify(StoringPool(tight=offsets))
+
+    assert qualification.step is None and qualification.settle is None
+    error = 1.01e-5 / (1 + 1.01e-5)
+    assert qualification.text == "no step qualified; " + "; ".join(
+        f"{step:g} s: {error:.2e} from the reference at {where.label()}" for step in sweep.PAIR_STEPS)
+
+
+@pytest.mark.parametrize("offsets", [{0: 0.99e-5, 1: 0.5e-5}, {0: 0.5e-5, 1: 0.99e-5}])
+def test_agreement_just_inside_the_limit_qualifies(text_decks, offsets):
+    assert _qualify(StoringPool(tight=offsets)).step == 4e-12
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset, settle", [(1.1e-6, 1), (0.9e-6, 0)])
+def test_settle_follows_the_worst_first_period(text_decks, index, sign, offset, settle):
+    qualification = _qualify(StoringPool(first={index: sign * offset}))
+
+    assert qualification.step == 4e-12 and qualification.settle == settle
+    assert f"{offset:.2e}" in qualification.text
+
+
+def test_settled_run_without_levels_stops_the_qualification(text_decks):
+    stand_in = StoringPool(levels=False)
+    qualification = _qualify(stand_in)
+
+    assert stand_in.names == [NAMES["estimate"], NAMES["settled"]]
+    assert qualification.step is None and qualification.levels is None
+    assert qualification.text == "settled run failed: the settled run gave no levels"
+
+
+def test_failed_estimate_runs_nothing_else(text_decks):
+    stand_in = StoringPool(failed={NAMES["estimate"]: "ngspice ended by signal 6 (SIGABRT)"})
+    qualification = _qualify(stand_in)
+
+    assert stand_in.names == [NAMES["estimate"]]
+    assert qualification.text == "reference estimate failed: ngspice ended by signal 6 (SIGABRT)"
+
+
+def test_progress_reports_every_finished_deck(text_decks):
+    seen = []
+    _qualify(StoringPool(cubic=5e-6), lambda qualification: seen.append(
+        (qualification.step, [(run, step) for run, step, _ in qualification.rows])))
+
+    assert [rows for _, rows in seen] == [
+        [], [("settled", 2e-12)], [("settled", 2e-12)] + [("pair", 4e-12)] * 3,
+        [("settled", 2e-12)] + [("pair", 4e-12)] * 3 + [("tight", 1e-12)] * 2,
+        [("settled", 2e-12)] + [("pair", 4e-12)] * 3 + [("tight", 1e-12)] * 2 + [("pair", 2e-12)] * 3,
+        [("settled", 2e-12)] + [("pair", 4e-12)] * 3 + [("tight", 1e-12)] * 2 + [("pair", 2e-12)] * 3
+        + [("tight", 0.5e-12)] * 2]
+    assert {step for step, _ in seen} == {None}
+
+
+# qualification rows
+
+def test_qualification_rows_are_read_back(text_decks, tmp_path):
+    qualification = _qualify(StoringPool(cubic=5e-6, first={1: 2e-6}))
+    path = tmp_path / "qualification.csv"
+    rows = sweep.qualification_rows(parse_candidate(N11), qualification)
+    sweep.write_table(path, sweep.QUALIFICATION_FIELDS, rows, set())
+
+    assert [row["run"] for row in rows] == ["estimate", "settled"] + ["pair"] * 3 + ["tight"] * 2 + ["pair"] * 3 + [
+        "tight"] * 2
+    assert {(row["qualified_step_s"], row["settle"]) for row in rows} == {("2e-12", "1")}
+    assert sweep.read_qualification(path) == rows
+    for read in (sweep.committed_qualification(path, N11), sweep.qualification_of(rows, N11, "rows")):
+        assert (read.step, read.settle, read.levels) == (2e-12, 1, _levels(N11))
+        assert read.step_difference == pytest.approx(qualification.step_difference, rel=1e-6)
+        assert read.reference_period == pytest.approx(qualification.reference_period, rel=1e-10)
+        assert read.periods[2e-12] == pytest.approx(qualification.periods[2e-12], rel=1e-10)
+
+
+def test_qualification_of_a_candidate_without_rows_fails(tmp_path):
+    with pytest.raises(ValueError, match=f"rows: {N21} has no single qualified step"):
+        sweep.qualification_of([], N21, "rows")
+
+
+@pytest.fixture
+def qualified_rows(text_decks):
+    qualification = _qualify(StoringPool())
+    return sweep.qualification_rows(parse_candidate(N11), qualification)
+
+
+def test_qualification_of_rows_with_two_settled_runs_fails(qualified_rows):
+    rows = qualified_rows + [qualified_rows[1]]
+
+    with pytest.raises(ValueError, match=f"rows: {N11} has 2 settled runs with levels, exactly one needed"):
+        sweep.qualification_of(rows, N11, "rows")
+
+
+@pytest.mark.parametrize("point", QUALIFICATION)
+def test_qualification_of_rows_without_a_pair_point_fails(qualified_rows, point):
+    rows = [row for row in qualified_rows
+            if not (row["run"] == "pair" and float(row["temp_c"]) == point.temp and float(row["vdd_v"]) == point.vdd)]
+
+    with pytest.raises(ValueError, match=f"{N11} lacks a pair period at 4e-12 s for every qualification point"):
+        sweep.qualification_of(rows, N11, "rows")
+
+
+def test_qualification_of_rows_without_the_reference_step_difference_fails(qualified_rows):
+    qualified_rows[2]["step_difference"] = ""
+
+    with pytest.raises(ValueError, match=f"{N11} has no step difference at 60C_1.800V and 4e-12 s"):
+        sweep.qualification_of(qualified_rows, N11, "rows")
+
+
+def test_qualification_rows_are_reused(tmp_path):
+    path = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS,
+                          {**QUALIFICATION_ROW, "key": "qualify", "acceptance": sweep.PAIR_ACCEPTANCE})
+    found = sweep.Records(tmp_path / "frequencies.csv", extra=(path,)).lookup("qualify", POINT, N11)
+
+    assert found.period == pytest.approx(1.17e-09) and found.runs == [1.1704e-09, 1.1702e-09]
+    assert (found.first, found.step_difference, found.step, found.levels) == (1.1701e-09, 1.7e-04, 2e-12, None)
+
+
+def test_settled_row_is_reused_with_its_levels(tmp_path):
+    path = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS,
+                          {**SETTLED_ROW, "key": "settled", "acceptance": sweep.PAIR_ACCEPTANCE})
+    found = sweep.Records(None, extra=(path,)).lookup("settled", POINT, N11)
+
+    assert found.levels == {"loop": 0.25, "n1": 0.75} and found.period is None and found.reason is None
+
+
+@pytest.mark.parametrize("levels", [{"loop": 0.1 + 0.2, "n1": 1 / 3, "tap": 0.0, "n2": 1.0}, None])
+def test_levels_text_round_trip(levels):
+    assert sweep.parse_levels(sweep.format_levels(levels)) == levels
+
+
+# committed records
+
+RESULTS = Path(__file__).resolve().parents[1] / "results"
+NO_CANDIDATE = pytest.param("", id="no-candidate")
+
+
+def _committed(name):
+    with open(RESULTS / name, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def committed_candidates(name):
+    """Candidates of a committed table, or one empty name that fails the test it is given to."""
+    return sorted({row["candidate"] for row in _committed(name)}) or [NO_CANDIDATE]
+
+
+def _same(row, point):
+    return math.isclose(float(row["temp_c"]), point.temp) and math.isclose(float(row["vdd_v"]), point.vdd)
+
+
+@pytest.mark.parametrize("candidate", committed_candidates("frequencies.csv"))
+def test_committed_sweep_keys_are_reproduced(candidate):
+    assert candidate, "the committed records hold no candidate: results/frequencies.csv has no rows"
+    rows = [row for row in _committed("frequencies.csv") if row["candidate"] == candidate]
+    qualified = [row for row in _committed("qualification.csv") if row["candidate"] == candidate]
+    assert len(rows) == 163
+    assert len({row["qualified_step_s"] for row in qualified}) == 1
+    if not qualified[0]["qualified_step_s"]:
+        assert not any(row["key"] or row["period_s"] for row in rows)
+        return
+
+    ring = parse_candidate(candidate)
+    qualification = sweep.committed_qualification(RESULTS / "qualification.csv", candidate)
+    chunks, jobs = sweep.sweep_jobs(ring, qualification, sweep.study_grids())
+    decks = {}
+    for chunk, job in zip(chunks, jobs):
+        key = pool.job_key(job)
+        decks.update({(grid, point.temp, point.vdd): (key, job) for grid, point in chunk})
+    for row in rows:
+        key, job = decks[(row["grid"], float(row["temp_c"]), float(row["vdd_v"]))]
+
+        # a retried point carries the key of its window or step retry, which deck_of_key rebuilds
+        if row["key"] != key:
+            point = Point(float(row["temp_c"]), float(row["vdd_v"]))
+            job = sweep.deck_of_key(ring, qualification, rows, point, row["key"])
+        assert float(row["step_s"]) == pytest.approx(job.info["step"], rel=1e-9)
 
 
 def _reproduce_qualification(folder, candidate):
@@ -237,26 +930,13 @@ def _reproduce_qualification(folder, candidate):
     assert sweep.qualification_rows(parse_candidate(candidate), qualification) == own
 
 
-@pytest.mark.parametrize("candidate", sorted({row["candidate"] for row in _committed("qualification.csv")}))
+@pytest.mark.parametrize("candidate", committed_candidates("qualification.csv"))
 def test_committed_qualification_rows_are_reproduced(candidate):
+    assert candidate, "the committed records hold no candidate: results/qualification.csv has no rows"
     _reproduce_qualification(RESULTS, candidate)
 
 
 # sweep command
-
-N11, N21 = "nand2_1_n11_f1", "nand2_1_n21_f1"
-QUALIFICATION_HEADER = ",".join(sweep.QUALIFICATION_FIELDS) + "\n"
-
-
-def _qualified(candidate):
-    reference = sweep.PointResult(QUALIFICATION[0], 1.17e-9, None, key="q" * 64)
-    return sweep.Qualification(1e-12, "step 1e-12 s qualified", {1e-12: [1.17e-9, 1.39e-9, 1.0e-9]}, reference, [])
-
-
-def _unqualified(candidate):
-    reference = sweep.PointResult(QUALIFICATION[0], None, "no oscillation", key="q" * 64)
-    return sweep.Qualification(None, "reference estimate failed: no oscillation", {}, reference, [])
-
 
 def _swept(pool_, records, candidate, qualification, grids, keep=None):
     return {grid: [sweep.PointResult(point, 1.2e-9, None, key="s" * 64) for point in points]
@@ -367,7 +1047,7 @@ def test_sweep_without_names_takes_the_whole_menu(tmp_path, monkeypatch, capsys)
 def _cache_entry(folder, key, seconds=12.5, points=2, changes=None):
     path = folder / key[:2] / f"{key}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    entry = {"key": key, "seconds": seconds, "files": {f"p{index}.raw": {} for index in range(points)}}
+    entry = {"key": key, "seconds": seconds, "files": {f"p{index}_0.raw": {} for index in range(points)}}
     entry.update(changes or {})
     path.write_text(json.dumps(entry))
     return path
@@ -417,10 +1097,10 @@ KEPT, RERUN, CACHED, LOST, DROPPED = ("1" * 64, "2" * 64, "3" * 64, "4" * 64, "5
 
 def test_sweep_writes_the_deck_table(project, tmp_path, monkeypatch, capsys):
     records = tmp_path / "frequencies.csv"
-    decks = tmp_path / "sweep_decks.csv"
-    decks.write_text("candidate,key,points,seconds,date\n"
-                     + "".join(f"{N11},{key},3,99.000,2026-01-02\n" for key in (KEPT, RERUN, DROPPED))
-                     + f"{N21},{LOST},3,77.000,2026-01-03\n")
+    decks_path = tmp_path / "sweep_decks.csv"
+    decks_path.write_text("candidate,key,points,seconds,date\n"
+                          + "".join(f"{N11},{key},3,99.000,2026-01-02\n" for key in (KEPT, RERUN, DROPPED))
+                          + f"{N21},{LOST},3,77.000,2026-01-03\n")
     cache = project / "build" / "cache"
     for key in (KEPT, RERUN, CACHED):
         _cache_entry(cache, key, seconds=5.0)
@@ -437,84 +1117,22 @@ def test_sweep_writes_the_deck_table(project, tmp_path, monkeypatch, capsys):
     assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(records)]) == 0
 
     today = datetime.date.today().isoformat()
-    rows = {(row["candidate"], row["key"]): (row["seconds"], row["date"]) for row in _table(decks)}
+    rows = {(row["candidate"], row["key"]): (row["seconds"], row["date"]) for row in _table(decks_path)}
     assert rows == {(N11, KEPT): ("99.000", "2026-01-02"), (N11, RERUN): ("5.000", today),
                     (N11, CACHED): ("5.000", today), (N21, LOST): ("77.000", "2026-01-03")}
     assert f"{N11}: 1 of 4 sweep deck(s) were taken from the committed records" in capsys.readouterr().err
 
 
 def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatch):
-    decks = tmp_path / "sweep_decks.csv"
-    decks.write_text(f"candidate,key,points,seconds,date\n{N11},{KEPT},3,99.000,2026-01-02\n")
+    decks_path = tmp_path / "sweep_decks.csv"
+    decks_path.write_text(f"candidate,key,points,seconds,date\n{N11},{KEPT},3,99.000,2026-01-02\n")
     monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _unqualified(candidate))
 
     assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(tmp_path / "frequencies.csv")]) == 1
-    assert _table(decks) == []
+    assert _table(decks_path) == []
 
 
 # partial records of an unfinished candidate
-
-class StoringPool:
-    """Stands in for the pool: every deck gets an entry made from its points and is stored in the cache."""
-
-    def __init__(self, stop_after=None, short=(), cut=(), step_error=0.0, stop_signal=None, failed=None):
-        self.workers, self.use_cache, self.store = 1, True, True
-        self.ran = self.cached = 0
-        self.ran_keys = set()
-        self.names = []
-        self.stop_after = stop_after
-        self.short = set(short)
-        self.cut = set(cut)
-        self.step_error = step_error
-        self.stop_signal = stop_signal
-        self.failed = failed or {}
-
-    def run(self, jobs, on_final=None):
-        entries = {}
-        for job in jobs:
-            if job.name in self.cut:
-                entries[job.name] = {"failed": f"JobCut: {job.name}: ngspice ended by signal 9 (SIGKILL)", "cut": True}
-                self.names.append(job.name)
-                continue
-            if job.name in self.failed:
-                entries[job.name] = {"failed": self.failed[job.name]}
-                self.names.append(job.name)
-                continue
-            entries[job.name] = entry = _deck_entry(job, sweep.job_key(job), job.name in self.short, self.step_error)
-            pool.write_cache(entry)
-            self.names.append(job.name)
-            self.ran += 1
-            self.ran_keys.add(entry["key"])
-            if on_final:
-                on_final(job, entry)
-            if len(self.names) == self.stop_after:
-                if self.stop_signal:
-                    signal.raise_signal(self.stop_signal)
-                raise KeyboardInterrupt
-        return entries
-
-
-def _deck_entry(job, key, short, step_error=0.0):
-    """Six full periods per point after the discarded start, or two at the first point of a short deck; the period
-    grows by step_error times the square of the step in ps."""
-    t_discard, _ = frequency.window(job.info["expected"])
-    files = {}
-    for index, point in enumerate(job.info["points"]):
-        period = 1e-9 * (1 + point.temp / 1000) / point.vdd * (1 + step_error * (job.info["step"] / 1e-12) ** 2)
-        rising = [t_discard + 1e-12 + count * period for count in range(3 if short and index == 0 else 7)]
-        files[f"p{index}.raw"] = {
-            "crossings": {f"v({sweep.LOOP_NET})@{point.vdd / 2:.9g}": {"rise": rising, "fall": rising}},
-            "readback": {"temp": [point.temp] * 2, "vdd": [point.vdd] * 2}}
-    return {"key": key, "returncode": 0, "error": None, "files": files, "seconds": 2.5}
-
-
-@pytest.fixture
-def text_decks(project, monkeypatch):
-    """Decks keyed by their text alone."""
-    monkeypatch.setattr(sweep, "ring_deck", lambda candidate, points, step, expected, section="tt", measure=None:
-                        f"* {candidate.name} {step:g} {expected:.6e} " + " ".join(point.label() for point in points))
-    monkeypatch.setattr(sweep, "job_key", lambda job: hashlib.sha256(job.deck.encode()).hexdigest())
-
 
 def _command_of(records, monkeypatch):
     """The sweep command of nand2_1_n11_f1 on a stand-in pool."""
@@ -530,11 +1148,11 @@ def _command_of(records, monkeypatch):
 
 @pytest.fixture
 def partial_sweep(text_decks, tmp_path, monkeypatch):
-    """A sweep command of nand2_1_n11_f1 (three decks)."""
+    """A sweep command of nand2_1_n11_f1, whose 163 points make 15 decks of 11 or fewer."""
     monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _qualified(candidate))
     records = tmp_path / "frequencies.csv"
     _, jobs = sweep.sweep_jobs(parse_candidate(N11), _qualified(N11), sweep.study_grids())
-    assert len(jobs) == 3
+    assert len(jobs) == 15
     return records, jobs, _command_of(records, monkeypatch)
 
 
@@ -554,7 +1172,8 @@ def test_interrupted_sweep_keeps_its_finished_decks(partial_sweep, capsys):
     assert len(done) == 2
     assert len(partial) == sum(len(job.info["points"]) for job in done)
     assert {row["key"] for row in partial} == set(_keys(done))
-    assert all(row["candidate"] == N11 and row["period_s"] and not row["reason"] for row in partial)
+    assert all(row["candidate"] == N11 and row["period_s"] and row["step_difference"] and not row["reason"]
+               for row in partial)
     assert {row["key"] for row in _table(records.with_name("sweep_decks.csv"))} == set(_keys(done))
     assert {row["candidate"] for row in _table(records.with_name("qualification.csv"))} == {N11}
     assert not records.exists()
@@ -596,20 +1215,20 @@ def test_resumed_sweep_runs_only_the_missing_decks(partial_sweep, project):
     stand_in = StoringPool()
     assert run(stand_in) == 0
 
-    assert stand_in.names == [jobs[2].name]
+    assert stand_in.names == [job.name for job in jobs[2:]]
     rows = _table(records)
     assert len(rows) == 163 and all(row["period_s"] for row in rows)
     assert {row["key"] for row in rows} == set(_keys(jobs))
     assert _table(records.with_name("sweep_partial.csv")) == []
-    decks = _table(records.with_name("sweep_decks.csv"))
-    assert {row["key"] for row in decks} == set(_keys(jobs))
-    assert all(row in decks for row in decks_before)
+    decks_after = _table(records.with_name("sweep_decks.csv"))
+    assert {row["key"] for row in decks_after} == set(_keys(jobs))
+    assert all(row in decks_after for row in decks_before)
 
 
 def test_short_rows_wait_for_their_retry(partial_sweep, project):
     records, jobs, run = partial_sweep
     short = jobs[0]
-    assert run(StoringPool(stop_after=3, short=[short.name])) == 130
+    assert run(StoringPool(stop_after=len(jobs), short=[short.name])) == 130
 
     partial = _table(records.with_name("sweep_partial.csv"))
     assert {row["key"] for row in partial} == set(_keys(jobs[1:]))
@@ -619,7 +1238,25 @@ def test_short_rows_wait_for_their_retry(partial_sweep, project):
     stand_in = StoringPool(short=[short.name])
     assert run(stand_in) == 0
     assert stand_in.names == [short.name, f"{short.name}_w2"]
-    assert len({row["key"] for row in _table(records)}) == 4
+    assert len({row["key"] for row in _table(records)}) == len(jobs) + 1
+
+
+def test_outlying_rows_wait_for_their_step_retry(partial_sweep, project):
+    records, jobs, run = partial_sweep
+    outlying = jobs[3]
+    scale = {outlying.name: {1: 3.0}}
+    assert run(StoringPool(stop_after=len(jobs), scale=scale)) == 130
+
+    partial = _table(records.with_name("sweep_partial.csv"))
+    assert {row["key"] for row in partial} == set(_keys(jobs)) - {sweep.job_key(outlying)}
+
+    shutil.rmtree(project / "build" / "cache")
+    stand_in = StoringPool(scale=scale)
+    assert run(stand_in) == 0
+    assert stand_in.names == [outlying.name, f"{outlying.name}_h2"]
+    [row] = [row for row in _table(records) if row["step_s"] == "5e-13"]
+    point = outlying.info["points"][1]
+    assert (float(row["temp_c"]), float(row["vdd_v"])) == (point.temp, point.vdd) and row["period_s"]
 
 
 def _measured(row):
@@ -628,7 +1265,7 @@ def _measured(row):
 
 def test_finished_retry_is_reused_with_its_deck(partial_sweep, project):
     records, jobs, run = partial_sweep
-    assert run(StoringPool(stop_after=4, short=[jobs[0].name])) == 130
+    assert run(StoringPool(stop_after=len(jobs) + 1, short=[jobs[0].name])) == 130
 
     partial = _table(records.with_name("sweep_partial.csv"))
     retried = [row for row in partial if row["key"] not in _keys(jobs)]
@@ -662,11 +1299,11 @@ def test_cut_deck_stops_the_candidate_and_runs_again(partial_sweep, capsys):
     error = capsys.readouterr().err
     assert f"tvfit: {jobs[1].name} was cut from outside: JobCut: {jobs[1].name}: ngspice ended by signal 9" in error
     assert f"sweep stopped during {N11} with exit status 3" in error
-    assert f"2 finished sweep deck(s) of {N11} are kept in sweep_partial.csv" in error
+    assert f"{len(jobs) - 1} finished sweep deck(s) of {N11} are kept in sweep_partial.csv" in error
     assert not records.exists()
-    partial = _table(records.with_name("sweep_partial.csv"))
-    assert {row["key"] for row in partial} == set(_keys([jobs[0], jobs[2]]))
-    assert {row["key"] for row in _table(records.with_name("sweep_decks.csv"))} == set(_keys([jobs[0], jobs[2]]))
+    kept = [job for job in jobs if job is not jobs[1]]
+    assert {row["key"] for row in _table(records.with_name("sweep_partial.csv"))} == set(_keys(kept))
+    assert {row["key"] for row in _table(records.with_name("sweep_decks.csv"))} == set(_keys(kept))
 
     again = StoringPool()
     assert run(again) == 0
@@ -675,11 +1312,12 @@ def test_cut_deck_stops_the_candidate_and_runs_again(partial_sweep, capsys):
     assert _table(records.with_name("sweep_partial.csv")) == []
 
 
-def test_cut_estimate_stops_the_qualification(text_decks):
-    estimate = f"{N11}_estimate"
+@pytest.mark.parametrize("kind", ["estimate", "settled"])
+def test_cut_qualification_deck_stops_the_qualification(text_decks, kind):
+    name = NAMES[kind]
 
-    with pytest.raises(sweep.CandidateCut, match=f"{estimate} .JobCut: {estimate}: ngspice ended by signal 9"):
-        sweep.qualify(StoringPool(cut=[estimate]), sweep.Records(None, enabled=False), parse_candidate(N11))
+    with pytest.raises(sweep.CandidateCut, match=f"{name} .JobCut: {name}: ngspice ended by signal 9"):
+        sweep.qualify(StoringPool(cut=[name]), sweep.Records(None, enabled=False), parse_candidate(N11))
 
 
 def test_cut_deck_is_a_failed_point_outside_the_sweep(text_decks):
@@ -708,134 +1346,141 @@ def test_deck_that_killed_its_workers_gives_failed_points(partial_sweep, capsys)
 
 # qualification rows of an unfinished candidate
 
-STEP_ERROR = 1e-4
-ESTIMATE, Q4, Q2, Q1, Q05 = f"{N11}_estimate", *(f"{N11}_qualify_{fs}fs" for fs in (4000, 2000, 1000, 500))
+CUBIC = 2e-5
+QUALIFYING = [NAMES[name] for name in ("estimate", "settled", "pair4", "tight4", "pair2", "tight2", "pair1", "tight1")]
 
 
 @pytest.fixture
 def qualifying(text_decks, tmp_path, monkeypatch):
-    """A sweep command of nand2_1_n11_f1 whose step qualifies at 1 ps, after decks at 4, 2, 1 and 0.5 ps, and whose
-    sweep is a stand-in."""
+    """A sweep command of nand2_1_n11_f1 whose step qualifies at 1 ps, after pair and tight decks at 4, 2 and 1 ps,
+    and whose sweep is a stand-in. The cubic term leaves 2.1e-4, 2.6e-5 and 3.3e-6 between the pair and the tight
+    extrapolation at 4, 2 and 1 ps."""
     monkeypatch.setattr(sweep, "sweep", _swept)
     records = tmp_path / "frequencies.csv"
     return records, records.with_name("qualification.csv"), _command_of(records, monkeypatch)
 
 
 def _without_step(rows):
-    return [{name: value for name, value in row.items() if name != "qualified_step_s"} for row in rows]
+    return [{name: value for name, value in row.items() if name not in ("qualified_step_s", "settle")}
+            for row in rows]
 
 
 def _places(rows):
-    return [(row["step_s"], row["temp_c"], row["vdd_v"]) for row in rows]
+    return [(row["run"], row["step_s"], row["temp_c"], row["vdd_v"]) for row in rows]
 
 
-ESTIMATE_ROW = [("2e-12", "60", "1.8")]
-AT_4PS = [("4e-12", f"{point.temp:g}", f"{point.vdd:.4g}") for point in QUALIFICATION]
+FIRST_ROWS = [("estimate", "2e-12", "60", "1.8"), ("settled", "2e-12", "60", "1.8")]
+AT_4PS = [("pair", "4e-12", f"{point.temp:g}", f"{point.vdd:.4g}") for point in QUALIFICATION]
 
 
 def test_interrupted_qualification_keeps_its_finished_decks(qualifying, capsys):
     records, table, run = qualifying
-    stand_in = StoringPool(stop_after=3, step_error=STEP_ERROR)
+    stand_in = StoringPool(stop_after=4, cubic=CUBIC)
 
     assert run(stand_in) == 130
-    assert stand_in.names == [ESTIMATE, Q4, Q2]
-    assert f"the rows of 2 finished qualification deck(s) of {N11} are kept in qualification.csv" in \
+    assert stand_in.names == QUALIFYING[:4]
+    assert f"the rows of 3 finished qualification deck(s) of {N11} are kept in qualification.csv" in \
         capsys.readouterr().err
     rows = _table(table)
-    assert _places(rows) == ESTIMATE_ROW + AT_4PS
-    assert all(row["candidate"] == N11 and row["period_s"] and not row["reason"] for row in rows)
-    assert [row["qualified_step_s"] for row in rows] == [""] * 4
-    assert len({row["key"] for row in rows}) == 2
+    assert _places(rows) == FIRST_ROWS + AT_4PS
+    assert all(row["candidate"] == N11 and not row["reason"] for row in rows)
+    assert all(row["period_s"] for row in rows if row["run"] != "settled")
+    assert rows[1]["levels"] == sweep.format_levels(_levels(N11)) and not rows[1]["period_s"]
+    assert [(row["qualified_step_s"], row["settle"]) for row in rows] == [("", "")] * 5
+    assert len({row["key"] for row in rows}) == 3
     assert not records.exists()
 
 
 def test_resumed_qualification_runs_only_the_later_decks(qualifying, project):
     records, table, run = qualifying
-    assert run(StoringPool(stop_after=3, step_error=STEP_ERROR)) == 130
+    assert run(StoringPool(stop_after=4, cubic=CUBIC)) == 130
     before = _table(table)
 
     # a new session starts without the cache
     shutil.rmtree(project / "build" / "cache")
-    stand_in = StoringPool(step_error=STEP_ERROR)
+    stand_in = StoringPool(cubic=CUBIC)
     assert run(stand_in) == 0
 
-    assert stand_in.names == [Q2, Q1, Q05]
+    assert stand_in.names == QUALIFYING[3:]
     rows = _table(table)
-    assert len(rows) == 1 + 4 * len(QUALIFICATION)
-    assert {row["qualified_step_s"] for row in rows} == {"1e-12"}
-    assert _without_step(rows[:4]) == _without_step(before)
+    assert len(rows) == 2 + 3 * (len(QUALIFICATION) + 2)
+    assert {(row["qualified_step_s"], row["settle"]) for row in rows} == {("1e-12", "0")}
+    assert _without_step(rows[:5]) == _without_step(before)
     assert len(_table(records)) == 163
 
     # the same rows as a run that was never interrupted
     for name in ("qualification.csv", "frequencies.csv"):
         records.with_name(name).unlink()
     shutil.rmtree(project / "build" / "cache")
-    assert run(StoringPool(step_error=STEP_ERROR)) == 0
+    assert run(StoringPool(cubic=CUBIC)) == 0
     assert _table(table) == rows
 
 
 def test_qualification_rows_wait_for_their_retry(qualifying, project):
     records, table, run = qualifying
-    assert run(StoringPool(stop_after=3, short=[Q4], step_error=STEP_ERROR)) == 130
-    assert _places(_table(table)) == ESTIMATE_ROW
+    pair = NAMES["pair4"]
+    assert run(StoringPool(stop_after=3, short=[pair], cubic=CUBIC)) == 130
+    assert _places(_table(table)) == FIRST_ROWS
 
-    stand_in = StoringPool(stop_after=3, short=[Q4], step_error=STEP_ERROR)
+    stand_in = StoringPool(stop_after=3, short=[pair], cubic=CUBIC)
     assert run(stand_in) == 130
-    assert stand_in.names == [Q4, f"{Q4}_w2", Q2]
+    assert stand_in.names == [pair, f"{pair}_w2", NAMES["tight4"]]
     rows = _table(table)
-    assert _places(rows) == ESTIMATE_ROW + AT_4PS
-    assert all(row["period_s"] and not row["reason"] for row in rows)
-    assert len({row["key"] for row in rows}) == 3 and rows[1]["key"] != rows[2]["key"] == rows[3]["key"]
+    assert _places(rows) == FIRST_ROWS + AT_4PS
+    assert all(row["period_s"] and not row["reason"] for row in rows[2:])
+    assert len({row["key"] for row in rows}) == 4 and rows[2]["key"] != rows[3]["key"] == rows[4]["key"]
 
     shutil.rmtree(project / "build" / "cache")
-    stand_in = StoringPool(short=[Q4], step_error=STEP_ERROR)
+    stand_in = StoringPool(short=[pair], cubic=CUBIC)
     assert run(stand_in) == 0
-    assert stand_in.names == [Q2, Q1, Q05]
+    assert stand_in.names == QUALIFYING[3:]
 
 
 def test_cut_qualification_deck_keeps_the_finished_ones(qualifying, capsys):
     records, table, run = qualifying
 
-    assert run(StoringPool(cut=[Q2], step_error=STEP_ERROR)) == cli.CUT_STATUS
-    assert f"the rows of 2 finished qualification deck(s) of {N11} are kept in qualification.csv" in \
+    assert run(StoringPool(cut=[NAMES["tight4"]], cubic=CUBIC)) == cli.CUT_STATUS
+    assert f"the rows of 3 finished qualification deck(s) of {N11} are kept in qualification.csv" in \
         capsys.readouterr().err
-    assert _places(_table(table)) == ESTIMATE_ROW + AT_4PS
+    assert _places(_table(table)) == FIRST_ROWS + AT_4PS
 
 
 def test_qualified_rows_stay_until_the_new_qualification_ends(qualifying, project):
     records, table, run = qualifying
-    assert run(StoringPool(step_error=STEP_ERROR)) == 0
+    assert run(StoringPool(cubic=CUBIC)) == 0
 
     # a stale 1 ps row makes its deck run again
     rows = _table(table)
-    stale = next(row for row in rows if row["step_s"] == "1e-12")
+    stale = next(row for row in rows if row["step_s"] == "1e-12" and row["run"] == "pair")
     table.write_text(table.read_text().replace(stale["key"], "f" * 64))
     kept = table.read_text()
     shutil.rmtree(project / "build" / "cache")
-    stand_in = StoringPool(stop_after=1, step_error=STEP_ERROR)
+    stand_in = StoringPool(stop_after=1, cubic=CUBIC)
 
     assert run(stand_in) == 130
-    assert stand_in.names == [Q1]
+    assert stand_in.names == [NAMES["pair1"]]
     assert table.read_text() == kept
 
 
 def test_unqualified_candidate_in_the_records_keeps_its_finished_decks(qualifying):
     records, table, run = qualifying
     _write_records(records, [_row(candidate=N11, key="", frequency_hz="", period_s="", step_s="",
-                                  reason="no qualified step: no oscillation")])
-    table.write_text(QUALIFICATION_HEADER + f"{N11},2e-12,60,1.8,,{'e' * 64},{sweep.ACCEPTANCE},no oscillation,\n")
+                                  step_difference="", reason="no qualified step: no oscillation")])
+    table.write_text(QUALIFICATION_HEADER + f"{N11},estimate,2e-12,0.0001,60,1.8,,,,,,,{'e' * 64},"
+                     f"{sweep.ACCEPTANCE},no oscillation,,\n")
 
-    assert run(StoringPool(stop_after=3, step_error=STEP_ERROR)) == 130
-    assert _places(_table(table)) == ESTIMATE_ROW + AT_4PS
+    assert run(StoringPool(stop_after=4, cubic=CUBIC)) == 130
+    assert _places(_table(table)) == FIRST_ROWS + AT_4PS
     assert len(_table(records)) == 1
 
 
 def test_unfinished_qualification_has_no_committed_step(qualifying):
     records, table, run = qualifying
-    assert run(StoringPool(stop_after=3, step_error=STEP_ERROR)) == 130
+    assert run(StoringPool(stop_after=4, cubic=CUBIC)) == 130
 
-    with pytest.raises(ValueError, match=f"{N11}: no single qualified step .* its qualification has not finished"):
-        committed_qualification(_table(table), N11)
+    with pytest.raises(ValueError, match=f"rows: {N11} has no single qualified step, because its rows carry none "
+                                         r"\(no step qualified, or its qualification has not finished\)"):
+        sweep.qualification_of(_table(table), N11, "rows")
     with pytest.raises(ValueError, match=f"{N11} has no single qualified step, because its rows carry none"):
         sweep.committed_qualification(table, N11)
     assert sweep.qualified_candidates(table) == set()
@@ -843,14 +1488,14 @@ def test_unfinished_qualification_has_no_committed_step(qualifying):
 
 def test_unfinished_qualification_rows_are_reproduced(qualifying):
     records, table, run = qualifying
-    assert run(StoringPool(stop_after=3, step_error=STEP_ERROR)) == 130
+    assert run(StoringPool(stop_after=4, cubic=CUBIC)) == 130
     _reproduce_qualification(table.parent, N11)
 
     # a qualified step on rows that stop short
-    table.write_text(table.read_text().replace(",\n", ",1e-12\n"))
-    with pytest.raises(AssertionError, match=f"{N11}: deck {Q2} has no rows"):
+    table.write_text(table.read_text().replace(",,\n", ",1e-12,1\n"))
+    with pytest.raises(AssertionError, match=f"{N11}: deck {NAMES['tight4']} has no rows"):
         _reproduce_qualification(table.parent, N11)
-    table.write_text(table.read_text().replace(",1e-12\n", ",\n"))
+    table.write_text(table.read_text().replace(",1e-12,1\n", ",,\n"))
 
     # 4 ps rows that no deck of the candidate gives
     table.write_text(table.read_text().replace(_table(table)[2]["key"], "f" * 64))
@@ -858,11 +1503,15 @@ def test_unfinished_qualification_rows_are_reproduced(qualifying):
         _reproduce_qualification(table.parent, N11)
 
 
+QUALIFICATION_HEADER = ",".join(sweep.QUALIFICATION_FIELDS) + "\n"
+
+
 def test_qualified_candidates_of_a_table(tmp_path):
     path = tmp_path / "qualification.csv"
     assert sweep.qualified_candidates(path) == set()
 
-    path.write_text(QUALIFICATION_HEADER + f"{N11},2e-12,60,1.8,1e-09,k,a,,1e-12\n{N21},2e-12,60,1.8,1e-09,k,a,,\n")
+    path.write_text(QUALIFICATION_HEADER + f"{N11},estimate,2e-12,0.0001,60,1.8,1e-09,,,,,,k,a,,1e-12,0\n"
+                    f"{N21},estimate,2e-12,0.0001,60,1.8,1e-09,,,,,,k,a,,,\n")
     assert sweep.qualified_candidates(path) == {N11}
 
     path.write_text("candidate,step_s\n")
@@ -901,8 +1550,8 @@ def test_partial_rows_beside_an_incomplete_candidate_fail(partial_sweep, capsys)
 
 
 @pytest.mark.parametrize("table, edit, match", [
-    ("sweep_partial.csv", lambda line: line.replace(f"{sweep.ACCEPTANCE},", sweep.ACCEPTANCE),
-     "line 2: expected 10 fields"),
+    ("sweep_partial.csv", lambda line: line.replace(f"{sweep.PAIR_ACCEPTANCE},", sweep.PAIR_ACCEPTANCE),
+     "line 2: expected 11 fields"),
     ("frequencies.csv", lambda line: re.sub(r",fit,[^,]+,", ",fit,hot,", line),
      "line 2: temperature 'hot' is not a number"),
 ], ids=["short-partial-row", "garbled-frequency-row"])
@@ -929,11 +1578,11 @@ def _partial_table(path, text=None):
 
 @pytest.mark.parametrize("text, match", [
     (("acceptance,", ""), r"columns \['acceptance'\] are missing"),
-    ((",9.0e8,", ","), "line 2: expected 10 fields"),
+    ((",9.0e8,", ","), "line 2: expected 11 fields"),
     ((",60,", ",hot,"), "temperature 'hot' is not a number"),
     (("a" * 64, "abc"), "key 'abc' is not a SHA-256"),
     ((",fit,", ",train,"), "grid 'train' is neither fit nor heldout"),
-    ((f"{sweep.ACCEPTANCE},\n", f"{sweep.ACCEPTANCE},no oscillation\n"), "or a reason, and not both"),
+    ((f"{sweep.PAIR_ACCEPTANCE},,", f"{sweep.PAIR_ACCEPTANCE},no oscillation,"), "or a reason, and not both"),
     ((",9.0e8,", ",,"), "or a reason, and not both"),
     (("1.1111111111e-09", "0"), "must be positive"),
     ((N21, "nand2_1_n20_f1"), "odd stage count"),
@@ -975,9 +1624,8 @@ def test_partial_table_beside_other_records_is_read(tmp_path):
 def test_committed_partial_keys_are_reproduced():
     assert (RESULTS / "sweep_partial.csv").read_text().splitlines()[0] == ",".join(sweep.RECORD_FIELDS)
     rows = sweep.read_partial(RESULTS / "sweep_partial.csv", RESULTS / "frequencies.csv")
-    qualification = _committed("qualification.csv")
     for name in sorted({row["candidate"] for row in rows}):
-        qualified = committed_qualification(qualification, name)
+        qualified = sweep.committed_qualification(RESULTS / "qualification.csv", name)
         assert sweep.partial_key_problems(parse_candidate(name), qualified, rows) == []
 
     # deck rows of a candidate that frequencies.csv lacks belong to its partial rows
@@ -989,7 +1637,7 @@ def test_committed_partial_keys_are_reproduced():
 
 @pytest.fixture
 def first_deck():
-    qualification = committed_qualification(_committed("qualification.csv"), N11)
+    qualification = _qualified(N11, 4e-12)
     chunks, jobs = sweep.sweep_jobs(parse_candidate(N11), qualification, sweep.study_grids())
     key = pool.job_key(jobs[0])
     rows = [{"candidate": N11, "grid": grid, "temp_c": f"{point.temp:g}", "vdd_v": f"{point.vdd:.4g}", "key": key}
@@ -1003,9 +1651,19 @@ def test_partial_rows_of_a_whole_deck_agree(first_deck):
     assert sweep.partial_key_problems(parse_candidate(N11), qualification, rows) == []
 
 
-def test_partial_row_of_a_retry_agrees(first_deck):
+@pytest.mark.parametrize("retry", [sweep.window_retry, sweep.step_retry])
+def test_partial_rows_of_retries_agree(first_deck, retry):
+    qualification, job, rows = first_deck
+    key = pool.job_key(retry(parse_candidate(N11), job, [3, 5]))
+    rows[3]["key"] = rows[5]["key"] = key
+
+    assert sweep.partial_key_problems(parse_candidate(N11), qualification, rows) == []
+
+
+def test_partial_rows_of_both_retries_in_one_deck_agree(first_deck):
     qualification, job, rows = first_deck
     rows[3]["key"] = pool.job_key(sweep.window_retry(parse_candidate(N11), job, [3]))
+    rows[5]["key"] = pool.job_key(sweep.step_retry(parse_candidate(N11), job, [5]))
 
     assert sweep.partial_key_problems(parse_candidate(N11), qualification, rows) == []
 
@@ -1021,6 +1679,14 @@ def test_stale_partial_rows_are_found(first_deck):
     assert problems[1] == f"{N11} {rows[0]['grid']} 61 C {float(rows[0]['vdd_v']):g} V is in no sweep deck"
 
 
+def test_partial_row_of_another_retry_set_is_stale(first_deck):
+    qualification, job, rows = first_deck
+    rows[3]["key"] = pool.job_key(sweep.step_retry(parse_candidate(N11), job, [3, 4]))
+
+    [problem] = sweep.partial_key_problems(parse_candidate(N11), qualification, rows)
+    assert "is that of neither its sweep deck" in problem
+
+
 def test_deck_with_a_missing_partial_row_is_found(first_deck):
     qualification, job, rows = first_deck
     del rows[5]
@@ -1029,10 +1695,36 @@ def test_deck_with_a_missing_partial_row_is_found(first_deck):
         f"{job.name}: 1 of its {len(rows) + 1} points have no partial row"]
 
 
+# deck of a committed key
+
+@pytest.mark.parametrize("kind", ["main", "w2", "h2"])
+def test_deck_of_key_rebuilds_the_deck_of_a_row(first_deck, kind):
+    qualification, job, rows = first_deck
+    candidate = parse_candidate(N11)
+    expected = job if kind == "main" else _retried(candidate, job, kind, [2, 4])
+    key = pool.job_key(expected)
+    for index in (2, 4):
+        rows[index]["key"] = key
+    point = job.info["points"][4]
+
+    found = sweep.deck_of_key(candidate, qualification, rows, point, key)
+    assert found.deck == expected.deck and found.info["step"] == expected.info["step"]
+
+
+def test_deck_of_a_stale_key_fails(first_deck):
+    qualification, job, rows = first_deck
+    rows[0]["key"] = "f" * 64
+
+    with pytest.raises(ValueError, match="matches neither its sweep deck"):
+        sweep.deck_of_key(parse_candidate(N11), qualification, rows, job.info["points"][0], "f" * 64)
+    with pytest.raises(ValueError, match="61C_1.800V is not a study grid point"):
+        sweep.deck_of_key(parse_candidate(N11), qualification, rows, Point(61.0, 1.8), "f" * 64)
+
+
 # garbled record tables
 
 TABLES = ("frequencies.csv", "qualification.csv", "sweep_partial.csv", "sweep_decks.csv", "sweep_runs.csv")
-OTHER_PARTIAL_ROW = f"nor3_1_n11_f1,fit,60,1.8,9.0e8,1.1111111111e-09,1e-12,{'a' * 64},{sweep.ACCEPTANCE},\n"
+OTHER_PARTIAL_ROW = f"nor3_1_n11_f1,fit,60,1.8,9.0e8,1.1111111111e-09,1e-12,{'a' * 64},{sweep.ACCEPTANCE},,\n"
 
 
 @pytest.fixture
@@ -1067,9 +1759,9 @@ def _contents(records):
 
 
 @pytest.mark.parametrize("table, edit, match", [
-    ("frequencies.csv", lambda line: ",".join(line.split(",")[:5]) + "\n", "expected 10 fields"),
-    ("frequencies.csv", lambda line: line.replace("\n", ",1\n"), "expected 10 fields"),
-    ("qualification.csv", _field(4, "fast"), "period 'fast' is not a number"),
+    ("frequencies.csv", lambda line: ",".join(line.split(",")[:5]) + "\n", "expected 11 fields"),
+    ("frequencies.csv", lambda line: line.replace("\n", ",1\n"), "expected 11 fields"),
+    ("qualification.csv", _field(6, "fast"), "period_s 'fast' is not a number"),
     ("sweep_partial.csv", _field(6, "coarse"), "step 'coarse' is not a number"),
     ("sweep_decks.csv", _field(3, "fast"), "run time 'fast' is not a number"),
     ("sweep_runs.csv", _field(6, "long"), "wall time 'long' is not a number"),
@@ -1148,26 +1840,46 @@ def _one_row_table(path, fields, row, text=None):
     return path
 
 
-QUALIFICATION_ROW = {"candidate": N11, "step_s": "2e-12", "temp_c": "60", "vdd_v": "1.8", "period_s": "1.17e-09",
-                     "key": "k", "acceptance": "a", "reason": "", "qualified_step_s": "1e-12"}
+QUALIFICATION_ROW = {"candidate": N11, "run": "pair", "step_s": "2e-12", "reltol": "1e-05", "temp_c": "60",
+                     "vdd_v": "1.8", "period_s": "1.17e-09", "coarse_s": "1.1704e-09", "fine_s": "1.1702e-09",
+                     "first_s": "1.1701e-09", "step_difference": "1.7e-04", "levels": "", "key": "k",
+                     "acceptance": "a", "reason": "", "qualified_step_s": "2e-12", "settle": "1"}
+SETTLED_ROW = {**QUALIFICATION_ROW, "run": "settled", "period_s": "", "coarse_s": "", "fine_s": "", "first_s": "",
+               "step_difference": "", "levels": "loop=0.25 n1=0.75"}
 RUN_ROW = {"date": "2026-12-19", "candidates": f"{N11} {N21}", "workers": "1", "cores": "1", "decks_run": "0",
            "decks_cached": "0", "wall_s": "0"}
+NEEDS_ONE = "a row needs a period (or the levels of a settled run) or a reason, and not both"
 
 
-@pytest.mark.parametrize("text, match", [
-    ((N11, "nand2_1_n011_f1"), "candidate 'nand2_1_n011_f1' is written nand2_1_n11_f1"),
-    ((",2e-12,", ",0,"), "step '0' is not positive"),
-    ((",60,", ",hot,"), "temperature 'hot' is not a number"),
-    ((",1.8,", ",inf,"), "supply 'inf' is not finite"),
-    ((",1.17e-09,", ",-1.17e-09,"), "period '-1.17e-09' is not positive"),
-    ((",1.17e-09,", ",,"), "a row needs a period or a reason, and not both"),
-    ((",a,,", ",a,no oscillation,"), "a row needs a period or a reason, and not both"),
-    ((",1e-12", ",fine"), "qualified step 'fine' is not a number"),
+@pytest.mark.parametrize("row, text, match", [
+    (QUALIFICATION_ROW, (N11, "nand2_1_n011_f1"), "candidate 'nand2_1_n011_f1' is written nand2_1_n11_f1"),
+    (QUALIFICATION_ROW, (",pair,", ",sweep,"), "run 'sweep' is not one of estimate, settled, pair, tight"),
+    (QUALIFICATION_ROW, (",2e-12,1e-05,", ",0,1e-05,"), "step '0' is not positive"),
+    (QUALIFICATION_ROW, (",1e-05,", ",0,"), "reltol '0' is not positive"),
+    (QUALIFICATION_ROW, (",60,", ",hot,"), "temperature 'hot' is not a number"),
+    (QUALIFICATION_ROW, (",1.8,", ",inf,"), "supply 'inf' is not finite"),
+    (QUALIFICATION_ROW, (",1.17e-09,", ",-1.17e-09,"), "period_s '-1.17e-09' is not positive"),
+    (QUALIFICATION_ROW, (",1.17e-09,", ",,"), NEEDS_ONE),
+    (QUALIFICATION_ROW, (",a,,", ",a,no oscillation,"), NEEDS_ONE),
+    (QUALIFICATION_ROW, (",1.1701e-09,", ",0,"), "first_s '0' is not positive"),
+    (QUALIFICATION_ROW, (",1.1704e-09,", ",nan,"), "coarse_s 'nan' is not finite"),
+    (QUALIFICATION_ROW, (",1.7e-04,", ",big,"), "step difference 'big' is not a number"),
+    (QUALIFICATION_ROW, (",2e-12,1\n", ",fine,1\n"), "qualified_step_s 'fine' is not a number"),
+    (QUALIFICATION_ROW, (",1\n", ",2\n"), "settle '2' is neither 0 nor 1"),
+    (QUALIFICATION_ROW, (",2e-12,1\n", ",,1\n"), "a qualified step and its settling choice come together"),
+    (QUALIFICATION_ROW, (",2e-12,1\n", ",2e-12,\n"), "a qualified step and its settling choice come together"),
+    (QUALIFICATION_ROW, (",1.7e-04,,", ",1.7e-04,loop=0.5,"), "a settled run has levels and no other run has them"),
+    (QUALIFICATION_ROW, (",1.7e-04,,", ",1.7e-04,loop=high,"), "settled level of loop 'high' is not a number"),
+    (SETTLED_ROW, ("loop=0.25 n1=0.75", ""), "a settled run has levels and no other run has them"),
+    (SETTLED_ROW, ("loop=0.25 n1=0.75", "loop=0.25 loop=0.75"), "settled level 'loop=0.75' is not NET=VALUE"),
+    (SETTLED_ROW, ("loop=0.25 n1=0.75", "loop=0.25  n1=0.75"), "settled level '' is not NET=VALUE"),
+    (SETTLED_ROW, ("loop=0.25 n1=0.75", "loop0.25 n1=0.75"), "settled level 'loop0.25' is not NET=VALUE"),
+    (SETTLED_ROW, ("loop=0.25 n1=0.75", "loop=0.25 n1=inf"), "settled level of n1 'inf' is not finite"),
 ])
-def test_garbled_qualification_row_is_refused(tmp_path, text, match):
-    path = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS, QUALIFICATION_ROW, text)
+def test_garbled_qualification_row_is_refused(tmp_path, row, text, match):
+    path = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS, row, text)
 
-    with pytest.raises(ValueError, match=f"{path} line 2: {match}"):
+    with pytest.raises(ValueError, match=re.escape(f"{path} line 2: {match}")):
         sweep.read_qualification(path)
 
 
@@ -1206,23 +1918,26 @@ def test_garbled_frequency_row_is_refused(tmp_path, text, match):
 def test_rows_at_the_limits_are_read(tmp_path):
     qualification = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS,
                                     {**QUALIFICATION_ROW, "step_s": "1e-300", "period_s": "", "reason": "no oscillation",
-                                     "qualified_step_s": ""})
+                                     "qualified_step_s": "", "settle": ""})
+    settled = _one_row_table(tmp_path / "settled.csv", sweep.QUALIFICATION_FIELDS,
+                             {**SETTLED_ROW, "levels": "", "reason": "the settled run gave no levels"})
     runs = _one_row_table(tmp_path / "sweep_runs.csv", sweep.RUN_FIELDS, {**RUN_ROW, "candidates": N11})
     records = tmp_path / "frequencies.csv"
     _write_records(records, [_row(step_s="1e-300"), _row(grid="heldout", key="", step_s="", frequency_hz="",
                                                          period_s="", reason="no qualified step: no oscillation")])
 
     assert len(sweep.read_qualification(qualification)) == 1
+    assert len(sweep.read_qualification(settled)) == 1
     assert len(sweep.read_runs(runs)) == 1
     assert len(sweep.read_records(records)) == 2
 
 
 def test_committed_tables_read_cleanly():
-    assert sweep.read_records(RESULTS / "frequencies.csv")
-    assert sweep.read_qualification(RESULTS / "qualification.csv")
-    assert sweep.read_partial(RESULTS / "sweep_partial.csv", RESULTS / "frequencies.csv") == []
-    assert sweep.read_decks(RESULTS / "sweep_decks.csv")
+    sweep.read_partial(RESULTS / "sweep_partial.csv", RESULTS / "frequencies.csv")
     assert sweep.read_runs(RESULTS / "sweep_runs.csv")
+    for name, read in (("frequencies.csv", sweep.read_records), ("qualification.csv", sweep.read_qualification),
+                       ("sweep_decks.csv", sweep.read_decks)):
+        assert read(RESULTS / name), f"the committed records hold no candidate: results/{name} has no rows"
 
 
 # candidates named more than once
