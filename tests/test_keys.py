@@ -5,16 +5,18 @@ import pytest
 from distributed import LocalCluster
 
 import test_sweep
-from crossring_tvfit import kit, pool, resimulate, sweep
+from crossring_tvfit import kit, pool, sweep
 from crossring_tvfit.grids import Point
 from crossring_tvfit.pool import Job, Pool
-from crossring_tvfit.rings import parse_candidate
+from crossring_tvfit.rings import parse_candidate, ring_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 KIT = kit.pdk_root()
-CANDIDATES = sorted({row["candidate"] for row in test_sweep._committed("frequencies.csv")})
-CELL_CANDIDATES = sorted({parse_candidate(name).cell: name for name in reversed(CANDIDATES)}.values())
+SWEPT = sorted({row["candidate"] for row in test_sweep._committed("frequencies.csv")})
+CANDIDATES = SWEPT or [test_sweep.NO_CANDIDATE]
+CELL_CANDIDATES = sorted({parse_candidate(name).cell: name for name in reversed(SWEPT)}.values()) or [
+    test_sweep.NO_CANDIDATE]
 
 TOKEN_DECK = ('keys\n.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt\n'
               '.include "$ROOT/build/extracted/cell.spice"\n.end\n')
@@ -179,12 +181,14 @@ def test_committed_keys_in_other_layouts(linked_layouts, monkeypatch, layout, ca
 
 def test_user_spiceinit_leaves_the_entry_unchanged(tmp_path, monkeypatch):
     monkeypatch.setenv("TVFIT_ROOT", str(ROOT))
-    records = sweep.read_committed(ROOT / "results" / "frequencies.csv", sweep.read_records)
-    qualification = sweep.read_committed(ROOT / "results" / "qualification.csv", sweep.read_qualification)
-    outcomes, jobs = resimulate.plan([resimulate.SampleRow("nand2_1_n11_f1", Point(60.0, 1.8))], records,
-                                     qualification)
-    assert outcomes[0].reason is None
-    (_, job), = jobs
+    candidate = parse_candidate("nand2_1_n11_f1")
+
+    # a pair deck from the alternating rails, the tap following the loop net
+    _, alternating = ring_netlist(candidate)
+    levels = {net: 0.0 if alternating.get(net, alternating["loop"]) == "0" else 1.0
+              for net in sweep.top_nets(candidate)}
+    guess = 2 * candidate.stages * sweep.STAGE_DELAY_GUESS * candidate.fanout
+    job = sweep.pair_job("spiceinit", candidate, [Point(60.0, 1.8)], 4e-12, guess, levels, 1)
 
     entries = {}
     for name, init in (("empty", None), ("gear", "option method=gear\n")):
@@ -196,3 +200,4 @@ def test_user_spiceinit_leaves_the_entry_unchanged(tmp_path, monkeypatch):
         entries[name] = Pool(workers=1, use_cache=False, quiet=True, runs=tmp_path / f"runs_{name}").run([job])[job.name]
 
     assert pool.entry_differences(job.name, entries["empty"], entries["gear"]) == []
+    assert sweep.derive(entries["empty"], job)[0].period is not None
