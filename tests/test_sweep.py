@@ -13,7 +13,7 @@ import pytest
 
 from crossring_tvfit import cli, decks, frequency, kit, pool, sweep
 from crossring_tvfit.grids import FAST, QUALIFICATION, REFERENCE, SLOW, Point
-from crossring_tvfit.pool import Job
+from crossring_tvfit.pool import Job, Pool
 from crossring_tvfit.rings import menu, parse_candidate
 
 POINT = Point(60.0, 1.8)
@@ -787,6 +787,60 @@ def test_progress_reports_every_finished_deck(text_decks):
         [("settled", 2e-12)] + [("pair", 4e-12)] * 3 + [("tight", 1e-12)] * 2 + [("pair", 2e-12)] * 3
         + [("tight", 0.5e-12)] * 2]
     assert {step for step, _ in seen} == {None}
+
+
+# qualification and pair periods of real rings
+
+def _qualified_by_ngspice(name, folder):
+    """The qualification of a candidate from ngspice runs, one at a time, without the cache."""
+    stand_in = Pool(workers=1, use_cache=False, runs=folder, quiet=True)
+    qualification = sweep.qualify(stand_in, sweep.Records(None, enabled=False), parse_candidate(name))
+    assert qualification.step is not None, qualification.text
+    return qualification
+
+
+def _first_offsets(qualification):
+    return {result.point: (result.first - result.runs[-1]) / result.runs[-1] for run, step, result in qualification.rows
+            if run == "pair" and step == qualification.step}
+
+
+def test_a21oi_ring_discards_its_first_period(tmp_path):
+    qualification = _qualified_by_ngspice("a21oi_1_n11_f1", tmp_path)
+    offsets = _first_offsets(qualification)
+
+    assert set(offsets) == set(QUALIFICATION)
+    assert qualification.settle == 1, f"first-period offsets {offsets}: {qualification.text}"
+    assert max(abs(offset) for offset in offsets.values()) > frequency.SETTLED_FIRST
+
+
+REFERENCE_STEP = 0.25e-12
+REFERENCE_AGREEMENT = 2e-5
+
+
+def test_pair_period_against_a_fine_reference(tmp_path):
+    candidate = parse_candidate(N11)
+    qualification = _qualified_by_ngspice(N11, tmp_path)
+    [pair] = [result for run, step, result in qualification.rows
+              if run == "pair" and step == qualification.step and result.point == REFERENCE]
+
+    # one run at 0.25 ps and reltol 1e-6 from the same settled levels, measured after the same discard
+    expected = 1.25 * pair.period
+    stop = sweep.pair_stop(expected, qualification.settle)
+    deck = sweep.ring_deck(candidate, [REFERENCE], REFERENCE_STEP, expected, runs=[REFERENCE_STEP],
+                           reltol=sweep.REFERENCE_RELTOL, levels=qualification.levels, stop=stop)
+    job = Job("fine_reference", deck, sweep._extract([REFERENCE], ["p{index}_0.raw"], stop),
+              {"points": [REFERENCE], "expected": expected, "step": REFERENCE_STEP, "runs": [REFERENCE_STEP],
+               "settle": qualification.settle})
+    entry = Pool(workers=1, use_cache=False, runs=tmp_path, quiet=True).run([job])[job.name]
+    [fine] = sweep.derive(entry, job)
+    assert fine.period is not None, f"reference run failed: {fine.reason}"
+
+    # the correction at 4 ps is about 4e-4 of the period, so a wrong factor on it would leave 1e-4 or more
+    difference = (pair.period - fine.period) / fine.period
+    assert abs(difference) <= REFERENCE_AGREEMENT, (
+        f"pair period {pair.period:.10e} s at {qualification.step:g} s differs from the {REFERENCE_STEP:g} s run "
+        f"{fine.period:.10e} s by {difference:+.2e}")
+    assert abs(pair.runs[0] - fine.period) / fine.period > 5 * REFERENCE_AGREEMENT
 
 
 # qualification rows
@@ -1917,8 +1971,8 @@ def test_garbled_frequency_row_is_refused(tmp_path, text, match):
 
 def test_rows_at_the_limits_are_read(tmp_path):
     qualification = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS,
-                                    {**QUALIFICATION_ROW, "step_s": "1e-300", "period_s": "", "reason": "no oscillation",
-                                     "qualified_step_s": "", "settle": ""})
+                                    {**QUALIFICATION_ROW, "step_s": "1e-300", "period_s": "",
+                                     "reason": "no oscillation", "qualified_step_s": "", "settle": ""})
     settled = _one_row_table(tmp_path / "settled.csv", sweep.QUALIFICATION_FIELDS,
                              {**SETTLED_ROW, "levels": "", "reason": "the settled run gave no levels"})
     runs = _one_row_table(tmp_path / "sweep_runs.csv", sweep.RUN_FIELDS, {**RUN_ROW, "candidates": N11})
