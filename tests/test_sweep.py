@@ -631,7 +631,6 @@ class _RecordsOnly:
     """Stands in for the pool where every deck must come from the records."""
 
     workers, use_cache, store = 1, True, False
-    ran_keys: set = set()
 
     def run(self, jobs, on_final=None):
         if jobs:
