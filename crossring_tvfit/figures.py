@@ -1,11 +1,15 @@
+import csv
+import io
 import json
 import math
+import os
 import re
 import statistics
 import subprocess
 import tempfile
 import time
 from collections import defaultdict
+from collections.abc import Callable
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -15,8 +19,9 @@ from .grids import REFERENCE
 from .libheader import KIT_LIBERTY_CORNER, kit_liberty_path, read_header
 from .provenance import own_command, records_commit
 from .rings import menu, parse_candidate
-from .sweep import (HEX_KEY, PARTIAL_NAME, check_candidate, deck_times, read_committed, read_partial,
-                    read_qualification, read_records, read_runs, ring_deck, table_rows)
+from .sweep import (DECK_FIELDS, HEX_KEY, PARTIAL_NAME, RECORD_FIELDS, RUN_FIELDS, check_candidate, deck_times,
+                    finite_number, read_committed, read_partial, read_qualification, read_records, read_runs,
+                    ring_deck)
 
 LOAD_RUNS = 3
 
@@ -61,14 +66,101 @@ def _count(text, where: str, label: str) -> int:
     return int(text)
 
 
+FIRST_SWEEP = "15bb209"
+FIRST_RECORD_FIELDS = [name for name in RECORD_FIELDS if name != "step_difference"]
 CARRIED_FIGURES = ("model_load_s", "time_per_point_s", "load_share_min_pct", "load_share_max_pct", "core_h")
 CARRIED_FIELDS = ["candidate", "keys", "sweep_decks", *CARRIED_FIGURES, "commit", "source"]
+TARGET_CORE_HOURS = 16
+MENU_CORES = 8
+PILOT = (11, 1)
 
 
-def carried_rows(path: Path) -> dict[str, dict]:
-    """Carried-over rows by candidate, checked but kept as text so that they print as they were."""
+def history(checkout: Path, commit: str = FIRST_SWEEP) -> Callable[[str], str]:
+    """Reader of a record table, by its name under results/, as the commit holds it."""
+    def read(name: str) -> str:
+        try:
+            done = subprocess.run(["git", "-C", str(checkout), "show", f"{commit}:results/{name}"],
+                                  capture_output=True, text=True, env={**os.environ, "LC_ALL": "C"})
+        except FileNotFoundError:
+            raise ValueError(f"git is not installed, so results/{name} at commit {commit} cannot be read") from None
+        if done.returncode != 0:
+            raise ValueError(f"results/{name} at commit {commit} cannot be read in {checkout}: "
+                             f"{done.stderr.strip()}")
+        return done.stdout
+    return read
+
+
+def _text_rows(text: str, fields: list[str], where: str) -> list[tuple[str, dict]]:
+    reader = csv.DictReader(io.StringIO(text))
+    rows = []
+    try:
+        if reader.fieldnames != fields:
+            raise ValueError(f"{where} line 1: the header is {','.join(reader.fieldnames or [])}, "
+                             f"not {','.join(fields)}")
+        for row in reader:
+            place = f"{where} line {reader.line_num}"
+            if None in row or None in row.values():
+                raise ValueError(f"{place}: expected {len(fields)} fields")
+            rows.append((place, row))
+    except csv.Error as error:
+        raise ValueError(f"{where}: not a readable table ({error})") from None
+    return rows
+
+
+def _grid_point(row: dict, where: str) -> tuple[str, float, float]:
+    if row["grid"] not in ("fit", "heldout"):
+        raise ValueError(f"{where}: grid {row['grid']!r} is neither fit nor heldout")
+    return (row["grid"], round(finite_number(row["temp_c"], "temperature", where), 6),
+            round(finite_number(row["vdd_v"], "supply", where), 6))
+
+
+def _point_label(point: tuple[str, float, float]) -> str:
+    return f"{point[0]} {point[1]:g} C {point[2]:g} V"
+
+
+def _differing_keys(candidate: str, recorded: set[str], found: set[str], label: str, records: str) -> str:
+    return (f"{label} of {candidate} names {len(found - recorded)} deck(s) that {records} does not and "
+            f"lacks {len(recorded - found)} that it does")
+
+
+def _first_periods(read: Callable[[str], str], label: str) -> dict[str, dict]:
+    candidates: dict[str, dict] = {}
+    for where, row in _text_rows(read("frequencies.csv"), FIRST_RECORD_FIELDS, f"results/frequencies.csv at {label}"):
+        check_candidate(row["candidate"], where)
+        entry = candidates.setdefault(row["candidate"], {"periods": {}, "keys": set(), "points": set()})
+        point = _grid_point(row, where)
+        if point in entry["points"]:
+            raise ValueError(f"{where}: {row['candidate']} {_point_label(point)} is listed twice")
+        entry["points"].add(point)
+        if row["period_s"]:
+            period = finite_number(row["period_s"], "period", where)
+            if period <= 0:
+                raise ValueError(f"{where}: period {row['period_s']!r} is not positive")
+            entry["periods"][point] = period
+        elif not row["reason"]:
+            raise ValueError(f"{where}: a row needs a period or a reason")
+        if row["key"]:
+            if not HEX_KEY.fullmatch(row["key"]):
+                raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex")
+            entry["keys"].add(row["key"])
+    return candidates
+
+
+def _first_decks(read: Callable[[str], str], label: str) -> dict[str, dict[str, float]]:
+    decks: dict[str, dict[str, float]] = defaultdict(dict)
+    for where, row in _text_rows(read("sweep_decks.csv"), DECK_FIELDS, f"results/sweep_decks.csv at {label}"):
+        check_candidate(row["candidate"], where)
+        if not HEX_KEY.fullmatch(row["key"]) or row["key"] in decks[row["candidate"]]:
+            raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex once per deck")
+        _count(row["points"], where, "points")
+        decks[row["candidate"]][row["key"]] = _number(row["seconds"], where, "run time", positive=True)
+    return decks
+
+
+def _first_carried(read: Callable[[str], str], label: str) -> dict[str, tuple[str, dict, set[str]]]:
     carried = {}
-    for where, row in read_committed(path, lambda found: table_rows(found, CARRIED_FIELDS)):
+    for where, row in _text_rows(read("sweep_decks_carried.csv"), CARRIED_FIELDS,
+                                 f"results/sweep_decks_carried.csv at {label}"):
         check_candidate(row["candidate"], where)
         if row["candidate"] in carried:
             raise ValueError(f"{where}: {row['candidate']} is listed twice")
@@ -79,142 +171,323 @@ def carried_rows(path: Path) -> dict[str, dict]:
             raise ValueError(f"{where}: {row['sweep_decks']} sweep decks but {len(keys)} keys")
         for name in CARRIED_FIGURES:
             _number(row[name], where, name)
-        if float(row["load_share_min_pct"]) > float(row["load_share_max_pct"]):
-            raise ValueError(f"{where}: the least model load share exceeds the greatest")
-        if not re.fullmatch(r"[0-9a-f]{7,40}", row["commit"]) or not row["source"].strip():
-            raise ValueError(f"{where}: a carried-over row needs its commit and source")
-        carried[row["candidate"]] = {**row, "keys": set(keys)}
+        carried[row["candidate"]] = (where, row, set(keys))
     return carried
 
 
-def _differing_keys(candidate: str, recorded: set[str], found: set[str], label: str) -> str:
-    return (f"{label} of {candidate} names {len(found - recorded)} deck(s) that results/frequencies.csv does not and "
-            f"lacks {len(recorded - found)} that it does")
+def first_sweep(read: Callable[[str], str], label: str = f"commit {FIRST_SWEEP}") -> dict[str, dict]:
+    """Periods by grid point, points, sweep decks, core seconds and the source of the run times of every candidate
+    of the first sweep. read(name) gives the text of results/NAME as the first sweep left it."""
+    candidates = _first_periods(read, label)
+    decks = _first_decks(read, label)
+    carried = _first_carried(read, label)
+    stale = sorted((set(decks) | set(carried)) - set(candidates))
+    if stale:
+        raise ValueError(f"run times at {label} are given for {', '.join(stale)}, which its frequency table lacks")
+
+    figures = {}
+    for name, entry in sorted(candidates.items()):
+        points = len(entry["points"])
+        if name in decks:
+            if set(decks[name]) != entry["keys"]:
+                raise ValueError(_differing_keys(name, entry["keys"], set(decks[name]), "sweep_decks.csv",
+                                                 f"the frequency table at {label}"))
+            seconds, source = sum(decks[name].values()), "sweep_decks.csv"
+        elif name in carried:
+            where, row, keys = carried[name]
+            if keys != entry["keys"]:
+                raise ValueError(_differing_keys(name, entry["keys"], keys, "the carried-over row",
+                                                 f"the frequency table at {label}"))
+
+            # rebuilt from the time per point and model load, which were printed finer than the core time
+            seconds = float(row["time_per_point_s"]) * points + float(row["model_load_s"]) * len(keys)
+            slack = 0.005 * 3600 + 0.005 * points + 0.05 * len(keys)
+            if abs(seconds - float(row["core_h"]) * 3600) > slack:
+                raise ValueError(f"{where}: the time per point and model load give {seconds / 3600:.4f} h, which "
+                                 f"differs from the core time {row['core_h']} h by more than their rounding")
+            source = f"sweep_decks_carried.csv, as printed at commit {row['commit']}"
+        else:
+            raise ValueError(f"{name} has no run times at {label}")
+        figures[name] = {"periods": entry["periods"], "points": points, "decks": len(entry["keys"]),
+                         "seconds": seconds, "source": source}
+    return figures
 
 
-def sweep_section(root: Path) -> list[str]:
+def period_differences(new: dict, old: dict) -> dict:
+    """Relative differences (new - old) / old of the periods at the points where both have one: the largest in
+    magnitude with its point, the median, and how many are positive, negative and zero."""
+    common = sorted(set(new) & set(old))
+    if not common:
+        raise ValueError("no point has a period in both sweeps")
+    differences = [((new[point] - old[point]) / old[point], point) for point in common]
+    largest, where = max(differences, key=lambda item: abs(item[0]))
+    values = [value for value, _ in differences]
+    return {"compared": len(values), "largest": largest, "at": where, "median": statistics.median(values),
+            "positive": sum(value > 0 for value in values), "negative": sum(value < 0 for value in values),
+            "zero": values.count(0.0)}
+
+
+def project_menu(pilot: dict[str, float], first: dict[str, float],
+                 candidates: list[str] | None = None) -> tuple[list[dict], float]:
+    """Core seconds of the candidates (the menu by default) projected from the new core seconds of each cell's
+    N = 11, F = 1 candidate (pilot), every candidate scaled by its first-sweep core seconds over those of its cell's
+    N = 11, F = 1 candidate (first)."""
+    def positive(table: dict[str, float], name: str, label: str) -> float:
+        value = table.get(name)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{label} of {name} is {value!r}, not a positive number of seconds")
+        return value
+
+    rows = []
+    for candidate in menu() if candidates is None else [parse_candidate(name) for name in candidates]:
+        base = f"{candidate.cell}_n{PILOT[0]}_f{PILOT[1]}"
+        ratio = positive(first, candidate.name, "first-sweep core time") / positive(first, base,
+                                                                                     "first-sweep core time")
+        rows.append({"candidate": candidate.name, "pilot": base, "ratio": ratio,
+                     "seconds": positive(pilot, base, "new core time") * ratio})
+    return rows, sum(row["seconds"] for row in rows)
+
+
+def cached_seconds(cache: Path, key: str) -> float | None:
+    """Run time of a deck as its cache entry gives it, None when the cache holds no entry."""
+    path = cache / key[:2] / f"{key}.json"
+    if not path.is_file():
+        return None
+    try:
+        entry = json.loads(path.read_text())
+        seconds = float(entry["seconds"])
+        same = entry.get("key") == key
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ValueError(f"{path}: no run time in the cache entry ({error})") from None
+    if not same or not math.isfinite(seconds) or seconds <= 0:
+        raise ValueError(f"{path}: not the entry of deck {key[:12]} with a positive run time")
+    return seconds
+
+
+def _hours(seconds: float) -> str:
+    return f"{seconds / 3600:.3f} h"
+
+
+def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) -> list[str]:
+    """The Ring sweeps section from the records under root, beside the first sweep as read_first gives its
+    tables (the commit FIRST_SWEEP of root's history by default)."""
     results = root / "results"
     qualification = read_committed(results / "qualification.csv", read_qualification)
     frequencies = read_committed(results / "frequencies.csv", read_records)
     runs = read_committed(results / "sweep_runs.csv", read_runs)
     times = read_committed(results / "sweep_decks.csv", deck_times)
-    carried = carried_rows(results / "sweep_decks_carried.csv")
+    partial_rows = read_partial(results / PARTIAL_NAME, results / "frequencies.csv")
+    read_first = read_first or history(root)
+    first = first_sweep(read_first)
+
+    # the first sweep's commands stay in its history
+    first_runs = [row for _, row in _text_rows(read_first("sweep_runs.csv"), RUN_FIELDS,
+                                               f"results/sweep_runs.csv at commit {FIRST_SWEEP}")]
+    for index, row in enumerate(runs):
+        if row in first_runs:
+            raise ValueError(f"results/sweep_runs.csv line {index + 2}: the command of {row['date']} "
+                             f"({row['candidates']}) is one of the first sweep's, whose rows stay at commit "
+                             f"{FIRST_SWEEP}")
 
     qualified = defaultdict(set)
+    qualification_keys = defaultdict(set)
     for row in qualification:
-        qualified[row["candidate"]].add(row["qualified_step_s"])
+        qualified[row["candidate"]].add((row["qualified_step_s"], row["settle"]))
+        if row["key"]:
+            qualification_keys[row["candidate"]].add(row["key"])
+    by_candidate = defaultdict(list)
     decks = defaultdict(set)
-    measured = defaultdict(int)
-    unswept = set()
-    listed = {row["candidate"] for row in frequencies}
     for row in frequencies:
+        by_candidate[row["candidate"]].append(row)
         if row["key"]:
             decks[row["candidate"]].add(row["key"])
-        else:
-            unswept.add(row["candidate"])
-        measured[row["candidate"]] += bool(row["period_s"])
+    unswept = set(by_candidate) - set(decks)
 
     # decks of a candidate cut short mid-sweep keep their times beside their partial rows
     partial = defaultdict(set)
-    for row in read_partial(results / PARTIAL_NAME, results / "frequencies.csv"):
+    partial_points = defaultdict(int)
+    for row in partial_rows:
         partial[row["candidate"]].add(row["key"])
+        partial_points[row["candidate"]] += 1
     for candidate, keys in partial.items():
         found = {row["key"] for row in times.get(candidate, [])}
         if found != keys:
             raise ValueError(f"results/sweep_decks.csv gives {len(found)} deck(s) of the partly swept {candidate}, "
                              f"whose rows in results/{PARTIAL_NAME} come from {len(keys)}")
 
-    stale = sorted((set(times) | set(carried)) - set(decks) - set(partial))
+    stale = sorted(set(times) - set(decks) - set(partial))
     if stale:
         raise ValueError(f"deck times are given for {', '.join(stale)}, which results/frequencies.csv does not "
                          "record as swept")
 
-    steps = {}
+    choices = {}
     for candidate in sorted(decks):
-        if len(qualified[candidate]) != 1 or "" in qualified[candidate]:
+        found = qualified[candidate]
+        if len(found) != 1 or not min(found)[0]:
             raise ValueError(f"results/qualification.csv gives no single qualified step of {candidate}, which "
                              "results/frequencies.csv records as swept")
-        steps[candidate] = float(min(qualified[candidate]))
+        step, settle = min(found)
+        choices[candidate] = (float(step), int(settle))
+        if candidate not in first:
+            raise ValueError(f"{candidate} has no rows in the first sweep at commit {FIRST_SWEEP}")
+        if candidate not in times:
+            raise ValueError(f"{candidate} has no row in results/sweep_decks.csv; its deck run times are not known")
+        if {row["key"] for row in times[candidate]} != decks[candidate]:
+            raise ValueError(_differing_keys(candidate, decks[candidate], {row["key"] for row in times[candidate]},
+                                             "results/sweep_decks.csv", "results/frequencies.csv"))
 
-    rows, core_seconds, carried_over = [], 0.0, []
+    # qualification decks by their cache entries, which are not committed
+    cache = root / "build" / "cache"
+    qualification_seconds, qualification_found = {}, {}
+    for candidate in sorted(by_candidate):
+        found = [cached_seconds(cache, key) for key in sorted(qualification_keys[candidate])]
+        qualification_found[candidate] = (sum(value is not None for value in found), len(found))
+        if found and None not in found:
+            qualification_seconds[candidate] = sum(found)
+
+    points_rows, time_rows, first_rows, period_rows = [], [], [], []
+    sweep_seconds = {}
     for candidate in sorted(decks):
-        total = sum(1 for row in frequencies if row["candidate"] == candidate)
-        head = [candidate, f"{steps[candidate] * 1e12:g} ps", f"{measured[candidate]} of {total}",
-                str(len(decks[candidate]))]
-        if candidate in times:
-            own = times[candidate]
-            found = {row["key"] for row in own}
-            if found != decks[candidate]:
-                raise ValueError(_differing_keys(candidate, decks[candidate], found, "results/sweep_decks.csv"))
-            load = load_seconds(candidate, steps[candidate])
-            seconds = sum(row["seconds"] for row in own)
-            points = sum(row["points"] for row in own)
-            shares = [load / row["seconds"] for row in own]
-            core_seconds += seconds
-            rows.append(head + [f"{load:.1f} s", f"{(seconds - load * len(own)) / points:.2f} s",
-                                f"{min(shares):.1%} to {max(shares):.1%}", f"{seconds / 3600:.2f} h",
-                                "results/sweep_decks.csv"])
-        elif candidate in carried:
-            row = carried[candidate]
-            if row["keys"] != decks[candidate]:
-                raise ValueError(_differing_keys(candidate, decks[candidate], row["keys"], "the carried-over row"))
-            core_seconds += float(row["core_h"]) * 3600
-            carried_over.append(candidate)
-            rows.append(head + [f"{row['model_load_s']} s", f"{row['time_per_point_s']} s",
-                                f"{row['load_share_min_pct']}% to {row['load_share_max_pct']}%",
-                                f"{row['core_h']} h", f"carried over from commit {row['commit']}"])
+        rows = by_candidate[candidate]
+        step, settle = choices[candidate]
+        failed = sum(not row["period_s"] for row in rows)
+        halved = [row for row in rows if row["step_s"] and math.isclose(float(row["step_s"]), step / 2)]
+        points_rows.append([candidate, f"{step * 1e12:g} ps", str(settle), f"{len(rows) - failed} of {len(rows)}",
+                            str(failed), str(len(halved)), str(sum(not row["period_s"] for row in halved))])
+
+        own = times[candidate]
+        load = load_seconds(candidate, step)
+        seconds = sum(row["seconds"] for row in own)
+        sweep_seconds[candidate] = seconds
+        shares = [load / row["seconds"] for row in own]
+        if candidate in qualification_seconds:
+            spent = f"{_hours(qualification_seconds[candidate])} ({qualification_found[candidate][1]} decks)"
         else:
-            raise ValueError(f"{candidate} has no row in results/sweep_decks.csv and no carried-over row; its "
-                             "deck run times are not known")
+            spent = "not known, cache entries of {} of {} decks".format(*qualification_found[candidate])
+        time_rows.append([candidate, str(len(own)), f"{load:.2f} s", f"{min(shares):.1%} to {max(shares):.1%}",
+                          f"{(seconds - load * len(own)) / len(rows):.2f} s", _hours(seconds), spent])
+
+        earlier = first[candidate]
+        first_rows.append([candidate, f"{seconds / len(rows):.2f} s", f"{earlier['seconds'] / earlier['points']:.2f} s",
+                           _hours(seconds), _hours(earlier["seconds"]), f"{seconds / earlier['seconds']:.3f}",
+                           earlier["source"]])
+
+        periods = {_grid_point(row, candidate): float(row["period_s"]) for row in rows if row["period_s"]}
+        if not set(periods) & set(earlier["periods"]):
+            period_rows.append([candidate, "0", "none", "", "none", ""])
+            continue
+        found = period_differences(periods, earlier["periods"])
+        period_rows.append([candidate, str(found["compared"]), f"{found['largest']:+.3e}", _point_label(found["at"]),
+                            f"{found['median']:+.3e}", f"{found['positive']}, {found['negative']}, {found['zero']}"])
 
     lines = ["Ring sweeps", "-----------", "",
-             "Figures of the sweep decks recorded in results/frequencies.csv. The run time of every deck, as the "
-             "pool measured its ngspice run, is read from results/sweep_decks.csv. The model load is the median "
-             "wall time of three runs of the same deck with its control block cut to quit, made when this file was "
-             "generated, and its share is that time over each deck's run time. Time per point is the rest of the "
-             "run time over the points. Decks that ran while other sweep commands shared the machine "
-             "(results/sweep_runs.csv) take longer than on an idle one, and the model load is measured on the "
-             "machine as it is when this file is generated.", ""]
-    if carried_over:
-        lines += ["A row carried over from an earlier commit repeats the sweep decks, model load, time per point, "
-                  "model load share and core time of the Ring sweeps table generated at that commit, because the "
-                  "cache entries they were made from were not kept (results/sweep_decks_carried.csv). Its model "
-                  "load was measured when that table was generated, and none is measured for it now.", ""]
-    lines += _table(["candidate", "qualified step", "points measured", "sweep decks", "model load",
-                     "time per point", "model load share", "core time", "deck times"], rows)
+             "Figures of the sweep with pair decks from a settled start, as results/frequencies.csv and "
+             "results/qualification.csv record it, beside the first sweep of the menu as the records at commit "
+             f"{FIRST_SWEEP} hold it.", "",
+             "Qualification and points", "~~~~~~~~~~~~~~~~~~~~~~~~", "",
+             "The qualified step h and the periods discarded before the two measured ones are those of the "
+             "candidate's rows in results/qualification.csv. A point run again at half the steps is a row of "
+             "results/frequencies.csv whose step is h/2, because its step difference lay outside a factor of 2 of "
+             "the qualification's, and it is failed when it still lay outside.", ""]
+    lines += _table(["candidate", "qualified step", "periods discarded", "points measured", "failed points",
+                     "run again at half the steps", "failed after it"], points_rows)
+
+    lines += ["Run time", "~~~~~~~~", "",
+              "The run time of every sweep deck, as the pool measured its ngspice run, is read from "
+              "results/sweep_decks.csv. The model load is the median wall time of three runs of the candidate's "
+              "deck with its control block cut to quit, made when this file was generated, and its share is that "
+              "time over each deck's run time. Time per point is the rest of the run time over the candidate's "
+              "grid points, so the runs of retried points count in it. A sweep deck whose every point was run "
+              "again carries no row, and its run time is not counted. Decks that ran while other sweep commands "
+              "shared the machine (results/sweep_runs.csv) take longer than on an idle one.", "",
+              "The qualification core time is the sum of the run times in the cache entries of every deck whose "
+              "key a qualification row of the candidate carries, read from build/cache when this file was "
+              "generated. A deck whose every point was run again with twice the window carries no row and is not "
+              "counted, and neither are the model load runs above. Where the cache lacks an entry, the figure "
+              "is not known.", ""]
+    lines += _table(["candidate", "sweep decks", "model load", "model load share", "time per point", "core time",
+                     "qualification core time"], time_rows)
+
+    lines += ["Against the first sweep", "~~~~~~~~~~~~~~~~~~~~~~~", "",
+              "The first sweep ran one step per point, and its decks loaded the models through the combined "
+              f"library. Its run times are read at commit {FIRST_SWEEP}, from sweep_decks.csv or, "
+              "for a candidate swept before that table existed, rebuilt from the time per point and model load of "
+              "its row in sweep_decks_carried.csv. Run time per point is the core time of the sweep decks over the "
+              "grid points, model load included, in both sweeps, and the ratio is that of the core times.", ""]
+    lines += _table(["candidate", "run time per point", "first sweep run time per point", "core time",
+                     "first sweep core time", "ratio", "first sweep run times"], first_rows)
+
+    lines += ["Period differences", "~~~~~~~~~~~~~~~~~~", "",
+              "Relative difference (new − first) / first of the period at every grid point measured in both "
+              f"sweeps, with the first sweep's periods from results/frequencies.csv at commit {FIRST_SWEEP}. The "
+              "largest is the one of greatest magnitude.", ""]
+    lines += _table(["candidate", "points compared", "largest difference", "at", "median difference",
+                     "longer, shorter, equal"], period_rows)
+
     if partial:
         parts = []
         for candidate in sorted(partial):
             own = times[candidate]
-            parts.append(f"{candidate} ({len(own)} deck(s), {sum(row['points'] for row in own)} points, "
+            parts.append(f"{candidate} ({len(own)} deck(s), {partial_points[candidate]} points, "
                          f"{sum(row['seconds'] for row in own) / 3600:.2f} h)")
         lines += [f"Partly swept, with the rows of their finished decks in results/{PARTIAL_NAME} and not counted "
                   f"above: {', '.join(parts)}.", ""]
-    unswept -= set(decks)
     if unswept:
         lines += [f"Not swept, because no step qualified: {', '.join(sorted(unswept))}.", ""]
 
     # rows without a qualified step of a candidate that frequencies.csv lacks are those of an unfinished qualification
+    listed = set(by_candidate)
     unfinished = sorted(candidate for candidate, found in qualified.items()
-                        if found == {""} and candidate not in listed and candidate not in partial)
+                        if {step for step, _ in found} == {""} and candidate not in listed
+                        and candidate not in partial)
     if unfinished:
         lines += ["Qualification in progress, with the rows of the finished qualification decks in "
                   f"results/qualification.csv and not counted above: {', '.join(unfinished)}.", ""]
+
     if not runs:
         raise ValueError("results/sweep_runs.csv records no sweep command")
+    swept_seconds = sum(sweep_seconds.values())
+    known = sum(qualification_seconds.values())
+    total = swept_seconds + known
     wall_seconds = sum(float(row["wall_s"]) for row in runs)
-    rounding = (" Carried-over rows count with their core time as printed, rounded to 0.01 h." if carried_over
-                else "")
-    lines += [f"The {len(decks)} swept candidates of the {len(menu())} on the menu took {core_seconds / 3600:.2f} h of "
-              "core time in all, counting their sweep decks and not the decks of the step qualification."
-              f"{rounding} The {len(runs)} sweep commands below took {wall_seconds / 3600:.2f} h of wall time in "
-              "all. Up to six of them ran at a time (results/README.md), so their wall times overlap, and the sum "
-              "is an upper bound on the elapsed time of the sweeps.", ""]
-    lines += ["Sweep commands as results/sweep_runs.csv records them:", ""]
+    full = sum(float(row["wall_s"]) for row in runs if int(row["cores"]) == MENU_CORES)
+    lacking = sorted(set(by_candidate) - set(qualification_seconds))
+    lines += ["Menu", "~~~~", "",
+              f"{len(decks)} of the {len(menu())} candidates on the menu are swept. Their sweep decks took "
+              f"{swept_seconds / 3600:.2f} h of core time, and the qualification decks of {len(qualification_seconds)} "
+              f"of the {len(by_candidate)} candidates in results/frequencies.csv took {known / 3600:.2f} h"
+              + (f" (not known for {', '.join(lacking)})" if lacking else "")
+              + f". The {total / 3600:.2f} core-hours in all stand against the target of {TARGET_CORE_HOURS} "
+              f"core-hours (2 h on {MENU_CORES} cores) and would take {total / 3600 / MENU_CORES:.2f} h on "
+              f"{MENU_CORES} busy cores.", "",
+              f"The {len(runs)} sweep commands of results/sweep_runs.csv took {wall_seconds / 3600:.2f} h of wall "
+              f"time in all, {full / 3600:.2f} h of it in commands given {MENU_CORES} cores. Commands that ran at the "
+              "same time overlap, so the sum is an upper bound on their elapsed time.", ""]
     lines += _table(["date", "candidates", "workers", "cores", "decks run", "decks from cache", "wall time"],
                     [[row["date"], row["candidates"], row["workers"], row["cores"], row["decks_run"],
                       row["decks_cached"], f"{row['wall_s']} s"] for row in runs])
-    return lines
+    return lines + projection_lines(sweep_seconds, qualification_seconds, first)
+
+
+def projection_lines(sweep_seconds: dict[str, float], qualification_seconds: dict[str, float],
+                     first: dict[str, dict]) -> list[str]:
+    bases = sorted({f"{candidate.cell}_n{PILOT[0]}_f{PILOT[1]}" for candidate in menu()})
+    lines = ["Pilot projection", "~~~~~~~~~~~~~~~~", ""]
+    waiting = [base for base in bases if base not in sweep_seconds or base not in qualification_seconds]
+    if waiting:
+        return lines + ["The projection of the menu needs the new core time of every cell's N = 11, F = 1 "
+                        f"candidate, sweep and qualification decks, and lacks that of {', '.join(waiting)}.", ""]
+    pilot = {base: sweep_seconds[base] + qualification_seconds[base] for base in bases}
+    rows, total = project_menu(pilot, {name: entry["seconds"] for name, entry in first.items()})
+    lines += ["The core time of the menu is projected from the new core time of each cell's N = 11, F = 1 "
+              "candidate, its sweep and qualification decks, as given above. Every candidate takes that time "
+              "scaled by its first-sweep core time over that of its cell's N = 11, F = 1 candidate, from the "
+              f"first sweep's sweep decks at commit {FIRST_SWEEP}, whose qualification decks were not timed. The "
+              f"projected {total / 3600:.2f} core-hours stand against the target of {TARGET_CORE_HOURS}.", ""]
+    return lines + _table(["candidate", "scaled from", "new core time of that candidate", "first-sweep ratio",
+                           "projected core time"],
+                          [[row["candidate"], row["pilot"], _hours(pilot[row["pilot"]]), f"{row['ratio']:.3f}",
+                            _hours(row["seconds"])] for row in rows])
 
 
 def _cell_group(text: str, cell: str, source) -> str:
@@ -461,15 +734,16 @@ def pools_section(log: Path) -> list[str]:
          ["outcome", f"{outcome.group(1)}, command status {status}"]])
 
 
-RECORD_NAMES = ("frequencies.csv", "qualification.csv", "sweep_decks.csv", "sweep_decks_carried.csv", PARTIAL_NAME,
-                "sweep_runs.csv")
+RECORD_NAMES = ("frequencies.csv", "qualification.csv", "sweep_decks.csv", PARTIAL_NAME, "sweep_runs.csv")
 
 
 def run_section(root: Path, command: str, with_log: bool) -> list[str]:
     records = [f"results/{name}" for name in RECORD_NAMES]
     text = ("The command below wrote this file. The ring sweep figures are read from the records named, and the "
-            "records commit is the last commit that changed any of them. The characterisation, leakage and "
-            "sign-off figures are read from the build folder as it was when the command ran.")
+            "records commit is the last commit that changed any of them. The first sweep's figures are read from "
+            f"the records at commit {FIRST_SWEEP}, and the qualification core times from the cache entries under "
+            "build/cache. The characterisation, leakage and sign-off figures are read from the build folder as it "
+            "was when the command ran.")
     if with_log:
         text += " The sections taken from the CI log name the commit of that run."
     return ["Run", "---", "", text, ""] + _table(

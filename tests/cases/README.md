@@ -17,7 +17,7 @@ Inputs that the project wrote for its own tests.
 | ngspice/signal.sh | an ngspice stand-in that ends itself with the signal named on the deck's title line (for example signal TERM) |
 | ngspice/kill_worker.sh | an ngspice stand-in that writes its pid to ngspice.pid, kills the pool worker that started it and sleeps |
 | ngspice/kill_worker_times.sh | an ngspice stand-in that kills the worker that started it on its first $KILLS runs, adding the worker's pid to $KILLED, and runs $REAL_NGSPICE after that |
-| records_with_unswept_candidate/ | study records of one swept candidate and one with no qualified step |
+| records_with_unswept_candidate/ | records of the pair sweep with one swept candidate and one with no qualified step |
 | resimulation_sample.csv | committed study rows that `make test` simulates again without the cache (candidate, temperature, supply) |
 | lef/macro_without_size.lef | a macro with no SIZE beside one that has it |
 | lef/similar_macro_names.lef | nand2_12 ahead of nand2_1, for the area lookup |
@@ -27,10 +27,9 @@ Inputs that the project wrote for its own tests.
 | combined/ | a combined model library of nokit in the sky130A layout, with sections tt and ss and nested includes, for the generated section files |
 | netlists/two_subcircuits.spice | an inverter followed by a second subcircuit, for the junction count |
 | synthetic_menu.py | frequency table of the 30 menu candidates from a made-up delay formula, for the study tests and a trial report |
-| records_of_two_swept_candidates/ | study records of two swept candidates and three sweep commands, for the core time and wall time totals |
+| records_of_two_swept_candidates/ | records of the pair sweep with two swept candidates and three sweep commands, for the core time and wall time totals; nor3_1_n11_f1 has a point failed after its run at half the steps and a point failed at the qualified step |
 | study_page/menu_with_left_out.csv | synthetic_menu.py rows of five candidates, with a21oi_1_n11_f1 failed at fit 120 C 1.65 V and held-out 115 C 1.675 V |
 | study_page/menu_of_two_gate_types.csv | synthetic_menu.py rows of nand2_1_n11_f1, nand2_4_n21_f1 and nor3_1_n11_f1, two gate types |
-| records_of_two_swept_candidates/sweep_decks.csv | run times of the three sweep decks of those records, for the time per point |
-| carried_nor3_1_n11_f1.csv | a carried-over row of nor3_1_n11_f1 with the figures it had at commit c0c7158 |
-| ring_sweeps_at_c0c7158.rst | the Ring sweeps section of Measured figures as generated at commit c0c7158, up to its table's end |
+| records_of_two_swept_candidates/sweep_decks.csv | run times of the four sweep decks of those records, for the time per point |
+| first_sweep_of_two_candidates/ | tables in the columns of the first sweep (commit 15bb209) for the candidates of records_of_two_swept_candidates/: periods, a deck row of nor3_1_n11_f1, a carried-over row of nand2_1_n11_f1 and one sweep command |
 | ci_run.out | a made-up .ci/run log, with a made-up commit on its `ci: commit` line and lines in the form that `resimulate` and `compare-pools` under the loopback cluster print |
