@@ -504,7 +504,36 @@ Measured figures
 
 ``python3 -m crossring_tvfit figures --output doc/figures.rst`` writes the figures of the ring sweeps from the committed records, and those of characterisation, leakage and sign-off from the build folder. With ``--ci-log FILE``, the saved output of one run of .ci/run, it adds the time of ``make test``, the resimulation sample and the pool comparison of that run. A comment under the title gives the command, and the Run section at the end repeats the command with the record files and the last commit that changed any of them. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such.
 
-The record tables are read with the readers of the sweep, so ``figures`` fails on every table or row that the sweep refuses. It also fails when the frequency table, qualification.csv, sweep_decks.csv, sweep_runs.csv or sweep_decks_carried.csv is missing, because the figures describe committed records. The carried-over table must have exactly its own header, and every row a candidate named as the sweep names it.
+The Ring sweeps part describes the sweep with pair decks, each candidate beside the first sweep of the menu, whose records are read with ``git show`` at commit 15bb209:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - holds, per swept candidate
+     - read from
+   * - Qualification and points
+     - qualified step, periods discarded, points measured and failed, points run again at half the steps and those failed after it
+     - frequencies.csv, qualification.csv
+   * - Run time
+     - sweep decks, model load and its share of each deck, time per point, core time of the sweep decks and of the qualification decks
+     - sweep_decks.csv, the cache entries of the qualification keys, a load-only run of the candidate's deck
+   * - Against the first sweep
+     - run time per point and core time, model load included, in both sweeps
+     - sweep_decks.csv, and at 15bb209 sweep_decks.csv or sweep_decks_carried.csv
+   * - Period differences
+     - largest and median of (new − first) / first over the points measured in both, and the count of each sign
+     - frequencies.csv, and frequencies.csv at 15bb209
+   * - Menu
+     - swept candidates, core-hours against the 16 core-hour target, and every sweep command with its wall time
+     - all of the above, sweep_runs.csv
+   * - Pilot projection
+     - the menu's core-hours from the new core time of each cell's N = 11, F = 1 candidate, every candidate scaled by its first-sweep core time over that of its cell's N = 11, F = 1 candidate
+     - Run time, and the first sweep
+
+The model load is measured when the file is generated, with the generated section file that the sweep decks include. A qualification core time is given only when build/cache holds the entry of every deck that the candidate's qualification rows name, and the projection waits until all six N = 11, F = 1 candidates have both times.
+
+The record tables are read with the readers of the sweep, so ``figures`` fails on every table or row that the sweep refuses. It also fails when the frequency table, qualification.csv, sweep_decks.csv or sweep_runs.csv is missing, because the figures describe committed records. It fails too when the first sweep's tables cannot be read at their commit (outside a git checkout, for example) or are garbled, when a carried-over row's time per point and model load do not give its printed core time within their rounding, when a row of sweep_runs.csv repeats a command of the first sweep, and when the cache entry of a qualification deck is garbled.
 
 The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of the commit under test, and every section taken from the log names that commit. The command fails, naming the log, when the log holds no such line, more than one, or one whose hash is not 40 lower-case hex digits.
 
