@@ -388,7 +388,7 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
              "The qualified step h and the periods discarded before the two measured ones are those of the "
              "candidate's rows in results/qualification.csv. A point run again at half the steps is a row of "
              "results/frequencies.csv whose step is h/2, because its step difference lay outside a factor of 2 of "
-             "the qualification's, and it is failed when it still lay outside.", ""]
+             "the qualification's or its two periods disagreed, and it is failed when either still held there.", ""]
     lines += _table(["candidate", "qualified step", "periods discarded", "points measured", "failed points",
                      "run again at half the steps", "failed after it"], points_rows)
 
