@@ -23,6 +23,7 @@ SWEEP_RELTOL = 1e-5
 REFERENCE_RELTOL = 1e-6
 QUALIFICATION_AGREEMENT = 1e-5
 SETTLED_PERIODS = 8
+SETTLED_KEPT = 3
 SWEEP_DECKS = 16
 SLOW_GUESS = 1.6
 ACCEPTANCE = f"periods>={frequency.MIN_PERIODS} spread<={frequency.AGREEMENT:g} estimate={frequency.ESTIMATE_FACTOR:g}"
@@ -54,18 +55,18 @@ class PointResult:
 
 
 def initial_levels(candidate: Candidate, levels: dict[str, float] | None) -> dict[str, str]:
-    """Alternating rails, or the settled levels k of every net as k vsup."""
+    """Alternating rails on the ring nets, or the settled level k of every node as k vsup."""
     _, alternating = ring_netlist(candidate)
     if levels is None:
         return alternating
-    missing = sorted(set(alternating) - set(levels))
+    missing = sorted(set(ring_nodes(candidate)) - set(levels))
     if missing:
         raise ValueError(f"{candidate.name}: no settled level for {', '.join(missing)}")
     return {net: f"{levels[net]!r}*vsup" for net in sorted(levels)}
 
 
 def top_nets(candidate: Candidate) -> list[str]:
-    """Every net of the ring that a settled start sets: ring nets, open dummy outputs and the tap output."""
+    """Every net of the ring outside its cells: ring nets, open dummy outputs and the tap output."""
     lines, alternating = ring_netlist(candidate)
     nets = list(alternating)
     for line in lines:
@@ -73,6 +74,39 @@ def top_nets(candidate: Candidate) -> list[str]:
             if word not in nets and word not in ("0", "vdd", "en"):
                 nets.append(word)
     return nets
+
+
+def cell_nodes(path: Path) -> list[str]:
+    """Nodes inside the subcircuit of a cell netlist that are not its ports, in the order they appear."""
+    ports, nodes = [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "XxMm" and len(words) >= 6:
+            nodes += words[1:5]
+        elif words[0][0] in "Cc" and len(words) >= 4:
+            nodes += words[1:3]
+    return list(dict.fromkeys(node for node in nodes if node not in ports and node != "0"))
+
+
+def ring_nodes(candidate: Candidate, netlist: Callable[[str], Path] | None = None) -> list[str]:
+    """Every node that the settled start sets: the nets of the ring and the inner nodes of every cell instance,
+    named as ngspice names them (xs1.a_27_47)."""
+    lines, _ = ring_netlist(candidate)
+    inner = {}
+    nodes = top_nets(candidate)
+    for line in lines:
+        words = line.split()
+        if not words[0].startswith("x"):
+            continue
+        name = next(name for name in candidate.cells_used() if kit.full_name(name) == words[-1])
+        if name not in inner:
+            inner[name] = cell_nodes((netlist or fingers.merged_netlist)(name))
+        nodes += [f"{words[0]}.{node}".lower() for node in inner[name]]
+    return nodes
 
 
 def pair_stop(expected: float, settle: int) -> float:
@@ -85,7 +119,8 @@ def pair_stop(expected: float, settle: int) -> float:
 def ring_deck(candidate: Candidate, points: list[Point], step: float, expected: float, section: str = "tt",
               measure: tuple[int, int] | None = None, runs: list[float] | None = None, reltol: float = RELTOL,
               levels: dict[str, float] | None = None, saved: list[str] | None = None,
-              stop: float | None = None, netlist: Callable[[str], Path] | None = None) -> str:
+              stop: float | None = None, netlist: Callable[[str], Path] | None = None,
+              start: float = 0.0) -> str:
     """The sweep deck of a candidate, with the merged cell netlists unless netlist gives another source."""
     lines, _ = ring_netlist(candidate)
     netlists = [(netlist or fingers.merged_netlist)(name) for name in candidate.cells_used()]
@@ -96,7 +131,8 @@ def ring_deck(candidate: Candidate, points: list[Point], step: float, expected: 
     return decks.render(
         "ring_sweep.sp.j2", candidate=candidate.name, models=kit.section_models(section), section=section,
         netlists=netlists, instances=lines, initial=initial_levels(candidate, levels), ring_node=LOOP_NET,
-        reltol=decks.number(reltol), tstop=decks.number(t_stop), measure=measure, saved=saved or [LOOP_NET],
+        reltol=decks.number(reltol), tstop=decks.number(t_stop), tstart=decks.number(start), measure=measure,
+        saved=saved or [LOOP_NET],
         points=[{"temp": decks.number(point.temp), "vdd": decks.number(point.vdd), "half": decks.number(point.vdd / 2),
                  "runs": [{"step": decks.number(value), "raw": names(index, run)} for run, value in enumerate(runs)]}
                 for index, point in enumerate(points)])
@@ -124,12 +160,14 @@ def ring_job(name: str, candidate: Candidate, points: list[Point], step: float, 
 
 
 def settled_job(name: str, candidate: Candidate, expected: float, section: str = "tt") -> Job:
-    """A long run at the reference point from alternating rails, which gives the settled level of every net."""
-    nets = top_nets(candidate)
+    """A long run at the reference point from alternating rails, which gives the settled level of every node.
+    Only its last SETTLED_KEPT estimated periods are written, because it saves every node of the ring."""
+    nodes = ring_nodes(candidate)
     stop = frequency.ESTIMATE_FACTOR * expected * SETTLED_PERIODS
+    start = stop - frequency.ESTIMATE_FACTOR * expected * SETTLED_KEPT
     deck = ring_deck(candidate, [REFERENCE], ESTIMATE_STEP, expected, section, runs=[ESTIMATE_STEP],
-                     reltol=SWEEP_RELTOL, saved=nets, stop=stop)
-    return Job(name, deck, _extract([REFERENCE], ["p{index}_0.raw"], stop, nets),
+                     reltol=SWEEP_RELTOL, saved=nodes, stop=stop, start=start)
+    return Job(name, deck, _extract([REFERENCE], ["p{index}_0.raw"], stop, nodes),
                {"points": [REFERENCE], "expected": expected, "step": ESTIMATE_STEP, "settled": True})
 
 
@@ -308,6 +346,15 @@ class Records:
             if enabled:
                 self.rows.extend(rows)
 
+    def keys_at(self, point: Point, candidate: str) -> list[str]:
+        """Keys of the reusable rows of a candidate at a point."""
+        if not self.enabled:
+            return []
+        return list(dict.fromkeys(
+            row["key"] for row in self.rows
+            if row["key"] and row["candidate"] == candidate and row["acceptance"] in (ACCEPTANCE, PAIR_ACCEPTANCE)
+            and math.isclose(float(row["temp_c"]), point.temp) and math.isclose(float(row["vdd_v"]), point.vdd)))
+
     def lookup(self, key: str, point: Point, candidate: str) -> PointResult | None:
         """A row without a key (a point whose candidate was never swept) is never reused."""
         if not self.enabled or not key:
@@ -320,26 +367,32 @@ class Records:
 
 
 def recorded(records: Records, candidate: Candidate, job: Job) -> list[PointResult] | None:
-    """Rows of a deck from the records, its short points found under the key of their retry."""
+    """Rows of a deck from the records, its retried points found under the key of their retry deck. The retried
+    points of a deck share the key of their retry, so the missing points are grouped by the keys their rows carry."""
     if not records.enabled:
         return None
     try:
         key = job_key(job)
-        rows = [records.lookup(key, point, candidate.name) for point in job.info["points"]]
+        points = job.info["points"]
+        rows = [records.lookup(key, point, candidate.name) for point in points]
         missing = [index for index, row in enumerate(rows) if row is None]
-        if missing and not job.info.get("retry"):
-            retry = window_retry(candidate, job, missing)
-            again = [records.lookup(job_key(retry), point, candidate.name) for point in retry.info["points"]]
-            for index, row in zip(missing, again):
-                rows[index] = row
+        if not missing or job.info.get("retry") or job.info.get("step_retry"):
+            return rows if not missing else None
 
-        # a pair point whose step difference was out of bounds has its row under the key of the step retry
-        missing = [index for index, row in enumerate(rows) if row is None]
-        if missing and "runs" in job.info and not job.info.get("retry") and not job.info.get("step_retry"):
-            retry = step_retry(candidate, job, missing)
-            again = [records.lookup(job_key(retry), point, candidate.name) for point in retry.info["points"]]
-            for index, row in zip(missing, again):
-                rows[index] = row
+        groups: dict[str, list[int]] = {}
+        for index in missing:
+            for other in records.keys_at(points[index], candidate.name):
+                if other != key:
+                    groups.setdefault(other, []).append(index)
+        for other, indices in groups.items():
+            retries = [window_retry(candidate, job, indices)]
+            if "runs" in job.info:
+                retries.append(step_retry(candidate, job, indices))
+            for retry in retries:
+                if job_key(retry) != other:
+                    continue
+                for index, point in zip(indices, retry.info["points"]):
+                    rows[index] = rows[index] or records.lookup(other, point, candidate.name)
     except (JobFailed, kit.KitError, OSError):
         return None
     return rows if all(row is not None for row in rows) else None
@@ -536,6 +589,9 @@ def judge(result: PointResult, qualification: Qualification, halved: bool = Fals
     one."""
     if result.period is None or result.step_difference is None:
         return result
+
+    # a row taken from the records of a step retry carries its own, halved step
+    halved = halved or (result.step is not None and result.step < qualification.step * (1 - 1e-9))
     expected = qualification.step_difference / (4 if halved else 1)
     if frequency.consistent(result.step_difference, expected, qualification.reference_period, result.period):
         return result
@@ -568,7 +624,10 @@ def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qua
     def finished(job: Job, results: list[PointResult]) -> None:
         settle_deck(job, [judge(result, qualification) for result in results])
 
-    measure(pool, jobs, records, candidate, finished, stop_on_cut=True)
+    # a deck that failed without being cut reaches no callback, so its results come from the return value
+    for job, results in zip(jobs, measure(pool, jobs, records, candidate, finished, stop_on_cut=True)):
+        if job.name not in final:
+            settle_deck(job, [judge(result, qualification) for result in results])
 
     # short points, then points whose step difference is out of bounds, each with a deck of their own
     for kind in ("short", "off_step"):
@@ -588,7 +647,17 @@ def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qua
                                       bool(job.info.get("step_retry")))
             settle_deck(job, merged)
 
-        measure(pool, [retry for *_, retry in retries.values()], records, candidate, retried, stop_on_cut=True)
+        pending_retries = [retry for *_, retry in retries.values()]
+        seen = set()
+
+        def once(retry: Job, again: list[PointResult]) -> None:
+            seen.add(retry.name)
+            retried(retry, again)
+
+        for retry, again in zip(pending_retries, measure(pool, pending_retries, records, candidate, once,
+                                                         stop_on_cut=True)):
+            if retry.name not in seen:
+                retried(retry, again)
 
     # a point still short or out of bounds after its retry is a failed point
     for job in jobs:

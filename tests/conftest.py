@@ -1,4 +1,5 @@
 import os
+import shutil
 import signal
 from pathlib import Path
 
@@ -17,6 +18,11 @@ if signal.getsignal(signal.SIGINT) == signal.SIG_IGN:
 def project(tmp_path, monkeypatch):
     root = tmp_path / "project"
     root.mkdir()
+
+    # the settled start reads the inner nodes of every ring cell from the extracted netlists
+    extracted = Path(os.environ["TVFIT_ROOT"]) / "build" / "extracted"
+    if extracted.is_dir():
+        shutil.copytree(extracted, root / "build" / "extracted")
     monkeypatch.setenv("TVFIT_ROOT", str(root))
     return root
 

@@ -186,7 +186,7 @@ def test_user_spiceinit_leaves_the_entry_unchanged(tmp_path, monkeypatch):
     # a pair deck from the alternating rails, the tap following the loop net
     _, alternating = ring_netlist(candidate)
     levels = {net: 0.0 if alternating.get(net, alternating["loop"]) == "0" else 1.0
-              for net in sweep.top_nets(candidate)}
+              for net in sweep.ring_nodes(candidate)}
     guess = 2 * candidate.stages * sweep.STAGE_DELAY_GUESS * candidate.fanout
     job = sweep.pair_job("spiceinit", candidate, [Point(60.0, 1.8)], 4e-12, guess, levels, 1)
 

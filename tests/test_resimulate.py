@@ -21,7 +21,7 @@ COMMITTED = 7.2171861566e+08
 # synthetic records with the keys of the real sweep decks
 
 def _levels(candidate=N11):
-    return {net: 0.25 if index % 2 else 0.75 for index, net in enumerate(sweep.top_nets(parse_candidate(candidate)))}
+    return {net: 0.25 if index % 2 else 0.75 for index, net in enumerate(sweep.ring_nodes(parse_candidate(candidate)))}
 
 
 def _qualification(candidate=N11, periods=PERIODS):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import cli, decks, frequency, kit, pool, sweep
+from crossring_tvfit import cli, decks, fingers, frequency, kit, pool, sweep
 from crossring_tvfit.grids import FAST, QUALIFICATION, REFERENCE, SLOW, Point
 from crossring_tvfit.pool import Job, Pool
 from crossring_tvfit.rings import menu, parse_candidate
@@ -344,7 +344,7 @@ def test_points_per_deck_by_count():
 # decks
 
 def _levels(name):
-    return {net: 0.25 if index % 2 else 0.75 for index, net in enumerate(sweep.top_nets(parse_candidate(name)))}
+    return {net: 0.25 if index % 2 else 0.75 for index, net in enumerate(sweep.ring_nodes(parse_candidate(name)))}
 
 
 def test_ring_deck_sets_temperature_after_every_reset():
@@ -398,16 +398,25 @@ def test_pair_deck_refuses_levels_without_every_ring_net():
         sweep.pair_job("pair", parse_candidate(N11), [POINT], 4e-12, EXPECTED, levels, 1)
 
 
-def test_settled_deck_saves_every_top_net():
+def test_settled_deck_saves_every_node_of_the_ring():
     candidate = parse_candidate("nand2_1_n11_f2")
     job = sweep.settled_job("settled", candidate, EXPECTED)
     nets = sweep.top_nets(candidate)
+    nodes = sweep.ring_nodes(candidate)
 
     assert sorted(nets) == sorted(["loop", "tap"] + [f"n{index}" for index in range(1, 11)]
                                   + [f"open{index}_1" for index in range(11)])
-    assert job.extract["p0_0.raw"]["levels"]["vectors"] == [f"v({net})" for net in nets]
+
+    # every instance (enable, 10 stages, 11 dummies, tap) adds the inner nodes of its cell
+    inner = {name: sweep.cell_nodes(fingers.merged_netlist(name)) for name in candidate.cells_used()}
+    assert len(nodes) == len(nets) + 11 * len(inner["nand2_1"]) + 10 * len(inner["nand2_1"]) + len(inner["buf_1"])
+    assert "xs1." + inner["nand2_1"][0] in nodes and "xtap." + inner["buf_1"][0] in nodes
+    assert job.extract["p0_0.raw"]["levels"]["vectors"] == [f"v({node})" for node in nodes]
     assert job.extract["p0_0.raw"]["stop"] == pytest.approx(1.25 * EXPECTED * sweep.SETTLED_PERIODS)
+    start = 1.25 * EXPECTED * (sweep.SETTLED_PERIODS - sweep.SETTLED_KEPT)
+    assert f" {float(sweep.decks.number(start)):.6g}" in job.deck or sweep.decks.number(start) in job.deck
     assert "reset" in job.deck and ".ic v(loop)={0}" in job.deck
+    assert f"save v({nodes[-1]})" in job.deck
 
 
 # sweep of a pool stand-in

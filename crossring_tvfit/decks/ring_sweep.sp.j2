@@ -16,7 +16,9 @@ btemp tsense 0 v=temper
 
 .option reltol={{ reltol }}
 
-.ic {% for net, level in initial.items() %}v({{ net }})={{ '{' }}{{ level }}{{ '}' }} {% endfor %}
+{% for net, level in initial.items() %}
+.ic v({{ net }})={{ '{' }}{{ level }}{{ '}' }}
+{% endfor %}
 
 .control
 set num_threads=1
@@ -27,8 +29,17 @@ alterparam vsup={{ point.vdd }}
 reset
 option temp={{ point.temp }}
 {% for run in point.runs %}
-tran {{ run.step }} {{ tstop }} 0 {{ run.step }}
-write {{ run.raw }} {% for net in saved %}v({{ net }}) {% endfor %}v(vdd) v(tsense)
+{% if saved|length > 1 %}
+{% for net in saved %}
+save v({{ net }})
+{% endfor %}
+save v(vdd) v(tsense)
+tran {{ run.step }} {{ tstop }} {{ tstart }} {{ run.step }}
+write {{ run.raw }}
+{% else %}
+tran {{ run.step }} {{ tstop }} {{ tstart }} {{ run.step }}
+write {{ run.raw }} v({{ saved[0] }}) v(vdd) v(tsense)
+{% endif %}
 {% endfor %}
 {% if measure %}
 meas tran first_rise when v({{ ring_node }})={{ point.half }} rise={{ measure[0] }}
