@@ -96,7 +96,7 @@ Frequency measurement
 
 Each crossing of VDD/2 on the ring node is taken from the cubic through the four samples around it, and from the quadratic through three samples in the first and last interval of a run.
 
-A sweep point runs twice in one ngspice session, at the candidate's qualified step h and at h/2, with ``.option reltol=1e-5``, every step being taken at the maximum step. Both runs start from the settled state of the ring: every node of the ring starts at k vsup, where k is the level of that node in a settled run of the candidate at 60 C and 1.80 V, 0.1 period before a rising crossing of the loop net. The nodes are the nets of the ring (the stage outputs, the open outputs of the fan-out dummies and the tap output) and the inner nodes of every cell instance (xs1.a_27_47, for example), each set by its own ``.ic`` line. The settled run saves every node but writes only its last three estimated periods. With the inner nodes set, the first period of mux2i_1_n11_f1 at 60 C and 1.80 V lies within 4e-9 of the periods after it, and with the ring nets alone it was off by 1.9e-3. The first rising crossing then comes about 0.1 period into the run. A candidate whose qualification shows a first period off its settled period by more than 1e-6 discards one period, counted from the first rising crossing, and every other candidate discards none. Two periods are measured after that, and they must agree within 1e-5. The window is 1.25 times the expected period times the discarded and measured periods plus 0.6. A run with fewer periods is run once more with twice the window, and its point fails if it still has fewer.
+A sweep point runs twice in one ngspice session, at the candidate's qualified step h and at h/2, with ``.option reltol=1e-5``, every step being taken at the maximum step. Both runs start from the settled state of the ring: every node of the ring starts at k vsup, where k is the level of that node in a settled run of the candidate at 60 C and 1.80 V, 0.1 period before a rising crossing of the loop net. The nodes are the nets of the ring (the stage outputs, the open outputs of the fan-out dummies and the tap output) and the inner nodes of every cell instance (xs1.a_27_47, for example), each set by its own ``.ic`` line. The settled run saves every node but writes only its last three estimated periods. With the inner nodes set, the first period of mux2i_1_n11_f1 at 60 C and 1.80 V lies within 4e-9 of the periods after it, and its largest offset over the three qualification points fell from 6.9e-3, with the ring nets alone, to 7.4e-4. The first rising crossing then comes about 0.1 period into the run. A candidate whose qualification shows a first period off its settled period by more than 1e-6 discards one period, counted from the first rising crossing, and every other candidate discards none. Two periods are measured after that, and they must agree within 1e-5. The window is 1.25 times the expected period times the discarded and measured periods plus 0.6. A run with fewer periods is run once more with twice the window, and its point fails if it still has fewer.
 
 The period of the point is extrapolated from the two runs as (4 P(h/2) − P(h)) / 3, because the period error of a run at the maximum step grows as the square of the step. The relative difference d = (P(h) − P(h/2)) / P is the correction, not the error, and it is kept in the records. It must lie within a factor of 2 of the qualification's d at 60 C and 1.80 V scaled by (P_qualification / P)², because the step error follows h² over the period's edges. A point outside that is run again at h/2 and h/4, where the expected d is a quarter as large, and it fails if it is still outside. A point whose two measured periods disagree by more than 1e-5 in a sweep deck goes to the same retry, because at the maximum step that is as often step noise as settling. In the pilot, mux2i_1_n11_f1 had three such points at 4 ps (up to 1.5e-5 at 0 C and 1.70 V), while its runs at 2 ps agreed.
 
