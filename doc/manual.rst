@@ -184,7 +184,7 @@ On an interrupt the candidates finished so far keep their new rows, the interrup
 Re-simulation of committed rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. A row whose key matches neither that deck nor its retry with twice the window fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The frequency table and qualification.csv are read with the readers of the sweep, so the command stops with exit status 2 before any deck runs when either is missing or holds a table or row that the sweep refuses, and ``compare-pools`` reads qualification.csv in the same way. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. Its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
+``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. Each row runs as a one-point pair deck with the steps, the settled start, the discarded periods and the window of its deck. A row whose key matches neither that deck nor its retry with twice the window or at half the steps fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The frequency table and qualification.csv are read with the readers of the sweep, so the command stops with exit status 2 before any deck runs when either is missing or holds a table or row that the sweep refuses, and ``compare-pools`` reads qualification.csv in the same way. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. With the first sweep's decks, its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` of those decks on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
 
 Ring candidates
 ---------------
