@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from crossring_tvfit import charlib, fingers, kit, sweep
+from crossring_tvfit import charlib, fingers, kit
 from crossring_tvfit.cells import RING_CELLS, cell
 from crossring_tvfit.corners import parse_corner
 from crossring_tvfit.grids import REFERENCE
@@ -144,7 +144,7 @@ def test_missing_subcircuit_or_ends_fails():
 
 def test_garbled_extracted_netlist_fails_with_file_and_line(project):
     extracted = kit.extracted_dir() / "sky130_fd_sc_hd__nand2_1.spice"
-    extracted.parent.mkdir(parents=True)
+    extracted.parent.mkdir(parents=True, exist_ok=True)
     extracted.write_text(_subckt(f"X0 Y A VGND {NFET} {SIZE}").replace("nokit_1", "nand2_1"))
 
     with pytest.raises(fingers.FingerError, match=f"{extracted} line 2: "):
@@ -156,7 +156,7 @@ def test_garbled_extracted_netlist_fails_with_file_and_line(project):
 
 def test_merged_netlist_names_its_source_and_is_written_only_when_it_changes(project):
     extracted = kit.extracted_dir() / "sky130_fd_sc_hd__nand2_1.spice"
-    extracted.parent.mkdir(parents=True)
+    extracted.parent.mkdir(parents=True, exist_ok=True)
     pair = [f"X{index} Y A VGND VNB {NFET} ad=0.1 pd=1 as=0.1 ps=1 {SIZE}" for index in range(2)]
     extracted.write_text(_subckt(*pair).replace("nokit_1", "nand2_1"))
 
@@ -212,11 +212,12 @@ def test_ring_deck_includes_the_merged_netlists():
     merged = ring_deck(candidate, [REFERENCE], 1e-12, 1e-9)
     extracted = ring_deck(candidate, [REFERENCE], 1e-12, 1e-9, netlist=kit.extracted_netlist)
 
+    # the section's model file comes first, then one netlist per cell
     includes = [line for line in merged.splitlines() if line.startswith(".include")]
-    assert includes == [f'.include "{fingers.merged_dir() / cell(name).full_name}.spice"'
-                        for name in candidate.cells_used()]
+    netlists = [f'.include "{fingers.merged_dir() / cell(name).full_name}.spice"' for name in candidate.cells_used()]
+    assert includes == [f'.include "{kit.section_models("tt")}"'] + netlists
     changed = [(ours, theirs) for ours, theirs in zip(merged.splitlines(), extracted.splitlines()) if ours != theirs]
-    assert [ours for ours, _ in changed] == includes
+    assert [ours for ours, _ in changed] == netlists
     assert all(theirs.startswith(f'.include "{kit.extracted_dir()}/') for _, theirs in changed)
 
 
@@ -246,14 +247,15 @@ ROUGH_PERIOD = {"nand2_1": 1.2e-9, "nand2_4": 1.2e-9, "nor3_1": 2.8e-9, "o21ai_2
 @pytest.fixture(scope="module")
 def proof(tmp_path_factory):
     """Entries and jobs of the merged and the extracted deck of every ring cell, run afresh."""
+    # ring_deck takes its reltol as an argument, so the decks of ring_job are written again at PROOF_RELTOL
     jobs = {}
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(sweep, "RELTOL", PROOF_RELTOL)
-        for name in RING_CELLS:
-            candidate = Candidate(name, 11, 1)
-            merged = ring_job(f"{name}_merged", candidate, [REFERENCE], PROOF_STEP, ROUGH_PERIOD[name])
-            deck = ring_deck(candidate, [REFERENCE], PROOF_STEP, ROUGH_PERIOD[name], netlist=kit.extracted_netlist)
-            jobs[name] = (merged, dataclasses.replace(merged, name=f"{name}_extracted", deck=deck))
+    for name in RING_CELLS:
+        candidate = Candidate(name, 11, 1)
+        template = ring_job(f"{name}_merged", candidate, [REFERENCE], PROOF_STEP, ROUGH_PERIOD[name])
+        decks = [ring_deck(candidate, [REFERENCE], PROOF_STEP, ROUGH_PERIOD[name], reltol=PROOF_RELTOL,
+                           netlist=source) for source in (None, kit.extracted_netlist)]
+        jobs[name] = (dataclasses.replace(template, deck=decks[0]),
+                      dataclasses.replace(template, name=f"{name}_extracted", deck=decks[1]))
     pool = Pool(workers=2, use_cache=False, store=False, runs=tmp_path_factory.mktemp("fingers"), quiet=True)
     entries = pool.run([job for pair in jobs.values() for job in pair])
     return {name: [(job, entries[job.name]) for job in pair] for name, pair in jobs.items()}

@@ -50,7 +50,7 @@ def fake_kit(folder: Path) -> Path:
 
 def fake_project(folder: Path) -> Path:
     extracted = folder / "build" / "extracted"
-    extracted.mkdir(parents=True)
+    extracted.mkdir(parents=True, exist_ok=True)
     (extracted / "cell.spice").write_text(".subckt cell a y\nr1 a y 1k\n.ends cell\n")
     return folder
 

@@ -44,6 +44,12 @@ def cache_files(project):
     return sorted((project / "build" / "cache").rglob("*.json"))
 
 
+def written(project):
+    """What a run left under build/, beside the extracted netlists that the project fixture copies in."""
+    build = project / "build"
+    return sorted(path.name for path in build.iterdir() if path.name != "extracted") if build.is_dir() else []
+
+
 def rise(entry):
     return entry["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"]
 
@@ -261,7 +267,7 @@ def test_truncated_raw_fails_and_is_not_cached(project, tmp_path):
 
 
 def test_cache_write_error_fails_and_is_not_cached(project):
-    (project / "build").mkdir()
+    (project / "build").mkdir(exist_ok=True)
     (project / "build" / "cache").write_text("not a folder\n")
 
     result = run_pool([ramp_job()])["ramp"]
@@ -339,7 +345,7 @@ def test_duplicate_names_are_refused(project):
     with pytest.raises(ValueError, match="unique"):
         run_pool([ramp_job(), ramp_job(deck=RAMP_DECK.replace("1k", "2k"))])
 
-    assert not (project / "build").exists()
+    assert written(project) == []
 
 
 # sky130 models

@@ -131,8 +131,7 @@ def test_current_that_never_reaches_the_target_fails(tmp_path, monkeypatch):
 
 
 def test_second_threshold_run_reads_the_cache(project):
-    (project / "build").mkdir()
-    (project / "build" / "extracted").symlink_to(Path(__file__).resolve().parents[1] / "build" / "extracted")
+    # the project fixture already holds a copy of the extracted netlists
 
     first_pool, second_pool = Pool(workers=1, quiet=True), Pool(workers=1, quiet=True)
     first = threshold_voltages(first_pool, [60.0])
