@@ -1,4 +1,6 @@
 import contextlib
+import csv
+import io
 import json
 import math
 import os
@@ -16,10 +18,10 @@ import pytest
 from distributed import LocalCluster
 
 from crossring_tvfit import cli, kit, pool
-from crossring_tvfit.grids import QUALIFICATION
+from crossring_tvfit.grids import FAST, QUALIFICATION, REFERENCE
 from crossring_tvfit.pool import Job, Pool, SchedulerError
-from crossring_tvfit.sweep import committed_qualification
-from test_pool import STOPS, handler_outside_pool
+from crossring_tvfit.sweep import QUALIFICATION_FIELDS, committed_qualification
+from test_pool import STOPS, handler_outside_pool, written
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -282,7 +284,7 @@ def test_unreachable_scheduler_fails_clearly(project, monkeypatch):
     with pytest.raises(SchedulerError, match=r"no Dask scheduler answers at tcp://127\.0\.0\.1:1"):
         remote_pool("tcp://127.0.0.1:1").run([Job("ramp", RAMP_DECK, RAMP_EXTRACT)])
     assert time.monotonic() - started < 10
-    assert not (project / "build").exists()
+    assert written(project) == []
 
 
 def test_empty_scheduler_address_fails_on_the_command_line(project, capsys):
@@ -505,36 +507,65 @@ def test_entries_without_output_fail_comparison():
 
 # committed qualification
 
-QUALIFICATION_HEADER = "candidate,step_s,temp_c,vdd_v,period_s,key,acceptance,reason,qualified_step_s\n"
 N11 = "nand2_1_n11_f1"
+LEVELS = "loop=0.0 n1=1.0 tap=0.0"
 
 
-def qualification_table(path, rows, extra="", header=QUALIFICATION_HEADER):
-    lines = [f"{N11},{step},{temp},{vdd},{period},k,a,,{qualified}\n" for step, temp, vdd, period, qualified in rows]
-    path.write_text(header + "".join(lines) + extra)
-    return path
+def qualification_row(run, step, point, period, qualified="2e-12", reason="", candidate=N11):
+    pair = run == "pair" and period
+    return {"candidate": candidate, "run": run, "step_s": step, "reltol": "1e-05", "temp_c": f"{point.temp:g}",
+            "vdd_v": f"{point.vdd:g}", "period_s": period, "coarse_s": "1.2e-09" if pair else "",
+            "fine_s": "1.1e-09" if pair else "", "first_s": "", "step_difference": "1.7e-04" if pair else "",
+            "levels": LEVELS if run == "settled" else "", "key": "k", "acceptance": "a", "reason": reason,
+            "qualified_step_s": qualified, "settle": "0" if qualified else ""}
 
 
 def qualified_rows(qualified="2e-12"):
-    estimate = [("2e-12", 60, 1.8, "9.9e-10", qualified)]
-    return estimate + [(step, point.temp, point.vdd, period, qualified)
-                       for step, period in (("4e-12", "1.2e-09"), ("2e-12", "1.1e-09"))
-                       for point in QUALIFICATION]
+    rows = [qualification_row("estimate", "2e-12", REFERENCE, "9.9e-10", qualified),
+            qualification_row("settled", "2e-12", REFERENCE, "", qualified)]
+    return rows + [qualification_row("pair", step, point, period, qualified)
+                   for step, period in (("4e-12", "1.2e-09"), ("2e-12", "1.1e-09")) for point in QUALIFICATION]
+
+
+def qualification_table(path, rows, extra="", header=None):
+    text = io.StringIO()
+    writer = csv.DictWriter(text, fieldnames=QUALIFICATION_FIELDS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    table = text.getvalue()
+    if header is not None:
+        table = header + table.split("\n", 1)[1]
+    path.write_text(table + extra)
+    return path
+
+
+def extra_row(**changes):
+    """One more row, as a line of the table, after the rows of qualified_rows()."""
+    text = io.StringIO()
+    row = {**qualification_row("pair", "2e-12", FAST, "1.1e-09"), **changes}
+    csv.DictWriter(text, fieldnames=QUALIFICATION_FIELDS, lineterminator="\n").writerow(row)
+    return text.getvalue()
+
+
+EXTRA_LINE = len(qualified_rows()) + 2
 
 
 def test_committed_qualification_takes_the_qualified_step(tmp_path):
-    step, periods = committed_qualification(qualification_table(tmp_path / "q.csv", qualified_rows()), N11)
+    qualification = committed_qualification(qualification_table(tmp_path / "q.csv", qualified_rows()), N11)
 
-    assert step == 2e-12
-    assert periods == {point: 1.1e-9 for point in QUALIFICATION}
+    assert qualification.step == 2e-12
+    assert dict(zip(QUALIFICATION, qualification.periods[qualification.step])) == {
+        point: 1.1e-9 for point in QUALIFICATION}
+    assert (qualification.settle, qualification.levels) == (0, {"loop": 0.0, "n1": 1.0, "tap": 0.0})
+    assert (qualification.step_difference, qualification.reference_period) == (1.7e-4, 1.1e-9)
 
 
 @pytest.mark.parametrize("rows, message", [
     (qualified_rows(qualified=""), "no single qualified step"),
-    (qualified_rows()[:-1], "lacks a period"),
+    (qualified_rows()[:-1], "lacks a pair period at 2e-12 s"),
     ([], "no single qualified step"),
-    (qualified_rows()[:-1] + [("2e-12", 0, 1.95, "", "2e-12")],
-     f"line {len(qualified_rows()) + 1}: a row needs a period or a reason"),
+    (qualified_rows()[:-1] + [qualification_row("pair", "2e-12", FAST, "")],
+     rf"line {len(qualified_rows()) + 1}: a row needs a period \(or the levels of a settled run\) or a reason"),
 ], ids=["unqualified", "missing-point", "no-rows", "empty-period"])
 def test_committed_qualification_refuses_incomplete_table(tmp_path, rows, message):
     with pytest.raises(ValueError, match=message):
@@ -542,10 +573,10 @@ def test_committed_qualification_refuses_incomplete_table(tmp_path, rows, messag
 
 
 def test_committed_qualification_refuses_a_failed_point_at_the_qualified_step(tmp_path):
-    failed = f"{N11},2e-12,0,1.95,,k,a,no oscillation,2e-12\n"
-    path = qualification_table(tmp_path / "q.csv", qualified_rows()[:-1], failed)
+    failed = qualification_row("pair", "2e-12", FAST, "", reason="no oscillation")
+    path = qualification_table(tmp_path / "q.csv", qualified_rows()[:-1] + [failed])
 
-    with pytest.raises(ValueError, match=rf"{N11} has no period at 0C_1\.950V and step 2e-12 s \(no oscillation\)"):
+    with pytest.raises(ValueError, match=rf"{N11} lacks a pair period at 2e-12 s for every qualification point"):
         committed_qualification(path, N11)
 
 
@@ -559,14 +590,15 @@ def test_committed_qualification_refuses_missing_or_garbled_file(tmp_path):
 
 
 @pytest.mark.parametrize("extra, header, message", [
-    (f"{N11},2e-12,0,1.95,1.1e-09,k,a,,2e-12,x\n", None, "line 9: expected 9 fields"),
-    (f"{N11},2e-12,0,1.95,nan,k,a,,2e-12\n", None, "line 9: period 'nan' is not finite"),
-    ("nand2_1_n21_f1,2e-12,hot,1.8,1e-09,k,a,,2e-12\n", None, "line 9: temperature 'hot' is not a number"),
-    ("ring_a,2e-12,60,1.8,1e-09,k,a,,2e-12\n", None, "line 9: "),
-    ("", QUALIFICATION_HEADER.replace("\n", ",note\n"), "line 1: the header is"),
+    (extra_row().replace("\n", ",x\n"), None, f"line {EXTRA_LINE}: expected {len(QUALIFICATION_FIELDS)} fields"),
+    (extra_row(period_s="nan"), None, f"line {EXTRA_LINE}: period_s 'nan' is not finite"),
+    (extra_row(candidate="nand2_1_n21_f1", temp_c="hot"), None,
+     f"line {EXTRA_LINE}: temperature 'hot' is not a number"),
+    (extra_row(candidate="ring_a"), None, f"line {EXTRA_LINE}: "),
+    ("", ",".join(QUALIFICATION_FIELDS) + ",note\n", "line 1: the header is"),
 ], ids=["long-row", "nan-period", "other-candidate", "unknown-candidate", "extra-column"])
 def test_committed_qualification_refuses_rows_the_sweep_refuses(tmp_path, extra, header, message):
-    path = qualification_table(tmp_path / "q.csv", qualified_rows(), extra, header or QUALIFICATION_HEADER)
+    path = qualification_table(tmp_path / "q.csv", qualified_rows(), extra, header)
 
     with pytest.raises(ValueError, match=f"{path} {message}"):
         committed_qualification(path, N11)
