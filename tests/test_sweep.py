@@ -378,9 +378,10 @@ def test_pair_deck_runs_both_steps_from_the_settled_levels():
         assert lines[index + 4] == f"tran 2e-12 {stop} 0 2e-12"
         assert lines[index + 5].startswith(f"write p{point}_1.raw v(loop) v(vdd)")
     assert ".option reltol=1e-05" in lines
-    [initial] = [line for line in lines if line.startswith(".ic ")]
-    assert initial.split()[1:] == [f"v({net})={{{value!r}*vsup}}" for net, value in sorted(levels.items())]
-    assert set(levels) == {"loop", "tap"} | {f"n{index}" for index in range(1, 11)}
+    initial = [line for line in lines if line.startswith(".ic ")]
+    assert initial == [f".ic v({net})={{{value!r}*vsup}}" for net, value in sorted(levels.items())]
+    assert set(levels) == set(sweep.ring_nodes(candidate))
+    assert {"loop", "tap", "xen.a_113_47", "xs10.a_113_47", "xtap.a_27_47"} <= set(levels)
     assert sorted(job.extract) == ["p0_0.raw", "p0_1.raw", "p1_0.raw", "p1_1.raw"]
     assert {spec["stop"] for spec in job.extract.values()} == {4.5e-9}
 
@@ -409,7 +410,7 @@ def test_settled_deck_saves_every_node_of_the_ring():
 
     # every instance (enable, 10 stages, 11 dummies, tap) adds the inner nodes of its cell
     inner = {name: sweep.cell_nodes(fingers.merged_netlist(name)) for name in candidate.cells_used()}
-    assert len(nodes) == len(nets) + 11 * len(inner["nand2_1"]) + 10 * len(inner["nand2_1"]) + len(inner["buf_1"])
+    assert len(nodes) == len(nets) + (1 + 10 + 11) * len(inner["nand2_1"]) + len(inner["buf_1"])
     assert "xs1." + inner["nand2_1"][0] in nodes and "xtap." + inner["buf_1"][0] in nodes
     assert job.extract["p0_0.raw"]["levels"]["vectors"] == [f"v({node})" for node in nodes]
     assert job.extract["p0_0.raw"]["stop"] == pytest.approx(1.25 * EXPECTED * sweep.SETTLED_PERIODS)
@@ -529,8 +530,8 @@ class StoringPool:
 def text_decks(project, monkeypatch):
     """Decks keyed by their text alone, with times to six digits as the deck template has them."""
     def deck(candidate, points, step, expected, section="tt", measure=None, runs=None, reltol=sweep.RELTOL,
-             levels=None, saved=None, stop=None):
-        times = " ".join(decks.number(value) for value in [step, expected, stop or 0] + (runs or []))
+             levels=None, saved=None, stop=None, start=0.0):
+        times = " ".join(decks.number(value) for value in [step, expected, stop or 0, start] + (runs or []))
         return (f"* {candidate.name} {section} {times} {reltol:g} {measure} {saved} {sweep.format_levels(levels)} "
                 + " ".join(point.label() for point in points))
 
@@ -1996,7 +1997,8 @@ def test_rows_at_the_limits_are_read(tmp_path):
 
 def test_committed_tables_read_cleanly():
     sweep.read_partial(RESULTS / "sweep_partial.csv", RESULTS / "frequencies.csv")
-    assert sweep.read_runs(RESULTS / "sweep_runs.csv")
+    assert sweep.read_runs(RESULTS / "sweep_runs.csv"), (
+        "the committed records hold no sweep command: results/sweep_runs.csv has no rows")
     for name, read in (("frequencies.csv", sweep.read_records), ("qualification.csv", sweep.read_qualification),
                        ("sweep_decks.csv", sweep.read_decks)):
         assert read(RESULTS / name), f"the committed records hold no candidate: results/{name} has no rows"
