@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import cli, decks, fingers, frequency, kit, pool, sweep
+from crossring_tvfit import cli, decks, fingers, frequency, kit, pool, raw, sweep
 from crossring_tvfit.grids import FAST, QUALIFICATION, REFERENCE, SLOW, Point
 from crossring_tvfit.pool import Job, Pool
 from crossring_tvfit.rings import menu, parse_candidate
@@ -260,6 +260,24 @@ def test_point_without_a_step_difference_is_not_judged():
     assert sweep.judge(single, qualification) is single
 
 
+def _judged_at(step, d):
+    qualification = sweep.Qualification(4e-12, "", {}, None, [], {}, 1, D_QUALIFICATION, P_QUALIFICATION)
+    result = sweep.PointResult(SLOW, P_POINT, None, key="j" * 64, runs=[1.0, 1.0], step_difference=d, step=step)
+    return sweep.judge(result, qualification)
+
+
+# a row that the records hold for a step retry carries the halved step, and is judged against d / 4
+@pytest.mark.parametrize("step, halved", [(2e-12, True), (4e-12 * (1 - 1e-6), True), (4e-12 * (1 - 1e-10), False),
+                                          (4e-12, False)])
+def test_row_below_the_qualified_step_is_judged_at_half_the_steps(step, halved):
+    quarter, whole = _judged_at(step, SCALED / 4), _judged_at(step, SCALED)
+
+    accepted, refused = (quarter, whole) if halved else (whole, quarter)
+    assert accepted.period == P_POINT and accepted.reason is None and not accepted.off_step
+    assert refused.period is None and refused.off_step is not halved and refused.step == step
+    assert refused.reason.endswith(" at half the steps too") is halved
+
+
 # record tables
 
 def _write_records(path, rows):
@@ -296,6 +314,30 @@ def test_records_bypassed_when_disabled(tmp_path):
     path = tmp_path / "frequencies.csv"
     _write_records(path, [_row()])
     assert sweep.Records(path, enabled=False).lookup("abc", POINT, N11) is None
+    assert sweep.Records(path, enabled=False).keys_at(POINT, N11) == []
+
+
+@pytest.mark.parametrize("first, second", [("abc", "abd"), ("abd", "abc")])
+def test_keys_at_a_point_in_table_order(tmp_path, first, second):
+    path = tmp_path / "frequencies.csv"
+    _write_records(path, [_row(key=first), _row(grid="heldout", key=second),
+                          _row(grid="heldout", temp_c="0", key="abe")])
+    qualification = _one_row_table(tmp_path / "qualification.csv", sweep.QUALIFICATION_FIELDS,
+                                   {**QUALIFICATION_ROW, "key": first, "acceptance": sweep.PAIR_ACCEPTANCE})
+
+    # the qualification row repeats the first key at the same point
+    assert sweep.Records(path, extra=(qualification,)).keys_at(POINT, N11) == [first, second]
+
+
+@pytest.mark.parametrize("changes", [
+    {"candidate": N21}, {"temp_c": "60.001"}, {"vdd_v": "1.801"}, {"acceptance": "periods>=2"},
+    {"key": "", "acceptance": sweep.ACCEPTANCE},
+], ids=["other-candidate", "other-temperature", "other-supply", "other-rule", "no-key"])
+def test_keys_at_leaves_out_rows_that_are_not_reused(tmp_path, changes):
+    path = tmp_path / "frequencies.csv"
+    _write_records(path, [_row(key="abc"), _row(grid="heldout", **{"key": "abd", **changes})])
+
+    assert sweep.Records(path).keys_at(POINT, N11) == ["abc"]
 
 
 def test_garbled_records_are_refused(tmp_path):
@@ -418,6 +460,134 @@ def test_settled_deck_saves_every_node_of_the_ring():
     assert f" {float(sweep.decks.number(start)):.6g}" in job.deck or sweep.decks.number(start) in job.deck
     assert "reset" in job.deck and ".ic v(loop)={0}" in job.deck
     assert f"save v({nodes[-1]})" in job.deck
+
+
+def test_settled_deck_writes_only_its_last_periods():
+    candidate = parse_candidate(N11)
+    job = sweep.settled_job("settled", candidate, EXPECTED)
+    lines = [line.strip() for line in job.deck.splitlines()]
+
+    # 1.25 x 1 ns x 8 periods, of which the last 3 are written
+    stop, start = decks.number(10e-9), decks.number(6.25e-9)
+    [tran] = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert lines[tran] == f"tran 2e-12 {stop} {start} 2e-12"
+    assert lines[tran + 1] == "write p0_0.raw"
+    saves = [line for line in lines if line.startswith("save ")]
+    assert saves == [f"save v({node})" for node in sweep.ring_nodes(candidate)] + ["save v(vdd) v(tsense)"]
+    assert lines.index(saves[-1]) == tran - 1
+
+
+def test_single_net_deck_writes_from_time_zero():
+    lines = [line.strip() for line in sweep.ring_deck(parse_candidate(N11), [POINT], 1e-12, EXPECTED).splitlines()]
+
+    assert not any(line.startswith("save ") for line in lines)
+    [tran] = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert lines[tran].split()[3] == "0"
+    assert lines[tran + 1] == "write p0.raw v(loop) v(vdd) v(tsense)"
+
+
+CELL_NETLIST = """* a made-up cell
+.subckt sky130_fd_sc_hd__nokit_1 A B VGND VNB VPB VPWR Y
+X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+M2 mid B low VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+x3 low B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Cw0 A mid 1e-17
+Cw1 wire 0 2e-17
+cw2 Y 0 3e-17
+.ends sky130_fd_sc_hd__nokit_1
+"""
+
+
+def test_cell_nodes_of_a_small_netlist(tmp_path):
+    path = tmp_path / "nokit_1.spice"
+    path.write_text(CELL_NETLIST)
+
+    # ports and node 0 are left out, every other node is listed once, in the order it first appears
+    assert sweep.cell_nodes(path) == ["mid", "low", "wire"]
+
+
+def test_cell_nodes_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sweep.cell_nodes(tmp_path / "absent.spice")
+
+
+def test_cell_nodes_of_a_netlist_without_a_subcircuit_fails(tmp_path):
+    path = tmp_path / "nokit_1.spice"
+    path.write_text("".join(line + "\n" for line in CELL_NETLIST.splitlines() if not line.startswith(".subckt")))
+
+    # every port would otherwise be taken for an inner node
+    with pytest.raises(ValueError, match=re.escape(str(path))):
+        sweep.cell_nodes(path)
+
+
+def _netlists(tmp_path, inner):
+    """Made-up netlists of the cells of a ring, each with the given inner nodes."""
+    paths = {}
+    for name, nodes in inner.items():
+        ports = {"buf_1": "A VGND VNB VPB VPWR X"}.get(name, "A B C VGND VNB VPB VPWR Y")
+        devices = [f"X{index} {node} A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15" for index, node in enumerate(nodes)]
+        paths[name] = tmp_path / f"{name}.spice"
+        paths[name].write_text("\n".join([f".subckt {kit.full_name(name)} {ports}", *devices, ".ends"]) + "\n")
+    return paths.__getitem__
+
+
+def test_ring_nodes_with_fan_out_by_count(tmp_path):
+    candidate = parse_candidate("nor3_1_n11_f4")
+    nodes = sweep.ring_nodes(candidate, _netlists(tmp_path, {"nor3_1": ["p1", "p2"], "nand2_1": ["s"],
+                                                             "buf_1": ["mid"]}))
+
+    # loop, n1 to n10, three open outputs on each of the 11 ring nets and the tap
+    nets = sweep.top_nets(candidate)
+    assert len(nets) == 1 + 10 + 3 * 11 + 1
+    assert nodes[:len(nets)] == nets
+
+    # 10 stages and 30 dummies of nor3_1, the enable gate and its 3 dummies of nand2_1, the tap buffer
+    inner = nodes[len(nets):]
+    assert len(inner) == 2 * 40 + 1 * 4 + 1 == 85
+    assert len(set(nodes)) == len(nodes)
+    assert inner[:3] == ["xen.s", "xs1.p1", "xs1.p2"]
+    assert {"xd10_3.p1", "xd10_3.p2", "xd0_3.s", "xtap.mid"} <= set(inner)
+    assert "xd0_3.p1" not in inner and "xen.p1" not in inner
+
+
+def test_ring_nodes_of_a_menu_ring_with_fan_out():
+    candidate = parse_candidate("nor3_1_n11_f4")
+    nodes = sweep.ring_nodes(candidate)
+
+    # nor3_1 holds a_193_297 and a_109_297 between its pull-up devices, nand2_1 a_113_47 and buf_1 a_27_47
+    assert sweep.cell_nodes(fingers.merged_netlist("nor3_1")) == ["a_193_297", "a_109_297"]
+    assert len(nodes) == 45 + 2 * 40 + 4 + 1
+    assert {"xd10_3.a_109_297", "xd0_3.a_113_47", "xtap.a_27_47"} <= set(nodes)
+
+
+def test_settled_start_sets_every_node_in_ngspice(tmp_path):
+    candidate = parse_candidate("nor3_1_n11_f2")
+    nodes = sweep.ring_nodes(candidate)
+    levels = {node: (index + 1) / (len(nodes) + 1) for index, node in enumerate(nodes)}
+
+    # a few steps at 1.65 V, saving every node, so that the first sample holds the initial solution
+    deck = sweep.ring_deck(candidate, [SLOW], 2e-12, EXPECTED, runs=[2e-12], levels=levels, saved=nodes, stop=10e-12)
+    pool.run_job(Job("initial", deck, {}), tmp_path)
+    [plot] = raw.read_raw(tmp_path / "initial" / "p0_0.raw")
+
+    assert plot.data["time"][0] == 0.0
+    first = {node: float(plot.vector(f"v({node})")[0]) for node in nodes}
+    assert first == pytest.approx({node: level * SLOW.vdd for node, level in levels.items()}, abs=1e-6)
+
+
+def test_settled_run_keeps_its_last_periods_in_ngspice(tmp_path):
+    candidate = parse_candidate(N11)
+    job = sweep.settled_job("settled", candidate, EXPECTED)
+    entry = pool.run_job(job, tmp_path)
+    [plot] = raw.read_raw(tmp_path / "settled" / "p0_0.raw")
+    [result] = sweep.derive(entry, job)
+
+    # nothing before 1.25 x 1 ns x 5 is written, and every node of the ring has its level
+    assert 6.25e-9 <= plot.data["time"][0] <= 6.25e-9 + 2e-12
+    assert plot.data["time"][-1] == pytest.approx(10e-9, rel=1e-9)
+    assert result.reason is None and sorted(result.levels) == sorted(sweep.ring_nodes(candidate))
+    assert all(-0.1 < level < 1.1 for level in result.levels.values())
 
 
 # sweep of a pool stand-in
@@ -700,6 +870,68 @@ def test_records_reused_for_a_deck_with_both_retries(two_decks, tmp_path):
 
     results = _resweep(two_decks, tmp_path, stand_in)
     assert len({result.key for result in results["fit"]}) == 4
+
+
+def _recorded_deck(two_decks, tmp_path, keys):
+    """recorded() for the first deck, with a row at each of its points under the key given for it."""
+    candidate, qualification, _, jobs, _, _ = two_decks
+    job = jobs[0]
+    results = {"fit": [sweep.PointResult(point, _base(point), None, key=key, step=job.info["step"])
+                       for point, key in zip(job.info["points"], keys)]}
+    path = tmp_path / "frequencies.csv"
+    sweep.write_records(path, sweep.record_rows(candidate, qualification.step, results), set())
+    return sweep.recorded(sweep.Records(path), candidate, job)
+
+
+@pytest.mark.parametrize("kind", ["w2", "h2"])
+def test_recorded_finds_the_rows_of_one_retry(two_decks, tmp_path, kind):
+    candidate, _, _, jobs, _, _ = two_decks
+    main, retry = sweep.job_key(jobs[0]), sweep.job_key(_retried(candidate, jobs[0], kind, [1, 3]))
+    keys = [main, retry, main, retry]
+
+    rows = _recorded_deck(two_decks, tmp_path, keys)
+    assert [row.key for row in rows] == keys
+    assert [row.period for row in rows] == pytest.approx([_base(point) for point in jobs[0].info["points"]])
+
+
+@pytest.mark.parametrize("window, halved", [(1, 3), (3, 1)])
+def test_recorded_finds_the_rows_of_both_retries(two_decks, tmp_path, window, halved):
+    candidate, _, _, jobs, _, _ = two_decks
+    keys = [sweep.job_key(jobs[0])] * 4
+    keys[window] = sweep.job_key(_retried(candidate, jobs[0], "w2", [window]))
+    keys[halved] = sweep.job_key(_retried(candidate, jobs[0], "h2", [halved]))
+
+    assert [row.key for row in _recorded_deck(two_decks, tmp_path, keys)] == keys
+
+
+@pytest.mark.parametrize("case", ["other-points", "swapped", "unknown"])
+def test_recorded_refuses_a_row_of_no_retry_of_its_points(two_decks, tmp_path, case):
+    candidate, _, _, jobs, _, _ = two_decks
+    keys = [sweep.job_key(jobs[0])] * 4
+    if case == "other-points":
+        keys[1] = sweep.job_key(_retried(candidate, jobs[0], "w2", [1, 2]))
+    elif case == "swapped":
+        keys[1] = sweep.job_key(_retried(candidate, jobs[0], "h2", [3]))
+        keys[3] = sweep.job_key(_retried(candidate, jobs[0], "w2", [1]))
+    else:
+        keys[1] = "f" * 64
+
+    assert _recorded_deck(two_decks, tmp_path, keys) is None
+
+
+def test_failed_retry_deck_gives_a_failed_point(two_decks):
+    candidate, qualification, chunks, jobs, kept, keep = two_decks
+    first = jobs[0].name
+    reason = f"{first}_w2 killed its Dask worker on 2 attempts (tcp://127.0.0.1:40001, tcp://127.0.0.1:40002)"
+    stand_in = StoringPool(short={first: {0}}, failed={f"{first}_w2": reason})
+
+    results = sweep.sweep(stand_in, sweep.Records(None, enabled=False), candidate, qualification, EIGHT, keep)
+
+    assert stand_in.names == [first, jobs[1].name, f"{first}_w2"]
+    [(chunk, final)] = [item for item in kept if item[0] == chunks[0]]
+    assert final[0].period is None and final[0].reason == reason and not final[0].short
+    assert all(result.period is not None for result in final[1:])
+    assert sum(result.period is None for result in results["fit"]) == 1
 
 
 # qualification of a pool stand-in
