@@ -486,25 +486,12 @@ def test_single_net_deck_writes_from_time_zero():
     assert lines[tran + 1] == "write p0.raw v(loop) v(vdd) v(tsense)"
 
 
-CELL_NETLIST = """* a made-up cell
-.subckt sky130_fd_sc_hd__nokit_1 A B VGND VNB VPB VPWR Y
-X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-X1 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-M2 mid B low VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-x3 low B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-Cw0 A mid 1e-17
-Cw1 wire 0 2e-17
-cw2 Y 0 3e-17
-.ends sky130_fd_sc_hd__nokit_1
-"""
+CELL_NETLIST = Path(__file__).parent / "cases" / "netlists" / "inner_nodes.spice"
 
 
-def test_cell_nodes_of_a_small_netlist(tmp_path):
-    path = tmp_path / "nokit_1.spice"
-    path.write_text(CELL_NETLIST)
-
+def test_cell_nodes_of_a_small_netlist():
     # ports and node 0 are left out, every other node is listed once, in the order it first appears
-    assert sweep.cell_nodes(path) == ["mid", "low", "wire"]
+    assert sweep.cell_nodes(CELL_NETLIST) == ["mid", "low", "wire"]
 
 
 def test_cell_nodes_of_a_missing_netlist_fails(tmp_path):
@@ -514,7 +501,8 @@ def test_cell_nodes_of_a_missing_netlist_fails(tmp_path):
 
 def test_cell_nodes_of_a_netlist_without_a_subcircuit_fails(tmp_path):
     path = tmp_path / "nokit_1.spice"
-    path.write_text("".join(line + "\n" for line in CELL_NETLIST.splitlines() if not line.startswith(".subckt")))
+    path.write_text("".join(line + "\n" for line in CELL_NETLIST.read_text().splitlines()
+                            if not line.startswith(".subckt")))
 
     # every port would otherwise be taken for an inner node
     with pytest.raises(ValueError, match=re.escape(str(path))):

@@ -26,6 +26,7 @@ Inputs that the project wrote for its own tests.
 | include_tree/ | model files that include each other through .lib sections and nested .include lines |
 | combined/ | a combined model library of nokit in the sky130A layout, with sections tt and ss and nested includes, for the generated section files |
 | netlists/two_subcircuits.spice | an inverter followed by a second subcircuit, for the junction count |
+| netlists/inner_nodes.spice | a nokit cell with X, M and C lines in upper and lower case, a node reached only through a capacitor and a capacitor to node 0, for the list of inner nodes |
 | synthetic_menu.py | frequency table of the 30 menu candidates from a made-up delay formula, for the study tests and a trial report |
 | records_of_two_swept_candidates/ | records of the pair sweep with two swept candidates and three sweep commands, for the core time and wall time totals; nor3_1_n11_f1 has a point failed after its run at half the steps and a point failed at the qualified step |
 | study_page/menu_with_left_out.csv | synthetic_menu.py rows of five candidates, with a21oi_1_n11_f1 failed at fit 120 C 1.65 V and held-out 115 C 1.675 V |
