@@ -78,7 +78,7 @@ def top_nets(candidate: Candidate) -> list[str]:
 
 def cell_nodes(path: Path) -> list[str]:
     """Nodes inside the subcircuit of a cell netlist that are not its ports, in the order they appear."""
-    ports, nodes = [], []
+    ports, nodes = None, []
     for line in path.read_text().splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -89,6 +89,8 @@ def cell_nodes(path: Path) -> list[str]:
             nodes += words[1:5]
         elif words[0][0] in "Cc" and len(words) >= 4:
             nodes += words[1:3]
+    if not ports:
+        raise ValueError(f"{path} holds no .subckt line, so the inner nodes of its cell are not known")
     return list(dict.fromkeys(node for node in nodes if node not in ports and node != "0"))
 
 
