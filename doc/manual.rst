@@ -96,7 +96,7 @@ Frequency measurement
 
 Each crossing of VDD/2 on the ring node is taken from the cubic through the four samples around it, and from the quadratic through three samples in the first and last interval of a run.
 
-A sweep point runs twice in one ngspice session, at the candidate's qualified step h and at h/2, with ``.option reltol=1e-5``, every step being taken at the maximum step. Both runs start from the settled state of the ring: every net of the ring (the stage outputs, the open outputs of the fan-out dummies and the tap output) starts at k vsup, where k is the level of that net in a settled run of the candidate at 60 C and 1.80 V, 0.1 period before a rising crossing of the loop net. The first rising crossing then comes about 0.1 period into the run. A candidate whose qualification shows a first period off its settled period by more than 1e-6 discards one period, counted from the first rising crossing, and every other candidate discards none. Two periods are measured after that, and they must agree within 1e-5. The window is 1.25 times the expected period times the discarded and measured periods plus 0.6. A run with fewer periods is run once more with twice the window, and its point fails if it still has fewer.
+A sweep point runs twice in one ngspice session, at the candidate's qualified step h and at h/2, with ``.option reltol=1e-5``, every step being taken at the maximum step. Both runs start from the settled state of the ring: every node of the ring starts at k vsup, where k is the level of that node in a settled run of the candidate at 60 C and 1.80 V, 0.1 period before a rising crossing of the loop net. The nodes are the nets of the ring (the stage outputs, the open outputs of the fan-out dummies and the tap output) and the inner nodes of every cell instance (xs1.a_27_47, for example), each set by its own ``.ic`` line. The settled run saves every node but writes only its last three estimated periods. With the inner nodes set, the first period of mux2i_1_n11_f1 at 60 C and 1.80 V lies within 4e-9 of the periods after it, and its largest offset over the three qualification points fell from 6.9e-3, with the ring nets alone, to 7.4e-4. The first rising crossing then comes about 0.1 period into the run. A candidate whose qualification shows a first period off its settled period by more than 1e-6 discards one period, counted from the first rising crossing, and every other candidate discards none. Two periods are measured after that, and they must agree within 1e-5. The window is 1.25 times the expected period times the discarded and measured periods plus 0.6. A run with fewer periods is run once more with twice the window, and its point fails if it still has fewer.
 
 The period of the point is extrapolated from the two runs as (4 P(h/2) − P(h)) / 3, because the period error of a run at the maximum step grows as the square of the step. The relative difference d = (P(h) − P(h/2)) / P is the correction, not the error, and it is kept in the records. It must lie within a factor of 2 of the qualification's d at 60 C and 1.80 V scaled by (P_qualification / P)², because the step error follows h² over the period's edges. A point outside that is run again at h/2 and h/4, where the expected d is a quarter as large, and it fails if it is still outside. A point whose two measured periods disagree by more than 1e-5 in a sweep deck goes to the same retry, because at the maximum step that is as often step noise as settling. In the pilot, mux2i_1_n11_f1 had three such points at 4 ps (up to 1.5e-5 at 0 C and 1.70 V), while its runs at 2 ps agreed.
 
@@ -116,7 +116,7 @@ The qualification of each candidate runs these decks in turn, each from the reco
    * - settled
      - 60 C, 1.80 V
      - one run at 2 ps and reltol 1e-5 from alternating rails, eight estimated periods
-     - the level k of every net
+     - the level k of every node
    * - pair, for h of 4, 2, 1 and 0.5 ps in turn
      - 60 C, 1.80 V; 120 C, 1.65 V; 0 C, 1.95 V
      - h and h/2 at reltol 1e-5 from the settled start, one period discarded
@@ -184,7 +184,7 @@ On an interrupt the candidates finished so far keep their new rows, the interrup
 Re-simulation of committed rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. A row whose key matches neither that deck nor its retry with twice the window fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The frequency table and qualification.csv are read with the readers of the sweep, so the command stops with exit status 2 before any deck runs when either is missing or holds a table or row that the sweep refuses, and ``compare-pools`` reads qualification.csv in the same way. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. Its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
+``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. Each row runs as a one-point pair deck with the steps, the settled start, the discarded periods and the window of its deck. A row whose key matches neither that deck nor its retry with twice the window or at half the steps fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The frequency table and qualification.csv are read with the readers of the sweep, so the command stops with exit status 2 before any deck runs when either is missing or holds a table or row that the sweep refuses, and ``compare-pools`` reads qualification.csv in the same way. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. With the first sweep's decks, its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` of those decks on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
 
 Ring candidates
 ---------------
