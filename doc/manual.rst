@@ -128,7 +128,7 @@ The qualification of each candidate runs these decks in turn, each from the reco
 
 The qualified step is the largest h whose pair extrapolation lies within 1e-5 of the tight extrapolation at both tight points. A reference at reltol 1e-4 could not judge that, because below 2 ps its error no longer follows the step. The settling choice comes from the pair runs at h/2: no period is discarded when the first period of all three lies within 1e-6 of the periods after it. The expected period of every sweep point comes from the model log P = a + b T + c log V through the three pair periods at the qualified step.
 
-The points of a candidate, slowest first, are split into 16 sweep decks of near-equal size. The section's own model files load in well under a second, so a small deck costs little and an interrupted one loses little.
+The points of a candidate, slowest first, are split into decks of at most 11 points (the 163 grid points over 16, rounded up), which makes 15 sweep decks of near-equal size. The section's own model files load in well under a second, so a small deck costs little and an interrupted one loses little.
 
 The estimate deck and ``python3 -m crossring_tvfit period`` still run one step from alternating rails with the window of five estimated periods at 1.25 times the expected period, of which the first estimated period is discarded, and at least three full periods agreeing within 5e-5.
 
