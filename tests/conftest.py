@@ -39,3 +39,14 @@ def _alive(pid):
 def alive():
     """Whether a process runs, a zombie counting as ended."""
     return _alive
+
+
+@pytest.fixture(scope="session", autouse=True)
+def checkout_models_left_alone():
+    """A test that writes another text into the checkout's generated model files would fail the decks of a sweep
+    running in the same checkout, so the suite fails when a file that was there at its start has changed."""
+    folder = Path(os.environ["TVFIT_ROOT"]) / "build" / "models"
+    before = {path: path.stat().st_mtime_ns for path in folder.glob("*.spice")} if folder.is_dir() else {}
+    yield
+    changed = [path.name for path, stamp in before.items() if not path.is_file() or path.stat().st_mtime_ns != stamp]
+    assert not changed, f"the suite rewrote the generated model files {', '.join(changed)} of the checkout"

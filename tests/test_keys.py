@@ -155,7 +155,10 @@ def linked_layouts(tmp_path_factory):
         project, pdk = base / name / project, base / name / pdk
         for folder in (project, pdk):
             folder.mkdir(parents=True, exist_ok=True)
-        (project / "build").symlink_to(ROOT / "build")
+        # only the extracted netlists are shared: the generated model files of a layout spell its kit its own
+        # way, and a sweep running in the checkout would see its own files rewritten under its decks
+        (project / "build").mkdir()
+        (project / "build" / "extracted").symlink_to(ROOT / "build" / "extracted")
         (pdk / kit.KIT).symlink_to(KIT / kit.KIT)
     return base
 
