@@ -124,7 +124,7 @@ def search_section(study) -> list[str]:
 
 def methods_section(study) -> list[str]:
     from .methods import METHODS, TITLES
-    from .report import TABLE_IV_HEADER, table_iv
+    from .report import TABLE_IV_HEADER, subrange_row, table_iv
 
     lines = heading("Temperature and voltage", "-")
     if not study.methods:
@@ -159,13 +159,7 @@ def methods_section(study) -> list[str]:
                   f"{len(GRIDS['heldout'])} held-out points. Of the {count} fit-grid points that lie on a "
                   f"nominal boundary, {len(moved)} are picked into the neighbouring sub-range, whose widened bounds "
                   "hold them.", ""]
-        rows = []
-        parts = [("supply", part) for part in model.supplies]
-        parts += [("sub-range", part) for row in model.cells for part in row]
-        for kind, part in parts:
-            rows.append([kind, f"{part.temp[0]:g} to {part.temp[1]:g}", f"{part.vdd[0]:.2f} to {part.vdd[1]:.2f}",
-                         f"{part.widened_temp[0]:.2f} to {part.widened_temp[1]:.2f}",
-                         f"{part.widened_vdd[0]:.4f} to {part.widened_vdd[1]:.4f}", str(part.points)])
+        rows = [subrange_row(kind, part, 2) for kind, part in model.parts()]
         lines += list_table(["equation", "T (C)", "V (V)", "widened T (C)", "widened V (V)", "fit points"], rows)
         lines += [f"Held-out deviations of the {role} triple by the sub-range of the true point, beside table IV "
                   f"of {PAPER} (180 nm, for comparison only). Each sky130 sub-range holds 8 held-out points.", ""]

@@ -152,16 +152,17 @@ def histogram_lines(values: np.ndarray, unit: str, bins: int = HISTOGRAM_BINS) -
             for low, high, count in zip(edges[:-1], edges[1:], counts)]
 
 
+def subrange_row(kind: str, part, digits: int) -> list[str]:
+    return [kind, f"{part.temp[0]:g} to {part.temp[1]:g}", f"{part.vdd[0]:.2f} to {part.vdd[1]:.2f}",
+            f"{part.widened_temp[0]:.{digits}f} to {part.widened_temp[1]:.{digits}f}",
+            f"{part.widened_vdd[0]:.4f} to {part.widened_vdd[1]:.4f}", str(part.points)]
+
+
 def subrange_lines(methods: TripleMethods) -> list[str]:
     model = methods.hierarchical
     lines = [f"E_T {model.e_t:.4f} C, E_V {model.e_v * 1e3:.4f} mV (largest full-range errors on the fit grid)"]
     rows = [["part", "nominal T (C)", "nominal V (V)", "widened T (C)", "widened V (V)", "points"]]
-    parts = [("supply", part) for part in model.supplies]
-    parts += [("sub-range", part) for row in model.cells for part in row]
-    for kind, part in parts:
-        rows.append([kind, f"{part.temp[0]:g} to {part.temp[1]:g}", f"{part.vdd[0]:.2f} to {part.vdd[1]:.2f}",
-                     f"{part.widened_temp[0]:.3f} to {part.widened_temp[1]:.3f}",
-                     f"{part.widened_vdd[0]:.4f} to {part.widened_vdd[1]:.4f}", str(part.points)])
+    rows += [subrange_row(kind, part, 3) for kind, part in model.parts()]
     lines += columns(rows)
     off = methods.off_subrange()
     lines.append(f"held-out points whose picked sub-range is not their own: {len(off)} of {len(GRIDS['heldout'])}"

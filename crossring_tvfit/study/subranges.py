@@ -56,8 +56,10 @@ class Hierarchical:
             result[index] = self.cells[supply][temp].fit.predict(row)
         return result
 
-    def subranges(self) -> list[SubRange]:
-        return [*self.supplies, *(cell for row in self.cells for cell in row)]
+    def parts(self) -> list[tuple[str, SubRange]]:
+        """The supply bands and then the nine cells, each with its kind."""
+        return [*(("supply", part) for part in self.supplies),
+                *(("sub-range", part) for row in self.cells for part in row)]
 
 
 def _inside(values: np.ndarray, low: float, high: float) -> np.ndarray:
