@@ -119,16 +119,25 @@ def test_hierarchical_estimate_by_hand(written, found):
 
 
 def test_hierarchical_estimate_takes_the_temperature_of_the_supply_subrange(written, found):
-    frequencies = tuple(fit_frequencies(found, 80, 1.9).tolist())
     _, rows = read_rows(written)
     mine = [row for row in rows if row["method"] == "hierarchical" and row["triple"] == "selected"]
+    full_temp = mine[row_of(mine, part="full", target="T")]
+    full_vdd = mine[row_of(mine, part="full", target="V")]
+    supply = mine[row_of(mine, part="supply", vdd_low_v="1.85", vdd_high_v="1.95", target="T")]
 
-    # at 80 C and 1.90 V the full-range T lies above the 80 C boundary and the supply sub-range T below it
-    assert 1.85 < paper_form(mine[row_of(mine, part="full", target="V")], frequencies) <= 1.95
-    assert paper_form(mine[row_of(mine, part="full", target="T")], frequencies) > 80
-    supply_temp = paper_form(mine[row_of(mine, part="supply", vdd_low_v="1.85", vdd_high_v="1.95", target="T")],
-                             frequencies)
-    assert 40 < supply_temp <= 80
+    # frequencies beside those of 80 C and 1.90 V at which the full-range T lies 1 C above the 80 C boundary and
+    # the supply sub-range T 1 C below it, solved from the three linear forms, so that the case does not hang on
+    # where the records put the two estimates
+    forms = [full_temp, supply, full_vdd]
+    matrix = np.array([[float(row[name]) for name in ("a_per_hz", "b_per_hz", "c_per_hz")] for row in forms])
+    wanted = np.array([81.0, 79.0, 1.90]) - np.array([float(row["d"]) for row in forms])
+    frequencies = tuple(np.linalg.solve(matrix, wanted).tolist())
+    nearby = fit_frequencies(found, 80, 1.9)
+    assert np.all(np.abs(np.array(frequencies) / nearby - 1) < 0.05), (frequencies, nearby)
+
+    assert paper_form(full_vdd, frequencies) == pytest.approx(1.90, abs=1e-9)
+    assert paper_form(full_temp, frequencies) == pytest.approx(81, abs=1e-6)
+    assert paper_form(supply, frequencies) == pytest.approx(79, abs=1e-6)
     cell = {"part": "subrange", "temp_low_c": "40", "temp_high_c": "80", "vdd_low_v": "1.85", "vdd_high_v": "1.95"}
 
     result = estimate(read_coefficients(written, "hierarchical"), frequencies)
