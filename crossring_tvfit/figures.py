@@ -460,6 +460,9 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
               + f". The {total / 3600:.2f} core-hours in all stand against the target of {TARGET_CORE_HOURS} "
               f"core-hours (2 h on {MENU_CORES} cores) and would take {total / 3600 / MENU_CORES:.2f} h on "
               f"{MENU_CORES} busy cores.", "",
+              "A deck's run time is the wall time of its ngspice run. Where sweep commands with more workers in all "
+              "than the machine has cores ran at once, a deck also waited for a core, and its run time is above its "
+              "CPU time, so these core-hours are an upper bound.", "",
               f"The {len(runs)} sweep commands of results/sweep_runs.csv took {wall_seconds / 3600:.2f} h of wall "
               f"time in all, {full / 3600:.2f} h of it in commands given {MENU_CORES} cores. Commands that ran at the "
               "same time overlap, so the sum is an upper bound on their elapsed time.", ""]
