@@ -435,7 +435,7 @@ The report is written to build/report/ (``--output`` names another folder). File
    * - histogram_TRIPLE_METHOD.png
      - histograms of the temperature and voltage errors on the held-out points, one file per triple (selected, best) and method (full, differential, hierarchical)
 
-The whole report of the 30 candidates, with the DC deck run afresh, took 13.4 s of wall time and 13.3 s of CPU time on one core at commit d15546a (``taskset -c 7 python3 -m crossring_tvfit --jobs 1 --no-cache report --output /tmp/onecore``), while other ngspice runs used the machine's other cores. About 6 s of it is the DC deck, nearly all of that the model load.
+The whole report of the 30 candidates, with the DC deck run afresh, took 8.2 s of wall time and 7.9 s of CPU time on one core at commit 919dab3 (``taskset -c 7 python3 -m crossring_tvfit --jobs 1 --no-cache report --output /tmp/onecore``, timed with ``/usr/bin/time``), with no other ngspice run on the machine. The DC deck took 1.6 s of it, as the pool printed. At commit d15546a, when the DC deck loaded the models with ``.lib`` on the combined file, the same command took 13.4 s, about 6 s of it the DC deck.
 
 The command exits with 0 when RO1 to RO3 are selected, the search has ranked their triple, every method is fitted for both triples and every scored candidate has its baseline fits, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. Exit status 2, with no report and no study page, is given by a table that fails to read, a pending list that is missing, is not text or has a key without a reason, and a left-out candidate without its row on the pending list. The last case prints one line for each such candidate with its failed point count and first failed point. The pending list is read on every run, so it must exist even when no candidate is left out.
 
