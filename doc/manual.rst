@@ -25,12 +25,61 @@ Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the mod
    * - threshold.sp.j2
      - the ring cells' nfet and pfet over a list of temperatures, by DC sweep of the gate
 
+Every deck reads its process section through a file generated from the kit's combined library (``kit.section_models``), for example build/models/sky130A_tt.spice for tt, and names the section in a comment. The file holds the section's ``.param`` lines and its ``.include`` lines with every path made absolute, read from the combined file on every use, and its first line names the combined file and the section. Loading the section with ``.lib`` on the combined file costs far more, because ngspice then parses every section of the file to keep one. The load-only deck of nand2_1_n11_f1 (its control block cut to quit) took 5.6 to 8.0 s of ngspice CPU time through ``.lib`` and 0.47 to 0.66 s through the generated file, in five runs each with ngspice 45 on a shared machine. A ring point of that candidate at 60 C and 1.80 V gives bit-identical crossing times either way.
+
+The file is written only when its text changes, and then replaced whole, so parallel runs can share it. A missing combined file, a section that is missing, appears twice or has no ``.endl``, a section line other than a comment, ``.param`` or ``.include``, and an included file that does not exist each stop the deck with an error.
+
+The ring sweep decks include every cell (stage, enable gate and tap) from build/merged/, in which crossring_tvfit/fingers.py has merged the parallel fingers of the extracted netlist. Devices are parallel when they share the drain, gate, source and bulk nets (a finger with drain and source exchanged counts as parallel), the model, w and l, and every other parameter apart from ad, as, pd and ps. Each such group becomes one instance with m equal to the count of its fingers, under the name of the first finger. The m of a subcircuit instance reaches the BSIM4 device inside the kit's subcircuit and scales its junction charge along with everything else (a one-device operating point in ngspice 45 with m=4 gives four times the drain junction capacitance of m=1 at the same ad), so the merged instance carries the areas and perimeters summed per terminal over its fingers and divided by m. nand2_4 drops from 16 devices to 4 and o21ai_2 from 12 to 6, while the other cells of the ring decks have no parallel fingers. A merged file starts with a comment that names its source, and it is written again only when its text changes. An instance line that cannot be read stops the deck with the file and line.
+
+Characterisation, leakage and threshold decks keep the extracted netlist, because signoff simulates that netlist and the leakage floor counts its junctions. Monte Carlo decks must keep it as well, because a merged instance draws one mismatch value for all of its fingers. A Dask worker that does not share the project folder needs build/merged/ beside build/extracted/.
+
+The merge is proven for the N = 11, F = 1 ring of every ring cell at 60 C and 1.80 V by ``test_merged_ring_period_matches_the_extracted_ring`` in tests/test_fingers.py. Two decks that differ only in their netlists run afresh at a 0.5 ps step and reltol 1e-6, and their periods must agree within 1e-6. The figures below come from two runs of that test on two workers of an 8-core machine shared with other runs. The periods were the same in both runs. Decks of cells without merges ran up to 17% apart in time, so the times are given as ranges. Deck times include about 7 s of model loading, and the analysis time is the one ngspice reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - merged period (s)
+     - relative difference
+     - deck time, merged / extracted (s)
+     - analysis speed-up
+   * - nand2_1
+     - 1.1726358575e-09
+     - 0
+     - 13 to 16 / 13 to 15
+     - 1.0
+   * - nand2_4
+     - 1.0309365175e-09
+     - +2.60e-07
+     - 12 to 14 / 33 to 34
+     - 3.2 to 3.3
+   * - nor3_1
+     - 2.7696967377e-09
+     - 0
+     - 31 to 32 / 27 to 36
+     - 0.85 to 1.16
+   * - o21ai_2
+     - 2.2292660867e-09
+     - +5.21e-07
+     - 22 to 33 / 48 to 56
+     - 1.9 to 2.4
+   * - a21oi_1
+     - 2.0525326998e-09
+     - 0
+     - 27 to 32 / 28 to 33
+     - 0.96 to 0.98
+   * - mux2i_1
+     - 1.9001311785e-09
+     - 0
+     - 35 to 41 / 32 to 36
+     - 0.88
+
 Job pool and cache
 ~~~~~~~~~~~~~~~~~~
 
 A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. The parent passes every entry to the caller as soon as it is read from the cache or stored, with the local pool and with Dask alike, and a failed deck is never passed on. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once. SIGTERM and SIGHUP take the same path, with the local pool and with Dask alike, while a pool or a ``tvfit`` command runs in the main thread, and the pool then raises ``Stopped``, an interrupt that names the signal. The handlers found at the start are put back at the end, and a signal that was ignored at the start (SIGHUP under ``nohup``) stays ignored. Once a stop has begun, a further SIGTERM or SIGHUP is ignored, so that it cannot cut the stop short. A ``tvfit`` command stopped in this way prints the name of the signal and exits with status 128 plus the signal number (143 for SIGTERM, 129 for SIGHUP). It does not end by the signal itself.
 
-A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Before hashing, the project root and ``$PDK_ROOT`` are replaced by the tokens ``$ROOT`` and ``$PDK_ROOT`` in the deck text and in the labels, so a clone elsewhere or a kit reached through a link gets the same keys. Both roots are taken as ``os.path.abspath`` gives them, so a trailing slash, a doubled slash, a ``.`` or a ``..`` component gives the same keys. A root is replaced only as whole path components, so with the project in /x/proj the paths /x/proj-pdk and /x/projects are left as they are. Where one root lies inside the other, the longer one is replaced first. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
+A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Before hashing, the project root and ``$PDK_ROOT`` are replaced by the tokens ``$ROOT`` and ``$PDK_ROOT`` in the deck text, in the labels and in the text of every file read, so a clone elsewhere or a kit reached through a link gets the same keys. The files matter here because the generated model files name the kit's files by absolute path. Both roots are taken as ``os.path.abspath`` gives them, so a trailing slash, a doubled slash, a ``.`` or a ``..`` component gives the same keys. A root is replaced only as whole path components, so with the project in /x/proj the paths /x/proj-pdk and /x/projects are left as they are. Where one root lies inside the other, the longer one is replaced first. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
 
 ngspice is started with ``-n``, so it reads no ``.spiceinit`` of the user, while the system ``spinit`` with its code models is still loaded. A ``.spiceinit`` in HOME can set the integration method and so change a result without changing the key. The figures that follow come from the resimulation's one-point deck of nand2_1_n11_f1 at 60 C and 1.80 V, run in ngspice 45 on 20 December while ``-n`` was added. With ``option method=gear`` in the ``.spiceinit`` the period moved by 7.4e-5. With an empty HOME, the crossing times were bit-identical with and without ``-n``. ``test_user_spiceinit_leaves_the_entry_unchanged`` in tests/test_keys.py runs the same deck under both HOMEs with ``-n`` and requires equal entries.
 
@@ -40,27 +89,57 @@ A file that is edited and restored while the deck waits or runs gets its old dig
 
 Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. A run ended by SIGKILL, SIGTERM, SIGINT, SIGHUP or SIGQUIT, or whose local worker died, is also marked as cut, because it was stopped from outside (an operator's ``pkill``, the OOM killer) and says nothing of the deck. On Dask a scheduler left without workers counts as a dead worker. Any other signal, such as SIGSEGV, is ngspice crashing on the deck and is an ordinary failure. When a local worker dies, the pool kills the process group of every worker, so that no ngspice run is left behind. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
 
-With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own roots as ``os.path.abspath`` gives them, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A deck whose worker dies while running it is submitted once more. When its worker dies again, the deck is a failed deck, not a cut one, whose reason names both workers, and it is not cached, because a deck that kills every worker it runs on would otherwise stop every sweep that reaches it. The pool keeps this count itself and adds every death that the scheduler reports, so a scheduler that already runs a task again after a death (``distributed.scheduler.allowed-failures`` above 0) gets no further attempt, and the reason then names only the last worker of each report. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run. The loopback has no time limit. It waits until the scheduler has written its address and every worker has joined, and fails as soon as the scheduler or a worker process exits first. The command then runs for as long as it takes. The cluster stops when the command ends, or when the loopback gets an interrupt, SIGTERM or SIGHUP. In that case the command is sent SIGTERM and waited for, so that it stops its own decks first, and the loopback exits with status 128 plus the signal number. The loopback scheduler allows no failures, so that every worker death reaches the pool, and its workers run without a nanny, so a killed worker is not replaced.
+With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own roots as ``os.path.abspath`` gives them, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The generated model files are read from the worker's own build/models/, which the worker does not write, so on a worker that does not share the client's file system a deck fails as an environment mismatch that names the missing file, unless the file is already there. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A deck whose worker dies while running it is submitted once more. When its worker dies again, the deck is a failed deck, not a cut one, whose reason names both workers, and it is not cached, because a deck that kills every worker it runs on would otherwise stop every sweep that reaches it. The pool keeps this count itself and adds every death that the scheduler reports, so a scheduler that already runs a task again after a death (``distributed.scheduler.allowed-failures`` above 0) gets no further attempt, and the reason then names only the last worker of each report. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run. The loopback has no time limit. It waits until the scheduler has written its address and every worker has joined, and fails as soon as the scheduler or a worker process exits first. The command then runs for as long as it takes. The cluster stops when the command ends, or when the loopback gets an interrupt, SIGTERM or SIGHUP. In that case the command is sent SIGTERM and waited for, so that it stops its own decks first, and the loopback exits with status 128 plus the signal number. The loopback scheduler allows no failures, so that every worker death reaches the pool, and its workers run without a nanny, so a killed worker is not replaced.
 
 Frequency measurement
 ~~~~~~~~~~~~~~~~~~~~~
 
-The ring node is read from the binary raw file and its rising crossings of VDD/2 are found by linear interpolation. The transient of a deck covers five periods of its slowest point, each estimated at 1.25 times the expected period. Everything up to the first rising crossing after one estimated period is discarded, and at least three full periods must follow. A point with fewer is run once more with twice the window, and fails if it still has fewer. The period is the mean of the full periods, and the point is accepted when they agree within 5e-5 relative.
+Each crossing of VDD/2 on the ring node is taken from the cubic through the four samples around it, and from the quadratic through three samples in the first and last interval of a run.
 
-Before its sweep each candidate's maximum time step is qualified at 60 C and 1.80 V, 120 C and 1.65 V, and 0 C and 1.95 V. Steps of 4, 2, 1, 0.5, 0.25 and 0.125 ps are run in turn, and the qualified step is the largest whose halving changes the period by less than 1e-4 at all three points. The expected period of every sweep point comes from the model log P = a + b T + c log V through the three qualification periods at the qualified step.
+A sweep point runs twice in one ngspice session, at the candidate's qualified step h and at h/2, with ``.option reltol=1e-5``, every step being taken at the maximum step. Both runs start from the settled state of the ring: every node of the ring starts at k vsup, where k is the level of that node in a settled run of the candidate at 60 C and 1.80 V, 0.1 period before a rising crossing of the loop net. The nodes are the nets of the ring (the stage outputs, the open outputs of the fan-out dummies and the tap output) and the inner nodes of every cell instance (xs1.a_27_47, for example), each set by its own ``.ic`` line. The settled run saves every node but writes only its last three estimated periods. With the inner nodes set, the first period of mux2i_1_n11_f1 at 60 C and 1.80 V lies within 4e-9 of the periods after it, and its largest offset over the three qualification points fell from 6.9e-3, with the ring nets alone, to 7.4e-4. The first rising crossing then comes about 0.1 period into the run. A candidate whose qualification shows a first period off its settled period by more than 1e-6 discards one period, counted from the first rising crossing, and every other candidate discards none. Two periods are measured after that, and they must agree within 1e-5. The window is 1.25 times the expected period times the discarded and measured periods plus 0.6. A run with fewer periods is run once more with twice the window, and its point fails if it still has fewer.
 
-Ring decks set ``.option reltol=1e-4``. With the default of 1e-3 the period is limited by the local error control rather than by the step bound: in the first qualification of nand2_1_n21_f1, run with the default, the period at 60 C and 1.80 V moved by 3.4e-4 between the 0.5 ps and 0.25 ps steps, so no step could meet the halving rule.
+The period of the point is extrapolated from the two runs as (4 P(h/2) − P(h)) / 3, because the period error of a run at the maximum step grows as the square of the step. The relative difference d = (P(h) − P(h/2)) / P is the correction, not the error, and it is kept in the records. It must lie within a factor of 2 of the qualification's d at 60 C and 1.80 V scaled by (P_qualification / P)², because the step error follows h² over the period's edges. A point outside that is run again at h/2 and h/4, where the expected d is a quarter as large, and it fails if it is still outside. A point whose two measured periods disagree by more than 1e-5 in a sweep deck goes to the same retry, because at the maximum step that is as often step noise as settling. In the pilot, mux2i_1_n11_f1 had three such points at 4 ps (up to 1.5e-5 at 0 C and 1.70 V), while its runs at 2 ps agreed.
 
-Sweep decks are sized by count, so that the model load stays a small share of each deck. A deck may hold at most 16,000 / (N² (F + 1) / step) points, with the step in ps, and the points, slowest first, are split into the fewest decks of near-equal size that respect that limit.
+The qualification of each candidate runs these decks in turn, each from the records or the cache where its key matches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - points
+     - runs
+     - gives
+   * - estimate
+     - 60 C, 1.80 V
+     - one run at 2 ps and reltol 1e-4 from alternating rails, five estimated periods
+     - the period that sizes the next decks
+   * - settled
+     - 60 C, 1.80 V
+     - one run at 2 ps and reltol 1e-5 from alternating rails, eight estimated periods
+     - the level k of every node
+   * - pair, for h of 4, 2, 1 and 0.5 ps in turn
+     - 60 C, 1.80 V; 120 C, 1.65 V; 0 C, 1.95 V
+     - h and h/2 at reltol 1e-5 from the settled start, one period discarded
+     - the pair periods, d and the first period of each run
+   * - tight, after each pair deck
+     - 60 C, 1.80 V; 0 C, 1.95 V
+     - h/4 and h/8 at reltol 1e-6 from the settled start, one period discarded
+     - the reference against which the pair is judged
+
+The qualified step is the largest h whose pair extrapolation lies within 1e-5 of the tight extrapolation at both tight points. A reference at reltol 1e-4 could not judge that, because below 2 ps its error no longer follows the step. The settling choice comes from the pair runs at h/2: no period is discarded when the first period of all three lies within 1e-6 of the periods after it. The expected period of every sweep point comes from the model log P = a + b T + c log V through the three pair periods at the qualified step.
+
+The points of a candidate, slowest first, are split into decks of at most 11 points (the 163 grid points over 16, rounded up), which makes 15 sweep decks of near-equal size. The section's own model files load in well under a second, so a small deck costs little and an interrupted one loses little.
+
+The estimate deck and ``python3 -m crossring_tvfit period`` still run one step from alternating rails with the window of five estimated periods at 1.25 times the expected period, of which the first estimated period is discarded, and at least three full periods agreeing within 5e-5.
 
 Sweep records
 ~~~~~~~~~~~~~
 
-The sweep command writes the qualification rows of a candidate to results/qualification.csv when its qualification ends, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again counts as reused when its other points match its own key and its short points match the key of its retry. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
+The sweep command writes the qualification rows of a candidate to results/qualification.csv when its qualification ends, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again, or whose points of an outlying d were run again at half the steps, counts as reused when its other points match its own key and those points match the key of their retry deck. A deck is kept only when both kinds of retry have ended. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
 
 A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows. A sweep stopped between the two writes leaves partial rows of a finished candidate, and the next sweep drops them, printing one line per candidate, provided that the frequency table holds all 163 grid points of that candidate. Otherwise the sweep fails and leaves both tables as they are. ``figures`` still refuses such rows. It also refuses a partial table whose header is not its own columns, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
 
-A qualification can be resumed in the same way. As soon as the estimate deck or a step deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step, the study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
+A qualification can be resumed in the same way. As soon as the estimate, settled, pair or tight deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step, the study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
 
 Before anything runs or is written, the sweep reads the five tables it uses: the frequency table, qualification.csv, sweep_partial.csv, sweep_decks.csv and sweep_runs.csv. A missing table is created when it is first written. A garbled table stops the command with exit status 2 and a message naming the file and line, and every table is left as it was. Each table is read again in the same way before it is rewritten or appended to, so a table garbled while the sweep runs is not written over either. A table is garbled when its header is not exactly its own columns in their order (an empty file has no header), when a row has more or fewer fields than the header, or when a row breaks a rule of its table:
 
@@ -72,7 +151,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
    * - frequency table and sweep_partial.csv
      - the candidate is not named as the sweep names it (nand2_1_n11_f1), the grid is neither fit nor heldout, a temperature or supply is not a finite number, the step is neither empty nor positive, a row with a period has no step, a point appears twice, or the row does not hold exactly one of a positive period with its frequency and a reason. In sweep_partial.csv the key must also be a SHA-256 in hex.
    * - qualification.csv
-     - the candidate is not named as the sweep names it, the step, temperature or supply is not a finite number, the step is not positive, the row does not hold exactly one of a positive period and a reason, or the qualified step is neither empty nor positive
+     - the candidate is not named as the sweep names it, the run is not estimate, settled, pair or tight, the step or reltol is not positive, a temperature or supply is not a finite number, a settled run lacks its levels or another run has levels, a level is not NET=VALUE once per net, the row does not hold exactly one of a positive period (or the levels of a settled run) and a reason, a period, run period or first period is not positive, d is not finite, the settling choice is neither 0 nor 1, or a qualified step comes without its settling choice or the other way round
    * - sweep_decks.csv
      - the candidate is not named as the sweep names it, the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, or the run time is not positive
    * - sweep_runs.csv
@@ -105,7 +184,7 @@ On an interrupt the candidates finished so far keep their new rows, the interrup
 Re-simulation of committed rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. A row whose key matches neither that deck nor its retry with twice the window fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The frequency table and qualification.csv are read with the readers of the sweep, so the command stops with exit status 2 before any deck runs when either is missing or holds a table or row that the sweep refuses, and ``compare-pools`` reads qualification.csv in the same way. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. Its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
+``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. Each row runs as a one-point pair deck with the steps, the settled start, the discarded periods and the window of its deck. A row whose key matches neither that deck nor its retry with twice the window or at half the steps fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The frequency table and qualification.csv are read with the readers of the sweep, so the command stops with exit status 2 before any deck runs when either is missing or holds a table or row that the sweep refuses, and ``compare-pools`` reads qualification.csv in the same way. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. With the first sweep's decks, its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` of those decks on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
 
 Ring candidates
 ---------------
@@ -356,7 +435,7 @@ The report is written to build/report/ (``--output`` names another folder). File
    * - histogram_TRIPLE_METHOD.png
      - histograms of the temperature and voltage errors on the held-out points, one file per triple (selected, best) and method (full, differential, hierarchical)
 
-The whole report of the 30 candidates, with the DC deck run afresh, took 13.4 s of wall time and 13.3 s of CPU time on one core at commit d15546a (``taskset -c 7 python3 -m crossring_tvfit --jobs 1 --no-cache report --output /tmp/onecore``), while other ngspice runs used the machine's other cores. About 6 s of it is the DC deck, nearly all of that the model load.
+The whole report of the 30 candidates, with the DC deck run afresh, took 8.2 s of wall time and 7.9 s of CPU time on one core at commit 919dab3 (``taskset -c 7 python3 -m crossring_tvfit --jobs 1 --no-cache report --output /tmp/onecore``, timed with ``/usr/bin/time``), with no other ngspice run on the machine. The DC deck took 1.6 s of it, as the pool printed. At commit d15546a, when the DC deck loaded the models with ``.lib`` on the combined file, the same command took 13.4 s, about 6 s of it the DC deck.
 
 The command exits with 0 when RO1 to RO3 are selected, the search has ranked their triple, every method is fitted for both triples and every scored candidate has its baseline fits, even when some menu candidates are absent or left out, as summary.txt states. It exits with 1 when the table reads but the menu does not hold three gate types or three candidates, after writing what it can. A table holding only nand2_1_n11_f1 and nand2_1_n21_f1 gives RO1 alone and no triple, so it exits with 1. Exit status 2, with no report and no study page, is given by a table that fails to read, a pending list that is missing, is not text or has a key without a reason, and a left-out candidate without its row on the pending list. The last case prints one line for each such candidate with its failed point count and first failed point. The pending list is read on every run, so it must exist even when no candidate is left out.
 
@@ -425,7 +504,36 @@ Measured figures
 
 ``python3 -m crossring_tvfit figures --output doc/figures.rst`` writes the figures of the ring sweeps from the committed records, and those of characterisation, leakage and sign-off from the build folder. With ``--ci-log FILE``, the saved output of one run of .ci/run, it adds the time of ``make test``, the resimulation sample and the pool comparison of that run. A comment under the title gives the command, and the Run section at the end repeats the command with the record files and the last commit that changed any of them. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such.
 
-The record tables are read with the readers of the sweep, so ``figures`` fails on every table or row that the sweep refuses. It also fails when the frequency table, qualification.csv, sweep_decks.csv, sweep_runs.csv or sweep_decks_carried.csv is missing, because the figures describe committed records. The carried-over table must have exactly its own header, and every row a candidate named as the sweep names it.
+The Ring sweeps part describes the sweep with pair decks, each candidate beside the first sweep of the menu, whose records are read with ``git show`` at commit 15bb209:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - holds, per swept candidate
+     - read from
+   * - Qualification and points
+     - qualified step, periods discarded, points measured and failed, points run again at half the steps and those failed after it
+     - frequencies.csv, qualification.csv
+   * - Run time
+     - sweep decks, model load and its share of each deck, time per point, core time of the sweep decks and of the qualification decks
+     - sweep_decks.csv, the cache entries of the qualification keys, a load-only run of the candidate's deck
+   * - Against the first sweep
+     - run time per point and core time, model load included, in both sweeps
+     - sweep_decks.csv, and at 15bb209 sweep_decks.csv or sweep_decks_carried.csv
+   * - Period differences
+     - largest and median of (new − first) / first over the points measured in both, and the count of each sign
+     - frequencies.csv, and frequencies.csv at 15bb209
+   * - Menu
+     - swept candidates, core-hours against the 16 core-hour target, and every sweep command with its wall time
+     - all of the above, sweep_runs.csv
+   * - Pilot projection
+     - the menu's core-hours from the new core time of each cell's N = 11, F = 1 candidate, every candidate scaled by its first-sweep core time over that of its cell's N = 11, F = 1 candidate
+     - Run time, and the first sweep
+
+The model load is measured when the file is generated, with the generated section file that the sweep decks include. A qualification core time is given only when build/cache holds the entry of every deck that the candidate's qualification rows name, and the projection waits until all six N = 11, F = 1 candidates have both times.
+
+The record tables are read with the readers of the sweep, so ``figures`` fails on every table or row that the sweep refuses. It also fails when the frequency table, qualification.csv, sweep_decks.csv or sweep_runs.csv is missing, because the figures describe committed records. It fails too when the first sweep's tables cannot be read at their commit (outside a git checkout, for example) or are garbled, when a carried-over row's time per point and model load do not give its printed core time within their rounding, when a row of sweep_runs.csv repeats a command of the first sweep, and when the cache entry of a qualification deck is garbled.
 
 The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of the commit under test, and every section taken from the log names that commit. The command fails, naming the log, when the log holds no such line, more than one, or one whose hash is not 40 lower-case hex digits.
 

@@ -1,6 +1,7 @@
 * crossring_tvfit ring sweep {{ candidate }}
 .param vsup={{ points[0].vdd }}
-.lib "{{ models }}" {{ section }}
+* process section {{ section }}
+.include "{{ models }}"
 {% for netlist in netlists %}
 .include "{{ netlist }}"
 {% endfor %}
@@ -13,10 +14,11 @@ btemp tsense 0 v=temper
 {{ line }}
 {% endfor %}
 
-* the period settles to 1e-4 under step halving only with a tighter local error than the default 1e-3
 .option reltol={{ reltol }}
 
-.ic {% for net, level in initial.items() %}v({{ net }})={{ '{' }}{{ level }}{{ '}' }} {% endfor %}
+{% for net, level in initial.items() %}
+.ic v({{ net }})={{ '{' }}{{ level }}{{ '}' }}
+{% endfor %}
 
 .control
 set num_threads=1
@@ -26,8 +28,19 @@ destroy all
 alterparam vsup={{ point.vdd }}
 reset
 option temp={{ point.temp }}
-tran {{ step }} {{ tstop }} 0 {{ step }}
-write {{ point.raw }} v({{ ring_node }}) v(vdd) v(tsense)
+{% for run in point.runs %}
+{% if saved|length > 1 %}
+{% for net in saved %}
+save v({{ net }})
+{% endfor %}
+save v(vdd) v(tsense)
+tran {{ run.step }} {{ tstop }} {{ tstart }} {{ run.step }}
+write {{ run.raw }}
+{% else %}
+tran {{ run.step }} {{ tstop }} {{ tstart }} {{ run.step }}
+write {{ run.raw }} v({{ saved[0] }}) v(vdd) v(tsense)
+{% endif %}
+{% endfor %}
 {% if measure %}
 meas tran first_rise when v({{ ring_node }})={{ point.half }} rise={{ measure[0] }}
 meas tran last_rise when v({{ ring_node }})={{ point.half }} rise={{ measure[1] }}
