@@ -1,21 +1,24 @@
 import csv
 import math
 import re
+import runpy
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from crossring_tvfit import cli
-from crossring_tvfit.grids import Point, heldout_grid
-from crossring_tvfit.study.coefficients import (FIELDS, CoefficientError, Estimate, estimate, read_coefficients,
-                                                write_coefficients)
+from crossring_tvfit.grids import Point, fit_grid, heldout_grid
+from crossring_tvfit.study import report
+from crossring_tvfit.study.coefficients import (FIELDS, CoefficientError, Coefficients, Equation, Estimate, estimate,
+                                                read_coefficients, write_coefficients)
 from crossring_tvfit.study.methods import METHODS, best_triple, run_methods
 from crossring_tvfit.study.records import read_table
 from crossring_tvfit.study.report import analyse
 
 COMMITTED = Path(__file__).resolve().parents[1] / "results" / "frequencies.csv"
 HELDOUT = heldout_grid()
+FIT = fit_grid()
 TRIPLES = ("selected", "best")
 
 # held-out point in the corner sub-range of 80 to 120 C and 1.65 to 1.75 V, well inside it
@@ -72,6 +75,52 @@ def row_of(rows: list[dict], **wanted) -> int:
 def paper_form(row: dict, frequencies) -> float:
     a, b, c, d = (float(row[name]) for name in ("a_per_hz", "b_per_hz", "c_per_hz", "d"))
     return a * frequencies[0] + b * frequencies[1] + c * frequencies[2] + d
+
+
+def form(row: dict, frequencies) -> float:
+    if row["method"] != "differential":
+        return paper_form(row, frequencies)
+    shifted = [frequency - float(row[f"reference{index}_hz"]) for index, frequency in enumerate(frequencies, 1)]
+    return paper_form(row, shifted) + float(row["reference_value"])
+
+
+def pick(value: float, bounds: tuple[float, ...]) -> int:
+    return next((index for index, upper in enumerate(bounds[1:-1]) if value <= upper), len(bounds) - 2)
+
+
+def part_rows(written: Path, method: str, role: str, frequencies) -> dict[str, dict]:
+    """The T and V rows that the method applies to these frequencies, picked by hand from the file."""
+    _, rows = read_rows(written)
+    mine = [row for row in rows if row["method"] == method and row["triple"] == role]
+    full = {row["target"]: row for row in mine if row["part"] == "full"}
+    if method != "hierarchical":
+        return full
+    temps, vdds = ("0", "40", "80", "120"), ("1.65", "1.75", "1.85", "1.95")
+    supply = pick(form(full["V"], frequencies), tuple(map(float, vdds)))
+    band = {"vdd_low_v": vdds[supply], "vdd_high_v": vdds[supply + 1]}
+    temp = pick(form(mine[row_of(mine, part="supply", **band, target="T")], frequencies), tuple(map(float, temps)))
+    cell = {"part": "subrange", "temp_low_c": temps[temp], "temp_high_c": temps[temp + 1], **band}
+    return {target: mine[row_of(mine, **cell, target=target)] for target in ("T", "V")}
+
+
+def estimate_by_hand(written: Path, method: str, role: str, frequencies) -> tuple[float, float]:
+    rows = part_rows(written, method, role, frequencies)
+    return form(rows["T"], frequencies), form(rows["V"], frequencies)
+
+
+def widened(found, written: Path, method: str, role: str) -> tuple[tuple[float, float], tuple[float, float]]:
+    """0 to 120 C and 1.65 to 1.95 V widened by E_T and E_V for the hierarchical method, and by the largest
+    fit-grid errors of the written equations for the other two."""
+    table, methods = found
+    if method == "hierarchical":
+        margins = methods[role].hierarchical.e_t, methods[role].hierarchical.e_v
+    else:
+        rows = part_rows(written, method, role, None)
+        truth = [(point.temp, point.vdd) for point in FIT]
+        fit = [tuple(table.at(name, "fit")[point] for name in methods[role].triple) for point in FIT]
+        margins = tuple(max(abs(form(rows[target], frequencies) - true[index])
+                            for frequencies, true in zip(fit, truth)) for index, target in enumerate(("T", "V")))
+    return (-margins[0], 120 + margins[0]), (1.65 - margins[1], 1.95 + margins[1])
 
 
 # written and read back
@@ -170,9 +219,8 @@ def test_swapped_targets_in_the_file_are_caught(written, found, method):
         row["target"] = {"T": "V", "V": "T"}[row["target"]]
     write_rows(written, comments, rows)
 
-    result = estimate(read_coefficients(written, method), heldout_frequencies(found, "selected", CORNER))
-    model = found[1]["selected"].results[method].estimates[CORNER]
-    assert abs(result.temp - model[0]) > 10 and abs(result.vdd - model[1]) > 10
+    with pytest.raises(CoefficientError, match="lies outside"):
+        estimate(read_coefficients(written, method), heldout_frequencies(found, "selected", CORNER))
 
 
 # refusals of the reader
@@ -304,28 +352,14 @@ def test_reader_refuses_a_triple_without_rows(project, found):
         read_coefficients(path, "full", "best")
 
 
-def test_reader_refuses_a_method_without_rows(written):
+@pytest.mark.parametrize("method", METHODS)
+def test_reader_refuses_a_triple_without_one_method(written, method):
     comments, rows = read_rows(written)
-    write_rows(written, comments, [row for row in rows if row["method"] != "differential"])
+    write_rows(written, comments, [row for row in rows if (row["method"], row["triple"]) != (method, "best")])
 
-    assert read_coefficients(written, "full").method == "full"
-    with pytest.raises(CoefficientError, match="holds no differential coefficients for the selected triple"):
-        read_coefficients(written, "differential")
-
-
-@pytest.mark.parametrize("part", ["full", "supply", "subrange"])
-def test_estimate_refuses_a_hierarchical_part_without_rows(written, found, part):
-    comments, rows = read_rows(written)
-    bounds = {"full": {}, "supply": {"vdd_low_v": "1.65", "vdd_high_v": "1.75"},
-              "subrange": {"temp_low_c": "80", "vdd_low_v": "1.65"}}[part]
-    kept = [row for row in rows if not (row["method"] == "hierarchical" and row["part"] == part
-                                        and all(row[key] == value for key, value in bounds.items()))]
-    assert len(rows) - len(kept) == 4
-    write_rows(written, comments, kept)
-
-    coefficients = read_coefficients(written, "hierarchical")
-    with pytest.raises(CoefficientError, match=f"have no {part} rows"):
-        estimate(coefficients, heldout_frequencies(found, "selected", CORNER))
+    for wanted in METHODS:
+        with pytest.raises(CoefficientError, match=f"the best triple has no {method} rows"):
+            read_coefficients(written, wanted, "selected")
 
 
 # refusals of the estimate
@@ -385,26 +419,25 @@ def test_command_prints_t_and_v_of_a_single_fit(capsys, project, written, found,
 
 
 # each side extrapolated one step of 20 C or 0.1 V past the fit grid
-SIDES = {
-    "cold": ((0, 1.8), (20, 1.8), "sub-range 0 to 40 C, 1.75 to 1.85 V"),
-    "hot": ((120, 1.8), (100, 1.8), "sub-range 80 to 120 C, 1.75 to 1.85 V"),
-    "low": ((60, 1.65), (60, 1.75), "sub-range 40 to 80 C, 1.65 to 1.75 V"),
-    "high": ((60, 1.95), (60, 1.85), "sub-range 40 to 80 C, 1.85 to 1.95 V"),
-}
+SIDES = {"cold": ((0, 1.8), (20, 1.8)), "hot": ((120, 1.8), (100, 1.8)), "low": ((60, 1.65), (60, 1.75)),
+         "high": ((60, 1.95), (60, 1.85))}
 NOTE = "note: the estimate lies outside the study range, 0 to 120 C and 1.65 to 1.95 V"
 
 
 @pytest.mark.parametrize("side", list(SIDES))
 @pytest.mark.parametrize("method", METHODS)
-def test_command_notes_an_estimate_outside_the_study_range(capsys, project, written, found, side, method):
-    edge, inner, subrange = SIDES[side]
+def test_command_refuses_an_estimate_one_step_past_the_grid(capsys, project, written, found, side, method):
+    edge, inner = SIDES[side]
     frequencies = 2 * fit_frequencies(found, *edge) - fit_frequencies(found, *inner)
 
+    # a step of 20 C or 0.1 V is wider than every margin of the selected triple
+    temp, vdd = estimate_by_hand(written, method, "selected", tuple(frequencies.tolist()))
+    (temp_low, temp_high), (vdd_low, vdd_high) = widened(found, written, method, "selected")
+    assert {"cold": temp < temp_low, "hot": temp > temp_high, "low": vdd < vdd_low, "high": vdd > vdd_high}[side]
+
     status, lines, error = run(capsys, project, "--method", method, *map(repr, frequencies.tolist()))
-    assert (status, error) == (0, "")
-    temp, vdd = float(lines[0].split()[1]), float(lines[1].split()[1])
-    assert {"cold": temp < 0, "hot": temp > 120, "low": vdd < 1.65, "high": vdd > 1.95}[side]
-    assert lines[2:] == ([subrange, NOTE] if method == "hierarchical" else [NOTE])
+    assert (status, lines) == (2, [])
+    assert "ring order of the coefficient file" in error
 
 
 @pytest.mark.parametrize("count", [0, 2])
@@ -465,3 +498,332 @@ def test_command_refuses_a_missing_coefficient_file(capsys, project):
 
     assert (status, lines) == (2, [])
     assert f"coefficient file {project / 'results' / 'coefficients.csv'} is missing" in error
+
+
+# whole-file refusals
+
+REFERENCE_POINT = Point(60, 1.8)
+
+
+def rewrite(written: Path, change) -> None:
+    comments, rows = read_rows(written)
+    write_rows(written, comments, change(rows))
+
+
+def assert_refused_for_every_reading(written: Path, message: str) -> None:
+    for method in METHODS:
+        for role in TRIPLES:
+            with pytest.raises(CoefficientError, match=message):
+                read_coefficients(written, method, role)
+
+
+def test_cell_bounds_of_the_review_refuse_the_file(capsys, project, written, found):
+    def narrow(rows):
+        cell = {"method": "hierarchical", "triple": "selected", "part": "subrange", "temp_low_c": "80",
+                "temp_high_c": "120", "vdd_low_v": "1.85", "vdd_high_v": "1.95"}
+        for target in ("T", "V"):
+            rows[row_of(rows, **cell, target=target)]["temp_high_c"] = "102"
+        return rows
+    rewrite(written, narrow)
+
+    message = "bounds 80 to 102 C, 1.85 to 1.95 V of a subrange part are not one of the nine sub-ranges"
+    assert_refused_for_every_reading(written, message)
+    frequencies = fit_frequencies(found, REFERENCE_POINT.temp, REFERENCE_POINT.vdd)
+    status, lines, error = run(capsys, project, *map(repr, frequencies.tolist()))
+    assert (status, lines) == (2, [])
+    assert message in error
+
+
+BOUNDS = {
+    "full part short of 120 C": ({"method": "full", "part": "full"}, "temp_high_c", "100",
+                                 "0 to 100 C, 1.65 to 1.95 V of a full part are not the study range"),
+    "full part above 1.65 V": ({"method": "differential", "part": "full"}, "vdd_low_v", "1.7",
+                               "0 to 120 C, 1.7 to 1.95 V of a full part are not the study range"),
+    "hierarchical full part": ({"method": "hierarchical", "part": "full"}, "temp_low_c", "-10",
+                               "-10 to 120 C, 1.65 to 1.95 V of a full part are not the study range"),
+    "supply band over two bands": ({"method": "hierarchical", "part": "supply", "vdd_low_v": "1.65"}, "vdd_high_v",
+                                   "1.85", "0 to 120 C, 1.65 to 1.85 V of a supply part are not one of the three "
+                                   "supply bands"),
+    "supply band short of 0 C": ({"method": "hierarchical", "part": "supply", "vdd_low_v": "1.75"}, "temp_low_c",
+                                 "40", "40 to 120 C, 1.75 to 1.85 V of a supply part are not one of the three"),
+    "sub-range over two cells": ({"method": "hierarchical", "part": "subrange", "temp_low_c": "0",
+                                  "vdd_low_v": "1.65"}, "temp_high_c", "80",
+                                 "0 to 80 C, 1.65 to 1.75 V of a subrange part are not one of the nine"),
+    "sub-range off the band": ({"method": "hierarchical", "part": "subrange", "temp_low_c": "40",
+                                "vdd_low_v": "1.85"}, "vdd_high_v", "1.9",
+                               "40 to 80 C, 1.85 to 1.9 V of a subrange part are not one of the nine"),
+    "sub-range bounds of a supply band": ({"method": "hierarchical", "part": "supply", "vdd_low_v": "1.85"},
+                                          "part", "subrange",
+                                          "0 to 120 C, 1.85 to 1.95 V of a subrange part are not one of the nine"),
+    "supply part of the full range method": ({"method": "full", "part": "full"}, "part", "supply",
+                                             "a full row has the part supply, which only hierarchical rows have"),
+    "sub-range part of the differential method": ({"method": "differential", "part": "full"}, "part", "subrange",
+                                                  "a differential row has the part subrange"),
+}
+
+
+@pytest.mark.parametrize("role", TRIPLES)
+@pytest.mark.parametrize("wanted, name, value, message", list(BOUNDS.values()), ids=list(BOUNDS))
+def test_bounds_that_are_not_a_part_refuse_the_file(written, role, wanted, name, value, message):
+    def change(rows):
+        for target in ("T", "V"):
+            rows[row_of(rows, **wanted, triple=role, target=target)][name] = value
+        return rows
+    rewrite(written, change)
+
+    assert_refused_for_every_reading(written, re.escape(message))
+
+
+HIERARCHICAL_PARTS = [("full", "0", "120", "1.65", "1.95")] + [
+    ("supply", "0", "120", low, high) for low, high in (("1.65", "1.75"), ("1.75", "1.85"), ("1.85", "1.95"))] + [
+    ("subrange", temp_low, temp_high, vdd_low, vdd_high)
+    for vdd_low, vdd_high in (("1.65", "1.75"), ("1.75", "1.85"), ("1.85", "1.95"))
+    for temp_low, temp_high in (("0", "40"), ("40", "80"), ("80", "120"))]
+
+
+@pytest.mark.parametrize("role", TRIPLES)
+@pytest.mark.parametrize("part", HIERARCHICAL_PARTS, ids=["-".join(part) for part in HIERARCHICAL_PARTS])
+def test_hierarchical_triple_without_one_of_its_parts_refuses_the_file(written, role, part):
+    name, temp_low, temp_high, vdd_low, vdd_high = part
+    bounds = {"part": name, "temp_low_c": temp_low, "temp_high_c": temp_high, "vdd_low_v": vdd_low,
+              "vdd_high_v": vdd_high}
+
+    def drop(rows):
+        kept = [row for row in rows if not (row["method"] == "hierarchical" and row["triple"] == role
+                                            and all(row[key] == value for key, value in bounds.items()))]
+        assert len(rows) - len(kept) == 2
+        return kept
+    rewrite(written, drop)
+
+    message = (f"the hierarchical coefficients of the {role} triple lack 1 of their 13 parts ({name} {temp_low} to "
+               f"{temp_high} C, {vdd_low} to {vdd_high} V)")
+    assert_refused_for_every_reading(written, re.escape(message))
+
+
+def test_hierarchical_file_of_the_report_has_13_parts_per_triple(written):
+    _, rows = read_rows(written)
+    for role in TRIPLES:
+        parts = {tuple(row[name] for name in ("part", "temp_low_c", "temp_high_c", "vdd_low_v", "vdd_high_v"))
+                 for row in rows if row["method"] == "hierarchical" and row["triple"] == role}
+        assert parts == set(HIERARCHICAL_PARTS)
+
+
+@pytest.mark.parametrize("role", TRIPLES)
+@pytest.mark.parametrize("method", METHODS)
+def test_rings_of_one_triple_that_differ_between_methods_refuse_the_file(written, found, method, role):
+    rings = found[1][role].triple
+    other = next(name for name in ("mux2i_1_n11_f1", "a21oi_1_n11_f1") if name not in rings)
+
+    # every row of the one method is changed alike, so each method on its own is consistent
+    def change(rows):
+        for row in rows:
+            if (row["method"], row["triple"]) == (method, role):
+                row["ring3"] = other
+        return rows
+    rewrite(written, change)
+
+    assert_refused_for_every_reading(written, f"differ from .* of the {role} triple above")
+
+
+MARGINS = {
+    "garbled": ("8.9x", r"margin '8\.9x' is not a number"),
+    "blank": ("", "margin '' is not a number"),
+    "infinite": ("inf", "margin 'inf' is not finite"),
+    "zero": ("0", "margin 0.0 is not positive"),
+    "negative": ("-8.9", r"margin -8\.9 is not positive"),
+}
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("value, message", list(MARGINS.values()), ids=list(MARGINS))
+def test_bad_margin_refuses_the_file(written, method, value, message):
+    rewrite(written, set_field(method, "margin", value))
+
+    assert_refused_for_every_reading(written, message)
+
+
+@pytest.mark.parametrize("target", ["T", "V"])
+@pytest.mark.parametrize("role", TRIPLES)
+def test_margins_that_differ_between_parts_refuse_the_file(written, role, target):
+    def change(rows):
+        last = [index for index, row in enumerate(rows)
+                if (row["method"], row["triple"], row["target"]) == ("hierarchical", role, target)][-1]
+        rows[last]["margin"] = repr(float(rows[last]["margin"]) * (1 + 1e-12))
+        return rows
+    rewrite(written, change)
+
+    assert_refused_for_every_reading(written, f"margin .* of {target} differs from .* in the rows above")
+
+
+def test_file_without_the_margin_column_is_refused(written):
+    comments, rows = read_rows(written)
+    with open(written, "w", newline="") as handle:
+        handle.writelines(comments)
+        writer = csv.DictWriter(handle, fieldnames=FIELDS[:-1], lineterminator="\n", extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+
+    with pytest.raises(CoefficientError, match="the header is not"):
+        read_coefficients(written, "hierarchical")
+
+
+@pytest.mark.parametrize("role", TRIPLES)
+@pytest.mark.parametrize("method", METHODS)
+def test_margins_are_the_largest_fit_grid_errors(written, found, method, role):
+    coefficients = read_coefficients(written, method, role)
+    (temp_low, temp_high), (vdd_low, vdd_high) = widened(found, written, method, role)
+
+    if method == "hierarchical":
+        model = found[1][role].hierarchical
+        assert coefficients.margins == {"T": model.e_t, "V": model.e_v}
+    assert coefficients.margins["T"] == pytest.approx(-temp_low, abs=1e-9)
+    assert coefficients.margins["V"] == pytest.approx(vdd_high - 1.95, abs=1e-12)
+
+
+# estimates past the widened range
+
+@pytest.mark.parametrize("role", TRIPLES)
+@pytest.mark.parametrize("method", METHODS)
+def test_every_fit_grid_point_is_answered(written, found, method, role):
+    # the full-range V of the selected triple at 0 C and 1.65 V sits exactly on its widened limit
+    table, methods = found
+    coefficients = read_coefficients(written, method, role)
+    for point in FIT:
+        estimate(coefficients, tuple(table.at(name, "fit")[point] for name in methods[role].triple))
+
+
+def frequencies_for(written: Path, found, method: str, role: str, temp: float, vdd: float, start: Point):
+    """Frequencies near those of a fit-grid point whose estimate is the given T and V, solved from the rows that
+    the method picks and solved again until the pick holds."""
+    frequencies = np.array([found[0].at(name, "fit")[start] for name in found[1][role].triple])
+    picked = None
+    for _ in range(5):
+        rows = part_rows(written, method, role, frequencies)
+        if picked is not None and rows == picked:
+            return tuple(frequencies.tolist())
+        picked = rows
+        slopes = np.array([[float(rows[target][name]) for name in ("a_per_hz", "b_per_hz", "c_per_hz")]
+                           for target in ("T", "V")])
+        wanted = np.array([temp, vdd]) - np.array([form(rows[target], frequencies) for target in ("T", "V")])
+        frequencies = frequencies + np.linalg.lstsq(slopes, wanted, rcond=None)[0]
+    raise AssertionError(f"no stable pick for {temp} C, {vdd} V")
+
+
+# each limit from both sides, 1e-6 C or 1e-9 V away
+STEP = {"T": 1e-6, "V": 1e-9}
+LIMITS = {"cold": ("T", 0, -1, Point(0, 1.8)), "hot": ("T", 0, 1, Point(120, 1.8)),
+          "low": ("V", 1, -1, Point(60, 1.65)), "high": ("V", 1, 1, Point(60, 1.95))}
+
+
+@pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
+@pytest.mark.parametrize("side", list(LIMITS))
+@pytest.mark.parametrize("method", METHODS)
+def test_command_at_the_widened_limit(capsys, project, written, found, method, side, inside):
+    target, axis, sign, start = LIMITS[side]
+    limits = widened(found, written, method, "selected")
+    limit = limits[axis][0 if sign < 0 else 1]
+    value = limit + (-sign if inside else sign) * STEP[target]
+    temp, vdd = (value, 1.8) if target == "T" else (60.0, value)
+    frequencies = frequencies_for(written, found, method, "selected", temp, vdd, start)
+
+    by_hand = estimate_by_hand(written, method, "selected", frequencies)
+    assert by_hand[axis] == pytest.approx(value, abs=STEP[target] / 100)
+    status, lines, error = run(capsys, project, "--method", method, *map(repr, frequencies))
+    if inside:
+        assert (status, error) == (0, "")
+        assert lines[-1] == NOTE
+        assert float(lines[axis].split()[1]) == pytest.approx(value, abs={"T": 1e-4, "V": 1e-5}[target])
+    else:
+        assert (status, lines) == (2, [])
+        (temp_low, temp_high), (vdd_low, vdd_high) = limits
+        assert (f"lies outside {temp_low:.4f} to {temp_high:.4f} C and {vdd_low:.5f} to {vdd_high:.5f} V, the study "
+                f"range widened by the {method} margins of the selected triple") in error
+        assert "are the frequencies in the ring order of the coefficient file, F1 " in error
+
+
+def test_swapped_rings_of_the_review_are_refused(capsys, project, written, found):
+    rings = found[1]["selected"].triple
+    assert rings == ("nor3_1_n11_f4", "nand2_4_n31_f1", "o21ai_2_n11_f4")
+    assert fit_frequencies(found, 60, 1.8).tolist() == [171148219.76, 346546245.07, 212454881.41]
+
+    status, lines, error = run(capsys, project, "346546245.07", "171148219.76", "212454881.41")
+    assert (status, lines) == (2, [])
+    assert "estimate T 6263.9" in error and "lies outside -8.9431 to 128.9431 C and 1.62776 to 1.97224 V" in error
+    assert (f"are the frequencies in the ring order of the coefficient file, F1 {rings[0]}, F2 {rings[1]}, "
+            f"F3 {rings[2]}?") in error
+
+
+def hand_coefficients() -> Coefficients:
+    # T = F1 - 1000 and V = F2, with margins of 2 C and 0.25 V, so that each sum is exact
+    whole = ((0.0, 120.0), (1.65, 1.95))
+    equations = {("full", *whole): {"T": Equation((1.0, 0.0, 0.0), -1000.0), "V": Equation((0.0, 1.0, 0.0), 0.0)}}
+    return Coefficients("full", "selected", ("ring_a", "ring_b", "ring_c"), equations, {"T": 2.0, "V": 0.25})
+
+
+@pytest.mark.parametrize("side", ["cold", "hot", "low", "high"])
+def test_estimate_exactly_on_the_widened_limit_and_one_step_past(side):
+    coefficients = hand_coefficients()
+    (temp_low, temp_high), (vdd_low, vdd_high) = coefficients.limits()
+    assert (temp_low, temp_high, vdd_low, vdd_high) == (-2.0, 122.0, 1.65 - 0.25, 1.95 + 0.25)
+    temp, vdd = {"cold": (temp_low, 1.8), "hot": (temp_high, 1.8), "low": (60.0, vdd_low),
+                 "high": (60.0, vdd_high)}[side]
+    frequencies = (temp + 1000, vdd, 1.0)
+
+    result = estimate(coefficients, frequencies)
+    assert result.outside and (result.temp, result.vdd) == (temp, vdd)
+    axis, away = {"cold": (0, 0.0), "hot": (0, 2000.0), "low": (1, 0.0), "high": (1, 10.0)}[side]
+    past = list(frequencies)
+    past[axis] = math.nextafter(past[axis], away)
+    with pytest.raises(CoefficientError, match=r"lies outside -2\.0000 to 122\.0000 C and 1\.40000 to 2\.20000 V"):
+        estimate(coefficients, tuple(past))
+
+
+# report --coefficients
+
+def committed_copy(project: Path) -> Path:
+    path = project / "results" / "coefficients.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(COMMITTED.with_name("coefficients.csv").read_text())
+    return path
+
+
+def report_with(project: Path, names, capsys) -> tuple[int, str]:
+    synthetic = runpy.run_path(str(Path(__file__).parent / "cases" / "synthetic_menu.py"))
+    records = synthetic["write"](project / "frequencies.csv", synthetic["rows"](names))
+    (project / "pending").write_text("" if names is None else "study:candidates  not swept yet\n")
+    path = project / "results" / "coefficients.csv"
+    status = report.run(records, project / "report", project / "pending", command="report",
+                        coefficients=path)
+    return status, capsys.readouterr().out
+
+
+def test_report_with_one_triple_leaves_the_coefficient_file_alone(capsys, project):
+    path = committed_copy(project)
+    before = path.read_bytes()
+
+    status, out = report_with(project, ("nand2_1_n11_f1", "nand2_1_n21_f1", "nor3_1_n21_f1"), capsys)
+    assert status == 1
+    assert f"note: the selected triple was not fitted, so {path} is left as it was" in out
+    assert path.read_bytes() == before
+    assert read_coefficients(project / "report" / "coefficients.csv", "hierarchical", "best")
+
+
+def test_report_without_a_triple_leaves_the_coefficient_file_alone(capsys, project):
+    path = committed_copy(project)
+    before = path.read_bytes()
+
+    status, out = report_with(project, ("nand2_1_n11_f1", "nand2_1_n21_f1"), capsys)
+    assert status == 1
+    assert f"note: the selected and best triples were not fitted, so {path} is left as it was" in out
+    assert path.read_bytes() == before
+
+
+def test_report_with_both_triples_writes_the_coefficient_file(capsys, project):
+    path = committed_copy(project)
+    before = path.read_text()
+
+    status, out = report_with(project, None, capsys)
+    assert f"coefficients of the selected and best triples written to {path}" in out
+    assert path.read_text() == (project / "report" / "coefficients.csv").read_text() != before
+    for role in TRIPLES:
+        assert read_coefficients(path, "hierarchical", role).triple == role

@@ -9,7 +9,7 @@ from ..gates import pending_keys
 from ..grids import FIT_TEMPS
 from ..rings import menu
 from .baseline import BaselineError, BaselineFit, Threshold, baseline_lines, fit_baseline, threshold_voltages
-from .coefficients import write_coefficients
+from .coefficients import write_both_triples, write_coefficients
 from .linearity import Scores, scores
 from .methods import METHODS, SUBRANGE_LABELS, TITLES, TripleMethods, best_triple, run_methods
 from .page import pending_key, render
@@ -424,11 +424,10 @@ def run(records: Path, output: Path, pending: Path, page: Path | None = None, co
         print(line)
     print(f"report written to {output}")
     if study.methods:
-        for path in [output / "coefficients.csv"] + ([coefficients] if coefficients is not None else []):
-            write_coefficients(path, study.methods, command)
-            print(f"coefficients of the {' and '.join(study.methods)} triples written to {path}")
-    elif coefficients is not None:
-        print(f"note: no triple was fitted, so {coefficients} is left as it was")
+        write_coefficients(output / "coefficients.csv", study.methods, command)
+        print(f"coefficients of the {' and '.join(study.methods)} triples written to {output / 'coefficients.csv'}")
+    if coefficients is not None:
+        print(write_both_triples(coefficients, study.methods, command))
     if page is not None:
         page.parent.mkdir(parents=True, exist_ok=True)
         page.write_text(render(study, command, records_label or str(records)))
