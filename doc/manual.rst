@@ -326,7 +326,7 @@ For every method and both triples the report gives the population standard devia
 Coefficients and estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The report writes the equations of every method and both triples to coefficients.csv in its output folder, and ``--coefficients FILE`` writes the same file there as well. The committed results/coefficients.csv is written by ``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv``, and the unit suite fails when it differs from what the committed records give. Its first line names the command that wrote it. Each row holds one equation in the paper's form, a·F1 + b·F2 + c·F3 + d, with the slopes per hertz and every number written to full double precision.
+The report writes the equations of every method and both triples to coefficients.csv in its output folder, and ``--coefficients FILE`` writes the same file there as well. FILE is written only when both triples are fitted. Otherwise it is left as it was, with a note naming the triple that was not fitted, and the report exits with 1, so that the committed rows of that triple are never dropped. The committed results/coefficients.csv is written by ``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv``, and the unit suite fails when it differs from what the committed records give. The comparison is of the text, so it also fails where numpy's OpenBLAS picks other kernels than those that wrote the file. The committed file matches with ``OPENBLAS_CORETYPE=Haswell``, while the SkylakeX kernels that OpenBLAS picks on an AVX-512 machine change the last digits of most numbers. Its first line names the command that wrote it. Each row holds one equation in the paper's form, a·F1 + b·F2 + c·F3 + d, with the slopes per hertz and every number written to full double precision.
 
 .. list-table::
    :header-rows: 1
@@ -349,8 +349,27 @@ The report writes the equations of every method and both triples to coefficients
      - the equation
    * - reference1_hz to reference3_hz, reference_value
      - for the differential form, F10 to F30 and T0 or V0, so that T = T0 + a·(F1 − F10) + b·(F2 − F20) + c·(F3 − F30) + d
+   * - margin
+     - the widening of the study range for the method's estimates of the target (C or V), equal on every row of a method, triple and target
 
-``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. An estimate outside 0 to 120 C or 1.65 to 1.95 V is printed with a note. The command exits with 2 and a message when the file is missing or garbled in any row, the method or triple has no rows, a part lacks its T or V equation, a row that is not differential carries a reference, the rows of one differential triple differ in their reference frequencies, fewer or more than three frequencies are given (naming the ring without one), or a frequency is not a positive number. A negative frequency must follow ``--`` so that it is not read as an option.
+The margin of the hierarchical rows is E_T or E_V. The margin of the full-range and differential rows is the largest absolute error of the method's own equation on the 91 fit-grid points, computed from the written numbers in the estimator's own arithmetic. Its worst fit-grid point then lies exactly on the widened limit and is answered. With E_V taken from the fit instead, the differential V of the selected triple at 0 C and 1.65 V lies 2e-15 V below its limit and would be refused.
+
+``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. The estimate must lie within 0 to 120 C and 1.65 to 1.95 V widened on each side by the method's margins (for the selected triple, −8.94 to 128.94 C and 1.628 to 1.972 V with every method). An estimate on a limit is answered. One outside them is refused with a message that gives the widened range and asks whether the frequencies are in the ring order of the coefficient file, because frequencies given in another order give estimates far outside (346546245.07 171148219.76 212454881.41, the reference frequencies of the selected triple with F1 and F2 swapped, give 6263.9 C and −5.13 V). An estimate inside the widened range but outside 0 to 120 C or 1.65 to 1.95 V is printed with a note.
+
+The whole file is read for any method and triple, and the command exits with 2 and a message when any of the following holds:
+
+* the file is missing, its header is not the columns above in their order, or a row is garbled or has another number of fields
+* a method, triple, part or target is not known, or a full-range or differential row has a part other than full
+* the bounds of a part are not the study range (full), one of the three supply bands over 0 to 120 C (supply) or one of the nine sub-ranges (subrange)
+* a triple lacks one of the three methods, a hierarchical triple lacks one of its 13 parts, or a part lacks its T or V equation or holds one twice
+* the ring names of one triple differ between any two rows
+* a row that is not differential carries a reference, the rows of one differential triple differ in their reference frequencies, or a reference frequency is not positive
+* a margin is not a positive number, or differs between the rows of one method, triple and target
+* the method or triple has no rows
+* fewer or more than three frequencies are given (the message names the ring without one), or a frequency is not a positive number
+* the estimate lies outside the widened range
+
+A negative frequency must follow ``--`` so that it is not read as an option.
 
 Physics baseline
 ~~~~~~~~~~~~~~~~
