@@ -618,9 +618,11 @@ def sweep(pool: Pool, records: Records, candidate: Candidate, qualification: Qua
     def pending(results: list[PointResult]) -> bool:
         return any(result.short or result.off_step for result in results)
 
+    # a point without a key comes from a deck that failed and was not cached, so its deck is not kept as finished
+    # and the next sweep runs it again
     def settle_deck(job: Job, results: list[PointResult]) -> None:
         final[job.name] = results
-        if keep and not pending(results):
+        if keep and not pending(results) and all(result.key for result in results):
             keep(chunk_of[job.name], results)
 
     def finished(job: Job, results: list[PointResult]) -> None:
@@ -683,7 +685,10 @@ def study_grids() -> dict[str, list[Point]]:
     return {"fit": fit_grid(), "heldout": heldout_grid()}
 
 
-def record_rows(candidate: Candidate, step: float | None, results: dict[str, list[PointResult]]) -> list[dict]:
+def record_rows(candidate: Candidate, step: float | None, results: dict[str, list[PointResult]],
+                acceptance: str = PAIR_ACCEPTANCE) -> list[dict]:
+    """Rows of the frequency table; every sweep deck is a pair deck, failed or not, so its rows carry the pair
+    acceptance."""
     rows = []
     for grid, points in results.items():
         for result in points:
@@ -694,17 +699,18 @@ def record_rows(candidate: Candidate, step: float | None, results: dict[str, lis
                 "frequency_hz": "" if result.period is None else f"{1.0 / result.period:.10e}",
                 "period_s": "" if result.period is None else f"{result.period:.10e}",
                 "step_s": "" if at is None else f"{at:.4g}", "key": result.key,
-                "acceptance": PAIR_ACCEPTANCE if result.key else ACCEPTANCE, "reason": result.reason or "",
+                "acceptance": acceptance, "reason": result.reason or "",
                 "step_difference": "" if result.step_difference is None else f"{result.step_difference:.6e}",
             })
     return rows
 
 
 def unswept_rows(candidate: Candidate, reason: str, grids: dict[str, list[Point]]) -> list[dict]:
-    """One keyless row per grid point of a candidate whose step did not qualify."""
+    """One row per grid point of a candidate whose step did not qualify, with neither a key nor an acceptance,
+    because no deck made it."""
     failed = {grid: [PointResult(point, None, f"no qualified step: {reason}") for point in points]
               for grid, points in grids.items()}
-    return record_rows(candidate, None, failed)
+    return record_rows(candidate, None, failed, "")
 
 
 QUALIFICATION_FIELDS = ["candidate", "run", "step_s", "reltol", "temp_c", "vdd_v", "period_s", "coarse_s", "fine_s",

@@ -135,9 +135,9 @@ The estimate deck and ``python3 -m crossring_tvfit period`` still run one step f
 Sweep records
 ~~~~~~~~~~~~~
 
-The sweep command writes the qualification rows of a candidate to results/qualification.csv when its qualification ends, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again, or whose points of an outlying d were run again at half the steps, counts as reused when its other points match its own key and those points match the key of their retry deck. A deck is kept only when both kinds of retry have ended. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
+The sweep command writes the qualification rows of a candidate to results/qualification.csv when its qualification ends, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again, or whose points of an outlying d were run again at half the steps, counts as reused when its other points match its own key and those points match the key of their retry deck. A deck is kept only when both kinds of retry have ended. Every row of a sweep deck or its retry carries the acceptance rule of the pair decks, a failed row included. A candidate whose step does not qualify gets one row per study-grid point with no period, no key and no acceptance rule, because no deck made it, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
 
-A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows. A sweep stopped between the two writes leaves partial rows of a finished candidate, and the next sweep drops them, printing one line per candidate, provided that the frequency table holds all 163 grid points of that candidate. Otherwise the sweep fails and leaves both tables as they are. ``figures`` still refuses such rows. It also refuses a partial table whose header is not its own columns, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
+A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A deck with a point that has no key is not written at all, because the deck or its retry failed without a cache entry (an input changed while it waited or ran, or it killed its Dask workers), so the next sweep runs it again. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows. A sweep stopped between the two writes leaves partial rows of a finished candidate, and the next sweep drops them, printing one line per candidate, provided that the frequency table holds all 163 grid points of that candidate. Otherwise the sweep fails and leaves both tables as they are. ``figures`` still refuses such rows. It also refuses a partial table whose header is not its own columns, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
 
 A qualification can be resumed in the same way. As soon as the estimate, settled, pair or tight deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step, the study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
 
@@ -159,7 +159,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
 
 The sweep does not check that a candidate of the frequency table is on the menu, that its points lie on their grids or that it has every grid point, all of which the study refuses. A candidate named twice on the command line, also in two spellings of one name (nand2_1_n11_f1 and nand2_1_n011_f1), stops the command with exit status 2 before anything is read or run.
 
-On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130. SIGTERM and SIGHUP stop a sweep in the same way, and the message names the signal. A deck cut from outside stops the sweep in the same way once the pool has returned, after the decks that finished beside it have been written to the partial table. The cut decks are printed with their reason, the candidate gets no frequency rows, and the next sweep runs the cut decks again. Other commands count a cut deck as a failed one.
+On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130. SIGTERM and SIGHUP stop a sweep in the same way, and the message names the signal. A deck cut from outside stops the sweep in the same way once the pool has returned, after the decks that finished beside it have been written to the partial table. The cut decks are printed with their reason, the candidate gets no frequency rows, and the next sweep runs the cut decks again, together with every deck that failed or waited for a retry. The message counts only the decks written to the partial table. Other commands count a cut deck as a failed one.
 
 .. list-table:: Exit status of the sweep command
    :header-rows: 1

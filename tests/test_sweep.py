@@ -916,10 +916,14 @@ def test_failed_retry_deck_gives_a_failed_point(two_decks):
     results = sweep.sweep(stand_in, sweep.Records(None, enabled=False), candidate, qualification, EIGHT, keep)
 
     assert stand_in.names == [first, jobs[1].name, f"{first}_w2"]
-    [(chunk, final)] = [item for item in kept if item[0] == chunks[0]]
-    assert final[0].period is None and final[0].reason == reason and not final[0].short
+    by_point = {result.point: result for result in results["fit"]}
+    final = [by_point[point] for _, point in chunks[0]]
+    assert final[0].period is None and final[0].reason == reason and not final[0].short and not final[0].key
     assert all(result.period is not None for result in final[1:])
     assert sum(result.period is None for result in results["fit"]) == 1
+
+    # the failed retry has no key, so its deck is not kept as finished
+    assert [chunk for chunk, _ in kept] == [chunks[1]]
 
 
 # qualification of a pool stand-in
@@ -1570,6 +1574,108 @@ def test_candidate_in_the_records_gets_no_partial_rows(partial_sweep):
     assert run(StoringPool(stop_after=2)) == 130
     assert not records.with_name("sweep_partial.csv").exists()
     assert [row["key"] for row in _table(records)] == ["old"]
+
+
+# a deck that failed without being cut
+
+CHANGED = "inputs changed while the deck waited or ran: key 0123456789ab became ba9876543210"
+
+
+def _resumed_after_a_failed_deck(records, jobs, run, failed, stopped, retried=()):
+    """The partial table after the first sweep leaves out the failed deck and the decks that did not finish, and
+    the next sweep runs exactly those again and finishes. retried names the kept decks whose short point finished
+    its retry."""
+    kept = [job for job in jobs if job not in stopped and job is not failed]
+    candidate = parse_candidate(N11)
+    keys = set(_keys(kept)) | {sweep.job_key(sweep.window_retry(candidate, job, [0])) for job in retried}
+    partial = _table(records.with_name("sweep_partial.csv"))
+    assert {row["key"] for row in partial} == keys
+    assert all(row["key"] and row["acceptance"] == sweep.PAIR_ACCEPTANCE for row in partial)
+    assert {row["key"] for row in _table(records.with_name("sweep_decks.csv"))} == keys
+    assert not records.exists()
+
+    again = StoringPool(short=[job.name for job in stopped])
+    assert run(again) == 0
+    assert again.names == [failed.name] + [name for job in stopped for name in (job.name, f"{job.name}_w2")]
+    rows = _table(records)
+    assert len(rows) == 163 and all(row["period_s"] for row in rows)
+    assert _table(records.with_name("sweep_partial.csv")) == []
+
+
+def test_failed_deck_beside_a_cut_retry_runs_again(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    failed, short = jobs[1], jobs[2]
+    stand_in = StoringPool(failed={failed.name: CHANGED}, short=[short.name], cut=[f"{short.name}_w2"])
+
+    assert run(stand_in) == cli.CUT_STATUS
+    error = capsys.readouterr().err
+    assert f"tvfit: {short.name}_w2 was cut from outside" in error
+    assert f"; {len(jobs) - 2} finished sweep deck(s) of {N11} are kept in sweep_partial.csv" in error
+    _resumed_after_a_failed_deck(records, jobs, run, failed, [short])
+
+
+def test_failed_deck_beside_a_sigterm_in_the_retry_pass_runs_again(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    failed, first, second = jobs[1], jobs[2], jobs[3]
+
+    # the signal comes once the first of the two window retries has finished
+    stand_in = StoringPool(failed={failed.name: CHANGED}, short=[first.name, second.name],
+                           stop_after=len(jobs) + 1, stop_signal=signal.SIGTERM)
+    previous = signal.signal(signal.SIGTERM, lambda number, frame: None)
+    try:
+        status = run(stand_in)
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+    assert status == 128 + signal.SIGTERM
+    assert stand_in.names[-1] == f"{first.name}_w2"
+    error = capsys.readouterr().err
+    assert f"; {len(jobs) - 2} finished sweep deck(s) of {N11} are kept in sweep_partial.csv" in error
+    _resumed_after_a_failed_deck(records, jobs, run, failed, [second], retried=[first])
+
+
+def test_failed_retry_keeps_its_deck_out_of_the_partial_table(partial_sweep, capsys):
+    records, jobs, run = partial_sweep
+    first, second = jobs[2], jobs[3]
+    reason = f"{first.name}_w2 killed its Dask worker on 2 attempts (tcp://127.0.0.1:40001, tcp://127.0.0.1:40002)"
+    stand_in = StoringPool(short=[first.name], failed={f"{first.name}_w2": reason}, scale={second.name: {1: 3.0}},
+                           cut=[f"{second.name}_h2"])
+
+    assert run(stand_in) == cli.CUT_STATUS
+    assert f"; {len(jobs) - 2} finished sweep deck(s) of {N11} are kept" in capsys.readouterr().err
+    partial = _table(records.with_name("sweep_partial.csv"))
+    assert {row["key"] for row in partial} == set(_keys(jobs)) - {sweep.job_key(first), sweep.job_key(second)}
+
+    again = StoringPool()
+    assert run(again) == 0
+    assert again.names == [first.name, second.name]
+
+
+# acceptance of a row by the kind of its deck
+
+def test_failed_pair_deck_rows_carry_the_pair_acceptance(partial_sweep):
+    records, jobs, run = partial_sweep
+
+    assert run(StoringPool(failed={jobs[1].name: CHANGED})) == 1
+    rows = _table(records)
+    failed = [row for row in rows if row["reason"]]
+    assert len(failed) == len(jobs[1].info["points"]) and all(row["key"] == "" for row in failed)
+    assert {row["acceptance"] for row in rows} == {sweep.PAIR_ACCEPTANCE}
+
+
+def test_record_rows_of_a_failed_point_without_a_key_carry_the_pair_acceptance():
+    results = {"fit": [sweep.PointResult(POINT, None, CHANGED, step=1e-12),
+                       sweep.PointResult(SLOW, 1e-9, None, key="a" * 64, step=1e-12)]}
+
+    rows = sweep.record_rows(parse_candidate(N11), 1e-12, results)
+    assert [row["acceptance"] for row in rows] == [sweep.PAIR_ACCEPTANCE] * 2
+
+
+def test_unswept_rows_carry_no_acceptance():
+    rows = sweep.unswept_rows(parse_candidate(N11), "reference estimate failed: no oscillation", sweep.study_grids())
+
+    assert len(rows) == 163
+    assert {(row["key"], row["acceptance"], row["period_s"]) for row in rows} == {("", "", "")}
 
 
 # decks cut from outside
