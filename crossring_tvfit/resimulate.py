@@ -7,7 +7,7 @@ from . import kit
 from .grids import QUALIFICATION, SLOW, Point
 from .pool import JobFailed, Pool, job_key
 from .rings import Candidate, parse_candidate
-from .sweep import deck_of_key, derive, finite_number, pair_job, qualification_of
+from .sweep import Qualification, deck_of_key, derive, finite_number, pair_job, qualification_of
 
 LIMIT = 1e-6
 SAMPLE_FIELDS = ("candidate", "temp_c", "vdd_v")
@@ -77,6 +77,20 @@ def _at(row: dict, point: Point) -> bool:
 def plan(sample: list[SampleRow], records: list[dict], qualification_rows: list[dict]):
     """One-point decks for the sample rows that can run, and the outcome of every row."""
     outcomes, jobs = [], []
+
+    # each candidate's qualification is replayed once, however many sample rows it has
+    read: dict[str, Qualification | Exception] = {}
+
+    def qualification_of_candidate(name: str) -> Qualification:
+        if name not in read:
+            try:
+                read[name] = qualification_of(qualification_rows, name, "the qualification records")
+            except (ValueError, JobFailed, kit.KitError, OSError) as error:
+                read[name] = error
+        if isinstance(read[name], Exception):
+            raise read[name]
+        return read[name]
+
     for row in sample:
         outcome = Outcome(row)
         outcomes.append(outcome)
@@ -92,7 +106,7 @@ def plan(sample: list[SampleRow], records: list[dict], qualification_rows: list[
         outcome.committed = float(committed["frequency_hz"])
         try:
             candidate = parse_candidate(row.candidate)
-            qualification = qualification_of(qualification_rows, row.candidate, "the qualification records")
+            qualification = qualification_of_candidate(row.candidate)
             deck = deck_of_key(candidate, qualification, own, row.point, committed["key"])
             if not math.isclose(float(committed["step_s"]), deck.info["step"]):
                 raise ValueError(f"committed step {committed['step_s']} s differs from the step "

@@ -905,15 +905,18 @@ def read_partial(path: Path, records: Path | None) -> list[dict]:
 
 def read_qualification(path: Path) -> list[dict]:
     """Rows of a qualification table, checked, none when it does not exist."""
-    rows = []
+    rows, seen = [], set()
     for where, row in table_rows(path, QUALIFICATION_FIELDS):
         check_candidate(row["candidate"], where)
         if row["run"] not in RUNS:
             raise ValueError(f"{where}: run {row['run']!r} is not one of {', '.join(RUNS)}")
-        _positive(row["step_s"], "step", where)
+        place = (row["candidate"], row["run"], _positive(row["step_s"], "step", where),
+                 finite_number(row["temp_c"], "temperature", where), finite_number(row["vdd_v"], "supply", where))
+        if place in seen:
+            raise ValueError(f"{where}: the {row['run']} run of {row['candidate']} at {row['step_s']} s, "
+                             f"{row['temp_c']} C and {row['vdd_v']} V is listed twice")
+        seen.add(place)
         _positive(row["reltol"], "reltol", where)
-        finite_number(row["temp_c"], "temperature", where)
-        finite_number(row["vdd_v"], "supply", where)
         levels = parse_levels(row["levels"], where)
         if (levels is None) == (row["run"] == "settled") and not row["reason"]:
             raise ValueError(f"{where}: a settled run has levels and no other run has them")
@@ -1131,34 +1134,76 @@ def unqualified_hint(steps: set[str]) -> str:
     return ""
 
 
+class DeckWithoutRows(ValueError):
+    pass
+
+
+class RecordsOnly:
+    """Stands in for the pool where every deck must come from the records, so that nothing runs."""
+
+    workers, use_cache, store = 1, True, False
+
+    def __init__(self):
+        self.ran = self.cached = 0
+        self.ran_keys: set[str] = set()
+
+    def run(self, jobs: list[Job], on_final=None) -> dict[str, dict]:
+        if jobs:
+            raise DeckWithoutRows(", ".join(job.name for job in jobs))
+        return {}
+
+
 def qualification_of(rows: list[dict], candidate: str, where: str) -> Qualification:
-    """The qualification of a candidate as its rows hold it: qualified step, settled levels, settling choice, the
-    pair periods at the qualified step and the reference point's step difference."""
+    """The qualification of a candidate as the sweep reads it from its rows: every deck is taken from the rows by
+    its key, as a resumed sweep takes it, and the rows must be exactly those that the sweep writes from them."""
     rows = [row for row in rows if row["candidate"] == candidate]
     steps = {row["qualified_step_s"] for row in rows}
     if len(steps) != 1 or not rows[0]["qualified_step_s"]:
         raise ValueError(f"{where}: {candidate} has no single qualified step{unqualified_hint(steps)}")
     step = float(rows[0]["qualified_step_s"])
-    settle = int(rows[0]["settle"])
 
     settled = [row for row in rows if row["run"] == "settled" and row["levels"]]
     if len(settled) != 1:
         raise ValueError(f"{where}: {candidate} has {len(settled)} settled runs with levels, exactly one needed")
-    levels = parse_levels(settled[0]["levels"])
 
-    # the last row of each point at the qualified step, which a window retry wrote after its deck
-    results = {}
+    # one measured pair row at every qualification point of the qualified step
+    pairs: dict[Point, list[dict]] = {point: [] for point in QUALIFICATION}
     for row in rows:
-        if row["run"] == "pair" and math.isclose(float(row["step_s"]), step):
-            point = Point(float(row["temp_c"]), float(row["vdd_v"]))
-            results[point] = result_of_row(row, point, row["key"])
-    if set(results) != set(QUALIFICATION) or any(result.period is None for result in results.values()):
+        point = Point(float(row["temp_c"]), float(row["vdd_v"]))
+        if row["run"] == "pair" and math.isclose(float(row["step_s"]), step) and point in pairs:
+            pairs[point].append(row)
+    for point, found in pairs.items():
+        if len(found) > 1:
+            raise ValueError(f"{where}: {candidate} has {len(found)} pair rows at {point.label()} and {step:g} s")
+    if not all(found and found[0]["period_s"] for found in pairs.values()):
         raise ValueError(f"{where}: {candidate} lacks a pair period at {step:g} s for every qualification point")
-    reference = results[REFERENCE]
-    if reference.step_difference is None:
+    if not pairs[REFERENCE][0]["step_difference"]:
         raise ValueError(f"{where}: {candidate} has no step difference at {REFERENCE.label()} and {step:g} s")
-    return Qualification(step, "", {step: [results[point].period for point in QUALIFICATION]}, None, [], levels,
-                         settle, reference.step_difference, reference.period)
+
+    # the sweep's own qualification, replayed from the rows
+    records = Records(None)
+    records.rows = rows
+    ring = parse_candidate(candidate)
+    try:
+        qualification = qualify(RecordsOnly(), records, ring)
+    except DeckWithoutRows as decks:
+        raise ValueError(f"{where}: {candidate} has no rows of its deck(s) {decks}, which the sweep would run "
+                         "again, so its rows are stale or incomplete") from None
+    if qualification.step is None or not math.isclose(qualification.step, step):
+        found = "no step" if qualification.step is None else f"{qualification.step:g} s"
+        raise ValueError(f"{where}: {candidate} has the qualified step {step:g} s in its rows, while the sweep "
+                         f"qualifies {found} from them")
+    written = qualification_rows(ring, qualification)
+    for row, expected in zip(rows, written):
+        if row != expected:
+            fields = [name for name in QUALIFICATION_FIELDS if row[name] != expected[name]]
+            raise ValueError(f"{where}: {candidate} {row['run']} row at {row['step_s']} s, {row['temp_c']} C and "
+                             f"{row['vdd_v']} V is not the row that the sweep writes from its decks "
+                             f"({', '.join(fields)} differ)")
+    if len(written) != len(rows):
+        raise ValueError(f"{where}: {candidate} has {len(rows)} rows, and the sweep writes {len(written)} from its "
+                         "decks")
+    return qualification
 
 
 def committed_qualification(path: Path, candidate: str) -> Qualification:

@@ -139,7 +139,7 @@ The sweep command writes the qualification rows of a candidate to results/qualif
 
 A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A deck with a point that has no key is not written at all, because the deck or its retry failed without a cache entry (an input changed while it waited or ran, or it killed its Dask workers), so the next sweep runs it again. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows. A sweep stopped between the two writes leaves partial rows of a finished candidate, and the next sweep drops them, printing one line per candidate, provided that the frequency table holds all 163 grid points of that candidate. Otherwise the sweep fails and leaves both tables as they are. ``figures`` still refuses such rows. It also refuses a partial table whose header is not its own columns, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
 
-A qualification can be resumed in the same way. As soon as the estimate, settled, pair or tight deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step, the study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
+A qualification can be resumed in the same way. As soon as the estimate, settled, pair or tight deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step. They read the qualification of a candidate as a resumed sweep does, with every deck taken from the rows by its key and the step qualified again from them, and they refuse it unless its rows are exactly those that the sweep writes from these decks. A point listed twice, a period or settling choice that the decks do not give, and a stale key are therefore refused. The study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
 
 Before anything runs or is written, the sweep reads the five tables it uses: the frequency table, qualification.csv, sweep_partial.csv, sweep_decks.csv and sweep_runs.csv. A missing table is created when it is first written. A garbled table stops the command with exit status 2 and a message naming the file and line, and every table is left as it was. Each table is read again in the same way before it is rewritten or appended to, so a table garbled while the sweep runs is not written over either. A table is garbled when its header is not exactly its own columns in their order (an empty file has no header), when a row has more or fewer fields than the header, or when a row breaks a rule of its table:
 
@@ -151,7 +151,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
    * - frequency table and sweep_partial.csv
      - the candidate is not named as the sweep names it (nand2_1_n11_f1), the grid is neither fit nor heldout, a temperature or supply is not a finite number, the step is neither empty nor positive, a row with a period has no step, a point appears twice, or the row does not hold exactly one of a positive period with its frequency and a reason. In sweep_partial.csv the key must also be a SHA-256 in hex.
    * - qualification.csv
-     - the candidate is not named as the sweep names it, the run is not estimate, settled, pair or tight, the step or reltol is not positive, a temperature or supply is not a finite number, a settled run lacks its levels or another run has levels, a level is not NET=VALUE once per net, the row does not hold exactly one of a positive period (or the levels of a settled run) and a reason, a period, run period or first period is not positive, d is not finite, the settling choice is neither 0 nor 1, or a qualified step comes without its settling choice or the other way round
+     - the candidate is not named as the sweep names it, the run is not estimate, settled, pair or tight, the step or reltol is not positive, a temperature or supply is not a finite number, a run of the candidate appears twice at one step and point, a settled run lacks its levels or another run has levels, a level is not NET=VALUE once per net, the row does not hold exactly one of a positive period (or the levels of a settled run) and a reason, a period, run period or first period is not positive, d is not finite, the settling choice is neither 0 nor 1, or a qualified step comes without its settling choice or the other way round
    * - sweep_decks.csv
      - the candidate is not named as the sweep names it, the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, or the run time is not positive
    * - sweep_runs.csv
@@ -184,7 +184,7 @@ On an interrupt the candidates finished so far keep their new rows, the interrup
 Re-simulation of committed rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from results/qualification.csv. Each row runs as a one-point pair deck with the steps, the settled start, the discarded periods and the window of its deck. A row whose key matches neither that deck nor its retry with twice the window or at half the steps fails, as do a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The frequency table and qualification.csv are read with the readers of the sweep, so the command stops with exit status 2 before any deck runs when either is missing or holds a table or row that the sweep refuses, and ``compare-pools`` reads qualification.csv in the same way. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. With the first sweep's decks, its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` of those decks on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
+``make test`` runs ``python3 -m crossring_tvfit resimulate``, which simulates every row of tests/cases/resimulation_sample.csv (candidate, temperature, supply) again with the cache and the committed records bypassed and nothing stored. Each row runs as a one-point deck with the step, the transient window and the options of the sweep deck whose key the committed row carries, rebuilt from the candidate's qualification, which is read from results/qualification.csv as a resumed sweep reads it. Each row runs as a one-point pair deck with the steps, the settled start, the discarded periods and the window of its deck. A row whose key matches neither that deck nor its retry with twice the window or at half the steps fails, as do a candidate whose qualification rows are not those that the sweep writes, a frequency more than 1e-6 relative from the committed one, a row that is not in the records or has no frequency there, a failed simulation, and a missing, empty or garbled sample. The frequency table and qualification.csv are read with the readers of the sweep, so the command stops with exit status 2 before any deck runs when either is missing or holds a table or row that the sweep refuses, and ``compare-pools`` reads qualification.csv in the same way. The sample must also hold a row of every ring cell with measured rows, including that cell's slowest candidate at 120 C and 1.65 V, so the rows of a newly swept cell need one more line in the sample. Because every point of a sweep deck starts from ``reset`` and the same ``.ic``, the one-point deck repeats the sweep deck exactly. With the first sweep's decks, its crossing times were bit-identical to those of the full sweep deck for nand2_1_n11_f1 at 60 C 1.80 V and 55 C 1.775 V and for nand2_1_n21_f1 at 0 C 1.95 V and 5 C 1.925 V, and eight re-simulated points of the two candidates, 120 C 1.65 V among them, matched the committed frequencies within 1e-11, the rounding of the records. In ``python3 -m crossring_tvfit --jobs 2 resimulate`` of those decks on an 8-core machine shared with sweep commands, a row took about 18 s for nand2_1_n11_f1 and 36 s to 42 s for nand2_1_n21_f1, of which 16 s to 18 s is spent outside the transient analysis, mostly loading the models. A whole sweep deck of either candidate took 344 s to 386 s in the same runs.
 
 Ring candidates
 ---------------

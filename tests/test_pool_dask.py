@@ -18,10 +18,13 @@ import pytest
 from distributed import LocalCluster
 
 from crossring_tvfit import cli, kit, pool
-from crossring_tvfit.grids import FAST, QUALIFICATION, REFERENCE
+from crossring_tvfit.grids import FAST
 from crossring_tvfit.pool import Job, Pool, SchedulerError
 from crossring_tvfit.sweep import QUALIFICATION_FIELDS, committed_qualification
 from test_pool import STOPS, handler_outside_pool, written
+from test_resimulate import PERIODS as RESIMULATED_PERIODS
+from test_resimulate import _levels as resimulated_levels
+from test_resimulate import _qualification as resimulated_qualification
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -520,11 +523,18 @@ def qualification_row(run, step, point, period, qualified="2e-12", reason="", ca
             "qualified_step_s": qualified, "settle": "0" if qualified else ""}
 
 
-def qualified_rows(qualified="2e-12"):
-    rows = [qualification_row("estimate", "2e-12", REFERENCE, "9.9e-10", qualified),
-            qualification_row("settled", "2e-12", REFERENCE, "", qualified)]
-    return rows + [qualification_row("pair", step, point, period, qualified)
-                   for step, period in (("4e-12", "1.2e-09"), ("2e-12", "1.1e-09")) for point in QUALIFICATION]
+def qualified_rows(qualified=True):
+    """The rows that the sweep writes for a qualification at 4 ps, under the keys of the real decks."""
+    rows = resimulated_qualification()
+    if not qualified:
+        rows = [{**row, "qualified_step_s": "", "settle": ""} for row in rows]
+    return rows
+
+
+def without_fast_pair(rows, replacement=()):
+    index = next(index for index, row in enumerate(rows)
+                 if row["run"] == "pair" and (float(row["temp_c"]), float(row["vdd_v"])) == (FAST.temp, FAST.vdd))
+    return rows[:index] + list(replacement) + rows[index + 1:]
 
 
 def qualification_table(path, rows, extra="", header=None):
@@ -547,36 +557,37 @@ def extra_row(**changes):
     return text.getvalue()
 
 
-EXTRA_LINE = len(qualified_rows()) + 2
+# the header and the seven rows of a qualification at its first step come first
+EXTRA_LINE = 9
 
 
 def test_committed_qualification_takes_the_qualified_step(tmp_path):
     qualification = committed_qualification(qualification_table(tmp_path / "q.csv", qualified_rows()), N11)
 
-    assert qualification.step == 2e-12
-    assert dict(zip(QUALIFICATION, qualification.periods[qualification.step])) == {
-        point: 1.1e-9 for point in QUALIFICATION}
-    assert (qualification.settle, qualification.levels) == (0, {"loop": 0.0, "n1": 1.0, "tap": 0.0})
-    assert (qualification.step_difference, qualification.reference_period) == (1.7e-4, 1.1e-9)
+    assert qualification.step == 4e-12
+    assert qualification.periods[qualification.step] == pytest.approx(RESIMULATED_PERIODS, rel=1e-10)
+    assert (qualification.settle, qualification.levels) == (1, resimulated_levels(N11))
+    assert qualification.step_difference == pytest.approx(3e-4, rel=1e-9)
+    assert qualification.reference_period == pytest.approx(RESIMULATED_PERIODS[0], rel=1e-10)
 
 
 @pytest.mark.parametrize("rows, message", [
-    (qualified_rows(qualified=""), "no single qualified step"),
-    (qualified_rows()[:-1], "lacks a pair period at 2e-12 s"),
-    ([], "no single qualified step"),
-    (qualified_rows()[:-1] + [qualification_row("pair", "2e-12", FAST, "")],
-     rf"line {len(qualified_rows()) + 1}: a row needs a period \(or the levels of a settled run\) or a reason"),
+    (lambda: qualified_rows(qualified=False), "no single qualified step"),
+    (lambda: without_fast_pair(qualified_rows()), "lacks a pair period at 4e-12 s"),
+    (lambda: [], "no single qualified step"),
+    (lambda: without_fast_pair(qualified_rows(), [qualification_row("pair", "4e-12", FAST, "", "4e-12")]),
+     r"line 6: a row needs a period \(or the levels of a settled run\) or a reason"),
 ], ids=["unqualified", "missing-point", "no-rows", "empty-period"])
 def test_committed_qualification_refuses_incomplete_table(tmp_path, rows, message):
     with pytest.raises(ValueError, match=message):
-        committed_qualification(qualification_table(tmp_path / "q.csv", rows), N11)
+        committed_qualification(qualification_table(tmp_path / "q.csv", rows()), N11)
 
 
 def test_committed_qualification_refuses_a_failed_point_at_the_qualified_step(tmp_path):
-    failed = qualification_row("pair", "2e-12", FAST, "", reason="no oscillation")
-    path = qualification_table(tmp_path / "q.csv", qualified_rows()[:-1] + [failed])
+    failed = qualification_row("pair", "4e-12", FAST, "", "4e-12", reason="no oscillation")
+    path = qualification_table(tmp_path / "q.csv", without_fast_pair(qualified_rows(), [failed]))
 
-    with pytest.raises(ValueError, match=rf"{N11} lacks a pair period at 2e-12 s for every qualification point"):
+    with pytest.raises(ValueError, match=rf"{N11} lacks a pair period at 4e-12 s for every qualification point"):
         committed_qualification(path, N11)
 
 

@@ -1,10 +1,11 @@
 import csv
+import functools
 from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import cli, resimulate, sweep
-from crossring_tvfit.grids import QUALIFICATION, SLOW, Point
+from crossring_tvfit import cli, frequency, resimulate, sweep
+from crossring_tvfit.grids import FAST, QUALIFICATION, REFERENCE, SLOW, Point
 from crossring_tvfit.pool import Pool, job_key
 from crossring_tvfit.rings import parse_candidate
 from crossring_tvfit.sweep import QUALIFICATION_FIELDS, RECORD_FIELDS
@@ -14,7 +15,6 @@ N11, N21 = "nand2_1_n11_f1", "nand2_1_n21_f1"
 HELDOUT = Point(55.0, 1.775)
 STEP = 4e-12
 PERIODS = [1.1726311535e-09, 1.3855562038e-09, 1.0017696032e-09]
-D_REFERENCE = 3.019335e-04
 COMMITTED = 7.2171861566e+08
 
 
@@ -24,25 +24,76 @@ def _levels(candidate=N11):
     return {net: 0.25 if index % 2 else 0.75 for index, net in enumerate(sweep.ring_nodes(parse_candidate(candidate)))}
 
 
+class Qualifying:
+    """Stands in for the pool in a qualification: rings of the periods given at the qualification points, a step error
+    that the extrapolation removes and a first period 1e-5 long, so that 4 ps qualifies with one period discarded."""
+
+    workers, use_cache, store = 1, True, False
+
+    def __init__(self, candidate, periods, tight=None):
+        self.candidate = candidate
+        self.periods = dict(zip(QUALIFICATION, periods))
+        self.tight = tight or {}
+        self.ran = self.cached = 0
+        self.ran_keys = set()
+
+    def run(self, jobs, on_final=None):
+        entries = {}
+        for job in jobs:
+            entries[job.name] = entry = {"key": job_key(job), "returncode": 0, "error": None, "seconds": 1.0,
+                                         "files": self.files(job)}
+            if on_final:
+                on_final(job, entry)
+        return entries
+
+    def files(self, job):
+        files = {}
+        for index, point in enumerate(job.info["points"]):
+            edge = f"v({sweep.LOOP_NET})@{point.vdd / 2:.9g}"
+            readback = {"temp": [point.temp] * 2, "vdd": [point.vdd] * 2}
+            period = self.periods[point]
+            if job.info.get("settled"):
+                levels = {f"v({net})": value for net, value in _levels(self.candidate).items()}
+                files["p0_0.raw"] = {"crossings": {edge: {"rise": [], "fall": []}}, "readback": readback,
+                                     "levels": {"time": 7.4 * period, "values": levels}}
+                continue
+            if "runs" not in job.info:
+                start = frequency.window(job.info["expected"])[0] + 1e-12
+                rising = [start + count * period for count in range(7)]
+                files[f"p{index}.raw"] = {"crossings": {edge: {"rise": rising, "fall": rising}}, "readback": readback}
+                continue
+            # tight names the pair steps whose tight deck is off by a relative offset
+            if "_tight_" in job.name:
+                period *= 1 + self.tight.get(job.name.rsplit("_", 1)[1], 0.0)
+            for run, step in enumerate(job.info["runs"]):
+                length = period * (1 + STEP_ERROR * (step / 1e-12) ** 2)
+                rising = [0.1 * length, 0.1 * length + length * (1 + 1e-5)]
+                while len(rising) < job.info["settle"] + 4:
+                    rising.append(rising[-1] + length)
+                files[f"p{index}_{run}.raw"] = {"crossings": {edge: {"rise": rising, "fall": rising}},
+                                                "readback": readback}
+        return files
+
+
+STEP_ERROR = 2.5e-5
+
+
+@functools.cache
+def _qualified(candidate, periods):
+    ring = parse_candidate(candidate)
+    qualification = sweep.qualify(Qualifying(candidate, periods), sweep.Records(None, enabled=False), ring)
+    assert (qualification.step, qualification.settle) == (STEP, 1)
+    return tuple(sweep.qualification_rows(ring, qualification))
+
+
 def _qualification(candidate=N11, periods=PERIODS):
-    """Rows of a qualification at 4 ps with one settling period: estimate, settled run and pair points."""
-    common = {"candidate": candidate, "reltol": "1e-05", "coarse_s": "", "fine_s": "", "first_s": "",
-              "step_difference": "", "levels": "", "key": "q" * 64, "acceptance": sweep.PAIR_ACCEPTANCE, "reason": "",
-              "qualified_step_s": "4e-12", "settle": "1"}
-    rows = [{**common, "run": "estimate", "step_s": "2e-12", "reltol": "0.0001", "temp_c": "60", "vdd_v": "1.8",
-             "period_s": f"{periods[0]:.10e}", "acceptance": sweep.ACCEPTANCE},
-            {**common, "run": "settled", "step_s": "2e-12", "temp_c": "60", "vdd_v": "1.8", "period_s": "",
-             "levels": sweep.format_levels(_levels(candidate))}]
-    for point, period in zip(QUALIFICATION, periods):
-        rows.append({**common, "run": "pair", "step_s": "4e-12", "temp_c": f"{point.temp:g}",
-                     "vdd_v": f"{point.vdd:.4g}", "period_s": f"{period:.10e}",
-                     "step_difference": f"{D_REFERENCE:.6e}" if point == QUALIFICATION[0] else "2.0e-04"})
-    return rows
+    """Rows of a qualification at 4 ps with one settling period, as the sweep writes them, under the keys of the
+    real decks."""
+    return [dict(row) for row in _qualified(candidate, tuple(periods))]
 
 
 def _jobs(candidate=N11, periods=PERIODS):
-    qualification = sweep.Qualification(STEP, "", {STEP: periods}, None, [], _levels(candidate), 1, D_REFERENCE,
-                                        periods[0])
+    qualification = sweep.qualification_of(_qualification(candidate, periods), candidate, "rows")
     return sweep.sweep_jobs(parse_candidate(candidate), qualification, sweep.study_grids())
 
 
@@ -315,10 +366,10 @@ def test_missing_committed_table_fails(setup, tmp_path, capsys, name):
     ("frequencies.csv", lambda rows: rows[:1] + [[N11, "other", *rows[1][2:]]],
      "line 2: grid 'other' is neither fit nor heldout"),
     ("frequencies.csv", lambda rows: [rows[0] + ["note"], rows[1] + [""]], "line 1: the header is"),
-    ("qualification.csv", lambda rows: rows + [rows[3] + ["x"]], "line 7: expected 17 fields"),
+    ("qualification.csv", lambda rows: rows + [rows[3] + ["x"]], "line 9: expected 17 fields"),
     ("qualification.csv", lambda rows: rows + [[N21, *rows[3][1:6], "nan", *rows[3][7:]]],
-     "line 7: period_s 'nan' is not finite"),
-    ("qualification.csv", lambda rows: rows + [["ring_a", *rows[3][1:]]], "line 7: "),
+     "line 9: period_s 'nan' is not finite"),
+    ("qualification.csv", lambda rows: rows + [["ring_a", *rows[3][1:]]], "line 9: "),
     ("qualification.csv", lambda rows: rows[:1] + [[*rows[1][:11], "loop=0.5", *rows[1][12:]]] + rows[2:],
      "line 2: a settled run has levels and no other run has them"),
     ("qualification.csv", lambda rows: [rows[0] + ["note"]] + [row + [""] for row in rows[1:]],
@@ -336,6 +387,161 @@ def test_rows_the_sweep_refuses_fail_before_any_run(setup, tmp_path, capsys, nam
 
     assert command() == 2
     assert f"{path} {message}" in capsys.readouterr().err
+    assert setup.pools == []
+
+
+# the qualification as the sweep reads it
+
+FAILED_PAIR = {"period_s": "", "coarse_s": "", "fine_s": "", "first_s": "", "step_difference": "",
+               "reason": "run at 4e-12 s: 1 full periods after discarding 1, fewer than 2"}
+
+
+def _place(rows, run, point):
+    return next(index for index, row in enumerate(rows)
+                if row["run"] == run and (float(row["temp_c"]), float(row["vdd_v"])) == (point.temp, point.vdd))
+
+
+def _refused(rows, message):
+    with pytest.raises(ValueError, match=message):
+        sweep.qualification_of(rows, N11, "rows")
+
+
+@pytest.mark.parametrize("failed_first", [True, False])
+def test_failed_and_measured_pair_rows_at_one_point_are_refused(failed_first):
+    rows = _qualification()
+    index = _place(rows, "pair", SLOW)
+    failed = {**rows[index], **FAILED_PAIR}
+    rows[index:index + 1] = [failed, rows[index]] if failed_first else [rows[index], failed]
+
+    _refused(rows, f"rows: {N11} has 2 pair rows at {SLOW.label()} and 4e-12 s")
+
+
+@pytest.mark.parametrize("factor", [1 + 1e-9, 1 - 1e-9])
+def test_two_measured_pair_rows_at_one_point_are_refused(factor):
+    rows = _qualification()
+    index = _place(rows, "pair", SLOW)
+    other = {**rows[index], "period_s": f"{float(rows[index]['period_s']) * factor:.10e}"}
+    rows.insert(index + 1, other)
+
+    _refused(rows, f"rows: {N11} has 2 pair rows at {SLOW.label()} and 4e-12 s")
+
+
+class _DeckToRun(Exception):
+    pass
+
+
+class _NothingRuns:
+    workers, use_cache, store = 1, True, False
+    ran_keys = set()
+
+    def run(self, jobs, on_final=None):
+        if jobs:
+            raise _DeckToRun(" ".join(job.name for job in jobs))
+        return {}
+
+
+def test_failed_pair_row_first_fails_the_step_in_the_sweep_too():
+    rows = _qualification()
+    index = _place(rows, "pair", SLOW)
+    rows.insert(index, {**rows[index], **FAILED_PAIR})
+    records = sweep.Records(None)
+    records.rows = rows
+
+    with pytest.raises(_DeckToRun, match=f"{N11}_pair_2000fs"):
+        sweep.qualify(_NothingRuns(), records, parse_candidate(N11))
+
+
+@pytest.mark.parametrize("offset, qualified", [(1.1e-5, False), (-1.1e-5, False), (0.9e-5, True), (-0.9e-5, True)])
+@pytest.mark.parametrize("point", [REFERENCE, FAST])
+def test_tight_row_is_judged_as_the_sweep_judges_it(point, offset, qualified):
+    rows = _qualification()
+    index = _place(rows, "tight", point)
+    period = float(rows[index]["period_s"])
+    rows[index]["period_s"] = f"{period / (1 + offset):.10e}"
+
+    if qualified:
+        assert sweep.qualification_of(rows, N11, "rows").step == STEP
+    else:
+        _refused(rows, f"rows: {N11} has no rows of its deck.s. {N11}_pair_2000fs, which the sweep would run again")
+
+
+def test_settling_choice_that_the_rows_do_not_give_is_refused():
+    rows = [{**row, "settle": "0"} for row in _qualification()]
+
+    _refused(rows, f"rows: {N11} estimate row at 2e-12 s, 60 C and 1.8 V is not the row that the sweep writes from "
+                   r"its decks \(settle differ\)")
+
+
+def test_stale_key_of_a_qualification_deck_is_refused():
+    rows = _qualification()
+    rows[_place(rows, "tight", FAST)]["key"] = "0" * 64
+
+    _refused(rows, f"rows: {N11} has no rows of its deck.s. {N11}_tight_4000fs")
+
+
+def _qualified_after(tight):
+    ring = parse_candidate(N11)
+    qualification = sweep.qualify(Qualifying(N11, PERIODS, tight), sweep.Records(None, enabled=False), ring)
+    return qualification, sweep.qualification_rows(ring, qualification)
+
+
+def test_qualified_step_that_the_sweep_would_not_qualify_is_refused():
+    qualification, rows = _qualified_after({"4000fs": 2e-5})
+    assert qualification.step == 2e-12 and sweep.qualification_of(rows, N11, "rows").step == 2e-12
+
+    # the tight deck at 4 ps made to agree, so that the sweep qualifies 4 ps from the same rows
+    for row in rows:
+        if row["run"] == "tight" and row["step_s"] == "1e-12":
+            row["period_s"] = f"{float(row['period_s']) / (1 + 2e-5):.10e}"
+    _refused(rows, f"rows: {N11} has the qualified step 2e-12 s in its rows, while the sweep qualifies 4e-12 s "
+                   "from them")
+
+
+def test_qualified_step_where_the_sweep_qualifies_none_is_refused():
+    tight = {label: 2e-5 for label in ("4000fs", "2000fs", "1000fs", "500fs")}
+    qualification, rows = _qualified_after(tight)
+    assert qualification.step is None and len(rows) == 2 + 4 * 5
+
+    rows = [{**row, "qualified_step_s": "5e-13", "settle": "1"} for row in rows]
+    _refused(rows, f"rows: {N11} has the qualified step 5e-13 s in its rows, while the sweep qualifies no step "
+                   "from them")
+
+
+def test_row_the_sweep_does_not_write_is_refused():
+    rows = _qualification()
+    rows.append({**rows[_place(rows, "pair", SLOW)], "run": "tight", "step_s": "1e-12", "reltol": "1e-06"})
+
+    _refused(rows, f"rows: {N11} has 8 rows, and the sweep writes 7 from its decks")
+
+
+def test_resimulation_refuses_a_qualification_the_sweep_would_run_again(setup, tmp_path, capsys):
+    command = setup(["nand2_1_n11_f1,120,1.65", "nand2_1_n11_f1,55,1.775"], [_record(SLOW), _record(HELDOUT)],
+                    _exact)
+    rows = _qualification()
+    rows[_place(rows, "tight", FAST)]["key"] = "0" * 64
+    _write(tmp_path / "qualification.csv", QUALIFICATION_FIELDS, rows)
+
+    assert command() == 1
+    output = capsys.readouterr().out
+    for point in (SLOW, HELDOUT):
+        assert (f"{N11} {point.label()}: FAIL, the qualification records: {N11} has no rows of its deck(s) "
+                f"{N11}_tight_4000fs") in output
+    assert "resimulation: 0 of 2 rows within" in output
+    assert setup.pools[0].jobs == []
+
+
+@pytest.mark.parametrize("failed_first", [True, False])
+def test_resimulation_refuses_a_point_listed_twice(setup, tmp_path, capsys, failed_first):
+    command = setup(["nand2_1_n11_f1,120,1.65"], [_record(SLOW)], _exact)
+    rows = _qualification()
+    index = _place(rows, "pair", SLOW)
+    failed = {**rows[index], **FAILED_PAIR}
+    rows[index:index + 1] = [failed, rows[index]] if failed_first else [rows[index], failed]
+    _write(tmp_path / "qualification.csv", QUALIFICATION_FIELDS, rows)
+
+    assert command() == 2
+    assert (f"qualification.csv line {index + 3}: the pair run of {N11} at 4e-12 s, 120 C and 1.65 V is listed "
+            "twice") in capsys.readouterr().err
     assert setup.pools == []
 
 

@@ -2272,6 +2272,39 @@ def test_garbled_qualification_row_is_refused(tmp_path, row, text, match):
         sweep.read_qualification(path)
 
 
+FAILED_QUALIFICATION_ROW = {**QUALIFICATION_ROW, "period_s": "", "coarse_s": "", "fine_s": "", "first_s": "",
+                            "step_difference": "", "reason": "run at 2e-12 s: no oscillation"}
+
+
+def _qualification_table(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=sweep.QUALIFICATION_FIELDS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+@pytest.mark.parametrize("first, second", [
+    (FAILED_QUALIFICATION_ROW, QUALIFICATION_ROW),
+    (QUALIFICATION_ROW, FAILED_QUALIFICATION_ROW),
+    (QUALIFICATION_ROW, {**QUALIFICATION_ROW, "period_s": "1.1700000001e-09"}),
+    ({**QUALIFICATION_ROW, "step_s": "2.0e-12", "temp_c": "60.0"}, QUALIFICATION_ROW),
+], ids=["failed-first", "measured-first", "two-periods", "other-spelling"])
+def test_qualification_run_listed_twice_at_a_point_is_refused(tmp_path, first, second):
+    path = _qualification_table(tmp_path / "qualification.csv", [first, second])
+
+    with pytest.raises(ValueError, match=re.escape(f"{path} line 3: the pair run of {N11} at ") + ".* is listed twice"):
+        sweep.read_qualification(path)
+
+
+@pytest.mark.parametrize("changes", [{"candidate": N21}, {"run": "tight"}, {"step_s": "1e-12"},
+                                     {"temp_c": "0", "vdd_v": "1.95"}, {"vdd_v": "1.8000001"}])
+def test_qualification_rows_at_another_place_are_read(tmp_path, changes):
+    rows = [QUALIFICATION_ROW, {**QUALIFICATION_ROW, **changes}]
+
+    assert sweep.read_qualification(_qualification_table(tmp_path / "qualification.csv", rows)) == rows
+
+
 @pytest.mark.parametrize("text, match", [
     (("2026-12-19", "19.12.2026"), "date '19.12.2026' is not YYYY-MM-DD"),
     ((f"{N11} {N21}", f"{N11}  {N21}"), "candidate name '' is not CELL_nN_fF"),
