@@ -757,7 +757,10 @@ class UnfinishedQualification:
     def keep(self, qualification: Qualification) -> None:
         write_table(self.path, QUALIFICATION_FIELDS, qualification_rows(self.candidate, qualification),
                     {self.candidate.name})
-        self.decks = 1 + len({(run, step) for run, step, _ in qualification.rows})
+
+        # a deck that failed without a cache entry has no key and runs again, so it is not counted as finished
+        runs = [("estimate", ESTIMATE_STEP, qualification.reference)] + qualification.rows
+        self.decks = len({(run, step) for run, step, result in runs if result.key})
 
 
 def write_table(path: Path, fields: list[str], rows: list[dict], replace: set[str], order=None) -> None:

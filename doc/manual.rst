@@ -159,7 +159,7 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
 
 The sweep does not check that a candidate of the frequency table is on the menu, that its points lie on their grids or that it has every grid point, all of which the study refuses. A candidate named twice on the command line, also in two spellings of one name (nand2_1_n11_f1 and nand2_1_n011_f1), stops the command with exit status 2 before anything is read or run.
 
-On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130. SIGTERM and SIGHUP stop a sweep in the same way, and the message names the signal. A deck cut from outside stops the sweep in the same way once the pool has returned, after the decks that finished beside it have been written to the partial table. The cut decks are printed with their reason, the candidate gets no frequency rows, and the next sweep runs the cut decks again, together with every deck that failed or waited for a retry. The message counts only the decks written to the partial table. Other commands count a cut deck as a failed one.
+On an interrupt the candidates finished so far keep their new rows, the interrupted candidate keeps its earlier rows in the frequency table and its finished decks in the partial table, and the command exits with status 130. SIGTERM and SIGHUP stop a sweep in the same way, and the message names the signal. A deck cut from outside stops the sweep in the same way once the pool has returned, after the decks that finished beside it have been written to the partial table. The cut decks are printed with their reason, the candidate gets no frequency rows, and the next sweep runs the cut decks again, together with every deck that failed or waited for a retry. The message counts only the finished decks kept in the partial table or in qualification.csv, and leaves out a deck that failed without a key. Other commands count a cut deck as a failed one.
 
 .. list-table:: Exit status of the sweep command
    :header-rows: 1

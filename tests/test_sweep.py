@@ -1834,6 +1834,21 @@ def test_cut_qualification_deck_keeps_the_finished_ones(qualifying, capsys):
     assert _places(_table(table)) == FIRST_ROWS + AT_4PS
 
 
+def test_failed_qualification_deck_beside_a_cut_one_is_not_counted(qualifying, capsys):
+    records, table, run = qualifying
+
+    assert run(StoringPool(failed={NAMES["pair4"]: CHANGED}, cut=[NAMES["pair2"]], cubic=CUBIC)) == cli.CUT_STATUS
+    assert f"the rows of 2 finished qualification deck(s) of {N11} are kept in qualification.csv" in \
+        capsys.readouterr().err
+    rows = _table(table)
+    assert _places(rows) == FIRST_ROWS + AT_4PS
+    assert [row["key"] == "" for row in rows] == [False, False, True, True, True]
+
+    again = StoringPool(cubic=CUBIC)
+    assert run(again) == 0
+    assert again.names == QUALIFYING[2:]
+
+
 def test_qualified_rows_stay_until_the_new_qualification_ends(qualifying, project):
     records, table, run = qualifying
     assert run(StoringPool(cubic=CUBIC)) == 0
