@@ -4,17 +4,15 @@ from pathlib import Path
 
 from ..provenance import records_commit
 from ..rings import menu
+from .methods import METHODS, TITLES
 from .records import GRIDS
 from .selection import ROLES, gate_type
+from .tables import TABLE_IV_HEADER, pending_key, subrange_row, table_iv
 
 PAPER = '"Temperature and Voltage Measurement for Field Test Using an Aging-Tolerant Monitor"'
 
 # table III of the paper, 180 nm row: selected (rank), rank 1, average, for temperature (C) then voltage (mV)
 PAPER_TABLE_III = ("1.19 (rank 22)", "1.00", "1.82", "2.66 (rank 3)", "1.99", "4.79")
-
-
-def pending_key(name: str) -> str:
-    return f"study:candidate:{name}"
 
 
 def list_table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -123,9 +121,6 @@ def search_section(study) -> list[str]:
 
 
 def methods_section(study) -> list[str]:
-    from .methods import METHODS, TITLES
-    from .report import TABLE_IV_HEADER, subrange_row, table_iv
-
     lines = heading("Temperature and voltage", "-")
     if not study.methods:
         return lines + ["No triple is fitted, so no method is reported.", ""]
