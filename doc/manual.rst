@@ -292,7 +292,7 @@ Exhaustive search
 
 For every triple of the available menu (4,060 for 30 candidates), T and V are fitted as linear functions of F1, F2 and F3 with an intercept, as in equations (7) and (8) of the paper, on the 91 fit-grid points. Each frequency is centred on its fit-grid mean and divided by its fit-grid standard deviation before the fit, because raw frequencies beside a column of ones give a badly conditioned design. All triples are solved together by SVD, and singular values below 91 eps of the largest are dropped, as ``numpy.linalg.lstsq`` does by default.
 
-The fitted equations are applied to the 72 held-out points, and the error is the estimate minus the true value. Its standard deviation is taken about its mean and divided by 72, since the paper's table III gives the standard deviation of the errors. The mean error of the selected triple is printed beside it. A triple's rank in temperature or voltage is one plus the number of triples whose standard deviation is lower by more than 1e-9 relative, so tied triples share a rank. The rank 1 triple of each target is the lowest, with ties settled by the rule of the selection and the other target as the next measure. The menu mean is the mean of the standard deviations over every triple.
+The fitted equations are applied to the 72 held-out points, and the error is the estimate minus the true value. Three figures are given for each triple: the mean error, the standard deviation of the errors about that mean (divided by 72, as in the paper's table III), and the RMS error. Because the deviation is taken about the mean, a bias of the estimate shows in the mean and the RMS and not in the deviation. The RMS squared is the mean squared plus the deviation squared. A triple's rank in temperature or voltage is one plus the number of triples whose standard deviation is lower by more than 1e-9 relative, so tied triples share a rank. The rank 1 triple of each target is the lowest, with ties settled by the rule of the selection and the other target as the next measure. The mean and RMS of the rank 1 triple are given beside its deviation. The menu mean of each figure is its mean over every triple.
 
 The search time is printed as CPU time, summed over every thread of the process, and as wall time. On a synthetic table of the 30 candidates it is about 0.25 s.
 
@@ -321,7 +321,7 @@ The nominal sub-ranges are 0 to 40, 40 to 80 and 80 to 120 C by 1.65 to 1.75, 1.
 
 On tt rows the differential form is an affine change of variables of the full range and gives the same estimates within rounding. Its use is calibration, where each chip's own F0 takes the place of the tt one.
 
-For every method and both triples the report gives the population standard deviation and the largest absolute error of T and of V on the 72 held-out points, with the point of the largest, and a text histogram of each in ten equal bins over plus and minus the largest error. The hierarchical errors are also grouped by the nominal sub-range of each held-out point's true T and V (8 points each) and set beside table IV of the paper, whose 180 nm figures are for comparison only and gate nothing. The report counts the held-out points for which the method picks another sub-range than the true point's own, and the fit-grid points on a nominal boundary that it picks into a neighbouring sub-range. The second count is expected to be high, because an estimate of a point on a boundary lands on either side of it, and the widened sub-ranges are there to hold such points.
+For every method and both triples the report gives the mean error, the population standard deviation about that mean, the RMS error and the largest absolute error of T and of V on the 72 held-out points, with the point of the largest, and a text histogram of each in ten equal bins over plus and minus the largest error. The hierarchical errors are also grouped by the nominal sub-range of each held-out point's true T and V (8 points each), with the same three figures for each sub-range, and set beside the deviations of table IV of the paper, whose 180 nm figures are for comparison only and gate nothing. The report counts the held-out points for which the method picks another sub-range than the true point's own, and the fit-grid points on a nominal boundary that it picks into a neighbouring sub-range. The second count is expected to be high, because an estimate of a point on a boundary lands on either side of it, and the widened sub-ranges are there to hold such points.
 
 Coefficients and estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -415,19 +415,19 @@ The report is written to build/report/ (``--output`` names another folder). File
    * - file
      - contents
    * - summary.txt
-     - the table's path and SHA-256, the menu count, RO1 to RO3, the search in the layout of the paper's table III, the rank 1 triples and the search time
+     - the table's path and SHA-256, the menu count, RO1 to RO3, the mean, deviation and RMS of the search in the layout of the paper's table III, the rank 1 triples, the search time and the held-out figures of every method for both triples
    * - scores.txt
      - gate type, voltage score, temperature score and normalised sum of every available candidate
    * - selection.txt
      - each pick with its reason, and any pick that could not be made
    * - ranking.csv
-     - every triple with its rank, standard deviation and mean error in temperature (C) and voltage (mV)
+     - every triple with its rank, standard deviation, mean error and RMS error in temperature (C) and voltage (mV)
    * - left_out.txt
      - candidates left out with their failed points, and menu candidates absent from the table
    * - voltage_score.png, temperature_score.png, normalised_sum.png
      - bar chart of each score, with RO1 to RO3 in orange
    * - methods.txt
-     - for both triples, the held-out figures of every method, the sub-range table (nominal and widened bounds, fit points), the hierarchical deviations beside the paper's table IV, and the text histograms
+     - for both triples, the held-out figures of every method, the sub-range table (nominal and widened bounds, fit points), the mean, deviation and RMS of the hierarchical errors by sub-range beside the paper's table IV, and the text histograms
    * - coefficients.csv
      - the equations of every method and both triples, as described in "Coefficients and estimates"
    * - baseline.txt
@@ -442,7 +442,7 @@ The command exits with 0 when RO1 to RO3 are selected, the search has ranked the
 Study page
 ~~~~~~~~~~
 
-``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the held-out figures of every method for both triples, the sub-range tables, the hierarchical deviations beside table IV of the paper, the physics baseline, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. The 180 nm row of the paper's table III is set beside the project's row for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
+``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the held-out figures of every method for both triples, the sub-range tables, the hierarchical figures by sub-range beside table IV of the paper, the physics baseline, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. Every sky130 deviation on the page has the mean error and the RMS error beside it, as in the report. The 180 nm row of the paper's table III is set beside the project's rows for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
 
 Characterisation
 ----------------

@@ -1,6 +1,8 @@
 import csv
 import hashlib
 import itertools
+import math
+import runpy
 import shutil
 import subprocess
 from pathlib import Path
@@ -20,6 +22,7 @@ LEFT_OUT = CASES / "menu_with_left_out.csv"
 TWO_TYPES = CASES / "menu_of_two_gate_types.csv"
 COMMAND = "python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv"
 PENDING_ROW = "study:candidate:a21oi_1_n11_f1  no oscillation at fit 120 C 1.65 V and held-out 115 C 1.675 V\n"
+BIASED = runpy.run_path(str(Path(__file__).parent / "cases" / "biased_triple.py"))
 
 
 def page(path: Path) -> list[str]:
@@ -43,14 +46,33 @@ def table_rows(lines: list[str], first: str) -> list[str]:
     return cells
 
 
+def list_tables(lines: list[str]) -> list[list[list[str]]]:
+    """Every list-table of a page as rows of cells, the header row first."""
+    found = []
+    for line in lines:
+        if line == ".. list-table::":
+            found.append([])
+        elif line.startswith("   * - "):
+            found[-1].append([line[len("   * - "):]])
+        elif line.startswith("     - ") or line == "     -":
+            found[-1][-1].append(line[len("     - "):])
+    return found
+
+
+def list_table_headed(lines: list[str], cell: str) -> list[list[str]]:
+    matches = [table for table in list_tables(lines) if cell in table[0]]
+    assert len(matches) == 1, f"{len(matches)} tables have the header cell {cell!r}"
+    return matches[0]
+
+
 def frequencies(path: Path) -> dict[tuple[str, str, float, float], float]:
     with open(path, newline="") as handle:
         return {(row["candidate"], row["grid"], float(row["temp_c"]), float(row["vdd_v"])):
                 float(row["frequency_hz"]) for row in csv.DictReader(handle) if row["frequency_hz"]}
 
 
-def heldout_std(path: Path, triple) -> np.ndarray:
-    """Plain lstsq of T and V on the raw frequencies in GHz of one triple, standard deviation of its held-out error."""
+def heldout_error(path: Path, triple) -> np.ndarray:
+    """Plain lstsq of T and V on the raw frequencies in GHz of one triple, its held-out error by point."""
     table = frequencies(path)
     result = []
     for grid in ("fit", "heldout"):
@@ -59,7 +81,11 @@ def heldout_std(path: Path, triple) -> np.ndarray:
         result.append((design, np.array(points)))
     (fit, fit_targets), (heldout, heldout_targets) = result
     coefficients, *_ = np.linalg.lstsq(fit, fit_targets, rcond=None)
-    return (heldout @ coefficients - heldout_targets).std(axis=0)
+    return heldout @ coefficients - heldout_targets
+
+
+def heldout_std(path: Path, triple) -> np.ndarray:
+    return heldout_error(path, triple).std(axis=0)
 
 
 def voltage_score_by_polyfit(path: Path, name: str) -> float:
@@ -95,9 +121,13 @@ def test_left_out_page_lines():
         "     - 1.5483",
         "   * - RO2", "     - o21ai_2_n11_f1", "     - ``(!A1&!A2) | (!B1)``",
         "   * - RO3", "     - nand2_4_n11_f1", "     - ``(!A) | (!B)``",
-        "   * - sky130_fd_sc_hd tt, 4 candidates", "     - 2.324 (rank 3)", "     - 1.188", "     - 2.289",
+        "   * - sky130_fd_sc_hd tt, 4 candidates", "     - mean", "     - +0.089", "     - -0.329", "     - +0.098",
+        "     - +2.168", "     - +0.891", "     - +1.494",
+        "     - deviation", "     - 2.324 (rank 3)", "     - 1.188", "     - 2.289",
         "     - 12.188 (rank 4)", "     - 5.430", "     - 10.280",
-        "   * - paper, 180 nm, for comparison only", "     - 1.19 (rank 22)", "     - 1.00", "     - 1.82",
+        "     - RMS", "     - 2.326", "     - 1.233", "     - 2.312", "     - 12.380", "     - 5.503", "     - 10.399",
+        "   * - paper, 180 nm, for comparison only", "     - deviation", "     - 1.19 (rank 22)", "     - 1.00",
+        "     - 1.82",
         "     - 2.66 (rank 3)", "     - 1.99", "     - 4.79",
         "Rank 1 in temperature is nand2_1_n11_f1, nand2_4_n11_f1 and o21ai_2_n11_f1. Rank 1 in voltage is "
         "nand2_1_n11_f1, nand2_4_n11_f1 and nor3_1_n11_f1.",
@@ -114,15 +144,25 @@ def test_left_out_page_lines():
 
 def test_left_out_page_figures_by_hand():
     lines = page(LEFT_OUT)
-    ours = table_rows(lines, "sky130_fd_sc_hd tt, 4 candidates")
+    mean, deviation, rms = list_table_headed(lines, "rank 1 (C)")[1:4]
     available = ("nand2_1_n11_f1", "nand2_4_n11_f1", "nor3_1_n11_f1", "o21ai_2_n11_f1")
-    std = {triple: heldout_std(LEFT_OUT, triple) for triple in itertools.combinations(available, 3)}
-    selected = std[("nand2_4_n11_f1", "nor3_1_n11_f1", "o21ai_2_n11_f1")]
+    error = {triple: heldout_error(LEFT_OUT, triple) for triple in itertools.combinations(available, 3)}
+    std = {triple: value.std(axis=0) for triple, value in error.items()}
+    chosen = ("nand2_4_n11_f1", "nor3_1_n11_f1", "o21ai_2_n11_f1")
+    selected = std[chosen]
+    first = min(std, key=lambda triple: std[triple][0])
 
-    assert ours[1] == f"{selected[0]:.3f} (rank {1 + sum(value[0] < selected[0] for value in std.values())})"
-    assert ours[4] == f"{selected[1] * 1e3:.3f} (rank {1 + sum(value[1] < selected[1] for value in std.values())})"
-    assert ours[2] == f"{min(value[0] for value in std.values()):.3f}"
-    assert ours[6] == f"{np.mean([value[1] for value in std.values()]) * 1e3:.3f}"
+    assert mean[0] == "sky130_fd_sc_hd tt, 4 candidates"
+    assert deviation[2] == f"{selected[0]:.3f} (rank {1 + sum(value[0] < selected[0] for value in std.values())})"
+    assert deviation[5] == f"{selected[1] * 1e3:.3f} (rank {1 + sum(value[1] < selected[1] for value in std.values())})"
+    assert deviation[3] == f"{std[first][0]:.3f}"
+    assert deviation[7] == f"{np.mean([value[1] for value in std.values()]) * 1e3:.3f}"
+    assert mean[2] == f"{error[chosen][:, 0].mean():+.3f}"
+    assert mean[3] == f"{error[first][:, 0].mean():+.3f}"
+    assert mean[5] == f"{error[chosen][:, 1].mean() * 1e3:+.3f}"
+    assert rms[2] == f"{math.sqrt(np.mean(error[chosen][:, 0] ** 2)):.3f}"
+    assert rms[5] == f"{math.sqrt(np.mean(error[chosen][:, 1] ** 2)) * 1e3:.3f}"
+    assert rms[7] == f"{np.mean([math.sqrt(np.mean(value[:, 1] ** 2)) for value in error.values()]) * 1e3:.3f}"
     assert table_rows(lines, "RO1")[3] == f"{voltage_score_by_polyfit(LEFT_OUT, 'nor3_1_n11_f1'):.4g}"
 
 
@@ -148,16 +188,18 @@ def test_two_gate_types_page_lines():
         "   * - RO3", "     - none", "     -", "     -", "     -", "     -",
         "RO3 is not selected, because every scored candidate has the gate type of RO1 or RO2.",
         "T and V are fitted as linear functions of F1, F2 and F3 on the 91 fit-grid points for the one triple of the "
-        "3 scored candidates. The table gives the standard deviation of the error on the 72 held-out points in the "
-        "layout of table III of \"Temperature and Voltage Measurement for Field Test Using an Aging-Tolerant "
-        "Monitor\". Ranks are out of 1, and the menu mean is the mean over every triple.",
-        "   * - sky130_fd_sc_hd tt, 3 candidates", "     - none selected",
+        "3 scored candidates. The table gives the mean, the standard deviation and the RMS of the error on the 72 "
+        "held-out points in the layout of table III of \"Temperature and Voltage Measurement for Field Test Using an "
+        "Aging-Tolerant Monitor\". The deviation is taken about the mean error of each triple, so a bias shows in "
+        "the mean and the RMS alone. Ranks are by deviation and out of 1. The rank 1 column gives the figures of the "
+        "triple with the lowest deviation, and the menu mean is the mean over every triple.",
+        "   * - sky130_fd_sc_hd tt, 3 candidates", "     - mean", "     - none selected",
         "No candidate is left out for failed points.",
         "     - 489 below the header",
     ])
-    ours = table_rows(lines, "sky130_fd_sc_hd tt, 3 candidates")
-    assert ours[4] == "none selected"
-    assert ours[2] == f"{heldout_std(TWO_TYPES, ('nand2_1_n11_f1', 'nand2_4_n21_f1', 'nor3_1_n11_f1'))[0]:.3f}"
+    rows = list_table_headed(lines, "rank 1 (C)")[1:4]
+    assert [row[2] for row in rows] == [row[5] for row in rows] == ["none selected"] * 3
+    assert rows[1][3] == f"{heldout_std(TWO_TYPES, ('nand2_1_n11_f1', 'nand2_4_n21_f1', 'nor3_1_n11_f1'))[0]:.3f}"
 
 
 def test_one_gate_type_page(tmp_path):
@@ -202,6 +244,98 @@ def test_page_notes_uncommitted_records(tmp_path):
     assert table_rows(clean, "records commit")[1] == f"``{commit}``"
     assert table_rows(changed, "records commit")[1] == (f"``{commit}``, and the working tree holds uncommitted "
                                                         "changes to frequencies.csv")
+
+
+# page of a triple with a known bias
+
+def biased_page(tmp_path) -> list[str]:
+    records = BIASED["write"](tmp_path / "frequencies.csv")
+    return render(analyse(read_table(records)), COMMAND, "frequencies.csv").splitlines()
+
+
+def whole_range(figures) -> tuple[float, float, float]:
+    """Mean, deviation and RMS over three sub-ranges of equal point counts, from their own bias and RMS."""
+    mean = sum(bias for bias, _, _ in figures) / 3
+    rms = math.sqrt(sum(value ** 2 for _, _, value in figures) / 3)
+    return mean, math.sqrt(rms ** 2 - mean ** 2), rms
+
+
+def cells(figures, scale: float) -> list[str]:
+    mean, deviation, rms = figures
+    return [f"{mean * scale:+.3f}", f"{deviation * scale:.3f}", f"{rms * scale:.3f}"]
+
+
+def test_biased_case_is_consistent():
+    for bias, spread, rms in BIASED["TEMP_FIGURES"] + BIASED["VDD_FIGURES"]:
+        assert rms ** 2 == pytest.approx(bias ** 2 + spread ** 2, rel=1e-12)
+
+
+def test_known_bias_in_every_method_row(tmp_path):
+    rows = list_table_headed(biased_page(tmp_path), "T RMS (C)")
+    temp, vdd = whole_range(BIASED["TEMP_FIGURES"]), whole_range(BIASED["VDD_FIGURES"])
+
+    # -0.467, 0.873 and 0.990 C, +1.333, 9.809 and 9.899 mV
+    assert rows[0] == ["triple", "method", "T mean (C)", "T deviation (C)", "T RMS (C)", "largest T error (C)",
+                       "V mean (mV)", "V deviation (mV)", "V RMS (mV)", "largest V error (mV)"]
+    assert [row[1] for row in rows[1:]] == ["full range", "differential", "hierarchical"] * 2
+    assert rows[1][0].startswith("selected: ") and rows[4][0].startswith("best: ")
+    for row in rows[1:]:
+        assert row[2:5] == cells(temp, 1.0), row
+        assert row[6:9] == cells(vdd, 1e3), row
+
+
+def test_page_rms_is_mean_and_deviation_in_quadrature(tmp_path):
+    for lines in (biased_page(tmp_path), page(LEFT_OUT)):
+        for row in list_table_headed(lines, "T RMS (C)")[1:]:
+            for mean, deviation, rms in (row[2:5], row[6:9]):
+                # three decimals on each figure
+                assert math.hypot(float(mean), float(deviation)) == pytest.approx(float(rms), abs=2e-3), row
+
+
+def test_known_bias_in_the_table_of_the_search(tmp_path):
+    rows = list_table_headed(biased_page(tmp_path), "rank 1 (C)")
+    temp, vdd = whole_range(BIASED["TEMP_FIGURES"]), whole_range(BIASED["VDD_FIGURES"])
+
+    assert [row[:2] for row in rows[1:]] == [["sky130_fd_sc_hd tt, 3 candidates", "mean"], ["", "deviation"],
+                                            ["", "RMS"], ["paper, 180 nm, for comparison only", "deviation"]]
+    for index, (temp_cell, vdd_cell) in enumerate(zip(cells(temp, 1.0), cells(vdd, 1e3))):
+        rank = " (rank 1)" if index == 1 else ""
+        assert rows[1 + index][2:] == [temp_cell + rank, temp_cell, temp_cell, vdd_cell + rank, vdd_cell, vdd_cell]
+
+
+def test_known_bias_by_sub_range(tmp_path):
+    lines = biased_page(tmp_path)
+    tables = [table for table in list_tables(lines) if "T 0 to 40 C" in table[0]]
+    temp, vdd = whole_range(BIASED["TEMP_FIGURES"]), whole_range(BIASED["VDD_FIGURES"])
+
+    assert len(tables) == 2
+    for rows in tables:
+        assert rows[0][:4] == ["rows", "figure", "supply", "T full (C)"]
+        assert [row[:3] for row in rows[1:4]] == [["sky130 full range", "mean", "1.65 to 1.95 V"],
+                                                 ["", "deviation", ""], ["", "RMS", ""]]
+        for index in range(3):
+            assert rows[1 + index][3:] == [cells(temp, 1.0)[index], "", "", "", cells(vdd, 1e3)[index], "", "", ""]
+
+        # supply sub-ranges from the highest, temperature sub-ranges from the lowest
+        for position, supply in enumerate((2, 1, 0)):
+            block = rows[4 + 3 * position:7 + 3 * position]
+            assert block[0][:3] == ["sky130 sub-range", "mean", ("1.65 to 1.75 V", "1.75 to 1.85 V",
+                                                                 "1.85 to 1.95 V")[supply]]
+            for index, row in enumerate(block):
+                assert row[1] == ("mean", "deviation", "RMS")[index]
+                assert row[3:7] == ["", *(cells(figures, 1.0)[index] for figures in BIASED["TEMP_FIGURES"])]
+                assert row[7:] == ["", *[cells(BIASED["VDD_FIGURES"][supply], 1e3)[index]] * 3]
+        assert [row[:2] for row in rows[13:]] == [["paper 180 nm full range", "deviation"]] + \
+            [["paper 180 nm sub-range", "deviation"]] * 3
+
+
+def test_page_says_the_deviation_is_taken_about_the_mean():
+    lines = page(LEFT_OUT)
+
+    assert any("The deviation is taken about the mean error of each triple, so a bias shows in the mean and the "
+               "RMS alone." in line for line in lines)
+    assert any("The table gives the mean error, the population standard deviation of the errors about that mean, "
+               "and the RMS error, whose square is the sum of the squares of the other two." in line for line in lines)
 
 
 # command line and the pending check

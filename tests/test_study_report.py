@@ -1,5 +1,8 @@
 import csv
+import math
+import os
 import runpy
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -197,3 +200,108 @@ def test_qualification_in_progress_beside_the_records(tmp_path):
     assert "menu: 5 of 30 candidates available" in (tmp_path / "beside" / "report" / "summary.txt").read_text()
     assert "nand2_4_n21_f1: not in the table\n" in reports[1]["left_out.txt"]
     assert "nand2_4_n21_f1" not in reports[1]["scores.txt"] + reports[1]["ranking.csv"]
+
+
+# report of a triple with a known bias
+
+BIASED = runpy.run_path(str(CASES / "biased_triple.py"))
+
+
+def whole_range(figures) -> list[float]:
+    mean = sum(bias for bias, _, _ in figures) / 3
+    rms = math.sqrt(sum(value ** 2 for _, _, value in figures) / 3)
+    return [mean, math.sqrt(rms ** 2 - mean ** 2), rms]
+
+
+def cells(figures, scale: float) -> list[str]:
+    mean, deviation, rms = figures
+    return [f"{mean * scale:+.4f}", f"{deviation * scale:.4f}", f"{rms * scale:.4f}"]
+
+
+@pytest.fixture(scope="module")
+def biased_report(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("biased")
+    root = folder / "project"
+
+    # the DC deck of the baseline writes its models, runs and cache under the project root, so the root is a copy
+    extracted = Path(os.environ["TVFIT_ROOT"]) / "build" / "extracted"
+    shutil.copytree(extracted, root / "build" / "extracted")
+    records = BIASED["write"](folder / "frequencies.csv")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("TVFIT_ROOT", str(root))
+        status = cli.main(["report", "--records", str(records), "--output", str(folder / "report")]
+                          + pending(folder))
+    return folder / "report", status
+
+
+def test_known_bias_in_the_method_lines(biased_report):
+    output, status = biased_report
+    temp, vdd = whole_range(BIASED["TEMP_FIGURES"]), whole_range(BIASED["VDD_FIGURES"])
+    summary = (output / "summary.txt").read_text().splitlines()
+    methods = (output / "methods.txt").read_text().splitlines()
+
+    assert status == 0
+    for lines in (summary, methods):
+        headers = [line.split() for line in lines if line.startswith("method ")]
+        assert headers == [["method", "T", "mean", "(C)", "T", "std", "(C)", "T", "RMS", "(C)", "T", "largest", "(C)",
+                            "at", "V", "mean", "(mV)", "V", "std", "(mV)", "V", "RMS", "(mV)", "V", "largest",
+                            "(mV)", "at"]] * 2
+        rows = [line.split() for line in lines if line.startswith(("full range ", "differential ", "hierarchical "))]
+        assert len(rows) == 6
+        for row in rows:
+            figures = row[2:] if row[0] == "full" else row[1:]
+            assert figures[0:3] == cells(temp, 1.0), row
+            assert figures[5:8] == cells(vdd, 1e3), row
+
+
+def test_known_bias_in_the_summary_table_of_the_search(biased_report):
+    lines = (biased_report[0] / "summary.txt").read_text().splitlines()
+    temp, vdd = whole_range(BIASED["TEMP_FIGURES"]), whole_range(BIASED["VDD_FIGURES"])
+    start = next(index for index, line in enumerate(lines) if line.startswith("exhaustive search: "))
+
+    assert lines[start].endswith("error mean, standard deviation about the mean and RMS on the 72 held-out points")
+    rows = [line.split() for line in lines[start + 2:start + 5]]
+    assert rows[0][:2] == ["sky130", "tt"]
+    rows[0] = rows[0][2:]
+    for index, row in enumerate(rows):
+        temp_cell, vdd_cell = f"{temp[index]:{'+' if index == 0 else ''}.3f}", \
+            f"{vdd[index] * 1e3:{'+' if index == 0 else ''}.3f}"
+        rank = ["(rank", "1)"] if index == 1 else []
+        assert row == [("mean", "deviation", "RMS")[index], temp_cell, *rank, temp_cell, temp_cell, vdd_cell, *rank,
+                       vdd_cell, vdd_cell]
+
+
+def test_known_bias_by_sub_range_in_the_methods_file(biased_report):
+    lines = (biased_report[0] / "methods.txt").read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("held-out error mean, deviation and RMS")]
+    temp, vdd = whole_range(BIASED["TEMP_FIGURES"]), whole_range(BIASED["VDD_FIGURES"])
+
+    assert len(starts) == 2
+    for start in starts:
+        rows = [line.split() for line in lines[start + 2:start + 14]]
+        assert rows[0][:7] == ["sky130", "full", "range", "mean", "1.65", "to", "1.95"]
+        assert rows[0][7:] == ["V", cells(temp, 1.0)[0], cells(vdd, 1e3)[0]]
+        assert rows[1] == ["deviation", cells(temp, 1.0)[1], cells(vdd, 1e3)[1]]
+        assert rows[2] == ["RMS", cells(temp, 1.0)[2], cells(vdd, 1e3)[2]]
+
+        # supply sub-ranges from the highest, temperature sub-ranges from the lowest
+        for position, supply in enumerate((2, 1, 0)):
+            block = rows[3 + 3 * position:6 + 3 * position]
+            label = ("1.65 to 1.75 V", "1.75 to 1.85 V", "1.85 to 1.95 V")[supply]
+            assert block[0][:7] == ["sky130", "sub-range", "mean", *label.split()]
+            block[0] = block[0][2:3] + block[0][7:]
+            for index, row in enumerate(block):
+                assert row[0] == ("mean", "deviation", "RMS")[index]
+                assert row[1:4] == [cells(figures, 1.0)[index] for figures in BIASED["TEMP_FIGURES"]], row
+                assert row[4:] == [cells(BIASED["VDD_FIGURES"][supply], 1e3)[index]] * 3, row
+
+
+def test_ranking_gives_the_rms_beside_the_deviation(biased_report):
+    with open(biased_report[0] / "ranking.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    temp, vdd = whole_range(BIASED["TEMP_FIGURES"]), whole_range(BIASED["VDD_FIGURES"])
+
+    assert len(rows) == 1
+    for unit, scale, figures in (("temperature_c", 1.0, temp), ("voltage_mv", 1e3, vdd)):
+        found = [float(rows[0][f"{name}_{unit}"]) for name in ("mean", "std", "rms")]
+        assert found == pytest.approx([value * scale for value in figures], rel=1e-5)

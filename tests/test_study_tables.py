@@ -1,11 +1,70 @@
 import ast
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import crossring_tvfit
+from crossring_tvfit.grids import Point
+from crossring_tvfit.study.methods import Spread, moments
+from crossring_tvfit.study.tables import figure_cell, moment_cells
 
 PACKAGE = Path(crossring_tvfit.__file__).parent
+
+
+# mean, deviation and RMS against hand arithmetic
+
+@pytest.mark.parametrize("error", [[1.0, 3.0], [3.0, 1.0]], ids=["rising", "falling"])
+def test_moments_of_two_errors(error):
+    mean, deviation, rms = moments(np.array(error))
+
+    # mean 2, deviation about it 1, RMS sqrt((1 + 9) / 2)
+    assert mean == pytest.approx(2.0, rel=1e-12)
+    assert deviation == pytest.approx(1.0, rel=1e-12)
+    assert rms == pytest.approx(math.sqrt(5.0), rel=1e-12)
+
+
+def test_constant_bias_has_no_deviation():
+    mean, deviation, rms = moments(np.full(72, -0.505))
+
+    assert mean == pytest.approx(-0.505, rel=1e-12)
+    assert deviation == pytest.approx(0.0, abs=1e-12)
+    assert rms == pytest.approx(0.505, rel=1e-12)
+
+
+def test_rms_is_mean_and_deviation_in_quadrature():
+    error = np.random.default_rng(11).normal(0.3, 1.4, 72)
+    mean, deviation, rms = moments(error)
+
+    assert rms ** 2 == pytest.approx(mean ** 2 + deviation ** 2, rel=1e-12)
+    assert deviation == pytest.approx(error.std(ddof=0), rel=1e-12)
+    assert deviation != pytest.approx(error.std(ddof=1), rel=1e-4)
+
+
+@pytest.mark.parametrize("error", [[], [1.0, np.nan], [np.inf, 0.5], [-np.inf]], ids=["empty", "nan", "infinite",
+                                                                                       "negative infinite"])
+def test_moments_refuse_missing_or_non_finite_errors(error):
+    with pytest.raises(ValueError, match="missing or not finite"):
+        moments(np.array(error))
+
+
+def test_spread_carries_the_rms():
+    spread = Spread.of(np.array([0.3, -0.1, 0.5, 0.1]), [Point(5, 1.675), Point(15, 1.675), Point(25, 1.675),
+                                                         Point(35, 1.675)])
+
+    # mean 0.2, squares 0.09 + 0.01 + 0.25 + 0.01 over 4
+    assert spread.mean == pytest.approx(0.2, rel=1e-12)
+    assert spread.rms == pytest.approx(math.sqrt(0.09), rel=1e-12)
+    assert spread.std == pytest.approx(math.sqrt(0.09 - 0.04), rel=1e-12)
+    assert spread.largest == pytest.approx(0.5, rel=1e-12)
+    assert spread.where == Point(25, 1.675)
+
+
+def test_mean_cell_keeps_its_sign():
+    assert moment_cells((-0.505, 1.408, 1.4958), 1.0, 3) == ["-0.505", "1.408", "1.496"]
+    assert moment_cells((0.001302, 0.004046, 0.00425), 1e3, 3) == ["+1.302", "4.046", "4.250"]
+    assert figure_cell("deviation", 0.171, 3) == "0.171"
 
 
 # imports of the package

@@ -17,22 +17,31 @@ def targets(grid: str) -> np.ndarray:
     return np.array([[point.temp, point.vdd] for point in GRIDS[grid]])
 
 
+def moments(error: np.ndarray) -> tuple[float, float, float]:
+    """Mean, population standard deviation about the mean, and root mean square of one set of errors."""
+    error = np.asarray(error, dtype=float)
+    if error.size == 0 or not np.all(np.isfinite(error)):
+        raise ValueError("held-out errors are missing or not finite")
+    return float(error.mean()), float(error.std()), float(np.sqrt(np.mean(error ** 2)))
+
+
 @dataclass
 class Spread:
-    """Held-out error figures of one target: population standard deviation and the largest absolute error."""
+    """Held-out error figures of one target: mean, population standard deviation about the mean, root mean
+    square, and the largest absolute error with its point."""
 
     std: float
     mean: float
+    rms: float
     largest: float
     where: Point
 
     @classmethod
     def of(cls, error: np.ndarray, points: list[Point]) -> "Spread":
+        mean, std, rms = moments(error)
         error = np.asarray(error, dtype=float)
-        if error.size == 0 or not np.all(np.isfinite(error)):
-            raise ValueError("held-out errors are missing or not finite")
         worst = int(np.argmax(np.abs(error)))
-        return cls(float(error.std()), float(error.mean()), float(abs(error[worst])), points[worst])
+        return cls(std=std, mean=mean, rms=rms, largest=float(abs(error[worst])), where=points[worst])
 
 
 @dataclass

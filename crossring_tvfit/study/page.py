@@ -7,7 +7,7 @@ from ..rings import menu
 from .methods import METHODS, TITLES
 from .records import GRIDS
 from .selection import ROLES, gate_type
-from .tables import TABLE_IV_HEADER, pending_key, subrange_row, table_iv
+from .tables import TABLE_IV_HEADER, pending_key, spread_cells, subrange_row, table_iii_rows, table_iv
 
 PAPER = '"Temperature and Voltage Measurement for Field Test Using an Aging-Tolerant Monitor"'
 
@@ -96,22 +96,17 @@ def search_section(study) -> list[str]:
     count = len(search.triples)
     triples = "the one triple" if count == 1 else f"each of the {count} triples"
     lines += [f"T and V are fitted as linear functions of F1, F2 and F3 on the {len(GRIDS['fit'])} fit-grid points "
-              f"for {triples} of the {len(search.names)} scored candidates. The table gives the "
-              f"standard deviation of the error on the {len(GRIDS['heldout'])} held-out points in the layout of "
-              f"table III of {PAPER}. Ranks are out of {count}, and the menu mean is the mean over every triple.", ""]
-    ours = [f"sky130_fd_sc_hd tt, {len(search.names)} candidates"]
-    selected = study.selection is not None and study.selection.complete
-    for target, scale in ((0, 1.0), (1, 1e3)):
-        if selected:
-            index = search.index(study.selection.triple)
-            ours.append(f"{search.std[index, target] * scale:.3f} (rank {search.rank(index, target)})")
-        else:
-            ours.append("none selected")
-        ours.append(f"{search.std[search.best(target), target] * scale:.3f}")
-        ours.append(f"{search.menu_mean[target] * scale:.3f}")
-    paper = ["paper, 180 nm, for comparison only", *PAPER_TABLE_III]
-    lines += list_table(["rings", "temperature error, selected (C)", "rank 1 (C)", "menu mean (C)",
-                         "voltage error, selected (mV)", "rank 1 (mV)", "menu mean (mV)"], [ours, paper])
+              f"for {triples} of the {len(search.names)} scored candidates. The table gives the mean, the "
+              f"standard deviation and the RMS of the error on the {len(GRIDS['heldout'])} held-out points in the "
+              f"layout of table III of {PAPER}. The deviation is taken about the mean error of each triple, so a "
+              f"bias shows in the mean and the RMS alone. Ranks are by deviation and out of {count}. The rank 1 "
+              "column gives the figures of the triple with the lowest deviation, and the menu mean is the mean over "
+              "every triple.", ""]
+    label = f"sky130_fd_sc_hd tt, {len(search.names)} candidates"
+    rows = [[label if index == 0 else "", *row] for index, row in enumerate(table_iii_rows(study))]
+    rows.append(["paper, 180 nm, for comparison only", "deviation", *PAPER_TABLE_III])
+    lines += list_table(["rings", "figure", "temperature error, selected (C)", "rank 1 (C)", "menu mean (C)",
+                         "voltage error, selected (mV)", "rank 1 (mV)", "menu mean (mV)"], rows)
 
     best = [names(list(search.label(search.best(target)))) for target in (0, 1)]
     lines += [f"Rank 1 in temperature is {best[0]}. Rank 1 in voltage is {best[1]}.", ""]
@@ -128,18 +123,20 @@ def methods_section(study) -> list[str]:
     lines += [f"Each method is fitted on the {len(GRIDS['fit'])} fit-grid points and scored on the "
               f"{len(GRIDS['heldout'])} held-out points, for the selected triple and for the best triple of the "
               "search, which has the lowest sum of its temperature and voltage deviations each divided by its "
-              "largest value over the triples. An error is the estimate minus the true value, and the deviation "
-              "is the population standard deviation. The coefficients are in results/coefficients.csv.", ""]
+              "largest value over the triples. An error is the estimate minus the true value. The table gives "
+              "the mean error, the population standard deviation of the errors about that mean, and the RMS error, "
+              "whose square is the sum of the squares of the other two. A bias shows in the mean and the RMS, and "
+              "not in the deviation. The coefficients are in results/coefficients.csv.", ""]
     rows = []
     for role, methods in study.methods.items():
         for method in METHODS:
             result = methods.results[method]
             temp, vdd = result.spread(0), result.spread(1)
             rows.append([f"{role}: {names(list(methods.triple))}" if method == METHODS[0] else "", TITLES[method],
-                         f"{temp.std:.3f}", f"{temp.largest:.3f} at {temp.where.label()}",
-                         f"{vdd.std * 1e3:.3f}", f"{vdd.largest * 1e3:.3f} at {vdd.where.label()}"])
-    lines += list_table(["triple", "method", "T deviation (C)", "largest T error (C)", "V deviation (mV)",
-                         "largest V error (mV)"], rows)
+                         *spread_cells(temp, 1.0, 3), f"{temp.largest:.3f} at {temp.where.label()}",
+                         *spread_cells(vdd, 1e3, 3), f"{vdd.largest * 1e3:.3f} at {vdd.where.label()}"])
+    lines += list_table(["triple", "method", "T mean (C)", "T deviation (C)", "T RMS (C)", "largest T error (C)",
+                         "V mean (mV)", "V deviation (mV)", "V RMS (mV)", "largest V error (mV)"], rows)
     lines += ["The differential form is an affine change of variables of the full range on tt rows, so both give "
               "the same errors. Its F0 is the tt frequency of each ring at 60 C and 1.80 V.", ""]
 
@@ -156,8 +153,10 @@ def methods_section(study) -> list[str]:
                   "hold them.", ""]
         rows = [subrange_row(kind, part, 2) for kind, part in model.parts()]
         lines += list_table(["equation", "T (C)", "V (V)", "widened T (C)", "widened V (V)", "fit points"], rows)
-        lines += [f"Held-out deviations of the {role} triple by the sub-range of the true point, beside table IV "
-                  f"of {PAPER} (180 nm, for comparison only). Each sky130 sub-range holds 8 held-out points.", ""]
+        lines += [f"Held-out errors of the {role} triple by the sub-range of the true point, beside the deviations "
+                  f"of table IV of {PAPER} (180 nm, for comparison only). The full range row is that of the full "
+                  "range method and the sub-range rows are those of the hierarchical method. Each sky130 sub-range "
+                  "holds 8 held-out points.", ""]
         lines += list_table(TABLE_IV_HEADER, table_iv(methods))
     return lines
 

@@ -16,7 +16,7 @@ from .page import render
 from .records import GRIDS, FrequencyTable, read_table
 from .search import SearchResult, exhaustive
 from .selection import ROLES, Selection, gate_type, select
-from .tables import TABLE_IV_HEADER, pending_key, subrange_row, table_iv
+from .tables import TABLE_IV_HEADER, pending_key, spread_cells, subrange_row, table_iii_rows, table_iv
 
 
 @dataclass
@@ -107,18 +107,10 @@ def columns(rows: list[list[str]]) -> list[str]:
 
 
 def table_iii(study: Study) -> list[str]:
-    """Held-out error standard deviation in the layout of the paper's table III."""
-    search = study.search
-    rows = [["", "temperature error (C), selected", "rank 1", "mean", "voltage error (mV), selected", "rank 1", "mean"],
-            ["sky130 tt"]]
-    for target, scale in ((0, 1.0), (1, 1e3)):
-        if study.selection is not None and study.selection.complete:
-            index = search.index(study.selection.triple)
-            rows[1].append(f"{search.std[index, target] * scale:.3f} (rank {search.rank(index, target)})")
-        else:
-            rows[1].append("none")
-        rows[1].append(f"{search.std[search.best(target), target] * scale:.3f}")
-        rows[1].append(f"{search.menu_mean[target] * scale:.3f}")
+    """Held-out error mean, deviation and RMS of the search in the layout of the paper's table III."""
+    rows = [["", "figure", "temperature error (C), selected", "rank 1", "mean", "voltage error (mV), selected",
+             "rank 1", "mean"]]
+    rows += [["sky130 tt" if index == 0 else "", *row] for index, row in enumerate(table_iii_rows(study))]
     return columns(rows)
 
 
@@ -126,12 +118,13 @@ HISTOGRAM_BINS = 10
 
 
 def method_lines(methods: TripleMethods) -> list[str]:
-    rows = [["method", "T std (C)", "T largest (C)", "at", "V std (mV)", "V largest (mV)", "at"]]
+    rows = [["method", "T mean (C)", "T std (C)", "T RMS (C)", "T largest (C)", "at", "V mean (mV)", "V std (mV)",
+             "V RMS (mV)", "V largest (mV)", "at"]]
     for method in METHODS:
         result = methods.results[method]
         temp, vdd = result.spread(0), result.spread(1)
-        rows.append([TITLES[method], f"{temp.std:.4f}", f"{temp.largest:.4f}", temp.where.label(),
-                     f"{vdd.std * 1e3:.4f}", f"{vdd.largest * 1e3:.4f}", vdd.where.label()])
+        rows.append([TITLES[method], *spread_cells(temp, 1.0, 4), f"{temp.largest:.4f}", temp.where.label(),
+                     *spread_cells(vdd, 1e3, 4), f"{vdd.largest * 1e3:.4f}", vdd.where.label()])
     return columns(rows)
 
 
@@ -169,8 +162,9 @@ def methods_report(study: Study) -> list[str]:
         lines.append("")
         lines += subrange_lines(methods)
         lines.append("")
-        lines.append("held-out error deviation beside table IV of the paper (180 nm, for comparison only)")
-        lines += columns([TABLE_IV_HEADER, *table_iv(methods)])
+        lines.append("held-out error mean, deviation and RMS beside the deviations of table IV of the paper "
+                     "(180 nm, for comparison only)")
+        lines += columns([TABLE_IV_HEADER, *table_iv(methods, 4)])
         lines.append("")
         for method in METHODS:
             error = methods.results[method].error
@@ -221,14 +215,11 @@ def summary(study: Study) -> list[str]:
     search = study.search
     if search is not None:
         lines.append(f"exhaustive search: {len(search.triples)} triples, full-range fit on the {len(GRIDS['fit'])} "
-                     f"fit-grid points, error standard deviation on the {len(GRIDS['heldout'])} held-out points")
+                     f"fit-grid points, error mean, standard deviation about the mean and RMS on the "
+                     f"{len(GRIDS['heldout'])} held-out points")
         lines.extend(table_iii(study))
         for target, name in enumerate(("temperature", "voltage")):
             lines.append(f"rank 1 in {name}: {' '.join(search.label(search.best(target)))}")
-        if study.selection is not None and study.selection.complete:
-            index = search.index(study.selection.triple)
-            lines.append(f"selected triple mean error: {search.mean[index, 0]:.4f} C, "
-                         f"{search.mean[index, 1] * 1e3:.4f} mV")
         lines.append(f"search time: {search.cpu_seconds:.3f} s CPU, {search.seconds:.3f} s wall")
     for role, methods in study.methods.items():
         lines.append("")
@@ -265,16 +256,19 @@ def left_out_lines(table: FrequencyTable) -> list[str]:
 
 def write_ranking(path: Path, search: SearchResult) -> None:
     ranks = [search.ranks(0), search.ranks(1)]
+    rms = np.sqrt(search.mean ** 2 + search.std ** 2)
     order = sorted(range(len(search.triples)),
                    key=lambda index: (ranks[0][index], ranks[1][index], tuple(sorted(search.label(index)))))
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["rank_temperature", "rank_voltage", "std_temperature_c", "std_voltage_mv",
-                         "mean_temperature_c", "mean_voltage_mv", "ring1", "ring2", "ring3"])
+                         "mean_temperature_c", "mean_voltage_mv", "rms_temperature_c", "rms_voltage_mv", "ring1",
+                         "ring2", "ring3"])
         for index in order:
             writer.writerow([ranks[0][index], ranks[1][index], f"{search.std[index, 0]:.6g}",
                              f"{search.std[index, 1] * 1e3:.6g}", f"{search.mean[index, 0]:.6g}",
-                             f"{search.mean[index, 1] * 1e3:.6g}", *search.label(index)])
+                             f"{search.mean[index, 1] * 1e3:.6g}", f"{rms[index, 0]:.6g}",
+                             f"{rms[index, 1] * 1e3:.6g}", *search.label(index)])
 
 
 def bar_chart(path: Path, values: dict[str, float], label: str, chosen: set[str]) -> None:

@@ -1,4 +1,8 @@
-from .methods import SUBRANGE_LABELS, TripleMethods
+import numpy as np
+
+from .methods import SUBRANGE_LABELS, Spread, TripleMethods, moments
+
+FIGURES = ("mean", "deviation", "RMS")
 
 # table IV of the paper, 180 nm: full range, then supply sub-ranges from the highest, by temperature sub-range
 PAPER_TABLE_IV = {
@@ -8,12 +12,53 @@ PAPER_TABLE_IV = {
                0: ((0.94, 0.91, 0.94), (4.17, 3.52, 2.98))},
 }
 
-TABLE_IV_HEADER = ["rows", "supply", "T full (C)", *(f"T {label}" for label in SUBRANGE_LABELS["temp"]),
+TABLE_IV_HEADER = ["rows", "figure", "supply", "T full (C)", *(f"T {label}" for label in SUBRANGE_LABELS["temp"]),
                    "V full (mV)", *(f"V {label}" for label in SUBRANGE_LABELS["temp"])]
 
 
 def pending_key(name: str) -> str:
     return f"study:candidate:{name}"
+
+
+def figure_cell(figure: str, value: float, digits: int) -> str:
+    """A mean error keeps its sign, so that a bias reads as one."""
+    return f"{value:+.{digits}f}" if figure == "mean" else f"{value:.{digits}f}"
+
+
+def moment_cells(values: tuple[float, float, float], scale: float, digits: int) -> list[str]:
+    return [figure_cell(figure, value * scale, digits) for figure, value in zip(FIGURES, values)]
+
+
+def spread_cells(spread: Spread, scale: float, digits: int) -> list[str]:
+    return moment_cells((spread.mean, spread.std, spread.rms), scale, digits)
+
+
+def table_iii_rows(study, digits: int = 3) -> list[list[str]]:
+    """Mean, deviation and RMS of the full-range held-out error of the search in the layout of the paper's table
+    III: the selected triple with its rank in deviation, the rank 1 triple and the mean over every triple, T in C
+    and then V in mV."""
+    search = study.search
+    selected = None
+    if study.selection is not None and study.selection.complete:
+        selected = search.index(study.selection.triple)
+
+    # population figures, so the RMS follows exactly from the mean and the deviation
+    values = {"mean": search.mean, "deviation": search.std, "RMS": np.sqrt(search.mean ** 2 + search.std ** 2)}
+    rows = []
+    for figure in FIGURES:
+        row = [figure]
+        for target, scale in ((0, 1.0), (1, 1e3)):
+            column = values[figure][:, target] * scale
+            if selected is None:
+                row.append("none selected")
+            elif figure == "deviation":
+                row.append(f"{figure_cell(figure, column[selected], digits)} (rank {search.rank(selected, target)})")
+            else:
+                row.append(figure_cell(figure, column[selected], digits))
+            row.append(figure_cell(figure, column[search.best(target)], digits))
+            row.append(figure_cell(figure, column.mean(), digits))
+        rows.append(row)
+    return rows
 
 
 def subrange_row(kind: str, part, digits: int) -> list[str]:
@@ -22,21 +67,32 @@ def subrange_row(kind: str, part, digits: int) -> list[str]:
             f"{part.widened_vdd[0]:.4f} to {part.widened_vdd[1]:.4f}", str(part.points)]
 
 
-def table_iv(methods: TripleMethods) -> list[list[str]]:
-    """Rows of held-out error deviations in the layout of the paper's table IV, ours then the paper's."""
+def table_iv(methods: TripleMethods, digits: int = 3) -> list[list[str]]:
+    """Rows of held-out error figures in the layout of the paper's table IV, ours then the paper's deviations."""
+    rows = []
+    full = [moments(methods.results["full"].error[:, target]) for target in (0, 1)]
+    for index, figure in enumerate(FIGURES):
+        first = index == 0
+        rows.append(["sky130 full range" if first else "", figure, "1.65 to 1.95 V" if first else "",
+                     figure_cell(figure, full[0][index], digits), "", "", "",
+                     figure_cell(figure, full[1][index] * 1e3, digits), "", "", ""])
+
     groups = methods.by_subrange()
-    full_t, full_v = methods.results["full"].spread(0).std, methods.results["full"].spread(1).std
-    rows = [["sky130 full range", "1.65 to 1.95 V", f"{full_t:.3f}", "", "", "", f"{full_v * 1e3:.3f}", "", "", ""]]
     for supply in (2, 1, 0):
-        temps = [groups[(supply, temp)][:, 0].std() for temp in range(3)]
-        vdds = [groups[(supply, temp)][:, 1].std() * 1e3 for temp in range(3)]
-        rows.append(["sky130 sub-range", SUBRANGE_LABELS["vdd"][supply], "", *(f"{value:.3f}" for value in temps),
-                     "", *(f"{value:.3f}" for value in vdds)])
+        temps = [moments(groups[(supply, temp)][:, 0]) for temp in range(3)]
+        vdds = [moments(groups[(supply, temp)][:, 1]) for temp in range(3)]
+        for index, figure in enumerate(FIGURES):
+            first = index == 0
+            rows.append(["sky130 sub-range" if first else "", figure,
+                         SUBRANGE_LABELS["vdd"][supply] if first else "", "",
+                         *(figure_cell(figure, values[index], digits) for values in temps), "",
+                         *(figure_cell(figure, values[index] * 1e3, digits) for values in vdds)])
+
     paper_t, paper_v = PAPER_TABLE_IV["full"]
-    rows.append(["paper 180 nm full range", "1.65 to 1.95 V", f"{paper_t:.2f}", "", "", "", f"{paper_v:.2f}", "",
-                 "", ""])
+    rows.append(["paper 180 nm full range", "deviation", "1.65 to 1.95 V", f"{paper_t:.2f}", "", "", "",
+                 f"{paper_v:.2f}", "", "", ""])
     for supply in (2, 1, 0):
         temps, vdds = PAPER_TABLE_IV["supply"][supply]
-        rows.append(["paper 180 nm sub-range", SUBRANGE_LABELS["vdd"][supply], "",
+        rows.append(["paper 180 nm sub-range", "deviation", SUBRANGE_LABELS["vdd"][supply], "",
                      *(f"{value:.2f}" for value in temps), "", *(f"{value:.2f}" for value in vdds)])
     return rows

@@ -28,6 +28,7 @@ Inputs that the project wrote for its own tests.
 | netlists/two_subcircuits.spice | an inverter followed by a second subcircuit, for the junction count |
 | netlists/inner_nodes.spice | a nokit cell with X, M and C lines in upper and lower case, a node reached only through a capacitor and a capacitor to node 0, for the list of inner nodes |
 | synthetic_menu.py | frequency table of the 30 menu candidates from a made-up delay formula, for the study tests and a trial report |
+| biased_triple.py | records of three candidates that every method fits exactly, with held-out rows set off by a known bias and spread in each sub-range, for the mean, deviation and RMS of the study page and report |
 | records_of_two_swept_candidates/ | records of the pair sweep with two swept candidates and three sweep commands, for the core time and wall time totals; nor3_1_n11_f1 has a point failed after its run at half the steps and a point failed at the qualified step |
 | study_page/menu_with_left_out.csv | synthetic_menu.py rows of five candidates, with a21oi_1_n11_f1 failed at fit 120 C 1.65 V and held-out 115 C 1.675 V |
 | study_page/menu_of_two_gate_types.csv | synthetic_menu.py rows of nand2_1_n11_f1, nand2_4_n21_f1 and nor3_1_n11_f1, two gate types |
