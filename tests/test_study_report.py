@@ -254,6 +254,13 @@ def test_known_bias_in_the_method_lines(biased_report):
             assert figures[5:8] == cells(vdd, 1e3), row
 
 
+def test_methods_file_says_the_deviation_is_taken_about_the_mean(biased_report):
+    lines = (biased_report[0] / "methods.txt").read_text().splitlines()
+
+    assert lines[0] == ("error is the estimate minus the true value on the 72 held-out points; std is the population "
+                        "standard deviation about the mean error, and RMS squared is mean squared plus std squared")
+
+
 def test_known_bias_in_the_summary_table_of_the_search(biased_report):
     lines = (biased_report[0] / "summary.txt").read_text().splitlines()
     temp, vdd = whole_range(BIASED["TEMP_FIGURES"]), whole_range(BIASED["VDD_FIGURES"])

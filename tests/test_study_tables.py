@@ -1,6 +1,7 @@
 import ast
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -8,7 +9,8 @@ import pytest
 import crossring_tvfit
 from crossring_tvfit.grids import Point
 from crossring_tvfit.study.methods import Spread, moments
-from crossring_tvfit.study.tables import figure_cell, moment_cells
+from crossring_tvfit.study.search import SearchResult
+from crossring_tvfit.study.tables import figure_cell, moment_cells, table_iii_rows
 
 PACKAGE = Path(crossring_tvfit.__file__).parent
 
@@ -65,6 +67,35 @@ def test_mean_cell_keeps_its_sign():
     assert moment_cells((-0.505, 1.408, 1.4958), 1.0, 3) == ["-0.505", "1.408", "1.496"]
     assert moment_cells((0.001302, 0.004046, 0.00425), 1e3, 3) == ["+1.302", "4.046", "4.250"]
     assert figure_cell("deviation", 0.171, 3) == "0.171"
+
+
+# table of the search
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)], ids=["as listed", "reversed"])
+def test_rank_1_column_follows_the_deviation(order):
+    names = ["nand2_1_n11_f1", "nor3_1_n11_f1", "o21ai_2_n11_f1", "a21oi_1_n11_f1"]
+    triples = np.array([[0, 1, 2], [0, 1, 3], [0, 2, 3], [1, 2, 3]])[list(order)]
+
+    # the lowest deviation (0.5 C) has the largest mean, so its RMS of 1.030 C is not the lowest
+    std = np.array([[1.0, 0.004], [0.5, 0.002], [0.8, 0.003], [0.9, 0.001]])[list(order)]
+    mean = np.array([[0.0, 0.0], [0.9, -0.001], [0.1, 0.0], [0.0, 0.0]])[list(order)]
+    search = SearchResult(names, triples, std, mean, 0.0, 0.0)
+    selection = SimpleNamespace(complete=True, triple=("nand2_1_n11_f1", "nor3_1_n11_f1", "o21ai_2_n11_f1"))
+    rows = table_iii_rows(SimpleNamespace(search=search, selection=selection))
+
+    assert rows[0] == ["mean", "+0.000", "+0.900", "+0.250", "+0.000", "+0.000", "-0.250"]
+    assert rows[1] == ["deviation", "1.000 (rank 4)", "0.500", "0.800", "4.000 (rank 4)", "1.000", "2.500"]
+    assert rows[2][:3] == ["RMS", "1.000", f"{math.hypot(0.9, 0.5):.3f}"]
+    assert rows[2][4:6] == ["4.000", "1.000"]
+
+
+def test_unselected_triple_has_no_figures():
+    names = ["nand2_1_n11_f1", "nand2_4_n11_f1", "nor3_1_n11_f1"]
+    search = SearchResult(names, np.array([[0, 1, 2]]), np.array([[1.0, 0.004]]), np.array([[-0.5, 0.003]]), 0.0, 0.0)
+    rows = table_iii_rows(SimpleNamespace(search=search, selection=None))
+
+    assert [row[1] for row in rows] == [row[4] for row in rows] == ["none selected"] * 3
+    assert [row[2] for row in rows] == ["-0.500", "1.000", "1.118"]
 
 
 # imports of the package

@@ -155,7 +155,9 @@ def subrange_lines(methods: TripleMethods) -> list[str]:
 
 
 def methods_report(study: Study) -> list[str]:
-    lines = []
+    lines = [f"error is the estimate minus the true value on the {len(GRIDS['heldout'])} held-out points; std is the "
+             "population standard deviation about the mean error, and RMS squared is mean squared plus std squared",
+             ""]
     for role, methods in study.methods.items():
         lines.append(f"{role} triple: {' '.join(methods.triple)}")
         lines += method_lines(methods)
