@@ -11,11 +11,12 @@ from ..rings import menu
 from .baseline import BaselineError, BaselineFit, Threshold, baseline_lines, fit_baseline, threshold_voltages
 from .coefficients import write_both_triples, write_coefficients
 from .linearity import Scores, scores
-from .methods import METHODS, SUBRANGE_LABELS, TITLES, TripleMethods, best_triple, run_methods
-from .page import pending_key, render
+from .methods import METHODS, TITLES, TripleMethods, best_triple, run_methods
+from .page import render
 from .records import GRIDS, FrequencyTable, read_table
 from .search import SearchResult, exhaustive
 from .selection import ROLES, Selection, gate_type, select
+from .tables import TABLE_IV_HEADER, pending_key, spread_cells, subrange_row, table_iii_rows, table_iv
 
 
 @dataclass
@@ -106,38 +107,24 @@ def columns(rows: list[list[str]]) -> list[str]:
 
 
 def table_iii(study: Study) -> list[str]:
-    """Held-out error standard deviation in the layout of the paper's table III."""
-    search = study.search
-    rows = [["", "temperature error (C), selected", "rank 1", "mean", "voltage error (mV), selected", "rank 1", "mean"],
-            ["sky130 tt"]]
-    for target, scale in ((0, 1.0), (1, 1e3)):
-        if study.selection is not None and study.selection.complete:
-            index = search.index(study.selection.triple)
-            rows[1].append(f"{search.std[index, target] * scale:.3f} (rank {search.rank(index, target)})")
-        else:
-            rows[1].append("none")
-        rows[1].append(f"{search.std[search.best(target), target] * scale:.3f}")
-        rows[1].append(f"{search.menu_mean[target] * scale:.3f}")
+    """Held-out error mean, deviation and RMS of the search in the layout of the paper's table III."""
+    rows = [["", "figure", "temperature error (C), selected", "rank 1", "mean", "voltage error (mV), selected",
+             "rank 1", "mean"]]
+    rows += [["sky130 tt" if index == 0 else "", *row] for index, row in enumerate(table_iii_rows(study))]
     return columns(rows)
 
 
-# table IV of the paper, 180 nm: full range, then supply sub-ranges from the highest, by temperature sub-range
-PAPER_TABLE_IV = {
-    "full": (3.21, 11.77),
-    "supply": {2: ((0.86, 0.93, 0.99), (3.58, 3.58, 3.55)),
-               1: ((0.86, 0.91, 0.98), (3.97, 3.32, 3.34)),
-               0: ((0.94, 0.91, 0.94), (4.17, 3.52, 2.98))},
-}
 HISTOGRAM_BINS = 10
 
 
 def method_lines(methods: TripleMethods) -> list[str]:
-    rows = [["method", "T std (C)", "T largest (C)", "at", "V std (mV)", "V largest (mV)", "at"]]
+    rows = [["method", "T mean (C)", "T std (C)", "T RMS (C)", "T largest (C)", "at", "V mean (mV)", "V std (mV)",
+             "V RMS (mV)", "V largest (mV)", "at"]]
     for method in METHODS:
         result = methods.results[method]
         temp, vdd = result.spread(0), result.spread(1)
-        rows.append([TITLES[method], f"{temp.std:.4f}", f"{temp.largest:.4f}", temp.where.label(),
-                     f"{vdd.std * 1e3:.4f}", f"{vdd.largest * 1e3:.4f}", vdd.where.label()])
+        rows.append([TITLES[method], *spread_cells(temp, 1.0, 4), f"{temp.largest:.4f}", temp.where.label(),
+                     *spread_cells(vdd, 1e3, 4), f"{vdd.largest * 1e3:.4f}", vdd.where.label()])
     return columns(rows)
 
 
@@ -150,12 +137,6 @@ def histogram_lines(values: np.ndarray, unit: str, bins: int = HISTOGRAM_BINS) -
     counts, edges = np.histogram(values, bins=bins, range=(-reach, reach))
     return [f"{low:+10.4f} to {high:+10.4f} {unit} |{'#' * count:<{counts.max()}} {count}"
             for low, high, count in zip(edges[:-1], edges[1:], counts)]
-
-
-def subrange_row(kind: str, part, digits: int) -> list[str]:
-    return [kind, f"{part.temp[0]:g} to {part.temp[1]:g}", f"{part.vdd[0]:.2f} to {part.vdd[1]:.2f}",
-            f"{part.widened_temp[0]:.{digits}f} to {part.widened_temp[1]:.{digits}f}",
-            f"{part.widened_vdd[0]:.4f} to {part.widened_vdd[1]:.4f}", str(part.points)]
 
 
 def subrange_lines(methods: TripleMethods) -> list[str]:
@@ -173,40 +154,19 @@ def subrange_lines(methods: TripleMethods) -> list[str]:
     return lines
 
 
-def table_iv(methods: TripleMethods) -> list[list[str]]:
-    """Rows of held-out error deviations in the layout of the paper's table IV, ours then the paper's."""
-    groups = methods.by_subrange()
-    full_t, full_v = methods.results["full"].spread(0).std, methods.results["full"].spread(1).std
-    rows = [["sky130 full range", "1.65 to 1.95 V", f"{full_t:.3f}", "", "", "", f"{full_v * 1e3:.3f}", "", "", ""]]
-    for supply in (2, 1, 0):
-        temps = [groups[(supply, temp)][:, 0].std() for temp in range(3)]
-        vdds = [groups[(supply, temp)][:, 1].std() * 1e3 for temp in range(3)]
-        rows.append(["sky130 sub-range", SUBRANGE_LABELS["vdd"][supply], "", *(f"{value:.3f}" for value in temps),
-                     "", *(f"{value:.3f}" for value in vdds)])
-    paper_t, paper_v = PAPER_TABLE_IV["full"]
-    rows.append(["paper 180 nm full range", "1.65 to 1.95 V", f"{paper_t:.2f}", "", "", "", f"{paper_v:.2f}", "",
-                 "", ""])
-    for supply in (2, 1, 0):
-        temps, vdds = PAPER_TABLE_IV["supply"][supply]
-        rows.append(["paper 180 nm sub-range", SUBRANGE_LABELS["vdd"][supply], "",
-                     *(f"{value:.2f}" for value in temps), "", *(f"{value:.2f}" for value in vdds)])
-    return rows
-
-
-TABLE_IV_HEADER = ["rows", "supply", "T full (C)", *(f"T {label}" for label in SUBRANGE_LABELS["temp"]),
-                   "V full (mV)", *(f"V {label}" for label in SUBRANGE_LABELS["temp"])]
-
-
 def methods_report(study: Study) -> list[str]:
-    lines = []
+    lines = [f"error is the estimate minus the true value on the {len(GRIDS['heldout'])} held-out points; std is the "
+             "population standard deviation about the mean error, and RMS squared is mean squared plus std squared",
+             ""]
     for role, methods in study.methods.items():
         lines.append(f"{role} triple: {' '.join(methods.triple)}")
         lines += method_lines(methods)
         lines.append("")
         lines += subrange_lines(methods)
         lines.append("")
-        lines.append("held-out error deviation beside table IV of the paper (180 nm, for comparison only)")
-        lines += columns([TABLE_IV_HEADER, *table_iv(methods)])
+        lines.append("held-out error mean, deviation and RMS beside the deviations of table IV of the paper "
+                     "(180 nm, for comparison only)")
+        lines += columns([TABLE_IV_HEADER, *table_iv(methods, 4)])
         lines.append("")
         for method in METHODS:
             error = methods.results[method].error
@@ -257,14 +217,11 @@ def summary(study: Study) -> list[str]:
     search = study.search
     if search is not None:
         lines.append(f"exhaustive search: {len(search.triples)} triples, full-range fit on the {len(GRIDS['fit'])} "
-                     f"fit-grid points, error standard deviation on the {len(GRIDS['heldout'])} held-out points")
+                     f"fit-grid points, error mean, standard deviation about the mean and RMS on the "
+                     f"{len(GRIDS['heldout'])} held-out points")
         lines.extend(table_iii(study))
         for target, name in enumerate(("temperature", "voltage")):
             lines.append(f"rank 1 in {name}: {' '.join(search.label(search.best(target)))}")
-        if study.selection is not None and study.selection.complete:
-            index = search.index(study.selection.triple)
-            lines.append(f"selected triple mean error: {search.mean[index, 0]:.4f} C, "
-                         f"{search.mean[index, 1] * 1e3:.4f} mV")
         lines.append(f"search time: {search.cpu_seconds:.3f} s CPU, {search.seconds:.3f} s wall")
     for role, methods in study.methods.items():
         lines.append("")
@@ -301,16 +258,19 @@ def left_out_lines(table: FrequencyTable) -> list[str]:
 
 def write_ranking(path: Path, search: SearchResult) -> None:
     ranks = [search.ranks(0), search.ranks(1)]
+    rms = np.sqrt(search.mean ** 2 + search.std ** 2)
     order = sorted(range(len(search.triples)),
                    key=lambda index: (ranks[0][index], ranks[1][index], tuple(sorted(search.label(index)))))
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["rank_temperature", "rank_voltage", "std_temperature_c", "std_voltage_mv",
-                         "mean_temperature_c", "mean_voltage_mv", "ring1", "ring2", "ring3"])
+                         "mean_temperature_c", "mean_voltage_mv", "rms_temperature_c", "rms_voltage_mv", "ring1",
+                         "ring2", "ring3"])
         for index in order:
             writer.writerow([ranks[0][index], ranks[1][index], f"{search.std[index, 0]:.6g}",
                              f"{search.std[index, 1] * 1e3:.6g}", f"{search.mean[index, 0]:.6g}",
-                             f"{search.mean[index, 1] * 1e3:.6g}", *search.label(index)])
+                             f"{search.mean[index, 1] * 1e3:.6g}", f"{rms[index, 0]:.6g}",
+                             f"{rms[index, 1] * 1e3:.6g}", *search.label(index)])
 
 
 def bar_chart(path: Path, values: dict[str, float], label: str, chosen: set[str]) -> None:
