@@ -326,7 +326,7 @@ For every method and both triples the report gives the mean error, the populatio
 Coefficients and estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The report writes the equations of every method and both triples to coefficients.csv in its output folder, and ``--coefficients FILE`` writes the same file there as well. FILE is written only when both triples are fitted. Otherwise it is left as it was, with a note naming the triple that was not fitted, and the report exits with 1, so that the committed rows of that triple are never dropped. The committed results/coefficients.csv is written by ``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv``, and the unit suite fails when it differs from what the committed records give. Its first line names the command that wrote it. Each row holds one equation in the paper's form, a·F1 + b·F2 + c·F3 + d, with the slopes per hertz and every number written to full double precision. The unit suite compares the text, so it also fails where numpy's OpenBLAS picks other kernels than those that wrote the file. The committed file matches with ``OPENBLAS_CORETYPE=Haswell``, while the SkylakeX kernels that OpenBLAS picks on an AVX-512 machine change the last digits of most numbers.
+The report writes the equations of every method and both triples to coefficients.csv in its output folder, and ``--coefficients FILE`` writes the same file there as well. FILE is written only when both triples are fitted. Otherwise it is left as it was, with a note naming the triple that was not fitted, and the report exits with 1, so that the committed rows of that triple are never dropped. The committed results/coefficients.csv is written by ``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv``, and the unit suite fails when it differs from what the committed records give. Its first line names the command that wrote it. Each row holds one equation in the paper's form, a·F1 + b·F2 + c·F3 + d, with the slopes per hertz and every number written to full double precision. The unit suite compares every text field exactly and every number to 1e-9 relative, because the last digits follow the BLAS kernels that numpy's OpenBLAS picks for the processor. The SkylakeX kernels picked on an AVX-512 machine and the Haswell kernels that wrote the committed file differ by up to 2.1e-12 relative in it.
 
 .. list-table::
    :header-rows: 1

@@ -421,6 +421,36 @@ def test_committed_page_matches_the_committed_records():
         "doc/study.rst is stale: commit the records, then run python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv"
 
 
+# last digits of the fitted numbers follow the BLAS kernels that numpy picks on the processor (SkylakeX and
+# Haswell kernels differ by up to 2.1e-12 relative on the committed file), so numbers are compared to 1e-9
+# relative and every other field exactly
+RELATIVE = 1e-9
+
+
+def coefficient_differences(written: str, committed: str) -> list[str]:
+    ours, theirs = written.splitlines(), committed.splitlines()
+    if len(ours) != len(theirs):
+        return [f"{len(ours)} lines written against {len(theirs)} committed"]
+    differences = []
+    for number, (line, other) in enumerate(zip(ours, theirs), start=1):
+        fields, others = line.split(","), other.split(",")
+        if len(fields) != len(others):
+            differences.append(f"line {number}: {len(fields)} fields against {len(others)}")
+            continue
+        for field, value in zip(fields, others):
+            try:
+                first, second = float(field), float(value)
+            except ValueError:
+                first = second = math.nan
+            if not (math.isfinite(first) and math.isfinite(second)):
+                if field != value:
+                    differences.append(f"line {number}: {field!r} against {value!r}")
+                continue
+            if abs(first - second) > RELATIVE * max(abs(first), abs(second)):
+                differences.append(f"line {number}: {field} against {value}")
+    return differences
+
+
 def test_committed_coefficients_match_the_committed_records(tmp_path):
     root = kit.project_root()
     committed = root / "results" / "coefficients.csv"
@@ -429,8 +459,43 @@ def test_committed_coefficients_match_the_committed_records(tmp_path):
     write_coefficients(written, analyse(read_table(root / "results" / "frequencies.csv")).methods, command)
 
     assert command == COMMAND
-    assert written.read_text() == committed.read_text(), \
-        "results/coefficients.csv is stale: run python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv"
+    differences = coefficient_differences(written.read_text(), committed.read_text())
+    assert not differences, \
+        "results/coefficients.csv is stale: run python3 -m crossring_tvfit report --doc doc/study.rst " \
+        "--coefficients results/coefficients.csv\n" + "\n".join(differences[:10])
+
+
+# comparison of a written and a committed coefficient file
+COEFFICIENT_TEXT = "method,part,d\nfull,full,359.23674141943667\nfull,supply,-2.5e-05\n"
+
+
+def test_coefficient_files_that_agree_to_the_last_digits_match():
+    nearby = COEFFICIENT_TEXT.replace("359.23674141943667", "359.2367414194358")
+
+    assert coefficient_differences(nearby, COEFFICIENT_TEXT) == []
+    assert coefficient_differences(COEFFICIENT_TEXT, nearby) == []
+
+
+@pytest.mark.parametrize("scale, differs", [(1 + 0.9e-9, False), (1 + 1.1e-9, True), (1 - 0.9e-9, False),
+                                            (1 - 1.1e-9, True)])
+def test_coefficient_number_just_either_side_of_the_bound(scale, differs):
+    changed = COEFFICIENT_TEXT.replace("-2.5e-05", repr(-2.5e-05 * scale))
+
+    assert bool(coefficient_differences(changed, COEFFICIENT_TEXT)) == differs
+    assert bool(coefficient_differences(COEFFICIENT_TEXT, changed)) == differs
+
+
+@pytest.mark.parametrize("changed", [
+    COEFFICIENT_TEXT.replace("supply", "subrange"),
+    COEFFICIENT_TEXT.replace("-2.5e-05", "nan"),
+    COEFFICIENT_TEXT.replace("-2.5e-05", ""),
+    COEFFICIENT_TEXT.replace("-2.5e-05", "-2.5e-05,1"),
+    COEFFICIENT_TEXT.rsplit("full,supply", 1)[0],
+    COEFFICIENT_TEXT.replace("359.23674141943667", "359.23674141943667x"),
+], ids=["text field", "nan", "empty", "extra field", "missing row", "garbled number"])
+def test_coefficient_file_that_differs_otherwise_does_not_match(changed):
+    assert coefficient_differences(changed, COEFFICIENT_TEXT)
+    assert coefficient_differences(COEFFICIENT_TEXT, changed)
 
 
 # stale and missing rows of the pending list
