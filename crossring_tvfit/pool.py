@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import signal
+import socket
 import subprocess
 import sys
 import threading
@@ -286,29 +287,40 @@ def _extract_file(path: Path, spec: dict) -> dict:
 
 
 STOP_POLL_SECONDS = 0.5
+EXIT_POLL_SECONDS = 0.02
 
 
-def _ngspice(job: Job, folder: Path, log, stopped: Callable[[], bool] | None) -> int:
+def _ngspice(job: Job, folder: Path, log, stopped: Callable[[], bool] | None) -> tuple[int, float]:
+    """Return code and CPU time (user plus system) of the ngspice process as the kernel gives them at its exit."""
     # -n leaves out any .spiceinit, which can change the integration method and so the result but not the key
     command = ["ngspice", "-n", "-b", "deck.sp"]
     options = {"cwd": folder, "stdin": subprocess.DEVNULL, "stdout": log, "stderr": subprocess.STDOUT,
                "env": {**os.environ, "OMP_NUM_THREADS": "1"}}
-    if stopped is None:
-        return subprocess.run(command, **options).returncode
 
-    # ngspice leads its own process group here, so that a stop from the client ends it with its children
-    process = subprocess.Popen(command, process_group=0, **options)
+    # ngspice leads its own process group under a client's stop, so that the stop ends it with its children
+    grouped = stopped is not None
+    process = subprocess.Popen(command, **options, **({"process_group": 0} if grouped else {}))
+
+    # the child is reaped here with os.wait4, because Popen.wait discards its resource usage
     try:
+        polled = time.monotonic()
         while True:
-            try:
-                return process.wait(timeout=STOP_POLL_SECONDS)
-            except subprocess.TimeoutExpired:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG if grouped else 0)
+            if pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                return process.returncode, usage.ru_utime + usage.ru_stime
+            time.sleep(EXIT_POLL_SECONDS)
+            if time.monotonic() - polled >= STOP_POLL_SECONDS:
+                polled = time.monotonic()
                 if stopped():
-                    raise JobFailed(f"{job.name}: ngspice stopped by an interrupt of the client") from None
+                    raise JobFailed(f"{job.name}: ngspice stopped by an interrupt of the client")
     finally:
         if process.returncode is None:
             try:
-                os.killpg(process.pid, signal.SIGKILL)
+                if grouped:
+                    os.killpg(process.pid, signal.SIGKILL)
+                else:
+                    process.kill()
             except ProcessLookupError:
                 pass
             process.wait()
@@ -324,7 +336,7 @@ def run_job(job: Job, runs: Path, stopped: Callable[[], bool] | None = None) -> 
 
     started = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
-        returncode = _ngspice(job, folder, log, stopped)
+        returncode, cpu_seconds = _ngspice(job, folder, log, stopped)
     seconds = time.monotonic() - started
     if returncode < 0:
         number = -returncode
@@ -338,7 +350,7 @@ def run_job(job: Job, runs: Path, stopped: Callable[[], bool] | None = None) -> 
     output = (folder / "ngspice.log").read_text(errors="replace")
 
     entry = {"returncode": returncode, "error": _error_lines(output), "files": {}, "seconds": round(seconds, 3),
-             "ngspice": kit.ngspice_release()}
+             "cpu_seconds": round(cpu_seconds, 3), "ngspice": kit.ngspice_release()}
     usage = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", output)
     if usage:
         entry["analysis_seconds"] = float(usage.group(1))
@@ -366,20 +378,34 @@ class Stopped(KeyboardInterrupt):
 
 STOP_SIGNALS = (signal.SIGTERM, signal.SIGHUP)
 _stopping = False
+_held: int | None = None
 
 
 def _raise_stopped(number: int, frame) -> None:
-    global _stopping
+    global _stopping, _held
     # a second signal would cut short the stop that the first one started
     if _stopping:
+        _held = _held or number
         return
     _stopping = True
     raise Stopped(number)
 
 
-def _stop_begins() -> None:
-    global _stopping
-    _stopping = True
+@contextlib.contextmanager
+def _stopping_pool():
+    """The block runs with SIGTERM and SIGHUP held back. After a stop that no signal began (an exception in the
+    run), the flag is cleared again and a signal held back meanwhile is raised as Stopped."""
+    global _stopping, _held
+    if _stopping:
+        yield
+        return
+    _stopping, _held = True, None
+    try:
+        yield
+    finally:
+        held, _stopping, _held = _held, False, None
+    if held is not None:
+        raise Stopped(held)
 
 
 @contextlib.contextmanager
@@ -387,8 +413,13 @@ def stop_on_signals():
     """SIGTERM and SIGHUP raise Stopped in the main thread while the block runs, and the handlers found at its start
     are put back at its end. A signal that is ignored at the start (SIGHUP under nohup) stays ignored."""
     global _stopping
-    if threading.current_thread() is not threading.main_thread() or any(
-            signal.getsignal(number) is _raise_stopped for number in STOP_SIGNALS):
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+
+    # a guard inside another one starts a new run, so a stop that the caller caught is over
+    if any(signal.getsignal(number) is _raise_stopped for number in STOP_SIGNALS):
+        _stopping = False
         yield
         return
 
@@ -419,14 +450,31 @@ def _start_worker() -> None:
             signal.signal(number, signal.SIG_DFL)
 
 
-def _worker(job: Job, runs: str, key: str) -> dict:
+def unchanged_inputs(deck: str, before: dict, during: str) -> dict:
+    """Status of the deck's inputs now; JobFailed when it differs from before."""
+    try:
+        now = input_status(deck)
+    except (JobFailed, kit.KitError, OSError) as error:
+        raise JobFailed(f"inputs changed while the deck {during}: {error}") from None
+    touched = differing_labels(before, now)
+    if touched:
+        raise JobFailed(f"inputs changed while the deck {during}: {', '.join(touched)} changed on disk")
+    return now
+
+
+def _worker(job: Job, runs: str, key: str, submitted: dict) -> dict:
+    # a deck whose inputs changed in the queue is refused before ngspice starts, so that one rewrite of a
+    # model file costs no full runs of the decks queued behind it
+    started = unchanged_inputs(job.deck, submitted, "waited")
     entry = run_job(job, Path(runs))
+    unchanged_inputs(job.deck, started, "ran")
     entry["key"] = key
     return entry
 
 
-def _remote_worker(job: Job, runs: str, stop) -> dict:
-    """A job on a Dask worker, with the worker's own ngspice -v and the digests of what the deck read."""
+def _remote_worker(job: Job, runs: str, stop, expected: dict) -> dict:
+    """A job on a Dask worker, with the worker's own ngspice -v and the digests of what the deck read. The deck
+    does not run when these already differ from expected, the key's record."""
     from distributed import get_worker
 
     report = {"entry": None, "files": {}, "changed": [], "unreadable": None, "worker": get_worker().address}
@@ -440,6 +488,9 @@ def _remote_worker(job: Job, runs: str, stop) -> dict:
         before = read_inputs(deck)
     except (JobFailed, kit.KitError, OSError) as error:
         report["unreadable"] = str(error)
+        return report
+    if report["ngspice"] != expected["ngspice"] or before != expected["files"]:
+        report["files"] = before
         return report
 
     report["entry"] = run_job(Job(job.name, deck, job.extract), Path(_localise(runs)), stop.is_set)
@@ -480,7 +531,7 @@ def environment_mismatch(record: dict, report: dict) -> str | None:
     return "; ".join(problems) or None
 
 
-TIMING_FIELDS = ("seconds", "analysis_seconds")
+TIMING_FIELDS = ("seconds", "cpu_seconds", "analysis_seconds")
 
 
 def entry_differences(name: str, first: dict, second: dict) -> list[str]:
@@ -531,6 +582,36 @@ class SchedulerError(RuntimeError):
     """A Dask scheduler that cannot be used; no job was run."""
 
 
+def local_cores() -> int:
+    """Cores that this process and the ngspice runs it starts may use."""
+    # the affinity mask and not os.cpu_count(), because ngspice inherits the mask, so that under
+    # taskset -c 2-7 six cores are there to share however many the machine has
+    return len(os.sched_getaffinity(0))
+
+
+def _worker_host() -> tuple[str, list[int]]:
+    return socket.gethostname(), sorted(os.sched_getaffinity(0))
+
+
+def host_load(threads: dict[str, int], placed: dict[str, tuple[str, list[int]]]) -> dict[str, tuple[int, int]]:
+    """Worker threads and cores by host, from the threads of every worker and its host and affinity. The cores of
+    a host are those that any of its workers may use."""
+    missing = sorted(set(threads) ^ set(placed))
+    if missing:
+        raise SchedulerError(f"workers {', '.join(missing)} came or went while their cores were counted")
+    hosts: dict[str, tuple[int, set]] = {}
+    for address, count in threads.items():
+        host, cpus = placed[address]
+        total, cores = hosts.get(host, (0, set()))
+        hosts[host] = (total + count, cores | set(cpus))
+    return {host: (total, len(cores)) for host, (total, cores) in sorted(hosts.items())}
+
+
+def oversubscribed(hosts: dict[str, tuple[int, int]]) -> list[str]:
+    return [f"{host} has {threads} worker thread(s) on {cores} core(s)"
+            for host, (threads, cores) in hosts.items() if threads > cores]
+
+
 CONNECT_SECONDS = 20
 POLL_SECONDS = 2
 WORKERLESS_SECONDS = 60
@@ -540,7 +621,7 @@ KILLING_ATTEMPTS = 2
 class Pool:
     def __init__(self, workers: int | None = None, use_cache: bool = True, runs: Path | None = None,
                  quiet: bool = False, store: bool | None = None, scheduler: str | None = None):
-        self.workers = workers or len(os.sched_getaffinity(0))
+        self.workers = workers or local_cores()
         self.use_cache = use_cache
         self.store = use_cache if store is None else store
         self.runs = runs or kit.project_root() / "build" / "runs"
@@ -551,6 +632,8 @@ class Pool:
         self.ran = 0
         self.cached = 0
         self.ran_keys: set[str] = set()
+        self.cpu_seconds = 0.0
+        self.cpu_unknown = 0
         self.on_final: Callable[[Job, dict], None] | None = None
 
     def run(self, jobs: list[Job], on_final: Callable[[Job, dict], None] | None = None) -> dict[str, dict]:
@@ -606,13 +689,13 @@ class Pool:
         futures = {}
         try:
             for job, key, _, status in pending:
-                futures[executor.submit(_worker, job, str(self.runs), key)] = (job, key, None, status)
+                futures[executor.submit(_worker, job, str(self.runs), key, status)] = (job, key, None)
             processes = list((executor._processes or {}).values())
             for finished, future in enumerate(concurrent.futures.as_completed(futures), 1):
                 self._finish(future.result, *futures[future], results, f"[{finished}/{total}]")
         except BaseException as error:
-            _stop_begins()
-            self._stop(executor, futures, results, error)
+            with _stopping_pool():
+                self._stop(executor, futures, results, error)
             raise
 
         # a broken pool only terminates its workers, so the ngspice runs left in their groups are killed here
@@ -637,6 +720,14 @@ class Pool:
                                  f"{CONNECT_SECONDS} s") from error
         return client
 
+    def remote_hosts(self) -> dict[str, tuple[int, int]]:
+        """Worker threads and cores by host of the Dask scheduler's workers, as the workers give them now."""
+        client = self._connect()
+        try:
+            return host_load(client.nthreads(), client.run(_worker_host))
+        finally:
+            client.close(timeout=5)
+
     def _run_remote(self, pending: list, results: dict, cached: int) -> None:
         from distributed import Event, wait
 
@@ -650,10 +741,11 @@ class Pool:
             stop = Event(client=client)
             futures, waiting, order, deaths = {}, set(), {}, {}
 
-            def submit(job: Job, *keyed) -> None:
+            def submit(job: Job, key: str, record: dict, status: dict) -> None:
                 future = client.submit(_remote_worker, Job(job.name, _normalise(job.deck), job.extract), runs, stop,
+                                       {"ngspice": record["ngspice"], "files": record["files"]},
                                        pure=False, priority=-order[job.name])
-                futures[future] = (job, *keyed)
+                futures[future] = (job, key, record)
                 waiting.add(future)
 
             finished, workerless = 0, 0.0
@@ -672,7 +764,7 @@ class Pool:
                     for future in done:
                         item = futures[future]
                         if self._killed_worker(future, item[0], deaths, results, f"[{finished + 1}/{total}]"):
-                            submit(*item)
+                            submit(*pending[order[item[0].name]])
                             del futures[future]
                             continue
                         finished += 1
@@ -683,8 +775,8 @@ class Pool:
                         self._fail_waiting(client, waiting, futures, results)
                         return
             except BaseException as error:
-                _stop_begins()
-                self._stop_remote(client, stop, futures, results, error)
+                with _stopping_pool():
+                    self._stop_remote(client, stop, futures, results, error)
                 raise
         finally:
             client.close(timeout=5)
@@ -713,8 +805,7 @@ class Pool:
                                                           f"for {WORKERLESS_SECONDS} s", "cut": True}
         self._progress(f"{len(waiting)} deck(s) failed: the scheduler had no worker for {WORKERLESS_SECONDS} s")
 
-    def _finish(self, result, job: Job, key: str, record: dict | None, status: dict, results: dict,
-                count: str) -> None:
+    def _finish(self, result, job: Job, key: str, record: dict | None, results: dict, count: str) -> None:
         try:
             outcome = result()
         except Exception as error:
@@ -738,24 +829,6 @@ class Pool:
         else:
             entry = outcome
 
-        # the deck reads its files when it starts, not when it is queued, and a file edited and restored
-        # in between keeps its digest but not its ctime
-        try:
-            again = job_key(job)
-            touched = differing_labels(status, input_status(job.deck))
-            if again != key:
-                changed = f"key {key[:12]} became {again[:12]}"
-            elif touched:
-                changed = f"{', '.join(touched)} changed on disk"
-            else:
-                changed = None
-        except (JobFailed, kit.KitError, OSError) as error:
-            changed = str(error)
-        if changed:
-            results[job.name] = {"failed": f"inputs changed while the deck waited or ran: {changed}"}
-            self._progress(f"{count} {job.name} failed: {results[job.name]['failed']}")
-            return
-
         if self.store:
             try:
                 write_cache(entry)
@@ -764,6 +837,10 @@ class Pool:
                 return
         results[job.name] = entry
         self.ran_keys.add(key)
+        if "cpu_seconds" in entry:
+            self.cpu_seconds += entry["cpu_seconds"]
+        else:
+            self.cpu_unknown += 1
         self._progress(f"{count} {job.name} {entry['seconds']:.1f} s")
         if self.on_final:
             self.on_final(job, entry)

@@ -2,6 +2,7 @@ import contextlib
 import json
 import os
 import re
+import resource
 import shutil
 import signal
 import subprocess
@@ -429,7 +430,7 @@ def test_input_edited_and_restored_during_run_fails(project, model, editing_ngsp
     assert after.st_ctime_ns != before.st_ctime_ns
     assert pool.job_key(job) == key
     assert set(result) == {"failed"}
-    assert result["failed"] == f"inputs changed while the deck waited or ran: {model} changed on disk"
+    assert result["failed"] == f"JobFailed: inputs changed while the deck ran: {model} changed on disk"
     assert cache_files(project) == []
 
 
@@ -452,7 +453,29 @@ def test_input_removed_during_run_fails(project, model):
     result = run_pool([job])["removed"]
 
     assert not model.exists()
-    assert result == {"failed": f"inputs changed while the deck waited or ran: missing input: {model}"}
+    assert result == {"failed": f"JobFailed: inputs changed while the deck ran: missing input: {model}"}
+    assert cache_files(project) == []
+
+
+def test_input_edited_while_the_deck_waits_is_refused_before_ngspice(project, model):
+    editor = RAMP_DECK.replace("quit\n", f"shell sed -i s/1k/3k/ {model}\nquit\n")
+
+    results = run_pool([ramp_job("editor", editor), model_job("waiting", model)])
+
+    assert model.read_text() == "r2 a 0 3k\n"
+    assert results["waiting"] == {"failed": f"JobFailed: inputs changed while the deck waited: {model} changed on disk"}
+    assert not (project / "build" / "runs" / "waiting").exists()
+    assert cache_files(project) == [pool.cache_path(pool.job_key(ramp_job("editor", editor)))]
+
+
+def test_input_edited_while_the_deck_runs_is_refused_after_it(project, model):
+    job = model_job("editor", model, RAMP_DECK.replace("quit\n", f"shell sed -i s/1k/3k/ {model}\nquit\n"))
+
+    result = run_pool([job])["editor"]
+
+    assert model.read_text() == "r2 a 0 3k\n"
+    assert result == {"failed": f"JobFailed: inputs changed while the deck ran: {model} changed on disk"}
+    assert (project / "build" / "runs" / "editor" / "out.raw").is_file()
     assert cache_files(project) == []
 
 
@@ -647,6 +670,43 @@ def test_stop_signal_of_parent_kills_every_worker_and_its_ngspice(project, stand
     assert cache_files(project) == []
 
 
+def test_run_after_a_failed_run_in_the_same_guard_stops_on_sigterm(project):
+    def refuse(job, entry):
+        raise ValueError("refused by the caller")
+
+    timer = threading.Timer(2.2, os.kill, (os.getpid(), signal.SIGTERM))
+    with handler_outside_pool(signal.SIGTERM) as taken, pool.stop_on_signals():
+        with pytest.raises(ValueError, match="refused by the caller"):
+            Pool(workers=1, quiet=True).run([ramp_job()], on_final=refuse)
+        timer.start()
+        started = time.monotonic()
+        try:
+            with pytest.raises(pool.Stopped) as stop:
+                run_pool(slow_jobs())
+        finally:
+            timer.cancel()
+        returned = time.monotonic()
+
+    assert stop.value.signal == signal.SIGTERM and taken == []
+    assert returned - started < 3.0
+    runs = project / "build" / "runs"
+    assert (runs / "slow0" / "finished").is_file()
+    assert not (runs / "slow2").exists() and not (runs / "slow3").exists()
+
+
+def test_signal_held_back_during_the_stop_of_a_failed_run_is_raised_after_it():
+    held = []
+    with handler_outside_pool(signal.SIGTERM), pool.stop_on_signals():
+        with pytest.raises(pool.Stopped) as stop:
+            with pool._stopping_pool():
+                signal.raise_signal(signal.SIGTERM)
+                held.append(True)
+        with pytest.raises(pool.Stopped):
+            signal.raise_signal(signal.SIGTERM)
+
+    assert held == [True] and stop.value.signal == signal.SIGTERM
+
+
 def test_ignored_hangup_stays_ignored_and_handlers_come_back(project):
     seen = []
 
@@ -736,3 +796,35 @@ def test_final_entries_reach_the_callback_in_this_process(project, tmp_path):
     assert sorted(name for name, _, _ in seen) == ["cached", "fresh"]
     assert all(entry is results[name] and pid == os.getpid() for name, entry, pid in seen)
     assert set(results["unreadable"]) == set(results["truncated"]) == {"failed"}
+
+
+# cpu time
+
+def test_cpu_time_of_a_ring_deck_matches_the_rusage_of_children(project, tmp_path):
+    from crossring_tvfit.grids import REFERENCE
+    from crossring_tvfit.rings import parse_candidate
+    from crossring_tvfit.sweep import ESTIMATE_STEP, ring_job
+
+    job = ring_job("estimate", parse_candidate("nand2_1_n11_f1"), [REFERENCE], ESTIMATE_STEP, 1.5e-9)
+    kit.ngspice_release()
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    entry = pool.run_job(job, tmp_path / "runs")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    children = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    assert entry["files"]["p0.raw"]["points"] > 1000
+    assert entry["cpu_seconds"] > 0.5
+    assert entry["cpu_seconds"] == pytest.approx(children, rel=0.05)
+
+
+def test_pool_adds_up_the_cpu_time_of_the_decks_it_ran(project):
+    jobs = [ramp_job("first"), ramp_job("second", RAMP_DECK.replace("1k", "2k"))]
+    fresh, again = Pool(workers=2, quiet=True), Pool(workers=1, quiet=True)
+
+    entries = fresh.run(jobs)
+    again.run(jobs)
+
+    assert all(0 < entry["cpu_seconds"] <= entry["seconds"] for entry in entries.values())
+    assert fresh.cpu_seconds == pytest.approx(sum(entry["cpu_seconds"] for entry in entries.values()), abs=1e-9)
+    assert (fresh.cpu_unknown, again.cpu_seconds, again.cpu_unknown, again.cached) == (0, 0.0, 0, 2)
