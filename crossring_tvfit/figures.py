@@ -4,10 +4,10 @@ import json
 import math
 import os
 import re
+import resource
 import statistics
 import subprocess
 import tempfile
-import time
 from collections import defaultdict
 from collections.abc import Callable
 from pathlib import Path
@@ -26,17 +26,22 @@ from .sweep import (DECK_FIELDS, HEX_KEY, PARTIAL_NAME, RECORD_FIELDS, RUN_FIELD
 LOAD_RUNS = 3
 
 
+def _children_cpu() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def load_seconds(candidate: str, step: float) -> float:
-    """Wall time of ngspice reading a sweep deck's models and netlists and quitting, median of three runs."""
+    """CPU time of ngspice reading a sweep deck's models and netlists and quitting, median of three runs."""
     deck = ring_deck(parse_candidate(candidate), [REFERENCE], step, 1e-9)
     deck = re.sub(r"\.control.*?\.endc", ".control\nquit\n.endc", deck, flags=re.S)
     times = []
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "deck.sp").write_text(deck)
         for _ in range(LOAD_RUNS):
-            started = time.monotonic()
+            started = _children_cpu()
             done = subprocess.run(["ngspice", "-n", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-            times.append(time.monotonic() - started)
+            times.append(_children_cpu() - started)
             if done.returncode != 0:
                 raise RuntimeError(f"load-only deck of {candidate} failed: {done.stdout[-500:]}{done.stderr[-500:]}")
     return statistics.median(times)
@@ -68,6 +73,8 @@ def _count(text, where: str, label: str) -> int:
 
 FIRST_SWEEP = "15bb209"
 FIRST_RECORD_FIELDS = [name for name in RECORD_FIELDS if name != "step_difference"]
+FIRST_DECK_FIELDS = [name for name in DECK_FIELDS if name != "cpu_s"]
+FIRST_RUN_FIELDS = [name for name in RUN_FIELDS if name != "oversubscribe"]
 CARRIED_FIGURES = ("model_load_s", "time_per_point_s", "load_share_min_pct", "load_share_max_pct", "core_h")
 CARRIED_FIELDS = ["candidate", "keys", "sweep_decks", *CARRIED_FIGURES, "commit", "source"]
 TARGET_CORE_HOURS = 16
@@ -148,7 +155,7 @@ def _first_periods(read: Callable[[str], str], label: str) -> dict[str, dict]:
 
 def _first_decks(read: Callable[[str], str], label: str) -> dict[str, dict[str, float]]:
     decks: dict[str, dict[str, float]] = defaultdict(dict)
-    for where, row in _text_rows(read("sweep_decks.csv"), DECK_FIELDS, f"results/sweep_decks.csv at {label}"):
+    for where, row in _text_rows(read("sweep_decks.csv"), FIRST_DECK_FIELDS, f"results/sweep_decks.csv at {label}"):
         check_candidate(row["candidate"], where)
         if not HEX_KEY.fullmatch(row["key"]) or row["key"] in decks[row["candidate"]]:
             raise ValueError(f"{where}: key {row['key']!r} is not a SHA-256 in hex once per deck")
@@ -248,8 +255,9 @@ def project_menu(pilot: dict[str, float], first: dict[str, float],
     return rows, sum(row["seconds"] for row in rows)
 
 
-def cached_seconds(cache: Path, key: str) -> float | None:
-    """Run time of a deck as its cache entry gives it, None when the cache holds no entry."""
+def cached_seconds(cache: Path, key: str) -> tuple[float, float | None] | None:
+    """Wall and CPU time of a deck as its cache entry gives them, None when the cache holds no entry. The CPU time
+    is None in an entry written before the pool recorded it."""
     path = cache / key[:2] / f"{key}.json"
     if not path.is_file():
         return None
@@ -257,11 +265,20 @@ def cached_seconds(cache: Path, key: str) -> float | None:
         entry = json.loads(path.read_text())
         seconds = float(entry["seconds"])
         same = entry.get("key") == key
+        cpu = entry.get("cpu_seconds")
+        cpu = None if cpu is None else float(cpu)
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise ValueError(f"{path}: no run time in the cache entry ({error})") from None
     if not same or not math.isfinite(seconds) or seconds <= 0:
         raise ValueError(f"{path}: not the entry of deck {key[:12]} with a positive run time")
-    return seconds
+    if cpu is not None and (not math.isfinite(cpu) or cpu <= 0):
+        raise ValueError(f"{path}: CPU time {entry['cpu_seconds']!r} is not a positive number of seconds")
+    return seconds, cpu
+
+
+def core_seconds(seconds: float, cpu: float | None) -> float:
+    """A deck's core time: its CPU time, or its wall time where it has none."""
+    return seconds if cpu is None else cpu
 
 
 def _hours(seconds: float) -> str:
@@ -281,10 +298,10 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
     first = first_sweep(read_first)
 
     # the first sweep's commands stay in its history
-    first_runs = [row for _, row in _text_rows(read_first("sweep_runs.csv"), RUN_FIELDS,
+    first_runs = [row for _, row in _text_rows(read_first("sweep_runs.csv"), FIRST_RUN_FIELDS,
                                                f"results/sweep_runs.csv at commit {FIRST_SWEEP}")]
     for index, row in enumerate(runs):
-        if row in first_runs:
+        if {name: row[name] for name in FIRST_RUN_FIELDS} in first_runs:
             raise ValueError(f"results/sweep_runs.csv line {index + 2}: the command of {row['date']} "
                              f"({row['candidates']}) is one of the first sweep's, whose rows stay at commit "
                              f"{FIRST_SWEEP}")
@@ -338,15 +355,16 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
 
     # qualification decks by their cache entries, which are not committed
     cache = root / "build" / "cache"
-    qualification_seconds, qualification_found = {}, {}
+    qualification_seconds, qualification_found, qualification_wall = {}, {}, {}
     for candidate in sorted(by_candidate):
         found = [cached_seconds(cache, key) for key in sorted(qualification_keys[candidate])]
         qualification_found[candidate] = (sum(value is not None for value in found), len(found))
         if found and None not in found:
-            qualification_seconds[candidate] = sum(found)
+            qualification_seconds[candidate] = sum(core_seconds(*value) for value in found)
+            qualification_wall[candidate] = [seconds for seconds, cpu in found if cpu is None]
 
     points_rows, time_rows, first_rows, period_rows = [], [], [], []
-    sweep_seconds = {}
+    sweep_seconds, sweep_wall = {}, {}
     for candidate in sorted(decks):
         rows = by_candidate[candidate]
         step, settle = choices[candidate]
@@ -357,15 +375,21 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
 
         own = times[candidate]
         load = load_seconds(candidate, step)
-        seconds = sum(row["seconds"] for row in own)
+        cores = [core_seconds(row["seconds"], row["cpu_seconds"]) for row in own]
+        seconds = sum(cores)
         sweep_seconds[candidate] = seconds
-        shares = [load / row["seconds"] for row in own]
+        sweep_wall[candidate] = [row["seconds"] for row in own if row["cpu_seconds"] is None]
+        shares = [load / value for value in cores]
         if candidate in qualification_seconds:
             spent = f"{_hours(qualification_seconds[candidate])} ({qualification_found[candidate][1]} decks)"
         else:
             spent = "not known, cache entries of {} of {} decks".format(*qualification_found[candidate])
+        timed = f"{len(own) - len(sweep_wall[candidate])} of {len(own)}"
+        if candidate in qualification_wall:
+            count = qualification_found[candidate][1]
+            timed += f", {count - len(qualification_wall[candidate])} of {count}"
         time_rows.append([candidate, str(len(own)), f"{load:.2f} s", f"{min(shares):.1%} to {max(shares):.1%}",
-                          f"{(seconds - load * len(own)) / len(rows):.2f} s", _hours(seconds), spent])
+                          f"{(seconds - load * len(own)) / len(rows):.2f} s", _hours(seconds), spent, timed])
 
         earlier = first[candidate]
         first_rows.append([candidate, f"{seconds / len(rows):.2f} s", f"{earlier['seconds'] / earlier['points']:.2f} s",
@@ -393,24 +417,25 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
                      "run again at half the steps", "failed after it"], points_rows)
 
     lines += ["Run time", "~~~~~~~~", "",
-              "The run time of every sweep deck, as the pool measured its ngspice run, is read from "
-              "results/sweep_decks.csv. The model load is the median wall time of three runs of the candidate's "
-              "deck with its control block cut to quit, made when this file was generated, and its share is that "
-              "time over each deck's run time. Time per point is the rest of the run time over the candidate's "
-              "grid points, so the runs of retried points count in it. A sweep deck whose every point was run "
-              "again carries no row, and its run time is not counted. Decks that ran while other sweep commands "
-              "shared the machine (results/sweep_runs.csv) take longer than on an idle one.", "",
-              "The qualification core time is the sum of the run times in the cache entries of every deck whose "
+              "The core time of a sweep deck is the CPU time of its ngspice process, user plus system, as "
+              "results/sweep_decks.csv gives it. A row written before the pool recorded CPU time has none, and its "
+              "wall time counts instead. The last column gives the decks timed by CPU time, of the sweep decks and "
+              "then of the qualification decks. The model load is the median CPU time of three runs of the "
+              "candidate's deck with its control block cut to quit, made when this file was generated, and its "
+              "share is that time over each deck's core time. Time per point is the rest of the core time over the "
+              "candidate's grid points, so the runs of retried points count in it. A sweep deck whose every point "
+              "was run again carries no row, and its time is not counted.", "",
+              "The qualification core time is the sum of the core times in the cache entries of every deck whose "
               "key a qualification row of the candidate carries, read from build/cache when this file was "
               "generated. A deck whose every point was run again with twice the window carries no row and is not "
               "counted, and neither are the model load runs above. Where the cache lacks an entry, the figure "
               "is not known.", ""]
     lines += _table(["candidate", "sweep decks", "model load", "model load share", "time per point", "core time",
-                     "qualification core time"], time_rows)
+                     "qualification core time", "decks timed by CPU"], time_rows)
 
     lines += ["Against the first sweep", "~~~~~~~~~~~~~~~~~~~~~~~", "",
               "The first sweep ran one step per point, and its decks loaded the models through the combined "
-              f"library. Its run times are read at commit {FIRST_SWEEP}, from sweep_decks.csv or, "
+              f"library. Its run times are wall times, read at commit {FIRST_SWEEP} from sweep_decks.csv or, "
               "for a candidate swept before that table existed, rebuilt from the time per point and model load of "
               "its row in sweep_decks_carried.csv. Run time per point is the core time of the sweep decks over the "
               "grid points, model load included, in both sweeps, and the ratio is that of the core times.", ""]
@@ -428,8 +453,9 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
         parts = []
         for candidate in sorted(partial):
             own = times[candidate]
+            spent = sum(core_seconds(row["seconds"], row["cpu_seconds"]) for row in own)
             parts.append(f"{candidate} ({len(own)} deck(s), {partial_points[candidate]} points, "
-                         f"{sum(row['seconds'] for row in own) / 3600:.2f} h)")
+                         f"{spent / 3600:.2f} h)")
         lines += [f"Partly swept, with the rows of their finished decks in results/{PARTIAL_NAME} and not counted "
                   f"above: {', '.join(parts)}.", ""]
     if unswept:
@@ -452,6 +478,8 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
     wall_seconds = sum(float(row["wall_s"]) for row in runs)
     full = sum(float(row["wall_s"]) for row in runs if int(row["cores"]) == MENU_CORES)
     lacking = sorted(set(by_candidate) - set(qualification_seconds))
+    wall_decks = [value for candidate in decks for value in sweep_wall[candidate]]
+    wall_qualification = [value for candidate in qualification_seconds for value in qualification_wall[candidate]]
     lines += ["Menu", "~~~~", "",
               f"{len(decks)} of the {len(menu())} candidates on the menu are swept. Their sweep decks took "
               f"{swept_seconds / 3600:.2f} h of core time, and the qualification decks of {len(qualification_seconds)} "
@@ -460,14 +488,18 @@ def sweep_section(root: Path, read_first: Callable[[str], str] | None = None) ->
               + f". The {total / 3600:.2f} core-hours in all stand against the target of {TARGET_CORE_HOURS} "
               f"core-hours (2 h on {MENU_CORES} cores) and would take {total / 3600 / MENU_CORES:.2f} h on "
               f"{MENU_CORES} busy cores.", "",
-              "A deck's run time is the wall time of its ngspice run. Where sweep commands with more workers in all "
-              "than the machine has cores ran at once, a deck also waited for a core, and its run time is above its "
-              "CPU time, so these core-hours are an upper bound.", "",
+              f"Of these core-hours, {sum(wall_decks) / 3600:.2f} h are the wall times of {len(wall_decks)} sweep "
+              f"decks and {sum(wall_qualification) / 3600:.2f} h those of {len(wall_qualification)} qualification "
+              "decks that have no CPU time, and the rest is CPU time. A deck that waited for a core while sweep "
+              "commands with more workers in all than the machine has cores ran at once has a wall time above its "
+              "CPU time, so the core-hours that rest on wall times are an upper bound.", "",
               f"The {len(runs)} sweep commands of results/sweep_runs.csv took {wall_seconds / 3600:.2f} h of wall "
               f"time in all, {full / 3600:.2f} h of it in commands given {MENU_CORES} cores. Commands that ran at the "
               "same time overlap, so the sum is an upper bound on their elapsed time.", ""]
-    lines += _table(["date", "candidates", "workers", "cores", "decks run", "decks from cache", "wall time"],
-                    [[row["date"], row["candidates"], row["workers"], row["cores"], row["decks_run"],
+    lines += _table(["date", "candidates", "workers", "cores", "oversubscribed", "decks run", "decks from cache",
+                     "wall time"],
+                    [[row["date"], row["candidates"], row["workers"], row["cores"],
+                      {"0": "no", "1": "yes"}.get(row["oversubscribe"], "not recorded"), row["decks_run"],
                       row["decks_cached"], f"{row['wall_s']} s"] for row in runs])
     return lines + projection_lines(sweep_seconds, qualification_seconds, first)
 
@@ -551,16 +583,25 @@ def library_section(root: Path) -> list[str]:
         raise FileNotFoundError(f"{path} is missing; build the library first")
     report = json.loads(path.read_text())
     run = report["run"]
+    spent = (f"{run['cpu_seconds']:.0f} s of ngspice CPU time" if "cpu_seconds" in run
+             else "no CPU time recorded")
+    if run.get("decks_without_cpu"):
+        spent += f" ({run['decks_without_cpu']} decks run without one)"
     lines = ["Characterisation", "----------------", "",
              f"From build/lib/report.json of one library build at {', '.join(report['corners'])} with "
              f"{run['workers']} workers on {run['cores']} cores, {run['decks_run']} decks run and "
-             f"{run['decks_cached']} taken from the cache, {run['seconds']:.0f} s in all.", ""]
+             f"{run['decks_cached']} taken from the cache, {run['seconds']:.0f} s of wall time in all and "
+             f"{spent}. The characterisation time of a corner is the wall time of its grid and unseen-point decks, "
+             "and its CPU time is that of the same decks as ngspice ran them in this build, so a deck taken from "
+             "the cache adds none.", ""]
     rows = []
     for cell, entry in report["cells"].items():
+        cpu = entry.get("corner_cpu_seconds", {})
         for corner, seconds in entry["corner_seconds"].items():
-            rows.append([cell, corner, f"{seconds:.0f} s", f"{entry['max_load_f'] * 1e15:.3g} fF",
-                         f"{len(entry['slews_s'])} x {len(entry['loads_f'])}"])
-    lines += _table(["cell", "corner", "characterisation time", "largest load", "grid"], rows)
+            rows.append([cell, corner, f"{seconds:.0f} s",
+                         f"{cpu[corner]:.0f} s" if corner in cpu else "not recorded",
+                         f"{entry['max_load_f'] * 1e15:.3g} fF", f"{len(entry['slews_s'])} x {len(entry['loads_f'])}"])
+    lines += _table(["cell", "corner", "characterisation time", "CPU time", "largest load", "grid"], rows)
     for cell, entry in report["cells"].items():
         for index, step in enumerate(entry["refinement"]):
             missed = "; ".join(f"{arc} at index cells {', '.join(str(tuple(item)) for item in cells)}"

@@ -33,13 +33,15 @@ def characterise_cell(pool: Pool, name: str, corners: list[Corner], thresholds: 
     leakage = leakage_of(pool, spec, corners)
     grid = Grid.initial(max_load)
     seconds: dict[str, float] = {}
+    cpu_seconds: dict[str, float] = {}
     history = []
     for round_index in range(REFINE_ROUNDS + 1):
         results = {}
         for corner in corners:
-            started = time.monotonic()
+            started, spent = time.monotonic(), pool.cpu_seconds
             results[corner.name] = characterise_corner(pool, spec, corner, grid, thresholds, round_index)
             seconds[corner.name] = seconds.get(corner.name, 0.0) + time.monotonic() - started
+            cpu_seconds[corner.name] = cpu_seconds.get(corner.name, 0.0) + pool.cpu_seconds - spent
         misses = {}
         for result in results.values():
             for arc, cells in result.misses.items():
@@ -53,7 +55,7 @@ def characterise_cell(pool: Pool, name: str, corners: list[Corner], thresholds: 
     for corner in corners:
         results[corner.name].leakage = leakage[corner.name]
     return {"spec": spec, "max_load": max_load, "search": search, "grid": grid, "results": results,
-            "rounds": round_index, "seconds": seconds, "history": history}
+            "rounds": round_index, "seconds": seconds, "cpu_seconds": cpu_seconds, "history": history}
 
 
 def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
@@ -74,7 +76,8 @@ def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
                                            "reason": str(error)})
             continue
         area = kit.cell_area(name)
-        entry = {"corner_seconds": built["seconds"], "max_load_f": built["max_load"], "slews_s": built["grid"].slews, "loads_f": built["grid"].loads,
+        entry = {"corner_seconds": built["seconds"], "corner_cpu_seconds": built["cpu_seconds"],
+                 "max_load_f": built["max_load"], "slews_s": built["grid"].slews, "loads_f": built["grid"].loads,
                  "refinement_rounds": built["rounds"], "refinement": built["history"], "corners": {}}
         for corner in corners:
             result = built["results"][corner.name]
@@ -102,7 +105,8 @@ def build(pool: Pool, cells: list[str], corners: list[Corner]) -> dict:
         elif path.exists():
             path.unlink()
     report["run"].update({"seconds": round(time.monotonic() - started, 1), "decks_run": pool.ran,
-                          "decks_cached": pool.cached})
+                          "decks_cached": pool.cached, "cpu_seconds": round(pool.cpu_seconds, 1),
+                          "decks_without_cpu": pool.cpu_unknown})
     library_dir().mkdir(parents=True, exist_ok=True)
     (library_dir() / "report.json").write_text(json.dumps(report, indent=1, default=str))
     return report

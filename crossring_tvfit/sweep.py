@@ -790,7 +790,7 @@ def finite_number(text: str, label: str, where: str) -> float:
 HEX_KEY = re.compile(r"[0-9a-f]{64}")
 WHOLE = re.compile(r"[0-9]+")
 ISO_DATE = re.compile(r"[0-9]{4}-[0-9]{2}-[0-9]{2}")
-RUN_FIELDS = ["date", "candidates", "workers", "cores", "decks_run", "decks_cached", "wall_s"]
+RUN_FIELDS = ["date", "candidates", "workers", "cores", "decks_run", "decks_cached", "wall_s", "oversubscribe"]
 
 
 def table_rows(path: Path, fields: list[str]) -> list[tuple[str, dict]]:
@@ -940,6 +940,8 @@ def _deck_rows(path: Path) -> list[tuple[str, dict]]:
         if not WHOLE.fullmatch(row["points"]) or int(row["points"]) < 1:
             raise ValueError(f"{where}: points {row['points']!r} is not a positive whole number")
         _positive(row["seconds"], "run time", where)
+        if row["cpu_s"]:
+            _positive(row["cpu_s"], "CPU time", where)
         rows.append((where, row))
     return rows
 
@@ -950,11 +952,13 @@ def read_decks(path: Path) -> list[dict]:
 
 
 def deck_times(path: Path) -> dict[str, list[dict]]:
-    """Rows of the sweep deck table by candidate, each with its points and seconds as numbers."""
+    """Rows of the sweep deck table by candidate, each with its points, seconds and CPU seconds as numbers, the
+    CPU seconds None where the row has none."""
     by_candidate: dict[str, list[dict]] = {}
     for _, row in _deck_rows(path):
         by_candidate.setdefault(row["candidate"], []).append(
-            {"key": row["key"], "points": int(row["points"]), "seconds": float(row["seconds"])})
+            {"key": row["key"], "points": int(row["points"]), "seconds": float(row["seconds"]),
+             "cpu_seconds": float(row["cpu_s"]) if row["cpu_s"] else None})
     return by_candidate
 
 
@@ -972,6 +976,12 @@ def read_runs(path: Path) -> list[dict]:
             raise ValueError(f"{where}: workers and cores must be at least 1")
         if finite_number(row["wall_s"], "wall time", where) < 0:
             raise ValueError(f"{where}: wall time {row['wall_s']!r} is negative")
+
+        # empty in the rows written before the option existed
+        if row["oversubscribe"] not in ("", "0", "1"):
+            raise ValueError(f"{where}: oversubscribe {row['oversubscribe']!r} is neither 0 nor 1")
+        if row["oversubscribe"] == "0" and int(row["workers"]) > int(row["cores"]):
+            raise ValueError(f"{where}: {row['workers']} workers on {row['cores']} cores without --oversubscribe")
         rows.append(row)
     return rows
 
@@ -1072,11 +1082,12 @@ def partial_key_problems(candidate: Candidate, qualification: Qualification, row
     return problems
 
 
-DECK_FIELDS = ["candidate", "key", "points", "seconds", "date"]
+DECK_FIELDS = ["candidate", "key", "points", "seconds", "cpu_s", "date"]
 
 
 def deck_rows(candidate: str, keys, cache: Path | None = None) -> list[dict]:
-    """Rows of the sweep deck table from the cache entries of these keys, dated by the entry file."""
+    """Rows of the sweep deck table from the cache entries of these keys, dated by the entry file. The CPU time is
+    left empty for an entry written before the pool recorded it."""
     folder = cache_dir() if cache is None else cache
     rows = []
     for key in keys:
@@ -1093,9 +1104,14 @@ def deck_rows(candidate: str, keys, cache: Path | None = None) -> list[dict]:
             raise ValueError(f"{path}: not the entry of a deck with key {key}")
         if not math.isfinite(seconds) or seconds <= 0:
             raise ValueError(f"{path}: run time {entry['seconds']!r} is not a number of seconds")
+        cpu = entry.get("cpu_seconds")
+        if cpu is not None and (not isinstance(cpu, (int, float)) or not math.isfinite(cpu) or cpu <= 0):
+            raise ValueError(f"{path}: CPU time {cpu!r} is not a number of seconds")
+
         # a pair deck writes two raw files per point, p0_0.raw and p0_1.raw
         points = {re.match(r"p(\d+)", name).group(1) for name in files if re.match(r"p(\d+)", name)}
         rows.append({"candidate": candidate, "key": key, "points": str(len(points)), "seconds": f"{seconds:.3f}",
+                     "cpu_s": "" if cpu is None else f"{cpu:.3f}",
                      "date": datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()})
     return rows
 

@@ -3,6 +3,7 @@ import math
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -130,9 +131,64 @@ def test_run_time_against_a_hand_calculation(tmp_path, monkeypatch):
     loads = []
     run_time = tables(section(swept(tmp_path, monkeypatch, loads=loads)))[1]
 
-    assert run_time[N11] == ["2", "1.00 s", "0.1% to 0.1%", "899.33 s", "0.750 h", "0.100 h (3 decks)"]
-    assert run_time[NOR3] == ["2", "1.00 s", "0.0% to 0.1%", "2399.33 s", "2.000 h", "0.200 h (2 decks)"]
+    assert run_time[N11] == ["2", "1.00 s", "0.1% to 0.1%", "899.33 s", "0.750 h", "0.100 h (3 decks)",
+                             "0 of 2, 0 of 3"]
+    assert run_time[NOR3] == ["2", "1.00 s", "0.0% to 0.1%", "2399.33 s", "2.000 h", "0.200 h (2 decks)",
+                              "0 of 2, 0 of 2"]
     assert loads == [(N11, 4e-12), (NOR3, 2e-12)]
+
+
+
+def test_model_load_is_the_cpu_time_of_the_load_only_runs(project, monkeypatch):
+    runs = []
+    real = figures.subprocess.run
+
+    def timed(*arguments, **options):
+        started = time.monotonic()
+        done = real(*arguments, **options)
+        runs.append(time.monotonic() - started)
+        return done
+
+    monkeypatch.setattr(figures.subprocess, "run", timed)
+    spent = figures._children_cpu()
+    load = figures.load_seconds(N11, 4e-12)
+
+    assert len(runs) == figures.LOAD_RUNS
+    assert 0 < load <= sorted(runs)[1]
+    assert load <= figures._children_cpu() - spent
+
+def test_core_time_is_cpu_time_where_a_deck_has_it(tmp_path, monkeypatch):
+    # nand2_1_n11_f1: deck b 1500 s of CPU time beside its 1800 s of wall time, deck c 900 s of wall time only,
+    # (1500 + 900 - 2) / 3; qualification deck 1 30 s of CPU time, 30 s + 120 s + 180 s = 0.092 h
+    # menu: 2400 s + 7200 s of sweep decks, 330 s + 720 s of qualification decks, 10650 s = 2.96 h; wall times
+    # 900 s + 5400 s + 1800 s of three sweep decks and 120 s + 180 s + 240 s + 480 s of four qualification decks
+    root = swept(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_decks.csv", ",1800.000,,", ",1800.000,1500.000,")
+    cache_entry(root, "1" * 64, {"key": "1" * 64, "seconds": 60.0, "cpu_seconds": 30.0, "returncode": 0, "files": {}})
+
+    lines = section(root)
+
+    assert tables(lines)[1][N11] == ["2", "1.00 s", "0.1% to 0.1%", "799.33 s", "0.667 h", "0.092 h (3 decks)",
+                                     "1 of 2, 1 of 3"]
+    assert any("Their sweep decks took 2.67 h of core time, and the qualification decks of 2 of the 2 candidates "
+               "in results/frequencies.csv took 0.29 h. The 2.96 core-hours in all" in line for line in lines)
+    assert any(line.startswith("Of these core-hours, 2.25 h are the wall times of 3 sweep decks and 0.28 h those "
+                               "of 4 qualification decks that have no CPU time") for line in lines)
+
+
+def test_sweep_commands_say_whether_they_were_oversubscribed(tmp_path, monkeypatch):
+    root = swept(tmp_path, monkeypatch)
+    edit(root / "results" / "sweep_runs.csv", ",1200,\n", ",1200,0\n")
+    edit(root / "results" / "sweep_runs.csv", ",2400,\n", ",2400,1\n")
+
+    lines = section(root)
+    runs = next(table for table in tables(lines) if "date" in table)
+
+    assert runs["date"][3] == "oversubscribed"
+    text = "\n".join(lines)
+    assert f"{N11}\n     - 2\n     - 8\n     - no\n" in text
+    assert f"{NOR3}\n     - 2\n     - 6\n     - yes\n" in text
+    assert f"{N11} {NOR3}\n     - 2\n     - 8\n     - not recorded\n" in text
 
 
 def test_first_sweep_beside_against_a_hand_calculation(tmp_path, monkeypatch):
@@ -271,7 +327,7 @@ def test_qualification_time_without_every_cache_entry_is_not_known(tmp_path, mon
 
     lines = section(root)
 
-    assert tables(lines)[1][N11][-1] == "not known, cache entries of 2 of 3 decks"
+    assert tables(lines)[1][N11][-2:] == ["not known, cache entries of 2 of 3 decks", "0 of 2"]
     assert any("the qualification decks of 1 of the 2 candidates in results/frequencies.csv took 0.20 h (not known "
                "for nand2_1_n11_f1)." in line for line in lines)
 
@@ -283,7 +339,12 @@ def test_qualification_time_without_every_cache_entry_is_not_known(tmp_path, mon
     ({"key": "2" * 64, "seconds": 0}, "positive run time"),
     ({"key": "3" * 64, "seconds": 120.0}, "not the entry of deck 222222222222"),
     ([120.0], "no run time in the cache entry"),
-], ids=["garbled", "no-seconds", "text-seconds", "zero-seconds", "other-key", "list"])
+    ({"key": "2" * 64, "seconds": 120.0, "cpu_seconds": "fast"}, "no run time in the cache entry"),
+    ({"key": "2" * 64, "seconds": 120.0, "cpu_seconds": 0}, "CPU time 0 is not a positive number"),
+    ({"key": "2" * 64, "seconds": 120.0, "cpu_seconds": -1.0}, "CPU time -1.0 is not a positive number"),
+    ({"key": "2" * 64, "seconds": 120.0, "cpu_seconds": "nan"}, "CPU time 'nan' is not a positive number"),
+], ids=["garbled", "no-seconds", "text-seconds", "zero-seconds", "other-key", "list", "text-cpu", "zero-cpu",
+        "negative-cpu", "nan-cpu"])
 def test_garbled_cache_entry_of_a_qualification_deck_fails(tmp_path, monkeypatch, entry, match):
     root = swept(tmp_path, monkeypatch)
     path = root / "build" / "cache" / "22" / f"{'2' * 64}.json"
@@ -296,7 +357,7 @@ def test_garbled_cache_entry_of_a_qualification_deck_fails(tmp_path, monkeypatch
 @pytest.mark.parametrize("text", ["", "20 min", "nan", "-5"])
 def test_sweep_totals_refuse_a_garbled_wall_time(tmp_path, monkeypatch, text):
     root = swept(tmp_path, monkeypatch)
-    edit(root / "results" / "sweep_runs.csv", ",2400\n", f",{text}\n")
+    edit(root / "results" / "sweep_runs.csv", ",2400,\n", f",{text},\n")
 
     with pytest.raises(ValueError, match="sweep_runs.csv line 3: wall time"):
         section(root)
@@ -314,7 +375,7 @@ def test_sweep_totals_refuse_a_run_log_without_commands(tmp_path, monkeypatch):
 def test_sweep_totals_refuse_a_command_of_the_first_sweep(tmp_path, monkeypatch):
     root = swept(tmp_path, monkeypatch)
     runs = root / "results" / "sweep_runs.csv"
-    runs.write_text(runs.read_text() + (root / "first" / "sweep_runs.csv").read_text().splitlines()[1] + "\n")
+    runs.write_text(runs.read_text() + (root / "first" / "sweep_runs.csv").read_text().splitlines()[1] + ",1\n")
 
     with pytest.raises(ValueError, match="sweep_runs.csv line 5: the command of 2026-12-19 .* is one of the first "
                                          "sweep's, whose rows stay at commit 15bb209"):
@@ -462,7 +523,7 @@ def test_sweep_section_refuses_a_swept_candidate_without_one_step(tmp_path, monk
 
 # deck times
 
-D_ROW = f"{NOR3},{'d' * 64},4,5400.000,2026-12-21\n"
+D_ROW = f"{NOR3},{'d' * 64},4,5400.000,,2026-12-21\n"
 
 
 @pytest.mark.parametrize("old, new, match", [
@@ -474,9 +535,14 @@ D_ROW = f"{NOR3},{'d' * 64},4,5400.000,2026-12-21\n"
     ("5400.000", "-5400", "run time"),
     ("5400.000", "0", "run time"),
     ("5400.000", "", "run time"),
-    ("5400.000,2026-12-21\n", "5400.000,21/12/2026\n", "date"),
-    ("5400.000,2026-12-21\n", "5400.000,2026-12-21,extra\n", "fields"),
-    ("5400.000,2026-12-21\n", "5400.000\n", "fields"),
+    ("5400.000,,2026-12-21\n", "5400.000,,21/12/2026\n", "date"),
+    ("5400.000,,2026-12-21\n", "5400.000,,2026-12-21,extra\n", "fields"),
+    ("5400.000,,2026-12-21\n", "5400.000,,\n", "date"),
+    ("5400.000,,2026-12-21\n", "5400.000,2026-12-21\n", "fields"),
+    ("5400.000,,", "5400.000,nan,", "CPU time"),
+    ("5400.000,,", "5400.000,0,", "CPU time"),
+    ("5400.000,,", "5400.000,-1.5,", "CPU time"),
+    ("5400.000,,", "5400.000,slow,", "CPU time"),
     ("candidate,key,", "candidate,deck,", "columns"),
     (D_ROW, D_ROW.replace(NOR3, N11).replace("d" * 64, "b" * 64), "listed twice"),
 ])
@@ -500,7 +566,7 @@ def test_sweep_section_refuses_a_missing_table(tmp_path, monkeypatch, table):
 def test_sweep_section_refuses_a_candidate_without_deck_rows(tmp_path, monkeypatch):
     root = swept(tmp_path, monkeypatch)
     edit(root / "results" / "sweep_decks.csv", D_ROW, "")
-    edit(root / "results" / "sweep_decks.csv", f"{NOR3},{'e' * 64},2,1800.000,2026-12-21\n", "")
+    edit(root / "results" / "sweep_decks.csv", f"{NOR3},{'e' * 64},2,1800.000,,2026-12-21\n", "")
 
     with pytest.raises(ValueError, match=f"{NOR3} has no row in results/sweep_decks.csv"):
         section(root)
@@ -508,7 +574,7 @@ def test_sweep_section_refuses_a_candidate_without_deck_rows(tmp_path, monkeypat
 
 def test_sweep_section_refuses_a_deck_missing_from_the_table(tmp_path, monkeypatch):
     root = swept(tmp_path, monkeypatch)
-    edit(root / "results" / "sweep_decks.csv", f"{N11},{'c' * 64},2,900.000,2026-12-21\n", "")
+    edit(root / "results" / "sweep_decks.csv", f"{N11},{'c' * 64},2,900.000,,2026-12-21\n", "")
 
     with pytest.raises(ValueError, match=f"{N11} names 0 deck.* and lacks 1"):
         section(root)
@@ -539,7 +605,7 @@ def extra_column(text: str) -> str:
     ("qualification.csv", None, None, "line 1: the header is .*,note, not "),
     ("sweep_decks.csv", f"{N11},{'c' * 64}", f"nand2_1_n011_f1,{'c' * 64}",
      f"line 3: candidate 'nand2_1_n011_f1' is written {N11}"),
-    ("sweep_decks.csv", f"{'c' * 64},2,900.000,2026-12-21", f"{'c' * 64},2,900.000,20261221",
+    ("sweep_decks.csv", f"{'c' * 64},2,900.000,,2026-12-21", f"{'c' * 64},2,900.000,,20261221",
      "line 3: date '20261221' is not YYYY-MM-DD"),
     ("sweep_decks.csv", None, None, "line 1: the header is .*,note, not "),
     ("sweep_runs.csv", f"2026-12-21,{NOR3},", f"21.12.2026,{NOR3},", "line 3: date '21.12.2026' is not YYYY-MM-DD"),
@@ -766,11 +832,45 @@ def test_leakage_section_reads_the_library_report(tmp_path, monkeypatch):
     assert "     - 20 pW\n     - no kit table" in text
 
 
+
+# characterisation times
+
+def library_report(tmp_path, cpu: bool) -> Path:
+    run = {"workers": 2, "cores": 6, "decks_run": 10, "decks_cached": 2, "seconds": 300.0, "cache": True}
+    entry = {"corner_seconds": {"tt_025C_1v80": 120.0, "tt_120C_1v65": 150.0}, "max_load_f": 5e-14,
+             "slews_s": [1e-11] * 8, "loads_f": [1e-15] * 8, "refinement": [], "corners": {}}
+    if cpu:
+        run.update({"cpu_seconds": 410.0, "decks_without_cpu": 0})
+        entry["corner_cpu_seconds"] = {"tt_025C_1v80": 190.0, "tt_120C_1v65": 220.0}
+    path = tmp_path / "build" / "lib" / "report.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"corners": ["tt_025C_1v80", "tt_120C_1v65"], "cells": {NAND2: entry},
+                                "left_out": [], "run": run}))
+    return tmp_path
+
+
+def test_library_section_gives_wall_and_cpu_time_of_each_corner(tmp_path):
+    lines = figures.library_section(library_report(tmp_path, cpu=True))
+    rows = tables(lines)[0]
+
+    assert rows["cell"][:3] == ["corner", "characterisation time", "CPU time"]
+    assert rows[NAND2] == ["tt_025C_1v80", "120 s", "190 s", "50 fF", "8 x 8",
+                           "tt_120C_1v65", "150 s", "220 s", "50 fF", "8 x 8"]
+    assert "300 s of wall time in all and 410 s of ngspice CPU time." in lines[3]
+
+
+def test_library_section_of_a_report_without_cpu_time_says_so(tmp_path):
+    lines = figures.library_section(library_report(tmp_path, cpu=False))
+
+    assert tables(lines)[0][NAND2][2] == "not recorded"
+    assert "300 s of wall time in all and no CPU time recorded." in lines[3]
+
+
 # candidates cut short mid-sweep
 
 PARTIAL_ROWS = (f"nor3_1_n21_f1,fit,60,1.8,4.1e8,2.44e-09,2e-12,{'7' * 64},rule,,1.4e-04\n"
                 f"nor3_1_n21_f1,fit,70,1.8,4.0e8,2.50e-09,2e-12,{'7' * 64},rule,,1.4e-04\n")
-PARTIAL_DECK = f"nor3_1_n21_f1,{'7' * 64},4,3600.000,2026-12-21\n"
+PARTIAL_DECK = f"nor3_1_n21_f1,{'7' * 64},4,3600.000,,2026-12-21\n"
 
 
 def partly_swept(tmp_path, monkeypatch) -> Path:

@@ -1343,7 +1343,13 @@ def test_deck_rows_from_the_cache_of_another_checkout(tmp_path):
     os.utime(path, (stamp, stamp))
 
     assert sweep.deck_rows(N11, [key], tmp_path / "cache") == [
-        {"candidate": N11, "key": key, "points": "2", "seconds": "12.500", "date": "2026-12-19"}]
+        {"candidate": N11, "key": key, "points": "2", "seconds": "12.500", "cpu_s": "", "date": "2026-12-19"}]
+
+
+def test_deck_rows_carry_the_cpu_time_of_the_entry(tmp_path):
+    _cache_entry(tmp_path, "a" * 64, changes={"cpu_seconds": 3.25})
+
+    assert sweep.deck_rows(N11, ["a" * 64], tmp_path)[0]["cpu_s"] == "3.250"
 
 
 def test_deck_rows_refuse_a_missing_entry(tmp_path):
@@ -1360,6 +1366,10 @@ def test_deck_rows_refuse_a_missing_entry(tmp_path):
     ({"key": "b" * 64}, "not the entry"),
     ({"files": {}}, "not the entry"),
     ({"files": ["p0.raw"]}, "not the entry"),
+    ({"cpu_seconds": "fast"}, "CPU time 'fast' is not a number of seconds"),
+    ({"cpu_seconds": float("nan")}, "CPU time nan is not a number of seconds"),
+    ({"cpu_seconds": 0}, "CPU time 0 is not a number of seconds"),
+    ({"cpu_seconds": -0.001}, "CPU time -0.001 is not a number of seconds"),
 ])
 def test_deck_rows_refuse_a_garbled_entry(tmp_path, changes, match):
     _cache_entry(tmp_path, "a" * 64, changes=changes)
@@ -1381,9 +1391,9 @@ KEPT, RERUN, CACHED, LOST, DROPPED = ("1" * 64, "2" * 64, "3" * 64, "4" * 64, "5
 def test_sweep_writes_the_deck_table(project, tmp_path, monkeypatch, capsys):
     records = tmp_path / "frequencies.csv"
     decks_path = tmp_path / "sweep_decks.csv"
-    decks_path.write_text("candidate,key,points,seconds,date\n"
-                          + "".join(f"{N11},{key},3,99.000,2026-01-02\n" for key in (KEPT, RERUN, DROPPED))
-                          + f"{N21},{LOST},3,77.000,2026-01-03\n")
+    decks_path.write_text("candidate,key,points,seconds,cpu_s,date\n"
+                          + "".join(f"{N11},{key},3,99.000,,2026-01-02\n" for key in (KEPT, RERUN, DROPPED))
+                          + f"{N21},{LOST},3,77.000,,2026-01-03\n")
     cache = project / "build" / "cache"
     for key in (KEPT, RERUN, CACHED):
         _cache_entry(cache, key, seconds=5.0)
@@ -1408,7 +1418,7 @@ def test_sweep_writes_the_deck_table(project, tmp_path, monkeypatch, capsys):
 
 def test_unqualified_candidate_leaves_no_deck_rows(project, tmp_path, monkeypatch):
     decks_path = tmp_path / "sweep_decks.csv"
-    decks_path.write_text(f"candidate,key,points,seconds,date\n{N11},{KEPT},3,99.000,2026-01-02\n")
+    decks_path.write_text(f"candidate,key,points,seconds,cpu_s,date\n{N11},{KEPT},3,99.000,,2026-01-02\n")
     monkeypatch.setattr(sweep, "qualify", lambda pool_, records_, candidate, progress=None: _unqualified(candidate))
 
     assert cli.main(["--jobs", "1", "sweep", N11, "--records", str(tmp_path / "frequencies.csv")]) == 1
@@ -2107,7 +2117,7 @@ def test_writers_refuse_a_garbled_table(swept_tables):
 
 def test_run_is_logged_on_a_line_of_its_own(tmp_path):
     path = tmp_path / "sweep_runs.csv"
-    path.write_text(",".join(sweep.RUN_FIELDS) + f"\n2026-12-19,{N11},6,6,13,10,562")
+    path.write_text(",".join(sweep.RUN_FIELDS) + f"\n2026-12-19,{N11},6,6,13,10,562,")
 
     cli._log_run(path, [N11, N21], StoringPool(), 12.0)
 
@@ -2130,7 +2140,7 @@ QUALIFICATION_ROW = {"candidate": N11, "run": "pair", "step_s": "2e-12", "reltol
 SETTLED_ROW = {**QUALIFICATION_ROW, "run": "settled", "period_s": "", "coarse_s": "", "fine_s": "", "first_s": "",
                "step_difference": "", "levels": "loop=0.25 n1=0.75"}
 RUN_ROW = {"date": "2026-12-19", "candidates": f"{N11} {N21}", "workers": "1", "cores": "1", "decks_run": "0",
-           "decks_cached": "0", "wall_s": "0"}
+           "decks_cached": "0", "wall_s": "0", "oversubscribe": "0"}
 NEEDS_ONE = "a row needs a period (or the levels of a settled run) or a reason, and not both"
 
 
@@ -2174,7 +2184,7 @@ def test_garbled_qualification_row_is_refused(tmp_path, row, text, match):
     ((",1,1,", ",1,0,"), "workers and cores must be at least 1"),
     ((",1,0,", ",1,-1,"), "decks_run '-1' is not a whole number"),
     ((",0,0,", ",0,2.5,"), "decks_cached '2.5' is not a whole number"),
-    ((",0\n", ",-1\n"), "wall time '-1' is negative"),
+    ((",0,0\n", ",-1,0\n"), "wall time '-1' is negative"),
 ])
 def test_garbled_run_row_is_refused(tmp_path, text, match):
     path = _one_row_table(tmp_path / "sweep_runs.csv", sweep.RUN_FIELDS, RUN_ROW, text)

@@ -4,8 +4,8 @@
 |---|---|
 | frequencies.csv | one row per candidate and (T, V) point of the fit and held-out grids: frequency and period extrapolated from the step pair, the step h of the pair, the cache key of the deck that measured it, the acceptance rule, the reason of a failed point, and the step difference d = (P(h) − P(h/2)) / P |
 | qualification.csv | the qualification of each candidate, one row per deck and point: the run (estimate, settled, pair or tight), its step and reltol, the extrapolated period with the periods of its two runs, the first period and d, the settled levels of every net (settled run), and the qualified step and settling choice, empty while the qualification is in progress or when no step qualified |
-| sweep_runs.csv | one row per completed sweep command: date, candidates, workers, cores, decks run and taken from the cache, wall time |
-| sweep_decks.csv | one row per sweep deck whose key frequencies.csv or sweep_partial.csv carries: candidate, key, points, the run time of its ngspice run as the pool measured it, and the date of its cache entry |
+| sweep_runs.csv | one row per completed sweep command: date, candidates, workers, cores, decks run and taken from the cache, wall time, and whether `--oversubscribe` was given (1 or 0, empty in the rows written before the option existed) |
+| sweep_decks.csv | one row per sweep deck whose key frequencies.csv or sweep_partial.csv carries: candidate, key, points, the wall time and the CPU time (user plus system) of its ngspice run as the pool measured them, and the date of its cache entry. The CPU time is empty in the rows made from cache entries written before the pool recorded it |
 | sweep_partial.csv | the rows of every finished sweep deck of a candidate whose sweep has not finished, in the columns of frequencies.csv (header only when there is none) |
 | coefficients.csv | the equations of the full-range, differential and hierarchical methods for the selected triple and the best triple of the search, one row per equation and target, which `python3 -m crossring_tvfit estimate` reads |
 
