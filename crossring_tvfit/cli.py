@@ -10,7 +10,7 @@ from pathlib import Path
 from . import kit
 from .cells import CELLS
 from .corners import CI_CORNERS, LIBRARY_CORNERS, parse_corner
-from .pool import Pool, SchedulerError, Stopped, stop_on_signals
+from .pool import Pool, SchedulerError, Stopped, local_cores, oversubscribed, stop_on_signals
 
 RECORDS = "results/frequencies.csv"
 QUALIFICATION_RECORDS = "results/qualification.csv"
@@ -53,6 +53,8 @@ def command_sweep(arguments) -> int:
     read_partial(partial_path, None)
     read_decks(decks_path)
     read_runs(path.with_name("sweep_runs.csv"))
+    pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True, scheduler=arguments.scheduler)
+    workers, cores = sweep_cores(pool, arguments)
 
     for name, count in drop_finished_partial(partial_path, path).items():
         print(f"{name}: {count} stale row(s) dropped from {partial_path.name}, because {path.name} holds every "
@@ -60,7 +62,6 @@ def command_sweep(arguments) -> int:
     records = Records(path, enabled=not arguments.no_cache, extra=(qualification_path,), partial=partial_path)
     swept = recorded_candidates(path)
     qualified = qualified_candidates(qualification_path)
-    pool = Pool(workers=arguments.jobs, use_cache=not arguments.no_cache, store=True, scheduler=arguments.scheduler)
     started = time.monotonic()
     failed, finished = 0, []
     for candidate in candidates:
@@ -129,15 +130,38 @@ def command_sweep(arguments) -> int:
         swept.add(candidate.name)
         finished.append(candidate.name)
     _log_run(path.with_name("sweep_runs.csv"), [candidate.name for candidate in candidates], pool,
-             time.monotonic() - started)
+             time.monotonic() - started, (workers, cores), arguments.oversubscribe)
     return 1 if failed else 0
 
 
-def _log_run(path: Path, candidates, pool: Pool, seconds: float) -> None:
+def sweep_cores(pool: Pool, arguments) -> tuple[int, int]:
+    """Workers and cores of a sweep as it starts: --jobs and this process's own cores, or the Dask worker threads
+    and the cores of their hosts. More ngspice runs at once than cores are refused without --oversubscribe."""
+    oversubscribe = arguments.oversubscribe
+    if arguments.scheduler is None:
+        cores = local_cores()
+        workers = arguments.jobs or cores
+        if workers > cores and not oversubscribe:
+            raise ValueError(f"--jobs {workers} is above the {cores} core(s) this process may run on, which "
+                             "other sweep commands on the machine share too; give --oversubscribe to run anyway")
+        return workers, cores
+
+    # --jobs does not apply to a Dask scheduler, whose workers run one deck per thread on their own hosts
+    hosts = pool.remote_hosts()
+    crowded = oversubscribed(hosts)
+    if crowded and not oversubscribe:
+        raise SchedulerError(f"the Dask workers would run more decks at once than their hosts have cores "
+                             f"({'; '.join(crowded)}); give --oversubscribe to run anyway")
+    return sum(threads for threads, _ in hosts.values()), sum(cores for _, cores in hosts.values())
+
+
+def _log_run(path: Path, candidates, pool: Pool, seconds: float, counted: tuple[int, int] | None = None,
+             oversubscribe: bool = False) -> None:
     from .sweep import RUN_FIELDS, read_runs
 
     # a garbled table is refused here too, because an append would leave its rows as they are
     read_runs(path)
+    workers, cores = counted or (pool.workers, local_cores())
     new = not path.is_file()
     ends_open = not new and not path.read_bytes().endswith(b"\n")
     with open(path, "a", newline="") as handle:
@@ -147,8 +171,9 @@ def _log_run(path: Path, candidates, pool: Pool, seconds: float) -> None:
         if new:
             writer.writeheader()
         writer.writerow({"date": datetime.date.today().isoformat(), "candidates": " ".join(candidates),
-                         "workers": pool.workers, "cores": len(os.sched_getaffinity(0)), "decks_run": pool.ran,
-                         "decks_cached": pool.cached, "wall_s": f"{seconds:.0f}"})
+                         "workers": workers, "cores": cores,
+                         "decks_run": pool.ran, "decks_cached": pool.cached, "wall_s": f"{seconds:.0f}",
+                         "oversubscribe": "1" if oversubscribe else "0"})
 
 
 def command_period(arguments) -> int:
@@ -353,11 +378,25 @@ def command_estimate(arguments) -> int:
     return 0
 
 
+def _jobs(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tvfit")
     parser.add_argument("--root", metavar="DIR", help="folder whose results/, signoff/ and build/ the command reads "
                         "and writes (default: the TVFIT_ROOT environment variable, else the current folder)")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: every core)")
+    parser.add_argument("--jobs", type=_jobs, default=None, help="ngspice processes at once (default: the cores "
+                        "this process may run on, as os.sched_getaffinity gives them)")
+    parser.add_argument("--oversubscribe", action="store_true", help="let a sweep run more ngspice processes at "
+                        "once than there are cores: --jobs above the local cores, or more Dask worker threads on a "
+                        "host than it has cores")
     parser.add_argument("--scheduler", metavar="ADDRESS", help="run the decks on the Dask distributed cluster of this "
                         "scheduler (for example tcp://127.0.0.1:8786) instead of local processes")
     parser.add_argument("--no-cache", action="store_true", help="run ngspice afresh, reading neither the cache nor "

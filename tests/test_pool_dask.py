@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import signal
+import socket
 import subprocess
 import sys
 import threading
@@ -17,7 +18,7 @@ import dask
 import pytest
 from distributed import LocalCluster
 
-from crossring_tvfit import cli, kit, pool
+from crossring_tvfit import cli, kit, pool, sweep
 from crossring_tvfit.grids import FAST, QUALIFICATION, REFERENCE
 from crossring_tvfit.pool import Job, Pool, SchedulerError
 from crossring_tvfit.sweep import QUALIFICATION_FIELDS, committed_qualification
@@ -79,6 +80,7 @@ def test_dask_entry_equals_local_entry(project, fake_kits, monkeypatch):
         assert pool.entry_differences(job.name, stored, local[job.name]) == []
         assert (project / "build" / "runs" / job.name / "out.raw").is_file()
     assert remote["ramp"]["files"]["out.raw"]["crossings"]["v(a)@0.5"]["rise"] == [pytest.approx(1.5e-9, abs=1e-15)]
+    assert all(0 < entry["cpu_seconds"] <= entry["seconds"] for entry in [*remote.values(), *local.values()])
 
 
 # environment mismatch
@@ -111,7 +113,7 @@ def test_worker_with_other_kit_bytes_fails_and_caches_nothing(project, fake_kits
     assert result["failed"].startswith("environment mismatch")
     assert "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice has SHA-256" in result["failed"]
     assert "sky130.lib.spice" not in result["failed"]
-    assert (project / "build" / "runs" / "kit" / "deck.sp").read_text().count(str(fake_kits[1])) == 1
+    assert not (project / "build" / "runs" / "kit").exists()
     assert cache_files(project) == []
 
 
@@ -170,6 +172,7 @@ def test_file_edited_between_key_and_run_fails(project, cluster, model, monkeypa
     assert result["failed"].startswith("environment mismatch")
     assert f"{model} has SHA-256" in result["failed"]
     assert "while the deck ran" not in result["failed"]
+    assert not (project / "build" / "runs" / "waiting").exists()
     assert cache_files(project) == []
 
 
@@ -630,3 +633,34 @@ def test_workers_leaving_during_run_fail_the_waiting_decks(project, monkeypatch)
     reason = f"the Dask scheduler at {cluster.scheduler_address} had no worker for 2 s"
     assert results == {"slow0": {"failed": reason, "cut": True}, "slow1": {"failed": reason, "cut": True}}
     assert cache_files(project) == []
+
+
+# cores of the workers' hosts
+
+def test_sweep_refuses_dask_workers_above_the_cores_of_their_host(project, tmp_path, monkeypatch, capsys):
+    from test_cores import Reached, reach
+
+    monkeypatch.setattr(sweep, "qualify", reach)
+    threads = pool.local_cores() + 1
+    command = ["sweep", "nand2_1_n11_f1", "--records", str(tmp_path / "frequencies.csv")]
+
+    with LocalCluster(n_workers=1, threads_per_worker=threads, processes=True, host="127.0.0.1",
+                      dashboard_address=None) as cluster:
+        refused = cli.main(["--scheduler", cluster.scheduler_address, *command])
+        with pytest.raises(Reached):
+            cli.main(["--scheduler", cluster.scheduler_address, "--oversubscribe", *command])
+
+    assert refused == 2
+    assert (f"{socket.gethostname()} has {threads} worker thread(s) on {threads - 1} core(s)); give --oversubscribe "
+            "to run anyway") in capsys.readouterr().err
+    assert not (tmp_path / "sweep_runs.csv").exists()
+
+
+def test_sweep_takes_dask_workers_within_the_cores_of_their_host(project, tmp_path, monkeypatch):
+    from test_cores import Reached, reach
+
+    monkeypatch.setattr(sweep, "qualify", reach)
+
+    with start_cluster(workers=2) as cluster, pytest.raises(Reached):
+        cli.main(["--scheduler", cluster.scheduler_address, "sweep", "nand2_1_n11_f1", "--records",
+                  str(tmp_path / "frequencies.csv")])

@@ -9,7 +9,7 @@ crossring_tvfit reimplements the temperature and voltage monitor of "Temperature
 | `make study` | installs the Python packages, extracts the cells, sweeps every ring candidate of the menu (reusing the committed records where their keys still match), writes the study report and page, builds the Liberty sample and signs it off |
 | `make test` | what CI runs: unit tests, the nand2_1 library at tt_025C_1v80 and tt_120C_1v65 characterised afresh, the unseen-point gate, the pending list, `signoff run signoff/tvfit.toml`, the comparison of a Dask cluster on 127.0.0.1 with the local pool, and `tvfit report` installed in a fresh virtual environment and run outside the checkout |
 
-Both commands do their own set-up on a fresh machine. The command line is `python3 -m crossring_tvfit`, or `tvfit` after `pip install .` (`--help` lists the subcommands). Either works on the results/, signoff/ and build/ of the folder it runs in, or of the folder that `--root DIR` names (`TVFIT_ROOT` when no `--root` is given), so an installed `tvfit` needs no checkout. `--jobs N` sets the number of ngspice processes, `--scheduler ADDRESS` runs them on a Dask distributed cluster instead, and `--no-cache` runs ngspice afresh, bypassing both the cache and the committed records.
+Both commands do their own set-up on a fresh machine. The command line is `python3 -m crossring_tvfit`, or `tvfit` after `pip install .` (`--help` lists the subcommands). Either works on the results/, signoff/ and build/ of the folder it runs in, or of the folder that `--root DIR` names (`TVFIT_ROOT` when no `--root` is given), so an installed `tvfit` needs no checkout. `--jobs N` sets the number of ngspice processes (by default the cores that the command may run on, and a sweep refuses more unless `--oversubscribe` is given), `--scheduler ADDRESS` runs them on a Dask distributed cluster instead, and `--no-cache` runs ngspice afresh, bypassing both the cache and the committed records.
 
 ## Tools
 
