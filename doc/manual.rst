@@ -77,19 +77,23 @@ The merge is proven for the N = 11, F = 1 ring of every ring cell at 60 C and 1.
 Job pool and cache
 ~~~~~~~~~~~~~~~~~~
 
-A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. The parent passes every entry to the caller as soon as it is read from the cache or stored, with the local pool and with Dask alike, and a failed deck is never passed on. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once. SIGTERM and SIGHUP take the same path, with the local pool and with Dask alike, while a pool or a ``tvfit`` command runs in the main thread, and the pool then raises ``Stopped``, an interrupt that names the signal. The handlers found at the start are put back at the end, and a signal that was ignored at the start (SIGHUP under ``nohup``) stays ignored. Once a stop has begun, a further SIGTERM or SIGHUP is ignored, so that it cannot cut the stop short. A ``tvfit`` command stopped in this way prints the name of the signal and exits with status 128 plus the signal number (143 for SIGTERM, 129 for SIGHUP). It does not end by the signal itself.
+A job is one deck. The pool runs jobs in a local process pool, each in its own folder under build/runs/ with one ngspice thread. Work is bounded by counts of points, periods and retries, never by time. The parent passes every entry to the caller as soon as it is read from the cache or stored, with the local pool and with Dask alike, and a failed deck is never passed on. Each worker leads its own process group, so a Ctrl-C at the terminal reaches only the parent. On an interrupt, whether from the terminal or sent to the parent alone, the pool drops the queued decks, kills the process group of every worker together with its ngspice run, stores the decks that had already finished and raises the interrupt at once. SIGTERM and SIGHUP take the same path, with the local pool and with Dask alike, while a pool or a ``tvfit`` command runs in the main thread, and the pool then raises ``Stopped``, an interrupt that names the signal. The handlers found at the start are put back at the end, and a signal that was ignored at the start (SIGHUP under ``nohup``) stays ignored. Once a stop has begun, a further SIGTERM or SIGHUP is ignored, so that it cannot cut the stop short. A stop that an exception began (a failed cache write or an error in the caller's callback) ignores the signal only while the pool cleans up, and a SIGTERM or SIGHUP that arrived meanwhile is raised as ``Stopped`` once the cleanup has ended. Every pool run clears the mark of an earlier stop when it starts, so a caller that caught a failed or stopped run and starts another in the same process can still stop it. A ``tvfit`` command stopped in this way prints the name of the signal and exits with status 128 plus the signal number (143 for SIGTERM, 129 for SIGHUP). It does not end by the signal itself.
 
 A result is cached under build/cache/ by the SHA-256 of the deck text, the extraction request, the contents of every file the deck reads (followed through ``.lib`` sections and ``.include``), the output of ``ngspice -v`` and the crossing extraction's version (``frequency.CROSSING_VERSION``). Each file is labelled by its absolute path as written, with symbolic links kept. Before hashing, the project root and ``$PDK_ROOT`` are replaced by the tokens ``$ROOT`` and ``$PDK_ROOT`` in the deck text, in the labels and in the text of every file read, so a clone elsewhere or a kit reached through a link gets the same keys. The files matter here because the generated model files name the kit's files by absolute path. Both roots are taken as ``os.path.abspath`` gives them, so a trailing slash, a doubled slash, a ``.`` or a ``..`` component gives the same keys. A root is replaced only as whole path components, so with the project in /x/proj the paths /x/proj-pdk and /x/projects are left as they are. Where one root lies inside the other, the longer one is replaced first. An entry holds only what the run produced: threshold crossing times, the readback range of temperature and supply, integrals of the input current, the exit status and ngspice's own error lines. Periods, delays and acceptance are computed from the entry on every read.
 
 ngspice is started with ``-n``, so it reads no ``.spiceinit`` of the user, while the system ``spinit`` with its code models is still loaded. A ``.spiceinit`` in HOME can set the integration method and so change a result without changing the key. The figures that follow come from the resimulation's one-point deck of nand2_1_n11_f1 at 60 C and 1.80 V, run in ngspice 45 on 20 December while ``-n`` was added. With ``option method=gear`` in the ``.spiceinit`` the period moved by 7.4e-5. With an empty HOME, the crossing times were bit-identical with and without ``-n``. ``test_user_spiceinit_leaves_the_entry_unchanged`` in tests/test_keys.py runs the same deck under both HOMEs with ``-n`` and requires equal entries.
 
-The key is computed when a deck is queued, but ngspice reads the files when the deck starts. The parent therefore computes the key again when the deck has finished, and a deck whose key changed in between fails and is not cached. File digests are kept in memory while the inode, size, mtime and ctime of the file stay the same. A file changed in the last 2 s is hashed again on every use, because an edit within the timestamp resolution of the file system keeps all four.
+The key is computed when a deck is queued, but ngspice reads the files when the deck starts. The device, inode, size, mtime and ctime of every file that the deck reads are therefore noted when the deck is queued, and the worker compares them again just before it starts ngspice. A deck whose files changed while it waited is refused without running, so one rewrite of a model file costs no full run of the decks queued behind it. The worker compares them once more when ngspice has ended, and a deck whose files changed while it ran fails. A file that was edited and restored keeps its digest but not its ctime, so it counts as changed. Neither kind of deck is cached. File digests are kept in memory while the inode, size, mtime and ctime of the file stay the same. A file changed in the last 2 s is hashed again on every use, because an edit within the timestamp resolution of the file system keeps all four.
 
 A file that is edited and restored while the deck waits or runs gets its old digest back, so the key alone cannot show that ngspice read the edited text. The parent therefore also records the device, inode, size, mtime and ctime of every input when the deck is queued, and the deck fails uncached, naming the file, when any of them differs after the run. A restore of both the content and the mtime still leaves a new ctime.
 
 Only a run that ngspice ended by itself is cached. A run ended by a signal or an interrupt, a missing input file, an input changed after queueing, an unusable raw file or a failed cache write is reported as failed and runs again next time. A failed point never gets a value. A run ended by SIGKILL, SIGTERM, SIGINT, SIGHUP or SIGQUIT, or whose local worker died, is also marked as cut, because it was stopped from outside (an operator's ``pkill``, the OOM killer) and says nothing of the deck. On Dask a scheduler left without workers counts as a dead worker. Any other signal, such as SIGSEGV, is ngspice crashing on the deck and is an ordinary failure. When a local worker dies, the pool kills the process group of every worker, so that no ngspice run is left behind. ``--no-cache`` reads neither the cache nor the committed records. The library build then writes no cache entry either, while a sweep stores its fresh entries and writes its records as usual.
 
-With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own roots as ``os.path.abspath`` gives them, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The generated model files are read from the worker's own build/models/, which the worker does not write, so on a worker that does not share the client's file system a deck fails as an environment mismatch that names the missing file, unless the file is already there. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A deck whose worker dies while running it is submitted once more. When its worker dies again, the deck is a failed deck, not a cut one, whose reason names both workers, and it is not cached, because a deck that kills every worker it runs on would otherwise stop every sweep that reaches it. The pool keeps this count itself and adds every death that the scheduler reports, so a scheduler that already runs a task again after a death (``distributed.scheduler.allowed-failures`` above 0) gets no further attempt, and the reason then names only the last worker of each report. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run. The loopback has no time limit. It waits until the scheduler has written its address and every worker has joined, and fails as soon as the scheduler or a worker process exits first. The command then runs for as long as it takes. The cluster stops when the command ends, or when the loopback gets an interrupt, SIGTERM or SIGHUP. In that case the command is sent SIGTERM and waited for, so that it stops its own decks first, and the loopback exits with status 128 plus the signal number. The loopback scheduler allows no failures, so that every worker death reaches the pool, and its workers run without a nanny, so a killed worker is not replaced.
+With ``--scheduler ADDRESS`` the same jobs are submitted to the Dask distributed scheduler at that address. Every worker must run one thread and be able to import crossring_tvfit. The deck is sent with the project root and ``$PDK_ROOT`` as tokens, which the worker replaces by its own roots as ``os.path.abspath`` gives them, so a worker that shares the file system writes its run folder under the same build/runs/. Beside the entry, the worker returns its own ``ngspice -v`` output and the SHA-256 of every file the deck reads, found from the deck on the worker's file system as the key finds them. The generated model files are read from the worker's own build/models/, which the worker does not write, so on a worker that does not share the client's file system a deck fails as an environment mismatch that names the missing file, unless the file is already there. The worker compares its ``ngspice -v`` output and the digests with those of the key before it starts ngspice, and does not run a deck whose environment already differs. The entry is stored only when these equal the inputs of the key and none of the files changed its digest, device, inode, size, mtime or ctime on the worker during the run. Otherwise the job fails as an environment mismatch that names the differing version line or file, and nothing is cached. An interrupt cancels the queued decks, keeps the finished ones and sets a Dask event of the run. On the worker, ngspice leads its own process group, and the task checks the event every 0.5 s while ngspice runs. When it is set, the task kills the group and the result is dropped. Because ngspice is not in its worker's process group, the loopback cluster also kills the groups left in each worker's session when it stops. A worker killed by other means leaves its running ngspice to end by itself. A deck whose worker dies while running it is submitted once more. When its worker dies again, the deck is a failed deck, not a cut one, whose reason names both workers, and it is not cached, because a deck that kills every worker it runs on would otherwise stop every sweep that reaches it. The pool keeps this count itself and adds every death that the scheduler reports, so a scheduler that already runs a task again after a death (``distributed.scheduler.allowed-failures`` above 0) gets no further attempt, and the reason then names only the last worker of each report. A scheduler that does not answer within 20 s, or that has had no worker for 60 s, fails the run. ``make test`` runs ``compare-pools`` on a cluster of two single-thread workers on 127.0.0.1 (``python3 -m crossring_tvfit.loopback``). Two nand2_1_n11_f1 decks at the committed qualified step are run afresh there and on two local processes, and the check fails unless the stored entries are identical but for their run times. It also fails when a worker exits or is replaced during the run. The loopback has no time limit. It waits until the scheduler has written its address and every worker has joined, and fails as soon as the scheduler or a worker process exits first. The command then runs for as long as it takes. The cluster stops when the command ends, or when the loopback gets an interrupt, SIGTERM or SIGHUP. In that case the command is sent SIGTERM and waited for, so that it stops its own decks first, and the loopback exits with status 128 plus the signal number. The loopback scheduler allows no failures, so that every worker death reaches the pool, and its workers run without a nanny, so a killed worker is not replaced.
+
+Every entry holds two times of its ngspice run. ``seconds`` is the wall time from the start of ngspice to its exit. ``cpu_seconds`` is the CPU time of the ngspice process, user plus system, which the worker reads with ``os.wait4`` when it reaps the process, on a local worker and on a Dask worker alike. It includes the model load and any process that ngspice started and waited for, such as a ``shell`` command of the deck. The ``Total analysis time`` that ngspice prints is kept as ``analysis_seconds`` and never used as a CPU time, because it restarts at every ``reset`` and leaves out the load. A deck that waited for a core has a wall time above its CPU time, so only the CPU time gives core-hours. The three times are left out when two entries are compared. An entry written before ``cpu_seconds`` existed has none, and every table made from it leaves the CPU time empty.
+
+``--jobs N`` sets the number of local ngspice processes and defaults to the cores that the command may run on, which ``os.sched_getaffinity`` gives. ``os.cpu_count()`` is not used, because it counts every core of the machine while ngspice inherits the affinity mask of the command, so under ``taskset -c 2-7`` six cores are there to share. A CPU quota of a container is seen by neither. A sweep refuses a ``--jobs`` above the cores with exit status 2 before anything is written, unless ``--oversubscribe`` is given, and the row of the command in results/sweep_runs.csv says whether it was. Parallel sweep commands share the cores between them, and neither sees the other, so two sweeps of ``--jobs 4`` on six cores run eight decks at once. Their decks then take longer in wall time, while their CPU time changes little. With ``--scheduler`` the workers do not run on the local cores, and ``--jobs`` has no effect on the sweep. The sweep then asks every worker for its host name and the cores of its own affinity mask, and refuses, unless ``--oversubscribe`` is given, when the worker threads of a host are more than the cores that its workers may use. That count is made once, as the sweep starts, so a worker that joins later is not checked. Other commands take ``--jobs`` as given.
 
 Frequency measurement
 ~~~~~~~~~~~~~~~~~~~~~
@@ -137,7 +141,7 @@ Sweep records
 
 The sweep command writes the qualification rows of a candidate to results/qualification.csv when its qualification ends, and its study-grid rows to results/frequencies.csv when its sweep has finished. Every row of that candidate written before is replaced. A row is reused instead of a run when its key, candidate, point and acceptance rule match the deck that would be run. A deck whose short points were run again, or whose points of an outlying d were run again at half the steps, counts as reused when its other points match its own key and those points match the key of their retry deck. A deck is kept only when both kinds of retry have ended. A candidate whose step does not qualify gets one row per study-grid point with no period and no key, and the reason (``no qualified step: ...``). A row without a key is never reused. When every candidate is done, one line is added to results/sweep_runs.csv. With ``--records FILE`` every other table is read and written beside FILE.
 
-A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its run time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows. A sweep stopped between the two writes leaves partial rows of a finished candidate, and the next sweep drops them, printing one line per candidate, provided that the frequency table holds all 163 grid points of that candidate. Otherwise the sweep fails and leaves both tables as they are. ``figures`` still refuses such rows. It also refuses a partial table whose header is not its own columns, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
+A sweep can be cut short and resumed in another session, with neither the cache nor the run folders kept. As soon as a sweep deck has finished or has been taken from the records, its rows are written to results/sweep_partial.csv, in the columns of the frequency table, and its wall and CPU time to results/sweep_decks.csv. A deck with short points is written only when its retry has finished, so a short result is never kept. A resumed sweep reads the partial rows like the committed ones and runs only the missing decks. When the candidate finishes, its rows are written to the frequency table and then removed from the partial table. A candidate that already has rows in the frequency table gets no partial rows. A sweep stopped between the two writes leaves partial rows of a finished candidate, and the next sweep drops them, printing one line per candidate, provided that the frequency table holds all 163 grid points of that candidate. Otherwise the sweep fails and leaves both tables as they are. ``figures`` still refuses such rows. It also refuses a partial table whose header is not its own columns, a row of the wrong length, an unknown candidate or grid, a number it cannot read, a duplicate point, a key that is not a SHA-256, and a row without exactly one of a positive period or a reason. The unit suite rebuilds the key of every committed partial row from its sweep deck, or from that deck's retry, and fails on a stale row or a deck with rows at only some of its points. The study and the resimulation never read the partial table, so a partly swept candidate stays out of the study. ``figures`` reads it only to name such a candidate with the decks, points and run time of its finished decks, and leaves them out of the sweep totals.
 
 A qualification can be resumed in the same way. As soon as the estimate, settled, pair or tight deck has finished or has been taken from the records, and its retry with twice the window where one ran, the rows of every deck so far are written to results/qualification.csv with an empty qualified step. When the qualification ends, the rows are written once more with the qualified step, which stays empty when no step qualified. A resumed sweep reuses the rows of the finished decks by key and runs only the later decks. A candidate whose rows already carry a qualified step keeps them until its new qualification ends, because its sweep rows and partial rows were made at that step. Rows with an empty qualified step of a candidate that the frequency table does not hold are therefore those of a qualification in progress. The resimulation and ``compare-pools`` refuse a candidate without a single qualified step, the study never reads the qualification table, and ``figures`` names such a candidate as a qualification in progress and counts it nowhere else. ``figures`` fails when a swept candidate has no single qualified step. The unit suite replays the qualification of every committed candidate from its rows alone and fails unless the rows are rebuilt exactly. Only a candidate without a qualified step may stop at a deck that has no rows, and only once every one of its rows has been reused.
 
@@ -153,9 +157,9 @@ Before anything runs or is written, the sweep reads the five tables it uses: the
    * - qualification.csv
      - the candidate is not named as the sweep names it, the run is not estimate, settled, pair or tight, the step or reltol is not positive, a temperature or supply is not a finite number, a settled run lacks its levels or another run has levels, a level is not NET=VALUE once per net, the row does not hold exactly one of a positive period (or the levels of a settled run) and a reason, a period, run period or first period is not positive, d is not finite, the settling choice is neither 0 nor 1, or a qualified step comes without its settling choice or the other way round
    * - sweep_decks.csv
-     - the candidate is not named as the sweep names it, the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, or the run time is not positive
+     - the candidate is not named as the sweep names it, the key is not a SHA-256 in hex or appears twice, the date is not YYYY-MM-DD, the points are not a positive whole number, the run time is not positive, or the CPU time is neither empty nor positive
    * - sweep_runs.csv
-     - the date is not YYYY-MM-DD, a candidate is not named as the sweep names it, a count is not a whole number, the workers or cores are fewer than 1, or the wall time is negative
+     - the date is not YYYY-MM-DD, a candidate is not named as the sweep names it, a count is not a whole number, the workers or cores are fewer than 1, the wall time is negative, oversubscribe is not empty, 0 or 1, or it is 0 while the workers are more than the cores
 
 The sweep does not check that a candidate of the frequency table is on the menu, that its points lie on their grids or that it has every grid point, all of which the study refuses. A candidate named twice on the command line, also in two spellings of one name (nand2_1_n11_f1 and nand2_1_n011_f1), stops the command with exit status 2 before anything is read or run.
 
@@ -516,7 +520,7 @@ The Ring sweeps part describes the sweep with pair decks, each candidate beside 
      - qualified step, periods discarded, points measured and failed, points run again at half the steps and those failed after it
      - frequencies.csv, qualification.csv
    * - Run time
-     - sweep decks, model load and its share of each deck, time per point, core time of the sweep decks and of the qualification decks
+     - sweep decks, model load and its share of each deck, time per point, core time of the sweep decks and of the qualification decks, and how many of the decks are timed by CPU time
      - sweep_decks.csv, the cache entries of the qualification keys, a load-only run of the candidate's deck
    * - Against the first sweep
      - run time per point and core time, model load included, in both sweeps
@@ -525,15 +529,15 @@ The Ring sweeps part describes the sweep with pair decks, each candidate beside 
      - largest and median of (new − first) / first over the points measured in both, and the count of each sign
      - frequencies.csv, and frequencies.csv at 15bb209
    * - Menu
-     - swept candidates, core-hours against the 16 core-hour target, and every sweep command with its wall time
+     - swept candidates, core-hours against the 16 core-hour target and the part of them that rests on wall times, and every sweep command with its wall time and whether it was oversubscribed
      - all of the above, sweep_runs.csv
    * - Pilot projection
      - the menu's core-hours from the new core time of each cell's N = 11, F = 1 candidate, every candidate scaled by its first-sweep core time over that of its cell's N = 11, F = 1 candidate
      - Run time, and the first sweep
 
-The model load is measured when the file is generated, with the generated section file that the sweep decks include. A qualification core time is given only when build/cache holds the entry of every deck that the candidate's qualification rows name, and the projection waits until all six N = 11, F = 1 candidates have both times.
+The core time of a deck is its CPU time, from the cpu_s column of sweep_decks.csv or the ``cpu_seconds`` of a qualification deck's cache entry. A deck recorded before the CPU time was kept counts with its wall time, and the Menu section gives the core-hours that rest on such wall times, which are an upper bound where the deck waited for a core. The first sweep's times are all wall times. The model load is the median CPU time of three load-only runs, measured when the file is generated, with the generated section file that the sweep decks include. The Characterisation section gives the wall time of each corner beside the CPU time of the decks that the build ran for it, from build/lib/report.json. A qualification core time is given only when build/cache holds the entry of every deck that the candidate's qualification rows name, and the projection waits until all six N = 11, F = 1 candidates have both times.
 
-The record tables are read with the readers of the sweep, so ``figures`` fails on every table or row that the sweep refuses. It also fails when the frequency table, qualification.csv, sweep_decks.csv or sweep_runs.csv is missing, because the figures describe committed records. It fails too when the first sweep's tables cannot be read at their commit (outside a git checkout, for example) or are garbled, when a carried-over row's time per point and model load do not give its printed core time within their rounding, when a row of sweep_runs.csv repeats a command of the first sweep, and when the cache entry of a qualification deck is garbled.
+The record tables are read with the readers of the sweep, so ``figures`` fails on every table or row that the sweep refuses. It also fails when the frequency table, qualification.csv, sweep_decks.csv or sweep_runs.csv is missing, because the figures describe committed records. It fails too when the first sweep's tables cannot be read at their commit (outside a git checkout, for example) or are garbled, when a carried-over row's time per point and model load do not give its printed core time within their rounding, when a row of sweep_runs.csv repeats a command of the first sweep, and when the cache entry of a qualification deck is garbled or holds a CPU time that is not a positive number.
 
 The first line that .ci/run prints is ``ci: commit`` and the 40-digit hash of the commit under test, and every section taken from the log names that commit. The command fails, naming the log, when the log holds no such line, more than one, or one whose hash is not 40 lower-case hex digits.
 
