@@ -755,6 +755,8 @@ class SyntheticPool:
     use_cache = False
     ran = 0
     cached = 0
+    cpu_seconds = 0.0
+    cpu_unknown = 0
 
     def __init__(self):
         self.names = []

@@ -31,6 +31,6 @@ Inputs that the project wrote for its own tests.
 | records_of_two_swept_candidates/ | records of the pair sweep with two swept candidates and three sweep commands, for the core time and wall time totals; nor3_1_n11_f1 has a point failed after its run at half the steps and a point failed at the qualified step |
 | study_page/menu_with_left_out.csv | synthetic_menu.py rows of five candidates, with a21oi_1_n11_f1 failed at fit 120 C 1.65 V and held-out 115 C 1.675 V |
 | study_page/menu_of_two_gate_types.csv | synthetic_menu.py rows of nand2_1_n11_f1, nand2_4_n21_f1 and nor3_1_n11_f1, two gate types |
-| records_of_two_swept_candidates/sweep_decks.csv | run times of the four sweep decks of those records, for the time per point |
+| records_of_two_swept_candidates/sweep_decks.csv | wall times of the four sweep decks of those records, for the time per point, with the CPU time empty as in rows written before the pool recorded it |
 | first_sweep_of_two_candidates/ | tables in the columns of the first sweep (commit 15bb209) for the candidates of records_of_two_swept_candidates/: periods, a deck row of nor3_1_n11_f1, a carried-over row of nand2_1_n11_f1 and one sweep command |
 | ci_run.out | a made-up .ci/run log, with a made-up commit on its `ci: commit` line and lines in the form that `resimulate` and `compare-pools` under the loopback cluster print |
