@@ -18,7 +18,7 @@ import dask
 import pytest
 from distributed import LocalCluster
 
-from crossring_tvfit import cli, kit, pool
+from crossring_tvfit import cli, kit, pool, sweep
 from crossring_tvfit.grids import FAST
 from crossring_tvfit.pool import Job, Pool, SchedulerError
 from crossring_tvfit.sweep import QUALIFICATION_FIELDS, committed_qualification
