@@ -240,3 +240,83 @@ The landing of all 30 ring candidates (commit 89e73dc) was run on a copy of main
      - minor
      - One rule serves both. Values within 1e-9 relative of the lowest tie and go to the next measure, and a tie left after the last one goes to the names in alphabetical order, a triple's three names being sorted and compared as a tuple. The manual states the rule once, under Selection.
      - ``test_tie_goes_to_the_sorted_names_of_a_menu_out_of_name_order`` in tests/test_study_search.py; ``test_tie_on_both_scores_goes_to_the_name_in_either_order`` in tests/test_study_selection.py, which passed before and after, because the selection already went by name
+
+Review of the methods and pair-deck landing
+-------------------------------------------
+
+The landing of the study methods and the pair decks (commit d679e35) was tried on a clean clone as a new user would try it, and each case below was shown there with a copy. Each test named here was run against the code of d679e35 and failed there, unless the row names it as a guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A sweep deck that failed without being cut (inputs changed while it waited or ran) beside a retry of another deck that was cut left its rows in sweep_partial.csv with an empty key, and the next ``tvfit sweep`` stopped with ``sweep_partial.csv line 9: key '' is not a SHA-256 in hex``, so the sweep could not be resumed without editing the table. The stop message also counted the failed deck as finished.
+     - serious
+     - A deck is written to the partial table only when every one of its points has a key. A deck or retry that failed without a cache entry is left out and runs again in the next sweep, and the stop messages of the sweep and of the qualification count only the decks that were kept.
+     - ``test_failed_deck_beside_a_cut_retry_runs_again``, ``test_failed_deck_beside_a_sigterm_in_the_retry_pass_runs_again``, ``test_failed_retry_keeps_its_deck_out_of_the_partial_table`` and ``test_failed_qualification_deck_beside_a_cut_one_is_not_counted`` in tests/test_sweep.py
+   * - 2
+     - A failed row of a pair deck was labelled with the acceptance rule of the alternating-rails decks (``periods>=3 spread<=5e-05 estimate=1.25``), because the label followed whether the row had a key.
+     - minor
+     - Every row of a sweep deck or its retry carries the pair acceptance, a failed row included. Rows of a candidate without a qualified step carry none, because no deck made them. No committed row carried the wrong label (the one failed row of results/frequencies.csv has a key), so no record was changed.
+     - ``test_failed_pair_deck_rows_carry_the_pair_acceptance``, ``test_record_rows_of_a_failed_point_without_a_key_carry_the_pair_acceptance`` and ``test_unswept_rows_carry_no_acceptance`` in tests/test_sweep.py
+   * - 3
+     - The coefficient file was read part by part. With the 80 to 120 C cell of the 1.85 to 1.95 V band rewritten as 80 to 102 C, ``tvfit estimate`` still answered at 60 C and 1.80 V with exit 0. ``report --coefficients FILE`` with one triple fitted rewrote FILE with that triple alone.
+     - serious
+     - The whole file is checked before any estimate. It is refused when a part's bounds are not the full range, one of the three supply bands or one of the nine cells, when a hierarchical triple lacks one of its 13 parts, when a triple lacks a method, or when the ring names of one triple differ between its rows. ``report --coefficients FILE`` writes FILE only when both triples are fitted, and otherwise leaves it as it was and exits with 1.
+     - ``test_cell_bounds_of_the_review_refuse_the_file``, ``test_bounds_that_are_not_a_part_refuse_the_file``, ``test_hierarchical_triple_without_one_of_its_parts_refuses_the_file``, ``test_rings_of_one_triple_that_differ_between_methods_refuse_the_file``, ``test_reader_refuses_a_triple_without_one_method`` and ``test_report_with_one_triple_leaves_the_coefficient_file_alone`` in tests/test_study_estimate.py; ``test_report_without_a_triple_leaves_the_coefficient_file_alone`` failed on d679e35 only on the new wording and guards the fix
+   * - 4
+     - With RO1 and RO2 swapped, ``tvfit estimate 346546245.07 171148219.76 212454881.41`` printed T 6263.9 C and V -5.13 V and exited 0 with only the out-of-range note.
+     - serious
+     - Every row of the coefficient file carries a margin, the largest fit-grid error of its method (E_T and E_V for the sub-range method). An estimate outside 0 to 120 C and 1.65 to 1.95 V widened by the margins is refused with exit status 2 and a message that gives the widened range and the ring order of the file. Inside the widened range an estimate outside the study range keeps its note.
+     - ``test_command_at_the_widened_limit`` (inside and outside each of the four limits for every method; the inside cases are guards), ``test_estimate_exactly_on_the_widened_limit_and_one_step_past``, ``test_swapped_rings_of_the_review_are_refused``, ``test_margins_are_the_largest_fit_grid_errors``, ``test_bad_margin_refuses_the_file`` and ``test_margins_that_differ_between_parts_refuse_the_file`` in tests/test_study_estimate.py
+   * - 5
+     - The pool compared a deck's inputs only after the deck had run, so one rewrite of a model file failed every queued deck after its full run.
+     - serious
+     - The file status taken when a deck is queued is compared when the deck starts, and a changed deck is refused before ngspice runs. The worker compares again when ngspice ends. A Dask worker compares its ``ngspice -v`` and the file digests with the key before it runs.
+     - ``test_input_edited_while_the_deck_waits_is_refused_before_ngspice`` in tests/test_pool.py and the run-folder check of ``test_file_edited_between_key_and_run_fails`` in tests/test_pool_dask.py; ``test_input_edited_while_the_deck_runs_is_refused_after_it`` failed on d679e35 only on the wording and guards the check after the run
+   * - 6
+     - A failed pool run set the mark of a stop in progress, and only the start of an outermost signal guard cleared it, so a second pool run in the same process ignored SIGTERM.
+     - moderate
+     - A stop started by an exception holds SIGTERM and SIGHUP back only while the pool cleans up, then clears the mark and raises a signal that came meanwhile. Every pool run clears the mark of an earlier stop when it starts.
+     - ``test_run_after_a_failed_run_in_the_same_guard_stops_on_sigterm`` and ``test_signal_held_back_during_the_stop_of_a_failed_run_is_raised_after_it`` (new helper, so not run on d679e35) in tests/test_pool.py
+   * - 7
+     - The resimulation read the qualification table with a reader of its own, which took the last row at a point, while the sweep's reader refused a qualified-step row without a period.
+     - moderate
+     - The resimulation and ``compare-pools`` replay the qualification from its rows as a resumed sweep does, every deck taken by its key, and refuse rows that the sweep would not write. The table reader refuses a run listed twice at one step and point.
+     - ``test_failed_and_measured_pair_rows_at_one_point_are_refused``, ``test_two_measured_pair_rows_at_one_point_are_refused``, ``test_tight_row_is_judged_as_the_sweep_judges_it``, ``test_resimulation_refuses_a_qualification_the_sweep_would_run_again`` and ``test_resimulation_refuses_a_point_listed_twice`` in tests/test_resimulate.py; ``test_qualification_run_listed_twice_at_a_point_is_refused`` in tests/test_sweep.py; ``test_failed_pair_row_first_fails_the_step_in_the_sweep_too`` guards the fix
+   * - 8
+     - No deck record held CPU time. The sweep deck table kept wall times of decks that ran up to 32 at once on 8 cores, and ``figures`` called them core-hours.
+     - serious
+     - ngspice is reaped with ``os.wait4``, and every cache entry, sweep deck row and library report carries the user plus system time of the ngspice process. ``figures`` takes core time from CPU time where a deck has it and says how many hours rest on wall times. The committed deck rows keep their rows with the CPU time empty.
+     - ``test_cpu_time_of_a_ring_deck_matches_the_rusage_of_children`` and ``test_pool_adds_up_the_cpu_time_of_the_decks_it_ran`` in tests/test_pool.py; ``test_dask_entry_equals_local_entry`` in tests/test_pool_dask.py; ``test_deck_rows_carry_the_cpu_time_of_the_entry`` in tests/test_sweep.py; ``test_core_time_is_cpu_time_where_a_deck_has_it``, ``test_model_load_is_the_cpu_time_of_the_load_only_runs`` and ``test_library_section_gives_wall_and_cpu_time_of_each_corner`` in tests/test_figures.py
+   * - 9
+     - The sweep ran as many decks at once as ``--jobs`` said, up to 32 on 8 cores, and nothing recorded it.
+     - moderate
+     - ``--jobs`` defaults to the cores of the process's affinity mask and must be 1 or more. A sweep refuses more jobs than cores with exit status 2 unless ``--oversubscribe`` is given, which sweep_runs.csv records. On a Dask cluster the sweep refuses a host whose worker threads exceed the cores its workers may use.
+     - ``test_sweep_refuses_jobs_above_the_cores``, ``test_jobs_must_be_a_whole_number_from_one``, ``test_run_table_says_whether_the_sweep_was_oversubscribed`` and ``test_cores_are_those_of_the_affinity_mask`` in tests/test_cores.py; ``test_sweep_refuses_dask_workers_above_the_cores_of_their_host`` in tests/test_pool_dask.py; ``test_sweep_commands_say_whether_they_were_oversubscribed`` in tests/test_figures.py; ``test_jobs_default_to_the_cores`` guards the default
+   * - 10
+     - CASE10
+     - moderate
+     - CASE10FIX
+     - CASE10COVER
+   * - 11
+     - The study page gave only the population deviation of the held-out errors about their mean, which hides a bias: for the selected triple the mean error is -0.505 C and +1.302 mV (full range) and -0.127 C and +0.352 mV (hierarchical) beside deviations of 1.408 C, 4.046 mV, 0.171 C and 0.428 mV.
+     - moderate
+     - The page and the report give the mean, the deviation about the mean and the root-mean-square error for both triples, every method and every sub-range, and say that the deviation is taken about the mean.
+     - ``test_known_bias_in_every_method_row``, ``test_known_bias_in_the_table_of_the_search``, ``test_known_bias_by_sub_range`` and ``test_page_says_the_deviation_is_taken_about_the_mean`` in tests/test_study_page.py on the hand case of tests/cases/biased_triple.py; ``test_known_bias_in_the_method_lines`` and ``test_ranking_gives_the_rms_beside_the_deviation`` in tests/test_study_report.py; ``test_moments_of_two_errors`` and ``test_rms_is_mean_and_deviation_in_quadrature`` in tests/test_study_tables.py
+   * - 12
+     - study/page.py and study/report.py imported each other.
+     - minor
+     - What both use (the pending key, the rows of the paper's Table IV and the figure cells) is in study/tables.py, which imports neither.
+     - ``test_package_imports_form_no_circle`` and ``test_shared_tables_import_neither_page_nor_report`` in tests/test_study_tables.py
+   * - 13
+     - Found while these cases were repaired: the unit suite compared the text of results/coefficients.csv with a file written afresh, and on a machine whose OpenBLAS picks the SkylakeX kernels the last digits differ (up to 2.1e-12 relative), so the suite of d679e35 failed there with ``results/coefficients.csv is stale``.
+     - serious
+     - Text fields are compared exactly and numbers to 1e-9 relative.
+     - ``test_committed_coefficients_match_the_committed_records``, ``test_coefficient_number_just_either_side_of_the_bound`` and ``test_coefficient_file_that_differs_otherwise_does_not_match`` in tests/test_study_page.py
