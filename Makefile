@@ -13,8 +13,10 @@ setup:
 extract: setup
 	signoff extract signoff/tvfit.toml
 
+# one pytest worker on every core the process may use, then the interrupt tests on their own
 unit: extract
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto --dist worksteal -m 'not library and not installed and not alone'
+	$(PYTHON) -m pytest -q -m alone
 
 resimulate: extract
 	$(TVFIT) resimulate

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from crossring_tvfit import cli, figures, kit
+from crossring_tvfit import cli, figures
 from crossring_tvfit.libheader import kit_liberty_path
 from crossring_tvfit.rings import menu
 
@@ -323,11 +323,11 @@ def test_sweep_totals_refuse_a_command_of_the_first_sweep(tmp_path, monkeypatch)
 
 # the first sweep's tables
 
-def test_first_sweep_at_its_commit_against_its_records():
+def test_first_sweep_at_its_commit_against_its_records(checkout):
     # a21oi_1_n11_f4: its two deck rows, 8924.284 s + 9755.547 s
     # nand2_1_n11_f1: carried over, 5.64 s x 163 points + 11.2 s x 3 decks = 952.92 s, printed as 0.26 h
     # the menu: 77.68 core-hours as the plan states it, with carried rows rounded to 0.01 h
-    first = figures.first_sweep(figures.history(kit.project_root()))
+    first = figures.first_sweep(figures.history(checkout))
 
     assert sorted(first) == sorted(candidate.name for candidate in menu())
     assert all(entry["points"] == 163 and len(entry["periods"]) == 163 for entry in first.values())
@@ -339,8 +339,8 @@ def test_first_sweep_at_its_commit_against_its_records():
     assert first[N11]["periods"][("fit", 60.0, 1.8)] == pytest.approx(1.1727e-9, rel=1e-3)
 
 
-def test_first_sweep_at_a_missing_commit_fails():
-    read = figures.history(kit.project_root(), "0" * 40)
+def test_first_sweep_at_a_missing_commit_fails(checkout):
+    read = figures.history(checkout, "0" * 40)
 
     with pytest.raises(ValueError, match=f"results/frequencies.csv at commit {'0' * 40} cannot be read"):
         figures.first_sweep(read)
@@ -660,8 +660,8 @@ def test_ci_log_sections_refuse_a_missing_repeated_or_garbled_commit(tmp_path, s
     assert str(raised.value).startswith(str(log))
 
 
-def test_ci_run_prints_the_commit_line_first(tmp_path):
-    root = kit.project_root()
+def test_ci_run_prints_the_commit_line_first(tmp_path, checkout):
+    root = checkout
     script = (root / ".ci" / "run").read_text().splitlines()
     first = script.index('cd "$(dirname "$0")/.."') + 1
     printed = subprocess.run(["bash", "-c", script[first]], cwd=root, capture_output=True, text=True, check=True).stdout
@@ -824,8 +824,8 @@ RECORDS = ["results/frequencies.csv", "results/qualification.csv", "results/swee
            "results/sweep_partial.csv", "results/sweep_runs.csv"]
 
 
-def test_figures_name_their_command_and_the_commit_of_the_records(monkeypatch):
-    root = kit.project_root()
+def test_figures_name_their_command_and_the_commit_of_the_records(monkeypatch, checkout):
+    root = checkout
     no_sections(monkeypatch, root)
     command = "python3 -m crossring_tvfit figures --output doc/figures.rst"
     lines = figures.render(command=command).splitlines()
@@ -837,8 +837,8 @@ def test_figures_name_their_command_and_the_commit_of_the_records(monkeypatch):
     assert rows["records commit"] == [f"``{git(root, 'log', '-1', '--format=%H', '--', *RECORDS)}``"]
 
 
-def test_figures_command_writes_its_own_command_line(tmp_path, monkeypatch):
-    no_sections(monkeypatch, kit.project_root())
+def test_figures_command_writes_its_own_command_line(tmp_path, monkeypatch, checkout):
+    no_sections(monkeypatch, checkout)
     output = tmp_path / "figures.rst"
     monkeypatch.setattr(sys, "argv", ["tvfit", "figures", "--output", str(output)])
 
@@ -848,8 +848,8 @@ def test_figures_command_writes_its_own_command_line(tmp_path, monkeypatch):
     assert table_rows(lines)["command"] == [f"``python3 -m crossring_tvfit figures --output {output}``"]
 
 
-def test_figures_name_the_commit_of_the_ci_run(tmp_path, monkeypatch):
-    no_sections(monkeypatch, kit.project_root())
+def test_figures_name_the_commit_of_the_ci_run(tmp_path, monkeypatch, checkout):
+    no_sections(monkeypatch, checkout)
     monkeypatch.setattr(figures, "resimulation_section", lambda log: [])
     monkeypatch.setattr(figures, "pools_section", lambda log: [])
     text = figures.render(ci_log(tmp_path), "python3 -m crossring_tvfit figures --ci-log ci.out")
@@ -911,16 +911,16 @@ def test_figures_of_records_that_no_commit_holds(tmp_path, monkeypatch):
         "results/frequencies.csv"]
 
 
-def test_figures_fail_without_git(tmp_path, monkeypatch):
-    no_sections(monkeypatch, kit.project_root())
+def test_figures_fail_without_git(tmp_path, monkeypatch, checkout):
+    no_sections(monkeypatch, checkout)
     monkeypatch.setenv("PATH", str(tmp_path))
 
     with pytest.raises(ValueError, match="git is not installed, so the commit of the records is not known"):
         figures.render(command="tvfit figures")
 
 
-def test_figures_fail_when_git_fails(tmp_path, monkeypatch):
-    no_sections(monkeypatch, kit.project_root())
+def test_figures_fail_when_git_fails(tmp_path, monkeypatch, checkout):
+    no_sections(monkeypatch, checkout)
     stand_in = tmp_path / "git"
     stand_in.write_text("#!/bin/sh\necho 'fatal: detected dubious ownership' >&2\nexit 128\n")
     stand_in.chmod(0o755)

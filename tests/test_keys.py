@@ -165,7 +165,6 @@ def linked_layouts(tmp_path_factory):
 
 @pytest.mark.parametrize("candidate", CANDIDATES)
 def test_committed_keys_with_a_trailing_slash_on_the_kit(monkeypatch, candidate):
-    monkeypatch.setenv("TVFIT_ROOT", str(ROOT))
     monkeypatch.setenv("PDK_ROOT", f"{KIT}/")
 
     test_sweep.test_committed_sweep_keys_are_reproduced(candidate)
@@ -183,7 +182,6 @@ def test_committed_keys_in_other_layouts(linked_layouts, monkeypatch, layout, ca
 # user init file
 
 def test_user_spiceinit_leaves_the_entry_unchanged(tmp_path, monkeypatch):
-    monkeypatch.setenv("TVFIT_ROOT", str(ROOT))
     candidate = parse_candidate("nand2_1_n11_f1")
 
     # a pair deck from the alternating rails, the tap following the loop net
