@@ -38,6 +38,9 @@ ALONE = {
 
 @pytest.hookimpl(tryfirst=True)
 def pytest_collection_modifyitems(config, items):
+    # long tests first, so that a parallel run does not end waiting for one that started late
+    items.sort(key=lambda item: item.get_closest_marker("long") is None)
+
     found = set()
     for item in items:
         if item.originalname in ALONE.get(item.path.name, []):

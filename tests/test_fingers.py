@@ -239,32 +239,30 @@ PROOF_STEP = 0.5e-12
 PROOF_RELTOL = 1e-6
 PROOF_AGREEMENT = 1e-6
 
-# rough periods of the N = 11, F = 1 rings at 60 C and 1.80 V, which only place the measurement window
-ROUGH_PERIOD = {"nand2_1": 1.2e-9, "nand2_4": 1.2e-9, "nor3_1": 2.8e-9, "o21ai_2": 2.3e-9, "a21oi_1": 2.1e-9,
-                "mux2i_1": 1.95e-9}
+# the smallest ring, N = 3, holds the ring cell, its enable cell and the tap as the menu's rings do; its rough
+# periods at 60 C and 1.80 V, about 5% above the simulated ones, only place the measurement window
+PROOF_STAGES = 3
+ROUGH_PERIOD = {"nand2_1": 0.36e-9, "nand2_4": 0.30e-9, "nor3_1": 0.68e-9, "o21ai_2": 0.58e-9, "a21oi_1": 0.54e-9,
+                "mux2i_1": 0.48e-9}
 
 
-@pytest.fixture(scope="module")
-def proof(tmp_path_factory):
-    """Entries and jobs of the merged and the extracted deck of every ring cell, run afresh."""
+def proof(name, runs):
+    """Entries and jobs of the merged and the extracted deck of a ring cell, run afresh one after the other."""
     # ring_deck takes its reltol as an argument, so the decks of ring_job are written again at PROOF_RELTOL
-    jobs = {}
-    for name in RING_CELLS:
-        candidate = Candidate(name, 11, 1)
-        template = ring_job(f"{name}_merged", candidate, [REFERENCE], PROOF_STEP, ROUGH_PERIOD[name])
-        decks = [ring_deck(candidate, [REFERENCE], PROOF_STEP, ROUGH_PERIOD[name], reltol=PROOF_RELTOL,
-                           netlist=source) for source in (None, kit.extracted_netlist)]
-        jobs[name] = (dataclasses.replace(template, deck=decks[0]),
-                      dataclasses.replace(template, name=f"{name}_extracted", deck=decks[1]))
-    pool = Pool(workers=2, use_cache=False, store=False, runs=tmp_path_factory.mktemp("fingers"), quiet=True)
-    entries = pool.run([job for pair in jobs.values() for job in pair])
-    return {name: [(job, entries[job.name]) for job in pair] for name, pair in jobs.items()}
+    candidate = Candidate(name, PROOF_STAGES, 1)
+    template = ring_job(f"{name}_merged", candidate, [REFERENCE], PROOF_STEP, ROUGH_PERIOD[name])
+    decks = [ring_deck(candidate, [REFERENCE], PROOF_STEP, ROUGH_PERIOD[name], reltol=PROOF_RELTOL,
+                       netlist=source) for source in (None, kit.extracted_netlist)]
+    jobs = (dataclasses.replace(template, deck=decks[0]),
+            dataclasses.replace(template, name=f"{name}_extracted", deck=decks[1]))
+    entries = Pool(workers=1, use_cache=False, store=False, runs=runs, quiet=True).run(list(jobs))
+    return [(job, entries[job.name]) for job in jobs]
 
 
 @pytest.mark.parametrize("name", RING_CELLS)
-def test_merged_ring_period_matches_the_extracted_ring(proof, name):
+def test_merged_ring_period_matches_the_extracted_ring(tmp_path, name):
     periods, seconds = [], []
-    for job, entry in proof[name]:
+    for job, entry in proof(name, tmp_path):
         assert "failed" not in entry, entry.get("failed")
         assert f"reltol={PROOF_RELTOL:g}" in job.deck and f"tran {PROOF_STEP:g} " in job.deck
         result = derive(entry, job)[0]
@@ -274,7 +272,7 @@ def test_merged_ring_period_matches_the_extracted_ring(proof, name):
 
     merged, extracted = periods
     difference = (merged - extracted) / extracted
-    print(f"{name}_n11_f1 merged {merged:.10e} s extracted {extracted:.10e} s difference {difference:+.2e} "
-          f"seconds merged {seconds[0]} extracted {seconds[1]}")
+    print(f"{name}_n{PROOF_STAGES}_f1 merged {merged:.10e} s extracted {extracted:.10e} s difference "
+          f"{difference:+.2e} seconds merged {seconds[0]} extracted {seconds[1]}")
     assert abs(difference) <= PROOF_AGREEMENT, (
         f"{name}: merged period {merged:.10e} s differs from the extracted {extracted:.10e} s by {difference:+.2e}")

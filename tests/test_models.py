@@ -106,11 +106,11 @@ def test_load_only_deck_of_the_figures_runs():
 # a ring point with either way of loading the models
 
 def test_ring_point_is_bit_identical_through_lib_and_generated_file(tmp_path):
-    job = sweep.ring_job("generated", parse_candidate(RING), [Point(60.0, 1.8)], 1e-12, 1.1727e-9)
+    job = sweep.ring_job("generated", parse_candidate("nand2_1_n3_f1"), [Point(60.0, 1.8)], 1e-12, 0.336e-9)
     through_lib = Job("through_lib", job.deck.replace(include_line(), f'.lib "{kit.models_lib()}" tt'), job.extract)
     assert through_lib.deck != job.deck
 
-    entries = Pool(workers=2, use_cache=False, store=False, quiet=True, runs=tmp_path).run([job, through_lib])
+    entries = Pool(workers=1, use_cache=False, store=False, quiet=True, runs=tmp_path).run([job, through_lib])
 
     generated, lib = entries["generated"], entries["through_lib"]
     assert "failed" not in generated and "failed" not in lib

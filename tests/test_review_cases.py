@@ -15,6 +15,6 @@ def test_every_side_state_of_a21oi_b1_gets_its_own_arc(tmp_path):
     corner = parse_corner("tt_025C_1v80")
     jobs = [charlib.transient_job(f"b1_{arc.label}", spec, arc, corner, [charlib.Stimulus(50e-12, 5e-15)],
                                   thresholds, 100e-15) for arc in arcs]
-    entries = Pool(use_cache=False, runs=tmp_path, quiet=True).run(jobs)
+    entries = Pool(workers=1, use_cache=False, runs=tmp_path, quiet=True).run(jobs)
     rise = [charlib.measure_job(entries[job.name], job, thresholds)[0]["cell_rise"] for job in jobs]
     assert max(rise) > 1.2 * min(rise)

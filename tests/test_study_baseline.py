@@ -113,7 +113,7 @@ def test_threshold_gives_the_target_current_in_an_operating_point(tmp_path):
 
     jobs = [operating_point_job("nfet_120", NFET, 0.65, 0.15, 1.8, thresholds[120.0].nfet, 120.0),
             operating_point_job("pfet_0", PFET, 1.0, 0.15, -1.8, -thresholds[0.0].pfet, 0.0)]
-    entries = Pool(workers=2, use_cache=False, runs=tmp_path / "op", quiet=True).run(jobs)
+    entries = Pool(workers=1, use_cache=False, runs=tmp_path / "op", quiet=True).run(jobs)
     for job, temp, target in ((jobs[0], 120.0, NFET_TARGET), (jobs[1], 0.0, PFET_TARGET)):
         data = entries[job.name]["files"]["op.raw"]
         assert data["readback"]["temp"] == pytest.approx([temp, temp], abs=1e-6)

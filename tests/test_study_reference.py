@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from crossring_tvfit.grids import REFERENCE
 from crossring_tvfit.pool import Pool
 from crossring_tvfit.resimulate import SampleRow, resimulate
@@ -13,6 +15,8 @@ RECORDS = ROOT / "results" / "frequencies.csv"
 LIMIT = 1e-4
 
 
+# the three rings run at once, so the test lasts as long as its slowest ring, over a minute
+@pytest.mark.long
 def test_differential_reference_repeats_a_tt_simulation():
     table = read_table(RECORDS)
     triple = analyse(table).selection.triple

@@ -1033,8 +1033,10 @@ def _first_offsets(qualification):
             if run == "pair" and step == qualification.step}
 
 
+# the smallest rings, N = 3, hold the cells of the menu's rings and qualify at the same step in a fraction of the time
+
 def test_a21oi_ring_discards_its_first_period(tmp_path):
-    qualification = _qualified_by_ngspice("a21oi_1_n11_f1", tmp_path)
+    qualification = _qualified_by_ngspice("a21oi_1_n3_f1", tmp_path)
     offsets = _first_offsets(qualification)
 
     assert set(offsets) == set(QUALIFICATION)
@@ -1047,8 +1049,8 @@ REFERENCE_AGREEMENT = 2e-5
 
 
 def test_pair_period_against_a_fine_reference(tmp_path):
-    candidate = parse_candidate(N11)
-    qualification = _qualified_by_ngspice(N11, tmp_path)
+    candidate = parse_candidate("nand2_1_n3_f1")
+    qualification = _qualified_by_ngspice(candidate.name, tmp_path)
     [pair] = [result for run, step, result in qualification.rows
               if run == "pair" and step == qualification.step and result.point == REFERENCE]
 
