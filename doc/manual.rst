@@ -25,7 +25,7 @@ Decks are Jinja2 templates in crossring_tvfit/decks/. Each deck includes the mod
    * - threshold.sp.j2
      - the ring cells' nfet and pfet over a list of temperatures, by DC sweep of the gate
 
-Every deck reads its process section through a file generated from the kit's combined library (``kit.section_models``), for example build/models/sky130A_tt.spice for tt, and names the section in a comment. The file holds the section's ``.param`` lines and its ``.include`` lines with every path made absolute, read from the combined file on every use, and its first line names the combined file and the section. Loading the section with ``.lib`` on the combined file costs far more, because ngspice then parses every section of the file to keep one. The load-only deck of nand2_1_n11_f1 (its control block cut to quit) took 5.6 to 8.0 s of ngspice CPU time through ``.lib`` and 0.47 to 0.66 s through the generated file, in five runs each with ngspice 45 on a shared machine. A ring point of that candidate at 60 C and 1.80 V gives bit-identical crossing times either way.
+Every deck reads its process section through a file generated from the kit's combined library (``kit.section_models``), for example build/models/sky130A_tt.spice for tt, and names the section in a comment. The file holds the section's ``.param`` lines and its ``.include`` lines with every path made absolute, read from the combined file on every use, and its first line names the combined file and the section. Loading the section with ``.lib`` on the combined file costs far more, because ngspice then parses every section of the file to keep one. The load-only deck of nand2_1_n11_f1 (its control block cut to quit) took 5.6 to 8.0 s of ngspice CPU time through ``.lib`` and 0.47 to 0.66 s through the generated file, in five runs each with ngspice 45 on a shared machine. A ring point of that candidate at 60 C and 1.80 V gives bit-identical crossing times either way, and ``test_ring_point_is_bit_identical_through_lib_and_generated_file`` in tests/test_models.py requires the same of nand2_1_n3_f1.
 
 The file is written only when its text changes, and then replaced whole, so parallel runs can share it. A missing combined file, a section that is missing, appears twice or has no ``.endl``, a section line other than a comment, ``.param`` or ``.include``, and an included file that does not exist each stop the deck with an error.
 
@@ -33,7 +33,7 @@ The ring sweep decks include every cell (stage, enable gate and tap) from build/
 
 Characterisation, leakage and threshold decks keep the extracted netlist, because signoff simulates that netlist and the leakage floor counts its junctions. Monte Carlo decks must keep it as well, because a merged instance draws one mismatch value for all of its fingers. A Dask worker that does not share the project folder needs build/merged/ beside build/extracted/.
 
-The merge is proven for the N = 11, F = 1 ring of every ring cell at 60 C and 1.80 V by ``test_merged_ring_period_matches_the_extracted_ring`` in tests/test_fingers.py. Two decks that differ only in their netlists run afresh at a 0.5 ps step and reltol 1e-6, and their periods must agree within 1e-6. The figures below come from two runs of that test on two workers of an 8-core machine shared with other runs. The periods were the same in both runs. Decks of cells without merges ran up to 17% apart in time, so the times are given as ranges. Deck times include about 7 s of model loading, and the analysis time is the one ngspice reports.
+The merge is proven for the N = 3, F = 1 ring of every ring cell at 60 C and 1.80 V by ``test_merged_ring_period_matches_the_extracted_ring`` in tests/test_fingers.py. That ring holds the same cells as the rings of the menu (the ring cell, its enable gate and the tap). Two decks that differ only in their netlists run afresh, one after the other, at a 0.5 ps step and reltol 1e-6, and their periods must agree within 1e-6. At N = 3 the merged period of nand2_4 lay +2.72e-7 from the extracted one and that of o21ai_2 +5.28e-7, within 2e-8 of the N = 11 differences below, and the other cells gave 0. Two planted merge errors each failed the N = 3 test of nand2_4 and o21ai_2 by four orders of magnitude or more. Junctions of a turned finger kept on the wrong terminal moved the nand2_4 period by 1.95e-2 and the o21ai_2 period by 9.1e-3, and junction areas not divided by m moved them by 0.33 and 0.10. The figures below come from two runs of the earlier form of the test, with the N = 11 rings, on two workers of an 8-core machine shared with other runs. The periods were the same in both runs. Decks of cells without merges ran up to 17% apart in time, so the times are given as ranges. Deck times include about 7 s of model loading, and the analysis time is the one ngspice reports.
 
 .. list-table::
    :header-rows: 1
@@ -548,3 +548,40 @@ Continuous integration
 ``.ci/run`` installs make and patch and the Python packages of requirements.txt, checks that python3, ngspice, ``signoff`` and ``$PDK_ROOT`` are present, and runs ``make test``. Its time on two cores must stay within 45 minutes. On 20 December it took 637 s in all (``make test`` 631 s) for a clean clone of commit 9f71df4 with an empty HOME, restricted with ``taskset -c 0,1`` to two cores of the 8-core machine while sweep ngspice runs used the other six. The figure counts the resimulation sample of that commit (10 rows) and the Dask comparison.
 
 ``make installed``, the last step of ``make test``, installs the package with pip into a fresh virtual environment in build/venv. The environment takes numpy and the other dependencies from the machine's Python (``--system-site-packages``), while pip fetches setuptools for its isolated build. The package is built from a copy in build/package, because setuptools writes build/lib in the folder it builds from, and build/lib of the checkout holds the Liberty. The environment's ``tvfit report`` is then run on copies of results/, signoff/pending and build/extracted in a fresh temporary folder (the physics baseline reads the device sizes from the extracted netlists), once from that folder and once from its parent with ``--root``. The check fails unless both runs end with status 0, every report file is written to the folder's build/report, and no build/ folder appears in the environment's site-packages. It is the ``installed`` test of tests/test_root.py, which the plain unit run leaves out.
+
+Unit suite
+~~~~~~~~~~
+
+``make unit`` runs the pytest suite in two passes. The first runs every test not marked ``alone`` with pytest-xdist on one worker for each core that the process may use (``-n auto --dist worksteal``), and the second runs the ``alone`` tests in one process. For ``-n auto``, pytest-xdist would count every core of the machine, because psutil is installed with distributed, so tests/conftest.py gives it the size of the process's affinity mask instead. ``taskset -c 0,1`` therefore gives two workers, and the whole 8-core machine gives eight. ``PYTEST_XDIST_AUTO_NUM_WORKERS`` still sets the count when it is given. A plain ``python3 -m pytest -q`` runs the whole suite in one process, the ``alone`` tests included.
+
+Every test runs with ``TVFIT_ROOT`` set to a project folder of its own below pytest's temporary folder, which holds a copy of build/extracted, and the module fixtures of each worker share one more such folder. No test writes into the checkout's build/ or results/, so the workers share no cache, run folder or generated file, and a sweep may run in the checkout at the same time. Tests read the committed records through their paths in the checkout. The tests of the records' commits, the study page and the coefficients take the ``checkout`` fixture instead, a clone of the checkout at its commit that holds the files of its working tree and borrows the checkout's git objects. The suite still fails when a generated model file or merged netlist that the checkout's build/ held at its start has changed.
+
+Each test runs at most one ngspice at a time, so the worker count bounds the ngspice runs, with one exception. ``test_differential_reference_repeats_a_tt_simulation`` runs the three rings of the selected triple at once and lasts as long as the slowest of them (nor3_1_n11_f4, 85 s in one run). It is marked ``long``, and long tests are placed first, so that the parallel pass does not wait for one that started late. The interrupt tests of tests/test_pool.py and tests/test_pool_dask.py signal running decks at set times and check which decks had finished, so a loaded machine could fail them. They are marked ``alone`` by a list in tests/conftest.py, and a run that collects their file stops when a listed test is missing from it.
+
+On 21 December, restricted with ``taskset -c 2-7`` to six cores of the 8-core machine while other runs shared it, the whole suite took 867 s in one process at commit d679e35 and 560 s at commit 7d3575d. At 7d3575d the two passes of ``make unit``, run with ``-n 2`` in place of ``-n auto``, took 268 s and 48 s.
+
+The tests below simulate the smallest ring that makes their point, N = 3, which holds the same cells as the rings of the menu. Both N = 3 rings that the suite qualifies do so at 4 ps, as every candidate of the menu did, although nand2_1_n3_f1 discards one period where nand2_1_n11_f1 discards none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - ring before
+     - ring now
+     - what it proves
+   * - tests/test_fingers.py ``test_merged_ring_period_matches_the_extracted_ring``
+     - N = 11, F = 1 of every ring cell, one module fixture
+     - N = 3, F = 1 of every ring cell, one test for each
+     - merged and extracted periods agree within 1e-6
+   * - tests/test_sweep.py ``test_a21oi_ring_discards_its_first_period``
+     - a21oi_1_n11_f1
+     - a21oi_1_n3_f1
+     - the qualification discards one period when the first one is off by more than 1e-6
+   * - tests/test_sweep.py ``test_pair_period_against_a_fine_reference``
+     - nand2_1_n11_f1
+     - nand2_1_n3_f1
+     - the pair period lies within 2e-5 of a 0.25 ps run at reltol 1e-6, and the 4 ps run alone more than 1e-4 from it
+   * - tests/test_models.py ``test_ring_point_is_bit_identical_through_lib_and_generated_file``
+     - nand2_1_n11_f1
+     - nand2_1_n3_f1
+     - ``.lib`` and the generated section file give bit-identical crossing times

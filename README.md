@@ -15,7 +15,7 @@ Both commands do their own set-up on a fresh machine. The command line is `pytho
 
 | tool | use |
 |---|---|
-| Python 3.11 with numpy, jinja2, liberty-parser, distributed, pytest | the package and its tests (`requirements.txt`) |
+| Python 3.11 with numpy, jinja2, liberty-parser, distributed, pytest, pytest-xdist | the package and its tests (`requirements.txt`) |
 | ngspice 45 | every simulation, one thread per run |
 | sky130A in `$PDK_ROOT` | combined device models, cell layouts, LEF and the Liberty header |
 | `signoff` | extraction of the cell netlists and sign-off of the written Liberty |
