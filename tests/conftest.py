@@ -85,6 +85,16 @@ def own_root(tmp_path_factory, monkeypatch):
     return root
 
 
+@pytest.hookimpl(wrapper=True)
+def pytest_runtest_call(item):
+    """A test that points TVFIT_ROOT at the checkout fails, because whatever it runs would write there."""
+    result = yield
+    root = os.environ.get("TVFIT_ROOT")
+    if root and Path(root).resolve() == CHECKOUT.resolve():
+        raise AssertionError(f"TVFIT_ROOT names the checkout {root}; a test runs in its own project folder")
+    return result
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     root = new_project(tmp_path / "project")

@@ -38,6 +38,22 @@ def test_module_fixture_runs_outside_the_checkout(module_root):
     assert module_root != kit.project_root()
 
 
+def test_test_that_points_the_root_at_the_checkout_fails(monkeypatch):
+    import conftest
+
+    for root, fails in ((CHECKOUT, True), (CHECKOUT / "." / "tests" / "..", True), (CHECKOUT / "tests", False)):
+        call = conftest.pytest_runtest_call(None)
+        next(call)
+        monkeypatch.setenv("TVFIT_ROOT", str(root))
+        if fails:
+            with pytest.raises(AssertionError, match="TVFIT_ROOT names the checkout"):
+                call.send("outcome")
+        else:
+            with pytest.raises(StopIteration) as ended:
+                call.send("outcome")
+            assert ended.value.value == "outcome"
+
+
 def test_checkout_copy_holds_the_working_tree_at_its_commit(checkout):
     assert kit.project_root() == checkout and not checkout.resolve().is_relative_to(CHECKOUT)
     assert git(checkout, "rev-parse", "HEAD") == git(CHECKOUT, "rev-parse", "HEAD")
