@@ -554,7 +554,7 @@ Unit suite
 
 ``make unit`` runs the pytest suite in two passes. The first runs every test not marked ``alone`` with pytest-xdist on one worker for each core that the process may use (``-n auto --dist worksteal``), and the second runs the ``alone`` tests in one process. For ``-n auto``, pytest-xdist would count every core of the machine, because psutil is installed with distributed, so tests/conftest.py gives it the size of the process's affinity mask instead. ``taskset -c 0,1`` therefore gives two workers, and the whole 8-core machine gives eight. ``PYTEST_XDIST_AUTO_NUM_WORKERS`` still sets the count when it is given. A plain ``python3 -m pytest -q`` runs the whole suite in one process, the ``alone`` tests included.
 
-Every test runs with ``TVFIT_ROOT`` set to a project folder of its own below pytest's temporary folder, which holds a copy of build/extracted, and the module fixtures of each worker share one more such folder. No test writes into the checkout's build/ or results/, so the workers share no cache, run folder or generated file, and a sweep may run in the checkout at the same time. Tests read the committed records through their paths in the checkout. The tests of the records' commits, the study page and the coefficients take the ``checkout`` fixture instead, a clone of the checkout at its commit that holds the files of its working tree and borrows the checkout's git objects. The suite still fails when a generated model file or merged netlist that the checkout's build/ held at its start has changed.
+Every test runs with ``TVFIT_ROOT`` set to a project folder of its own below pytest's temporary folder, which holds a copy of build/extracted, and the module fixtures of each worker share one more such folder. No test writes into the checkout's build/ or results/, so the workers share no cache, run folder or generated file, and a sweep may run in the checkout at the same time. Tests read the committed records through their paths in the checkout. The tests of the records' commits, the study page and the coefficients take the ``checkout`` fixture instead, a clone of the checkout at its commit that holds the files of its working tree and borrows the checkout's git objects. A test that points ``TVFIT_ROOT`` at the checkout fails, and the suite still fails when a generated model file or merged netlist that the checkout's build/ held at its start has changed.
 
 Each test runs at most one ngspice at a time, so the worker count bounds the ngspice runs, with one exception. ``test_differential_reference_repeats_a_tt_simulation`` runs the three rings of the selected triple at once and lasts as long as the slowest of them (nor3_1_n11_f4, 85 s in one run). It is marked ``long``, and long tests are placed first, so that the parallel pass does not wait for one that started late. The interrupt tests of tests/test_pool.py and tests/test_pool_dask.py signal running decks at set times and check which decks had finished, so a loaded machine could fail them. They are marked ``alone`` by a list in tests/conftest.py, and a run that collects their file stops when a listed test is missing from it.
 
