@@ -579,7 +579,7 @@ Unit suite
 
 Every test runs with ``TVFIT_ROOT`` set to a project folder of its own below pytest's temporary folder, which holds a copy of build/extracted, and the module fixtures of each worker share one more such folder. No test writes into the checkout's build/ or results/, so the workers share no cache, run folder or generated file, and a sweep may run in the checkout at the same time. Tests read the committed records through their paths in the checkout. The tests of the records' commits, the study page and the coefficients take the ``checkout`` fixture instead, a clone of the checkout at its commit that holds the files of its working tree and borrows the checkout's git objects. A test that points ``TVFIT_ROOT`` at the checkout fails, and the suite still fails when a generated model file or merged netlist that the checkout's build/ held at its start has changed.
 
-Each test runs at most one ngspice at a time, so the worker count bounds the ngspice runs, with one exception. ``test_differential_reference_repeats_a_tt_simulation`` runs the three rings of the selected triple at once and lasts as long as the slowest of them (nor3_1_n11_f4, 85 s in one run). It is marked ``long``, and long tests are placed first, so that the parallel pass does not wait for one that started late. The interrupt tests of tests/test_pool.py and tests/test_pool_dask.py signal running decks at set times and check which decks had finished, so a loaded machine could fail them. They are marked ``alone`` by a list in tests/conftest.py, and a run that collects their file stops when a listed test is missing from it.
+Each test runs at most one ngspice at a time, so the worker count bounds the ngspice runs. ``test_differential_reference_repeats_a_tt_simulation`` runs the three rings of the selected triple one after another and takes about two minutes. It is marked ``long``, and long tests are placed first, so that the parallel pass does not wait for one that started late. The interrupt tests of tests/test_pool.py and tests/test_pool_dask.py signal running decks at set times and check which decks had finished, so a loaded machine could fail them. They are marked ``alone`` by a list in tests/conftest.py, and a run that collects their file stops when a listed test is missing from it.
 
 On 21 December, restricted with ``taskset -c 2-7`` to six cores of the 8-core machine while other runs shared it, the whole suite took 867 s in one process at commit d679e35 and 560 s at commit 7d3575d. At 7d3575d the two passes of ``make unit``, run with ``-n 2`` in place of ``-n auto``, took 268 s and 48 s.
 

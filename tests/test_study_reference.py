@@ -15,7 +15,8 @@ RECORDS = ROOT / "results" / "frequencies.csv"
 LIMIT = 1e-4
 
 
-# the three rings run at once, so the test lasts as long as its slowest ring, over a minute
+# the three rings run one after another, because each pytest worker holds one core, so the test takes about
+# two minutes and is started first
 @pytest.mark.long
 def test_differential_reference_repeats_a_tt_simulation():
     table = read_table(RECORDS)
@@ -26,7 +27,7 @@ def test_differential_reference_repeats_a_tt_simulation():
     # second simulation of the reference point, cache and committed frequencies left out
     records = read_committed(RECORDS, read_records)
     qualification = read_committed(RECORDS.with_name("qualification.csv"), read_qualification)
-    outcomes = resimulate(Pool(workers=3, use_cache=False, store=False),
+    outcomes = resimulate(Pool(workers=1, use_cache=False, store=False),
                           [SampleRow(name, REFERENCE) for name in triple], records, qualification)
 
     problems = []
