@@ -301,10 +301,10 @@ The landing of the study methods and the pair decks (commit d679e35) was tried o
      - ``--jobs`` defaults to the cores of the process's affinity mask and must be 1 or more. A sweep refuses more jobs than cores with exit status 2 unless ``--oversubscribe`` is given, which sweep_runs.csv records. On a Dask cluster the sweep refuses a host whose worker threads exceed the cores its workers may use.
      - ``test_sweep_refuses_jobs_above_the_cores``, ``test_jobs_must_be_a_whole_number_from_one``, ``test_run_table_says_whether_the_sweep_was_oversubscribed`` and ``test_cores_are_those_of_the_affinity_mask`` in tests/test_cores.py; ``test_sweep_refuses_dask_workers_above_the_cores_of_their_host`` in tests/test_pool_dask.py; ``test_sweep_commands_say_whether_they_were_oversubscribed`` in tests/test_figures.py; ``test_jobs_default_to_the_cores`` guards the default
    * - 10
-     - CASE10
+     - The unit suite ran in one process while CI had every core (1,689 tests, 867 s at d679e35 on a shared 8-core machine), and it could not simply run in parallel, because 216 tests wrote into the checkout's build/ (generated model files, merged netlists, cache and run folders). Five ngspice tests took 650 of 1,010 s. pytest-xdist's ``-n auto`` also counts every core of the machine once psutil is installed, and so ignores taskset.
      - moderate
-     - CASE10FIX
-     - CASE10COVER
+     - ``make unit`` runs pytest-xdist with one worker per core of the affinity mask, then the nine interrupt tests in one process. Every test gets its own project folder with a copy of build/extracted, tests that need the committed records and their history take a copy of the checkout, and a test that points the project root at the checkout fails. The ring tests of the fingers proof, the discarded first period, the pair against a fine reference and the section file use N = 3 rings with the same checks, and no test runs more than one ngspice at a time.
+     - ``test_test_runs_in_a_fresh_project_folder_outside_the_checkout``, ``test_module_fixture_runs_outside_the_checkout``, ``test_test_that_points_the_root_at_the_checkout_fails``, ``test_checkout_copy_holds_the_working_tree_at_its_commit`` and ``test_auto_worker_count_follows_the_cores_the_suite_may_use`` in tests/test_parallel.py; the CI times of the closing runs
    * - 11
      - The study page gave only the population deviation of the held-out errors about their mean, which hides a bias: for the selected triple the mean error is -0.505 C and +1.302 mV (full range) and -0.127 C and +0.352 mV (hierarchical) beside deviations of 1.408 C, 4.046 mV, 0.171 C and 0.428 mV.
      - moderate
