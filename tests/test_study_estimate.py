@@ -89,7 +89,8 @@ def pick(value: float, bounds: tuple[float, ...]) -> int:
 
 
 def part_rows(written: Path, method: str, role: str, frequencies) -> dict[str, dict]:
-    """The T and V rows that the method applies to these frequencies, picked from the file by this test's own lookup, not by the estimator."""
+    """The T and V rows that the method applies to these frequencies, picked from the file by this test's own
+    lookup, not by the estimator."""
     _, rows = read_rows(written)
     mine = [row for row in rows if row["method"] == method and row["triple"] == role]
     full = {row["target"]: row for row in mine if row["part"] == "full"}
