@@ -10,6 +10,8 @@ from crossring_tvfit.corners import CI_CORNERS, parse_corner
 from crossring_tvfit.libheader import header_from_group
 from crossring_tvfit.pool import Job, Pool
 
+from conftest import RECORDS
+
 pytestmark = pytest.mark.library
 
 CURRENT = 1e-6
@@ -17,8 +19,9 @@ SECOND_GMIN = 1e-24
 STATES = ["!A&!B", "!A&B", "A&!B", "A&B"]
 
 
+# the library that make library wrote in the project folder the suite started from, read and never written
 def _library(corner):
-    path = kit.project_root() / "build" / "lib" / corner.name / f"tvfit_{corner.name}.lib"
+    path = RECORDS / "build" / "lib" / corner.name / f"tvfit_{corner.name}.lib"
     assert path.is_file(), f"{path} is missing: build the library first"
     library = parse_liberty(path.read_text())
     return library, header_from_group(library, path)
