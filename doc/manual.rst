@@ -581,7 +581,7 @@ Every test runs with ``TVFIT_ROOT`` set to a project folder of its own below pyt
 
 Each test runs at most one ngspice at a time, so the worker count bounds the ngspice runs. ``test_differential_reference_repeats_a_tt_simulation`` runs the three rings of the selected triple one after another and takes about two minutes. It is marked ``long``, and long tests are placed first, so that the parallel pass does not wait for one that started late. The interrupt tests of tests/test_pool.py and tests/test_pool_dask.py signal running decks at set times and check which decks had finished, so a loaded machine could fail them. They are marked ``alone`` by a list in tests/conftest.py, and a run that collects their file stops when a listed test is missing from it.
 
-On 21 December, restricted with ``taskset -c 2-7`` to six cores of the 8-core machine while other runs shared it, the whole suite took 867 s in one process at commit d679e35 and 560 s at commit 7d3575d. At 7d3575d the two passes of ``make unit``, run with ``-n 2`` in place of ``-n auto``, took 268 s and 48 s.
+On 21 December, restricted with ``taskset -c 2-7`` to six cores of the 8-core machine while other runs shared it, the whole suite took 867 s in one process at commit d679e35 and 560 s at commit 7d3575d. At 7d3575d the two passes of ``make unit``, run with ``-n 2`` in place of ``-n auto``, took 268 s and 48 s. In the CI runs of commit bfcca1c on a clean clone with an empty HOME, the parallel pass took 172 s and the pass of the interrupt tests 46 s on 8 cores, and 418 s and 50 s on 2 cores (``taskset -c 0,1``).
 
 The tests below simulate the smallest ring that makes their point, N = 3, which holds the same cells as the rings of the menu. Both N = 3 rings that the suite qualifies do so at 4 ps, as every candidate of the menu did, although nand2_1_n3_f1 discards one period where nand2_1_n11_f1 discards none.
 

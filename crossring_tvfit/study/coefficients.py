@@ -55,10 +55,10 @@ def _equations(in_hertz: np.ndarray, reference=None, origin=None) -> dict[str, E
     # the written text reads back to these same floats, so the estimator repeats this arithmetic exactly
     found = {}
     for target, name in enumerate(("T", "V")):
-        slopes = tuple(float(_number(in_hertz[index, target])) for index in range(3))
-        shift = None if reference is None else tuple(float(_number(value)) for value in reference)
-        found[name] = Equation(slopes, float(_number(in_hertz[3, target])), shift,
-                               0.0 if origin is None else float(_number(origin[target])))
+        slopes = tuple(float(in_hertz[index, target]) for index in range(3))
+        shift = None if reference is None else tuple(float(value) for value in reference)
+        found[name] = Equation(slopes, float(in_hertz[3, target]), shift,
+                               0.0 if origin is None else float(origin[target]))
     return found
 
 

@@ -258,7 +258,7 @@ def left_out_lines(table: FrequencyTable) -> list[str]:
 
 def write_ranking(path: Path, search: SearchResult) -> None:
     ranks = [search.ranks(0), search.ranks(1)]
-    rms = np.sqrt(search.mean ** 2 + search.std ** 2)
+    rms = search.rms
     order = sorted(range(len(search.triples)),
                    key=lambda index: (ranks[0][index], ranks[1][index], tuple(sorted(search.label(index)))))
     with open(path, "w", newline="") as handle:

@@ -21,6 +21,11 @@ class SearchResult:
     seconds: float
     cpu_seconds: float
 
+    @property
+    def rms(self) -> np.ndarray:
+        """Root mean square error of every triple, exact from the mean and the population deviation."""
+        return np.sqrt(self.mean ** 2 + self.std ** 2)
+
     def label(self, index: int) -> tuple[str, ...]:
         return tuple(self.names[position] for position in self.triples[index])
 

@@ -1,5 +1,3 @@
-import numpy as np
-
 from .methods import SUBRANGE_LABELS, Spread, TripleMethods, moments
 
 FIGURES = ("mean", "deviation", "RMS")
@@ -42,8 +40,7 @@ def table_iii_rows(study, digits: int = 3) -> list[list[str]]:
     if study.selection is not None and study.selection.complete:
         selected = search.index(study.selection.triple)
 
-    # population figures, so the RMS follows exactly from the mean and the deviation
-    values = {"mean": search.mean, "deviation": search.std, "RMS": np.sqrt(search.mean ** 2 + search.std ** 2)}
+    values = {"mean": search.mean, "deviation": search.std, "RMS": search.rms}
     rows = []
     for figure in FIGURES:
         row = [figure]
