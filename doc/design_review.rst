@@ -306,7 +306,7 @@ The landing of the study methods and the pair decks (commit d679e35) was tried o
      - ``make unit`` runs pytest-xdist with one worker per core of the affinity mask, then the nine interrupt tests in one process. Every test gets its own project folder with a copy of build/extracted, tests that need the committed records and their history take a copy of the checkout, and a test that points the project root at the checkout fails. The ring tests of the fingers proof, the discarded first period, the pair against a fine reference and the section file use N = 3 rings with the same checks, and no test runs more than one ngspice at a time.
      - ``test_test_runs_in_a_fresh_project_folder_outside_the_checkout``, ``test_module_fixture_runs_outside_the_checkout``, ``test_test_that_points_the_root_at_the_checkout_fails``, ``test_checkout_copy_holds_the_working_tree_at_its_commit`` and ``test_auto_worker_count_follows_the_cores_the_suite_may_use`` in tests/test_parallel.py; the CI times of the closing runs
    * - 11
-     - The study page gave only the population deviation of the held-out errors about their mean, which hides a bias: for the selected triple the mean error is -0.505 C and +1.302 mV (full range) and -0.127 C and +0.352 mV (hierarchical) beside deviations of 1.408 C, 4.046 mV, 0.171 C and 0.428 mV.
+     - The study page gave only the population deviation of the held-out errors about their mean, which hides a bias: for the selected triple the mean error is -0.505 C and +1.302 mV (full range) and -0.127 C and +0.352 mV (hierarchical) beside deviations of 1.408 C, 4.046 mV, 0.171 C and 0.428 mV (doc/study.rst as its own command regenerated it from the committed records).
      - moderate
      - The page and the report give the mean, the deviation about the mean and the root-mean-square error for both triples, every method and every sub-range, and say that the deviation is taken about the mean.
      - ``test_known_bias_in_every_method_row``, ``test_known_bias_in_the_table_of_the_search``, ``test_known_bias_by_sub_range`` and ``test_page_says_the_deviation_is_taken_about_the_mean`` in tests/test_study_page.py on the hand case of tests/cases/biased_triple.py; ``test_known_bias_in_the_method_lines`` and ``test_ranking_gives_the_rms_beside_the_deviation`` in tests/test_study_report.py; ``test_moments_of_two_errors`` and ``test_rms_is_mean_and_deviation_in_quadrature`` in tests/test_study_tables.py
@@ -316,7 +316,7 @@ The landing of the study methods and the pair decks (commit d679e35) was tried o
      - What both use (the pending key, the rows of the paper's Table IV and the figure cells) is in study/tables.py, which imports neither.
      - ``test_package_imports_form_no_circle`` and ``test_shared_tables_import_neither_page_nor_report`` in tests/test_study_tables.py
    * - 13
-     - Found while these cases were repaired: the unit suite compared the text of results/coefficients.csv with a file written afresh, and on a machine whose OpenBLAS picks the SkylakeX kernels the last digits differ (up to 2.1e-12 relative), so the suite of d679e35 failed there with ``results/coefficients.csv is stale``.
+     - Found while these cases were repaired: the unit suite compared the text of results/coefficients.csv with a file written afresh, and on a machine whose OpenBLAS picks the SkylakeX kernels the last digits differ (up to 2.1e-12 relative between the committed file and one written on this machine from the committed records), so the suite of d679e35 failed there with ``results/coefficients.csv is stale``.
      - serious
      - Text fields are compared exactly and numbers to 1e-9 relative.
      - ``test_committed_coefficients_match_the_committed_records``, ``test_coefficient_number_just_either_side_of_the_bound`` and ``test_coefficient_file_that_differs_otherwise_does_not_match`` in tests/test_study_page.py
