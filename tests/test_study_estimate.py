@@ -693,6 +693,43 @@ def test_every_fit_grid_point_is_answered(written, found, method, role):
         estimate(coefficients, tuple(table.at(name, "fit")[point] for name in methods[role].triple))
 
 
+# a reading that departs from the records by the sweep's own agreement of 1e-5, in one ring at a time
+READING = 1e-5
+
+
+def worst_fit_points(written: Path, found, role: str) -> list[Point]:
+    """The fit-grid points of the largest T and V errors of each method, by this test's own arithmetic."""
+    table, methods = found
+    worst = set()
+    for method in METHODS:
+        rows = [tuple(table.at(name, "fit")[point] for name in methods[role].triple) for point in FIT]
+        errors = [estimate_by_hand(written, method, role, row) for row in rows]
+        for axis, truth in ((0, [point.temp for point in FIT]), (1, [point.vdd for point in FIT])):
+            worst.add(FIT[max(range(len(FIT)), key=lambda index: abs(errors[index][axis] - truth[index]))])
+    return sorted(worst, key=lambda point: (point.temp, point.vdd))
+
+
+@pytest.mark.parametrize("role", TRIPLES)
+@pytest.mark.parametrize("method", METHODS)
+def test_a_reading_error_of_one_ring_at_the_worst_fit_grid_point_is_answered(written, found, method, role):
+    table, methods = found
+    coefficients = read_coefficients(written, method, role)
+    points = worst_fit_points(written, found, role)
+    assert points, "no worst fit-grid point found"
+    refused = []
+    for point in points:
+        recorded = [table.at(name, "fit")[point] for name in methods[role].triple]
+        for ring in range(3):
+            for sign in (1, -1):
+                reading = list(recorded)
+                reading[ring] *= 1 + sign * READING
+                try:
+                    estimate(coefficients, tuple(reading))
+                except CoefficientError as error:
+                    refused.append(f"{point.label()} F{ring + 1} {sign * READING:+g}: {error}")
+    assert not refused, "\n".join(refused)
+
+
 def frequencies_for(written: Path, found, method: str, role: str, temp: float, vdd: float, start: Point):
     """Frequencies near those of a fit-grid point whose estimate is the given T and V, solved from the rows that
     the method picks and solved again until the pick holds."""
