@@ -320,3 +320,8 @@ The landing of the study methods and the pair decks (commit d679e35) was tried o
      - serious
      - Text fields are compared exactly and numbers to 1e-9 relative.
      - ``test_committed_coefficients_match_the_committed_records``, ``test_coefficient_number_just_either_side_of_the_bound`` and ``test_coefficient_file_that_differs_otherwise_does_not_match`` in tests/test_study_page.py
+   * - 14
+     - Found after landing: a reading 1e-5 off the records in one ring at the worst fit-grid point was refused.
+     - moderate
+     - The limits add each method's allowance for 1e-5 in every ring.
+     - ``test_a_reading_error_of_one_ring_at_the_worst_fit_grid_point_is_answered`` in tests/test_study_estimate.py

@@ -354,11 +354,13 @@ The report writes the equations of every method and both triples to coefficients
    * - reference1_hz to reference3_hz, reference_value
      - for the differential form, F10 to F30 and T0 or V0, so that T = T0 + a·(F1 − F10) + b·(F2 − F20) + c·(F3 − F30) + d
    * - margin
-     - the widening of the study range for the method's estimates of the target (C or V), equal on every row of a method, triple and target
+     - the fit-grid error part of the widening of the study range for the method's estimates of the target (C or V), equal on every row of a method, triple and target
+   * - allowance
+     - the reading allowance, added to the margin in the widening (C or V), equal on every row of a method, triple and target
 
-The margin of the hierarchical rows is E_T or E_V. The margin of the full-range and differential rows is the largest absolute error of the method's own equation on the 91 fit-grid points, computed from the written numbers in the estimator's own arithmetic. Its worst fit-grid point then lies exactly on the widened limit and is answered. With E_V taken from the fit instead, the differential V of the selected triple at 0 C and 1.65 V lies 2e-15 V below its limit and would be refused.
+The margin of the hierarchical rows is E_T or E_V. The margin of the full-range and differential rows is the largest absolute error of the method's own equation on the 91 fit-grid points, computed from the written numbers in the estimator's own arithmetic. The allowance is the largest change of the estimate that a reading error of 1e-5 of every ring's frequency at once gives, over the 91 fit-grid points and the equations that give the final value: the full-range equation of the full-range and differential methods, and the nine sub-range equations of the hierarchical method. It is 1e-5 times the largest value of \|a\|·F1 + \|b\|·F2 + \|c\|·F3. 1e-5 is the agreement within which a qualified sweep step holds the recorded frequencies. The worst fit-grid point of each method therefore lies at least its allowance inside the widened limit, and a reading there that departs from the records by 1e-5 in any ring, or in all three at once, is answered.
 
-``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. The estimate must lie within 0 to 120 C and 1.65 to 1.95 V widened on each side by the method's margins (for the selected triple, −8.94 to 128.94 C and 1.628 to 1.972 V with every method). An estimate on a limit is answered. One outside them is refused with a message that gives the widened range and asks whether the frequencies are in the ring order of the coefficient file, because frequencies given in another order give estimates far outside (346546245.07 171148219.76 212454881.41, the reference frequencies of the selected triple with F1 and F2 swapped, give 6263.9 C and −5.13 V). An estimate inside the widened range but outside 0 to 120 C or 1.65 to 1.95 V is printed with a note.
+``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. The estimate must lie within 0 to 120 C and 1.65 to 1.95 V widened on each side by the method's margin and allowance. For the selected triple that is −9.11 to 129.11 C and 1.6275 to 1.9725 V with the full-range and differential methods, and −9.22 to 129.22 C and 1.6273 to 1.9727 V with the hierarchical method. The section "Estimator limits" of the study page, written by the report from the committed records, gives the margins, allowances and widened ranges of both triples. An estimate on a limit is answered. One outside them is refused with a message that gives the widened range and asks whether the frequencies are in the ring order of the coefficient file, because frequencies given in another order give estimates far outside (346546245.07 171148219.76 212454881.41, the reference frequencies of the selected triple with F1 and F2 swapped, give 6263.9 C and −5.13 V). An estimate inside the widened range but outside 0 to 120 C or 1.65 to 1.95 V is printed with a note.
 
 The whole file is read for any method and triple, and the command exits with 2 and a message when any of the following holds:
 
@@ -368,7 +370,7 @@ The whole file is read for any method and triple, and the command exits with 2 a
 * a triple lacks one of the three methods, a hierarchical triple lacks one of its 13 parts, or a part lacks its T or V equation or holds one twice
 * the ring names of one triple differ between any two rows
 * a row that is not differential carries a reference, the rows of one differential triple differ in their reference frequencies, or a reference frequency is not positive
-* a margin is not a positive number, or differs between the rows of one method, triple and target
+* a margin or an allowance is not a positive number, or differs between the rows of one method, triple and target
 * the method or triple has no rows
 * fewer or more than three frequencies are given (the message names the ring without one), or a frequency is not a positive number
 * the estimate lies outside the widened range
@@ -450,7 +452,7 @@ The report is written to build/report/ (``--output`` names another folder). File
    * - voltage_score.png, temperature_score.png, normalised_sum.png
      - bar chart of each score, with RO1 to RO3 in orange
    * - methods.txt
-     - for both triples, the held-out figures of every method, the sub-range table (nominal and widened bounds, fit points), the mean, deviation and RMS of the hierarchical errors by sub-range beside the paper's table IV, and the text histograms
+     - for both triples, the held-out figures of every method, the estimator limits (margin, allowance and widened range of T and V for each method), the sub-range table (nominal and widened bounds, fit points), the mean, deviation and RMS of the hierarchical errors by sub-range beside the paper's table IV, and the text histograms
    * - coefficients.csv
      - the equations of every method and both triples, as described in "Coefficients and estimates"
    * - baseline.txt
@@ -465,7 +467,7 @@ The command exits with 0 when RO1 to RO3 are selected, the search has ranked the
 Study page
 ~~~~~~~~~~
 
-``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the held-out figures of every method for both triples, the sub-range tables, the hierarchical figures by sub-range beside table IV of the paper, the physics baseline, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. Every sky130 deviation on the page has the mean error and the RMS error beside it, as in the report. The 180 nm row of the paper's table III is set beside the project's rows for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
+``python3 -m crossring_tvfit report --doc doc/study.rst --coefficients results/coefficients.csv`` also writes doc/study.rst, the committed page of the study. Its first line is a comment that gives the command which wrote it. The page holds RO1 to RO3 with their gate type, scores and normalised sum, the selected triple against the search in the layout of table III of the paper, the held-out figures of every method for both triples, the estimator limits of both triples, the sub-range tables, the hierarchical figures by sub-range beside table IV of the paper, the physics baseline, the menu candidates that are absent from the records or left out (with their pending keys), and the command, the records file, the last commit that changed it, its SHA-256 and its row count. Uncommitted changes to the records are noted beside the commit, and records outside a git checkout are stated as such. Every sky130 deviation on the page has the mean error and the RMS error beside it, as in the report. The 180 nm row of the paper's table III is set beside the project's rows for comparison only and gates nothing. The unit suite regenerates the page from results/frequencies.csv and fails when the committed page differs, so the page must be written again whenever the records change. The records are committed first, because the page names their commit.
 
 Characterisation
 ----------------

@@ -1,4 +1,5 @@
 import csv
+import itertools
 import math
 import re
 import runpy
@@ -10,11 +11,13 @@ import pytest
 from crossring_tvfit import cli
 from crossring_tvfit.grids import Point, fit_grid, heldout_grid
 from crossring_tvfit.study import report
-from crossring_tvfit.study.coefficients import (FIELDS, CoefficientError, Coefficients, Equation, Estimate, estimate,
-                                                read_coefficients, write_coefficients)
+from crossring_tvfit.study.coefficients import (FIELDS, READING_ERROR, CoefficientError, Coefficients, Equation,
+                                                Estimate, _allowances, estimate, read_coefficients,
+                                                write_coefficients)
 from crossring_tvfit.study.methods import METHODS, best_triple, run_methods
 from crossring_tvfit.study.records import read_table
 from crossring_tvfit.study.report import analyse
+from crossring_tvfit.study.tables import acceptance_rows
 
 COMMITTED = Path(__file__).resolve().parents[1] / "results" / "frequencies.csv"
 HELDOUT = heldout_grid()
@@ -109,19 +112,44 @@ def estimate_by_hand(written: Path, method: str, role: str, frequencies) -> tupl
     return form(rows["T"], frequencies), form(rows["V"], frequencies)
 
 
-def widened(found, written: Path, method: str, role: str) -> tuple[tuple[float, float], tuple[float, float]]:
-    """0 to 120 C and 1.65 to 1.95 V widened by E_T and E_V for the hierarchical method, and by the largest
-    fit-grid errors of the written equations for the other two."""
+def fit_rows(found, role: str) -> list[tuple[float, float, float]]:
     table, methods = found
+    return [tuple(table.at(name, "fit")[point] for name in methods[role].triple) for point in FIT]
+
+
+def margins_by_hand(found, written: Path, method: str, role: str) -> tuple[float, float]:
+    """E_T and E_V for the hierarchical method, and the largest fit-grid errors of the written equations for the
+    other two."""
     if method == "hierarchical":
-        margins = methods[role].hierarchical.e_t, methods[role].hierarchical.e_v
-    else:
-        rows = part_rows(written, method, role, None)
-        truth = [(point.temp, point.vdd) for point in FIT]
-        fit = [tuple(table.at(name, "fit")[point] for name in methods[role].triple) for point in FIT]
-        margins = tuple(max(abs(form(rows[target], frequencies) - true[index])
-                            for frequencies, true in zip(fit, truth)) for index, target in enumerate(("T", "V")))
-    return (-margins[0], 120 + margins[0]), (1.65 - margins[1], 1.95 + margins[1])
+        model = found[1][role].hierarchical
+        return model.e_t, model.e_v
+    rows = part_rows(written, method, role, None)
+    truth = [(point.temp, point.vdd) for point in FIT]
+    return tuple(max(abs(form(rows[target], frequencies) - true[index])
+                     for frequencies, true in zip(fit_rows(found, role), truth))
+                 for index, target in enumerate(("T", "V")))
+
+
+def allowances_by_hand(found, written: Path, method: str, role: str) -> tuple[float, float]:
+    """1e-5 of the largest sum of |slope| x frequency over the fit grid and over the rows that give the final
+    estimate: the full part of the single fits and the nine sub-ranges of the hierarchical method."""
+    _, rows = read_rows(written)
+    final = "subrange" if method == "hierarchical" else "full"
+    mine = [row for row in rows if (row["method"], row["triple"], row["part"]) == (method, role, final)]
+    assert len(mine) == (18 if method == "hierarchical" else 2)
+    found_rows = fit_rows(found, role)
+    return tuple(1e-5 * max(sum(abs(float(row[name])) * frequency
+                                for name, frequency in zip(("a_per_hz", "b_per_hz", "c_per_hz"), frequencies))
+                            for row in mine if row["target"] == target for frequencies in found_rows)
+                 for target in ("T", "V"))
+
+
+def widened(found, written: Path, method: str, role: str) -> tuple[tuple[float, float], tuple[float, float]]:
+    """0 to 120 C and 1.65 to 1.95 V widened on each side by the margin and the reading allowance."""
+    margins = margins_by_hand(found, written, method, role)
+    allowances = allowances_by_hand(found, written, method, role)
+    temp, vdd = (margin + allowance for margin, allowance in zip(margins, allowances))
+    return (-temp, 120 + temp), (1.65 - vdd, 1.95 + vdd)
 
 
 # written and read back
@@ -627,40 +655,61 @@ def test_rings_of_one_triple_that_differ_between_methods_refuse_the_file(written
 
 
 MARGINS = {
-    "garbled": ("8.9x", r"margin '8\.9x' is not a number"),
-    "blank": ("", "margin '' is not a number"),
-    "infinite": ("inf", "margin 'inf' is not finite"),
-    "zero": ("0", "margin 0.0 is not positive"),
-    "negative": ("-8.9", r"margin -8\.9 is not positive"),
+    "garbled": ("8.9x", r"{} '8\.9x' is not a number"),
+    "blank": ("", "{} '' is not a number"),
+    "infinite": ("inf", "{} 'inf' is not finite"),
+    "zero": ("0", "{} 0.0 is not positive"),
+    "negative": ("-8.9", r"{} -8\.9 is not positive"),
 }
+
+
+def refused_for_a_bad_value(written: Path, column: str, method: str, value: str, message: str) -> None:
+    rewrite(written, set_field(method, column, value))
+
+    assert_refused_for_every_reading(written, message.format(column))
 
 
 @pytest.mark.parametrize("method", METHODS)
 @pytest.mark.parametrize("value, message", list(MARGINS.values()), ids=list(MARGINS))
 def test_bad_margin_refuses_the_file(written, method, value, message):
-    rewrite(written, set_field(method, "margin", value))
+    refused_for_a_bad_value(written, "margin", method, value, message)
 
-    assert_refused_for_every_reading(written, message)
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("value, message", list(MARGINS.values()), ids=list(MARGINS))
+def test_bad_allowance_refuses_the_file(written, method, value, message):
+    refused_for_a_bad_value(written, "allowance", method, value, message)
+
+
+def refused_when_a_part_differs(written: Path, column: str, role: str, target: str) -> None:
+    def change(rows):
+        last = [index for index, row in enumerate(rows)
+                if (row["method"], row["triple"], row["target"]) == ("hierarchical", role, target)][-1]
+        rows[last][column] = repr(float(rows[last][column]) * (1 + 1e-12))
+        return rows
+    rewrite(written, change)
+
+    assert_refused_for_every_reading(written, f"{column} .* of {target} differs from .* in the rows above")
 
 
 @pytest.mark.parametrize("target", ["T", "V"])
 @pytest.mark.parametrize("role", TRIPLES)
 def test_margins_that_differ_between_parts_refuse_the_file(written, role, target):
-    def change(rows):
-        last = [index for index, row in enumerate(rows)
-                if (row["method"], row["triple"], row["target"]) == ("hierarchical", role, target)][-1]
-        rows[last]["margin"] = repr(float(rows[last]["margin"]) * (1 + 1e-12))
-        return rows
-    rewrite(written, change)
-
-    assert_refused_for_every_reading(written, f"margin .* of {target} differs from .* in the rows above")
+    refused_when_a_part_differs(written, "margin", role, target)
 
 
-def test_file_without_the_margin_column_is_refused(written):
+@pytest.mark.parametrize("target", ["T", "V"])
+@pytest.mark.parametrize("role", TRIPLES)
+def test_allowances_that_differ_between_parts_refuse_the_file(written, role, target):
+    refused_when_a_part_differs(written, "allowance", role, target)
+
+
+def without_column(written: Path, column: str) -> None:
     comments, rows = read_rows(written)
     with open(written, "w", newline="") as handle:
         handle.writelines(comments)
-        writer = csv.DictWriter(handle, fieldnames=FIELDS[:-1], lineterminator="\n", extrasaction="ignore")
+        writer = csv.DictWriter(handle, fieldnames=[name for name in FIELDS if name != column],
+                                lineterminator="\n", extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
 
@@ -668,17 +717,38 @@ def test_file_without_the_margin_column_is_refused(written):
         read_coefficients(written, "hierarchical")
 
 
+def test_file_without_the_margin_column_is_refused(written):
+    without_column(written, "margin")
+
+
+def test_file_without_the_allowance_column_is_refused(written):
+    without_column(written, "allowance")
+
+
 @pytest.mark.parametrize("role", TRIPLES)
 @pytest.mark.parametrize("method", METHODS)
 def test_margins_are_the_largest_fit_grid_errors(written, found, method, role):
     coefficients = read_coefficients(written, method, role)
-    (temp_low, temp_high), (vdd_low, vdd_high) = widened(found, written, method, role)
+    temp, vdd = margins_by_hand(found, written, method, role)
 
     if method == "hierarchical":
         model = found[1][role].hierarchical
         assert coefficients.margins == {"T": model.e_t, "V": model.e_v}
-    assert coefficients.margins["T"] == pytest.approx(-temp_low, abs=1e-9)
-    assert coefficients.margins["V"] == pytest.approx(vdd_high - 1.95, abs=1e-12)
+    assert coefficients.margins["T"] == pytest.approx(temp, abs=1e-9)
+    assert coefficients.margins["V"] == pytest.approx(vdd, abs=1e-12)
+
+
+@pytest.mark.parametrize("role", TRIPLES)
+@pytest.mark.parametrize("method", METHODS)
+def test_allowances_are_the_largest_change_of_a_reading_error_of_every_ring(written, found, method, role):
+    coefficients = read_coefficients(written, method, role)
+    temp, vdd = allowances_by_hand(found, written, method, role)
+
+    assert coefficients.allowances["T"] == pytest.approx(temp, rel=1e-12)
+    assert coefficients.allowances["V"] == pytest.approx(vdd, rel=1e-12)
+    limits = [value for pair in coefficients.limits() for value in pair]
+    assert limits == pytest.approx([value for pair in widened(found, written, method, role) for value in pair],
+                                   rel=1e-12)
 
 
 # estimates past the widened range
@@ -686,7 +756,7 @@ def test_margins_are_the_largest_fit_grid_errors(written, found, method, role):
 @pytest.mark.parametrize("role", TRIPLES)
 @pytest.mark.parametrize("method", METHODS)
 def test_every_fit_grid_point_is_answered(written, found, method, role):
-    # the full-range V of the selected triple at 0 C and 1.65 V sits exactly on its widened limit
+    # the full-range V of the selected triple at 0 C and 1.65 V lies its reading allowance inside its limit
     table, methods = found
     coefficients = read_coefficients(written, method, role)
     for point in FIT:
@@ -728,6 +798,19 @@ def test_a_reading_error_of_one_ring_at_the_worst_fit_grid_point_is_answered(wri
                 except CoefficientError as error:
                     refused.append(f"{point.label()} F{ring + 1} {sign * READING:+g}: {error}")
     assert not refused, "\n".join(refused)
+
+
+@pytest.mark.parametrize("role", TRIPLES)
+@pytest.mark.parametrize("method", METHODS)
+def test_a_reading_error_of_every_ring_at_once_at_the_worst_fit_grid_point_is_answered(written, found, method,
+                                                                                       role):
+    # the allowance is taken for every ring at once, so every one of the eight sets of signs is answered
+    table, methods = found
+    coefficients = read_coefficients(written, method, role)
+    for point in worst_fit_points(written, found, role):
+        recorded = [table.at(name, "fit")[point] for name in methods[role].triple]
+        for signs in itertools.product((1, -1), repeat=3):
+            estimate(coefficients, tuple(frequency * (1 + sign * READING) for frequency, sign in zip(recorded, signs)))
 
 
 def frequencies_for(written: Path, found, method: str, role: str, temp: float, vdd: float, start: Point):
@@ -775,7 +858,7 @@ def test_command_at_the_widened_limit(capsys, project, written, found, method, s
         assert (status, lines) == (2, [])
         (temp_low, temp_high), (vdd_low, vdd_high) = limits
         assert (f"lies outside {temp_low:.4f} to {temp_high:.4f} C and {vdd_low:.5f} to {vdd_high:.5f} V, the study "
-                f"range widened by the {method} margins of the selected triple") in error
+                f"range widened by the {method} margins and reading allowances of the selected triple") in error
         assert "are the frequencies in the ring order of the coefficient file, F1 " in error
 
 
@@ -786,23 +869,25 @@ def test_swapped_rings_of_the_review_are_refused(capsys, project, written, found
 
     status, lines, error = run(capsys, project, "346546245.07", "171148219.76", "212454881.41")
     assert (status, lines) == (2, [])
-    assert "estimate T 6263.9" in error and "lies outside -8.9431 to 128.9431 C and 1.62776 to 1.97224 V" in error
+    assert "estimate T 6263.9" in error and "lies outside -9.2241 to 129.2241 C and 1.62733 to 1.97267 V" in error
     assert (f"are the frequencies in the ring order of the coefficient file, F1 {rings[0]}, F2 {rings[1]}, "
             f"F3 {rings[2]}?") in error
 
 
 def hand_coefficients() -> Coefficients:
-    # T = F1 - 1000 and V = F2, with margins of 2 C and 0.25 V, so that each sum is exact
+    # T = F1 - 1000 and V = F2, with margins of 2 C and 0.25 V and allowances of 0.5 C and 0.125 V, so that each
+    # sum is exact
     whole = ((0.0, 120.0), (1.65, 1.95))
     equations = {("full", *whole): {"T": Equation((1.0, 0.0, 0.0), -1000.0), "V": Equation((0.0, 1.0, 0.0), 0.0)}}
-    return Coefficients("full", "selected", ("ring_a", "ring_b", "ring_c"), equations, {"T": 2.0, "V": 0.25})
+    return Coefficients("full", "selected", ("ring_a", "ring_b", "ring_c"), equations, {"T": 2.0, "V": 0.25},
+                        {"T": 0.5, "V": 0.125})
 
 
 @pytest.mark.parametrize("side", ["cold", "hot", "low", "high"])
 def test_estimate_exactly_on_the_widened_limit_and_one_step_past(side):
     coefficients = hand_coefficients()
     (temp_low, temp_high), (vdd_low, vdd_high) = coefficients.limits()
-    assert (temp_low, temp_high, vdd_low, vdd_high) == (-2.0, 122.0, 1.65 - 0.25, 1.95 + 0.25)
+    assert (temp_low, temp_high, vdd_low, vdd_high) == (-2.5, 122.5, 1.65 - 0.375, 1.95 + 0.375)
     temp, vdd = {"cold": (temp_low, 1.8), "hot": (temp_high, 1.8), "low": (60.0, vdd_low),
                  "high": (60.0, vdd_high)}[side]
     frequencies = (temp + 1000, vdd, 1.0)
@@ -812,7 +897,7 @@ def test_estimate_exactly_on_the_widened_limit_and_one_step_past(side):
     axis, away = {"cold": (0, 0.0), "hot": (0, 2000.0), "low": (1, 0.0), "high": (1, 10.0)}[side]
     past = list(frequencies)
     past[axis] = math.nextafter(past[axis], away)
-    with pytest.raises(CoefficientError, match=r"lies outside -2\.0000 to 122\.0000 C and 1\.40000 to 2\.20000 V"):
+    with pytest.raises(CoefficientError, match=r"lies outside -2\.5000 to 122\.5000 C and 1\.27500 to 2\.32500 V"):
         estimate(coefficients, tuple(past))
 
 
@@ -865,3 +950,52 @@ def test_report_with_both_triples_writes_the_coefficient_file(capsys, project):
     assert path.read_text() == (project / "report" / "coefficients.csv").read_text() != before
     for role in TRIPLES:
         assert read_coefficients(path, "hierarchical", role).triple == role
+
+
+# reading allowance
+
+def test_allowance_is_the_largest_over_equations_and_rows_in_either_order():
+    small = np.array([[1.0, 0.5], [0.0, 0.0], [-1.0, 0.0]])
+    large = np.array([[0.0, 0.0], [3.0, -2.0], [0.0, 0.0]])
+    rows = np.array([[10.0, 100.0, 1.0], [20.0, 50.0, 30.0]])
+    # T: small gives 10 + 1 = 11 and 20 + 30 = 50, large 300 and 150; V: small 5 and 10, large 200 and 100
+    for slopes in ([small, large], [large, small]):
+        for order in (rows, rows[::-1]):
+            assert _allowances(slopes, order) == pytest.approx((300 * READING_ERROR, 200 * READING_ERROR), rel=1e-15)
+
+
+@pytest.mark.parametrize("frequencies", [None, np.empty((0, 3)), np.ones((4, 2))], ids=["none", "empty", "garbled"])
+def test_allowance_without_fit_frequencies_fails(frequencies):
+    with pytest.raises(ValueError, match="allowances cannot be taken"):
+        _allowances([np.ones((3, 2))], frequencies)
+
+
+def test_allowance_without_equations_fails():
+    with pytest.raises(ValueError, match="allowances cannot be taken"):
+        _allowances([], np.ones((4, 3)))
+
+
+def test_reading_error_of_the_limits_is_that_of_the_readings_above():
+    assert READING_ERROR == READING == 1e-5
+
+
+@pytest.mark.parametrize("role", TRIPLES)
+def test_limits_table_gives_the_margins_allowances_and_ranges_of_the_file(written, found, role):
+    rows = acceptance_rows(found[1][role], 4)
+    assert [row[0] for row in rows] == ["full range", "differential", "hierarchical"]
+    for method, row in zip(METHODS, rows):
+        coefficients = read_coefficients(written, method, role)
+        (temp_low, temp_high), (vdd_low, vdd_high) = coefficients.limits()
+        assert row[1:] == [f"{coefficients.margins['T']:.4f}", f"{coefficients.allowances['T']:.4f}",
+                           f"{temp_low:.4f} to {temp_high:.4f}", f"{coefficients.margins['V'] * 1e3:.4f}",
+                           f"{coefficients.allowances['V'] * 1e3:.4f}", f"{vdd_low:.6f} to {vdd_high:.6f}"]
+
+
+def test_widened_ranges_of_the_selected_triple_in_the_manual(written):
+    # the manual gives them to 0.01 C and 0.1 mV
+    ranges = {method: read_coefficients(written, method).limits() for method in METHODS}
+    for method in ("full", "differential"):
+        assert [f"{value:.2f}" for value in ranges[method][0]] == ["-9.11", "129.11"]
+        assert [f"{value:.4f}" for value in ranges[method][1]] == ["1.6275", "1.9725"]
+    assert [f"{value:.2f}" for value in ranges["hierarchical"][0]] == ["-9.22", "129.22"]
+    assert [f"{value:.4f}" for value in ranges["hierarchical"][1]] == ["1.6273", "1.9727"]

@@ -242,12 +242,14 @@ def test_known_bias_in_the_method_lines(biased_report):
 
     assert status == 0
     for lines in (summary, methods):
-        headers = [line.split() for line in lines if line.startswith("method ")]
+        # the method lines of each triple, not the table of estimator limits that also opens with "method"
+        starts = [index for index, line in enumerate(lines) if line.split()[:3] == ["method", "T", "mean"]]
+        headers = [lines[index].split() for index in starts]
         assert headers == [["method", "T", "mean", "(C)", "T", "std", "(C)", "T", "RMS", "(C)", "T", "largest", "(C)",
                             "at", "V", "mean", "(mV)", "V", "std", "(mV)", "V", "RMS", "(mV)", "V", "largest",
                             "(mV)", "at"]] * 2
-        rows = [line.split() for line in lines if line.startswith(("full range ", "differential ", "hierarchical "))]
-        assert len(rows) == 6
+        rows = [line.split() for index in starts for line in lines[index + 1:index + 4]]
+        assert [row[0] for row in rows] == ["full", "differential", "hierarchical"] * 2
         for row in rows:
             figures = row[2:] if row[0] == "full" else row[1:]
             assert figures[0:3] == cells(temp, 1.0), row

@@ -5,12 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
+from ..sweep import QUALIFICATION_AGREEMENT
 from .methods import METHODS, TripleMethods, targets
 from .subranges import TEMP_BOUNDS, VDD_BOUNDS, band
 
 FIELDS = ("method", "triple", "ring1", "ring2", "ring3", "part", "temp_low_c", "temp_high_c", "vdd_low_v",
           "vdd_high_v", "target", "a_per_hz", "b_per_hz", "c_per_hz", "d", "reference1_hz", "reference2_hz",
-          "reference3_hz", "reference_value", "margin")
+          "reference3_hz", "reference_value", "margin", "allowance")
 TRIPLES = ("selected", "best")
 PARTS = ("full", "supply", "subrange")
 STUDY_RANGE = ((TEMP_BOUNDS[0], TEMP_BOUNDS[-1]), (VDD_BOUNDS[0], VDD_BOUNDS[-1]))
@@ -27,6 +28,9 @@ BOUNDS = {
     "subrange": [(temp, vdd) for vdd in _pairs(VDD_BOUNDS) for temp in _pairs(TEMP_BOUNDS)],
 }
 METHOD_PARTS = {"full": ("full",), "differential": ("full",), "hierarchical": PARTS}
+# relative error of a reading that the limits allow in every ring at once: the agreement within which a qualified
+# sweep step holds the recorded frequencies
+READING_ERROR = QUALIFICATION_AGREEMENT
 
 
 class CoefficientError(ValueError):
@@ -71,8 +75,46 @@ def _largest_errors(equations: dict[str, Equation], frequencies: np.ndarray) -> 
                  for column, name in enumerate(("T", "V")))
 
 
+def _allowances(slopes: list[np.ndarray], frequencies: np.ndarray) -> tuple[float, float]:
+    """The largest change of T and of V, over the fit grid and the equations that give the final estimate, that a
+    reading error of READING_ERROR in every ring at once gives. slopes holds one 3 x 2 array per equation."""
+    rows = None if frequencies is None else np.abs(np.asarray(frequencies, dtype=float))
+    if rows is None or rows.ndim != 2 or rows.shape[1] != 3 or not len(rows) or not slopes:
+        raise ValueError("the fit-grid frequencies of the triple or its equations are missing, so its allowances "
+                         "cannot be taken")
+    return tuple(float(max(np.max(rows @ np.abs(each[:, target])) for each in slopes) * READING_ERROR)
+                 for target in (0, 1))
+
+
+@dataclass(frozen=True)
+class Acceptance:
+    """Margin and reading allowance of T and V, in C and V, by which the study range is widened for one method."""
+
+    margins: tuple[float, float]
+    allowances: tuple[float, float]
+
+
+def acceptance(methods: TripleMethods) -> dict[str, Acceptance]:
+    """The margins and reading allowances of each method of one triple.
+
+    The margins of the single fits are their own largest fit-grid errors, taken with the written equations in the
+    estimator's arithmetic. Those of the hierarchical method are E_T and E_V."""
+    fit = methods.fit_frequencies
+    full = methods.results["full"].model.in_hertz()
+    differential = methods.results["differential"].model
+    hierarchical = methods.hierarchical
+    cells = [cell.fit.in_hertz()[:3] for row in hierarchical.cells for cell in row]
+    return {
+        "full": Acceptance(_largest_errors(_equations(full), fit), _allowances([full[:3]], fit)),
+        "differential": Acceptance(
+            _largest_errors(_equations(differential.in_hertz(), differential.reference, differential.origin), fit),
+            _allowances([differential.in_hertz()[:3]], fit)),
+        "hierarchical": Acceptance((hierarchical.e_t, hierarchical.e_v), _allowances(cells, fit)),
+    }
+
+
 def _rows(method: str, triple_role: str, rings: tuple[str, ...], part: str, temp: tuple[float, float],
-          vdd: tuple[float, float], in_hertz: np.ndarray, margins: tuple[float, float], reference=None,
+          vdd: tuple[float, float], in_hertz: np.ndarray, limits: Acceptance, reference=None,
           origin=None) -> list[dict]:
     rows = []
     for target, name in enumerate(("T", "V")):
@@ -82,7 +124,7 @@ def _rows(method: str, triple_role: str, rings: tuple[str, ...], part: str, temp
                "a_per_hz": _number(in_hertz[0, target]), "b_per_hz": _number(in_hertz[1, target]),
                "c_per_hz": _number(in_hertz[2, target]), "d": _number(in_hertz[3, target]),
                "reference1_hz": "", "reference2_hz": "", "reference3_hz": "", "reference_value": "",
-               "margin": _number(margins[target])}
+               "margin": _number(limits.margins[target]), "allowance": _number(limits.allowances[target])}
         if reference is not None:
             row.update({f"reference{index + 1}_hz": _number(value) for index, value in enumerate(reference)})
             row["reference_value"] = _number(origin[target])
@@ -98,27 +140,20 @@ def coefficient_rows(found: dict[str, TripleMethods]) -> list[dict]:
             continue
         methods = found[role]
         rings = methods.triple
+        limits = acceptance(methods)
 
-        # margins of the single fits are their own largest fit-grid errors, taken with the written equations
-        # because a fit-grid corner can sit exactly on the widened limit and one rounding would move it past
-        full = methods.results["full"].model.in_hertz()
-        margins = _largest_errors(_equations(full), methods.fit_frequencies)
-        rows += _rows("full", role, rings, "full", *whole, full, margins)
+        rows += _rows("full", role, rings, "full", *whole, methods.results["full"].model.in_hertz(), limits["full"])
         differential = methods.results["differential"].model
-        in_hertz = differential.in_hertz()
-        margins = _largest_errors(_equations(in_hertz, differential.reference, differential.origin),
-                                  methods.fit_frequencies)
-        rows += _rows("differential", role, rings, "full", *whole, in_hertz, margins, differential.reference,
-                      differential.origin)
+        rows += _rows("differential", role, rings, "full", *whole, differential.in_hertz(), limits["differential"],
+                      differential.reference, differential.origin)
 
-        hierarchical = methods.hierarchical
-        margins = (hierarchical.e_t, hierarchical.e_v)
-        rows += _rows("hierarchical", role, rings, "full", *whole, hierarchical.full.in_hertz(), margins)
+        hierarchical, shared = methods.hierarchical, limits["hierarchical"]
+        rows += _rows("hierarchical", role, rings, "full", *whole, hierarchical.full.in_hertz(), shared)
         for supply in hierarchical.supplies:
             rows += _rows("hierarchical", role, rings, "supply", supply.temp, supply.vdd, supply.fit.in_hertz(),
-                          margins)
+                          shared)
         for cell in (cell for row in hierarchical.cells for cell in row):
-            rows += _rows("hierarchical", role, rings, "subrange", cell.temp, cell.vdd, cell.fit.in_hertz(), margins)
+            rows += _rows("hierarchical", role, rings, "subrange", cell.temp, cell.vdd, cell.fit.in_hertz(), shared)
     return rows
 
 
@@ -150,6 +185,7 @@ class Coefficients:
     rings: tuple[str, str, str]
     equations: dict[tuple[str, tuple[float, float], tuple[float, float]], dict[str, Equation]]
     margins: dict[str, float]
+    allowances: dict[str, float]
 
     def part(self, part: str, temp: tuple[float, float], vdd: tuple[float, float]) -> dict[str, Equation]:
         key = (part, temp, vdd)
@@ -159,8 +195,9 @@ class Coefficients:
         return self.equations[key]
 
     def limits(self) -> tuple[tuple[float, float], tuple[float, float]]:
-        """The study range widened on each side by the margin of T and of V."""
-        return tuple((low - self.margins[name], high + self.margins[name])
+        """The study range widened on each side by the margin and the reading allowance of T and of V."""
+        return tuple((low - (self.margins[name] + self.allowances[name]),
+                      high + (self.margins[name] + self.allowances[name]))
                      for (low, high), name in zip(STUDY_RANGE, ("T", "V")))
 
 
@@ -214,7 +251,7 @@ def read_coefficients(path: Path, method: str, triple: str = "selected") -> Coef
             raise CoefficientError(f"{where}: rings {' '.join(these)} differ from {' '.join(rings[row['triple']])} "
                                    f"of the {row['triple']} triple above")
         if key not in found:
-            found[key] = Coefficients(row["method"], row["triple"], these, {}, {})
+            found[key] = Coefficients(row["method"], row["triple"], these, {}, {}, {})
         temp = (_field(row, "temp_low_c", where), _field(row, "temp_high_c", where))
         vdd = (_field(row, "vdd_low_v", where), _field(row, "vdd_high_v", where))
         if (temp, vdd) not in BOUNDS[row["part"]]:
@@ -235,12 +272,13 @@ def read_coefficients(path: Path, method: str, triple: str = "selected") -> Coef
         elif any(row[name].strip() for name in names):
             raise CoefficientError(f"{where}: a {row['method']} row has a reference, which only differential rows "
                                    "carry")
-        margin = _field(row, "margin", where)
-        if margin <= 0:
-            raise CoefficientError(f"{where}: margin {margin!r} is not positive")
-        if found[key].margins.setdefault(row["target"], margin) != margin:
-            raise CoefficientError(f"{where}: margin {margin!r} of {row['target']} differs from "
-                                   f"{found[key].margins[row['target']]!r} in the rows above")
+        for name, kept in (("margin", found[key].margins), ("allowance", found[key].allowances)):
+            value = _field(row, name, where)
+            if value <= 0:
+                raise CoefficientError(f"{where}: {name} {value!r} is not positive")
+            if kept.setdefault(row["target"], value) != value:
+                raise CoefficientError(f"{where}: {name} {value!r} of {row['target']} differs from "
+                                       f"{kept[row['target']]!r} in the rows above")
         part = found[key].equations.setdefault((row["part"], temp, vdd), {})
         if row["target"] in part:
             raise CoefficientError(f"{where}: {row['target']} of this part appears twice")
@@ -286,9 +324,11 @@ def _checked(coefficients: Coefficients, result: Estimate) -> Estimate:
     order = ", ".join(f"F{index + 1} {ring}" for index, ring in enumerate(coefficients.rings))
     raise CoefficientError(
         f"estimate T {result.temp:.4f} C, V {result.vdd:.5f} V lies outside {temp_low:.4f} to {temp_high:.4f} C and "
-        f"{vdd_low:.5f} to {vdd_high:.5f} V, the study range widened by the {coefficients.method} margins of the "
-        f"{coefficients.triple} triple ({coefficients.margins['T']:.4f} C, {coefficients.margins['V'] * 1e3:.3f} "
-        f"mV); are the frequencies in the ring order of the coefficient file, {order}?")
+        f"{vdd_low:.5f} to {vdd_high:.5f} V, the study range widened by the {coefficients.method} margins and "
+        f"reading allowances of the {coefficients.triple} triple (T {coefficients.margins['T']:.4f} + "
+        f"{coefficients.allowances['T']:.4f} C, V {coefficients.margins['V'] * 1e3:.3f} + "
+        f"{coefficients.allowances['V'] * 1e3:.3f} mV); are the frequencies in the ring order of the coefficient "
+        f"file, {order}?")
 
 
 def estimate(coefficients: Coefficients, frequencies: tuple[float, float, float]) -> Estimate:

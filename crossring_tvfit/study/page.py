@@ -7,7 +7,8 @@ from ..rings import menu
 from .methods import METHODS, TITLES
 from .records import GRIDS
 from .selection import ROLES, gate_type
-from .tables import TABLE_IV_HEADER, pending_key, spread_cells, subrange_row, table_iii_rows, table_iv
+from .tables import (ACCEPTANCE_HEADER, ACCEPTANCE_TEXT, TABLE_IV_HEADER, acceptance_rows, pending_key,
+                     spread_cells, subrange_row, table_iii_rows, table_iv)
 
 PAPER = '"Temperature and Voltage Measurement for Field Test Using an Aging-Tolerant Monitor"'
 
@@ -139,6 +140,12 @@ def methods_section(study) -> list[str]:
                          "V mean (mV)", "V deviation (mV)", "V RMS (mV)", "largest V error (mV)"], rows)
     lines += ["The differential form is an affine change of variables of the full range on tt rows, so both give "
               "the same errors. Its F0 is the tt frequency of each ring at 60 C and 1.80 V.", ""]
+
+    lines += heading("Estimator limits", "~")
+    lines += [ACCEPTANCE_TEXT, ""]
+    rows = [[f"{role}: {names(list(methods.triple))}" if index == 0 else "", *row]
+            for role, methods in study.methods.items() for index, row in enumerate(acceptance_rows(methods, 3))]
+    lines += list_table(["triple", *ACCEPTANCE_HEADER], rows)
 
     for role, methods in study.methods.items():
         model = methods.hierarchical

@@ -16,7 +16,8 @@ from .page import render
 from .records import GRIDS, FrequencyTable, read_table
 from .search import SearchResult, exhaustive
 from .selection import ROLES, Selection, gate_type, select
-from .tables import TABLE_IV_HEADER, pending_key, spread_cells, subrange_row, table_iii_rows, table_iv
+from .tables import (ACCEPTANCE_HEADER, TABLE_IV_HEADER, acceptance_rows, pending_key, spread_cells, subrange_row,
+                     table_iii_rows, table_iv)
 
 
 @dataclass
@@ -161,6 +162,9 @@ def methods_report(study: Study) -> list[str]:
     for role, methods in study.methods.items():
         lines.append(f"{role} triple: {' '.join(methods.triple)}")
         lines += method_lines(methods)
+        lines.append("")
+        lines.append("estimator limits: the study range widened by the margin and the reading allowance")
+        lines += columns([ACCEPTANCE_HEADER, *acceptance_rows(methods, 4)])
         lines.append("")
         lines += subrange_lines(methods)
         lines.append("")

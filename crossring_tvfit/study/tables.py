@@ -1,4 +1,5 @@
-from .methods import SUBRANGE_LABELS, Spread, TripleMethods, moments
+from .coefficients import READING_ERROR, STUDY_RANGE, acceptance
+from .methods import METHODS, SUBRANGE_LABELS, TITLES, Spread, TripleMethods, moments
 
 FIGURES = ("mean", "deviation", "RMS")
 
@@ -62,6 +63,33 @@ def subrange_row(kind: str, part, digits: int) -> list[str]:
     return [kind, f"{part.temp[0]:g} to {part.temp[1]:g}", f"{part.vdd[0]:.2f} to {part.vdd[1]:.2f}",
             f"{part.widened_temp[0]:.{digits}f} to {part.widened_temp[1]:.{digits}f}",
             f"{part.widened_vdd[0]:.4f} to {part.widened_vdd[1]:.4f}", str(part.points)]
+
+
+READING_TEXT = f"{READING_ERROR:g}".replace("e-0", "e-")
+ACCEPTANCE_HEADER = ["method", "T margin (C)", "T allowance (C)", "widened T (C)", "V margin (mV)",
+                     "V allowance (mV)", "widened V (V)"]
+ACCEPTANCE_TEXT = ("The estimator answers an estimate within 0 to 120 C and 1.65 to 1.95 V widened on each side by "
+                   "the margin and the reading allowance of its method and triple. The margin is the largest "
+                   "fit-grid error of the method's equations, E_T and E_V for the hierarchical method. The reading "
+                   "allowance is the largest change of the estimate on the fit grid that a reading error of "
+                   f"{READING_TEXT} of every ring's frequency at once gives through the equations that give the "
+                   f"final value. {READING_TEXT} is the agreement within which a qualified sweep step holds the "
+                   "recorded frequencies.")
+
+
+def acceptance_rows(methods: TripleMethods, digits: int) -> list[list[str]]:
+    """Margin, reading allowance and widened range of T (C) and V (mV, the range in V) for each method."""
+    rows = []
+    found = acceptance(methods)
+    (temp_low, temp_high), (vdd_low, vdd_high) = STUDY_RANGE
+    for method in METHODS:
+        (temp_margin, vdd_margin), (temp_allowance, vdd_allowance) = found[method].margins, found[method].allowances
+        temp, vdd = temp_margin + temp_allowance, vdd_margin + vdd_allowance
+        rows.append([TITLES[method], f"{temp_margin:.{digits}f}", f"{temp_allowance:.{digits}f}",
+                     f"{temp_low - temp:.{digits}f} to {temp_high + temp:.{digits}f}",
+                     f"{vdd_margin * 1e3:.{digits}f}", f"{vdd_allowance * 1e3:.{digits}f}",
+                     f"{vdd_low - vdd:.{digits + 2}f} to {vdd_high + vdd:.{digits + 2}f}"])
+    return rows
 
 
 def table_iv(methods: TripleMethods, digits: int = 3) -> list[list[str]]:
