@@ -459,7 +459,7 @@ def test_command_refuses_an_estimate_one_step_past_the_grid(capsys, project, wri
     edge, inner = SIDES[side]
     frequencies = 2 * fit_frequencies(found, *edge) - fit_frequencies(found, *inner)
 
-    # a step of 20 C or 0.1 V is wider than every margin of the selected triple
+    # a step of 20 C or 0.1 V is wider than every margin and allowance of the selected triple together
     temp, vdd = estimate_by_hand(written, method, "selected", tuple(frequencies.tolist()))
     (temp_low, temp_high), (vdd_low, vdd_high) = widened(found, written, method, "selected")
     assert {"cold": temp < temp_low, "hot": temp > temp_high, "low": vdd < vdd_low, "high": vdd > vdd_high}[side]
@@ -763,7 +763,7 @@ def test_every_fit_grid_point_is_answered(written, found, method, role):
         estimate(coefficients, tuple(table.at(name, "fit")[point] for name in methods[role].triple))
 
 
-# a reading that departs from the records by the sweep's own agreement of 1e-5, in one ring at a time
+# a reading that departs from the records by the sweep's own agreement of 1e-5
 READING = 1e-5
 
 

@@ -77,7 +77,8 @@ def _largest_errors(equations: dict[str, Equation], frequencies: np.ndarray) -> 
 
 def _allowances(slopes: list[np.ndarray], frequencies: np.ndarray) -> tuple[float, float]:
     """The largest change of T and of V, over the fit grid and the equations that give the final estimate, that a
-    reading error of READING_ERROR in every ring at once gives. slopes holds one 3 x 2 array per equation."""
+    reading error of READING_ERROR in every ring at once gives. slopes holds one array per part, its rows the
+    three rings and its columns T and V."""
     rows = None if frequencies is None else np.abs(np.asarray(frequencies, dtype=float))
     if rows is None or rows.ndim != 2 or rows.shape[1] != 3 or not len(rows) or not slopes:
         raise ValueError("the fit-grid frequencies of the triple or its equations are missing, so its allowances "
