@@ -360,7 +360,7 @@ The report writes the equations of every method and both triples to coefficients
 
 The margin of the hierarchical rows is E_T or E_V. The margin of the full-range and differential rows is the largest absolute error of the method's own equation on the 91 fit-grid points, computed from the written numbers in the estimator's own arithmetic. The allowance is the largest change of the estimate that a reading error of 1e-5 of every ring's frequency at once gives, over the 91 fit-grid points and the equations that give the final value: the full-range equation of the full-range and differential methods, and the nine sub-range equations of the hierarchical method. It is 1e-5 times the largest value of \|a\|·F1 + \|b\|·F2 + \|c\|·F3. 1e-5 is the agreement within which a qualified sweep step holds the recorded frequencies. The worst fit-grid point of each method therefore lies at least its allowance inside the widened limit, and a reading there that departs from the records by 1e-5 in any ring, or in all three at once, is answered.
 
-``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. The estimate must lie within 0 to 120 C and 1.65 to 1.95 V widened on each side by the method's margin and allowance. For the selected triple that is −9.11 to 129.11 C and 1.6275 to 1.9725 V with the full-range and differential methods, and −9.22 to 129.22 C and 1.6273 to 1.9727 V with the hierarchical method. The section "Estimator limits" of the study page, written by the report from the committed records, gives the margins, allowances and widened ranges of both triples. An estimate on a limit is answered. One outside them is refused with a message that gives the widened range and asks whether the frequencies are in the ring order of the coefficient file, because frequencies given in another order give estimates far outside (346546245.07 171148219.76 212454881.41, the reference frequencies of the selected triple with F1 and F2 swapped, give 6263.9 C and −5.13 V). An estimate inside the widened range but outside 0 to 120 C or 1.65 to 1.95 V is printed with a note.
+``python3 -m crossring_tvfit estimate [--method M] [--triple selected|best] F1 F2 F3`` prints T and V for three measured frequencies in hertz, and for the hierarchical method (the default) the sub-range it used. The estimate must lie within 0 to 120 C and 1.65 to 1.95 V widened on each side by the method's margin and allowance. In the report run at commit 0baa732 on the committed records, the selected triple's widened range is −9.11 to 129.11 C and 1.6275 to 1.9725 V with the full-range and differential methods, and −9.22 to 129.22 C and 1.6273 to 1.9727 V with the hierarchical method. The section "Estimator limits" of the study page, written by the report from the committed records, gives the margins, allowances and widened ranges of both triples. An estimate on a limit is answered. One outside them is refused with a message that gives the widened range and asks whether the frequencies are in the ring order of the coefficient file, because frequencies given in another order give estimates far outside (346546245.07 171148219.76 212454881.41, the reference frequencies of the selected triple with F1 and F2 swapped, give 6263.9 C and −5.13 V). An estimate inside the widened range but outside 0 to 120 C or 1.65 to 1.95 V is printed with a note.
 
 The whole file is read for any method and triple, and the command exits with 2 and a message when any of the following holds:
 

@@ -769,10 +769,9 @@ READING = 1e-5
 
 def worst_fit_points(written: Path, found, role: str) -> list[Point]:
     """The fit-grid points of the largest T and V errors of each method, by this test's own arithmetic."""
-    table, methods = found
     worst = set()
+    rows = fit_rows(found, role)
     for method in METHODS:
-        rows = [tuple(table.at(name, "fit")[point] for name in methods[role].triple) for point in FIT]
         errors = [estimate_by_hand(written, method, role, row) for row in rows]
         for axis, truth in ((0, [point.temp for point in FIT]), (1, [point.vdd for point in FIT])):
             worst.add(FIT[max(range(len(FIT)), key=lambda index: abs(errors[index][axis] - truth[index]))])
@@ -782,13 +781,12 @@ def worst_fit_points(written: Path, found, role: str) -> list[Point]:
 @pytest.mark.parametrize("role", TRIPLES)
 @pytest.mark.parametrize("method", METHODS)
 def test_a_reading_error_of_one_ring_at_the_worst_fit_grid_point_is_answered(written, found, method, role):
-    table, methods = found
     coefficients = read_coefficients(written, method, role)
     points = worst_fit_points(written, found, role)
     assert points, "no worst fit-grid point found"
     refused = []
     for point in points:
-        recorded = [table.at(name, "fit")[point] for name in methods[role].triple]
+        recorded = fit_rows(found, role)[FIT.index(point)]
         for ring in range(3):
             for sign in (1, -1):
                 reading = list(recorded)
@@ -805,10 +803,9 @@ def test_a_reading_error_of_one_ring_at_the_worst_fit_grid_point_is_answered(wri
 def test_a_reading_error_of_every_ring_at_once_at_the_worst_fit_grid_point_is_answered(written, found, method,
                                                                                        role):
     # the allowance is taken for every ring at once, so every one of the eight sets of signs is answered
-    table, methods = found
     coefficients = read_coefficients(written, method, role)
     for point in worst_fit_points(written, found, role):
-        recorded = [table.at(name, "fit")[point] for name in methods[role].triple]
+        recorded = fit_rows(found, role)[FIT.index(point)]
         for signs in itertools.product((1, -1), repeat=3):
             estimate(coefficients, tuple(frequency * (1 + sign * READING) for frequency, sign in zip(recorded, signs)))
 

@@ -87,12 +87,21 @@ def _allowances(slopes: list[np.ndarray], frequencies: np.ndarray) -> tuple[floa
                  for target in (0, 1))
 
 
+def widened(margins: tuple[float, float], allowances: tuple[float, float]) -> tuple[tuple[float, float], ...]:
+    """The study range widened on each side by the margin and the reading allowance of T and of V."""
+    return tuple((low - (margin + allowance), high + (margin + allowance))
+                 for (low, high), margin, allowance in zip(STUDY_RANGE, margins, allowances))
+
+
 @dataclass(frozen=True)
 class Acceptance:
     """Margin and reading allowance of T and V, in C and V, by which the study range is widened for one method."""
 
     margins: tuple[float, float]
     allowances: tuple[float, float]
+
+    def limits(self) -> tuple[tuple[float, float], ...]:
+        return widened(self.margins, self.allowances)
 
 
 def acceptance(methods: TripleMethods) -> dict[str, Acceptance]:
@@ -103,13 +112,14 @@ def acceptance(methods: TripleMethods) -> dict[str, Acceptance]:
     fit = methods.fit_frequencies
     full = methods.results["full"].model.in_hertz()
     differential = methods.results["differential"].model
+    shifted = differential.in_hertz()
     hierarchical = methods.hierarchical
     cells = [cell.fit.in_hertz()[:3] for row in hierarchical.cells for cell in row]
     return {
         "full": Acceptance(_largest_errors(_equations(full), fit), _allowances([full[:3]], fit)),
         "differential": Acceptance(
-            _largest_errors(_equations(differential.in_hertz(), differential.reference, differential.origin), fit),
-            _allowances([differential.in_hertz()[:3]], fit)),
+            _largest_errors(_equations(shifted, differential.reference, differential.origin), fit),
+            _allowances([shifted[:3]], fit)),
         "hierarchical": Acceptance((hierarchical.e_t, hierarchical.e_v), _allowances(cells, fit)),
     }
 
@@ -196,10 +206,7 @@ class Coefficients:
         return self.equations[key]
 
     def limits(self) -> tuple[tuple[float, float], tuple[float, float]]:
-        """The study range widened on each side by the margin and the reading allowance of T and of V."""
-        return tuple((low - (self.margins[name] + self.allowances[name]),
-                      high + (self.margins[name] + self.allowances[name]))
-                     for (low, high), name in zip(STUDY_RANGE, ("T", "V")))
+        return widened((self.margins["T"], self.margins["V"]), (self.allowances["T"], self.allowances["V"]))
 
 
 def _field(row: dict, name: str, where: str) -> float:

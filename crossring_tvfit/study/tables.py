@@ -1,5 +1,5 @@
-from .coefficients import READING_ERROR, STUDY_RANGE, acceptance
-from .methods import METHODS, SUBRANGE_LABELS, TITLES, Spread, TripleMethods, moments
+from .coefficients import READING_ERROR, acceptance
+from .methods import SUBRANGE_LABELS, TITLES, Spread, TripleMethods, moments
 
 FIGURES = ("mean", "deviation", "RMS")
 
@@ -80,15 +80,13 @@ ACCEPTANCE_TEXT = ("The estimator answers an estimate within 0 to 120 C and 1.65
 def acceptance_rows(methods: TripleMethods, digits: int) -> list[list[str]]:
     """Margin, reading allowance and widened range of T (C) and V (mV, the range in V) for each method."""
     rows = []
-    found = acceptance(methods)
-    (temp_low, temp_high), (vdd_low, vdd_high) = STUDY_RANGE
-    for method in METHODS:
-        (temp_margin, vdd_margin), (temp_allowance, vdd_allowance) = found[method].margins, found[method].allowances
-        temp, vdd = temp_margin + temp_allowance, vdd_margin + vdd_allowance
+    for method, limits in acceptance(methods).items():
+        (temp_margin, vdd_margin), (temp_allowance, vdd_allowance) = limits.margins, limits.allowances
+        (temp_low, temp_high), (vdd_low, vdd_high) = limits.limits()
         rows.append([TITLES[method], f"{temp_margin:.{digits}f}", f"{temp_allowance:.{digits}f}",
-                     f"{temp_low - temp:.{digits}f} to {temp_high + temp:.{digits}f}",
+                     f"{temp_low:.{digits}f} to {temp_high:.{digits}f}",
                      f"{vdd_margin * 1e3:.{digits}f}", f"{vdd_allowance * 1e3:.{digits}f}",
-                     f"{vdd_low - vdd:.{digits + 2}f} to {vdd_high + vdd:.{digits + 2}f}"])
+                     f"{vdd_low:.{digits + 2}f} to {vdd_high:.{digits + 2}f}"])
     return rows
 
 
