@@ -323,7 +323,7 @@ Three methods turn the frequencies F1, F2 and F3 of a triple into T and V. Each 
 
 The nominal sub-ranges are 0 to 40, 40 to 80 and 80 to 120 C by 1.65 to 1.75, 1.75 to 1.85 and 1.85 to 1.95 V. A value on a boundary belongs to the lower sub-range, as in the paper's algorithm, and a value outside the study range takes the nearest end sub-range. E_T and E_V are the largest absolute errors of the full-range equations on the fit grid. Each of the three supply equations is fitted on the fit-grid points between its supply bounds widened by E_V, at every temperature, and each of the nine cell equations on the points inside its bounds widened by E_T and E_V. A part with fewer than 5 points fails the report. The paper's algorithm picks the temperature sub-range of the lowest supply band with the full-range T, and of the other bands with the band's own T. Here every band uses its own T equation.
 
-On tt rows the differential form is an affine change of variables of the full range and gives the same estimates within rounding. Its use is calibration, where each chip's own F0 takes the place of the tt one.
+On tt rows the differential form is an affine change of variables of the full range and gives the same estimates within rounding. Its use is calibration, where each chip's own F0 takes the place of the tt one. A one-point calibration corrects the offset of each ring but not its slope, so on mismatch samples and at the skewed process corners its errors are far larger than the tt figures of the study.
 
 For every method and both triples the report gives the mean error, the population standard deviation about that mean, the RMS error and the largest absolute error of T and of V on the 72 held-out points, with the point of the largest, and a text histogram of each in ten equal bins over plus and minus the largest error. The hierarchical errors are also grouped by the nominal sub-range of each held-out point's true T and V (8 points each), with the same three figures for each sub-range, and set beside the deviations of table IV of the paper, whose 180 nm figures are for comparison only and gate nothing. The report counts the held-out points for which the method picks another sub-range than the true point's own, and the fit-grid points on a nominal boundary that it picks into a neighbouring sub-range. The second count is expected to be high, because an estimate of a point on a boundary lands on either side of it, and the widened sub-ranges are there to hold such points.
 
