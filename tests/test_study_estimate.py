@@ -784,9 +784,10 @@ def test_a_reading_error_of_one_ring_at_the_worst_fit_grid_point_is_answered(wri
     coefficients = read_coefficients(written, method, role)
     points = worst_fit_points(written, found, role)
     assert points, "no worst fit-grid point found"
+    rows = fit_rows(found, role)
     refused = []
     for point in points:
-        recorded = fit_rows(found, role)[FIT.index(point)]
+        recorded = rows[FIT.index(point)]
         for ring in range(3):
             for sign in (1, -1):
                 reading = list(recorded)
@@ -804,8 +805,9 @@ def test_a_reading_error_of_every_ring_at_once_at_the_worst_fit_grid_point_is_an
                                                                                        role):
     # the allowance is taken for every ring at once, so every one of the eight sets of signs is answered
     coefficients = read_coefficients(written, method, role)
+    rows = fit_rows(found, role)
     for point in worst_fit_points(written, found, role):
-        recorded = fit_rows(found, role)[FIT.index(point)]
+        recorded = rows[FIT.index(point)]
         for signs in itertools.product((1, -1), repeat=3):
             estimate(coefficients, tuple(frequency * (1 + sign * READING) for frequency, sign in zip(recorded, signs)))
 
